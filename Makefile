@@ -1,0 +1,48 @@
+PYTHON ?= python3
+CORNER ?= tt_0p70v_25c
+export WENLIX_CORNER := $(CORNER)
+
+.PHONY: all setup tools loop test ring injection pilot checks plots clean
+
+all: loop
+
+include mk/logic.mk
+
+# SET-UP
+setup: tools
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+tools:
+	@for tool in ngspice iverilog vvp signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -f $${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi || \
+	  { echo "missing the ASAP7 kit under PDK_ROOT" >&2; exit 1; }
+
+# MAIN JOB
+loop: setup logic
+	$(PYTHON) benches/loop.py
+
+# TESTS AND SIGN-OFF
+test: setup logic
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/wenlix.toml
+	$(PYTHON) tools/bench_cpu.py build/signoff/wenlix
+
+# BENCHES OUTSIDE SIGN-OFF
+ring: setup
+	$(PYTHON) benches/ring.py
+
+injection: setup
+	$(PYTHON) benches/injection.py
+
+pilot: setup logic
+	$(PYTHON) benches/pilot.py
+
+checks: setup
+	for deck in benches/check_*.sp; do $(PYTHON) -m wenlix.deck $$deck $(CORNER) || exit 1; done
+
+plots: setup
+	$(PYTHON) tools/plots.py
+
+clean:
+	rm -rf build

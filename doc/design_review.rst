@@ -1,0 +1,141 @@
+Design review
+=============
+
+Wenlix multiplies a 250 MHz reference by N = 16 to 32 in a three-stage inverter ring that runs on vddr, the output of a 10-bit PMOS header DAC. At every reference edge a short pulse turns on an NMOS switch between ring1 and ring2, and a StrongARM flop compares the same pair just ahead of the pulse's centre. The flop's null is therefore the injection's zero at every N and corner. A slow integrator of the flop's sign trims the DAC, which keeps the free-running ring at N·fref, and the injection corrects phase only. Calibration runs a band search, a DAC search and a beat search with injection off before acquisition and tracking (Wenlix architecture, Normal operation).
+
+The plan was reviewed twice before design work, by working concrete failing cases through it, and the plan now carries every fix. No limit of the Wenlix specification was eased. The first 19 rows come from the first review and the last six from the second. Where the part that covers a row is not built yet, the row says "comes with" that part, and the part stays on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Flop null off the injection zero
+     - The flop compared ring1 with ring2 while the injector pulled ring0 down, which left the flop's null 26 to 31 ps from the injection's zero. The standing walk gave a spur of -24 to -15 dBc against -30 dBc. An early edge got no correction, and step_agreement missed by about 75%.
+     - high
+     - The injector is an NMOS switch between ring1 and ring2, neutral where they are equal and correcting both ways. The inject and strobe signals leave one NAND output through identical drivers. The model uses the measured correction curve c(e) instead of one β.
+     - Injection bench at N = 32, which prints the flop's sign change against the correction's zero (1.5 ps budget) and the slope each side. The N = 16 and 24 sweeps come with the model. The loop run gives reference_spur, and step_agreement comes with the model.
+   * - Band gap out of reach
+     - The band search kept the band just below the target, which can sit one band step and one count above it, while mid code reached only 0.8 step up. At N = 25 the top code stopped 44 MHz short, the DAC sat at the rail and the search repeated for ever.
+     - high
+     - The search keeps the nearer of the two bracketing bands, and the DAC spans at least 1.8 band steps. A rail loss moves one band instead of repeating the search.
+     - Comes with the band search and the logic bench. A case steps the target by 0.2% across a band gap in each corner's ring table, and every target must lock and hold for 2000 cycles.
+   * - Injection outside its hold range
+     - The search could end 126 MHz off, past fref/2, while injection holds only about β·fref/4 (19 MHz at β = 0.3). The flop's sign then beat with a mean near zero, the fine steps had no direction and lock_time failed.
+     - high
+     - A beat search with injection off counts the flop's sign changes over 64 cycles (2 MHz resolution) and takes the direction from two codes 16 LSB apart. Injection is turned on only within 4 MHz, and lock is budgeted at 700 cycles (2.8 µs).
+     - Comes with the beat search, the logic bench and the model. Cases start 62.5, 93 and 126.5 MHz slow and 62.5 MHz fast, at β = 0.3 and 0.8.
+   * - Lock detector blind to a beat
+     - A 64-cycle count resolves only 125 MHz at N = 32, and a ring beating 50 MHz off read 64 in 60% of windows and was flagged locked. The switch can also hold (N ± ½)·fref. A divider edge inside the synchroniser's window read 63 or 65 and flagged a false loss.
+     - high
+     - Lock needs a count of 128 ± 1 over 128 cycles. A neighbouring harmonic then reads at least 4 away and a half harmonic at least 2 away at N = 32. Injection stays off until the ring is within 4 MHz.
+     - Comes with the lock detector and the logic bench, with cases for a 50 MHz beat, a half-harmonic lock and a divider edge swept through the synchroniser's window.
+   * - DAC toggle breaks the hold
+     - The integrator toggles between two codes every 5 to 12 cycles, and every 16-cycle window contains a toggle. At β = 0.3 and 2 MHz per LSB the delay spread 2 to 3 ps against 1.0 ps.
+     - high
+     - A budget line holds (1−β)/β times the drift of one LSB to 0.6 ps at N = 32. This sets β at 0.6 or more, the local LSB within 1.5 times the average and an integrator gain of 1/16 LSB a cycle or less.
+     - Loop run at typical, which prints the DAC codes visited in its hold window beside hold_error_ps. The model's reproduction of the spread comes with the model.
+   * - Readers on vdd skew the duty
+     - With 150 mV of header drop ring1 swings to 0.585 V around 0.29 V, while a stage on vdd trips near 0.37 V. The near-sine node then gives about 42% duty before mismatch, and duty_low failed.
+     - high
+     - Every reader of a ring node has its first stage on vddr, and the three ring nodes carry equal loads.
+     - Comes with the buffer bench (8 GHz at the lowest and highest codes that reach it, every corner, 30 seeds). The built blocks already place every ring reader's first stage on vddr.
+   * - Rail guard against coverage test
+     - At ss and N = 32 the top code gave 8.005 GHz, and lock sat within 16 codes of the rail. Lock was flagged, lost after 256 cycles and flagged again without end. At 7.96 GHz the coverage count still read 128 in some window phases, and no fail cause was set.
+     - medium
+     - A rail loss needs the integrator saturated and asking for more for 256 cycles, and then moves a band or sets the fail cause. The ring reaches 8.0 and 4.0 GHz at codes 1023−G and G. The coverage test is set by the coverage margin row below.
+     - Comes with the sequencer and the logic bench, with cases at 8.005 GHz (holds 4000 cycles) and at 7.96 GHz with the window phase swept (fail cause within 5 µs). The second case also comes with the bring-up harness.
+   * - Transistor loop too slow to settle
+     - Below 2 MHz of bandwidth the integrator needs 96 to 256 cycles to absorb the sampler offset. An 80-cycle run read an unsettled loop, and a run long enough took 36 to 90 minutes a corner against 30.
+     - high
+     - The specification's two-run form. A 600-cycle settling run in the Verilator harness with the fitted model is followed by about 36 transistor cycles from its code and integrator state, and each figure names its run.
+     - Timed pilot of 5 cycles at 50, 100 and 200 steps a ring cycle (step choice). Loop run at typical from a preset band and code, with 12 settling cycles and a 16-cycle hold window. The two-run form comes with the harness and the model.
+   * - CI time undercounted
+     - Three corners, two wire loads and two offsets, with the blocks remeasured on every loop run and one fault rerunning the model bench, came to about 310 CPU minutes. A 2-core machine could not finish within 120 minutes.
+     - medium
+     - The offsets are the corner param offset_sigma, which signoff runs side by side, and the loop remeasures only what its settling run needs. CI is held to 200 CPU minutes, and a bench over its share is made shorter, never skipped.
+     - CI prints the CPU minutes of each bench.
+   * - Ring range and divider speed
+     - At ff and -40 °C the 0.85 capacitor scale and the +5% supply lift a 3.3 GHz typical floor to about 3.9 GHz before the faster devices are counted. The fastest setting then nears 12 GHz, where the divider must still count for the band search.
+     - medium
+     - The ring is designed for 3.0 to 11 GHz at typical. The divider_count row holds the divider to an exact count at the ring's fastest and slowest settings at every corner.
+     - Ring bench (divider_count row), at both temperature ends and both wire loads.
+   * - Stopped reference
+     - A stopped reference left ``locked`` high.
+     - low
+     - A watchdog clocked by the divider flags it.
+     - Comes with the watchdog and the logic bench (reference stopped).
+   * - Gray counter at reset
+     - The Gray counter in the divider domain has no clock while the ring is stopped.
+     - low
+     - It is reset asynchronously.
+     - Comes with the Icarus reset test.
+   * - Base device at reset
+     - The always-on base device of the header DAC kept the ring running at reset, where it must be stopped.
+     - low
+     - The ``enable`` input gates the base device too.
+     - Built in the header DAC, where ``enable`` drives the base device's gate driver.
+   * - RATIO write restarts the search
+     - A write to RATIO that changes only the post-divider or the width restarted the search and cost a relock.
+     - low
+     - Such a write leaves the search alone.
+     - Comes with the register block and the logic bench.
+   * - Gain shift raises the bandwidth
+     - The gain shift in TRACK could raise the loop bandwidth above 2 MHz.
+     - low
+     - The shift is clamped.
+     - Comes with the model, as a figure of the bandwidth at each corner.
+   * - Unary unit mismatch
+     - A 64-LSB unary unit built as one device has about 1.4 LSB of mismatch.
+     - low
+     - Every unit is at least 8 devices, and the header DAC is built with eight.
+     - Comes with the seeded DNL check of the DAC.
+   * - Phase between injections
+     - A G(z) sampled at the injections leaves out the phase built up between them.
+     - low
+     - The model integrates that phase in continuous time.
+     - Comes with the model.
+   * - Wide pulse at ss
+     - A 48 ps pulse at ss approaches half of the 125 ps period at 8 GHz.
+     - low
+     - Every pulse width is checked against the ring period.
+     - Comes with the model's injection sweeps, at each width.
+   * - No noise in the model cards
+     - The model cards have no noise section, and flicker falls back to the BSIM-CMG defaults.
+     - low
+     - None is possible within the kit. Every random jitter figure is labelled an estimate.
+     - Comes with the model.
+   * - Harmonic trap after the DAC search
+     - At N = 16 a band giving 4.15 GHz at mid code reads 16 counts, the target, in about 40% of 16-cycle windows. A DAC search ending 150 MHz high lets the beat search alias to 17·fref, injection holds it there and the 128-cycle count reads 136. Lock is never flagged, and the integrator never saturates to move a band.
+     - high
+     - All four DAC bits use 64-cycle windows, and the beat search starts 32 LSB above the DAC search's result. This adds about 96 cycles, and lock takes about 3.2 µs.
+     - Comes with the DAC and beat searches, not built yet. The rule is in the parts' description and listed as pending.
+   * - Flop balance in a short run
+     - A transistor run started from the model's settled code moves at most 1.5 LSB in 24 cycles. With a 5 ps flop-null offset in the core against 1 ps in the model, it reads -35 dBc where the true spur is -28.9 dBc.
+     - high
+     - The transistor flop's signs must balance within the lock threshold over the hold window. Otherwise the start code is shifted the way they ask and the run repeated, and the bench fails if they never balance.
+     - Comes with the two-run form of the loop, not built yet, with the rule listed as pending. The loop bench at this landing prints the share of high samples in its hold window (sample_high_pct) for information only.
+   * - Capture at the wrong crossing
+     - The ring1 and ring2 nodes cross twice a period, and injection can capture the crossing of opposite flop sign, where the integrator drives the frequency away. At N = 16 and β = 0.6 the ring escapes after about 60 cycles, and lock takes about 6.8 µs against the specification's 5 µs.
+     - high
+     - The ring0 node is sampled with the same strobe, and injection is turned on only at the wanted crossing. The DAC is offset by a few LSB while it waits.
+     - Comes with the sequencer's acquisition, not built yet. The rule is in the part's description and listed as pending. The loop bench starts near the wanted crossing (ring1 rising through ring2) and states it.
+   * - Coverage margin rejects 8 GHz
+     - At ss, -40 °C and N = 32 the top code gives 8.05 GHz and meets the range row. The coverage count at code 991 needs 130 counts (8.125 GHz) with the 2-count margin, and the rate is rejected.
+     - medium
+     - Coverage is tested at codes 0 and 1023 without a margin, and borderline cases are left to the beat search. A range failure is reported only when no usable code is found in an end band.
+     - Comes with the sequencer's coverage test, not built yet. The rule is in the part's description and listed as pending.
+   * - Good code rejected by the beat check
+     - A ring random walk of about 1.5 ps a reference cycle crosses the flop null about four times in 64 cycles (8 MHz), and extrapolating from 80 MHz away can miss by about 8 MHz. The check then rejects the code after all three windows are spent, and only a timeout follows.
+     - high
+     - After a failed check the search is repeated from the new code within the 5 µs limit, and sign changes that reverse within a few cycles are ignored. The model's lock runs include ring noise.
+     - Comes with the beat search and the model, not built yet. The rule is in the parts' description and listed as pending.
+   * - Lock held after the reference stops
+     - The logic, ``out_enable`` and the register port are clocked by the reference. When it stops, ``locked`` stays high and the free-running ring drives the port.
+     - high
+     - The divider-clocked watchdog clears ``locked`` asynchronously, sets ``fault`` and gates the output. They are released synchronously once the reference returns and relock completes.
+     - Comes with the watchdog and the lock detector, not built yet. The rule is in the parts' description and listed as pending. A logic-bench case stops the reference and checks the outputs while it is absent.

@@ -1,0 +1,5 @@
+# BEHAVIOURAL SWAP
+.PHONY: swap
+
+swap: setup logic
+	$(PYTHON) benches/swap.py

@@ -1,0 +1,53 @@
+// Tracking integrator top for the ngspice co-simulation of the loop.
+`timescale 1ps / 1ps
+
+module loop_logic #(
+    parameter int PRESET_CODE = 512,
+    parameter int GAIN_SHIFT = 0,
+    parameter bit SAMPLE_RAISES_CODE = 1'b1
+) (
+    input  wire [3:0]  din,   // enable, rst_n, sample, ref
+    output wire [23:0] dout   // sample copy, saturation, dac_bin, dac_therm
+);
+
+  wire clk = din[0];
+  wire sample = din[1];
+  wire rst_n = din[2];
+  wire enable = din[3];
+
+  logic [14:0] dac_therm;
+  logic [5:0]  dac_bin;
+  logic        saturated_high;
+  logic        saturated_low;
+  logic        sample_copy;
+
+  // INTEGRATOR
+  // Reset loads the preset on the clock instead of clearing asynchronously, so the
+  // DAC already shows PRESET_CODE while the loop is held in reset.
+  tracking_integrator #(
+      .SAMPLE_RAISES_CODE(SAMPLE_RAISES_CODE)
+  ) integrator (
+      .clk           (clk),
+      .rst_n         (1'b1),
+      .enable        (enable),
+      .sample        (sample),
+      .gain_shift    (3'(GAIN_SHIFT)),
+      .preset_load   (!rst_n),
+      .preset_code   (10'(PRESET_CODE)),
+      .code          (),
+      .dac_therm     (dac_therm),
+      .dac_bin       (dac_bin),
+      .saturated_high(saturated_high),
+      .saturated_low (saturated_low)
+  );
+
+  // PROBE
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      sample_copy <= 1'b0;
+    else
+      sample_copy <= sample;
+
+  assign dout = {sample_copy, saturated_low, saturated_high, dac_bin, dac_therm};
+
+endmodule

@@ -1,0 +1,68 @@
+// Sign integrator with a fractional gain that sets the header DAC code.
+module tracking_integrator #(
+    parameter bit SAMPLE_RAISES_CODE = 1'b1
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic        sample,
+    input  logic [2:0]  gain_shift,
+    input  logic        preset_load,
+    input  logic [9:0]  preset_code,
+    output logic [9:0]  code,
+    output logic [14:0] dac_therm,
+    output logic [5:0]  dac_bin,
+    output logic        saturated_high,
+    output logic        saturated_low
+);
+
+  localparam int FRACTION = 12;
+  localparam int WIDTH = 10 + FRACTION;
+  localparam logic [WIDTH-1:0] TOP = '1;
+  localparam logic [WIDTH-1:0] STEP_MAX = WIDTH'(1) << (FRACTION - 4);  // 1/16 LSB
+
+  logic [WIDTH-1:0] level;
+  logic [WIDTH-1:0] level_next;
+  logic [WIDTH-1:0] step;
+  logic             raise;
+
+  function automatic logic [14:0] thermometer(input logic [3:0] segment);
+    for (int i = 0; i < 15; i++)
+      thermometer[i] = segment > 4'(i);
+  endfunction
+
+  // NEXT LEVEL
+  assign step = STEP_MAX >> gain_shift;
+  assign raise = (sample == SAMPLE_RAISES_CODE);
+
+  always_comb begin
+    level_next = level;
+    if (preset_load)
+      level_next = {preset_code, 1'b1, {(FRACTION - 1){1'b0}}};
+    else if (enable && raise)
+      level_next = (level > TOP - step) ? TOP : level + step;
+    else if (enable)
+      level_next = (level < step) ? '0 : level - step;
+  end
+
+  // STATE AND DAC OUTPUTS
+  // The decodes are registered from level_next so that no DAC gate sees a decode glitch.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      level          <= '0;
+      dac_therm      <= '0;
+      dac_bin        <= '0;
+      saturated_high <= 1'b0;
+      saturated_low  <= 1'b1;
+    end else begin
+      level          <= level_next;
+      dac_therm      <= thermometer(level_next[WIDTH-1 -: 4]);
+      dac_bin        <= level_next[FRACTION +: 6];
+      saturated_high <= (level_next == TOP);
+      saturated_low  <= (level_next == '0);
+    end
+  end
+
+  assign code = level[WIDTH-1 -: 10];
+
+endmodule

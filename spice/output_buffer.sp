@@ -1,0 +1,22 @@
+.subckt output_buffer in out vdd vss
+
+* TAPER
+Nb1p b1 in vdd vdd pmos_lvt l=20n nfin=2 $ small load on the post-divider gate
+Nb1n b1 in vss vss nmos_lvt l=20n nfin=2 $ small load on the post-divider gate
+Nb2p b2 b1 vdd vdd pmos_lvt l=20n nfin=8 $ stage ratio near 3.5, pmos one fin up for equal edges
+Nb2n b2 b1 vss vss nmos_lvt l=20n nfin=7 $ stage ratio near 3.5
+Nb3p b3 b2 vdd vdd pmos_lvt l=20n nfin=24 $ stage ratio near 3, pmos two fins up for equal edges
+Nb3n b3 b2 vss vss nmos_lvt l=20n nfin=22 $ stage ratio near 3
+
+* DRIVER
+* The output stage is split in two devices a side to stay within 32 fins a device.
+Nb4pa out b3 vdd vdd pmos_lvt l=20n nfin=32 $ 64 fins give edges near 12 ps into 50 fF, so the duty barely moves with the corner
+Nb4pb out b3 vdd vdd pmos_lvt l=20n nfin=32 $ second half of the pull-up
+Nb4na out b3 vss vss nmos_lvt l=20n nfin=30 $ 60 fins, four short of the pmos for equal rise and fall
+Nb4nb out b3 vss vss nmos_lvt l=20n nfin=30 $ second half of the pull-down
+
+* WIRE LOADS
+Cw_b1 b1 vss {0.15f*wire_scale*cap_scale}
+Cw_b2 b2 vss {0.15f*wire_scale*cap_scale}
+Cw_b3 b3 vss {0.15f*wire_scale*cap_scale}
+.ends

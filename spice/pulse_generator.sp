@@ -1,0 +1,91 @@
+.subckt pulse_generator ref inject_en width0 width1 inject strobe vdd vss
+* INPUT BUFFER
+Nn_ref ref_b ref vss vss nmos_lvt l=20n nfin=2 $ light load on the reference line
+Np_ref ref_b ref vdd vdd pmos_lvt l=20n nfin=2 $ as the nmos
+Nn_early early ref_b vss vss nmos_lvt l=20n nfin=2 $ sharp rising edge starts the pulse
+Np_early early ref_b vdd vdd pmos_lvt l=20n nfin=2 $ as the nmos
+
+* DELAY LINE
+* The delay comes mostly from gate capacitance, which tracks the devices across corners, so the
+* widths at ss grow by a third at most.
+Nn_late1 late1 ref_b vss vss nmos_lvt l=20n nfin=1 $ minimum size, slow first stage
+Np_late1 late1 ref_b vdd vdd pmos_lvt l=20n nfin=1 $ minimum size, its rise is the timed edge
+Nn_late late_b late1 vss vss nmos_lvt l=20n nfin=2 $ its fall ends the pulse, two fins against the loads
+Np_late late_b late1 vdd vdd pmos_lvt l=20n nfin=2 $ as the nmos
+Ncap_base vss late_b vss vss nmos_lvt l=20n nfin=19 $ sets the 14 ps width at setting 00
+
+* WIDTH SELECT
+* Each load is an nmos gate whose source and drain sit on the inverted bit. A set bit grounds
+* them and the channel loads the falling edge, a clear bit lifts them to vdd and leaves only the
+* overlap. No node floats, so the width does not depend on the history of the bits.
+Nn_width0 width0_b width0 vss vss nmos_lvt l=20n nfin=4 $ holds the load channels at ground against their charge
+Np_width0 width0_b width0 vdd vdd pmos_lvt l=20n nfin=2 $ static
+Nn_width1 width1_b width1 vss vss nmos_lvt l=20n nfin=4 $ as width0
+Np_width1 width1_b width1 vdd vdd pmos_lvt l=20n nfin=2 $ static
+Ncap_w0 width0_b late_b width0_b vss nmos_lvt l=40n nfin=13 $ long for area, 6 ps of width
+Ncap_w1 width1_b late_b width1_b vss nmos_lvt l=40n nfin=30 $ long for area, 12 ps of width
+
+* PULSE NAND
+Nn_nand_a pulse_b early mid_p vss nmos_lvt l=20n nfin=4 $ stacked pair, fall close to the pmos rise
+Nn_nand_b mid_p late_b vss vss nmos_lvt l=20n nfin=4 $ stacked pair
+Np_nand_a pulse_b early vdd vdd pmos_lvt l=20n nfin=3 $ single pmos
+Np_nand_b pulse_b late_b vdd vdd pmos_lvt l=20n nfin=3 $ single pmos, its rise ends the pulse
+Nn_pulse pulse pulse_b vss vss nmos_lvt l=20n nfin=5 $ drives both branch gates
+Np_pulse pulse pulse_b vdd vdd pmos_lvt l=20n nfin=5 $ as the nmos
+
+* INJECT BRANCH
+Nn_inj_a inject_b pulse mid_i vss nmos_lvt l=20n nfin=6 $ stacked pair, pulse on the upper device
+Nn_inj_b mid_i inject_en vss vss nmos_lvt l=20n nfin=6 $ stacked pair, enable is static
+Np_inj_a inject_b pulse vdd vdd pmos_lvt l=20n nfin=4 $ single pmos
+Np_inj_b inject_b inject_en vdd vdd pmos_lvt l=20n nfin=4 $ holds inject low while disabled
+Nn_inject inject inject_b vss vss nmos_lvt l=20n nfin=12 $ fanout of four into the 48-fin injection switch
+Np_inject inject inject_b vdd vdd pmos_lvt l=20n nfin=12 $ as the nmos
+Ncap_match vdd inject_b vdd vss nmos_lvt l=40n nfin=56 $ delays inject against strobe by about 7 ps, the flop's aperture on the running ring
+
+* STROBE BRANCH
+* The nmos stack copies the inject gate with its enable tied on, so the rising edges match. The
+* pmos pair is in series, and the hold path keeps strobe_b low after the pulse until release_b
+* falls, so the flop evaluates for about 90 ps at every setting, 60 ps at ff. The keeper gives
+* strobe_b a static pull-up while ref is low.
+Nn_str_a strobe_b pulse mid_s vss nmos_lvt l=20n nfin=6 $ as inj_a
+Nn_str_b mid_s vdd vss vss nmos_lvt l=20n nfin=6 $ as inj_b, tied on
+Np_str_a strobe_b pulse stack vdd pmos_lvt l=20n nfin=4 $ as inj_a
+Np_str_b stack release_b vdd vdd pmos_lvt l=20n nfin=4 $ ends the strobe
+Np_keep stack early vdd vdd pmos_lvt l=20n nfin=1 $ off before the pulse starts, never fights the stack
+Nn_hold strobe_b strobe hold vss nmos_lvt l=20n nfin=4 $ completes the fall of strobe_b after a short pulse
+Nn_unhold hold release_b hold_en vss nmos_lvt l=20n nfin=4 $ lets go when release_b falls, so the release never fights it
+Nn_hold_en hold_en early vss vss nmos_lvt l=20n nfin=4 $ off while ref is low, which opens the strobe loops at the operating point
+Nn_release release_b strobe vss vss nmos_lvt l=40n nfin=1 $ long and single, its slow fall sets the strobe length
+Np_release release_b strobe vdd vdd pmos_lvt l=20n nfin=2 $ resets release_b early in the low phase
+Crelease release_b vss {4f*cap_scale}
+
+* STROBE LEAD
+* Half of each width step is added to strobe_b, so the strobe keeps its lead on the pulse centre
+* at every setting. With both bits clear, the overlap of these loads, less the copy on inject_b,
+* is the fixed delay that puts the strobe about 3.5 ps ahead of the centre. That is where the
+* flop's null sits against its strobe at the quarter-vddr crossing.
+Ncap_s0 width0_b strobe_b width0_b vss nmos_lvt l=40n nfin=19 $ long for area, half the width0 step
+Ncap_s1 width1_b strobe_b width1_b vss nmos_lvt l=40n nfin=36 $ long for area, half the width1 step against the 6-fin stack
+Nn_strobe strobe strobe_b vss vss nmos_lvt l=20n nfin=12 $ as the inject driver
+Np_strobe strobe strobe_b vdd vdd pmos_lvt l=20n nfin=12 $ as the inject driver
+Ncap_dummy vss strobe vss vss nmos_lvt l=20n nfin=34 $ with the flop and the release and hold gates, strobe carries the 48 fins that inject drives
+
+* WIRE LOADS
+Cw_ref_b ref_b vss {0.15f*wire_scale*cap_scale}
+Cw_early early vss {0.15f*wire_scale*cap_scale}
+Cw_late1 late1 vss {0.15f*wire_scale*cap_scale}
+Cw_late_b late_b vss {0.15f*wire_scale*cap_scale}
+Cw_width0_b width0_b vss {0.15f*wire_scale*cap_scale}
+Cw_width1_b width1_b vss {0.15f*wire_scale*cap_scale}
+Cw_mid_p mid_p vss {0.15f*wire_scale*cap_scale}
+Cw_pulse_b pulse_b vss {0.15f*wire_scale*cap_scale}
+Cw_pulse pulse vss {0.15f*wire_scale*cap_scale}
+Cw_mid_i mid_i vss {0.15f*wire_scale*cap_scale}
+Cw_inject_b inject_b vss {0.15f*wire_scale*cap_scale}
+Cw_mid_s mid_s vss {0.15f*wire_scale*cap_scale}
+Cw_stack stack vss {0.15f*wire_scale*cap_scale}
+Cw_hold hold vss {0.15f*wire_scale*cap_scale}
+Cw_hold_en hold_en vss {0.15f*wire_scale*cap_scale}
+Cw_release_b release_b vss {0.15f*wire_scale*cap_scale}
+Cw_strobe_b strobe_b vss {0.15f*wire_scale*cap_scale}
+.ends

@@ -1,0 +1,1 @@
+"""Wenlix clock multiplier: bench support and measurements."""

@@ -1,0 +1,274 @@
+import numpy as np
+
+from wenlix import cosim, measure, spice
+
+FREF = 250e6
+TREF = 1 / FREF
+EDGE = 20e-12
+REF_HIGH = TREF / 2
+
+THERM = [f"therm{i}" for i in range(15)]
+BINARY = [f"bin{i}" for i in range(6)]
+BAND = [f"band{i}" for i in range(4)]
+RATIO = [f"ratio{i}" for i in range(6)]
+CORE_PORTS = (["ref", "inject_en", "width0", "width1"] + BAND + THERM + BINARY + ["dac_enable"]
+              + RATIO + ["post_sel0", "post_sel1", "out_enable", "sample", "sample_b", "div_out",
+                         "clk_out", "vdd", "0"])
+
+# Nets of the bench itself, each with its wire load.
+BENCH_NETS = ["ref", "ref_source", "inject_en", "sample", "sample_b", "div_out", "clk_out"]
+
+
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def code_bits(code):
+    """Thermometer and binary levels of a 10-bit DAC code."""
+    units = code >> 6
+    return [int(index < units) for index in range(15)] + bits(code & 63, 6)
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time:.6e} {value}" for time, value in points) + ")"
+
+
+def steps(node, segments, edge=EDGE):
+    """A source for NODE holding each (start, level) from its start time, with real edges."""
+    points = [(0.0, f"{{{segments[0][1]}*vdd}}")]
+    for (start, level), (_, previous) in zip(segments[1:], segments):
+        if level != previous:
+            points += [(start, f"{{{previous}*vdd}}"), (start + edge, f"{{{level}*vdd}}")]
+    return f"V{node} {node} 0 " + pwl(points)
+
+
+def reference(rises, high=REF_HIGH, edge=EDGE, first_high=None):
+    """Reference source with rising edges at RISES, fed through a 100 ohm driver resistance.
+
+    FIRST_HIGH shortens the first pulse, for an early edge that only clocks the logic.
+    """
+    points = [(0.0, 0)]
+    for index, rise in enumerate(rises):
+        width = first_high if index == 0 and first_high else high
+        points += [(rise - edge / 2, 0), (rise + edge / 2, "{vdd}"),
+                   (rise + width - edge / 2, "{vdd}"), (rise + width + edge / 2, 0)]
+    return ("Vref ref_source 0 " + pwl(points) + "\n"
+            "Rref ref_source ref {100*res_scale}")
+
+
+def static(node, level):
+    return f"V{node} {node} 0 {{{level}*vdd}}"
+
+
+def control_sources(band, ratio=32, width=1, post_sel=0, out_enable=1):
+    lines = [static(node, level) for node, level in zip(BAND, bits(band, 4))]
+    lines += [static(node, level) for node, level in zip(RATIO, bits(ratio, 6))]
+    lines += [static("width0", width & 1), static("width1", width >> 1),
+              static("post_sel0", post_sel & 1), static("post_sel1", post_sel >> 1),
+              static("out_enable", out_enable), static("dac_enable", 1)]
+    return "\n".join(lines)
+
+
+def bench_loads():
+    loads = [f"Cw_{net} {net} 0 {{0.15f*wire_scale*cap_scale}}" for net in BENCH_NETS]
+    loads.append("Cload clk_out 0 {50f*cap_scale}")
+    loads.append("Ndiv_load_n div_load div_out 0 0 nmos_lvt l=20n nfin=2 $ counter input")
+    loads.append("Ndiv_load_p div_load div_out vdd vdd pmos_lvt l=20n nfin=2 $ counter input")
+    return "\n".join(loads)
+
+
+def deck(title, body, analysis, vectors, steps_per_cycle, fring=8e9):
+    """Header, cells, core and BODY, with trap and a step cap of one ring period over STEPS_PER_CYCLE."""
+    tmax = 1 / fring / steps_per_cycle
+    core = (spice.ROOT / "spice" / "wenlix_core.sp").read_text()
+    return "\n".join([
+        f"* {title}", spice.header(), spice.cells_netlist(), core,
+        "Vdd vdd 0 {vdd}",
+        "Xcore " + " ".join(CORE_PORTS) + " wenlix_core",
+        bench_loads(), body,
+        ".options method=trap",
+        spice.control(f"set xtrtol=7\ntran {tmax:.4e} {analysis:.6e} 0 {tmax:.4e} uic", vectors),
+        ".end", ""])
+
+
+# The loop locks where ring1 falls through ring2. That crossing sits near a quarter of vddr,
+# where the injection switch has most overdrive; the other, near three quarters, gives
+# roughly half the correction slope.
+LOCK_CROSSING = "fall"
+
+
+def ring_crossings(waves, kind=LOCK_CROSSING):
+    """Crossings of ring1 through ring2; 'rise' is ring1 going above ring2."""
+    difference = waves["xcore.ring1"] - waves["xcore.ring2"]
+    return measure.crossings(waves["time"], difference, 0.0, kind)
+
+
+# CALIBRATION
+# With injection off and the DAC driven from the bench, one run steps through the bands at
+# mid code and a second through codes of the chosen band. The preset is interpolated from
+# what they measure, and the strobe delay is read from one reference edge.
+
+BAND_DWELL = 0.45e-9
+CODE_DWELL = 0.9e-9
+FINE_DWELL = 1.2e-9
+FIRST_SEGMENT = 0.3e-9
+
+
+def stepped(folder, name, segments, steps_per_cycle, fring=8e9, vectors=()):
+    """One run through SEGMENTS, dicts of band, code, dwell and optionally ratio, injection off.
+
+    Returns the waves and the start time of each segment.
+    """
+    starts = [FIRST_SEGMENT]
+    for segment in segments[:-1]:
+        starts.append(starts[-1] + segment["dwell"])
+    body = [reference([FIRST_SEGMENT]), static("inject_en", 0)]
+    levels = [bits(segment["band"], 4) for segment in segments]
+    for index, node in enumerate(BAND):
+        body.append(steps(node, [(start, level[index]) for start, level in zip(starts, levels)]))
+    levels = [code_bits(segment["code"]) for segment in segments]
+    for index, node in enumerate(THERM + BINARY):
+        body.append(steps(node, [(start, level[index]) for start, level in zip(starts, levels)]))
+    levels = [bits(segment.get("ratio", 32), 6) for segment in segments]
+    for index, node in enumerate(RATIO):
+        body.append(steps(node, [(start, level[index]) for start, level in zip(starts, levels)]))
+    body += [static("width0", 1), static("width1", 0), static("post_sel0", 0),
+             static("post_sel1", 0), static("out_enable", 1), static("dac_enable", 1),
+             ".ic v(xcore.ring0)=0 v(xcore.ring1)={vdd}"]
+    stop = starts[-1] + segments[-1]["dwell"]
+    names = ["v(xcore.ring0)", "v(ref)", "v(xcore.strobe)", "v(xcore.vddr)", "i(Vdd)"]
+    text = deck(name, "\n".join(body), stop, names + list(vectors), steps_per_cycle, fring)
+    log, cpu = spice.run(text, folder, name)
+    return measure.read_waves(folder / "out.txt"), np.array(starts), cpu
+
+
+def segment_frequencies(waves, starts, dwells, share=0.55):
+    """Ring frequency over the last SHARE of each segment."""
+    level = float(np.mean(waves["xcore.vddr"])) / 2
+    return np.array([measure.frequency(waves["time"], waves["xcore.ring0"], level,
+                                       start + dwell * (1 - share), start + dwell)
+                     for start, dwell in zip(starts, dwells)])
+
+
+def _stepped_run(folder, name, segments, dwell, band_of, code_of, steps_per_cycle):
+    plan = [{"band": band_of(seg), "code": code_of(seg), "dwell": dwell} for seg in segments]
+    waves, starts, cpu = stepped(folder, name, plan, steps_per_cycle)
+    frequencies = segment_frequencies(waves, starts, [dwell] * len(plan))
+    half = spice.corner_params()["vdd"] / 2
+    strobe = measure.crossings(waves["time"], waves["xcore.strobe"], half, "rise")
+    ref = measure.crossings(waves["time"], waves["ref"], half, "rise")
+    if len(ref) < 1 or not np.any(strobe > ref[0]):
+        raise measure.MeasurementError("no strobe after the calibration reference edge")
+    return frequencies, strobe[strobe > ref[0]][0] - ref[0], cpu
+
+
+def expected_frequency(band):
+    """Rough typical tuning curve, used only to size dwell times and the band scan."""
+    return 12e9 / (1 + 0.22 * band)
+
+
+def band_dwell(band, periods=3.0):
+    return 0.12e-9 + periods / (0.7 * expected_frequency(band))
+
+
+def calibrate(folder, target, steps_per_cycle=100):
+    """Band and code that put the free-running ring nearest TARGET, and the strobe delay."""
+    bands = [band for band in range(16)
+             if 0.6 * target < expected_frequency(band) < 1.6 * target]
+    plan = [{"band": band, "code": 512, "dwell": band_dwell(band)} for band in bands]
+    waves, starts, cpu_bands = stepped(folder, "cal_bands", plan, steps_per_cycle)
+    band_freqs = np.array([measure.frequency(waves["time"], waves["xcore.ring0"],
+                                             float(np.mean(waves["xcore.vddr"])) / 2,
+                                             start + 0.12e-9, start + seg["dwell"])
+                           for start, seg in zip(starts, plan)])
+    nearest = int(np.argmin(np.abs(band_freqs - target)))
+    if nearest in (0, len(bands) - 1) and bands[nearest] not in (0, 15):
+        raise measure.MeasurementError(f"the band nearest {target / 1e9:.3f} GHz lies at the "
+                                       "edge of the scan")
+    band = bands[nearest]
+    half = spice.corner_params()["vdd"] / 2
+    strobe = measure.crossings(waves["time"], waves["xcore.strobe"], half, "rise")
+    ref = measure.crossings(waves["time"], waves["ref"], half, "rise")
+    if len(ref) < 1 or not np.any(strobe > ref[0]):
+        raise measure.MeasurementError("no strobe after the calibration reference edge")
+    strobe_delay = strobe[strobe > ref[0]][0] - ref[0]
+
+    codes = [0, 256, 512, 768, 1023]
+    code_freqs, _, cpu_codes = _stepped_run(
+        folder, "cal_codes", codes, CODE_DWELL, lambda code: band, lambda code: code,
+        steps_per_cycle)
+    if not (code_freqs.min() <= target <= code_freqs.max()):
+        raise measure.MeasurementError(
+            f"band {band} spans {code_freqs.min()/1e9:.3f} to {code_freqs.max()/1e9:.3f} GHz, "
+            f"not the target {target/1e9:.3f} GHz")
+    coarse = float(np.interp(target, code_freqs, codes))
+
+    fine_codes = [int(max(0, min(1023, round(coarse) + offset))) for offset in (-12, 12)]
+    fine_freqs, _, cpu_fine = _stepped_run(
+        folder, "cal_fine", fine_codes, FINE_DWELL, lambda code: band, lambda code: code,
+        steps_per_cycle)
+    slope = (fine_freqs[1] - fine_freqs[0]) / (fine_codes[1] - fine_codes[0])
+    if slope <= 0:
+        raise measure.MeasurementError(f"DAC slope not positive near code {coarse:.0f}")
+    code = int(round(fine_codes[0] + (target - fine_freqs[0]) / slope))
+    code = max(0, min(1023, code))
+    return {
+        "band": band, "code": code, "strobe_delay": strobe_delay,
+        "bands": bands, "band_freqs": band_freqs, "code_freqs": code_freqs, "codes": codes,
+        "lsb_hz": slope, "cpu": cpu_bands + cpu_codes + cpu_fine,
+    }
+
+
+# CLOSED LOOP
+# The logic runs in d_cosim. One early reference edge loads the preset while reset is held,
+# injection is enabled before the first timed edge, and a short pre-run of the same deck
+# gives the free-running phase so that the first timed edge meets the ring with the wanted
+# phase error.
+
+PRESET_EDGE = 0.05e-9
+PRESET_HIGH = 0.3e-9
+RESET_RELEASE = 0.6e-9
+INJECT_ON = 0.9e-9
+PRE_RUN = 1.3e-9
+
+
+def loop_body(band, timed_edges, ratio=32, width=1):
+    rises = [PRESET_EDGE] + list(timed_edges)
+    body = [reference(rises, first_high=PRESET_HIGH),
+            control_sources(band, ratio, width),
+            steps("inject_en", [(0.0, 0), (INJECT_ON, 1)]),
+            steps("rst_n", [(0.0, 0), (RESET_RELEASE, 1)]),
+            static("enable", 1),
+            cosim.netlist(),
+            "Bcode code 0 V = (" + " + ".join(f"v({node})" for node in THERM) + ")/{vdd}*64"
+            + "".join(f" + v(bin{index})/{{vdd}}*{1 << index}" for index in range(6)),
+            ".ic v(xcore.ring0)=0 v(xcore.ring1)={vdd}"]
+    return "\n".join(body)
+
+
+LOOP_VECTORS = ["v(ref)", "v(xcore.ring1)", "v(xcore.ring2)", "v(clk_out)", "v(sample)",
+                "v(code)", "v(xcore.vddr)"]
+
+
+def run_loop(folder, band, code, timed_edges, stop, steps_per_cycle, sample_raises_code,
+             name="loop", gain_shift=0):
+    cosim.compile(folder, preset_code=code, gain_shift=gain_shift,
+                  sample_raises_code=sample_raises_code)
+    text = deck(name, loop_body(band, timed_edges), stop, LOOP_VECTORS, steps_per_cycle)
+    log, cpu = spice.run(text, folder, name, timeout=3 * 3600)
+    cosim.check_log(log)
+    return measure.read_waves(folder / "out.txt"), cpu
+
+
+def first_edge(folder, band, code, strobe_delay, error, steps_per_cycle, sample_raises_code):
+    """Time of the first timed reference edge that meets the ring ERROR late at the strobe."""
+    waves, cpu = run_loop(folder, band, code, [], PRE_RUN, steps_per_cycle, sample_raises_code,
+                          name="pre_run")
+    crossings = ring_crossings(waves)
+    crossings = crossings[crossings > PRE_RUN - 0.6e-9]
+    if len(crossings) < 3:
+        raise measure.MeasurementError("the ring did not start in the pre-run")
+    period = float(np.mean(np.diff(crossings)))
+    earliest = PRE_RUN + 0.1e-9
+    count = int(np.ceil((earliest + strobe_delay + error - crossings[-1]) / period))
+    return crossings[-1] + count * period - strobe_delay - error, period, cpu

@@ -1,0 +1,125 @@
+"""Corner headers, run folders and ngspice runs for the Wenlix benches."""
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "wenlix.limits.toml"
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+MODELS = PDK_ROOT / "asap7" / "models" / "ngspice"
+
+CELLS = ["pulse_generator", "ring_oscillator", "header_dac", "sense_flop",
+         "feedback_divider", "post_divider", "output_buffer"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner_params():
+    """The corner's values as signoff sets them, or the typical corner outside signoff."""
+    if "SIGNOFF_CORNER" in os.environ:
+        params = {
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "process": os.environ["SIGNOFF_PROCESS"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+        }
+        for key in ("cap_scale", "res_scale", "wire_scale", "offset_sigma"):
+            params[key] = float(os.environ.get("SIGNOFF_" + key.upper(), "nan"))
+        return params
+    name = os.environ.get("WENLIX_CORNER", "tt_0p70v_25c")
+    corner = corners()[name]
+    params = {"corner": name, "process": corner["process"], "vdd": corner["vdd"],
+              "temp": corner["temp"]}
+    params.update(corner["params"])
+    for key in ("vdd", "temp", "cap_scale", "res_scale", "wire_scale", "offset_sigma"):
+        override = os.environ.get("WENLIX_" + key.upper())
+        if override is not None:
+            params[key] = float(override)
+    return params
+
+
+def header():
+    """Model include, temperature and corner parameters for a deck."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    params = corner_params()
+    model = MODELS / f"7nm_{params['process'].upper()}.pm"
+    lines = [f"* {params['corner']}", f".include {model}", ".option seed=1",
+             f".temp {params['temp']}", f".param vdd={params['vdd']}"]
+    for key in ("cap_scale", "res_scale", "wire_scale", "offset_sigma"):
+        lines.append(f".param {key}={params[key]}")
+    return "\n".join(lines) + "\n"
+
+
+def cells_netlist():
+    """The leaf blocks, from signoff's netlist or from spice/.
+
+    Outside signoff, the cells named in WENLIX_BEHAVIOURAL (comma-separated) come from
+    spice/behavioural/ instead.
+    """
+    if "SIGNOFF_NETLIST" in os.environ:
+        return pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    behavioural = {name.strip() for name in os.environ.get("WENLIX_BEHAVIOURAL", "").split(",")
+                   if name.strip()}
+    unknown = behavioural - set(CELLS)
+    if unknown:
+        raise ValueError("WENLIX_BEHAVIOURAL names no such cell: " + ", ".join(sorted(unknown)))
+    return "\n".join((ROOT / "spice" / ("behavioural" if cell in behavioural else "")
+                      / f"{cell}.sp").read_text() for cell in CELLS)
+
+
+def run_folder(name):
+    """The signoff run folder, or build/NAME outside signoff."""
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / name))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    return folder
+
+
+FATAL = re.compile(r"(^|\s)(error|aborted|timestep too small|"
+                   r"simulation interrupted|no such vector|could not find|unknown)",
+                   re.IGNORECASE)
+BENIGN = re.compile(r"Warning: Model issue on line|warning from checkvalid", re.IGNORECASE)
+
+
+def run(deck, folder, name="deck", timeout=3600):
+    """Run one deck in batch mode; raise on any error line or a missing end of run."""
+    folder = pathlib.Path(folder)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=folder,
+                       timeout=timeout, check=False, stdin=subprocess.DEVNULL,
+                       stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{path}: ngspice ran past {timeout} s") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    bad = [line for line in text.splitlines() if FATAL.search(line) and not BENIGN.search(line)]
+    if not text or bad:
+        raise SimulationError(f"{log}: " + ("; ".join(bad[:5]) if bad else "no log"))
+    if "WENLIX END" not in text:
+        raise SimulationError(f"{log}: the run did not reach its end marker")
+    return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def control(analysis, vectors, data="out.txt"):
+    """A control block that runs ANALYSIS, writes VECTORS at full precision and marks its end."""
+    return "\n".join([
+        ".control", analysis, "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+        f"wrdata {data} " + " ".join(vectors), "echo WENLIX END", ".endc"])
