@@ -7,6 +7,7 @@ export WENLIX_CORNER := $(CORNER)
 all: loop
 
 include mk/logic.mk
+include mk/swap.mk
 
 # SET-UP
 setup: tools

@@ -14,6 +14,11 @@ CYCLES = 5
 SETTINGS = (50, 100, 200)
 TOLERANCE_PS = 0.1
 
+# Each setting starts the ring from rest and reaches the first edge with a slightly different
+# free-running phase and frequency, so the absolute delays differ by the setting's frequency
+# error. The hold window measures the spread of the delay, so the settings are compared on
+# the change of the delay from cycle to cycle after the first correction.
+
 
 def main():
     began = time.process_time()
@@ -35,15 +40,19 @@ def main():
         ref = ref[ref > core.PRESET_EDGE + 0.2e-9]
         out = measure.crossings(waves["time"], waves["clk_out"], level, "rise")
         delays[setting] = measure.delays(ref, out)
+        crossings = core.ring_crossings(waves)
+        free = crossings[(crossings > edges[0] - 0.6e-9) & (crossings < edges[0])]
+        print(f"free_period_ps_{setting} = {float(np.mean(np.diff(free))) * 1e12:.4f}")
         minutes[setting] = cpu / 60
         print(f"cpu_minutes_{setting} = {minutes[setting]:.3f}")
         print(f"cpu_minutes_per_cycle_{setting} = {minutes[setting] / CYCLES:.4f}")
 
-    reference = delays[SETTINGS[-1]]
+    reference = np.diff(delays[SETTINGS[-1]])[1:]
     chosen = SETTINGS[-1]
     for setting in SETTINGS:
-        deviation = float(np.max(np.abs(delays[setting] - reference))) * 1e12
-        print(f"delay_deviation_ps_{setting} = {deviation:.4f}")
+        deviation = float(np.max(np.abs(np.diff(delays[setting])[1:] - reference))) * 1e12
+        print(f"delay_step_deviation_ps_{setting} = {deviation:.4f}")
+        print("# delays (ps): " + " ".join(f"{value * 1e12:.2f}" for value in delays[setting]))
         if deviation <= TOLERANCE_PS and setting < chosen:
             chosen = setting
     print(f"chosen_steps_per_cycle = {chosen}")

@@ -10,30 +10,31 @@ from wenlix import core, measure, spice  # noqa: E402
 
 CODES = (0, 512, 1023)
 CODE_SETTLE = 1.0e-9
-BAND_SETTLE = 0.12e-9
-PERIODS = 3.0
-DIVIDER_PERIODS = 1
+BAND_SETTLE = 0.1e-9
+PERIODS = 2.8
 
 
-def band_plan(bands, fring_floor):
+def band_plan(bands):
     """Codes 0, mid and top over BANDS, each code settled once, each band for a few periods."""
     plan = []
     for code in CODES:
         plan.append({"band": bands[0], "code": code, "dwell": CODE_SETTLE, "settle": True})
         for band in bands:
-            plan.append({"band": band, "code": code, "dwell": core.band_dwell(band, PERIODS)})
+            plan.append({"band": band, "code": code,
+                         "dwell": core.band_dwell(band, PERIODS, BAND_SETTLE)})
     return plan
 
 
 def divider_plan(band, code):
-    """N = 16 then N = 32, each held for a transition period and DIVIDER_PERIODS counted ones.
+    """N = 16 from the start of the run, then N = 32, at one ring setting.
 
-    The period after a ratio change mixes both ratios (up to 1.5 N), so only the last
-    DIVIDER_PERIODS whole periods of a segment are counted.
+    Only the last whole divider period of each segment is counted: the first one after
+    start-up, and the ones after a ratio change (the old period runs out, then one of up to
+    1.5 N), mix states.
     """
     period = 1 / (0.8 * core.expected_frequency(band))
-    return [{"band": band, "code": code, "ratio": ratio,
-             "dwell": (DIVIDER_PERIODS + 1.6) * ratio * period} for ratio in (16, 32)]
+    return [{"band": band, "code": code, "ratio": 16, "dwell": 0.5e-9 + 2.2 * 16 * period},
+            {"band": band, "code": code, "ratio": 32, "dwell": 2.8 * 32 * period}]
 
 
 def divider_errors(waves, starts, plan, level):
@@ -47,8 +48,8 @@ def divider_errors(waves, starts, plan, level):
         if "ratio" not in segment:
             continue
         stop = start + segment["dwell"]
-        edges = divider[(divider > start) & (divider < stop)][-(DIVIDER_PERIODS + 1):]
-        if len(edges) < DIVIDER_PERIODS + 1:
+        edges = divider[(divider > start) & (divider < stop)][-2:]
+        if len(edges) < 2:
             raise measure.MeasurementError(
                 f"{len(edges)} divider edges at N = {segment['ratio']}, band {segment['band']}")
         for first, second in zip(edges[:-1], edges[1:]):
@@ -58,7 +59,7 @@ def divider_errors(waves, starts, plan, level):
 
 
 def run_group(folder, name, bands, divider_setting, fring, steps_per_cycle):
-    plan = band_plan(bands, fring) + divider_plan(*divider_setting)
+    plan = divider_plan(*divider_setting) + band_plan(bands)
     waves, starts, cpu = core.stepped(folder, name, plan, steps_per_cycle, fring,
                                       vectors=["v(div_out)"])
     level = float(np.mean(waves["xcore.vddr"])) / 2
@@ -138,12 +139,12 @@ def main():
     began = time.process_time()
     params = spice.corner_params()
     folder = spice.run_folder("ring_" + params["corner"])
-    # The kit's models stop with a step too small above about 3 ps, so the slow group
-    # keeps 2.5 ps although its edges would allow more.
+    # The kit's models stop with a step too small above about 3 ps, so both groups run
+    # at 2.5 ps, 50 steps of an 8 GHz cycle.
     slow, slow_divider, cpu_slow = run_group(folder, "ring_slow", list(range(15, 7, -1)),
-                                             (15, 0), 4e9, 100)
+                                             (15, 0), 8e9, 50)
     fast, fast_divider, cpu_fast = run_group(folder, "ring_fast", list(range(7, -1, -1)),
-                                             (0, 1023), 11e9, 60)
+                                             (0, 1023), 8e9, 50)
     table = {**slow, **fast}
     frequency = {key: value[0] for key, value in table.items()}
     steps = boundary_steps(folder, table)

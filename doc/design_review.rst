@@ -17,7 +17,7 @@ The plan was reviewed twice before design work, by working concrete failing case
    * - Flop null off the injection zero
      - The flop compared ring1 with ring2 while the injector pulled ring0 down, which left the flop's null 26 to 31 ps from the injection's zero. The standing walk gave a spur of -24 to -15 dBc against -30 dBc. An early edge got no correction, and step_agreement missed by about 75%.
      - high
-     - The injector is an NMOS switch between ring1 and ring2, neutral where they are equal and correcting both ways. The inject and strobe signals leave one NAND output through identical drivers. The model uses the measured correction curve c(e) instead of one β.
+     - The injector is an NMOS switch between ring1 and ring2, neutral where they are equal and correcting both ways. The inject and strobe signals leave one NAND output through matched drivers, and a gate load on the inject branch sets the flop's null on the correction's zero. The model uses the measured correction curve c(e) instead of one β.
      - Injection bench at N = 32, which prints the flop's sign change against the correction's zero (1.5 ps budget) and the slope each side. The N = 16 and 24 sweeps come with the model. The loop run gives reference_spur, and step_agreement comes with the model.
    * - Band gap out of reach
      - The band search kept the band just below the target, which can sit one band step and one count above it, while mid code reached only 0.8 step up. At N = 25 the top code stopped 44 MHz short, the DAC sat at the rail and the search repeated for ever.

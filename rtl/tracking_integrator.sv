@@ -6,6 +6,7 @@ module tracking_integrator #(
     input  logic        rst_n,
     input  logic        enable,
     input  logic        sample,
+    input  logic        acquire,     // whole-LSB steps
     input  logic [2:0]  gain_shift,
     input  logic        preset_load,
     input  logic [9:0]  preset_code,
@@ -20,6 +21,7 @@ module tracking_integrator #(
   localparam int WIDTH = 10 + FRACTION;
   localparam logic [WIDTH-1:0] TOP = '1;
   localparam logic [WIDTH-1:0] STEP_MAX = WIDTH'(1) << (FRACTION - 4);  // 1/16 LSB
+  localparam logic [WIDTH-1:0] STEP_ACQUIRE = WIDTH'(1) << FRACTION;
 
   logic [WIDTH-1:0] level;
   logic [WIDTH-1:0] level_next;
@@ -32,7 +34,7 @@ module tracking_integrator #(
   endfunction
 
   // NEXT LEVEL
-  assign step = STEP_MAX >> gain_shift;
+  assign step = acquire ? STEP_ACQUIRE : STEP_MAX >> gain_shift;
   assign raise = (sample == SAMPLE_RAISES_CODE);
 
   always_comb begin

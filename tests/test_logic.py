@@ -12,6 +12,7 @@ EDGE = 10e-12
 FIRST_EDGE = 1e-9  # first rising edge of ref
 PRESET = 575       # one LSB below a segment boundary
 STEP = 1 / 16      # gain_shift 0
+ACQUIRE = 8        # whole-LSB cycles after reset
 
 # Level of each input at rising edge k; sample and enable change on the falling edges.
 RESET = [0, 0, 0] + [1] * 27
@@ -22,12 +23,14 @@ CYCLES = len(RESET)
 
 def expected_codes():
     """Code after each rising edge, from the integrator's definition."""
-    level, codes = 0.0, []
+    level, acquired, codes = 0.0, 0, []
     for reset, enable, sample in zip(RESET, ENABLE, SAMPLE):
         if not reset:
-            level = PRESET + 0.5
+            level, acquired = PRESET + 0.5, 0
         elif enable:
-            level = min(max(level + (STEP if sample else -STEP), 0.0), 1024 - 2.0 ** -12)
+            step = 1.0 if acquired < ACQUIRE else STEP
+            acquired += 1
+            level = min(max(level + (step if sample else -step), 0.0), 1024 - 2.0 ** -12)
         codes.append(int(level))
     return codes
 
@@ -115,7 +118,8 @@ def test_compile_fails_on_compiler_error(tmp_path, monkeypatch):
 def test_cosim_follows_code():
     assert shutil.which("ngspice"), "ngspice is not installed"
     folder = spice.run_folder("logic_cosim")
-    cosim.compile(folder, preset_code=PRESET, gain_shift=0, sample_raises_code=1)
+    cosim.compile(folder, preset_code=PRESET, gain_shift=0, sample_raises_code=1,
+                  acquire_cycles=ACQUIRE)
     log, _ = spice.run(deck(), folder, "logic_cosim", timeout=120)
     cosim.check_log(log)
 
@@ -141,7 +145,9 @@ def test_cosim_follows_code():
     # The DAC moves a few ps after the ref crossing, not after the 1 ns bridge default.
     rises = crossings(time, data[:, names.index("v(ref)")], vdd / 2)[::2]
     moves = crossings(time, column["therm8"], vdd / 2)
-    assert len(moves) == 2
+    expected = expected_codes()
+    assert len(moves) == sum((a >= 576) != (b >= 576) for a, b in zip(expected, expected[1:]))
+    assert len(moves) >= 1
     for move in moves:
         lag = move - rises[rises < move].max()
         assert 5e-12 < lag < 50e-12, f"DAC lags ref by {lag * 1e12:.1f} ps"

@@ -1,1 +1,0 @@
-"""Wenlix clock multiplier: bench support and measurements."""

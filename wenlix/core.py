@@ -167,8 +167,8 @@ def expected_frequency(band):
     return 12e9 / (1 + 0.22 * band)
 
 
-def band_dwell(band, periods=3.0):
-    return 0.12e-9 + periods / (0.7 * expected_frequency(band))
+def band_dwell(band, periods=3.0, settle=0.12e-9):
+    return settle + periods / (0.7 * expected_frequency(band))
 
 
 def calibrate(folder, target, steps_per_cycle=100):

@@ -1,5 +1,3 @@
-"""Icarus build and XSPICE bridges for the loop logic in ngspice's d_cosim."""
-
 import pathlib
 import re
 import subprocess
@@ -22,17 +20,19 @@ class CompileError(RuntimeError):
     pass
 
 
-def compile(folder, preset_code=512, gain_shift=0, sample_raises_code=1):
+def compile(folder, preset_code=512, gain_shift=0, sample_raises_code=1, acquire_cycles=8):
     """Build FOLDER/loop_logic.vvp with the given parameters; raise on any compiler message."""
-    if not 0 <= preset_code <= 1023 or not 0 <= gain_shift <= 7 or sample_raises_code not in (0, 1):
+    if (not 0 <= preset_code <= 1023 or not 0 <= gain_shift <= 7
+            or sample_raises_code not in (0, 1) or not 0 <= acquire_cycles <= 255):
         raise ValueError(f"loop_logic parameters out of range: {preset_code}, {gain_shift}, "
-                         f"{sample_raises_code}")
+                         f"{sample_raises_code}, {acquire_cycles}")
     target = pathlib.Path(folder) / VVP
     target.unlink(missing_ok=True)
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "loop_logic",
                f"-Ploop_logic.PRESET_CODE={preset_code}",
                f"-Ploop_logic.GAIN_SHIFT={gain_shift}",
                f"-Ploop_logic.SAMPLE_RAISES_CODE={sample_raises_code}",
+               f"-Ploop_logic.ACQUIRE_CYCLES={acquire_cycles}",
                "-o", str(target)] + [str(source) for source in SOURCES]
     result = subprocess.run(command, capture_output=True, text=True, check=False,
                             stdin=subprocess.DEVNULL)

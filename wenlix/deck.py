@@ -1,5 +1,3 @@
-"""Run a bench deck at a corner: python3 -m wenlix.deck benches/NAME.sp [CORNER]."""
-
 import os
 import pathlib
 import re

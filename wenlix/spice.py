@@ -1,5 +1,3 @@
-"""Corner headers, run folders and ngspice runs for the Wenlix benches."""
-
 import os
 import pathlib
 import re

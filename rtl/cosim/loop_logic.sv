@@ -4,7 +4,8 @@
 module loop_logic #(
     parameter int PRESET_CODE = 512,
     parameter int GAIN_SHIFT = 0,
-    parameter bit SAMPLE_RAISES_CODE = 1'b1
+    parameter bit SAMPLE_RAISES_CODE = 1'b1,
+    parameter int ACQUIRE_CYCLES = 8
 ) (
     input  wire [3:0]  din,   // enable, rst_n, sample, ref
     output wire [23:0] dout   // sample copy, saturation, dac_bin, dac_therm
@@ -20,6 +21,18 @@ module loop_logic #(
   logic        saturated_high;
   logic        saturated_low;
   logic        sample_copy;
+  logic [7:0]  cycles;
+  logic        acquire;
+
+  // ACQUISITION
+  // Whole-LSB steps for the first cycles after reset, then tracking at the fractional gain.
+  always_ff @(posedge clk)
+    if (!rst_n)
+      cycles <= '0;
+    else if (enable && acquire)
+      cycles <= cycles + 8'd1;
+
+  assign acquire = (cycles < 8'(ACQUIRE_CYCLES));
 
   // INTEGRATOR
   // Reset loads the preset on the clock instead of clearing asynchronously, so the
@@ -31,6 +44,7 @@ module loop_logic #(
       .rst_n         (1'b1),
       .enable        (enable),
       .sample        (sample),
+      .acquire       (acquire),
       .gain_shift    (3'(GAIN_SHIFT)),
       .preset_load   (!rst_n),
       .preset_code   (10'(PRESET_CODE)),

@@ -7,6 +7,7 @@ module tracking_integrator_tb;
   logic        rst_n = 1'b0;
   logic        enable = 1'b0;
   logic        sample = 1'b0;
+  logic        acquire = 1'b0;
   logic [2:0]  gain_shift = 3'd0;
   logic        preset_load = 1'b0;
   logic [9:0]  preset_code = '0;
@@ -30,7 +31,7 @@ module tracking_integrator_tb;
   tracking_integrator #(
       .SAMPLE_RAISES_CODE(1'b0)
   ) dut_falling (
-      .clk, .rst_n, .enable, .sample, .gain_shift, .preset_load, .preset_code,
+      .clk, .rst_n, .enable, .sample, .acquire, .gain_shift, .preset_load, .preset_code,
       .code          (code_falling),
       .dac_therm     (),
       .dac_bin       (),
@@ -202,6 +203,19 @@ module tracking_integrator_tb;
     run(1, 1'b1);
     check(saturated_high, "the 1024th small step clamps");
     gain_shift = 3'd0;
+
+    // ACQUISITION
+    preset(300);
+    acquire = 1'b1;
+    run(5, 1'b1);
+    check(code == 305, "whole-LSB steps up while acquiring");
+    run(3, 1'b0);
+    check(code == 302, "whole-LSB steps down while acquiring");
+    acquire = 1'b0;
+    run(7, 1'b1);
+    check(code == 302, "fraction kept at one half after acquiring");
+    run(1, 1'b1);
+    check(code == 303, "tracking resumes from the acquired code");
 
     // POLARITY
     preset(512);

@@ -24,7 +24,7 @@ The early reference edge that loads the preset into the logic kept the normal 2 
 
 ## Flop null far from the injection's zero
 
-The injection bench put the flop's sign change 12.5 ps after the correction's zero, against a budget of 1.5 ps. In the closed loop the sample then read low at the lock point every cycle, so the integrator walked the code down one LSB every 16 cycles, and a hold window held a code step of about 1.1 ps at the output. FLOP_NULL_FIX
+The injection bench put the flop's sign change 12.5 ps after the correction's zero, against a budget of 1.5 ps. In the closed loop the sample then read low at the lock point every cycle, so the integrator walked the code down one LSB every 16 cycles, and a hold window held a code step of about 1.1 ps at the output. The flop's aperture on the running ring, whose pair the injection is already pulling together, comes later than on a static crossing. The inject branch now carries 56 fins of gate load at twice minimum length, which delays the pulse about 7 ps against the strobe. The injection bench then puts the flop's null 0.6 ps from the correction's zero at typical.
 
 ## XSPICE bridge thresholds counted clock edges twice
 
@@ -33,3 +33,43 @@ With a gap between the adc_bridge's low and high thresholds, a slow reference ed
 ## Missing co-simulation image hung ngspice
 
 When the compiled logic image was missing, d_cosim either hung or finished with its outputs stuck at zero and no error. Every bench now checks the log for the bridge's own messages and runs ngspice under a time-out.
+
+## Feedback divider counted 20 at N = 16
+
+The swallow input rises right after the clock edge and coupled onto a held latch node through a series device that could not conduct. The static ratio device now sits next to the latch node, in the fifth cell's gate too.
+
+## Feedback divider miscounted at ss with doubled wire load
+
+In cell 0 the three-high PMOS stack could not charge its latch node within the clock's low phase, so the cell divided by 3 every cycle (24 at N = 17). Cell 0's stacks and evaluate devices are now 2 fins, and the divider counts up to 13.5 GHz there.
+
+## Steps too small with a large step cap
+
+ngspice stopped with a time step too small whenever the step cap was 5 ps or more on this kit, even in runs at 3 GHz. Every bench caps the step at 2.5 ps or less.
+
+## Post-divider duty followed vddr
+
+With one vddr inverter ahead of a vdd inverter, the duty moved by about 4 % between vddr of 0.5 and 0.65 V and sat 2 % high at ss. The vdd inverter's trip point is fixed in vdd while its input is centred at vddr/2, and the odd number of inversions let the skews add. A second vddr stage makes the count even and sharpens the edges.
+
+## Output buffer too weak for 50 fF
+
+The buffer's duty moved 1.5 % at ss for a 2-fin change in its last stage, because its edges into 50 fF were slow. The last stage is now two 32/30-fin devices behind a 24/22-fin pre-driver.
+
+## Flop threshold followed its last decision
+
+The SR latch's NAND gates hung directly on the StrongARM's outputs, and their load depended on the latch state, which pulled the threshold by more than 3 mV towards the previous decision. Inverters on vddr now buffer both outputs.
+
+## Strobe as short as the injection pulse
+
+A 14 ps strobe precharged the StrongARM before it had decided, so even 20 mV inputs were lost. The strobe is now stretched by a self-timed release and stays high for 60 to 140 ps.
+
+## Floating plates in the width select
+
+Switched capacitors with floating plates made the operating point singular and gave the first pulse after a bit change the wrong width. The width loads are now gate capacitors whose source and drain sit on the inverted width bit, so no node floats.
+
+## NMOS flop pair made no decision at the lock crossing
+
+The lock crossing sits near 0.15 V, where an NMOS input pair is off. The StrongARM now has a PMOS input pair on vddr.
+
+## Injection switch driven too slowly
+
+4-fin drivers into the 48-fin switch gate shrank the narrowest pulse to 10 ps. The inject and strobe drivers are now 12 fins, with a 34-fin dummy gate on strobe to match the loads.
