@@ -18,6 +18,10 @@ AIM_ERROR = 25e-12
 SETTLED_PS = 1.0
 STEPS_PER_CYCLE = 100
 
+# The widest pulse: at width 1 the output moved about 1.05 ps for each LSB, so a single
+# code step in the hold window missed the 1.0 ps limit.
+WIDTH = 3
+
 # At the lock crossing (ring1 falling through ring2) a late ring still has ring1 above ring2
 # at the strobe, so a high sample must raise the code.
 SAMPLE_RAISES_CODE = 1
@@ -31,11 +35,11 @@ def loop(folder, steps_per_cycle=STEPS_PER_CYCLE, cycles=SETTLE_CYCLES + HOLD_CY
         spent = calibration["cpu"]
     band, code = calibration["band"], calibration["code"]
     start, period, cpu_pre = core.first_edge(folder, band, code, calibration["strobe_delay"],
-                                             error, steps_per_cycle, SAMPLE_RAISES_CODE)
+                                             error, steps_per_cycle, SAMPLE_RAISES_CODE, WIDTH)
     edges = [start + index * core.TREF for index in range(cycles)]
     stop = edges[-1] + 0.4e-9
     waves, cpu_loop = core.run_loop(folder, band, code, edges, stop, steps_per_cycle,
-                                    SAMPLE_RAISES_CODE)
+                                    SAMPLE_RAISES_CODE, width=WIDTH)
     return calibration, waves, edges, period, spent + cpu_pre + cpu_loop
 
 

@@ -19,8 +19,8 @@ def rows(path):
         return list(csv.DictReader(handle))
 
 
-def tuning(corner):
-    table = rows(RUNS / f"ring_{corner}" / "tuning.csv")
+def tuning(corner, path):
+    table = rows(path)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for code, style in (("0", "v-"), ("512", "o-"), ("1023", "^-")):
         points = sorted((int(row["band"]), float(row["ghz"])) for row in table
@@ -37,8 +37,8 @@ def tuning(corner):
     figure.savefig(PLOTS / "tuning_curves.png")
 
 
-def lock(corner):
-    table = rows(RUNS / f"loop_{corner}" / "lock.csv")
+def lock(corner, path):
+    table = rows(path)
     cycles = [int(row["cycle"]) for row in table]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 3.6), dpi=100, sharex=True)
     top.plot(cycles, [float(row["ring_delay_ps"]) for row in table], "o-", markersize=3)
@@ -54,10 +54,16 @@ def lock(corner):
 
 
 def main():
+    """Usage: plots.py [CORNER [TUNING_CSV LOCK_CSV]]; the files default to build/runs."""
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt_0p70v_25c"
+    if len(sys.argv) > 3:
+        tuning_csv, lock_csv = map(pathlib.Path, sys.argv[2:4])
+    else:
+        tuning_csv = RUNS / f"ring_{corner}" / "tuning.csv"
+        lock_csv = RUNS / f"loop_{corner}" / "lock.csv"
     PLOTS.mkdir(parents=True, exist_ok=True)
-    tuning(corner)
-    lock(corner)
+    tuning(corner, tuning_csv)
+    lock(corner, lock_csv)
     return 0
 
 

@@ -251,19 +251,21 @@ LOOP_VECTORS = ["v(ref)", "v(xcore.ring1)", "v(xcore.ring2)", "v(clk_out)", "v(s
 
 
 def run_loop(folder, band, code, timed_edges, stop, steps_per_cycle, sample_raises_code,
-             name="loop", gain_shift=0):
+             name="loop", gain_shift=0, width=1):
     cosim.compile(folder, preset_code=code, gain_shift=gain_shift,
                   sample_raises_code=sample_raises_code)
-    text = deck(name, loop_body(band, timed_edges), stop, LOOP_VECTORS, steps_per_cycle)
+    text = deck(name, loop_body(band, timed_edges, width=width), stop, LOOP_VECTORS,
+                steps_per_cycle)
     log, cpu = spice.run(text, folder, name, timeout=3 * 3600)
     cosim.check_log(log)
     return measure.read_waves(folder / "out.txt"), cpu
 
 
-def first_edge(folder, band, code, strobe_delay, error, steps_per_cycle, sample_raises_code):
+def first_edge(folder, band, code, strobe_delay, error, steps_per_cycle, sample_raises_code,
+               width=1):
     """Time of the first timed reference edge that meets the ring ERROR late at the strobe."""
     waves, cpu = run_loop(folder, band, code, [], PRE_RUN, steps_per_cycle, sample_raises_code,
-                          name="pre_run")
+                          name="pre_run", width=width)
     crossings = ring_crossings(waves)
     crossings = crossings[crossings > PRE_RUN - 0.6e-9]
     if len(crossings) < 3:

@@ -1,6 +1,6 @@
 .subckt pulse_generator ref inject_en width0 width1 inject strobe vdd vss
-.param inject_on=29.1 width_00=12.4 width_01=19.7 width_10=25.8 width_11=29.9 lead=4.6
-.param strobe_high=89 edge=4.5
+.param inject_on=32.4 width_00=10.9 width_01=18.6 width_10=24.6 width_11=29.3 lead=5.4
+.param strobe_high=94 edge=4.5
 
 * TIMER
 * The timer ramps at 1 mV/ps from the rising crossing of ref, and every edge below is a threshold on

@@ -29,7 +29,23 @@ Wenlix is an injection-locked clock multiplier for the port serializers of a net
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic simulations at tt_0p70v_25c (0.7 V, 25 °C), with no layout and no noise. The loop and ring figures come from `signoff run signoff/wenlix.toml`; the injection and pilot figures come from `make injection` and `make pilot`.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| hold error over 16 cycles, N = 32, divide by 1 | LOOP_HOLD | 1.0 ps or less | loop bench, transistors with the integrator in d_cosim |
+| ring cycles over 16 reference cycles, less 16 N | LOOP_COUNT | 0 | loop bench |
+| settling cycles from a 28.5 ps phase error | LOOP_SETTLE | | loop bench |
+| reference spur at 250 MHz (flop offset untrimmed, not at ±3 sigma) | LOOP_SPUR | -30 dBc at ±3 sigma of the flop offset | loop bench, noiseless |
+| fastest band at the top code | 10.72 GHz | 8.0 GHz or more | ring bench |
+| slowest band at code 0 | 2.59 GHz | 4.0 GHz or less | ring bench |
+| least band overlap | 56.9 % of a band step | 30 % or more | ring bench |
+| least frequency step at a DAC segment boundary, fastest band | 0.67 MHz | more than 0 | ring bench |
+| feedback divider miscount, N = 16 and 32 at the fastest and slowest settings | 0 | 0 | ring bench |
+| flop null against the injection's zero, N = 32 | 0.62 ps | 1.5 ps budget | injection bench |
+| injection correction slope, early and late side | 0.79 and 0.84 | 0.6 to 0.9 budget | injection bench |
+
+The ring bench stops at 12 of its 18 corner points (ss, ff at -40 °C, and the typical corner at -40 and 125 °C with nominal wire load), so every ring row stands in `signoff/pending`; the figures of the 6 points that ran are in that list. Rows of the model, the logic, the buffer and the power bench are not built yet and stand there too.
 
 Every figure above comes from a noiseless transient. No random jitter is given yet: it will come from the phase-domain model as an estimate.
 

@@ -36,9 +36,22 @@ All figures below are from schematic simulations in ngspice 45 with the ASAP7 BS
 
 The tracking integrator (rtl/tracking_integrator.sv) keeps a 22-bit level with 12 fractional bits and moves it by 2^-(4+gain_shift) LSB a reference cycle, so its gain is 1/16 LSB a cycle or less. Only the top 10 bits reach the DAC, decoded into thermometer and binary bits and registered. In the loop run it is compiled with Icarus and co-simulated in ngspice through d_cosim, with 10 ps on the co-simulation delay, 1 ps on the input bridges and 10 ps edges on the DAC bridges.
 
-## Results at the typical corner
+## Block figures
 
-RESULTS
+The closed-loop, ring and injection figures are in the README. The figures below come from the block decks (`make checks`) at tt_0p70v_25c, each block loaded by its next stage, with vddr held at 0.6 V where a block reads the ring.
+
+| block | figure | value |
+|---|---|---|
+| pulse_generator | inject pulse width, settings 00, 01, 10, 11 | 14.0, 20.5, 25.7, 31.7 ps |
+| pulse_generator | inject rising edge after ref | 29.7 ps |
+| sense_flop | least resolved input difference at a 0.3 V common mode | 30 µV |
+| sense_flop | clock to sample at the 0.15 V lock crossing | about 42 ps |
+| feedback_divider | miscount at N = 16, 24, 31, 32 from 3 to 12 GHz | 0 |
+| feedback_divider | supply power at 8 GHz, N = 32 | 15 µW |
+| post_divider and output_buffer | duty cycle at divide by 1, 8 GHz, 50 fF | 50.4 % |
+| output_buffer | supply power at 8 GHz into 50 fF | 0.26 mW |
+
+The pulse generator's widths were measured before the inject branch got its 56-fin trim load, which delays the whole pulse by about 7 ps against the strobe. The ring and header draw about 1.5 mA from vdd at 8 GHz in the ring bench, about 1 mW. The power row of the specification waits for its own bench.
 
 ## Loop start
 
@@ -46,7 +59,15 @@ The loop locks where ring1 falls through ring2. That crossing lies near a quarte
 
 ## Simulation step
 
-PILOT
+The step was chosen from a pilot of 5 reference cycles of the closed loop at each step cap (`make pilot`, tt_0p70v_25c). The delays are compared as their change from cycle to cycle, because each setting reaches the first edge with its own free-running phase.
+
+| steps a ring cycle | CPU minutes a reference cycle | free-running period | worst change against 200 steps |
+|---|---|---|---|
+| 50 | 0.37 | 125.09 ps | 1.20 ps |
+| 100 | 0.62 | 124.99 ps | 0.26 ps |
+| 200 | 1.20 | 124.96 ps | reference |
+
+Within 0.1 ps of the 200-step run, the pilot picks 200 steps, which would take about 35 CPU minutes a loop point. The loop bench runs at 100 steps (about 21 CPU minutes at typical), and that choice stays open in the pending list.
 
 ## Logic not built yet
 
