@@ -1,5 +1,5 @@
 .subckt pulse_generator ref inject_en width0 width1 inject strobe vdd vss
-.param inject_on=32.4 width_00=10.9 width_01=18.6 width_10=24.6 width_11=29.3 lead=5.4
+.param inject_on=32.4 width_00=10.9 width_01=18.8 width_10=24.6 width_11=32.0 lead=5.4
 .param strobe_high=94 edge=4.5
 
 * TIMER

@@ -29,14 +29,14 @@ Wenlix is an injection-locked clock multiplier for the port serializers of a net
 
 ## Results
 
-All figures are from schematic simulations at tt_0p70v_25c (0.7 V, 25 °C), with no layout and no noise. The loop and ring figures come from `signoff run signoff/wenlix.toml`; the injection and pilot figures come from `make injection` and `make pilot`.
+All figures are from schematic simulations at tt_0p70v_25c (0.7 V, 25 °C), with no layout and no noise. The ring figures come from `signoff run signoff/wenlix.toml`, the loop figures from `make loop` with the same bench, and the injection and pilot figures from `make injection` and `make pilot`. The loop runs with the widest injection pulse (setting 11); the injection bench was run at setting 01.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| hold error over 16 cycles, N = 32, divide by 1 | LOOP_HOLD | 1.0 ps or less | loop bench, transistors with the integrator in d_cosim |
-| ring cycles over 16 reference cycles, less 16 N | LOOP_COUNT | 0 | loop bench |
-| settling cycles from a 28.5 ps phase error | LOOP_SETTLE | | loop bench |
-| reference spur at 250 MHz (flop offset untrimmed, not at ±3 sigma) | LOOP_SPUR | -30 dBc at ±3 sigma of the flop offset | loop bench, noiseless |
+| hold error over 16 cycles, N = 32, divide by 1 | 0.92 ps | 1.0 ps or less | loop bench, transistors with the integrator in d_cosim |
+| ring cycles over 16 reference cycles, less 16 N | 0 | 0 | loop bench |
+| settling cycles from a 23.0 ps phase error | 7 | | loop bench |
+| reference spur at 250 MHz (flop offset untrimmed, not at ±3 sigma) | -31.4 dBc | -30 dBc at ±3 sigma of the flop offset | loop bench, noiseless |
 | fastest band at the top code | 10.72 GHz | 8.0 GHz or more | ring bench |
 | slowest band at code 0 | 2.59 GHz | 4.0 GHz or less | ring bench |
 | least band overlap | 56.9 % of a band step | 30 % or more | ring bench |

@@ -73,3 +73,11 @@ The lock crossing sits near 0.15 V, where an NMOS input pair is off. The StrongA
 ## Injection switch driven too slowly
 
 4-fin drivers into the 48-fin switch gate shrank the narrowest pulse to 10 ps. The inject and strobe drivers are now 12 fins, with a 34-fin dummy gate on strobe to match the loads.
+
+## One code step broke the hold at the middle pulse width
+
+With the pulse width at setting 01 the loop locked, but in a noiseless run the flop reads the same sign every cycle until the code crosses the balance point, so the code steps once in about every 16 cycles. Each step moved the output about 1.05 ps, and the hold window read 1.054 ps against 1.0 ps. The loop now runs at setting 11, the widest pulse, where the stronger correction leaves 0.92 ps for the same single step. The margin is thin, and a stronger switch or a finer LSB at 8 GHz is the next fix.
+
+## Acquisition before tracking
+
+Started from a preset a few LSB off the balance point, the integrator at 1/16 LSB a cycle was still walking the code through the hold window. The integrator now takes whole-LSB steps for its first 8 cycles after reset, as acquisition does in the plan, and tracks at the fractional gain after that.
