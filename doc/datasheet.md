@@ -55,7 +55,7 @@ The pulse generator's widths were measured before the inject branch got its 56-f
 
 ## Loop start
 
-The loop locks where ring1 falls through ring2. That crossing lies near a quarter of vddr, where the injection switch has the most gate drive, and there a late ring still shows ring1 above ring2 at the strobe, so a high sample raises the code. The loop bench measures the preset in three short runs with injection off (all bands near 8 GHz at mid code, five codes of the chosen band, then two codes 24 LSB apart around the interpolated code), and a pre-run of the closed-loop deck gives the ring's free-running phase, so that the first injected edge meets the ring at least 20 ps from its lock point. Where the first run starts closer, the bench repeats it, aiming from the lock point that the first run found.
+The loop locks where ring1 falls through ring2. That crossing lies near a quarter of vddr, where the injection switch has the most gate drive, and there a late ring still shows ring1 above ring2 at the strobe, so a high sample raises the code. The loop bench measures the preset in three short runs with injection off (all bands near 8 GHz at mid code, five codes of the chosen band, then two codes 24 LSB apart around the interpolated code), and a pre-run of the closed-loop deck gives the ring's free-running phase, so that the first injected edge meets the ring at least 20 ps from its lock point. Where the first run starts closer, the bench repeats it, aiming from the lock point that the first run found. The loop runs with the pulse width at setting 11 and the integrator's tracking gain at 1/16 LSB a cycle, after 8 cycles of whole-LSB acquisition.
 
 ## Simulation step
 
