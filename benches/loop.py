@@ -91,20 +91,10 @@ def figures(waves, edges, period, strobe_delay):
     }
 
 
-def main():
-    began = time.process_time()
-    params = spice.corner_params()
-    if params["offset_sigma"] != 0:
-        print(f"loop: offset_sigma = {params['offset_sigma']:g} needs the sampler's measured "
-              "offset spread, and the sampler bench is not built yet", file=sys.stderr)
-        return 1
-    folder = spice.run_folder("loop_" + params["corner"])
+def closed_loop(folder):
+    """The loop run with its figures, rerun once where it started too close to lock."""
     calibration, waves, edges, period, cpu = loop(folder)
     strobe_delay = calibration["strobe_delay"]
-    print(f"preset_band = {calibration['band']}")
-    print(f"preset_code = {calibration['code']}")
-    print(f"preset_lsb_mhz = {calibration['lsb_hz'] / 1e6:.4f}")
-    print(f"strobe_delay_ps = {strobe_delay * 1e12:.3f}")
     result = figures(waves, edges, period, strobe_delay)
 
     # The lock point's distance from the strobe is known only after a run. Where the first
@@ -119,6 +109,22 @@ def main():
     if result["initial_error_ps"] < MIN_ERROR_PS:
         raise measure.MeasurementError(
             f"initial phase error {result['initial_error_ps']:.1f} ps is under {MIN_ERROR_PS} ps")
+    return calibration, result, cpu
+
+
+def main():
+    began = time.process_time()
+    params = spice.corner_params()
+    if params["offset_sigma"] != 0:
+        print(f"loop: offset_sigma = {params['offset_sigma']:g} needs the sampler's measured "
+              "offset spread, and the sampler bench is not built yet", file=sys.stderr)
+        return 1
+    folder = spice.run_folder("loop_" + params["corner"])
+    calibration, result, cpu = closed_loop(folder)
+    print(f"preset_band = {calibration['band']}")
+    print(f"preset_code = {calibration['code']}")
+    print(f"preset_lsb_mhz = {calibration['lsb_hz'] / 1e6:.4f}")
+    print(f"strobe_delay_ps = {calibration['strobe_delay'] * 1e12:.3f}")
     with open(folder / "lock.csv", "w") as table:
         table.write("cycle,ring_delay_ps,code\n")
         for cycle, (delay, code) in enumerate(zip(result["ring_delay_ps"],

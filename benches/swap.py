@@ -25,23 +25,6 @@ def behavioural_set(step):
     return [cell for cell in spice.CELLS if cell not in ORDER[:step]]
 
 
-def locked_loop(folder):
-    """The closed loop as the loop bench runs it, rerun once if it started too close to lock."""
-    calibration, waves, edges, period, _ = loop.loop(folder)
-    strobe_delay = calibration["strobe_delay"]
-    result = loop.figures(waves, edges, period, strobe_delay)
-    if result["initial_error_ps"] < loop.MIN_ERROR_PS:
-        lock_offset = np.mean(result["ring_delay_ps"][-loop.HOLD_CYCLES:]) * 1e-12 - strobe_delay
-        calibration, waves, edges, period, _ = loop.loop(
-            folder, error=loop.AIM_ERROR + lock_offset, calibration=calibration)
-        result = loop.figures(waves, edges, period, strobe_delay)
-    if result["initial_error_ps"] < loop.MIN_ERROR_PS:
-        raise measure.MeasurementError(
-            f"initial phase error {result['initial_error_ps']:.1f} ps is under "
-            f"{loop.MIN_ERROR_PS} ps")
-    return calibration, result
-
-
 def cpu_seconds():
     """CPU time of this process and of every ngspice and iverilog run it waited for."""
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -55,7 +38,7 @@ def run_step(step):
     began = cpu_seconds()
     row = {"step": step, "cells": cells, "folder": folder}
     try:
-        calibration, result = locked_loop(folder)
+        calibration, result, _ = loop.closed_loop(folder)
     except (measure.MeasurementError, spice.SimulationError, cosim.CompileError) as error:
         row.update(locked=False, reason=str(error).splitlines()[0],
                    cpu_minutes=(cpu_seconds() - began) / 60)
