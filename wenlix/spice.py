@@ -80,8 +80,9 @@ def cells_netlist():
 
 
 def run_folder(name):
-    """The signoff run folder, or build/NAME outside signoff."""
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / name))
+    """The signoff run folder, or NAME under WENLIX_RUNS (default build/runs) outside signoff."""
+    runs = pathlib.Path(os.environ.get("WENLIX_RUNS", ROOT / "build" / "runs"))
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", runs / name))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
     return folder
