@@ -1,0 +1,19 @@
+import subprocess
+import sys
+
+from wenlix import cpu
+
+
+def test_spent_minutes_grows_with_a_child():
+    before = cpu.spent_minutes()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    assert cpu.spent_minutes() > before
+
+
+def test_report_printed_when_the_bench_fails():
+    script = ("from wenlix import cpu\ncpu.report_at_exit()\n"
+              "raise SystemExit(3)\n")
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
+                            cwd=str(cpu.__file__).rsplit("/wenlix/", 1)[0])
+    assert result.returncode == 3
+    assert result.stdout.strip().startswith("cpu_minutes = ")
