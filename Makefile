@@ -8,6 +8,7 @@ all: loop
 
 include mk/logic.mk
 include mk/swap.mk
+include mk/harness.mk
 
 # SET-UP
 setup: tools

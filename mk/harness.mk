@@ -1,0 +1,21 @@
+# HARNESS
+HARNESS_BUILD := build/harness
+HARNESS_RTL ?= $(wildcard rtl/*.sv)
+HARNESS_CXX := harness/main.cpp harness/bench.cpp
+HARNESS_HEADERS := harness/bench.h harness/register_port.h
+HARNESS_CFLAGS = -O2 -std=c++17 -fvisibility=hidden -I$(CURDIR)/harness $(shell $(PYTHON) -m pybind11 --includes)
+HARNESS_LDFLAGS = $(shell $(PYTHON)-config --ldflags --embed)
+
+.PHONY: harness
+
+harness: $(HARNESS_BUILD)/wenlix_harness
+
+# Lint belongs to the logic's own targets, so Verilator warnings do not stop this build.
+$(HARNESS_BUILD)/wenlix_harness: $(HARNESS_RTL) $(HARNESS_CXX) $(HARNESS_HEADERS)
+	@$(PYTHON) -m pybind11 --includes >/dev/null || { echo "missing pybind11 (pip install pybind11)" >&2; exit 1; }
+	mkdir -p $(HARNESS_BUILD)
+	verilator --cc --exe --build -j 1 -O2 -Wno-fatal --top-module wenlix_control \
+	  --Mdir $(HARNESS_BUILD)/obj -o ../wenlix_harness \
+	  -CFLAGS "$(HARNESS_CFLAGS)" -LDFLAGS "$(HARNESS_LDFLAGS)" \
+	  -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
+	  $(HARNESS_RTL) $(addprefix $(CURDIR)/,$(HARNESS_CXX))

@@ -1,0 +1,615 @@
+import collections
+import copy
+import json
+import math
+import pathlib
+
+LOCK_LIMIT_S = 5e-6
+RING_COUNT_WINDOW = 128  # reference cycles
+OFF_HARMONIC_GRACE = 2 * RING_COUNT_WINDOW + 16  # a detector sees a change within two windows
+POST_CODES = {1: 0, 2: 1, 4: 2}
+ENABLE = 1
+RESTART = 2
+HOLD_TRACKING = 16
+
+# REGISTERS
+CONTROL, RATIO, BAND_OVERRIDE, DAC_OVERRIDE, TRACK, STATUS, BAND, DAC, COUNT = range(9)
+CAUSES = {0: "none", 1: "range", 2: "timeout", 3: "reference"}
+
+# STATUS.state values of the start-up sequencer
+STATE = {"idle": 0, "band_search": 1, "dac_search": 2, "beat_search": 3, "crossing_wait": 4,
+         "acquire": 5, "track": 6, "failed": 7}
+
+Check = collections.namedtuple("Check", "name passed detail")
+
+
+def load_params(path):
+    """Plant parameters from the JSON file PATH; a missing or garbled file raises."""
+    text = pathlib.Path(path).read_text()
+    try:
+        params = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: not JSON ({error})") from error
+    if not isinstance(params, dict) or "band_hz" not in params or "fref_hz" not in params:
+        raise ValueError(f"{path}: not a plant parameter object")
+    return params
+
+
+def ratio_word(n, post, width=3):
+    return n | post << 6 | width << 8
+
+
+def fail_cause(status):
+    return (status >> 8) & 3
+
+
+def scaled(params, factor):
+    """PARAMS with every band's frequencies multiplied by FACTOR."""
+    params = copy.deepcopy(params)
+    params["band_hz"] = [[frequency * factor for frequency in row] for row in params["band_hz"]]
+    return params
+
+
+def table_frequency(params, band, code):
+    """Band frequency at CODE, linear between the measured codes."""
+    codes, row = params["codes"], params["band_hz"][band]
+    for low, high, f_low, f_high in zip(codes, codes[1:], row, row[1:]):
+        if code <= high:
+            return f_low + (f_high - f_low) * (code - low) / (high - low)
+    return row[-1]
+
+
+class Case:
+    """One logic-bench case: a script over the bench, with watches that run every cycle."""
+
+    limit_cycles = 2500
+
+    def __init__(self, ratio, post, seed, cycles=0):
+        self.ratio = ratio
+        self.post = post
+        self.seed = seed
+        self.cycles = cycles
+        self.checks = []
+        self.lock_s = None
+
+    def plant_params(self, params):
+        self.params = params
+        return params
+
+    def run(self, bench):
+        self.bench = bench
+        self.ring_history = collections.deque(maxlen=RING_COUNT_WINDOW + 1)
+        self.off_harmonic = []
+        self.off_cycles = 0
+        self.first_pulses = []
+        self.pulse_pending = False
+        self.was_injecting = False
+        bench.add_watch(self.watch)
+        bench.reset()
+        self.body()
+        if bench.cycle < self.cycles:
+            bench.step(self.cycles - bench.cycle)
+        self.common_checks()
+        return {"checks": self.checks, "lock_s": self.lock_s}
+
+    def body(self):
+        raise NotImplementedError
+
+    # WATCHES
+    def watch(self):
+        bench = self.bench
+        plant = bench.plant
+        if not bench.reference_running:
+            self.ring_history.clear()
+            return
+        self.ring_history.append(plant.ring_cycles)
+        if self.pulse_pending:
+            self.first_pulses.append((bench.time_s, plant.phase_error_s, 1 / plant.frequency_hz))
+            self.pulse_pending = False
+        if bench.inject_en and not self.was_injecting:
+            self.pulse_pending = True
+        self.was_injecting = bool(bench.inject_en)
+        self.off_cycles = 0 if not bench.locked else self.off_cycles
+        if bench.locked and len(self.ring_history) > RING_COUNT_WINDOW:
+            turns = self.ring_history[-1] - self.ring_history[0]
+            if abs(turns - bench.ratio * RING_COUNT_WINDOW) > 2:
+                self.off_cycles += 1
+            else:
+                self.off_cycles = 0
+            if self.off_cycles > OFF_HARMONIC_GRACE:
+                self.off_harmonic.append((bench.time_s, turns / RING_COUNT_WINDOW))
+
+    def common_checks(self):
+        if self.off_harmonic:
+            time_s, harmonic = self.off_harmonic[0]
+            self.check("lock_on_harmonic", False,
+                       f"locked with the ring at {harmonic:.2f} reference periods a divider "
+                       f"period at {time_s * 1e6:.2f} us")
+        else:
+            self.check("lock_on_harmonic", True, "never locked away from N")
+        wrong = [(time_s, error, period) for time_s, error, period in self.first_pulses
+                 if not self.params["crossing_low_ps"] * 1e-12 - period / 12
+                 <= error <= self.params["crossing_high_ps"] * 1e-12 + period / 12]
+        if wrong:
+            time_s, error, period = wrong[0]
+            self.check("injection_at_wanted_crossing", False,
+                       f"{len(wrong)} of {len(self.first_pulses)} injection starts away from the "
+                       f"wanted crossing, first at {time_s * 1e6:.2f} us with "
+                       f"{error * 1e12:.1f} ps of a {period * 1e12:.1f} ps period")
+        else:
+            self.check("injection_at_wanted_crossing", True,
+                       f"{len(self.first_pulses)} injection starts, each at the wanted crossing")
+
+    # STEPS
+    def check(self, name, passed, detail):
+        self.checks.append(Check(name, bool(passed), detail))
+
+    def enable(self, ratio=None, post=None):
+        """Write RATIO and set enable; returns the time of the enabling write."""
+        ratio = self.ratio if ratio is None else ratio
+        post = self.post if post is None else post
+        self.bench.write(RATIO, ratio_word(ratio, post))
+        self.bench.write(CONTROL, ENABLE)
+        return self.bench.time_s
+
+    def wait(self, condition, cycles):
+        """Step until CONDITION holds, at most CYCLES; the time it first held, or None."""
+        for _ in range(cycles):
+            if condition():
+                return self.bench.time_s
+            self.bench.step()
+        return self.bench.time_s if condition() else None
+
+    def wait_lock(self, start_s, name="lock_time", limit_s=LOCK_LIMIT_S, margin=2.0):
+        """Wait for locked, check the time against LIMIT_S, and return it (None if never)."""
+        bench = self.bench
+        cycles = int(math.ceil(margin * limit_s * bench.reference_hz))
+        when = self.wait(lambda: bench.locked, cycles)
+        if when is None:
+            self.check(name, False, f"no lock within {margin * limit_s * 1e6:.1f} us, "
+                       f"state {bench.state}, cause {CAUSES[fail_cause(bench.status)]}")
+            return None
+        elapsed = when - start_s
+        self.check(name, elapsed <= limit_s,
+                   f"{elapsed * 1e6:.2f} us against {limit_s * 1e6:.1f} us")
+        return elapsed
+
+    def hold(self, cycles, name="holds"):
+        """Check that locked and out_enable stay high for CYCLES."""
+        bench = self.bench
+        dropped = self.wait(lambda: not (bench.locked and bench.out_enable), cycles)
+        self.check(name, dropped is None,
+                   f"locked and out_enable high for {cycles} cycles" if dropped is None else
+                   f"dropped after {(dropped * bench.reference_hz):.0f} cycles, "
+                   f"state {bench.state}")
+
+    def ring_harmonic(self, cycles=RING_COUNT_WINDOW):
+        """Ring cycles a reference period over the next CYCLES."""
+        start = self.bench.plant.ring_cycles
+        self.bench.step(cycles)
+        return (self.bench.plant.ring_cycles - start) / cycles
+
+    def check_harmonic(self, ratio, name="ring_at_n"):
+        harmonic = self.ring_harmonic()
+        self.check(name, abs(harmonic - ratio) <= 2 / RING_COUNT_WINDOW,
+                   f"{harmonic:.3f} ring cycles a reference period, N = {ratio}")
+
+    def wait_cause(self, start_s, cause, limit_s=LOCK_LIMIT_S, name="fail_cause"):
+        bench = self.bench
+        cycles = int(math.ceil(2 * limit_s * bench.reference_hz))
+        when = self.wait(lambda: fail_cause(bench.status) != 0, cycles)
+        if when is None:
+            self.check(name, False, f"no fail cause within {2 * limit_s * 1e6:.1f} us, "
+                       f"state {bench.state}")
+            return
+        found = fail_cause(bench.status)
+        self.check(name, found == cause and when - start_s <= limit_s,
+                   f"{CAUSES[found]} after {(when - start_s) * 1e6:.2f} us, "
+                   f"{CAUSES[cause]} wanted within {limit_s * 1e6:.1f} us")
+
+    def restart(self):
+        self.bench.write(CONTROL, ENABLE | RESTART)
+        return self.bench.time_s
+
+    def relock_elsewhere(self, ratio):
+        """Nothing hung: a new N and a restart still lock."""
+        bench = self.bench
+        bench.write(RATIO, ratio_word(ratio, self.post))
+        start = self.restart()
+        self.wait_lock(start, name="relock_after_failure")
+
+
+# LOCK FROM ENABLE AND CHANGES
+
+class LockFromEnable(Case):
+    def body(self):
+        start = self.enable()
+        self.lock_s = self.wait_lock(start)
+        if self.lock_s is None:
+            return
+        self.check_harmonic(self.ratio)
+        self.hold(1000)
+        status = self.bench.read(STATUS)
+        self.check("status_locked", status & 0x10 and not status & 0x40 and not fail_cause(status),
+                   f"STATUS 0x{status:04x}")
+        bench = self.bench
+        self.check("outputs", bench.ratio == self.ratio and bench.post_sel == self.post,
+                   f"ratio {bench.ratio}, post_sel {bench.post_sel}")
+        error = bench.plant.phase_error_s
+        period = 1 / bench.plant.frequency_hz
+        self.check("locked_phase", abs(error) < period / 8,
+                   f"{error * 1e12:.2f} ps from the wanted crossing")
+
+
+class RatioChange(Case):
+    def body(self):
+        bench = self.bench
+        if self.wait_lock(self.enable(), name="first_lock") is None:
+            return
+        new = 24 if self.ratio == 32 else 32
+        gated = []
+        bench.add_watch(lambda: gated.append(bool(bench.out_enable and not bench.locked)))
+        bench.write(RATIO, ratio_word(new, self.post))
+        start = bench.time_s
+        restarted = self.wait(lambda: not bench.locked, 16)
+        self.check("relock_started", restarted is not None, "locked cleared after the change of N")
+        self.lock_s = self.wait_lock(start)
+        if self.lock_s is None:
+            return
+        self.check("output_gated", not any(gated), "out_enable low whenever locked is low")
+        self.check_harmonic(new)
+        self.hold(500)
+
+
+class PostChange(Case):
+    def body(self):
+        bench = self.bench
+        if self.wait_lock(self.enable(), name="first_lock") is None:
+            return
+        bench.step(200)
+        new = 2 if self.post != 2 else 1
+        band, code, state = bench.band, bench.code, bench.state
+        trail = []
+        bench.add_watch(lambda: trail.append((bench.out_enable, bench.locked, bench.post_sel)))
+        bench.write(RATIO, ratio_word(self.ratio, new))
+        start = bench.time_s
+        bench.step(64)
+        low = [index for index, (enabled, _, _) in enumerate(trail) if not enabled]
+        self.check("output_gated_4", len(low) == 4 and low == list(range(low[0], low[0] + 4)),
+                   f"out_enable low for {len(low)} cycles")
+        self.check("no_relock", all(locked for _, locked, _ in trail) and bench.state == state,
+                   f"locked held, state {state} then {bench.state}")
+        self.check("post_sel", bench.post_sel == new, f"post_sel {bench.post_sel}, {new} written")
+        self.check("codes_kept", bench.band == band and abs(bench.code - code) <= 8,
+                   f"band {band} to {bench.band}, code {code} to {bench.code}")
+        if low:
+            self.lock_s = (low[-1] + 1) / bench.reference_hz
+        self.check_harmonic(self.ratio)
+
+
+# CALIBRATION FAILURES
+
+class OutOfRange(Case):
+    """A target outside band coverage: above it at N = 32, below it at N = 16."""
+
+    def plant_params(self, params):
+        fastest = max(row[-1] for row in params["band_hz"])
+        slowest = min(row[0] for row in params["band_hz"])
+        target = self.ratio * params["fref_hz"]
+        if self.ratio >= 24:
+            factor = 0.85 * target / fastest
+            self.retry = 16
+        else:
+            factor = 1.15 * target / slowest
+            self.retry = 32
+        self.params = scaled(params, factor)
+        return self.params
+
+    def body(self):
+        bench = self.bench
+        locked = []
+        bench.add_watch(lambda: locked.append(bench.locked))
+        self.wait_cause(self.enable(), 1)
+        self.check("never_locked", not any(locked), "locked stayed low")
+        self.check("no_injection", not self.first_pulses, "inject_en stayed low")
+        self.check("registers_respond", bench.read(BAND) == bench.band, f"BAND reads {bench.band}")
+        self.relock_elsewhere(self.retry)
+
+
+class RailGuard(Case):
+    """The fastest setting just above or just below an 8 GHz target at N = 32."""
+
+    def __init__(self, top_hz, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.top_hz = top_hz
+
+    def plant_params(self, params):
+        fastest = max(row[-1] for row in params["band_hz"])
+        self.params = scaled(params, self.top_hz / fastest)
+        return self.params
+
+    def body(self):
+        bench = self.bench
+        target = self.ratio * bench.reference_hz
+        start = self.enable()
+        if self.top_hz > target:
+            self.lock_s = self.wait_lock(start)
+            if self.lock_s is not None:
+                self.hold(4000)
+                self.check("no_fail_cause", fail_cause(bench.status) == 0,
+                           f"cause {CAUSES[fail_cause(bench.status)]}")
+        else:
+            locked = []
+            bench.add_watch(lambda: locked.append(bench.locked))
+            self.wait_cause(start, 1)
+            self.check("never_locked", not any(locked), "locked stayed low")
+            self.relock_elsewhere(16)
+
+
+# REFERENCE STOP
+
+class ReferenceStop(Case):
+    """Locked, the reference stops for 1 us and returns at eight phases across a ring period."""
+
+    stop_s = 1e-6
+    phases = 8
+
+    def body(self):
+        bench = self.bench
+        if self.wait_lock(self.enable(), name="first_lock") is None:
+            return
+        states = []
+        bench.add_watch(lambda: states.append(bench.state))
+        worst = 0.0
+        for phase in range(self.phases):
+            bench.step(300)
+            period = 1 / bench.plant.frequency_hz
+            bench.stop_reference()
+            stop = bench.time_s
+            cleared = self.wait(lambda: not (bench.locked or bench.inject_en or bench.out_enable)
+                                and bench.fault, int(self.stop_s * bench.reference_hz))
+            self.check(f"stop_{phase}_cleared", cleared is not None and cleared - stop <= 0.25e-6,
+                       "locked, inject_en and out_enable low and fault set "
+                       + (f"{(cleared - stop) * 1e9:.0f} ns after the stop" if cleared is not None
+                          else "never while stopped"))
+            remaining = stop + self.stop_s - bench.time_s
+            if remaining > 0:
+                bench.step(int(round(remaining * bench.reference_hz)))
+            held = not (bench.locked or bench.inject_en or bench.out_enable)
+            bench.start_reference(period * phase / self.phases)
+            start = bench.time_s
+            states.clear()
+            elapsed = self.wait_lock(start, name=f"stop_{phase}_relock")
+            self.check(f"stop_{phase}_held_off", held, "outputs stayed cleared while stopped")
+            seen = set(states)
+            self.check(f"stop_{phase}_path",
+                       STATE["beat_search"] in seen and STATE["crossing_wait"] in seen,
+                       f"states after the return: {sorted(seen)}")
+            if elapsed is None:
+                continue
+            worst = max(worst, elapsed)
+            self.check_harmonic(self.ratio, name=f"stop_{phase}_ring_at_n")
+        self.lock_s = worst
+
+
+# BEAT SEARCH
+
+class BeatOffset(Case):
+    """The ring moved OFFSET_HZ from N fref when the beat search starts, with ring noise."""
+
+    def __init__(self, offset_hz, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.offset_hz = offset_hz
+        self.moved = None
+
+    def body(self):
+        bench = self.bench
+        start = self.enable()
+
+        def move():
+            if self.moved is None and bench.state == STATE["beat_search"]:
+                ring = bench.plant.frequency_hz
+                bench.set_reference_hz((ring - self.offset_hz) / self.ratio)
+                self.moved = (bench.time_s, ring)
+
+        injection = []
+
+        def first_injection():
+            if bench.inject_en and not injection:
+                injection.append(bench.plant.frequency_hz - self.ratio * bench.reference_hz)
+
+        bench.add_watch(move)
+        bench.add_watch(first_injection)
+        self.lock_s = self.wait_lock(start)
+        self.check("offset_applied", self.moved is not None,
+                   "reference moved at the start of the beat search" if self.moved else
+                   "the beat search never started")
+        if injection:
+            self.check("injection_near_n", abs(injection[0]) <= 10e6,
+                       f"injection on {injection[0] / 1e6:+.1f} MHz from N fref")
+        if self.lock_s is not None:
+            self.check_harmonic(self.ratio)
+
+
+# SECOND REVIEW CASES
+
+class HarmonicTrap(Case):
+    """N = 16 with a band at 4.15 GHz at mid code, where 16-cycle windows alias to 17 fref."""
+
+    def plant_params(self, params):
+        target = 4.15e9
+        nearest = min(range(16), key=lambda band: abs(table_frequency(params, band, 512) - target))
+        self.params = scaled(params, target / table_frequency(params, nearest, 512))
+        return self.params
+
+    def body(self):
+        start = self.enable()
+        self.lock_s = self.wait_lock(start)
+        if self.lock_s is not None:
+            self.check_harmonic(self.ratio)
+            self.hold(500)
+
+
+class Restarts(Case):
+    """Lock from enable, then from restarts, each from a new ring phase."""
+
+    restarts = 4
+
+    def body(self):
+        bench = self.bench
+        start = self.enable()
+        worst = 0.0
+        for attempt in range(self.restarts + 1):
+            elapsed = self.wait_lock(start, name=f"lock_{attempt}")
+            if elapsed is None:
+                break
+            worst = max(worst, elapsed)
+            error = bench.plant.phase_error_s
+            period = 1 / bench.plant.frequency_hz
+            self.check(f"lock_{attempt}_phase", abs(error) < period / 8,
+                       f"{error * 1e12:.2f} ps from the wanted crossing")
+            self.check_harmonic(self.ratio, name=f"lock_{attempt}_ring_at_n")
+            bench.write(CONTROL, 0)
+            bench.step(8)
+            start = self.enable()
+        self.lock_s = worst
+
+
+class WrongCrossing(Restarts):
+    """Weak injection (slope scaled to 0.6), where capture at the other crossing escapes slowly."""
+
+    def plant_params(self, params):
+        params = copy.deepcopy(params)
+        injection = params["injection"]
+        errors, corrections = injection["error_ps"], injection["correction_ps"]
+        near = sorted(zip(errors, corrections), key=lambda point: abs(point[0]))[:4]
+        slope = -sum(e * c for e, c in near) / max(sum(e * e for e, _ in near), 1e-9)
+        if slope > 0.6:
+            injection["correction_ps"] = [c * 0.6 / slope for c in corrections]
+        self.params = params
+        return params
+
+
+class GoodCode(Restarts):
+    """Ring random walk of 1.5 ps a reference cycle, which once made the beat check reject a good code."""
+
+    def plant_params(self, params):
+        params = copy.deepcopy(params)
+        params["ring_walk_ps"] = max(params["ring_walk_ps"], 1.5)
+        self.params = params
+        return params
+
+
+class BandGapStep(Case):
+    """The target stepped by 0.2 % toward the nearer rail until the band moves, then two steps on."""
+
+    step = 0.002
+    limit_steps = 60
+
+    def body(self):
+        bench = self.bench
+        if self.wait_lock(self.enable(), name="first_lock") is None:
+            return
+        bench.step(300)
+        band = bench.band
+        direction = 1 if bench.code >= 512 else -1
+        failed, taken, after = [], 0, None
+        while taken < self.limit_steps and (after is None or after < 2):
+            taken += 1
+            bench.set_reference_hz(bench.reference_hz * (1 + direction * self.step))
+            start = bench.time_s
+            if self.wait(lambda: not bench.locked, 300) is not None:
+                if self.wait(lambda: bench.locked, int(LOCK_LIMIT_S * bench.reference_hz)) is None:
+                    failed.append(f"step {taken}: no relock within 5 us")
+                    break
+            held = self.wait(lambda: not bench.locked, 256)
+            if held is not None:
+                failed.append(f"step {taken}: lost lock again after {(held - start) * 1e6:.2f} us")
+            if bench.band != band:
+                after = 0 if after is None else after + 1
+        self.check("band_moved", bench.band != band,
+                   f"band {band} to {bench.band} after {taken} steps of {self.step:.1%}")
+        self.check("each_step_locks", not failed, "; ".join(failed) or f"{taken} steps, each locked")
+        self.check_harmonic(self.ratio)
+
+
+class FalseLock(Case):
+    """Locked, tracking held, then the reference moved so the ring beats or sits at a half harmonic."""
+
+    def __init__(self, harmonic_offset, beat_hz, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.harmonic_offset = harmonic_offset
+        self.beat_hz = beat_hz
+
+    def body(self):
+        bench = self.bench
+        if self.wait_lock(self.enable(), name="first_lock") is None:
+            return
+        bench.step(300)
+        bench.write(CONTROL, ENABLE | HOLD_TRACKING)
+        ring = bench.plant.frequency_hz
+        bench.set_reference_hz((ring - self.beat_hz) / (self.ratio + self.harmonic_offset))
+        start = bench.time_s
+        dropped = self.wait(lambda: not bench.locked, 3 * RING_COUNT_WINDOW)
+        self.check("lock_cleared", dropped is not None,
+                   "locked cleared" + (f" after {(dropped - start) * 1e6:.2f} us"
+                                       if dropped is not None else " never"))
+        relocked = self.wait(lambda: bench.locked, 2000)
+        self.check("no_false_lock", relocked is None,
+                   "locked stayed low for 2000 cycles" if relocked is None else
+                   f"locked again after {(relocked - start) * 1e6:.2f} us")
+
+
+# CASE TABLE
+
+def _beat_cases():
+    cases = {}
+    for size in (45, 64, 95, 126.5):
+        for sign in (1, -1):
+            name = f"beat_offset_{'+' if sign > 0 else '-'}{size:g}"
+            cases[name] = (lambda offset: lambda *args: BeatOffset(offset, *args))(sign * size * 1e6)
+    return cases
+
+
+CASES = {
+    "lock_from_enable": LockFromEnable,
+    "ratio_change": RatioChange,
+    "post_change": PostChange,
+    "out_of_range": OutOfRange,
+    "reference_stop": ReferenceStop,
+    "harmonic_trap": HarmonicTrap,
+    "wrong_crossing": WrongCrossing,
+    "good_code": GoodCode,
+    "band_gap_step": BandGapStep,
+    "beat_50mhz": lambda *args: FalseLock(0.0, 50e6, *args),
+    "half_harmonic": lambda *args: FalseLock(0.5, 0.0, *args),
+    "rail_guard_8005": lambda *args: RailGuard(8.005e9, *args),
+    "rail_guard_7960": lambda *args: RailGuard(7.96e9, *args),
+    **_beat_cases(),
+}
+
+# Every run of the logic bench: case, N, post-divider, seed.
+BENCH_RUNS = (
+    [("lock_from_enable", n, 1, 1) for n in (16, 24, 32)]
+    + [("ratio_change", 32, 1, 2), ("post_change", 32, 1, 3),
+       ("out_of_range", 32, 1, 4), ("out_of_range", 16, 1, 5),
+       ("reference_stop", 16, 1, 6)]
+    + [(name, n, 1, 7) for name in _beat_cases() for n in (16, 32)]
+    + [("harmonic_trap", 16, 1, 8), ("wrong_crossing", 16, 1, 9),
+       ("good_code", 32, 1, 10), ("good_code", 16, 1, 11), ("band_gap_step", 32, 1, 12),
+       ("beat_50mhz", 32, 1, 13), ("half_harmonic", 32, 1, 14),
+       ("rail_guard_8005", 32, 1, 15), ("rail_guard_7960", 32, 1, 16)])
+
+
+def case(name, ratio, post, seed, cycles=0):
+    if name not in CASES:
+        raise KeyError(f"no case named {name!r}; cases: {', '.join(sorted(CASES))}")
+    if not 16 <= ratio <= 32:
+        raise ValueError(f"N = {ratio} is outside 16 to 32")
+    if post not in POST_CODES:
+        raise ValueError(f"post-divider {post} is not 1, 2 or 4")
+    return CASES[name](ratio, POST_CODES[post], seed, cycles)
+
+
+def run_name(name, ratio, post):
+    return f"{name}_n{ratio}" + (f"_post{post}" if post != 1 else "")
