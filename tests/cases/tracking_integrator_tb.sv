@@ -11,8 +11,10 @@ module tracking_integrator_tb;
   logic [2:0]  gain_shift = 3'd0;
   logic        preset_load = 1'b0;
   logic [9:0]  preset_code = '0;
+  logic signed [5:0] offset = '0;
 
   logic [9:0]  code;
+  logic [9:0]  dac_code;
   logic [14:0] dac_therm;
   logic [5:0]  dac_bin;
   logic        saturated_high;
@@ -31,8 +33,9 @@ module tracking_integrator_tb;
   tracking_integrator #(
       .SAMPLE_RAISES_CODE(1'b0)
   ) dut_falling (
-      .clk, .rst_n, .enable, .sample, .acquire, .gain_shift, .preset_load, .preset_code,
+      .clk, .rst_n, .enable, .sample, .acquire, .gain_shift, .preset_load, .preset_code, .offset,
       .code          (code_falling),
+      .dac_code      (),
       .dac_therm     (),
       .dac_bin       (),
       .saturated_high(),

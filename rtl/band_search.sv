@@ -1,0 +1,453 @@
+// Band, DAC and beat searches with injection off, from divider counts and flop signs.
+module band_search #(
+    parameter int SETTLE = 4,
+    parameter int BEAT_REPEATS = 3
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [5:0] ratio_n,
+    input  logic [2:0] edges,
+    input  logic       sample,
+
+    // COMMANDS
+    input  logic       start_band,
+    input  logic       start_dac,
+    input  logic       start_beat,   // from the DAC search's result
+    input  logic       start_check,  // beat check at check_code
+    input  logic [9:0] check_code,
+    input  logic       abort,
+    input  logic       band_load,
+    input  logic [3:0] band_value,
+
+    // RESULTS
+    output logic [3:0] band,
+    output logic [9:0] code,
+    output logic       busy,
+    output logic       done,         // one cycle, with result
+    output logic [2:0] result
+);
+
+  localparam logic [2:0] PASS = 3'd0;
+  localparam logic [2:0] RANGE = 3'd1;
+  localparam logic [2:0] FASTER = 3'd2;   // move to the next faster band
+  localparam logic [2:0] SLOWER = 3'd3;
+  localparam logic [2:0] TIMEOUT = 3'd4;
+
+  localparam logic [9:0] MID_CODE = 10'd512;
+  localparam logic [6:0] USABLE_BEAT = 7'd2;     // 2 changes in 64 cycles, about 4 MHz
+  localparam logic [6:0] FILTER_LIMIT = 7'd8;
+  localparam logic [9:0] DIRECTION_SPAN = 10'd16;
+
+  typedef enum logic [3:0] {
+    IDLE,
+    BAND_STEP,
+    BAND_EXTRA,
+    DAC_STEP,
+    COVERAGE,
+    BEAT_A,
+    BEAT_B,
+    DIRECTION,
+    DIVIDE,
+    BEAT_C
+  } step_t;
+
+  step_t       step;
+  logic        restart_window;
+  logic [6:0]  timer;
+  logic [6:0]  window;        // cycles in this window
+  logic [9:0]  edge_count;
+  logic [6:0]  raw_changes;
+  logic [6:0]  filtered_changes;
+  logic        sample_last;
+  logic        filtered_sign;
+  logic [1:0]  disagree;
+
+  // ---------------------------------------------------------------------------
+  // WINDOW
+
+  logic        counting;
+  logic        window_end;
+  logic [9:0]  edge_next;
+  logic [6:0]  raw_next;
+  logic [6:0]  filtered_next;
+  logic        flip;
+  logic [6:0]  beat_next;
+
+  assign counting = (timer >= 7'(SETTLE));
+  assign window_end = counting && (timer - 7'(SETTLE) == window - 7'd1);
+  assign edge_next = edge_count + 10'(edges);
+  assign raw_next = raw_changes + 7'(sample != sample_last);
+  assign flip = (sample != filtered_sign) && (disagree == 2'd2);
+  assign filtered_next = filtered_changes + 7'(flip);
+
+  // Quick reversals are noise only while the beat is slow; a fast beat reverses every cycle or two.
+  assign beat_next = (raw_next > FILTER_LIMIT) ? raw_next : filtered_next;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      timer            <= '0;
+      edge_count       <= '0;
+      raw_changes      <= '0;
+      filtered_changes <= '0;
+      sample_last      <= 1'b0;
+      filtered_sign    <= 1'b0;
+      disagree         <= '0;
+    end else begin
+      sample_last <= sample;
+      if (step == IDLE || step == DIRECTION || step == DIVIDE || window_end || restart_window) begin
+        timer            <= '0;
+        edge_count       <= '0;
+        raw_changes      <= '0;
+        filtered_changes <= '0;
+        disagree         <= '0;
+        filtered_sign    <= sample;
+      end else if (!counting) begin
+        timer         <= timer + 7'd1;
+        filtered_sign <= sample;
+      end else begin
+        timer            <= timer + 7'd1;
+        edge_count       <= edge_next;
+        raw_changes      <= raw_next;
+        filtered_changes <= filtered_next;
+        if (sample == filtered_sign)
+          disagree <= '0;
+        else if (flip) begin
+          disagree      <= '0;
+          filtered_sign <= sample;
+        end else
+          disagree <= disagree + 2'd1;
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // TARGETS
+
+  logic [9:0] target;          // count expected from the window at N times the reference
+  logic [9:0] count_64;        // this window's count scaled to 64 cycles
+  logic [5:0] slope_floor;     // least credible beat change over 16 LSB
+
+  assign target = (window == 7'd16) ? 10'(ratio_n) : {2'b00, ratio_n, 2'b00};
+  assign count_64 = (window == 7'd16) ? {edge_next[7:0], 2'b00} : edge_next;
+  assign slope_floor = 6'(({2'b00, ratio_n} * 8'd3) >> 4);
+
+  // ---------------------------------------------------------------------------
+  // SEARCH STATE
+
+  logic [3:0]  trial_bit;
+  logic [3:0]  band_kept;
+  logic [9:0]  count_kept;
+  logic [9:0]  count_dropped;
+  logic        have_kept;
+  logic        have_dropped;
+  logic [4:0]  dac_kept;
+  logic [2:0]  dac_bit;
+  logic [9:0]  beat_start;
+  logic [9:0]  code_first;
+  logic [6:0]  beat_first;
+  logic [6:0]  beat_second;
+  logic [9:0]  code_lower;
+  logic [6:0]  beat_lower;
+  logic [6:0]  beat_upper;
+  logic [11:0] numerator;
+  logic [7:0]  denominator;
+  logic [11:0] quotient;
+  logic [7:0]  remainder;
+  logic [3:0]  divide_count;
+  logic [10:0] base;
+  logic        downward;
+  logic        railed;
+  logic [1:0]  repeats;
+
+  logic [3:0]  band_trial;
+  logic [9:0]  code_second;
+  logic [6:0]  beat_small;
+  logic [7:0]  beat_total;
+  logic [6:0]  beat_difference;
+  logic [8:0]  remainder_shifted;
+  logic signed [12:0] chosen;
+  logic        band_keep;
+  logic [3:0]  band_final;
+  logic [9:0]  kept_next;
+  logic [9:0]  dropped_next;
+  logic [9:0]  target_64;
+
+  assign band_trial = band_kept | trial_bit;
+  assign code_second = (code_first > 10'd1007) ? code_first - DIRECTION_SPAN : code_first + DIRECTION_SPAN;
+  assign beat_small = (beat_upper < beat_lower) ? beat_upper : beat_lower;
+  assign beat_total = 8'(beat_lower) + 8'(beat_upper);
+  assign beat_difference = (beat_upper < beat_lower) ? beat_lower - beat_upper : beat_upper - beat_lower;
+  assign remainder_shifted = {remainder, numerator[11]};
+  assign chosen = downward ? 13'(base) - 13'(quotient) : 13'(base) + 13'(quotient);
+  // Final band from this window's decision
+  assign target_64 = {2'b00, ratio_n, 2'b00};
+  assign band_keep = (edge_next >= target);
+  assign band_final = band_keep ? band_trial : band_kept;
+  assign kept_next = band_keep ? count_64 : count_kept;
+  assign dropped_next = band_keep ? count_dropped : count_64;
+
+  // Pair of codes in order, lower first
+  always_comb begin
+    if (code_second < code_first) begin
+      code_lower = code_second;
+      beat_lower = beat_second;
+      beat_upper = beat_first;
+    end else begin
+      code_lower = code_first;
+      beat_lower = beat_first;
+      beat_upper = beat_second;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      step           <= IDLE;
+      window         <= 7'd64;
+      band           <= '0;
+      code           <= MID_CODE;
+      done           <= 1'b0;
+      result         <= PASS;
+      restart_window <= 1'b0;
+      trial_bit      <= '0;
+      band_kept      <= '0;
+      count_kept     <= '0;
+      count_dropped  <= '0;
+      have_kept      <= 1'b0;
+      have_dropped   <= 1'b0;
+      dac_kept       <= '0;
+      dac_bit        <= '0;
+      beat_start     <= MID_CODE;
+      code_first     <= MID_CODE;
+      beat_first     <= '0;
+      beat_second    <= '0;
+      numerator      <= '0;
+      denominator    <= '0;
+      quotient       <= '0;
+      remainder      <= '0;
+      divide_count   <= '0;
+      base           <= '0;
+      downward       <= 1'b0;
+      railed         <= 1'b0;
+      repeats        <= '0;
+    end else begin
+      done           <= 1'b0;
+      restart_window <= 1'b0;
+
+      if (band_load)
+        band <= band_value;
+
+      if (abort) begin
+        step <= IDLE;
+      end else if (start_band) begin
+        step           <= BAND_STEP;
+        window         <= 7'd16;
+        restart_window <= 1'b1;
+        trial_bit      <= 4'b1000;
+        band_kept      <= '0;
+        band           <= 4'b1000;
+        code           <= MID_CODE;
+        have_kept      <= 1'b0;
+        have_dropped   <= 1'b0;
+      end else if (start_dac) begin
+        step           <= DAC_STEP;
+        window         <= 7'd64;
+        restart_window <= 1'b1;
+        dac_kept       <= '0;
+        dac_bit        <= 3'd4;
+        code           <= 10'd512;
+      end else if (start_beat) begin
+        step           <= BEAT_A;
+        window         <= 7'd64;
+        restart_window <= 1'b1;
+        code_first     <= beat_start;
+        code           <= beat_start;
+        repeats        <= '0;
+        railed         <= 1'b0;
+      end else if (start_check) begin
+        step           <= BEAT_C;
+        window         <= 7'd64;
+        restart_window <= 1'b1;
+        code           <= check_code;
+        repeats        <= '0;
+        railed         <= 1'b0;
+      end else begin
+        case (step)
+
+          // BAND SEARCH
+          // A band is kept when it is still fast enough, so the search ends on the slowest
+          // such band and the next band holds the stored count of its last dropped trial.
+          BAND_STEP: if (window_end) begin
+            count_kept    <= kept_next;
+            count_dropped <= dropped_next;
+            have_kept     <= have_kept || band_keep;
+            have_dropped  <= have_dropped || !band_keep;
+            band_kept     <= band_final;
+            if (trial_bit != 4'b0001) begin
+              trial_bit <= trial_bit >> 1;
+              band      <= band_final | (trial_bit >> 1);
+              if (trial_bit == 4'b0010)
+                window <= 7'd64;
+            end else if (!(have_kept || band_keep)) begin
+              step <= BAND_EXTRA;
+              band <= 4'd0;
+            end else begin
+              step   <= IDLE;
+              done   <= 1'b1;
+              result <= PASS;
+              if (have_dropped || !band_keep)
+                band <= (kept_next - target_64 <= target_64 - dropped_next) ? band_final : band_final + 4'd1;
+              else
+                band <= band_final;
+            end
+          end
+
+          // Band 0 is the only band that the four trials never measure.
+          BAND_EXTRA: if (window_end) begin
+            step   <= IDLE;
+            done   <= 1'b1;
+            result <= PASS;
+            if (edge_next >= target && (edge_next - target) > (target - count_dropped))
+              band <= 4'd1;
+            else
+              band <= 4'd0;
+          end
+
+          // DAC SEARCH
+          DAC_STEP: if (window_end) begin
+            if (edge_next <= target)
+              dac_kept <= dac_kept | (5'd1 << dac_bit);
+            if (dac_bit == 3'd0) begin
+              if ((dac_kept | 5'd1) == 5'h1f && edge_next <= target) begin
+                step <= COVERAGE;
+                code <= 10'd1023;
+              end else if (dac_kept == 5'h00 && edge_next > target) begin
+                step <= COVERAGE;
+                code <= 10'd0;
+              end else begin
+                step       <= IDLE;
+                done       <= 1'b1;
+                result     <= PASS;
+                beat_start <= {dac_kept | 5'(edge_next <= target), 5'd0} + 10'd32;
+              end
+            end else begin
+              dac_bit <= dac_bit - 3'd1;
+              code    <= {dac_kept | 5'(edge_next <= target) << dac_bit | 5'd1 << (dac_bit - 3'd1), 5'd0};
+            end
+          end
+
+          // Coverage of a rail code, with no margin beyond the count's own resolution.
+          COVERAGE: if (window_end) begin
+            step       <= IDLE;
+            done       <= 1'b1;
+            beat_start <= (code == 10'd0) ? 10'd32 : 10'd1023;
+            if (code != 10'd0 && edge_next + 10'd1 < target)
+              result <= (band == 4'd0) ? RANGE : FASTER;
+            else if (code == 10'd0 && edge_next > target + 10'd1)
+              result <= (band == 4'd15) ? RANGE : SLOWER;
+            else
+              result <= PASS;
+          end
+
+          // BEAT SEARCH
+          BEAT_A: if (window_end) begin
+            beat_first <= beat_next;
+            step       <= BEAT_B;
+            code       <= code_second;
+          end
+
+          BEAT_B: if (window_end) begin
+            beat_second <= beat_next;
+            step        <= DIRECTION;
+          end
+
+          // Beats on one side of the target differ by the slope over 16 LSB; beats that
+          // straddle it add up to that slope, and their difference is small.
+          DIRECTION: begin
+            step         <= DIVIDE;
+            divide_count <= '0;
+            quotient     <= '0;
+            remainder    <= '0;
+            if (beat_small <= USABLE_BEAT) begin
+              base        <= 11'(beat_upper < beat_lower ? code_lower + DIRECTION_SPAN : code_lower);
+              numerator   <= '0;
+              denominator <= 8'd1;
+              downward    <= 1'b0;
+            end else if (beat_difference >= 7'(slope_floor) && beat_upper < beat_lower) begin
+              base        <= 11'(code_lower + DIRECTION_SPAN);
+              numerator   <= {1'b0, beat_upper, 4'd0} + 12'(beat_difference >> 1);
+              denominator <= 8'(beat_difference);
+              downward    <= 1'b0;
+            end else if (beat_difference >= 7'(slope_floor) && beat_lower < beat_upper) begin
+              base        <= 11'(code_lower);
+              numerator   <= {1'b0, beat_lower, 4'd0} + 12'(beat_difference >> 1);
+              denominator <= 8'(beat_difference);
+              downward    <= 1'b1;
+            end else begin
+              base        <= 11'(code_lower);
+              numerator   <= {1'b0, beat_lower, 4'd0} + 12'(beat_total >> 1);
+              denominator <= 8'(beat_total);
+              downward    <= 1'b0;
+            end
+          end
+
+          // Restoring division, one quotient bit a cycle
+          DIVIDE: begin
+            divide_count <= divide_count + 4'd1;
+            numerator    <= numerator << 1;
+            if (remainder_shifted >= {1'b0, denominator}) begin
+              remainder <= 8'(remainder_shifted - {1'b0, denominator});
+              quotient  <= {quotient[10:0], 1'b1};
+            end else begin
+              remainder <= remainder_shifted[7:0];
+              quotient  <= {quotient[10:0], 1'b0};
+            end
+            if (divide_count == 4'd12) begin
+              step           <= BEAT_C;
+              restart_window <= 1'b1;
+              quotient       <= quotient;
+              railed         <= chosen < 0 || chosen > 13'sd1023;
+              if (chosen < 0)
+                code <= 10'd0;
+              else if (chosen > 13'sd1023)
+                code <= 10'd1023;
+              else
+                code <= chosen[9:0];
+            end
+          end
+
+          // A failed check repeats the search from the checked code, whose window serves
+          // as the first of the new pair.
+          BEAT_C: if (window_end) begin
+            if (beat_next <= USABLE_BEAT) begin
+              step   <= IDLE;
+              done   <= 1'b1;
+              result <= PASS;
+            end else if (railed) begin
+              step   <= IDLE;
+              done   <= 1'b1;
+              if (code == 10'd1023)
+                result <= (band == 4'd0) ? RANGE : FASTER;
+              else
+                result <= (band == 4'd15) ? RANGE : SLOWER;
+            end else if (repeats == 2'(BEAT_REPEATS)) begin
+              step   <= IDLE;
+              done   <= 1'b1;
+              result <= TIMEOUT;
+            end else begin
+              repeats    <= repeats + 2'd1;
+              code_first <= code;
+              beat_first <= beat_next;
+              step       <= BEAT_B;
+              code       <= (code > 10'd1007) ? code - DIRECTION_SPAN : code + DIRECTION_SPAN;
+            end
+          end
+
+          default: step <= IDLE;
+        endcase
+      end
+    end
+  end
+
+  assign busy = (step != IDLE);
+
+endmodule

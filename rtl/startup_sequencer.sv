@@ -1,0 +1,408 @@
+// Start-up, relock and failure sequence of the loop.
+module startup_sequencer #(
+    parameter int CROSSING_TIMEOUT = 512,
+    parameter int ACQUIRE_TIMEOUT = 128,
+    parameter int LOCK_TIMEOUT = 2048,
+    parameter int RAIL_CYCLES = 256
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+
+    // REGISTERS
+    input  logic              enable,
+    input  logic              restart,
+    input  logic              band_override,
+    input  logic              dac_override,
+    input  logic              hold_tracking,
+    input  logic [5:0]        ratio_n,
+    input  logic [1:0]        post_div,
+    input  logic              ratio_n_changed,
+    input  logic              post_div_changed,
+    input  logic [3:0]        override_band,
+    output logic [3:0]        state,
+    output logic [1:0]        fail_cause,
+    output logic              lost_set,
+
+    // FLOPS
+    input  logic              sample,
+    input  logic              crossing,
+
+    // SEARCHES
+    input  logic              search_done,
+    input  logic [2:0]        search_result,
+    input  logic [3:0]        band,
+    output logic              start_band,
+    output logic              start_dac,
+    output logic              start_beat,
+    output logic              start_check,
+    output logic              search_abort,
+    output logic              band_load,
+    output logic [3:0]        band_value,
+
+    // INTEGRATOR
+    input  logic              saturated_high,
+    input  logic              saturated_low,
+    output logic              integrate,
+    output logic              acquire,
+    output logic signed [5:0] offset,
+
+    // LOCK DETECTOR
+    input  logic              window_done,
+    input  logic              count_ok,
+    input  logic              sum_ok,
+    input  logic              stopped_seen,
+    output logic              lock_active,
+
+    // CORE
+    output logic              dac_enable,
+    output logic              inject_en,
+    output logic [5:0]        ratio,
+    output logic [1:0]        post_sel,
+    output logic              out_enable,
+    output logic              locked,
+    output logic              fault
+);
+
+  localparam logic [3:0] IDLE = 4'd0;
+  localparam logic [3:0] BAND = 4'd1;
+  localparam logic [3:0] DAC = 4'd2;
+  localparam logic [3:0] BEAT = 4'd3;
+  localparam logic [3:0] CROSSING = 4'd4;
+  localparam logic [3:0] ACQUIRE = 4'd5;
+  localparam logic [3:0] TRACK = 4'd6;
+  localparam logic [3:0] LOCKED = 4'd7;
+  localparam logic [3:0] FAILED = 4'd15;
+
+  localparam logic [2:0] PASS = 3'd0;
+  localparam logic [2:0] RANGE = 3'd1;
+  localparam logic [2:0] FASTER = 3'd2;
+  localparam logic [2:0] SLOWER = 3'd3;
+
+  localparam logic [1:0] CAUSE_NONE = 2'd0;
+  localparam logic [1:0] CAUSE_RANGE = 2'd1;
+  localparam logic [1:0] CAUSE_TIMEOUT = 2'd2;
+  localparam logic [1:0] CAUSE_REFERENCE = 2'd3;
+
+  localparam logic signed [5:0] WAIT_OFFSET = 6'sd12;  // LSB, keeps the phase moving
+  localparam logic [1:0] RELOCK_LIMIT = 2'd2;
+  localparam logic [11:0] CAPTURE_CYCLES = 12'd4;        // pulses before the first step
+
+  logic        output_on;     // output released by a flagged lock
+  logic        divide_by_16;
+  logic [11:0] timer;
+  logic [8:0]  rail_cycles;
+  logic [2:0]  gate_cycles;
+  logic [1:0]  relocks;
+  logic        moved_faster;
+  logic        moved_slower;
+  logic        stopped_last;
+  logic        sample_last;
+
+  logic        stop_event;
+  logic        start_event;
+  logic        tracking;
+  logic        rail_push;
+  logic        move_faster;
+  logic        move_blocked;
+
+  assign stop_event = stopped_seen && !stopped_last;
+  assign start_event = enable && (state == IDLE || restart || ratio_n_changed);
+  assign tracking = (state == TRACK || state == LOCKED);
+  assign rail_push = (saturated_high && sample) || (saturated_low && !sample);
+
+  // BAND MOVES
+  // A move back towards a band already left would repeat a search, so it fails instead.
+  always_comb begin
+    move_faster = 1'b0;
+    if (state == DAC || state == BEAT)
+      move_faster = (search_result == FASTER);
+    else if (tracking)
+      move_faster = saturated_high;
+  end
+
+  assign move_blocked = band_override
+                        || (move_faster && (moved_slower || band == 4'd0))
+                        || (!move_faster && (moved_faster || band == 4'd15));
+
+  // INTEGRATOR CONTROL
+  // The first pulses capture the phase, and the signs they give are not yet a frequency error.
+  assign integrate = ((state == ACQUIRE && timer >= CAPTURE_CYCLES) || tracking)
+                     && !hold_tracking && !dac_override;
+  assign acquire = (state == ACQUIRE);
+  assign lock_active = tracking;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state         <= IDLE;
+      fail_cause    <= CAUSE_NONE;
+      lost_set      <= 1'b0;
+      start_band    <= 1'b0;
+      start_dac     <= 1'b0;
+      start_beat    <= 1'b0;
+      start_check   <= 1'b0;
+      search_abort  <= 1'b0;
+      band_load     <= 1'b0;
+      band_value    <= '0;
+      offset        <= '0;
+      dac_enable    <= 1'b0;
+      inject_en     <= 1'b0;
+      ratio         <= 6'd32;
+      post_sel      <= 2'b00;
+      out_enable    <= 1'b0;
+      locked        <= 1'b0;
+      fault         <= 1'b0;
+      output_on     <= 1'b0;
+      divide_by_16  <= 1'b0;
+      timer         <= '0;
+      rail_cycles   <= '0;
+      gate_cycles   <= '0;
+      relocks       <= '0;
+      moved_faster  <= 1'b0;
+      moved_slower  <= 1'b0;
+      stopped_last  <= 1'b0;
+      sample_last   <= 1'b0;
+    end else begin
+      lost_set      <= 1'b0;
+      start_band    <= 1'b0;
+      start_dac     <= 1'b0;
+      start_beat    <= 1'b0;
+      start_check   <= 1'b0;
+      search_abort  <= 1'b0;
+      band_load     <= 1'b0;
+      stopped_last  <= stopped_seen;
+      sample_last   <= sample;
+      timer         <= (timer == '1) ? timer : timer + 12'd1;
+
+      // ---------------------------------------------------------------------
+      // DISABLED
+      if (!enable) begin
+        if (state != IDLE)
+          search_abort <= 1'b1;
+        state        <= IDLE;
+        fail_cause   <= CAUSE_NONE;
+        fault        <= 1'b0;
+        dac_enable   <= 1'b0;
+        inject_en    <= 1'b0;
+        output_on    <= 1'b0;
+        locked       <= 1'b0;
+        offset       <= '0;
+        divide_by_16 <= 1'b0;
+
+      // ---------------------------------------------------------------------
+      // REFERENCE RETURNED AFTER A STOP
+      // The watchdog has already gated the core asynchronously; here the registers
+      // follow, and the loop relocks through a beat check at the stored code.
+      end else if (stop_event && state != IDLE && state != FAILED) begin
+        fault      <= 1'b1;
+        fail_cause <= CAUSE_REFERENCE;
+        lost_set   <= locked;
+        locked     <= 1'b0;
+        inject_en  <= 1'b0;
+        output_on  <= 1'b0;
+        offset     <= '0;
+        timer      <= '0;
+        if (state == BAND || state == DAC || state == BEAT) begin
+          state        <= BAND;
+          start_band   <= 1'b1;
+          divide_by_16 <= 1'b1;
+        end else if (dac_override) begin
+          state <= CROSSING;
+        end else begin
+          state       <= BEAT;
+          start_check <= 1'b1;
+        end
+
+      // ---------------------------------------------------------------------
+      // START OR RESTART
+      end else if (start_event) begin
+        fail_cause   <= CAUSE_NONE;
+        fault        <= 1'b0;
+        dac_enable   <= 1'b1;
+        inject_en    <= 1'b0;
+        output_on    <= 1'b0;
+        locked       <= 1'b0;
+        offset       <= '0;
+        divide_by_16 <= 1'b1;
+        relocks      <= '0;
+        moved_faster <= 1'b0;
+        moved_slower <= 1'b0;
+        timer        <= '0;
+        if (!band_override) begin
+          state      <= BAND;
+          start_band <= 1'b1;
+        end else begin
+          band_load  <= 1'b1;
+          band_value <= override_band;
+          if (dac_override) begin
+            state        <= CROSSING;
+          end else begin
+            state     <= DAC;
+            start_dac <= 1'b1;
+          end
+        end
+
+      // ---------------------------------------------------------------------
+      // SEQUENCE
+      end else begin
+        case (state)
+
+          BAND: if (search_done) begin
+            timer <= '0;
+            if (dac_override) begin
+              state <= CROSSING;
+            end else begin
+              state     <= DAC;
+              start_dac <= 1'b1;
+            end
+          end
+
+          DAC, BEAT: if (search_done) begin
+            timer <= '0;
+            if (search_result == PASS) begin
+              if (state == DAC) begin
+                state      <= BEAT;
+                start_beat <= 1'b1;
+              end else begin
+                state <= CROSSING;
+              end
+            end else if (search_result == RANGE
+                         || ((search_result == FASTER || search_result == SLOWER) && move_blocked)) begin
+              state      <= FAILED;
+              fault      <= 1'b1;
+              fail_cause <= CAUSE_RANGE;
+            end else if (search_result == FASTER || search_result == SLOWER) begin
+              state        <= DAC;
+              start_dac    <= 1'b1;
+              divide_by_16 <= 1'b1;
+              band_load    <= 1'b1;
+              band_value   <= move_faster ? band - 4'd1 : band + 4'd1;
+              moved_faster <= moved_faster || move_faster;
+              moved_slower <= moved_slower || !move_faster;
+            end else begin
+              state      <= FAILED;
+              fault      <= 1'b1;
+              fail_cause <= CAUSE_TIMEOUT;
+            end
+          end
+
+          // Injection starts on a strobe that sees the ring up to T/6 late of the wanted
+          // crossing (crossing and sample both high), whichever way the phase drifts, so the
+          // first pulse never lands near the T/3 edge of the crossing flop's window.
+          // The offset changes sign every 128 cycles in case it cancels the beat.
+          CROSSING: begin
+            offset <= timer[7] ? -WAIT_OFFSET : WAIT_OFFSET;
+            if (crossing && sample && timer > 12'd2) begin
+              state        <= (hold_tracking || dac_override) ? TRACK : ACQUIRE;
+              timer        <= '0;
+              offset       <= '0;
+              inject_en    <= 1'b1;
+              divide_by_16 <= 1'b0;
+            end else if (timer == 12'(CROSSING_TIMEOUT - 1)) begin
+              state      <= FAILED;
+              fault      <= 1'b1;
+              fail_cause <= CAUSE_TIMEOUT;
+              offset     <= '0;
+            end
+          end
+
+          ACQUIRE: begin
+            if (timer > CAPTURE_CYCLES && sample != sample_last) begin
+              state <= TRACK;
+              timer <= '0;
+            end else if (timer == 12'(ACQUIRE_TIMEOUT - 1)) begin
+              state      <= FAILED;
+              fault      <= 1'b1;
+              fail_cause <= CAUSE_TIMEOUT;
+              inject_en  <= 1'b0;
+            end
+          end
+
+          TRACK, LOCKED: begin
+            if (rail_cycles == 9'(RAIL_CYCLES - 1)) begin
+              timer     <= '0;
+              lost_set  <= locked;
+              locked    <= 1'b0;
+              inject_en <= 1'b0;
+              output_on <= 1'b0;
+              if (move_blocked) begin
+                state      <= FAILED;
+                fault      <= 1'b1;
+                fail_cause <= CAUSE_RANGE;
+              end else begin
+                state        <= DAC;
+                start_dac    <= 1'b1;
+                divide_by_16 <= 1'b1;
+                band_load    <= 1'b1;
+                band_value   <= move_faster ? band - 4'd1 : band + 4'd1;
+                moved_faster <= moved_faster || move_faster;
+                moved_slower <= moved_slower || !move_faster;
+              end
+            end else if (window_done && count_ok && sum_ok) begin
+              state     <= LOCKED;
+              locked    <= 1'b1;
+              output_on <= 1'b1;
+              relocks   <= '0;
+              if (fail_cause == CAUSE_REFERENCE) begin
+                fault      <= 1'b0;
+                fail_cause <= CAUSE_NONE;
+              end
+            end else if (window_done && !count_ok) begin
+              // A wrong count means a slip or a wrong harmonic, so the loop relocks.
+              timer     <= '0;
+              lost_set  <= locked;
+              locked    <= 1'b0;
+              inject_en <= 1'b0;
+              output_on <= 1'b0;
+              if (relocks == RELOCK_LIMIT) begin
+                state      <= FAILED;
+                fault      <= 1'b1;
+                fail_cause <= CAUSE_TIMEOUT;
+              end else begin
+                relocks     <= relocks + 2'd1;
+                state       <= dac_override ? CROSSING : BEAT;
+                start_check <= !dac_override;
+              end
+            end else if (window_done) begin
+              state    <= TRACK;
+              lost_set <= locked;
+              locked   <= 1'b0;
+            end else if (state == TRACK && !output_on && timer == 12'(LOCK_TIMEOUT - 1)) begin
+              state      <= FAILED;
+              fault      <= 1'b1;
+              fail_cause <= CAUSE_TIMEOUT;
+              inject_en  <= 1'b0;
+            end
+          end
+
+          FAILED: begin
+            inject_en <= 1'b0;
+            output_on <= 1'b0;
+            locked    <= 1'b0;
+          end
+
+          default: state <= IDLE;
+        endcase
+      end
+
+      // ---------------------------------------------------------------------
+      // RAIL GUARD
+      if (tracking && integrate && rail_push)
+        rail_cycles <= (rail_cycles == 9'(RAIL_CYCLES - 1)) ? '0 : rail_cycles + 9'd1;
+      else
+        rail_cycles <= '0;
+
+      // ---------------------------------------------------------------------
+      // RATIO AND POST-DIVIDER
+      // A post-divider change under a live output is gated for 4 cycles around the switch.
+      ratio <= divide_by_16 ? 6'd16 : ratio_n;
+      if (post_div_changed && out_enable)
+        gate_cycles <= 3'd4;
+      else if (gate_cycles != 3'd0)
+        gate_cycles <= gate_cycles - 3'd1;
+      if ((!out_enable && gate_cycles == 3'd0) || gate_cycles == 3'd3)
+        post_sel <= post_div;
+      out_enable <= output_on && !(post_div_changed && out_enable) && gate_cycles <= 3'd1;
+    end
+  end
+
+endmodule

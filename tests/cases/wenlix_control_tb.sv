@@ -1,0 +1,217 @@
+// Self-checking testbench of the sequencer's basic path around a simple ring model.
+`timescale 1ps / 1ps
+
+module wenlix_control_tb;
+
+  localparam int PERIOD = 4000;
+  localparam real FREF = 250.0e6;
+  localparam real BAND_STEP = 1.09;
+  localparam real SPAN = 0.16;                 // DAC span over the whole code range
+  localparam real SLOPE = 0.8;                 // injection slope at the wanted crossing
+
+  logic        clk = 1'b0;
+  logic        rst_n;
+  logic        div_clk = 1'b0;
+  logic        sample = 1'b0;
+  logic        crossing = 1'b0;
+  logic [3:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic        reg_write = 1'b0;
+  logic [15:0] reg_rdata;
+  logic [3:0]  band;
+  logic [14:0] dac_therm;
+  logic [5:0]  dac_bin;
+  logic        dac_enable;
+  logic        inject_en;
+  logic [1:0]  pulse_width;
+  logic [5:0]  ratio;
+  logic [1:0]  post_sel;
+  logic        out_enable;
+  logic        locked;
+  logic        fault;
+
+  wenlix_control dut (.*);
+
+  // RING MODEL
+  real   scale = 1.0;        // corner factor on every band
+  real   phase = 0.0;        // ring cycles
+  real   frequency;
+  real   error;
+  int    cycle = 0;
+  int    errors = 0;
+  bit    reference_running = 1'b1;
+  int    code;
+
+  function automatic real ring_frequency(input logic [3:0] b, input int c);
+    return scale * 10.0e9 / (BAND_STEP ** b) * (1.0 + SPAN * (c - 512) / 1024.0);
+  endfunction
+
+  function automatic real wrap(input real x);
+    return x - $floor(x + 0.5);
+  endfunction
+
+  task automatic divider_pulse(input int delay);
+    #(delay);
+    div_clk = 1'b1;
+    #100;
+    div_clk = 1'b0;
+  endtask
+
+  real phase_before;
+  int  edges;
+
+  always @(posedge clk) begin
+    code = 64 * $countones(dac_therm) + dac_bin;
+    frequency = dac_enable ? ring_frequency(band, code) : 0.0;
+    phase_before = phase;
+    phase = phase + frequency / FREF;
+
+    // Strobe at the edge, then the pulse
+    error = wrap(phase);
+    sample <= (error < 0.0);
+    crossing <= (error >= -1.0 / 6.0 && error <= 1.0 / 3.0);
+    if (inject_en) begin
+      if (error > -0.35 && error < 0.35)
+        phase = phase - SLOPE * error;
+      else
+        phase = phase + 0.4 * wrap(error - 0.5);
+    end
+
+    edges = int'($floor(phase / ratio)) - int'($floor(phase_before / ratio));
+    if (edges > 0)
+      fork
+        divider_pulse(PERIOD / (edges + 1));
+        if (edges > 1) divider_pulse(2 * PERIOD / (edges + 1));
+        if (edges > 2) divider_pulse(3 * PERIOD / (edges + 1));
+      join_none
+    cycle++;
+  end
+
+  always begin
+    #(PERIOD / 2);
+    if (reference_running)
+      clk = !clk;
+    else if (dac_enable) begin
+      // Free-running divider while the reference is away
+      div_clk = 1'b1;
+      #(PERIOD / 4);
+      div_clk = 1'b0;
+      #(PERIOD / 4);
+    end
+  end
+
+  // REGISTER ACCESS
+  task automatic write(input int address, input int data);
+    @(negedge clk);
+    reg_addr = 4'(address);
+    reg_wdata = 16'(data);
+    reg_write = 1'b1;
+    @(negedge clk);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read(input int address, output int data);
+    @(negedge clk);
+    reg_addr = 4'(address);
+    #1;
+    data = reg_rdata;
+  endtask
+
+  task automatic check(input bit condition, input string what);
+    if (!condition) begin
+      errors++;
+      $display("FAIL at cycle %0d: %s", cycle, what);
+    end
+  endtask
+
+  // Cycles from now to the lock flag, or limit
+  task automatic wait_lock(input int limit, output int cycles);
+    int start;
+    start = cycle;
+    while (!locked && cycle - start < limit)
+      @(posedge clk);
+    cycles = cycle - start;
+  endtask
+
+  // STATE TRACE
+  logic [3:0] state_last = '0;
+  always @(negedge clk)
+    if (dut.state != state_last) begin
+      $display("cycle %0d state %0d band %0d code %0d ratio %0d inject %b", cycle, dut.state,
+               band, 64 * $countones(dac_therm) + dac_bin, ratio, inject_en);
+      state_last = dut.state;
+    end
+
+  int cycles;
+  int status;
+  real offset_hz;
+
+  initial begin
+    // An edge on rst_n, so the divider domain resets with its clock stopped
+    rst_n = 1'b1;
+    #1 rst_n = 1'b0;
+    repeat (5) @(posedge clk);
+    rst_n = 1'b1;
+    repeat (5) @(posedge clk);
+    check(!dac_enable && !out_enable && !inject_en, "reset leaves the ring stopped");
+
+    // LOCK AT N = 32
+    write(1, 32 | (3 << 8));
+    write(0, 1);
+    wait_lock(1250, cycles);
+    $display("lock at N = 32 after %0d cycles", cycles);
+    check(locked && cycles < 1250, "lock at N = 32 within 5 us");
+    repeat (400) @(posedge clk);
+    offset_hz = frequency - 32 * FREF;
+    $display("free-running offset at lock %0.2f MHz, code %0d", offset_hz / 1e6, code);
+    check(locked && out_enable, "lock held");
+    check(offset_hz < 2.0e6 && offset_hz > -2.0e6, "free-running ring within 2 MHz of N fref");
+
+    // POST-DIVIDER CHANGE
+    write(1, 32 | (1 << 6) | (3 << 8));
+    repeat (2) @(posedge clk);
+    check(!out_enable, "output gated during a post-divider change");
+    repeat (6) @(posedge clk);
+    check(out_enable && post_sel == 2'b01 && locked, "post-divider changed without relock");
+
+    // CHANGE OF N
+    write(1, 16 | (1 << 6) | (3 << 8));
+    repeat (3) @(posedge clk);
+    check(!locked && !out_enable, "change of N restarts");
+    wait_lock(1250, cycles);
+    $display("lock at N = 16 after %0d cycles", cycles);
+    check(locked && cycles < 1250, "lock at N = 16 within 5 us");
+    repeat (400) @(posedge clk);
+    check(locked, "lock held at N = 16");
+
+    // REFERENCE STOPPED
+    reference_running = 1'b0;
+    #(200 * PERIOD);
+    check(fault && !locked && !inject_en && !out_enable, "stopped reference gates the outputs");
+    reference_running = 1'b1;
+    phase = phase + 0.37;
+    wait_lock(1250, cycles);
+    $display("relock after the reference stop in %0d cycles", cycles);
+    check(locked && !fault, "relock after the reference returns");
+    read(5, status);
+    check(status[5], "lost is sticky");
+    write(5, 1 << 5);
+    read(5, status);
+    check(!status[5] && status[3:0] == 7, "lost cleared, state locked");
+
+    // TARGET OUT OF RANGE
+    scale = 0.3;
+    write(0, 3);
+    repeat (1250) @(posedge clk);
+    read(5, status);
+    $display("out of range: STATUS %h", status);
+    check(status[3:0] == 15 && status[9:8] == 1 && fault, "fail cause range within 5 us");
+
+    if (errors == 0)
+      $display("PASS wenlix_control_tb");
+    else
+      $fatal(1, "FAIL wenlix_control_tb: %0d errors", errors);
+    $finish;
+  end
+
+endmodule
