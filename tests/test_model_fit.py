@@ -66,6 +66,13 @@ def test_fit_without_crossing_column_takes_the_ideal_window():
     assert "ideal" in params["source"]
 
 
+def test_fit_takes_the_measured_window_when_given():
+    table, injection = measured()
+    injection.update(crossing_low_ps=-40.0, crossing_high_ps=21.0)
+    params = fit.fit(table, injection, "tt_0p70v_25c", "test", 0.3, 1.5)
+    assert (params["crossing_low_ps"], params["crossing_high_ps"]) == (-40.0, 21.0)
+
+
 def test_sweep_past_one_period_is_folded():
     table, injection = measured()
     injection["error_ps"].append(65.0)

@@ -91,7 +91,11 @@ def _fit(table, injection, corner, source, sampler_sigma_ps, ring_walk_ps, width
     if band_hz.shape != (model.BANDS, len(codes)):
         raise FitError(f"band_hz has shape {band_hz.shape}, not {(model.BANDS, len(codes))}")
     period, errors, corrections, samples, crossings = fold_curve(injection)
-    low, high, measured = crossing_window(errors, crossings, period)
+    if "crossing_low_ps" in injection and "crossing_high_ps" in injection:
+        low, high = float(injection["crossing_low_ps"]), float(injection["crossing_high_ps"])
+        measured = True
+    else:
+        low, high, measured = crossing_window(errors, crossings, period)
     if not measured:
         source += "; crossing window ideal (T/3 after to T/6 before the wanted crossing)"
     params = {
@@ -202,3 +206,26 @@ def gain_shift_clamp(params, limit_hz=BANDWIDTH_LIMIT_HZ):
         if worst_bandwidth(params, shift)[0] <= limit_hz:
             return shift
     raise FitError(f"no gain shift keeps the bandwidth at or below {limit_hz / 1e6:.2f} MHz")
+
+
+# MEASUREMENT AT A CORNER
+# No sampler or ring noise bench exists yet, so the plant's noise is set from the budgets of
+# the Wenlix architecture (Budgets): a third of the flop's 1 ps three-sigma null spread for the
+# sampler, and the ring's 1.5 ps share of the jitter as its walk a reference cycle.
+SAMPLER_SIGMA_PS = 0.33
+RING_WALK_PS = 1.5
+NOISE_SOURCE = ("sampler noise 0.33 ps and ring walk 1.5 ps a reference cycle are budget "
+                "values, not measured")
+WIDTH = 3
+RATIO = 32
+
+
+def measure(folder, codes=(0, 256, 512, 768, 1023), ring_steps=50, injection_steps=100):
+    """Ring table, operating point at RATIO * fref and correction curve there, at this corner."""
+    from wenlix import injection, tuning
+
+    table = tuning.ring_table(folder, codes=codes, steps_per_cycle=ring_steps)
+    band, code = operating_point(table, RATIO * FREF_HZ)
+    curve = injection.correction_curve(folder, band, code, width=WIDTH, ratio=RATIO,
+                                       steps_per_cycle=injection_steps)
+    return table, curve, (band, code)

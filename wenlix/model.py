@@ -218,7 +218,10 @@ class Plant:
 
         e = wrap(h - phase) * T            (ps, positive when the ring is late)
 
-    with T = 1 / f(band, code). An injected pulse shifts the later crossings by c(e), so
+    with T = 1 / f(band, code). The flop reads sample = 1 when e, less null_ps and plus the
+    sampler's noise, lies in the half period after the null, and crossing = 1 when e lies in
+    the crossing window, whose edges are ring0 against ring1 and so scale with T / P. An
+    injected pulse shifts the later crossings by c(e), so
 
         phase <- phase - c(e) / T.
 

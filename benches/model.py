@@ -1,0 +1,142 @@
+import json
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from wenlix import cpu, fit, measure, model, spice  # noqa: E402
+
+HARNESS = ROOT / "build" / "harness" / "wenlix_harness"
+CASES = ("lock_from_enable", "ratio_change", "post_change")
+RATIOS = (16, 24, 32)
+FIRST_SEED = 101
+LOCK_WAIT_US = 10.0  # a case gives up on lock after twice the 5 us limit
+
+# Three codes a band and 50 steps a ring cycle keep the ring table within the bench's share.
+CODES = (0, 512, 1023)
+RING_STEPS = 50
+INJECTION_STEPS = 100
+
+# The harness's own time limit stops a case; this only catches a hung process.
+HARNESS_TIMEOUT = 1800
+
+# One thread a process, as for every other bench run.
+THREADS = {name: "1" for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS")}
+
+FIGURE = re.compile(r"^(lock_us|status|band|code|cycles|failures) = (\S+)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run_case(params_path, folder, name, ratio, seed):
+    """One harness run; its figures, and the checks that failed."""
+    command = [str(HARNESS), "--params", str(params_path), "--ratio", str(ratio), "--post", "1",
+               "--seed", str(seed), "--case", name]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                                timeout=HARNESS_TIMEOUT, stdin=subprocess.DEVNULL,
+                                env={**os.environ, **THREADS})
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{name} at N = {ratio} hung past {HARNESS_TIMEOUT} s") from error
+    (folder / f"{name}_n{ratio}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        last = (result.stderr.strip().splitlines() or ["no message"])[-1]
+        raise BenchError(f"{name} at N = {ratio} exited with {result.returncode}: {last}")
+    figures = {}
+    failed = []
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = match.group(2)
+        elif line.startswith("check ") and " FAIL" in line:
+            failed.append(line[len("check "):])
+    missing = {"lock_us", "status", "band", "code", "failures"} - set(figures)
+    if missing:
+        raise BenchError(f"{name} at N = {ratio} printed no " + ", ".join(sorted(missing)))
+    if figures["lock_us"] == "none":
+        lock_us = None
+    else:
+        lock_us = float(figures["lock_us"])
+    return lock_us, figures, failed
+
+
+def main():
+    cpu.report_at_exit()
+    corner = spice.corner_params()
+    name = f"model_{corner['corner']}_wire{corner['wire_scale']:g}"
+    folder = spice.run_folder(name)
+    if not HARNESS.exists():
+        print(f"error: {HARNESS} is missing; build it with `make harness`", file=sys.stderr)
+        return 1
+
+    # MEASURE AND FIT
+    try:
+        table, curve, (band, code) = fit.measure(folder, codes=CODES, ring_steps=RING_STEPS,
+                                                 injection_steps=INJECTION_STEPS)
+        source = (f"benches/model.py at {corner['corner']}, wire load x{corner['wire_scale']:g}, "
+                  f"run in {folder}; " + fit.NOISE_SOURCE)
+        params = fit.fit(table, curve, corner["corner"], source, fit.SAMPLER_SIGMA_PS,
+                         fit.RING_WALK_PS, width=fit.WIDTH)
+        shift = fit.gain_shift_clamp(params)
+        bandwidth, worst_band, worst_code = fit.worst_bandwidth(params, shift)
+    except (spice.SimulationError, measure.MeasurementError, fit.FitError,
+            model.ParameterError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    params_path = folder / "plant.json"
+    params_path.write_text(json.dumps(params, indent=1) + "\n")
+    print(f"# ring table at codes {', '.join(map(str, CODES))}, {RING_STEPS} steps a ring cycle, "
+          f"{table['cpu'] / 60:.2f} CPU minutes")
+    print(f"# correction curve at band {band}, code {code}, width {fit.WIDTH}, N = {fit.RATIO}, "
+          f"{INJECTION_STEPS} steps a ring cycle, {curve['cpu'] / 60:.2f} CPU minutes")
+    print(f"# vddr settled within {curve['vddr_settled_mv']:.3f} mV before the probed edges")
+    print(f"# flop null {params['null_ps']:.2f} ps, correction zero {curve['zero_ps']:.2f} ps, "
+          f"beta {fit.injection_slope(params):.3f}")
+    print(f"# widest tracking bandwidth at band {worst_band}, code {worst_code}, gain shift {shift}")
+    print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
+    print(f"gain_shift_clamp = {shift}")
+
+    # LOCK RUNS
+    worst = None
+    unlocked = []
+    seed = FIRST_SEED
+    try:
+        for case in CASES:
+            for ratio in RATIOS:
+                lock_us, figures, failed = run_case(params_path, folder, case, ratio, seed)
+                shown = "no lock" if lock_us is None else f"{lock_us:.3f} us"
+                print(f"# {case} N = {ratio} seed {seed}: {shown}, STATUS {figures['status']}, "
+                      f"band {figures['band']}, code {figures['code']}, "
+                      f"{figures['failures']} failed checks")
+                for line in failed:
+                    print(f"#   {line}")
+                if lock_us is None:
+                    unlocked.append(f"{case} N = {ratio}")
+                elif worst is None or lock_us > worst[0]:
+                    worst = (lock_us, f"{case} N = {ratio}")
+                seed += 1
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    if unlocked:
+        print(f"# no lock within {LOCK_WAIT_US:.0f} us in " + ", ".join(unlocked)
+              + ", so lock_us gives that wait as a lower bound")
+        print(f"lock_us = {LOCK_WAIT_US:.3f}")
+    elif worst is None:
+        print("error: no case gave a lock time", file=sys.stderr)
+        return 1
+    else:
+        print(f"# worst: {worst[1]}")
+        print(f"lock_us = {worst[0]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
