@@ -9,6 +9,7 @@ all: loop
 include mk/logic.mk
 include mk/swap.mk
 include mk/harness.mk
+include mk/model.mk
 
 # SET-UP
 setup: tools
