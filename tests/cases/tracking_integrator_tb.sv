@@ -231,6 +231,25 @@ module tracking_integrator_tb;
     run(8, 1'b1);
     check(low_falling && code_falling == 0, "other polarity saturates low on sample=1");
 
+    // DAC OFFSET
+    preset(500);
+    offset = 6'sd12;
+    tick();
+    check(code == 500 && dac_code == 512, "offset moves the DAC only");
+    check(dac_therm == 15'h00ff && dac_bin == 0, "decode of the offset code");
+    offset = -6'sd12;
+    tick();
+    check(code == 500 && dac_code == 488, "negative offset");
+    preset(5);
+    check(dac_code == 0, "offset clamps at code 0");
+    preset(1020);
+    offset = 6'sd12;
+    tick();
+    check(dac_code == 1023 && dac_therm == '1 && dac_bin == 6'd63, "offset clamps at code 1023");
+    offset = '0;
+    tick();
+    check(dac_code == 1020, "offset removed");
+
     // RESET AGAIN
     preset(800);
     #1 rst_n = 1'b0;

@@ -34,6 +34,7 @@ module wenlix_control_tb;
 
   // RING MODEL
   real   scale = 1.0;        // corner factor on every band
+  real   extra_hz = 0.0;     // offset on every band and code
   real   phase = 0.0;        // ring cycles
   real   frequency;
   real   error;
@@ -41,9 +42,16 @@ module wenlix_control_tb;
   int    errors = 0;
   bit    reference_running = 1'b1;
   int    code;
+  real   sampler_sigma = 0.004;  // ring cycles
+  real   walk_sigma = 0.001;     // ring cycles a reference cycle
+  int    seed = 1;
+
+  function automatic real normal(input real sigma);
+    return sigma * $dist_normal(seed, 0, 1000) / 1000.0;
+  endfunction
 
   function automatic real ring_frequency(input logic [3:0] b, input int c);
-    return scale * 10.0e9 / (BAND_STEP ** b) * (1.0 + SPAN * (c - 512) / 1024.0);
+    return scale * 10.0e9 / (BAND_STEP ** b) * (1.0 + SPAN * (c - 512) / 1024.0) + extra_hz;
   endfunction
 
   function automatic real wrap(input real x);
@@ -64,12 +72,12 @@ module wenlix_control_tb;
     code = 64 * $countones(dac_therm) + dac_bin;
     frequency = dac_enable ? ring_frequency(band, code) : 0.0;
     phase_before = phase;
-    phase = phase + frequency / FREF;
+    phase = phase + frequency / FREF + (dac_enable ? normal(walk_sigma) : 0.0);
 
     // Strobe at the edge, then the pulse
     error = wrap(phase);
-    sample <= (error < 0.0);
-    crossing <= (error >= -1.0 / 6.0 && error <= 1.0 / 3.0);
+    sample <= (error + normal(sampler_sigma) < 0.0);
+    crossing <= (error + normal(sampler_sigma) >= -1.0 / 6.0 && error + normal(sampler_sigma) <= 1.0 / 3.0);
     if (inject_en) begin
       if (error > -0.35 && error < 0.35)
         phase = phase - SLOPE * error;
@@ -146,6 +154,59 @@ module wenlix_control_tb;
   int status;
   real offset_hz;
 
+  // LOCK SWEEP
+  // Lock from enable over N and a spread of ring speeds, with the noise above.
+  task automatic sweep();
+    int worst;
+    int ratios[5] = '{16, 20, 24, 28, 32};
+    real scales[5] = '{0.86, 0.93, 1.0, 1.07, 1.14};
+    worst = 0;
+    foreach (ratios[i])
+      foreach (scales[j]) begin
+        write(0, 0);
+        scale = scales[j];
+        write(1, ratios[i] | (3 << 8));
+        write(0, 1);
+        wait_lock(2500, cycles);
+        repeat (300) @(posedge clk);
+        offset_hz = frequency - ratios[i] * FREF;
+        $display("sweep N %0d scale %0.2f: lock after %0d cycles, band %0d code %0d, offset %0.2f MHz, state %0d",
+                 ratios[i], scales[j], cycles, band, code, offset_hz / 1e6, dut.state);
+        check(locked && cycles < 1250, $sformatf("lock within 5 us at N %0d scale %0.2f", ratios[i], scales[j]));
+        check(offset_hz < 3.0e6 && offset_hz > -3.0e6, "free-running ring within 3 MHz of N fref");
+        if (cycles > worst)
+          worst = cycles;
+      end
+    $display("sweep worst lock %0d cycles", worst);
+  endtask
+
+  // BEAT SEARCH FROM FAR OFF
+  // The ring is shifted as the beat search starts, so that its first code is the given offset away.
+  task automatic far_starts();
+    int ratios[2] = '{16, 32};
+    real offsets[8] = '{45.0e6, -45.0e6, 64.0e6, -64.0e6, 95.0e6, -95.0e6, 126.5e6, -126.5e6};
+    foreach (ratios[i])
+      foreach (offsets[j]) begin
+        write(0, 0);
+        extra_hz = 0.0;
+        scale = 1.0;
+        write(1, ratios[i] | (3 << 8));
+        write(0, 1);
+        while (dut.state != 4'd3)
+          @(posedge clk);
+        repeat (2) @(posedge clk);
+        extra_hz = offsets[j] - (ring_frequency(band, code) - ratios[i] * FREF);
+        wait_lock(2500, cycles);
+        repeat (300) @(posedge clk);
+        offset_hz = frequency - ratios[i] * FREF;
+        $display("far start N %0d offset %0.1f MHz: lock after %0d cycles, code %0d, offset %0.2f MHz, state %0d cause %0d count %0d",
+                 ratios[i], offsets[j] / 1e6, cycles, code, offset_hz / 1e6, dut.state, dut.fail_cause, dut.count);
+        check(!locked || (offset_hz < 3.0e6 && offset_hz > -3.0e6), "never locked away from N fref");
+        check(locked || offsets[j] > 100.0e6 || offsets[j] < -100.0e6, "lock from a start within 95 MHz");
+      end
+    extra_hz = 0.0;
+  endtask
+
   initial begin
     // An edge on rst_n, so the divider domain resets with its clock stopped
     rst_n = 1'b1;
@@ -154,6 +215,16 @@ module wenlix_control_tb;
     rst_n = 1'b1;
     repeat (5) @(posedge clk);
     check(!dac_enable && !out_enable && !inject_en, "reset leaves the ring stopped");
+
+    if ($test$plusargs("sweep")) begin
+      sweep();
+      far_starts();
+      if (errors == 0)
+        $display("PASS wenlix_control_tb sweep");
+      else
+        $fatal(1, "FAIL wenlix_control_tb sweep: %0d errors", errors);
+      $finish;
+    end
 
     // LOCK AT N = 32
     write(1, 32 | (3 << 8));
