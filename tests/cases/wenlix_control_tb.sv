@@ -270,6 +270,65 @@ module wenlix_control_tb;
     read(5, status);
     check(!status[5] && status[3:0] == 7, "lost cleared, state locked");
 
+    // SLIP AND RELOCK
+    // A frequency step beyond the hold range slips the ring, and the count fails.
+    extra_hz = 200.0e6;
+    repeat (100) @(posedge clk);
+    extra_hz = 0.0;
+    repeat (300) @(posedge clk);
+    read(5, status);
+    check(status[5], "a slip is reported as a loss of lock");
+    wait_lock(1250, cycles);
+    $display("relock after a slip in %0d cycles", cycles);
+    check(locked, "relock after a slip");
+    write(5, 1 << 5);
+
+    // HOLD TRACKING
+    write(0, 1 | (1 << 4));
+    repeat (20) @(posedge clk);
+    status = code;
+    extra_hz = 2.0e6;
+    repeat (600) @(posedge clk);
+    check(code == status, "hold tracking freezes the code");
+    write(0, 1);
+    repeat (600) @(posedge clk);
+    check(code < status && locked, "tracking follows a faster ring after hold");
+    extra_hz = 0.0;
+
+    // OVERRIDES
+    // A fixed code rarely balances the signs, so lock is flagged on the count alone here.
+    write(4, 255 << 4);
+    write(2, band);
+    write(3, code);
+    status = code;
+    write(0, 1 | 2 | 4 | 8);
+    repeat (3) @(posedge clk);
+    check(!locked, "restart with overrides");
+    wait_lock(1250, cycles);
+    $display("lock with band and DAC overrides in %0d cycles", cycles);
+    check(locked && code == status && dut.state == 4'd7, "lock at the override code");
+    write(4, 32 << 4);
+    write(0, 1 | 2);
+    repeat (3) @(posedge clk);
+    wait_lock(1250, cycles);
+    check(locked, "lock after the overrides are cleared");
+
+    // RAIL GUARD
+    // The ring drifts slow until the code reaches the top rail, and the band moves one step faster.
+    status = band;
+    while (band == 4'(status) && cycle < 40000) begin
+      extra_hz = extra_hz - 0.03e6;
+      @(posedge clk);
+    end
+    $display("band move at cycle %0d, code %0d, extra %0.1f MHz", cycle, code, extra_hz / 1e6);
+    check(band == 4'(status - 1), "rail guard moves one band faster");
+    read(5, status);
+    check(status[5] && status[9:8] == 0, "rail guard reports the loss without a fail cause");
+    wait_lock(1250, cycles);
+    $display("relock after the rail guard in %0d cycles", cycles);
+    check(locked, "relock in the faster band");
+    extra_hz = 0.0;
+
     // TARGET OUT OF RANGE
     scale = 0.3;
     write(0, 3);
