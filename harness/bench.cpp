@@ -102,7 +102,7 @@ void Bench::add_watch(py::object callback) { watches_.push_back(std::move(callba
 void Bench::open_trace(const std::string& path) {
   trace_ = std::fopen(path.c_str(), "w");
   if (!trace_) throw std::runtime_error("cannot write the trace " + path);
-  std::fprintf(trace_, "cycle,time_us,band,code,phase_error_ps,inject_en,locked,state\n");
+  std::fprintf(trace_, "cycle,time_us,band,code,phase_error_ps,inject_en,locked,state,out_enable,fault\n");
 }
 
 // ONE REFERENCE PERIOD
@@ -191,8 +191,9 @@ void Bench::record() {
   if (!trace_) return;
   Outputs now = outputs();
   double error = plant_.attr("phase_error_s").cast<double>();
-  std::fprintf(trace_, "%ld,%.6f,%u,%u,%.3f,%u,%u,%u\n", cycle_, time_s_ * 1e6, now.band, now.code,
-               error * 1e12, now.inject_en, now.locked, status_ & STATUS_STATE);
+  std::fprintf(trace_, "%ld,%.6f,%u,%u,%.3f,%u,%u,%u,%u,%u\n", cycle_, time_s_ * 1e6, now.band,
+               now.code, error * 1e12, now.inject_en, now.locked, status_ & STATUS_STATE,
+               now.out_enable, now.fault);
 }
 
 }  // namespace wenlix

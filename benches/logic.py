@@ -1,0 +1,118 @@
+import atexit
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from wenlix import scenarios, spice  # noqa: E402
+
+HARNESS = ROOT / "build" / "harness" / "wenlix_harness"
+PLANT = ROOT / "wenlix" / "plants" / "tt_0p70v_25c.json"
+RUN_TIMEOUT_S = 600  # a hung harness, not a limit on the case
+CHECK_LINE = re.compile(r"^check (\S+) (pass|FAIL): (.*)$")
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+atexit.register(lambda: print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True))
+
+
+def single_thread():
+    environment = dict(os.environ)
+    for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+        environment[name] = "1"
+    return environment
+
+
+def build():
+    result = subprocess.run(["make", "--no-print-directory", "harness"], cwd=ROOT,
+                            env=single_thread(), capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    if result.returncode != 0 or not HARNESS.exists():
+        sys.stderr.write(result.stdout[-4000:] + result.stderr[-4000:])
+        raise RuntimeError("make harness failed")
+
+
+def run_case(name, ratio, post, seed, folder, params=PLANT):
+    """One harness run; its checks, figures and exit code."""
+    command = [str(HARNESS), "--params", str(params), "--ratio", str(ratio), "--post", str(post),
+               "--seed", str(seed), "--case", name]
+    try:
+        result = subprocess.run(command, cwd=folder, env=single_thread(), capture_output=True,
+                                text=True, timeout=RUN_TIMEOUT_S, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        return [], {}, "timed out", None
+    checks, figures = [], {}
+    for line in result.stdout.splitlines():
+        if match := CHECK_LINE.match(line):
+            checks.append((match[1], match[2] == "pass", match[3]))
+        elif match := FIGURE_LINE.match(line):
+            figures[match[1]] = match[2]
+    error = None
+    if result.returncode != 0:
+        messages = [line for line in result.stderr.splitlines() if line.startswith("error")]
+        error = (messages or [f"exit code {result.returncode}"])[0]
+    elif "failures" not in figures or not checks:
+        error = "no checks or no failure count printed"
+    elif int(figures["failures"]) != sum(not passed for _, passed, _ in checks):
+        error = "the failure count disagrees with the check lines"
+    return checks, figures, error, result.stdout
+
+
+def main(arguments):
+    params = pathlib.Path(arguments[1]).resolve() if len(arguments) > 1 else PLANT
+    if not params.exists():
+        print(f"error: missing plant parameters {params}", file=sys.stderr)
+        return 1
+    folder = spice.run_folder("logic")
+    build()
+    print(f"# plant parameters {params}")
+
+    failures, cases, broken = 0, 0, []
+    failing = []
+    for name, ratio, post, seed in scenarios.BENCH_RUNS:
+        label = scenarios.run_name(name, ratio, post)
+        checks, figures, error, output = run_case(name, ratio, post, seed, folder, params)
+        if output is not None:
+            (folder / f"{label}.log").write_text(output)
+        cases += 1
+        if error:
+            broken.append(label)
+            print(f"# {label}: did not run ({error})")
+            continue
+        failed = [check for check, passed, _ in checks if not passed]
+        failures += len(failed)
+        print(f"# {label}: lock {figures.get('lock_us', 'none')} us, {len(checks)} checks, "
+              f"{len(failed)} failed")
+        if failed:
+            failing.append((label, failed))
+
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    for label, failed in failing:
+        print(f"failing case: {label} ({', '.join(failed)})")
+
+    from wenlix import reset_test
+    reset_folder = folder / "reset"
+    reset_folder.mkdir(exist_ok=True)
+    reset = reset_test.run(reset_folder)
+    print(f"reset_unknowns = {reset['unknown_bits']}")
+
+    if broken:
+        print(f"error: cases that did not run: {', '.join(broken)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
