@@ -8,6 +8,7 @@ module band_search #(
     input  logic [5:0] ratio_n,
     input  logic [2:0] edges,
     input  logic       sample,
+    input  logic       crossing,
 
     // COMMANDS
     input  logic       start_band,
@@ -56,66 +57,82 @@ module band_search #(
   logic [6:0]  timer;
   logic [6:0]  window;        // cycles in this window
   logic [9:0]  edge_count;
-  logic [6:0]  raw_changes;
-  logic [6:0]  filtered_changes;
-  logic        sample_last;
-  logic        filtered_sign;
-  logic [1:0]  disagree;
+  logic [6:0]  raw_changes [2];
+  logic [6:0]  filtered_changes [2];
+  logic [1:0]  sign_last;
+  logic [1:0]  filtered_sign;
+  logic [1:0]  disagree [2];
 
   // ---------------------------------------------------------------------------
   // WINDOW
+  // Both flops count sign changes, and the smaller count is the beat. A beating ring moves
+  // both twice a beat period, while a ring that stands still near one flop's threshold makes
+  // only that flop chatter.
 
   logic        counting;
   logic        window_end;
   logic [9:0]  edge_next;
-  logic [6:0]  raw_next;
-  logic [6:0]  filtered_next;
-  logic        flip;
+  logic [1:0]  signs;
+  logic [6:0]  raw_next [2];
+  logic [6:0]  filtered_next [2];
+  logic [1:0]  flip;
+  logic [6:0]  flop_beat [2];
   logic [6:0]  beat_next;
 
   assign counting = (timer >= 7'(SETTLE));
   assign window_end = counting && (timer - 7'(SETTLE) == window - 7'd1);
   assign edge_next = edge_count + 10'(edges);
-  assign raw_next = raw_changes + 7'(sample != sample_last);
-  assign flip = (sample != filtered_sign) && (disagree == 2'd2);
-  assign filtered_next = filtered_changes + 7'(flip);
+  assign signs = {crossing, sample};
 
   // Quick reversals are noise only while the beat is slow; a fast beat reverses every cycle or two.
-  assign beat_next = (raw_next > FILTER_LIMIT) ? raw_next : filtered_next;
+  for (genvar k = 0; k < 2; k++) begin : flop_count
+    assign raw_next[k] = raw_changes[k] + 7'(signs[k] != sign_last[k]);
+    assign flip[k] = (signs[k] != filtered_sign[k]) && (disagree[k] == 2'd2);
+    assign filtered_next[k] = filtered_changes[k] + 7'(flip[k]);
+    assign flop_beat[k] = (raw_next[k] > FILTER_LIMIT) ? raw_next[k] : filtered_next[k];
+  end
+
+  assign beat_next = (flop_beat[1] < flop_beat[0]) ? flop_beat[1] : flop_beat[0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      timer            <= '0;
-      edge_count       <= '0;
-      raw_changes      <= '0;
-      filtered_changes <= '0;
-      sample_last      <= 1'b0;
-      filtered_sign    <= 1'b0;
-      disagree         <= '0;
+      timer         <= '0;
+      edge_count    <= '0;
+      sign_last     <= '0;
+      filtered_sign <= '0;
+      for (int k = 0; k < 2; k++) begin
+        raw_changes[k]      <= '0;
+        filtered_changes[k] <= '0;
+        disagree[k]         <= '0;
+      end
     end else begin
-      sample_last <= sample;
+      sign_last <= signs;
       if (step == IDLE || step == DIRECTION || step == DIVIDE || window_end || restart_window) begin
-        timer            <= '0;
-        edge_count       <= '0;
-        raw_changes      <= '0;
-        filtered_changes <= '0;
-        disagree         <= '0;
-        filtered_sign    <= sample;
+        timer         <= '0;
+        edge_count    <= '0;
+        filtered_sign <= signs;
+        for (int k = 0; k < 2; k++) begin
+          raw_changes[k]      <= '0;
+          filtered_changes[k] <= '0;
+          disagree[k]         <= '0;
+        end
       end else if (!counting) begin
         timer         <= timer + 7'd1;
-        filtered_sign <= sample;
+        filtered_sign <= signs;
       end else begin
-        timer            <= timer + 7'd1;
-        edge_count       <= edge_next;
-        raw_changes      <= raw_next;
-        filtered_changes <= filtered_next;
-        if (sample == filtered_sign)
-          disagree <= '0;
-        else if (flip) begin
-          disagree      <= '0;
-          filtered_sign <= sample;
-        end else
-          disagree <= disagree + 2'd1;
+        timer      <= timer + 7'd1;
+        edge_count <= edge_next;
+        for (int k = 0; k < 2; k++) begin
+          raw_changes[k]      <= raw_next[k];
+          filtered_changes[k] <= filtered_next[k];
+          if (signs[k] == filtered_sign[k])
+            disagree[k] <= '0;
+          else if (flip[k]) begin
+            disagree[k]      <= '0;
+            filtered_sign[k] <= signs[k];
+          end else
+            disagree[k] <= disagree[k] + 2'd1;
+        end
       end
     end
   end

@@ -353,14 +353,24 @@ module startup_sequencer #(
               locked    <= 1'b0;
               inject_en <= 1'b0;
               output_on <= 1'b0;
+              // A second wrong count in a row suggests a neighbouring harmonic, which a beat
+              // check cannot see, so the DAC search counts the divider again.
               if (relocks == RELOCK_LIMIT) begin
                 state      <= FAILED;
                 fault      <= 1'b1;
                 fail_cause <= CAUSE_TIMEOUT;
-              end else begin
+              end else if (dac_override) begin
+                relocks <= relocks + 2'd1;
+                state   <= CROSSING;
+              end else if (relocks == 2'd0) begin
                 relocks     <= relocks + 2'd1;
-                state       <= dac_override ? CROSSING : BEAT;
-                start_check <= !dac_override;
+                state       <= BEAT;
+                start_check <= 1'b1;
+              end else begin
+                relocks      <= relocks + 2'd1;
+                state        <= DAC;
+                start_dac    <= 1'b1;
+                divide_by_16 <= 1'b1;
               end
             end else if (window_done) begin
               state    <= TRACK;

@@ -116,6 +116,7 @@ module wenlix_control (
 
   band_search search (
       .clk, .rst_n, .ratio_n, .edges(divider_edges), .sample(sample_registered),
+      .crossing(crossing_registered),
       .start_band, .start_dac, .start_beat, .start_check, .check_code(code),
       .abort(search_abort), .band_load, .band_value,
       .band, .code(search_code), .busy(search_busy), .done(search_done), .result(search_result)

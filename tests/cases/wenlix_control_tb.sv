@@ -216,6 +216,8 @@ module wenlix_control_tb;
     repeat (5) @(posedge clk);
     check(!dac_enable && !out_enable && !inject_en, "reset leaves the ring stopped");
 
+    if ($value$plusargs("sampler=%f", sampler_sigma))
+      $display("sampler sigma %0.4f ring cycles", sampler_sigma);
     if ($test$plusargs("sweep")) begin
       sweep();
       far_starts();
