@@ -45,11 +45,11 @@ module band_search #(
     BAND_EXTRA,
     DAC_STEP,
     COVERAGE,
-    BEAT_A,
-    BEAT_B,
+    BEAT_FIRST,
+    BEAT_SECOND,
     DIRECTION,
     DIVIDE,
-    BEAT_C
+    BEAT_CHECK
   } step_t;
 
   step_t       step;
@@ -84,7 +84,8 @@ module band_search #(
   assign edge_next = edge_count + 10'(edges);
   assign signs = {crossing, sample};
 
-  // Quick reversals are noise only while the beat is slow; a fast beat reverses every cycle or two.
+  // Quick reversals are ignored only while the count is low, because a fast beat
+  // reverses the sign every cycle or two.
   for (genvar k = 0; k < 2; k++) begin : flop_count
     assign raw_next[k] = raw_changes[k] + 7'(signs[k] != sign_last[k]);
     assign flip[k] = (signs[k] != filtered_sign[k]) && (disagree[k] == 2'd2);
@@ -196,6 +197,7 @@ module band_search #(
   assign beat_difference = (beat_upper < beat_lower) ? beat_lower - beat_upper : beat_upper - beat_lower;
   assign remainder_shifted = {remainder, numerator[11]};
   assign chosen = downward ? 13'(base) - 13'(quotient) : 13'(base) + 13'(quotient);
+
   // Final band from this window's decision
   assign target_64 = {2'b00, ratio_n, 2'b00};
   assign band_keep = (edge_next >= target);
@@ -271,9 +273,9 @@ module band_search #(
         restart_window <= 1'b1;
         dac_kept       <= '0;
         dac_bit        <= 3'd4;
-        code           <= 10'd512;
+        code           <= MID_CODE;
       end else if (start_beat) begin
-        step           <= BEAT_A;
+        step           <= BEAT_FIRST;
         window         <= 7'd64;
         restart_window <= 1'b1;
         code_first     <= beat_start;
@@ -281,7 +283,7 @@ module band_search #(
         repeats        <= '0;
         railed         <= 1'b0;
       end else if (start_check) begin
-        step           <= BEAT_C;
+        step           <= BEAT_CHECK;
         window         <= 7'd64;
         restart_window <= 1'b1;
         code           <= check_code;
@@ -366,18 +368,18 @@ module band_search #(
           end
 
           // BEAT SEARCH
-          BEAT_A: if (window_end) begin
+          BEAT_FIRST: if (window_end) begin
             beat_first <= beat_next;
-            step       <= BEAT_B;
+            step       <= BEAT_SECOND;
             code       <= code_second;
           end
 
-          BEAT_B: if (window_end) begin
+          BEAT_SECOND: if (window_end) begin
             beat_second <= beat_next;
             step        <= DIRECTION;
           end
 
-          // Beats on one side of the target differ by the slope over 16 LSB; beats that
+          // Beats on one side of the target differ by the slope over 16 LSB. Beats that
           // straddle it add up to that slope, and their difference is small.
           DIRECTION: begin
             step         <= DIVIDE;
@@ -419,7 +421,7 @@ module band_search #(
               quotient  <= {quotient[10:0], 1'b0};
             end
             if (divide_count == 4'd12) begin
-              step           <= BEAT_C;
+              step           <= BEAT_CHECK;
               restart_window <= 1'b1;
               quotient       <= quotient;
               railed         <= chosen < 0 || chosen > 13'sd1023;
@@ -434,7 +436,7 @@ module band_search #(
 
           // A failed check repeats the search from the checked code, whose window serves
           // as the first of the new pair.
-          BEAT_C: if (window_end) begin
+          BEAT_CHECK: if (window_end) begin
             if (beat_next <= USABLE_BEAT) begin
               step   <= IDLE;
               done   <= 1'b1;
@@ -454,7 +456,7 @@ module band_search #(
               repeats    <= repeats + 2'd1;
               code_first <= code;
               beat_first <= beat_next;
-              step       <= BEAT_B;
+              step       <= BEAT_SECOND;
               code       <= (code > 10'd1007) ? code - DIRECTION_SPAN : code + DIRECTION_SPAN;
             end
           end

@@ -111,7 +111,9 @@ module startup_sequencer #(
   assign rail_push = (saturated_high && sample) || (saturated_low && !sample);
 
   // BAND MOVES
-  // A move back towards a band already left would repeat a search, so it fails instead.
+  // Before lock is flagged, a move back towards a band already left would repeat a search,
+  // so it fails instead. A flagged lock clears the record, because slow drift may later
+  // need either move.
   always_comb begin
     move_faster = 1'b0;
     if (state == DAC || state == BEAT)
@@ -189,30 +191,6 @@ module startup_sequencer #(
         divide_by_16 <= 1'b0;
 
       // ---------------------------------------------------------------------
-      // REFERENCE RETURNED AFTER A STOP
-      // The watchdog has already gated the core asynchronously; here the registers
-      // follow, and the loop relocks through a beat check at the stored code.
-      end else if (stop_event && state != IDLE && state != FAILED) begin
-        fault      <= 1'b1;
-        fail_cause <= CAUSE_REFERENCE;
-        lost_set   <= locked;
-        locked     <= 1'b0;
-        inject_en  <= 1'b0;
-        output_on  <= 1'b0;
-        offset     <= '0;
-        timer      <= '0;
-        if (state == BAND || state == DAC || state == BEAT) begin
-          state        <= BAND;
-          start_band   <= 1'b1;
-          divide_by_16 <= 1'b1;
-        end else if (dac_override) begin
-          state <= CROSSING;
-        end else begin
-          state       <= BEAT;
-          start_check <= 1'b1;
-        end
-
-      // ---------------------------------------------------------------------
       // START OR RESTART
       end else if (start_event) begin
         fail_cause   <= CAUSE_NONE;
@@ -239,6 +217,35 @@ module startup_sequencer #(
             state     <= DAC;
             start_dac <= 1'b1;
           end
+        end
+
+      // ---------------------------------------------------------------------
+      // REFERENCE RETURNED AFTER A STOP
+      // The watchdog has already gated the core asynchronously. The registers follow here,
+      // and the loop relocks through a beat check at the stored code. A start in the same
+      // cycle wins, because it repeats every search anyway.
+      end else if (stop_event && state != IDLE && state != FAILED) begin
+        fault      <= 1'b1;
+        fail_cause <= CAUSE_REFERENCE;
+        lost_set   <= locked;
+        locked     <= 1'b0;
+        inject_en  <= 1'b0;
+        output_on  <= 1'b0;
+        offset     <= '0;
+        timer      <= '0;
+        if ((state == BAND || state == DAC || state == BEAT) && !band_override) begin
+          state        <= BAND;
+          start_band   <= 1'b1;
+          divide_by_16 <= 1'b1;
+        end else if ((state == BAND || state == DAC || state == BEAT) && !dac_override) begin
+          state        <= DAC;
+          start_dac    <= 1'b1;
+          divide_by_16 <= 1'b1;
+        end else if (dac_override) begin
+          state <= CROSSING;
+        end else begin
+          state       <= BEAT;
+          start_check <= 1'b1;
         end
 
       // ---------------------------------------------------------------------
@@ -338,10 +345,12 @@ module startup_sequencer #(
                 moved_slower <= moved_slower || !move_faster;
               end
             end else if (window_done && count_ok && sum_ok) begin
-              state     <= LOCKED;
-              locked    <= 1'b1;
-              output_on <= 1'b1;
-              relocks   <= '0;
+              state        <= LOCKED;
+              locked       <= 1'b1;
+              output_on    <= 1'b1;
+              relocks      <= '0;
+              moved_faster <= 1'b0;
+              moved_slower <= 1'b0;
               if (fail_cause == CAUSE_REFERENCE) begin
                 fault      <= 1'b0;
                 fail_cause <= CAUSE_NONE;
