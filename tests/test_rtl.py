@@ -65,6 +65,21 @@ def test_sequencer_basic_path(tmp_path):
     assert len(times) == 2 and all(300 < value < 1250 for value in times), times
 
 
+def test_lock_sweep_far_starts_and_false_locks(tmp_path):
+    output = run_testbench(tmp_path, "wenlix_control_tb.sv", "+sweep")
+    assert "PASS wenlix_control_tb sweep" in output
+    sweeps = re.findall(r"^sweep N (\d+) scale ([\d.]+): lock after (\d+) cycles", output, re.MULTILINE)
+    assert len(sweeps) == 25
+    assert max(int(cycles) for _, _, cycles in sweeps) < 1250
+    starts = re.findall(r"^far start N (\d+) offset (-?[\d.]+) MHz: lock after (\d+) cycles.*"
+                        r"offset (-?[\d.]+) MHz, state (\d+)", output, re.MULTILINE)
+    assert len(starts) == 16
+    for ratio, start, cycles, offset, state in starts:
+        assert state == "7" and abs(float(offset)) < 3, (ratio, start, cycles, offset, state)
+    false_locks = re.findall(r"^false lock at (-?\d+) LSB off: locked (\d)", output, re.MULTILINE)
+    assert len(false_locks) == 4 and all(seen == "0" for _, seen in false_locks), false_locks
+
+
 # RESET TEST
 
 def test_reset_has_no_unknown_output(tmp_path):

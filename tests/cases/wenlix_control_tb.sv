@@ -207,6 +207,33 @@ module wenlix_control_tb;
     extra_hz = 0.0;
   endtask
 
+  // FALSE LOCKS
+  // The DAC is held a given distance from the balance code, and lock must never be flagged.
+  task automatic false_locks();
+    int codes[4] = '{40, -40, 80, -80};
+    bit seen;
+    write(0, 0);
+    scale = 1.0;
+    write(1, 32 | (3 << 8));
+    write(0, 1);
+    wait_lock(1250, cycles);
+    status = code;
+    foreach (codes[i]) begin
+      write(2, band);
+      write(3, status + codes[i]);
+      write(0, 1 | 2 | 4 | 8);
+      repeat (3) @(posedge clk);
+      seen = 1'b0;
+      repeat (2000) begin
+        @(posedge clk);
+        seen |= locked;
+      end
+      $display("false lock at %0d LSB off: locked %b, state %0d, count %0d", codes[i], seen, dut.state, dut.count);
+      check(!seen, "no lock with the DAC held off balance");
+    end
+    write(0, 0);
+  endtask
+
   initial begin
     // An edge on rst_n, so the divider domain resets with its clock stopped
     rst_n = 1'b1;
@@ -221,6 +248,7 @@ module wenlix_control_tb;
     if ($test$plusargs("sweep")) begin
       sweep();
       far_starts();
+      false_locks();
       if (errors == 0)
         $display("PASS wenlix_control_tb sweep");
       else
