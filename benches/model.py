@@ -16,10 +16,10 @@ RATIOS = (16, 24, 32)
 FIRST_SEED = 101
 LOCK_WAIT_US = 10.0  # a case gives up on lock after twice the 5 us limit
 
-# Three codes a band and 50 steps a ring cycle keep the ring table within the bench's share.
+# Three codes a band and 50 steps a ring cycle keep both measurements within the bench's share.
 CODES = (0, 512, 1023)
 RING_STEPS = 50
-INJECTION_STEPS = 100
+INJECTION_STEPS = 50
 
 # The harness's own time limit stops a case; this only catches a hung process.
 HARNESS_TIMEOUT = 1800

@@ -84,6 +84,14 @@ def test_sweep_past_one_period_is_folded():
     assert len(params["injection"]["error_ps"]) == 25
 
 
+def test_curve_with_a_gap_fails():
+    table, injection = measured()
+    for key in ("error_ps", "correction_ps", "sample", "crossing"):
+        injection[key] = injection[key][:-4]
+    with pytest.raises(FitError, match="unmeasured"):
+        fit.fit(table, injection, "tt_0p70v_25c", "test", 0.3, 1.5)
+
+
 def test_operating_point_at_8_ghz():
     table, _ = measured()
     assert fit.operating_point(table, 8e9) == (3, 239)

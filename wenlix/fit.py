@@ -9,6 +9,10 @@ RATIOS = (16, 32)
 BANDWIDTH_LIMIT_HZ = 2e6
 SHIFTS = range(8)
 
+# The wrong crossing's zero and the unstable zeros between must be in the curve, so no
+# stretch of the period may go unmeasured.
+MAX_GAP = 1 / 8
+
 
 class FitError(ValueError):
     pass
@@ -41,6 +45,10 @@ def fold_curve(injection):
     for error, correction, sample, crossing in zip(folded, corrections, samples, crossings):
         kept.setdefault(round(float(error), 6), (float(correction), int(sample), crossing))
     errors = sorted(kept)
+    gaps = [high - low for low, high in zip(errors, errors[1:])] + [errors[0] + period - errors[-1]]
+    if max(gaps) > MAX_GAP * period:
+        raise FitError(f"the correction curve leaves {max(gaps):.1f} ps of its "
+                       f"{period:.1f} ps period unmeasured, more than {MAX_GAP:.3f} of it")
     return period, errors, [kept[e][0] for e in errors], [kept[e][1] for e in errors], [
         kept[e][2] for e in errors]
 
