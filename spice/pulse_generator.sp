@@ -68,7 +68,7 @@ Ncap_s0 width0_b strobe_b width0_b vss nmos_lvt l=40n nfin=19 $ long for area, h
 Ncap_s1 width1_b strobe_b width1_b vss nmos_lvt l=40n nfin=36 $ long for area, half the width1 step against the 6-fin stack
 Nn_strobe strobe strobe_b vss vss nmos_lvt l=20n nfin=12 $ as the inject driver
 Np_strobe strobe strobe_b vdd vdd pmos_lvt l=20n nfin=12 $ as the inject driver
-Ncap_dummy vss strobe vss vss nmos_lvt l=20n nfin=34 $ with the flop and the release and hold gates, strobe carries the 48 fins that inject drives
+Ncap_dummy vss strobe vss vss nmos_lvt l=20n nfin=23 $ with both flops and the release and hold gates, strobe carries the 48 fins that inject drives
 
 * WIRE LOADS
 Cw_ref_b ref_b vss {0.15f*wire_scale*cap_scale}

@@ -12,11 +12,12 @@ BINARY = [f"bin{i}" for i in range(6)]
 BAND = [f"band{i}" for i in range(4)]
 RATIO = [f"ratio{i}" for i in range(6)]
 CORE_PORTS = (["ref", "inject_en", "width0", "width1"] + BAND + THERM + BINARY + ["dac_enable"]
-              + RATIO + ["post_sel0", "post_sel1", "out_enable", "sample", "sample_b", "div_out",
-                         "clk_out", "vdd", "0"])
+              + RATIO + ["post_sel0", "post_sel1", "out_enable", "sample", "sample_b", "crossing",
+                         "crossing_b", "div_out", "clk_out", "vdd", "0"])
 
 # Nets of the bench itself, each with its wire load.
-BENCH_NETS = ["ref", "ref_source", "inject_en", "sample", "sample_b", "div_out", "clk_out"]
+BENCH_NETS = ["ref", "ref_source", "inject_en", "sample", "sample_b", "crossing", "crossing_b",
+              "div_out", "clk_out"]
 
 
 def bits(value, count):

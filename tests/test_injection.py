@@ -1,0 +1,155 @@
+import math
+
+import numpy as np
+import pytest
+
+from wenlix import injection
+from wenlix.measure import MeasurementError
+
+PERIOD = 125e-12
+ZERO = 3e-12
+BETA = 0.8
+NULL = 5e-12
+
+
+def correction(error):
+    # A periodic curve with its stable zero at ZERO and slope -BETA there.
+    return -BETA * PERIOD / (2 * math.pi) * math.sin(2 * math.pi * (error - ZERO) / PERIOD)
+
+
+def synthetic_ring(rises, phase=0.0, shape=correction, stop_periods=4):
+    """Wanted crossings of an ideal ring that one pulse at each strobe shifts by shape(error)."""
+    crossings, errors, corrections = [], [], []
+    start = phase - 20 * PERIOD
+    for index, strobe in enumerate(rises):
+        end = rises[index + 1] if index + 1 < len(rises) else strobe + stop_periods * PERIOD
+        count = math.ceil((strobe - start) / PERIOD)
+        crossings += [start + k * PERIOD for k in range(count)]
+        nearest = start + round((strobe - start) / PERIOD) * PERIOD
+        error = nearest - strobe
+        shift = shape(error)
+        errors.append(error)
+        corrections.append(shift)
+        start = start + count * PERIOD + shift
+        del end
+    last = rises[-1] + stop_periods * PERIOD
+    while start < last:
+        crossings.append(start)
+        start += PERIOD
+    return np.array(crossings), np.array(errors), np.array(corrections), last
+
+
+def train(count=30, spacing=4 * PERIOD, seed=3):
+    generator = np.random.default_rng(seed)
+    return np.cumsum(spacing + generator.uniform(0, PERIOD, count)) + 30 * PERIOD
+
+
+def test_curve_points_recover_known_shift():
+    rises = train()
+    crossings, errors, corrections, stop = synthetic_ring(rises, phase=1e-12)
+    before = injection.wrap(1e-12, PERIOD)
+    measured_errors, measured_corrections = injection.curve_points(crossings, rises, PERIOD,
+                                                                   stop, before)
+    assert np.allclose(measured_errors, errors, atol=1e-15)
+    assert np.allclose(measured_corrections, corrections, atol=1e-15)
+
+
+def test_summary_of_known_curve():
+    errors = np.linspace(-PERIOD / 2, PERIOD / 2, 90, endpoint=False) + 0.3e-12
+    corrections = np.array([correction(error) for error in errors])
+    samples = (errors > NULL).astype(int)
+    crossing = ((errors > -PERIOD / 3) & (errors < PERIOD / 6)).astype(int)
+    result = injection.summarize(errors, corrections, samples, crossing, PERIOD)
+    assert result["zero_ps"] == pytest.approx(ZERO * 1e12, abs=0.05)
+    assert result["null_ps"] == pytest.approx(NULL * 1e12, abs=0.8)
+    assert result["beta_early"] == pytest.approx(BETA, rel=0.05)
+    assert result["beta_late"] == pytest.approx(BETA, rel=0.05)
+    assert result["crossing_low_ps"] == pytest.approx(-PERIOD / 3 * 1e12, abs=0.8)
+    assert result["crossing_high_ps"] == pytest.approx(PERIOD / 6 * 1e12, abs=0.8)
+    assert result["error_ps"] == sorted(result["error_ps"])
+
+
+def test_slope_halved_is_seen():
+    errors = np.linspace(-PERIOD / 2, PERIOD / 2, 90, endpoint=False)
+    corrections = np.array([correction(error) / 2 for error in errors])
+    samples = (errors > NULL).astype(int)
+    crossing = ((errors > -PERIOD / 3) & (errors < PERIOD / 6)).astype(int)
+    result = injection.summarize(errors, corrections, samples, crossing, PERIOD)
+    assert result["beta_early"] == pytest.approx(BETA / 2, rel=0.05)
+
+
+def test_swapped_flop_inputs_fail():
+    errors = np.linspace(-PERIOD / 2, PERIOD / 2, 60, endpoint=False)
+    corrections = np.array([correction(error) for error in errors])
+    samples = (errors < NULL).astype(int)
+    crossing = ((errors > -PERIOD / 3) & (errors < PERIOD / 6)).astype(int)
+    with pytest.raises(MeasurementError, match="early side"):
+        injection.summarize(errors, corrections, samples, crossing, PERIOD)
+
+
+def test_swapped_crossing_flop_flips_its_window():
+    errors = np.linspace(-PERIOD / 2, PERIOD / 2, 60, endpoint=False)
+    corrections = np.array([correction(error) for error in errors])
+    samples = (errors > NULL).astype(int)
+    crossing = 1 - ((errors > -PERIOD / 3) & (errors < PERIOD / 6)).astype(int)
+    result = injection.summarize(errors, corrections, samples, crossing, PERIOD)
+    assert result["crossing_low_ps"] == pytest.approx(PERIOD / 6 * 1e12, abs=1.5)
+    assert result["crossing_high_ps"] == pytest.approx(-PERIOD / 3 * 1e12, abs=1.5)
+
+
+def test_reversed_correction_has_no_stable_zero():
+    errors = np.linspace(-PERIOD / 2, PERIOD / 2, 60, endpoint=False) + PERIOD / 120
+    corrections = np.array([-correction(error) for error in errors])
+    samples = (errors > NULL).astype(int)
+    crossing = ((errors > -PERIOD / 3) & (errors < PERIOD / 6)).astype(int)
+    with pytest.raises(MeasurementError, match="no zero"):
+        injection.summarize(errors, corrections, samples, crossing, PERIOD)
+
+
+def test_nearest_zero_wins_in_either_order():
+    errors = np.array([-20, -14, -8, -2, 4, 10, 16, 22]) * 1e-12
+    corrections = np.array([5, -3, 4, 2, -2, -4, -6, -8]) * 1e-12
+    forward = injection.stable_zero(errors, corrections, PERIOD)
+    backward = injection.stable_zero(errors[::-1], corrections[::-1], PERIOD)
+    assert forward == pytest.approx(1e-12, abs=1e-15)
+    assert backward == forward
+
+
+def test_missing_inputs_fail():
+    with pytest.raises(MeasurementError):
+        injection.summarize([1e-12] * 4, [0.0] * 4, [0, 1, 0, 1], [0, 1, 0, 1], PERIOD)
+    with pytest.raises(MeasurementError):
+        injection.summarize(np.zeros(10), np.zeros(10), np.zeros(9), np.zeros(10), PERIOD)
+    with pytest.raises(MeasurementError, match="no strobe"):
+        injection.curve_points(np.arange(10) * PERIOD, [], PERIOD, 20 * PERIOD, 0.0)
+    rises = train(count=4)
+    crossings, *_ = synthetic_ring(rises)
+    gap = (crossings > rises[1]) & (crossings < rises[2])
+    with pytest.raises(MeasurementError, match="no clean ring crossing"):
+        injection.curve_points(crossings[~gap], rises, PERIOD, rises[-1] + 4 * PERIOD, 0.0)
+
+
+def test_one_sided_flop_fails():
+    errors = np.linspace(-PERIOD / 2, PERIOD / 2, 60, endpoint=False)
+    corrections = np.array([correction(error) for error in errors])
+    crossing = ((errors > -PERIOD / 3) & (errors < PERIOD / 6)).astype(int)
+    with pytest.raises(MeasurementError, match="one sign"):
+        injection.summarize(errors, corrections, np.ones(60), crossing, PERIOD)
+
+
+def test_vddr_settling_known_answer():
+    time_axis = np.arange(0, 3e-9, 0.5e-12)
+    tau = 0.4e-9
+    vddr = 0.6 - 0.05 * np.exp(-time_axis / tau)
+    distance, final = injection.vddr_settling(time_axis, vddr, PERIOD, 1.5e-9)
+    assert final == pytest.approx(0.6, abs=2e-5)
+    expected = 0.05 * np.exp(-1.5e-9 / tau) * tau / (2 * PERIOD) * (np.exp(2 * PERIOD / tau) - 1)
+    assert distance == pytest.approx(expected * 1e3, rel=0.1)
+    distance, _ = injection.vddr_settling(time_axis, vddr, PERIOD, 0.8e-9)
+    assert distance > 1.0
+
+
+def test_vddr_settling_needs_the_window():
+    time_axis = np.arange(0, 0.3e-9, 0.5e-12)
+    with pytest.raises(MeasurementError):
+        injection.vddr_settling(time_axis, np.full(time_axis.size, 0.6), PERIOD, 0.3e-9)

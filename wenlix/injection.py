@@ -1,0 +1,412 @@
+"""Correction curve of the injection and the sense flops' signs against the ring's phase error."""
+
+import math
+import time
+
+import numpy as np
+
+from wenlix import core, measure, spice
+
+SETTLE = 1.0e-9
+SETTLE_PERIODS = 12
+SETTLED_MV = 1.0
+TIMING_EDGE = 0.25e-9
+TIMING_HIGH = 0.2e-9
+MIN_SPACING = 0.33e-9
+TAIL_PERIODS = 3.0
+READ_SHARE = 0.6
+RAMP_EDGES = 16
+RAMP_PS = 10.0
+SWEEP_EDGES = 10
+GOLDEN = (math.sqrt(5) - 1) / 2
+SLOPE_SPAN = 8e-12
+
+# The first crossing after a pulse is skipped and so is the one nearest the next strobe,
+# because the pulse still moves the ring's amplitude there.
+CLEAR_AFTER = 0.75
+CLEAR_BEFORE = 0.5
+
+VECTORS = ["v(xcore.ring0)", "v(xcore.ring1)", "v(xcore.ring2)", "v(xcore.vddr)",
+           "v(xcore.strobe)", "v(sample)", "v(crossing)", "v(ref)"]
+
+
+# DECK
+
+def body(band, code, width, ratio, rises, high, inject=1, first_high=None):
+    """The core with the DAC frozen at CODE and reference edges at RISES."""
+    lines = [core.reference(rises, high=high, first_high=first_high) if len(rises) else
+             "Vref ref_source 0 0\nRref ref_source ref {100*res_scale}",
+             core.control_sources(band, ratio, width),
+             core.static("inject_en", inject)]
+    lines += [core.static(node, level) for node, level in
+              zip(core.THERM + core.BINARY, core.code_bits(code))]
+    lines.append(".ic v(xcore.ring0)=0 v(xcore.ring1)={vdd}")
+    return "\n".join(lines)
+
+
+def simulate(folder, name, band, code, width, ratio, rises, high, stop, steps_per_cycle,
+             first_high=None):
+    text = core.deck(name, body(band, code, width, ratio, rises, high, first_high=first_high),
+                     stop, VECTORS, steps_per_cycle)
+    _, cpu = spice.run(text, folder, name)
+    return measure.read_waves(folder / "out.txt"), cpu
+
+
+# SETTLING
+
+def vddr_settling(time_axis, vddr, period, stop):
+    """Distance in mV of vddr before STOP from its extrapolated final value, and that value.
+
+    vddr is averaged over two ring periods in each of three windows ending at STOP, and the
+    final value is extrapolated by Aitken's rule. Means that do not converge steadily count
+    their whole movement as distance.
+    """
+    length = 2 * period
+    means = []
+    for index in range(3, 0, -1):
+        start = stop - index * length
+        inside = (time_axis >= start) & (time_axis < start + length)
+        if np.count_nonzero(inside) < 8 or start < time_axis[0]:
+            raise measure.MeasurementError("too few vddr points before the first probe edge")
+        means.append(float(np.trapezoid(vddr[inside], time_axis[inside])
+                           / (time_axis[inside][-1] - time_axis[inside][0])))
+    first, second, last = means
+    curvature = (last - second) - (second - first)
+    steady = (last - second) * (second - first) > 0 and abs(last - second) < abs(second - first)
+    if steady:
+        final = last - (last - second) ** 2 / curvature
+        return abs(last - final) * 1e3, final
+    return (abs(last - second) + abs(second - first)) * 1e3, last
+
+
+def settled_period(waves, stop):
+    """Free-running period of the wanted crossing over the last 0.5 ns before STOP."""
+    crossings = core.ring_crossings(waves)
+    crossings = crossings[(crossings > stop - 0.5e-9) & (crossings < stop)]
+    if len(crossings) < 3:
+        raise measure.MeasurementError("the ring is not running before the first probe edge")
+    return float(np.mean(np.diff(crossings))), crossings
+
+
+# CURVE EXTRACTION
+
+def wrap(values, period):
+    return (np.asarray(values, dtype=float) + period / 2) % period - period / 2
+
+
+def interval_phases(crossings, strobes, period, stop):
+    """Circular mean phase of the wanted crossings between each pair of strobes.
+
+    The interval after the last strobe runs to STOP. Crossings within CLEAR_AFTER periods
+    after a strobe or CLEAR_BEFORE periods before the next are left out.
+    """
+    bounds = list(strobes) + [stop + CLEAR_BEFORE * period]
+    phases = []
+    for start, end in zip(bounds[:-1], bounds[1:]):
+        inside = crossings[(crossings > start + CLEAR_AFTER * period)
+                           & (crossings < end - CLEAR_BEFORE * period)]
+        if len(inside) == 0:
+            raise measure.MeasurementError(
+                f"no clean ring crossing between the strobes at {start:.4e} and {end:.4e} s")
+        angle = np.angle(np.mean(np.exp(2j * np.pi * inside / period)))
+        phases.append(angle * period / (2 * np.pi))
+    return np.array(phases)
+
+
+def curve_points(crossings, strobes, period, stop, before):
+    """Error and correction at each strobe.
+
+    BEFORE is the circular mean phase of the free-running crossings before the first strobe.
+    The error is the predicted wanted crossing nearest the strobe less the strobe time, so a
+    late ring reads positive. The correction is the shift of the later crossings against
+    the extrapolation, so a late ring pulled earlier reads negative.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    strobes = np.asarray(strobes, dtype=float)
+    if strobes.size == 0:
+        raise measure.MeasurementError("no strobe in the run")
+    if np.any(np.diff(strobes) < 1.5 * period):
+        raise measure.MeasurementError("strobes closer than one and a half ring periods")
+    after = interval_phases(crossings, strobes, period, stop)
+    phases = np.concatenate([[before], after])
+    errors = wrap(phases[:-1] - strobes, period)
+    corrections = wrap(phases[1:] - phases[:-1], period)
+    return errors, corrections
+
+
+def read_bits(time_axis, signal, strobes, spacing, level):
+    times = np.asarray(strobes) + READ_SHARE * np.asarray(spacing)
+    return (np.interp(times, time_axis, signal) > level).astype(int)
+
+
+def stable_zero(errors, corrections, period):
+    """The zero of the correction nearest the wanted crossing where a late ring is pulled earlier."""
+    order = np.argsort(errors)
+    errors, corrections = np.asarray(errors)[order], np.asarray(corrections)[order]
+    falling = np.flatnonzero((corrections[:-1] > 0) & (corrections[1:] <= 0)
+                             & (np.diff(errors) > 0))
+    zeros = [errors[index] - corrections[index] * (errors[index + 1] - errors[index])
+             / (corrections[index + 1] - corrections[index]) for index in falling]
+    zeros = [zero for zero in zeros if abs(zero) < period / 4]
+    if not zeros:
+        raise measure.MeasurementError("no zero of the correction where a late ring is pulled "
+                                       "earlier within a quarter period of the strobe")
+    return float(min(zeros, key=abs))
+
+
+def side_slope(errors, corrections, zero, side, span=SLOPE_SPAN):
+    """Slope -dc/de of a line through the zero, fitted to the points within SPAN on one side."""
+    offset = np.asarray(errors) - zero
+    inside = (offset < 0) & (offset > -span) if side == "early" else (offset > 0) & (offset < span)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasurementError(f"fewer than two points on the {side} side of the zero")
+    offset, values = offset[inside], np.asarray(corrections)[inside]
+    return float(-np.sum(offset * values) / np.sum(offset * offset))
+
+
+def sign_change(errors, bits, centre, period):
+    """Where BITS change from 0 to 1 with rising error, within a quarter period of CENTRE.
+
+    Returns the midpoint of the gap, chosen to misread the fewest points, and raises when the
+    flop reads high on the early side.
+    """
+    errors = np.asarray(errors, dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    near = np.abs(wrap(errors - centre, period)) < period / 4
+    offsets = wrap(errors[near] - centre, period)
+    values = bits[near]
+    order = np.argsort(offsets)
+    offsets, values = offsets[order], values[order]
+    if values.size < 4 or values.min() == values.max():
+        raise measure.MeasurementError("the flop reads one sign over the whole zone of the zero")
+    thresholds = np.concatenate([[offsets[0] - 1e-15], (offsets[:-1] + offsets[1:]) / 2,
+                                 [offsets[-1] + 1e-15]])
+    misread = np.array([np.count_nonzero(values != (offsets > threshold)) for threshold in thresholds])
+    reversed_misread = np.array([np.count_nonzero(values != (offsets < threshold))
+                                 for threshold in thresholds])
+    if reversed_misread.min() < misread.min():
+        raise measure.MeasurementError("the flop reads high on the early side of the zero")
+    best = np.flatnonzero(misread == misread.min())
+    return float(centre + np.mean(thresholds[best])), int(misread.min())
+
+
+def window_edges(errors, bits, period):
+    """Errors where a flop's output goes from 0 to 1 and from 1 to 0, going round the period."""
+    errors = np.asarray(errors, dtype=float)
+    order = np.argsort(errors)
+    errors, bits = errors[order], np.asarray(bits, dtype=int)[order]
+    following = np.roll(bits, -1)
+    gaps = np.roll(errors, -1) - errors
+    gaps[-1] += period
+    middles = wrap(errors + gaps / 2, period)
+    rises = middles[(bits == 0) & (following == 1)]
+    falls = middles[(bits == 1) & (following == 0)]
+    if len(rises) != 1 or len(falls) != 1:
+        raise measure.MeasurementError(f"the crossing flop changes {len(rises)} times up and "
+                                       f"{len(falls)} times down over a ring period, not once each")
+    return float(rises[0]), float(falls[0])
+
+
+def largest_gap(errors, period):
+    ordered = np.sort(np.asarray(errors, dtype=float))
+    gaps = np.diff(np.concatenate([ordered, [ordered[0] + period]]))
+    return float(gaps.max())
+
+
+def summarize(errors, corrections, samples, crossings, period):
+    """Zero, flop null, slopes and the crossing flop's window of one measured curve."""
+    errors = np.asarray(errors, dtype=float)
+    if not (errors.size == len(corrections) == len(samples) == len(crossings)) or errors.size < 8:
+        raise measure.MeasurementError("the curve needs at least 8 points with every column")
+    zero = stable_zero(errors, corrections, period)
+    null, misread = sign_change(errors, samples, zero, period)
+    low, high = window_edges(errors, crossings, period)
+    order = np.argsort(errors)
+    return {
+        "error_ps": (errors[order] * 1e12).tolist(),
+        "correction_ps": (np.asarray(corrections)[order] * 1e12).tolist(),
+        "sample": np.asarray(samples, dtype=int)[order].tolist(),
+        "crossing": np.asarray(crossings, dtype=int)[order].tolist(),
+        "zero_ps": zero * 1e12,
+        "null_ps": null * 1e12,
+        "null_misread": misread,
+        "beta_early": side_slope(errors, corrections, zero, "early"),
+        "beta_late": side_slope(errors, corrections, zero, "late"),
+        "crossing_low_ps": low * 1e12,
+        "crossing_high_ps": high * 1e12,
+        "period_ps": period * 1e12,
+        "largest_gap_ps": largest_gap(errors, period) * 1e12,
+    }
+
+
+# MEASUREMENT
+
+def edge_plan(first_crossing, period, strobe_delay, start, ramp_edges=RAMP_EDGES,
+              sweep_edges=SWEEP_EDGES, ramp_ps=RAMP_PS):
+    """Reference edges for one run: a detuning ramp across the zero, then a sweep of the period.
+
+    The ramp's edges lie whole ring periods apart plus a detuning that steps from -RAMP_PS to
+    +RAMP_PS, more finely near the middle, so the injection holds the ring where the correction
+    cancels the detuning and walks that static error across the zero. In the sweep each edge
+    adds a further fraction of a period, taken in golden steps, to where the last pulse left
+    the ring. A fixed fraction would not do, because the strong correction locks the ring
+    into a short cycle of phases.
+    """
+    multiple = max(2, math.ceil(MIN_SPACING / period))
+    spacing = multiple * period
+    predicted = first_crossing + math.ceil((start + strobe_delay - first_crossing) / period) * period
+    rises = [predicted - strobe_delay]
+    steps = np.linspace(-1, 1, ramp_edges - 1)
+    for detune in ramp_ps * 1e-12 * (steps + steps ** 3) / 2:
+        rises.append(rises[-1] + spacing + detune)
+    for index in range(sweep_edges):
+        rises.append(rises[-1] + spacing + ((index + 0.5) * GOLDEN % 1) * period)
+    return np.array(rises), spacing
+
+
+def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
+                     ramp_edges=RAMP_EDGES, sweep_edges=SWEEP_EDGES, ramp_ps=RAMP_PS):
+    """Correction c(e) of one pulse and the flops' signs over a ring period, on a settled core.
+
+    A free run gives the settled period and the ring's phase. The probe run repeats it exactly
+    up to its first reference edge, so that edge meets the ring at a planned error.
+    """
+    began = time.process_time()
+    folder = spice.run_folder(folder) if isinstance(folder, str) else folder
+    vdd = spice.corner_params()["vdd"]
+
+    settle = max(SETTLE, SETTLE_PERIODS / core.expected_frequency(band))
+    free, cpu = simulate(folder, "free", band, code, width, ratio, [TIMING_EDGE], TIMING_HIGH,
+                         settle + 0.1e-9, steps_per_cycle)
+    period, crossings = settled_period(free, settle)
+    strobes = measure.crossings(free["time"], free["xcore.strobe"], vdd / 2, "rise")
+    strobes = strobes[strobes > TIMING_EDGE]
+    if len(strobes) != 1:
+        raise measure.MeasurementError(f"{len(strobes)} strobes for the timing edge")
+    strobe_delay = strobes[0] - TIMING_EDGE
+    rises, spacing = edge_plan(crossings[-1], period, strobe_delay, settle)
+    high = min(core.REF_HIGH, spacing / 2)
+    stop = rises[-1] + spacing + TAIL_PERIODS * period
+
+    # The timing edge comes first, with its own short high time.
+    waves, spent = simulate(folder, "probe", band, code, width, ratio,
+                            np.concatenate([[TIMING_EDGE], rises]), high, stop,
+                            steps_per_cycle, first_high=TIMING_HIGH)
+    cpu += spent
+    time_axis = waves["time"]
+    strobes = measure.crossings(time_axis, waves["xcore.strobe"], vdd / 2, "rise")
+    strobes = strobes[strobes > rises[0]]
+    if len(strobes) != len(rises):
+        raise measure.MeasurementError(f"{len(strobes)} strobes for {len(rises)} reference edges")
+    first = strobes[0]
+    settling_mv, final = vddr_settling(time_axis, waves["xcore.vddr"], period,
+                                       rises[0] - 0.05e-9)
+    if settling_mv > SETTLED_MV:
+        raise measure.MeasurementError(f"vddr is {settling_mv:.2f} mV from its final value at "
+                                       "the first probe edge")
+
+    all_crossings = core.ring_crossings(waves)
+    free_before = all_crossings[(all_crossings > first - 0.5e-9)
+                                & (all_crossings < first - CLEAR_BEFORE * period)]
+    period, _ = settled_period(waves, first - CLEAR_BEFORE * period)
+    before = np.angle(np.mean(np.exp(2j * np.pi * free_before / period))) * period / (2 * np.pi)
+    errors, corrections = curve_points(all_crossings, strobes, period, stop, before)
+    spacings = np.diff(np.concatenate([strobes, [stop]]))
+    samples = read_bits(time_axis, waves["sample"], strobes, spacings, vdd / 2)
+    crossing = read_bits(time_axis, waves["crossing"], strobes, spacings, vdd / 2)
+
+    result = summarize(errors, corrections, samples, crossing, period)
+    result.update({
+        "band": band, "code": code, "width": width, "ratio": ratio,
+        "steps_per_cycle": steps_per_cycle,
+        "vddr_settled_mv": settling_mv, "vddr_final_mv": final * 1e3,
+        "strobe_delay_ps": float(np.mean(strobes - rises)) * 1e12,
+        "ramp_points": ramp_edges,
+        "cpu": cpu + time.process_time() - began,
+    })
+    return result
+
+
+
+STEADY_WALKS_PS = (3.0, 3.0, 1.8, 0.6, -0.6, -1.8, -3.0)
+
+
+def steady_lock(folder, band, code, width=3, ratio=32, walks_ps=STEADY_WALKS_PS,
+                steps_per_cycle=100):
+    """The ring held by an injection at every reference cycle, with the DAC frozen.
+
+    Each reference period is RATIO settled ring periods less the walk of that cycle, so the
+    free-running ring would fall WALK behind the reference in it. Once held, the pulse undoes
+    the walk, and the static error is where c(e) equals minus the walk. The flop's sign is
+    read there at each walk, and its null lies between the errors where it changes.
+    """
+    began = time.process_time()
+    folder = spice.run_folder(folder) if isinstance(folder, str) else folder
+    vdd = spice.corner_params()["vdd"]
+
+    settle = max(SETTLE, SETTLE_PERIODS / core.expected_frequency(band))
+    free, cpu = simulate(folder, "free", band, code, width, ratio, [TIMING_EDGE], TIMING_HIGH,
+                         settle + 0.1e-9, steps_per_cycle)
+    period, crossings = settled_period(free, settle)
+    strobes = measure.crossings(free["time"], free["xcore.strobe"], vdd / 2, "rise")
+    strobes = strobes[strobes > TIMING_EDGE]
+    if len(strobes) != 1:
+        raise measure.MeasurementError(f"{len(strobes)} strobes for the timing edge")
+    strobe_delay = strobes[0] - TIMING_EDGE
+    first = crossings[-1] + math.ceil((settle + strobe_delay - crossings[-1]) / period) * period
+    rises = [first - strobe_delay]
+    for walk in walks_ps[:-1]:
+        rises.append(rises[-1] + ratio * period - walk * 1e-12)
+    rises = np.array(rises)
+    stop = rises[-1] + TAIL_PERIODS * period + 0.1e-9
+
+    waves, spent = simulate(folder, "steady", band, code, width, ratio,
+                            np.concatenate([[TIMING_EDGE], rises]), core.REF_HIGH, stop,
+                            steps_per_cycle, first_high=TIMING_HIGH)
+    cpu += spent
+    time_axis = waves["time"]
+    strobes = measure.crossings(time_axis, waves["xcore.strobe"], vdd / 2, "rise")
+    strobes = strobes[strobes > rises[0]]
+    if len(strobes) != len(rises):
+        raise measure.MeasurementError(f"{len(strobes)} strobes for {len(rises)} reference edges")
+    settling_mv, final = vddr_settling(time_axis, waves["xcore.vddr"], period,
+                                       rises[0] - 0.05e-9)
+    if settling_mv > SETTLED_MV:
+        raise measure.MeasurementError(f"vddr is {settling_mv:.2f} mV from its final value at "
+                                       "the first reference edge")
+
+    all_crossings = core.ring_crossings(waves)
+    free_before = all_crossings[(all_crossings > strobes[0] - 0.5e-9)
+                                & (all_crossings < strobes[0] - CLEAR_BEFORE * period)]
+    before = np.angle(np.mean(np.exp(2j * np.pi * free_before / period))) * period / (2 * np.pi)
+    errors, corrections = curve_points(all_crossings, strobes, period, stop, before)
+    spacings = np.diff(np.concatenate([strobes, [stop]]))
+    samples = read_bits(time_axis, waves["sample"], strobes, np.minimum(spacings, 0.5e-9),
+                        vdd / 2)
+    crossing = read_bits(time_axis, waves["crossing"], strobes, np.minimum(spacings, 0.5e-9),
+                         vdd / 2)
+
+    # The walk of cycle n is undone by the pulse that ends it, at strobe n + 1.
+    held_errors = errors[1:]
+    held_samples = samples[1:]
+    low = held_errors[held_samples == 0]
+    high = held_errors[held_samples == 1]
+    null = None
+    if low.size and high.size:
+        if low.max() > high.min():
+            raise measure.MeasurementError("the flop's sign is not monotonic in the static error")
+        null = float(low.max() + high.min()) / 2
+    return {
+        "walk_ps": list(walks_ps[:-1]),
+        "error_ps": (held_errors * 1e12).tolist(),
+        "correction_ps": (corrections[1:] * 1e12).tolist(),
+        "sample": held_samples.tolist(),
+        "crossing": crossing[1:].tolist(),
+        "first_error_ps": float(errors[0] * 1e12),
+        "null_ps": None if null is None else null * 1e12,
+        "null_bracket_ps": [float(low.max() * 1e12) if low.size else None,
+                            float(high.min() * 1e12) if high.size else None],
+        "period_ps": period * 1e12,
+        "vddr_settled_mv": settling_mv, "vddr_final_mv": final * 1e3,
+        "cpu": cpu + time.process_time() - began,
+    }
