@@ -1,4 +1,4 @@
-// Self-checking testbench of the sequencer's basic path around a simple ring model.
+// Self-checking testbench of wenlix_control around a simple ring model.
 `timescale 1ps / 1ps
 
 module wenlix_control_tb;
@@ -152,6 +152,7 @@ module wenlix_control_tb;
 
   int cycles;
   int status;
+  int held;
   real offset_hz;
 
   // LOCK SWEEP
@@ -217,10 +218,10 @@ module wenlix_control_tb;
     write(1, 32 | (3 << 8));
     write(0, 1);
     wait_lock(1250, cycles);
-    status = code;
+    held = code;
     foreach (codes[i]) begin
       write(2, band);
-      write(3, status + codes[i]);
+      write(3, held + codes[i]);
       write(0, 1 | 2 | 4 | 8);
       repeat (3) @(posedge clk);
       seen = 1'b0;
@@ -316,13 +317,13 @@ module wenlix_control_tb;
     // HOLD TRACKING
     write(0, 1 | (1 << 4));
     repeat (20) @(posedge clk);
-    status = code;
+    held = code;
     extra_hz = 2.0e6;
     repeat (600) @(posedge clk);
-    check(code == status, "hold tracking freezes the code");
+    check(code == held, "hold tracking freezes the code");
     write(0, 1);
     repeat (600) @(posedge clk);
-    check(code < status && locked, "tracking follows a faster ring after hold");
+    check(code < held && locked, "tracking follows a faster ring after hold");
     extra_hz = 0.0;
 
     // OVERRIDES
@@ -330,13 +331,13 @@ module wenlix_control_tb;
     write(4, 255 << 4);
     write(2, band);
     write(3, code);
-    status = code;
+    held = code;
     write(0, 1 | 2 | 4 | 8);
     repeat (3) @(posedge clk);
     check(!locked, "restart with overrides");
     wait_lock(1250, cycles);
     $display("lock with band and DAC overrides in %0d cycles", cycles);
-    check(locked && code == status && dut.state == 4'd7, "lock at the override code");
+    check(locked && code == held && dut.state == 4'd7, "lock at the override code");
     write(4, 32 << 4);
     write(0, 1 | 2);
     repeat (3) @(posedge clk);
@@ -345,13 +346,13 @@ module wenlix_control_tb;
 
     // RAIL GUARD
     // The ring drifts slow until the code reaches the top rail, and the band moves one step faster.
-    status = band;
-    while (band == 4'(status) && cycle < 40000) begin
+    held = band;
+    while (band == 4'(held) && cycle < 40000) begin
       extra_hz = extra_hz - 0.03e6;
       @(posedge clk);
     end
     $display("band move at cycle %0d, code %0d, extra %0.1f MHz", cycle, code, extra_hz / 1e6);
-    check(band == 4'(status - 1), "rail guard moves one band faster");
+    check(band == 4'(held - 1), "rail guard moves one band faster");
     read(5, status);
     check(status[5] && status[9:8] == 0, "rail guard reports the loss without a fail cause");
     wait_lock(1250, cycles);
