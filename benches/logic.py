@@ -24,9 +24,6 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
-atexit.register(lambda: print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True))
-
-
 def single_thread():
     environment = dict(os.environ)
     for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
@@ -43,8 +40,27 @@ def build():
         raise RuntimeError("make harness failed")
 
 
+def parse_output(text, returncode=0, stderr=""):
+    """Checks and figures of one harness run, and an error when the run cannot be judged."""
+    checks, figures = [], {}
+    for line in text.splitlines():
+        if match := CHECK_LINE.match(line):
+            checks.append((match[1], match[2] == "pass", match[3]))
+        elif match := FIGURE_LINE.match(line):
+            figures[match[1]] = match[2]
+    error = None
+    if returncode != 0:
+        messages = [line for line in stderr.splitlines() if line.startswith("error")]
+        error = (messages or [f"exit code {returncode}"])[0]
+    elif not checks or not re.fullmatch(r"\d+", figures.get("failures", "")):
+        error = "no checks or no failure count printed"
+    elif int(figures["failures"]) != sum(not passed for _, passed, _ in checks):
+        error = "the failure count disagrees with the check lines"
+    return checks, figures, error
+
+
 def run_case(name, ratio, post, seed, folder, params=PLANT):
-    """One harness run; its checks, figures and exit code."""
+    """One harness run; its checks, figures, error and output."""
     command = [str(HARNESS), "--params", str(params), "--ratio", str(ratio), "--post", str(post),
                "--seed", str(seed), "--case", name]
     try:
@@ -52,24 +68,12 @@ def run_case(name, ratio, post, seed, folder, params=PLANT):
                                 text=True, timeout=RUN_TIMEOUT_S, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         return [], {}, "timed out", None
-    checks, figures = [], {}
-    for line in result.stdout.splitlines():
-        if match := CHECK_LINE.match(line):
-            checks.append((match[1], match[2] == "pass", match[3]))
-        elif match := FIGURE_LINE.match(line):
-            figures[match[1]] = match[2]
-    error = None
-    if result.returncode != 0:
-        messages = [line for line in result.stderr.splitlines() if line.startswith("error")]
-        error = (messages or [f"exit code {result.returncode}"])[0]
-    elif "failures" not in figures or not checks:
-        error = "no checks or no failure count printed"
-    elif int(figures["failures"]) != sum(not passed for _, passed, _ in checks):
-        error = "the failure count disagrees with the check lines"
+    checks, figures, error = parse_output(result.stdout, result.returncode, result.stderr)
     return checks, figures, error, result.stdout
 
 
 def main(arguments):
+    atexit.register(lambda: print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True))
     params = pathlib.Path(arguments[1]).resolve() if len(arguments) > 1 else PLANT
     if not params.exists():
         print(f"error: missing plant parameters {params}", file=sys.stderr)

@@ -233,6 +233,9 @@ class LockFromEnable(Case):
             return
         self.check_harmonic(self.ratio)
         self.hold(1000)
+        count = self.bench.read(COUNT)
+        self.check("count", abs(count - RING_COUNT_WINDOW) <= 1,
+                   f"COUNT reads {count} divider edges in a {RING_COUNT_WINDOW}-cycle window")
         status = self.bench.read(STATUS)
         self.check("status_locked", status & 0x10 and not status & 0x40 and not fail_cause(status),
                    f"STATUS 0x{status:04x}")

@@ -1,0 +1,136 @@
+import csv
+import os
+import subprocess
+import sys
+
+import pytest
+
+from wenlix import scenarios, spice
+
+ROOT = spice.ROOT
+HARNESS = ROOT / "build" / "harness" / "wenlix_harness"
+PLANT = ROOT / "tests" / "cases" / "plant_typical.json"
+
+sys.path.insert(0, str(ROOT / "benches"))
+import logic  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def harness():
+    result = subprocess.run(["make", "--no-print-directory", "harness"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert HARNESS.exists()
+    return HARNESS
+
+
+def run(harness, *arguments, folder=None):
+    environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    return subprocess.run([str(harness), *map(str, arguments)], cwd=folder or ROOT,
+                          capture_output=True, text=True, env=environment, timeout=600)
+
+
+# HARNESS
+
+def test_lock_from_enable_n32(harness, tmp_path):
+    trace = tmp_path / "trace.csv"
+    result = run(harness, "--params", PLANT, "--ratio", 32, "--seed", 1,
+                 "--case", "lock_from_enable", "--trace", trace)
+    assert result.returncode == 0, result.stderr
+    checks, figures, error = logic.parse_output(result.stdout)
+    assert error is None
+    passed = {name: ok for name, ok, _ in checks}
+    # the ring sits at exactly 32 reference periods and the logic counts 128 divider edges
+    assert passed["ring_at_n"] and passed["count"] and passed["lock_on_harmonic"]
+    assert 2.0 < float(figures["lock_us"]) < 5.0
+    assert int(figures["band"]) in range(16) and 0 <= int(figures["code"]) <= 1023
+    assert int(figures["status"], 16) & 0x10
+
+    with open(trace) as handle:
+        rows = list(csv.DictReader(handle))
+    assert list(rows[0])[:8] == ["cycle", "time_us", "band", "code", "phase_error_ps",
+                                 "inject_en", "locked", "state"]
+    assert len(rows) == int(figures["cycles"])
+    step = float(rows[101]["time_us"]) - float(rows[100]["time_us"])
+    assert step == pytest.approx(0.004, abs=1e-6)
+    locked = [int(row["cycle"]) for row in rows if row["locked"] == "1"]
+    assert locked[0] * 0.004 == pytest.approx(float(figures["lock_us"]), abs=0.05)
+
+
+def test_garbled_params_fail(harness, tmp_path):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(PLANT.read_text()[:500])
+    result = run(harness, "--params", garbled, "--ratio", 32, "--case", "lock_from_enable")
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
+
+    missing = run(harness, "--params", tmp_path / "none.json", "--ratio", 32,
+                  "--case", "lock_from_enable")
+    assert missing.returncode != 0
+
+
+def test_plant_rejects_a_table_that_falls(harness, tmp_path):
+    params = scenarios.load_params(PLANT)
+    params["band_hz"][3] = params["band_hz"][3][::-1]
+    bad = tmp_path / "falling.json"
+    bad.write_text(__import__("json").dumps(params))
+    result = run(harness, "--params", bad, "--ratio", 32, "--case", "lock_from_enable")
+    assert result.returncode != 0
+
+
+def test_unknown_case_fails(harness):
+    result = run(harness, "--params", PLANT, "--ratio", 32, "--case", "no_such_case")
+    assert result.returncode != 0
+    assert "no_such_case" in result.stderr
+
+
+def test_bad_options_fail(harness):
+    assert run(harness, "--params", PLANT, "--case", "lock_from_enable").returncode != 0
+    assert run(harness, "--params", PLANT, "--ratio", 40, "--case",
+               "lock_from_enable").returncode != 0
+    assert run(harness, "--params", PLANT, "--ratio", 32, "--post", 3, "--case",
+               "lock_from_enable").returncode != 0
+
+
+# SCENARIOS AND BENCH PARSING
+
+def test_load_params_rejects_garbled(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text("{\"fref_hz\": 250e6, ")
+    with pytest.raises(ValueError):
+        scenarios.load_params(path)
+    path.write_text("[1, 2, 3]")
+    with pytest.raises(ValueError):
+        scenarios.load_params(path)
+    with pytest.raises(FileNotFoundError):
+        scenarios.load_params(tmp_path / "missing.json")
+
+
+def test_case_table():
+    names = {name for name, _, _, _ in scenarios.BENCH_RUNS}
+    assert names <= set(scenarios.CASES)
+    assert len(scenarios.BENCH_RUNS) >= 6
+    with pytest.raises(KeyError):
+        scenarios.case("no_such_case", 32, 1, 1)
+    assert scenarios.case("lock_from_enable", 16, 4, 1).post == 2
+
+
+def test_scaled_table():
+    params = scenarios.load_params(PLANT)
+    doubled = scenarios.scaled(params, 2.0)
+    assert doubled["band_hz"][5][2] == 2 * params["band_hz"][5][2]
+    assert params["band_hz"][5][2] == scenarios.load_params(PLANT)["band_hz"][5][2]
+    middle = scenarios.table_frequency(params, 4, 384)
+    assert middle == pytest.approx((params["band_hz"][4][1] + params["band_hz"][4][2]) / 2)
+
+
+def test_parse_output():
+    good = "check a pass: x\ncheck b FAIL: y\nlock_us = 3.2\nfailures = 1\n"
+    checks, figures, error = logic.parse_output(good)
+    assert error is None and checks == [("a", True, "x"), ("b", False, "y")]
+    assert figures["lock_us"] == "3.2"
+    assert logic.parse_output(good.replace("failures = 1", "failures = 0"))[2]
+    assert logic.parse_output(good.replace("failures = 1", "failures = x"))[2]
+    assert logic.parse_output("lock_us = 3.2\nfailures = 0\n")[2]
+    assert logic.parse_output("")[2]
+    assert logic.parse_output(good, returncode=2, stderr="error: boom")[2] == "error: boom"
