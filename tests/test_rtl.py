@@ -85,7 +85,7 @@ def test_lock_sweep_far_starts_and_false_locks(tmp_path):
 def test_reset_has_no_unknown_output(tmp_path):
     result = reset_test.run(tmp_path)
     assert result["unknown_bits"] == 0, result["unknown"]
-    assert result["cycles"] >= 400
+    assert result["cycles"] >= 1000
     assert result["cpu"] > 0
 
 

@@ -24,7 +24,7 @@ def children_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(folder, rtl=ROOT / "rtl", cycles=400):
+def run(folder, rtl=ROOT / "rtl", cycles=1000):
     """Compile wenlix_control with the reset testbench in Icarus and count unknown output bits.
 
     Every output bit that reads x or z at any sampled point from the middle of reset on is

@@ -32,7 +32,7 @@ module wenlix_control_reset_tb;
   logic [WIDTH-1:0] outputs;
   logic [WIDTH-1:0] unknown = '0;
   bit               watching = 1'b0;
-  int               cycles = 400;
+  int               cycles = 1000;
   int               cycle = 0;
   int               seed = 7;
 
@@ -45,10 +45,12 @@ module wenlix_control_reset_tb;
   always #(PERIOD / 2) clk = !clk;
   always #(DIVIDER_HALF) div_clk = !div_clk;
 
+  // The read address walks through every register, except during the enabling write.
   always @(negedge clk) begin
     sample <= $random(seed);
     crossing <= $random(seed);
-    reg_addr <= 4'(cycle);
+    if (!reg_write)
+      reg_addr <= 4'(cycle);
     cycle++;
   end
 
@@ -91,11 +93,12 @@ module wenlix_control_reset_tb;
 
     // FIRST CYCLES, WITH THE SEQUENCE ENABLED
     repeat (8) @(negedge clk);
+    #1;
     reg_wdata = 16'h0001;
     reg_addr = 4'd0;
     reg_write = 1'b1;
     @(negedge clk);
-    reg_write = 1'b0;
+    #1 reg_write = 1'b0;
     repeat (cycles - 9) @(negedge clk);
 
     for (int i = 0; i < WIDTH; i++)
