@@ -123,6 +123,13 @@ def test_reset_test_fails_on_a_compiler_error(tmp_path):
         reset_test.run(tmp_path / "run", rtl=copy)
 
 
+def test_reset_test_fails_when_the_sequence_never_starts(tmp_path):
+    copy = planted_copy(tmp_path, "register_block", "enable        <= reg_wdata[0];",
+                        "enable        <= 1'b0;", "CONTROL writes never set enable.")
+    with pytest.raises(reset_test.ResetTestError, match="did not start"):
+        reset_test.run(tmp_path / "run", rtl=copy)
+
+
 def test_reset_test_fails_on_a_missing_source(tmp_path):
     copy = tmp_path / "rtl"
     shutil.copytree(ROOT / "rtl", copy)

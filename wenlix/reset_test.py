@@ -8,7 +8,7 @@ from wenlix.spice import ROOT
 TESTBENCH = ROOT / "tests" / "cases" / "wenlix_control_reset_tb.sv"
 MODULES = ["wenlix_control", "startup_sequencer", "band_search", "tracking_integrator",
            "lock_detector", "register_block", "gray_counter", "gray_synchroniser"]
-FIGURE = re.compile(r"^(unknown_bits|cycles) = (\d+)$", re.MULTILINE)
+FIGURE = re.compile(r"^(unknown_bits|cycles|sequence_started) = (\d+)$", re.MULTILINE)
 
 
 class ResetTestError(RuntimeError):
@@ -54,8 +54,11 @@ def run(folder, rtl=ROOT / "rtl", cycles=1000):
                             stdin=subprocess.DEVNULL, timeout=600, cwd=folder)
     (folder / "reset_test.log").write_text(result.stdout + result.stderr)
     figures = dict((name, int(value)) for name, value in FIGURE.findall(result.stdout))
-    if result.returncode or "reset test done" not in result.stdout or len(figures) != 2:
+    if result.returncode or "reset test done" not in result.stdout or len(figures) != 3:
         raise ResetTestError(f"vvp exit {result.returncode}: {(result.stdout + result.stderr)[-2000:]}")
+
+    if figures["sequence_started"] != 1:
+        raise ResetTestError("the enabling write did not start the sequence")
 
     unknown = re.findall(r"^unknown (\S+)$", result.stdout, re.MULTILINE)
     if len(unknown) != figures["unknown_bits"]:

@@ -35,6 +35,7 @@ module wenlix_control_reset_tb;
   int               cycles = 1000;
   int               cycle = 0;
   int               seed = 7;
+  bit               started = 1'b0;
 
   wenlix_control dut (.*);
 
@@ -64,6 +65,7 @@ module wenlix_control_reset_tb;
   endtask
 
   always @(negedge clk) #1 look();
+  always @(negedge clk) started |= (dac_enable === 1'b1);
   always @(posedge clk) #(PERIOD / 4) look();
   always @(div_clk) #1 look();
 
@@ -104,6 +106,7 @@ module wenlix_control_reset_tb;
     for (int i = 0; i < WIDTH; i++)
       if (unknown[i])
         $display("unknown %s", bit_name(i));
+    $display("sequence_started = %0d", started);
     $display("unknown_bits = %0d", $countones(unknown));
     $display("cycles = %0d", cycles + RESET_CYCLES / 2);
     $display("reset test done");
