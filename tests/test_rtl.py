@@ -65,7 +65,7 @@ def test_sequencer_basic_path(tmp_path):
     assert len(times) == 2 and all(300 < value < 1250 for value in times), times
 
 
-def test_lock_sweep_far_starts_and_false_locks(tmp_path):
+def test_lock_sweep_far_starts_returns_and_false_locks(tmp_path):
     output = run_testbench(tmp_path, "wenlix_control_tb.sv", "+sweep")
     assert "PASS wenlix_control_tb sweep" in output
     sweeps = re.findall(r"^sweep N (\d+) scale ([\d.]+): lock after (\d+) cycles", output, re.MULTILINE)
@@ -76,6 +76,9 @@ def test_lock_sweep_far_starts_and_false_locks(tmp_path):
     assert len(starts) == 16
     for ratio, start, cycles, offset, state in starts:
         assert state == "7" and abs(float(offset)) < 3, (ratio, start, cycles, offset, state)
+    returns = re.findall(r"^reference return at phase (\d)/8: relock after (\d+) cycles.*fault (\d)",
+                         output, re.MULTILINE)
+    assert len(returns) == 8 and all(int(cycles) < 1250 and fault == "0" for _, cycles, fault in returns)
     false_locks = re.findall(r"^false lock at (-?\d+) LSB off: locked (\d)", output, re.MULTILINE)
     assert len(false_locks) == 4 and all(seen == "0" for _, seen in false_locks), false_locks
 

@@ -208,6 +208,30 @@ module wenlix_control_tb;
     extra_hz = 0.0;
   endtask
 
+  // REFERENCE RETURNS
+  // Locked at N = 16, the reference stops for 1 us and returns at eight phases of the ring.
+  task automatic reference_returns();
+    write(0, 0);
+    scale = 1.0;
+    write(1, 16 | (3 << 8));
+    write(0, 1);
+    wait_lock(1250, cycles);
+    for (int k = 0; k < 8; k++) begin
+      repeat (300) @(posedge clk);
+      reference_running = 1'b0;
+      #(250 * PERIOD);
+      check(fault && !locked && !inject_en && !out_enable, "stopped reference gates the outputs");
+      phase = phase + 0.125;
+      reference_running = 1'b1;
+      wait_lock(1250, cycles);
+      repeat (2) @(posedge clk);
+      offset_hz = frequency - 16 * FREF;
+      $display("reference return at phase %0d/8: relock after %0d cycles, offset %0.2f MHz, fault %b",
+               k, cycles, offset_hz / 1e6, fault);
+      check(locked && !fault && cycles < 1250, "relock after the reference returns");
+    end
+  endtask
+
   // FALSE LOCKS
   // The DAC is held a given distance from the balance code, and lock must never be flagged.
   task automatic false_locks();
@@ -249,6 +273,7 @@ module wenlix_control_tb;
     if ($test$plusargs("sweep")) begin
       sweep();
       far_starts();
+      reference_returns();
       false_locks();
       if (errors == 0)
         $display("PASS wenlix_control_tb sweep");
