@@ -32,14 +32,14 @@ module lock_detector #(
     COUNTING
   } phase_t;
 
-  phase_t           phase;
-  logic [7:0]       cycles;
-  logic [8:0]       edge_sum;
+  phase_t            phase;
+  logic [7:0]        cycles;
+  logic [8:0]        edge_sum;
   logic signed [8:0] sign_sum;
-  logic [5:0]       ratio_last;
-  logic [8:0]       edge_sum_next;
+  logic [5:0]        ratio_last;
+  logic [8:0]        edge_sum_next;
   logic signed [8:0] sign_sum_next;
-  logic [8:0]       sign_magnitude;
+  logic [8:0]        sign_magnitude;
 
   assign edge_sum_next = (edge_sum > 9'd500) ? edge_sum : edge_sum + 9'(edges);
   assign sign_sum_next = sample ? sign_sum + 9'sd1 : sign_sum - 9'sd1;
