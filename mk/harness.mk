@@ -19,3 +19,16 @@ $(HARNESS_BUILD)/wenlix_harness: $(HARNESS_RTL) $(HARNESS_CXX) $(HARNESS_HEADERS
 	  -CFLAGS "$(HARNESS_CFLAGS)" -LDFLAGS "$(HARNESS_LDFLAGS)" \
 	  -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
 	  $(HARNESS_RTL) $(addprefix $(CURDIR)/,$(HARNESS_CXX))
+
+# LOCK FROM ENABLE TRACE
+LOCK_PLANT ?= wenlix/plants/$(CORNER).json
+LOCK_RATIO ?= 32
+
+.PHONY: lock-plot
+
+lock-plot: harness
+	$(HARNESS_BUILD)/wenlix_harness --params $(LOCK_PLANT) --ratio $(LOCK_RATIO) --seed 1 \
+	  --case lock_from_enable --trace $(HARNESS_BUILD)/lock_from_enable.csv
+	$(PYTHON) harness/plot_lock.py $(HARNESS_BUILD)/lock_from_enable.csv \
+	  $(HARNESS_BUILD)/lock_from_enable.png \
+	  "Lock from enable, N = $(LOCK_RATIO), $(notdir $(LOCK_PLANT)) (model and RTL)"

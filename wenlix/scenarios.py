@@ -36,7 +36,7 @@ def load_params(path):
     return params
 
 
-def ratio_word(n, post, width=3):
+def ratio_word(n, post, width):
     return n | post << 6 | width << 8
 
 
@@ -149,7 +149,7 @@ class Case:
         """Write RATIO and set enable; returns the time of the enabling write."""
         ratio = self.ratio if ratio is None else ratio
         post = self.post if post is None else post
-        self.bench.write(RATIO, ratio_word(ratio, post))
+        self.bench.write(RATIO, ratio_word(ratio, post, self.params["width"]))
         self.bench.write(CONTROL, ENABLE)
         return self.bench.time_s
 
@@ -218,7 +218,7 @@ class Case:
     def relock_elsewhere(self, ratio):
         """Nothing hung: a new N and a restart still lock."""
         bench = self.bench
-        bench.write(RATIO, ratio_word(ratio, self.post))
+        bench.write(RATIO, ratio_word(ratio, self.post, self.params["width"]))
         start = self.restart()
         self.wait_lock(start, name="relock_after_failure")
 
@@ -262,7 +262,7 @@ class RatioChange(Case):
                 ungated.append(bench.cycle)
 
         bench.add_watch(gating)
-        bench.write(RATIO, ratio_word(new, self.post))
+        bench.write(RATIO, ratio_word(new, self.post, self.params["width"]))
         start = bench.time_s
         restarted = self.wait(lambda: not bench.locked, 16)
         self.check("relock_started", restarted is not None, "locked cleared after the change of N")
@@ -286,7 +286,7 @@ class PostChange(Case):
         band, code, state = bench.band, bench.code, bench.state
         trail = []
         bench.add_watch(lambda: trail.append((bench.out_enable, bench.locked, bench.post_sel)))
-        bench.write(RATIO, ratio_word(self.ratio, new))
+        bench.write(RATIO, ratio_word(self.ratio, new, self.params["width"]))
         start = bench.time_s
         bench.step(64)
         low = [index for index, (enabled, _, _) in enumerate(trail) if not enabled]
