@@ -95,6 +95,7 @@ module startup_sequencer #(
   logic [1:0]  relocks;
   logic        moved_faster;
   logic        moved_slower;
+  logic        sum_missed;    // last lock window's sign sum was over the threshold
   logic        stopped_last;
   logic        sample_last;
 
@@ -161,6 +162,7 @@ module startup_sequencer #(
       relocks       <= '0;
       moved_faster  <= 1'b0;
       moved_slower  <= 1'b0;
+      sum_missed    <= 1'b0;
       stopped_last  <= 1'b0;
       sample_last   <= 1'b0;
     end else begin
@@ -345,6 +347,7 @@ module startup_sequencer #(
                 moved_slower <= moved_slower || !move_faster;
               end
             end else if (window_done && count_ok && sum_ok) begin
+              sum_missed   <= 1'b0;
               state        <= LOCKED;
               locked       <= 1'b1;
               output_on    <= 1'b1;
@@ -381,6 +384,10 @@ module startup_sequencer #(
                 start_dac    <= 1'b1;
                 divide_by_16 <= 1'b1;
               end
+            // Once locked, only a second sign sum in a row over the threshold clears the flag,
+            // so that one noisy window does not report a loss.
+            end else if (window_done && state == LOCKED && !sum_missed) begin
+              sum_missed <= 1'b1;
             end else if (window_done) begin
               state    <= TRACK;
               lost_set <= locked;
