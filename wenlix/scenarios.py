@@ -8,6 +8,7 @@ LOCK_LIMIT_S = 5e-6
 RING_COUNT_WINDOW = 128  # reference cycles
 OFF_HARMONIC_GRACE = 2 * RING_COUNT_WINDOW + 16  # a detector sees a change within two windows
 POST_CODES = {1: 0, 2: 1, 4: 2}
+RING_WALK_PS = 1.5  # the walk at which the beat check once rejected good codes
 OUTPUT_LAG = 2  # cycles from locked to out_enable, both registered
 ENABLE = 1
 RESTART = 2
@@ -374,8 +375,9 @@ class ReferenceStop(Case):
         bench = self.bench
         if self.wait_lock(self.enable(), name="first_lock") is None:
             return
-        states = []
+        states, causes = [], []
         bench.add_watch(lambda: states.append(bench.state))
+        bench.add_watch(lambda: causes.append(fail_cause(bench.status)))
         worst = 0.0
         for phase in range(self.phases):
             bench.step(300)
@@ -395,12 +397,15 @@ class ReferenceStop(Case):
             bench.start_reference(period * phase / self.phases)
             start = bench.time_s
             states.clear()
+            causes.clear()
             elapsed = self.wait_lock(start, name=f"stop_{phase}_relock")
             self.check(f"stop_{phase}_held_off", held, "outputs stayed cleared while stopped")
             seen = set(states)
             self.check(f"stop_{phase}_path",
                        STATE["beat_search"] in seen and STATE["crossing_wait"] in seen,
                        f"states after the return: {sorted(seen)}")
+            self.check(f"stop_{phase}_cause", 3 in causes,
+                       f"fail causes after the return: {sorted(set(causes))}")
             if elapsed is None:
                 continue
             worst = max(worst, elapsed)
@@ -409,6 +414,13 @@ class ReferenceStop(Case):
 
 
 # BEAT SEARCH
+
+def with_ring_noise(params):
+    """PARAMS with a ring random walk of at least RING_WALK_PS a reference cycle."""
+    params = copy.deepcopy(params)
+    params["ring_walk_ps"] = max(params["ring_walk_ps"], RING_WALK_PS)
+    return params
+
 
 class BeatOffset(Case):
     """The ring moved OFFSET_HZ from N fref when the beat search starts, with ring noise.
@@ -424,6 +436,10 @@ class BeatOffset(Case):
         self.offset_hz = offset_hz
         self.moved = None
         self.searched_hz = None
+
+    def plant_params(self, params):
+        self.params = with_ring_noise(params)
+        return self.params
 
     def watch_search(self):
         bench = self.bench
@@ -527,10 +543,8 @@ class GoodCode(Restarts):
     """Ring random walk of 1.5 ps a reference cycle, which once made the beat check reject a good code."""
 
     def plant_params(self, params):
-        params = copy.deepcopy(params)
-        params["ring_walk_ps"] = max(params["ring_walk_ps"], 1.5)
-        self.params = params
-        return params
+        self.params = with_ring_noise(params)
+        return self.params
 
 
 class BandGapStep(Case):
