@@ -10,12 +10,12 @@ OFF_HARMONIC_GRACE = 2 * RING_COUNT_WINDOW + 16  # a detector sees a change with
 POST_CODES = {1: 0, 2: 1, 4: 2}
 RING_WALK_PS = 1.5  # the walk at which the beat check once rejected good codes
 OUTPUT_LAG = 2  # cycles from locked to out_enable, both registered
-ENABLE = 1
-RESTART = 2
-HOLD_TRACKING = 16
 
 # REGISTERS
 CONTROL, RATIO, BAND_OVERRIDE, DAC_OVERRIDE, TRACK, STATUS, BAND, DAC, COUNT = range(9)
+ENABLE = 1
+RESTART = 2
+HOLD_TRACKING = 16
 CAUSES = {0: "none", 1: "range", 2: "timeout", 3: "reference"}
 
 # STATUS.state values of the start-up sequencer
@@ -63,8 +63,6 @@ def table_frequency(params, band, code):
 
 class Case:
     """One logic-bench case: a script over the bench, with watches that run every cycle."""
-
-    limit_cycles = 2500
 
     def __init__(self, ratio, post, seed, cycles=0):
         self.ratio = ratio
@@ -125,8 +123,8 @@ class Case:
         if self.off_harmonic:
             time_s, harmonic = self.off_harmonic[0]
             self.check("lock_on_harmonic", False,
-                       f"locked with the ring at {harmonic:.2f} reference periods a divider "
-                       f"period at {time_s * 1e6:.2f} us")
+                       f"locked with {harmonic:.2f} ring cycles a reference period "
+                       f"at {time_s * 1e6:.2f} us")
         else:
             self.check("lock_on_harmonic", True, "never locked away from N")
         wrong = [(time_s, error, period) for time_s, error, period in self.first_pulses
@@ -288,7 +286,6 @@ class PostChange(Case):
         trail = []
         bench.add_watch(lambda: trail.append((bench.out_enable, bench.locked, bench.post_sel)))
         bench.write(RATIO, ratio_word(self.ratio, new, self.params["width"]))
-        start = bench.time_s
         bench.step(64)
         low = [index for index, (enabled, _, _) in enumerate(trail) if not enabled]
         self.check("output_gated_4", len(low) == 4 and low == list(range(low[0], low[0] + 4)),
