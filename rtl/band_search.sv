@@ -380,32 +380,34 @@ module band_search #(
           end
 
           // Beats on one side of the target differ by the slope over 16 LSB. Beats that
-          // straddle it add up to that slope, and their difference is small.
+          // straddle it add up to that slope, and their difference is small, so they are
+          // interpolated. On one side, a usable beat keeps its code and a larger one is
+          // extrapolated.
           DIRECTION: begin
             step         <= DIVIDE;
             divide_count <= '0;
             quotient     <= '0;
             remainder    <= '0;
-            if (beat_small <= USABLE_BEAT) begin
+            if (beat_difference < 7'(slope_floor)) begin
+              base        <= 11'(code_lower);
+              numerator   <= {1'b0, beat_lower, 4'd0} + 12'(beat_total >> 1);
+              denominator <= (beat_total == 8'd0) ? 8'd1 : beat_total;
+              downward    <= 1'b0;
+            end else if (beat_small <= USABLE_BEAT) begin
               base        <= 11'(beat_upper < beat_lower ? code_lower + DIRECTION_SPAN : code_lower);
               numerator   <= '0;
               denominator <= 8'd1;
               downward    <= 1'b0;
-            end else if (beat_difference >= 7'(slope_floor) && beat_upper < beat_lower) begin
+            end else if (beat_upper < beat_lower) begin
               base        <= 11'(code_lower + DIRECTION_SPAN);
               numerator   <= {1'b0, beat_upper, 4'd0} + 12'(beat_difference >> 1);
               denominator <= 8'(beat_difference);
               downward    <= 1'b0;
-            end else if (beat_difference >= 7'(slope_floor) && beat_lower < beat_upper) begin
+            end else begin
               base        <= 11'(code_lower);
               numerator   <= {1'b0, beat_lower, 4'd0} + 12'(beat_difference >> 1);
               denominator <= 8'(beat_difference);
               downward    <= 1'b1;
-            end else begin
-              base        <= 11'(code_lower);
-              numerator   <= {1'b0, beat_lower, 4'd0} + 12'(beat_total >> 1);
-              denominator <= 8'(beat_total);
-              downward    <= 1'b0;
             end
           end
 

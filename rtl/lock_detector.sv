@@ -10,10 +10,12 @@ module lock_detector #(
     input  logic [5:0] ratio,
     input  logic [2:0] edges,
     input  logic       sample,
+    input  logic       crossing,
     input  logic [7:0] threshold,
-    output logic       window_done,  // one cycle, with the two results below
+    output logic       window_done,  // one cycle, with the three results below
     output logic       count_ok,
     output logic       sum_ok,
+    output logic       crossing_ok,  // the wanted crossing at every strobe of the window
     output logic [8:0] count,        // divider edges in the last window
     output logic       stopped,      // divider domain, gates the outputs directly
     output logic       stopped_seen  // reference domain
@@ -40,6 +42,7 @@ module lock_detector #(
   logic [8:0]        edge_sum_next;
   logic signed [8:0] sign_sum_next;
   logic [8:0]        sign_magnitude;
+  logic              missed;        // a strobe of this window saw the other crossing
 
   assign edge_sum_next = (edge_sum > 9'd500) ? edge_sum : edge_sum + 9'(edges);
   assign sign_sum_next = sample ? sign_sum + 9'sd1 : sign_sum - 9'sd1;
@@ -57,7 +60,9 @@ module lock_detector #(
       window_done <= 1'b0;
       count_ok    <= 1'b0;
       sum_ok      <= 1'b0;
+      crossing_ok <= 1'b0;
       count       <= '0;
+      missed      <= 1'b0;
     end else begin
       ratio_last  <= ratio;
       window_done <= 1'b0;
@@ -78,6 +83,7 @@ module lock_detector #(
             cycles   <= '0;
             edge_sum <= '0;
             sign_sum <= '0;
+            missed   <= 1'b0;
             if (edges != '0)
               phase <= COUNTING;
           end
@@ -85,14 +91,17 @@ module lock_detector #(
             cycles   <= cycles + 8'd1;
             edge_sum <= edge_sum_next;
             sign_sum <= sign_sum_next;
+            missed   <= missed || !crossing;
             if (cycles == 8'(WINDOW - 1)) begin
               cycles      <= '0;
               edge_sum    <= '0;
               sign_sum    <= '0;
+              missed      <= 1'b0;
               window_done <= 1'b1;
               count       <= edge_sum_next;
               count_ok    <= (edge_sum_next >= TARGET - 9'd1) && (edge_sum_next <= TARGET + 9'd1);
               sum_ok      <= (sign_magnitude <= {1'b0, threshold});
+              crossing_ok <= !missed && crossing;
             end
           end
           default: phase <= IDLE;

@@ -50,6 +50,7 @@ module startup_sequencer #(
     input  logic              window_done,
     input  logic              count_ok,
     input  logic              sum_ok,
+    input  logic              crossing_ok,
     input  logic              stopped_seen,
     output logic              lock_active,
 
@@ -96,6 +97,7 @@ module startup_sequencer #(
   logic        moved_faster;
   logic        moved_slower;
   logic        sum_missed;    // last lock window's sign sum was over the threshold
+  logic        slipped;       // last lock window saw the other crossing
   logic        stopped_last;
   logic        sample_last;
 
@@ -163,6 +165,7 @@ module startup_sequencer #(
       moved_faster  <= 1'b0;
       moved_slower  <= 1'b0;
       sum_missed    <= 1'b0;
+      slipped       <= 1'b0;
       stopped_last  <= 1'b0;
       sample_last   <= 1'b0;
     end else begin
@@ -346,8 +349,9 @@ module startup_sequencer #(
                 moved_faster <= moved_faster || move_faster;
                 moved_slower <= moved_slower || !move_faster;
               end
-            end else if (window_done && count_ok && sum_ok) begin
+            end else if (window_done && count_ok && sum_ok && crossing_ok) begin
               sum_missed   <= 1'b0;
+              slipped      <= 1'b0;
               state        <= LOCKED;
               locked       <= 1'b1;
               output_on    <= 1'b1;
@@ -358,15 +362,19 @@ module startup_sequencer #(
                 fault      <= 1'b0;
                 fail_cause <= CAUSE_NONE;
               end
-            end else if (window_done && !count_ok) begin
-              // A wrong count means a slip or a wrong harmonic, so the loop relocks.
+
+            // A wrong count, or the other crossing in two windows running, means a beat, a
+            // slip or a wrong harmonic, so the loop relocks. A ring beating 50 MHz off at
+            // N = 32 still counts 128 or 129, and only the crossing flop shows it.
+            end else if (window_done && (!count_ok || (!crossing_ok && slipped))) begin
               timer     <= '0;
+              slipped   <= 1'b0;
               lost_set  <= locked;
               locked    <= 1'b0;
               inject_en <= 1'b0;
               output_on <= 1'b0;
-              // A second wrong count in a row suggests a neighbouring harmonic, which a beat
-              // check cannot see, so the DAC search counts the divider again.
+              // A second relock without a lock between suggests a neighbouring harmonic,
+              // which a beat check cannot see, so the DAC search counts the divider again.
               if (relocks == RELOCK_LIMIT) begin
                 state      <= FAILED;
                 fault      <= 1'b1;
@@ -384,12 +392,21 @@ module startup_sequencer #(
                 start_dac    <= 1'b1;
                 divide_by_16 <= 1'b1;
               end
+
+            end else if (window_done && !crossing_ok) begin
+              slipped  <= 1'b1;
+              state    <= TRACK;
+              lost_set <= locked;
+              locked   <= 1'b0;
+
             // Once locked, only a second sign sum in a row over the threshold clears the flag,
             // so that one noisy window does not report a loss.
             end else if (window_done && state == LOCKED && !sum_missed) begin
               sum_missed <= 1'b1;
+              slipped    <= 1'b0;
             end else if (window_done) begin
               state    <= TRACK;
+              slipped  <= 1'b0;
               lost_set <= locked;
               locked   <= 1'b0;
             end else if (state == TRACK && !output_on && timer == 12'(LOCK_TIMEOUT - 1)) begin

@@ -73,6 +73,7 @@ module wenlix_control (
   logic        window_done;
   logic        count_ok;
   logic        sum_ok;
+  logic        crossing_ok;
   logic [8:0]  count;
   logic        stopped;
   logic        stopped_seen;
@@ -109,7 +110,7 @@ module wenlix_control (
       .search_done, .search_result, .band,
       .start_band, .start_dac, .start_beat, .start_check, .search_abort, .band_load, .band_value,
       .saturated_high, .saturated_low, .integrate, .acquire, .offset,
-      .window_done, .count_ok, .sum_ok, .stopped_seen, .lock_active,
+      .window_done, .count_ok, .sum_ok, .crossing_ok, .stopped_seen, .lock_active,
       .dac_enable, .inject_en(inject_registered), .ratio, .post_sel,
       .out_enable(out_registered), .locked(locked_registered), .fault(fault_registered)
   );
@@ -151,8 +152,8 @@ module wenlix_control (
   lock_detector detector (
       .clk, .rst_n, .div_clk,
       .active(lock_active), .ratio, .edges(divider_edges), .sample(sample_registered),
-      .threshold(lock_threshold),
-      .window_done, .count_ok, .sum_ok, .count, .stopped, .stopped_seen
+      .crossing(crossing_registered), .threshold(lock_threshold),
+      .window_done, .count_ok, .sum_ok, .crossing_ok, .count, .stopped, .stopped_seen
   );
 
   // WATCHDOG GATES
