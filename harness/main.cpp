@@ -10,6 +10,7 @@
 #include <pybind11/stl.h>
 
 #include "bench.h"
+#include "python_executable.h"
 #include "verilated.h"
 
 namespace py = pybind11;
@@ -82,7 +83,12 @@ int main(int argc, char** argv) {
     if (!found) return usage(("unknown option " + name).c_str());
   }
 
-  py::scoped_interpreter interpreter;
+  // The interpreter finds its library and packages from the Python the harness was built with,
+  // not from whatever python3 comes first on PATH.
+  PyConfig config;
+  PyConfig_InitPythonConfig(&config);
+  PyConfig_SetBytesString(&config, &config.program_name, WENLIX_PYTHON);
+  py::scoped_interpreter interpreter(&config);
   try {
     py::module_ sys = py::module_::import("sys");
     sys.attr("path").attr("insert")(0, project_root().string());

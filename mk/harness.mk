@@ -3,7 +3,8 @@ HARNESS_BUILD := build/harness
 HARNESS_RTL ?= $(wildcard rtl/*.sv)
 HARNESS_CXX := harness/main.cpp harness/bench.cpp
 HARNESS_HEADERS := harness/bench.h harness/register_port.h
-HARNESS_CFLAGS = -O2 -std=c++17 -fvisibility=hidden -I$(CURDIR)/harness $(shell $(PYTHON) -m pybind11 --includes)
+HARNESS_CFLAGS = -O2 -std=c++17 -fvisibility=hidden -I$(CURDIR)/harness -I$(CURDIR)/$(HARNESS_BUILD) \
+  $(shell $(PYTHON) -m pybind11 --includes)
 HARNESS_LDFLAGS = $(shell $(PYTHON)-config --ldflags --embed)
 
 .PHONY: harness
@@ -14,6 +15,8 @@ harness: $(HARNESS_BUILD)/wenlix_harness
 $(HARNESS_BUILD)/wenlix_harness: $(HARNESS_RTL) $(HARNESS_CXX) $(HARNESS_HEADERS)
 	@$(PYTHON) -m pybind11 --includes >/dev/null || { echo "missing pybind11 (pip install pybind11)" >&2; exit 1; }
 	mkdir -p $(HARNESS_BUILD)
+	echo "#define WENLIX_PYTHON \"$$($(PYTHON) -c 'import sys; print(sys.executable)')\"" \
+	  > $(HARNESS_BUILD)/python_executable.h
 	verilator --cc --exe --build -j 1 -O2 -Wno-fatal --top-module wenlix_control \
 	  --Mdir $(HARNESS_BUILD)/obj -o ../wenlix_harness \
 	  -CFLAGS "$(HARNESS_CFLAGS)" -LDFLAGS "$(HARNESS_LDFLAGS)" \

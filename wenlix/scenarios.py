@@ -52,6 +52,17 @@ def scaled(params, factor):
     return params
 
 
+def table_code(params, band, frequency):
+    """The code at which BAND runs at FREQUENCY by the table, or None outside its codes."""
+    low, high = 0.0, float(params["codes"][-1])
+    if not table_frequency(params, band, low) <= frequency <= table_frequency(params, band, high):
+        return None
+    for _ in range(40):
+        middle = (low + high) / 2
+        low, high = (middle, high) if table_frequency(params, band, middle) < frequency else (low, middle)
+    return (low + high) / 2
+
+
 def table_frequency(params, band, code):
     """Band frequency at CODE, linear between the measured codes."""
     codes, row = params["codes"], params["band_hz"][band]
@@ -422,6 +433,9 @@ def with_ring_noise(params):
 class BeatOffset(Case):
     """The ring moved OFFSET_HZ from N fref when the beat search starts, with ring noise.
 
+    The reference is first set so that N fref falls at mid code of the nearest band, so the
+    offset leaves the wanted code inside the band, as after a DAC search that ended OFFSET_HZ off.
+
     Past fref / 2 the flop alone cannot tell N from N +/- 1, so there the case asks only that
     the logic never locks away from N and ends in lock or a fail cause.
     """
@@ -432,6 +446,8 @@ class BeatOffset(Case):
         super().__init__(*args, **kwargs)
         self.offset_hz = offset_hz
         self.moved = None
+        self.wanted = None
+        self.entry_code = None
         self.searched_hz = None
 
     def plant_params(self, params):
@@ -439,13 +455,19 @@ class BeatOffset(Case):
         return self.params
 
     def watch_search(self):
+        """Move the reference once the beat search sets its first code, 32 LSB above the DAC
+        search's result, so that its first window sees the offset."""
         bench = self.bench
         if bench.state == STATE["beat_search"]:
-            if self.moved is None:
+            if self.entry_code is None:
+                self.entry_code = bench.code
+            elif self.moved is None and bench.code != self.entry_code:
                 ring = bench.plant.frequency_hz
                 bench.set_reference_hz((ring - self.offset_hz) / self.ratio)
                 self.moved = bench.time_s
-            self.searched_hz = bench.plant.frequency_hz - self.ratio * bench.reference_hz
+                self.wanted = table_code(self.params, bench.band, self.ratio * bench.reference_hz)
+            if self.moved is not None:
+                self.searched_hz = bench.plant.frequency_hz - self.ratio * bench.reference_hz
         elif self.searched_hz is not None and bench.state == STATE["crossing_wait"]:
             self.chosen.append(self.searched_hz)
             self.searched_hz = None
@@ -453,9 +475,13 @@ class BeatOffset(Case):
     def body(self):
         bench = self.bench
         self.chosen = []
+        target = self.ratio * bench.reference_hz
+        middle = min((table_frequency(self.params, band, 512) for band in range(16)),
+                     key=lambda frequency: abs(frequency - target))
+        bench.set_reference_hz(middle / self.ratio)
         start = self.enable()
         bench.add_watch(self.watch_search)
-        reachable = abs(self.offset_hz) < bench.reference_hz / 2
+        reachable = abs(self.offset_hz) < self.params["fref_hz"] / 2
         if reachable:
             self.lock_s = self.wait_lock(start)
         else:
@@ -465,9 +491,11 @@ class BeatOffset(Case):
                        "ended in lock at N" if bench.locked else
                        f"ended with cause {CAUSES[fail_cause(bench.status)]}" if ended else
                        f"neither lock nor a fail cause within {cycles} cycles")
+        wanted = ("outside the band's codes" if self.wanted is None else
+                  f"near code {self.wanted:.0f}")
         self.check("offset_applied", self.moved is not None,
-                   "reference moved at the start of the beat search" if self.moved else
-                   "the beat search never started")
+                   f"reference moved at the start of the beat search, N fref {wanted}"
+                   if self.moved else "the beat search never started")
         if reachable and self.chosen:
             worst = max(self.chosen, key=abs)
             self.check("injection_near_n", abs(worst) <= self.beat_limit_hz,
