@@ -16,8 +16,9 @@ RATIOS = (16, 24, 32)
 FIRST_SEED = 101
 LOCK_WAIT_US = 10.0  # a case gives up on lock after twice the 5 us limit
 
-# Three codes a band and 50 steps a ring cycle keep both measurements within the bench's share.
-CODES = (0, 512, 1023)
+# The end codes of every band and 50 steps a ring cycle keep both measurements within the
+# bench's share. f(code) is then linear in each band, so the bandwidth uses the band's mean LSB.
+CODES = (0, 1023)
 RING_STEPS = 50
 INJECTION_STEPS = 50
 
@@ -79,6 +80,8 @@ def main():
     try:
         table, curve, (band, code) = fit.measure(folder, codes=CODES, ring_steps=RING_STEPS,
                                                  injection_steps=INJECTION_STEPS)
+        (folder / "measured.json").write_text(json.dumps(
+            {"table": table, "curve": curve}, indent=1, default=lambda value: value.tolist()))
         source = (f"benches/model.py at {corner['corner']}, wire load x{corner['wire_scale']:g}, "
                   f"run in {folder}; " + fit.NOISE_SOURCE)
         params = fit.fit(table, curve, corner["corner"], source, fit.SAMPLER_SIGMA_PS,
@@ -98,6 +101,8 @@ def main():
     print(f"# vddr settled within {curve['vddr_settled_mv']:.3f} mV before the probed edges")
     print(f"# flop null {params['null_ps']:.2f} ps, correction zero {curve['zero_ps']:.2f} ps, "
           f"beta {fit.injection_slope(params):.3f}")
+    print("# stable zeros of the correction at " + ", ".join(
+        f"{zero:.2f}" for zero in fit.stable_zeros(params)) + " ps")
     print(f"# widest tracking bandwidth at band {worst_band}, code {worst_code}, gain shift {shift}")
     print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
     print(f"gain_shift_clamp = {shift}")

@@ -87,9 +87,16 @@ def test_sweep_past_one_period_is_folded():
 def test_curve_with_a_gap_fails():
     table, injection = measured()
     for key in ("error_ps", "correction_ps", "sample", "crossing"):
-        injection[key] = injection[key][:-4]
+        injection[key] = injection[key][:-6]
     with pytest.raises(FitError, match="unmeasured"):
         fit.fit(table, injection, "tt_0p70v_25c", "test", 0.3, 1.5)
+
+
+def test_stable_zeros_of_both_crossings():
+    zeros = fit.stable_zeros(fitted())
+    assert len(zeros) == 2
+    assert zeros[0] == pytest.approx(0.0)
+    assert abs(zeros[1]) == pytest.approx(62.5)
 
 
 def test_operating_point_at_8_ghz():

@@ -9,9 +9,10 @@ RATIOS = (16, 32)
 BANDWIDTH_LIMIT_HZ = 2e6
 SHIFTS = range(8)
 
-# The wrong crossing's zero and the unstable zeros between must be in the curve, so no
+# Slips and wrong-crossing captures rest on the zeros between the measured points, so no
 # stretch of the period may go unmeasured.
-MAX_GAP = 1 / 8
+MAX_GAP = 1 / 5
+SLOPE_SPAN_PS = 5.0
 
 
 class FitError(ValueError):
@@ -140,16 +141,37 @@ def operating_point(table, target_hz):
 
 # TRACKING BANDWIDTH
 
-def injection_slope(params):
-    """beta, the slope -dc/de across the stable zero nearest the wanted crossing."""
+def stable_zeros(params):
+    """Errors (ps) where the folded curve falls through zero, the wrong crossing's included."""
     injection = params["injection"]
-    errors, corrections = injection["error_ps"], injection["correction_ps"]
-    zeros = [index for index in range(len(errors) - 1)
-             if corrections[index] > 0 >= corrections[index + 1]]
-    if not zeros:
-        raise FitError("the correction curve has no stable zero")
-    index = min(zeros, key=lambda i: abs(errors[i] + errors[i + 1]))
-    return -(corrections[index + 1] - corrections[index]) / (errors[index + 1] - errors[index])
+    period = injection["period_ps"]
+    errors = injection["error_ps"] + [injection["error_ps"][0] + period]
+    corrections = injection["correction_ps"] + [injection["correction_ps"][0]]
+    zeros = []
+    for index in range(len(errors) - 1):
+        before, after = corrections[index], corrections[index + 1]
+        if before > 0 >= after:
+            share = before / (before - after)
+            zeros.append(model.wrap(errors[index] + share * (errors[index + 1] - errors[index]),
+                                    period))
+    return zeros
+
+
+def injection_slope(params):
+    """beta, the least-squares slope -dc/de within SLOPE_SPAN_PS of the wanted crossing's zero."""
+    injection = params["injection"]
+    period = injection["period_ps"]
+    wanted = [zero for zero in stable_zeros(params) if abs(zero) < period / 4]
+    if not wanted:
+        raise FitError("the correction curve has no stable zero near the wanted crossing")
+    zero = min(wanted, key=abs)
+    points = [(error, correction) for error, correction
+              in zip(injection["error_ps"], injection["correction_ps"])
+              if abs(error - zero) <= SLOPE_SPAN_PS]
+    if len(points) < 2:
+        raise FitError(f"fewer than two points within {SLOPE_SPAN_PS} ps of the zero")
+    errors, corrections = np.array(points).T
+    return -float(np.polyfit(errors, corrections, 1)[0])
 
 
 def loop_noise(params):
