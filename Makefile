@@ -10,6 +10,7 @@ include mk/logic.mk
 include mk/swap.mk
 include mk/harness.mk
 include mk/model.mk
+include mk/injection.mk
 
 # SET-UP
 setup: tools

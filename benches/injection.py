@@ -1,138 +1,150 @@
+import concurrent.futures
+import json
+import os
 import pathlib
+import resource
 import sys
 import time
+import traceback
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from wenlix import core, measure, spice  # noqa: E402
+from wenlix import core, injection, spice  # noqa: E402
 
-N = 32
-STEP = 5e-12
+RATIOS = (16, 24, 32)
+WIDTHS = (0, 1, 2, 3)
+STEADY_STEPS_PS = (1.5, 0.5, -0.5, -1.5)
 STEPS_PER_CYCLE = 100
-SETTLE = 0.7e-9
-AFTER = 0.45e-9
-REFINE = 5
 
 
-def single_edge_run(folder, name, band, code, edge, stop, inject=1):
-    """The core with the DAC frozen at CODE and one reference edge at EDGE (none if None)."""
-    rises = [edge] if edge is not None else []
-    body = [core.reference(rises) if rises else "Vref ref_source 0 0\nRref ref_source ref "
-            "{100*res_scale}",
-            core.control_sources(band, N),
-            core.static("inject_en", inject)]
-    body += [core.static(node, level) for node, level in
-             zip(core.THERM + core.BINARY, core.code_bits(code))]
-    body.append(".ic v(xcore.ring0)=0 v(xcore.ring1)={vdd}")
-    text = core.deck(name, "\n".join(body), stop,
-                     ["v(xcore.ring1)", "v(xcore.ring2)", "v(sample)", "v(xcore.strobe)",
-                      "v(xcore.inject)", "v(ref)"], STEPS_PER_CYCLE)
-    log, cpu = spice.run(text, folder, name)
-    return measure.read_waves(folder / "out.txt"), cpu
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def correction(free, waves, edge, period):
-    """Shift of the ring's crossings after the pulse against the free run, and the flop's sign."""
-    after_free = free[(free > edge + 0.2e-9) & (free < edge + AFTER)]
-    crossings = core.ring_crossings(waves)
-    shifts = []
-    for crossing in after_free:
-        nearest = crossings[np.argmin(np.abs(crossings - crossing))]
-        shifts.append(nearest - crossing)
-    if len(shifts) < 2:
-        raise measure.MeasurementError("too few ring crossings after the pulse")
-    shifts = np.array(shifts)
-    shifts = (shifts + period / 2) % period - period / 2
-    half = spice.corner_params()["vdd"] / 2
-    strobe = measure.crossings(waves["time"], waves["xcore.strobe"], half, "rise")
-    strobe = strobe[strobe > edge]
-    if len(strobe) != 1:
-        raise measure.MeasurementError(f"{len(strobe)} strobes for one reference edge")
-    sign = float(np.interp(strobe[0] + 0.15e-9, waves["time"], waves["sample"])) > half
-    return float(np.mean(shifts)), sign, strobe[0]
+def guarded(job, *args):
+    try:
+        return {"ok": True, **job(*args)}
+    except Exception as error:  # every failure is recorded and fails the bench
+        return {"ok": False, "error": f"{type(error).__name__}: {error}",
+                "trace": traceback.format_exc(limit=3)}
+
+
+def preset(folder, ratio):
+    calibration = core.calibrate(folder, ratio * core.FREF, STEPS_PER_CYCLE)
+    return {"band": calibration["band"], "code": calibration["code"],
+            "lsb_hz": calibration["lsb_hz"]}
+
+
+def single_pulse(folder, band, code, width, ratio):
+    return injection.correction_curve(folder, band, code, width=width, ratio=ratio,
+                                      steps_per_cycle=STEPS_PER_CYCLE)
+
+
+def steady(folder, band, code, width, ratio, centre_ps, start_ps):
+    # The walks centre on the one that holds the ring at the single-pulse null.
+    walks = tuple(centre_ps + step for step in STEADY_STEPS_PS)
+    return injection.steady_lock(folder, band, code, width=width, ratio=ratio, walks_ps=walks,
+                                 start_error_ps=start_ps, steps_per_cycle=STEPS_PER_CYCLE)
+
+
+def run_all(pool, corner):
+    def folder(name):
+        return spice.run_folder(f"injection_{corner}_{name}")
+
+    presets = {ratio: pool.submit(guarded, preset, folder(f"n{ratio}"), ratio)
+               for ratio in RATIOS}
+    presets = {ratio: future.result() for ratio, future in presets.items()}
+
+    singles = {}
+    for ratio in RATIOS:
+        if not presets[ratio]["ok"]:
+            continue
+        band, code = presets[ratio]["band"], presets[ratio]["code"]
+        for width in WIDTHS:
+            singles[ratio, width] = pool.submit(guarded, single_pulse,
+                                                folder(f"n{ratio}_w{width}_pulse"),
+                                                band, code, width, ratio)
+    singles = {key: future.result() for key, future in singles.items()}
+
+    steadies = {}
+    for (ratio, width), single in singles.items():
+        if not single["ok"]:
+            continue
+        beta = (single["beta_early"] + single["beta_late"]) / 2
+        centre = beta * (single["null_ps"] - single["zero_ps"])
+        band, code = presets[ratio]["band"], presets[ratio]["code"]
+        steadies[ratio, width] = pool.submit(guarded, steady, folder(f"n{ratio}_w{width}_steady"),
+                                             band, code, width, ratio, centre,
+                                             single["null_ps"])
+    steadies = {key: future.result() for key, future in steadies.items()}
+    return presets, singles, steadies
+
+
+def report(presets, singles, steadies):
+    failures = 0
+    print("# N  width  zero_ps  null_ps  offset_ps  beta_early  beta_late  walk_ps  "
+          "steady_null_ps  steady_offset_ps  vddr_mv  cpu_min")
+    for ratio in RATIOS:
+        if not presets[ratio]["ok"]:
+            failures += 1
+            print(f"# N = {ratio}: preset failed: {presets[ratio]['error']}")
+            continue
+        for width in WIDTHS:
+            single = singles.get((ratio, width))
+            if not single["ok"]:
+                failures += 1
+                print(f"# {ratio:2d} {width}  single pulse failed: {single['error']}")
+                continue
+            offset = single["null_ps"] - single["zero_ps"]
+            beta = (single["beta_early"] + single["beta_late"]) / 2
+            held = steadies.get((ratio, width))
+            if held["ok"] and held["null_ps"] is not None:
+                steady_null = f"{held['null_ps']:8.2f}"
+                steady_offset = f"{held['null_ps'] - single['zero_ps']:8.2f}"
+            else:
+                failures += 1
+                reason = held["error"] if not held["ok"] else "no sign change in steady lock"
+                steady_null, steady_offset = "    fail", "    fail"
+                print(f"# {ratio:2d} {width}  steady lock: {reason}")
+            cpu = (single["cpu"] + (held["cpu"] if held["ok"] else 0)) / 60
+            print(f"# {ratio:2d} {width}  {single['zero_ps']:7.2f}  {single['null_ps']:7.2f}  "
+                  f"{offset:7.2f}  {single['beta_early']:6.3f}  {single['beta_late']:6.3f}  "
+                  f"{beta * offset:6.2f}  {steady_null}  {steady_offset}  "
+                  f"{single['vddr_settled_mv']:5.2f}  {cpu:5.2f}")
+            suffix = f"n{ratio}_w{width}"
+            print(f"null_offset_ps_{suffix} = {offset:.3f}")
+            print(f"walk_ps_{suffix} = {beta * offset:.3f}")
+            print(f"beta_early_{suffix} = {single['beta_early']:.3f}")
+            print(f"beta_late_{suffix} = {single['beta_late']:.3f}")
+            if held["ok"] and held["null_ps"] is not None:
+                print(f"steady_null_offset_ps_{suffix} = {held['null_ps'] - single['zero_ps']:.3f}")
+    return failures
 
 
 def main():
-    began = time.process_time()
-    params = spice.corner_params()
-    folder = spice.run_folder("injection_" + params["corner"])
-    calibration = core.calibrate(folder, N * core.FREF, STEPS_PER_CYCLE)
-    band, code = calibration["band"], calibration["code"]
-    cpu = calibration["cpu"]
+    began = time.time()
+    corner = spice.corner_params()["corner"]
+    workers = int(os.environ.get("WENLIX_WORKERS", "3"))
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        presets, singles, steadies = run_all(pool, corner)
+    failures = report(presets, singles, steadies)
 
-    free_waves, spent = single_edge_run(folder, "free", band, code, None, SETTLE + 0.3e-9 + AFTER
-                                        + 0.2e-9, inject=1)
-    cpu += spent
-    free = core.ring_crossings(free_waves)
-    period = float(np.mean(np.diff(free[free > 0.3e-9])))
-    strobe_delay = calibration["strobe_delay"]
-
-    # The wanted crossing nearest SETTLE sets phase zero: the strobe then meets it exactly.
-    anchor = free[np.argmin(np.abs(free - SETTLE))]
-    count = int(round(period / STEP))
-    errors, corrections, signs = [], [], []
-
-    def probe(error):
-        edge = anchor - strobe_delay - error
-        waves, spent = single_edge_run(folder, "edge", band, code, edge, edge + AFTER + 0.05e-9)
-        shift, sign, strobe = correction(free, waves, edge, period)
-        return anchor - strobe, shift, sign, spent
-
-    for index in range(count):
-        error = -period / 2 + index * STEP
-        measured, shift, sign, spent = probe(error)
-        cpu += spent
-        errors.append(measured)
-        corrections.append(shift)
-        signs.append(sign)
-    errors, corrections, signs = map(np.array, (errors, corrections, signs))
-
-    # Stable zero of the correction: a late ring (positive error) is pulled earlier.
-    falling = np.where((corrections[:-1] > 0) & (corrections[1:] <= 0))[0]
-    candidates = [index for index in falling if abs(errors[index]) < period / 4]
-    if not candidates:
-        raise measure.MeasurementError("no stable zero of the correction near the wanted crossing")
-    index = candidates[0]
-    zero = errors[index] - corrections[index] * (errors[index + 1] - errors[index]) / (
-        corrections[index + 1] - corrections[index])
-    slope_early = -(corrections[index] - corrections[index - 1]) / (errors[index] - errors[index - 1])
-    slope_late = -(corrections[index + 2] - corrections[index + 1]) / (
-        errors[index + 2] - errors[index + 1])
-
-    # The flop's sign change near that zero, refined by bisection.
-    flips = np.where(signs[:-1] != signs[1:])[0]
-    flips = [flip for flip in flips if abs(errors[flip] - zero) < period / 4]
-    if not flips:
-        raise measure.MeasurementError("the flop's sign does not change near the zero")
-    low, high = errors[flips[0]], errors[flips[0] + 1]
-    low_sign = signs[flips[0]]
-    for _ in range(REFINE):
-        middle = (low + high) / 2
-        measured, _, sign, spent = probe(middle)
-        cpu += spent
-        if sign == low_sign:
-            low = measured
-        else:
-            high = measured
-    flop_null = (low + high) / 2
-
-    print("# error_ps  correction_ps  sample")
-    for error, shift, sign in zip(errors, corrections, signs):
-        print(f"# {error * 1e12:8.2f} {shift * 1e12:9.3f} {int(sign)}")
-    print(f"preset_band = {band}")
-    print(f"preset_code = {code}")
-    print(f"ring_period_ps = {period * 1e12:.3f}")
-    print(f"correction_zero_ps = {zero * 1e12:.3f}")
-    print(f"flop_null_ps = {flop_null * 1e12:.3f}")
-    print(f"null_offset_ps = {(flop_null - zero) * 1e12:.3f}")
-    print(f"beta_early = {slope_early:.3f}")
-    print(f"beta_late = {slope_late:.3f}")
-    print(f"early_sample = {int(signs[0])}")
-    own = time.process_time() - began
-    print(f"cpu_minutes = {(cpu + own) / 60:.2f}")
-    return 0
+    record = spice.run_folder(f"injection_{corner}") / "results.json"
+    record.write_text(json.dumps({
+        "corner": corner,
+        "presets": {str(ratio): result for ratio, result in presets.items()},
+        "single_pulse": {f"n{ratio}_w{width}": result for (ratio, width), result in singles.items()},
+        "steady_lock": {f"n{ratio}_w{width}": result for (ratio, width), result in steadies.items()},
+    }, indent=1, default=lambda value: value.tolist() if isinstance(value, np.ndarray) else str(value)))
+    print(f"# results in {record}")
+    print(f"failures = {failures}")
+    print(f"wall_minutes = {(time.time() - began) / 60:.2f}")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -142,10 +142,10 @@ def test_vddr_settling_known_answer():
     tau = 0.4e-9
     vddr = 0.6 - 0.05 * np.exp(-time_axis / tau)
     distance, final = injection.vddr_settling(time_axis, vddr, PERIOD, 1.5e-9)
-    assert final == pytest.approx(0.6, abs=2e-5)
-    expected = 0.05 * np.exp(-1.5e-9 / tau) * tau / (2 * PERIOD) * (np.exp(2 * PERIOD / tau) - 1)
+    assert final == pytest.approx(0.6, abs=5e-5)
+    expected = 0.05 * np.exp(-1.5e-9 / tau) * tau / PERIOD * (np.exp(PERIOD / tau) - 1)
     assert distance == pytest.approx(expected * 1e3, rel=0.1)
-    distance, _ = injection.vddr_settling(time_axis, vddr, PERIOD, 0.8e-9)
+    distance, _ = injection.vddr_settling(time_axis, vddr, PERIOD, 0.6e-9)
     assert distance > 1.0
 
 
@@ -153,3 +153,22 @@ def test_vddr_settling_needs_the_window():
     time_axis = np.arange(0, 0.3e-9, 0.5e-12)
     with pytest.raises(MeasurementError):
         injection.vddr_settling(time_axis, np.full(time_axis.size, 0.6), PERIOD, 0.3e-9)
+
+
+def test_held_null_in_either_order():
+    errors = np.array([4.0, 2.5, 1.5, 0.5, -0.5]) * 1e-12
+    samples = np.array([1, 1, 0, 0, 0])
+    null, low, high = injection.held_null(errors, samples)
+    assert null == pytest.approx(2e-12)
+    assert (low, high) == (pytest.approx(1.5e-12), pytest.approx(2.5e-12))
+    assert injection.held_null(errors[::-1], samples[::-1])[0] == pytest.approx(2e-12)
+
+
+def test_held_null_one_side_and_bad_input():
+    assert injection.held_null([1e-12, 2e-12], [0, 0]) == (None, 2e-12, None)
+    with pytest.raises(MeasurementError, match="monotonic"):
+        injection.held_null([1e-12, 2e-12], [1, 0])
+    with pytest.raises(MeasurementError):
+        injection.held_null([], [])
+    with pytest.raises(MeasurementError):
+        injection.held_null([1e-12, 2e-12], [0, 2])

@@ -7,7 +7,7 @@ import numpy as np
 
 from wenlix import core, measure, spice
 
-SETTLE = 1.0e-9
+SETTLE = 1.4e-9
 SETTLE_PERIODS = 12
 SETTLED_MV = 1.0
 TIMING_EDGE = 0.25e-9
@@ -15,9 +15,9 @@ TIMING_HIGH = 0.2e-9
 MIN_SPACING = 0.33e-9
 TAIL_PERIODS = 3.0
 READ_SHARE = 0.6
-RAMP_EDGES = 16
+RAMP_EDGES = 14
 RAMP_PS = 10.0
-SWEEP_EDGES = 10
+SWEEP_EDGES = 12
 GOLDEN = (math.sqrt(5) - 1) / 2
 SLOPE_SPAN = 8e-12
 
@@ -57,11 +57,11 @@ def simulate(folder, name, band, code, width, ratio, rises, high, stop, steps_pe
 def vddr_settling(time_axis, vddr, period, stop):
     """Distance in mV of vddr before STOP from its extrapolated final value, and that value.
 
-    vddr is averaged over two ring periods in each of three windows ending at STOP, and the
+    vddr is averaged over one ring period in each of three windows ending at STOP, and the
     final value is extrapolated by Aitken's rule. Means that do not converge steadily count
     their whole movement as distance.
     """
-    length = 2 * period
+    length = period
     means = []
     for index in range(3, 0, -1):
         start = stop - index * length
@@ -328,17 +328,38 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
 
 
 
-STEADY_WALKS_PS = (3.0, 3.0, 1.8, 0.6, -0.6, -1.8, -3.0)
+STEADY_WALKS_PS = (3.0, 1.8, 0.6, -0.6, -1.8, -3.0)
+
+
+def held_null(errors, samples):
+    """The flop's null between the largest error read low and the smallest read high.
+
+    Returns None for the null when every sample reads the same, with the side that was seen.
+    """
+    errors = np.asarray(errors, dtype=float)
+    samples = np.asarray(samples)
+    if errors.size == 0 or errors.size != samples.size or not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError("need one finite static error for every sample")
+    if not np.all((samples == 0) | (samples == 1)):
+        raise measure.MeasurementError("samples must read 0 or 1")
+    low = float(errors[samples == 0].max()) if np.any(samples == 0) else None
+    high = float(errors[samples == 1].min()) if np.any(samples == 1) else None
+    if low is None or high is None:
+        return None, low, high
+    if low > high:
+        raise measure.MeasurementError("the flop's sign is not monotonic in the static error")
+    return (low + high) / 2, low, high
 
 
 def steady_lock(folder, band, code, width=3, ratio=32, walks_ps=STEADY_WALKS_PS,
-                steps_per_cycle=100):
+                start_error_ps=0.0, steps_per_cycle=100):
     """The ring held by an injection at every reference cycle, with the DAC frozen.
 
     Each reference period is RATIO settled ring periods less the walk of that cycle, so the
     free-running ring would fall WALK behind the reference in it. Once held, the pulse undoes
     the walk, and the static error is where c(e) equals minus the walk. The flop's sign is
-    read there at each walk, and its null lies between the errors where it changes.
+    read there at each walk, and its null lies between the errors where it changes. The first
+    edge meets the ring START_ERROR_PS late, near where the walks will hold it.
     """
     began = time.process_time()
     folder = spice.run_folder(folder) if isinstance(folder, str) else folder
@@ -354,8 +375,8 @@ def steady_lock(folder, band, code, width=3, ratio=32, walks_ps=STEADY_WALKS_PS,
         raise measure.MeasurementError(f"{len(strobes)} strobes for the timing edge")
     strobe_delay = strobes[0] - TIMING_EDGE
     first = crossings[-1] + math.ceil((settle + strobe_delay - crossings[-1]) / period) * period
-    rises = [first - strobe_delay]
-    for walk in walks_ps[:-1]:
+    rises = [first - strobe_delay - start_error_ps * 1e-12]
+    for walk in walks_ps:
         rises.append(rises[-1] + ratio * period - walk * 1e-12)
     rises = np.array(rises)
     stop = rises[-1] + TAIL_PERIODS * period + 0.1e-9
@@ -386,26 +407,20 @@ def steady_lock(folder, band, code, width=3, ratio=32, walks_ps=STEADY_WALKS_PS,
     crossing = read_bits(time_axis, waves["crossing"], strobes, np.minimum(spacings, 0.5e-9),
                          vdd / 2)
 
-    # The walk of cycle n is undone by the pulse that ends it, at strobe n + 1.
+    # The first strobe meets the free-running ring, so only the later ones are held.
     held_errors = errors[1:]
     held_samples = samples[1:]
-    low = held_errors[held_samples == 0]
-    high = held_errors[held_samples == 1]
-    null = None
-    if low.size and high.size:
-        if low.max() > high.min():
-            raise measure.MeasurementError("the flop's sign is not monotonic in the static error")
-        null = float(low.max() + high.min()) / 2
+    null, low, high = held_null(held_errors, held_samples)
     return {
-        "walk_ps": list(walks_ps[:-1]),
+        "walk_ps": list(walks_ps),
         "error_ps": (held_errors * 1e12).tolist(),
         "correction_ps": (corrections[1:] * 1e12).tolist(),
         "sample": held_samples.tolist(),
         "crossing": crossing[1:].tolist(),
         "first_error_ps": float(errors[0] * 1e12),
         "null_ps": None if null is None else null * 1e12,
-        "null_bracket_ps": [float(low.max() * 1e12) if low.size else None,
-                            float(high.min() * 1e12) if high.size else None],
+        "null_bracket_ps": [None if low is None else low * 1e12,
+                            None if high is None else high * 1e12],
         "period_ps": period * 1e12,
         "vddr_settled_mv": settling_mv, "vddr_final_mv": final * 1e3,
         "cpu": cpu + time.process_time() - began,
