@@ -10,6 +10,7 @@ OFF_HARMONIC_GRACE = 2 * RING_COUNT_WINDOW + 16  # a detector sees a change with
 POST_CODES = {1: 0, 2: 1, 4: 2}
 RING_WALK_PS = 1.5  # the walk at which the beat check once rejected good codes
 OUTPUT_LAG = 2  # cycles from locked to out_enable, both registered
+BEAT_CODE_CYCLES = 3  # the beat search sets its first code within these, ahead of its settling
 
 # REGISTERS
 CONTROL, RATIO, BAND_OVERRIDE, DAC_OVERRIDE, TRACK, STATUS, BAND, DAC, COUNT = range(9)
@@ -138,9 +139,13 @@ class Case:
                        f"at {time_s * 1e6:.2f} us")
         else:
             self.check("lock_on_harmonic", True, "never locked away from N")
+        # The crossing flop's window is a share of the ring period, widened by a twelfth for
+        # the phase that moves between the strobe that saw it and the first pulse.
+        measured = self.params["injection"]["period_ps"]
+        low = self.params["crossing_low_ps"] / measured - 1 / 12
+        high = self.params["crossing_high_ps"] / measured + 1 / 12
         wrong = [(time_s, error, period) for time_s, error, period in self.first_pulses
-                 if not self.params["crossing_low_ps"] * 1e-12 - period / 12
-                 <= error <= self.params["crossing_high_ps"] * 1e-12 + period / 12]
+                 if not low <= error / period <= high]
         if wrong:
             time_s, error, period = wrong[0]
             self.check("injection_at_wanted_crossing", False,
@@ -208,6 +213,14 @@ class Case:
         self.check(name, abs(harmonic - ratio) <= 2 / RING_COUNT_WINDOW,
                    f"{harmonic:.3f} ring cycles a reference period, N = {ratio}")
 
+    def check_phase(self, name):
+        """The strobe within an eighth of a period of the flop's null, where the loop settles."""
+        error = self.bench.plant.phase_error_s * 1e12
+        period = 1e12 / self.bench.plant.frequency_hz
+        distance = (error - self.params["null_ps"] + period / 2) % period - period / 2
+        self.check(name, abs(distance) < period / 8,
+                   f"{distance:.2f} ps from the flop's null, {error:.2f} ps from the wanted crossing")
+
     def wait_cause(self, start_s, cause, limit_s=LOCK_LIMIT_S, name="fail_cause"):
         bench = self.bench
         cycles = int(math.ceil(2 * limit_s * bench.reference_hz))
@@ -252,10 +265,7 @@ class LockFromEnable(Case):
         bench = self.bench
         self.check("outputs", bench.ratio == self.ratio and bench.post_sel == self.post,
                    f"ratio {bench.ratio}, post_sel {bench.post_sel}")
-        error = bench.plant.phase_error_s
-        period = 1 / bench.plant.frequency_hz
-        self.check("locked_phase", abs(error) < period / 8,
-                   f"{error * 1e12:.2f} ps from the wanted crossing")
+        self.check_phase(name="locked_phase")
 
 
 class RatioChange(Case):
@@ -447,7 +457,8 @@ class BeatOffset(Case):
         self.offset_hz = offset_hz
         self.moved = None
         self.wanted = None
-        self.entry_code = None
+        self.dac_code = None
+        self.beat_cycles = 0
         self.searched_hz = None
 
     def plant_params(self, params):
@@ -455,13 +466,15 @@ class BeatOffset(Case):
         return self.params
 
     def watch_search(self):
-        """Move the reference once the beat search sets its first code, 32 LSB above the DAC
-        search's result, so that its first window sees the offset."""
+        """Move the reference once the beat search has set its first code, 32 LSB above the
+        DAC search's result, so that its first window sees the offset."""
         bench = self.bench
-        if bench.state == STATE["beat_search"]:
-            if self.entry_code is None:
-                self.entry_code = bench.code
-            elif self.moved is None and bench.code != self.entry_code:
+        if bench.state == STATE["dac_search"]:
+            self.dac_code = bench.code
+        elif bench.state == STATE["beat_search"]:
+            self.beat_cycles += 1
+            if self.moved is None and (bench.code != self.dac_code
+                                       or self.beat_cycles > BEAT_CODE_CYCLES):
                 ring = bench.plant.frequency_hz
                 bench.set_reference_hz((ring - self.offset_hz) / self.ratio)
                 self.moved = bench.time_s
@@ -538,10 +551,7 @@ class Restarts(Case):
             if elapsed is None:
                 break
             worst = max(worst, elapsed)
-            error = bench.plant.phase_error_s
-            period = 1 / bench.plant.frequency_hz
-            self.check(f"lock_{attempt}_phase", abs(error) < period / 8,
-                       f"{error * 1e12:.2f} ps from the wanted crossing")
+            self.check_phase(name=f"lock_{attempt}_phase")
             self.check_harmonic(self.ratio, name=f"lock_{attempt}_ring_at_n")
             bench.write(CONTROL, 0)
             bench.step(8)
