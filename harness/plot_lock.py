@@ -5,6 +5,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import MaxNLocator  # noqa: E402
 
 STATES = {0: "idle", 1: "band", 2: "DAC", 3: "beat", 4: "crossing", 5: "acquire", 6: "track",
           7: "locked", 15: "failed"}
@@ -28,6 +29,7 @@ def plot(trace, image, title):
     axes[0].step(time, columns["band"], where="post", color="C0")
     axes[0].set_ylabel("band")
     axes[0].invert_yaxis()
+    axes[0].yaxis.set_major_locator(MaxNLocator(integer=True))
     axes[1].step(time, columns["code"], where="post", color="C1")
     axes[1].set_ylabel("DAC code")
 
@@ -45,13 +47,13 @@ def plot(trace, image, title):
     for t, state in starts:
         for axis in axes:
             axis.axvline(t, color="0.85", linewidth=0.6, zorder=0)
-        axes[0].annotate(STATES.get(state, str(state)), (t, 0), xycoords=("data", "axes fraction"),
-                         fontsize=6, rotation=90, va="bottom", ha="right")
+        axes[0].annotate(STATES.get(state, str(state)), (t, 1.02), xycoords=("data", "axes fraction"),
+                         fontsize=6, rotation=60, va="bottom", ha="left")
     locked = next((t for t, on in zip(time, columns["locked"]) if on), None)
     if locked is not None:
         for axis in axes:
             axis.axvline(locked, color="k", linewidth=0.8, linestyle="--")
-    axes[0].set_title(title, fontsize=9)
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(image)
 
