@@ -1,4 +1,5 @@
 import csv
+import json
 import os
 import subprocess
 import sys
@@ -57,6 +58,28 @@ def test_lock_from_enable_n32(harness, tmp_path):
     assert locked[0] * 0.004 == pytest.approx(float(figures["lock_us"]), abs=0.05)
 
 
+def test_reference_stop_and_return(harness, tmp_path):
+    """Strobes only while the reference runs, and the ring advanced over every second of it."""
+    result = run(harness, "--params", PLANT, "--ratio", 16, "--seed", 6, "--case", "reference_stop",
+                 "--plant", "tests.cases.recording_plant.Plant", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    checks, figures, error = logic.parse_output(result.stdout)
+    assert error is None
+    calls = json.loads((tmp_path / "plant_calls.json").read_text())
+    cycles = int(figures["cycles"])
+    stopped = 8 * 250
+    assert calls["strobes"] == cycles - stopped
+    periods = [duration for duration in calls["advances"] if duration > 3.9e-9]
+    returns = sorted(duration for duration in calls["advances"] if duration <= 3.9e-9)
+    assert len(periods) == cycles
+    assert all(duration == pytest.approx(4e-9, rel=1e-12) for duration in periods)
+    # returns at one to seven eighths of a 250 ps ring period
+    assert len(returns) == 7
+    steps = [later - earlier for earlier, later in zip(returns, returns[1:])]
+    assert returns[0] == pytest.approx(250e-12 / 8, rel=0.02)
+    assert all(step == pytest.approx(returns[0], rel=0.05) for step in steps)
+
+
 def test_garbled_params_fail(harness, tmp_path):
     garbled = tmp_path / "garbled.json"
     garbled.write_text(PLANT.read_text()[:500])
@@ -73,7 +96,7 @@ def test_plant_rejects_a_table_that_falls(harness, tmp_path):
     params = scenarios.load_params(PLANT)
     params["band_hz"][3] = params["band_hz"][3][::-1]
     bad = tmp_path / "falling.json"
-    bad.write_text(__import__("json").dumps(params))
+    bad.write_text(json.dumps(params))
     result = run(harness, "--params", bad, "--ratio", 32, "--case", "lock_from_enable")
     assert result.returncode != 0
 
