@@ -16,7 +16,9 @@ $(HARNESS_BUILD)/wenlix_harness: $(HARNESS_RTL) $(HARNESS_CXX) $(HARNESS_HEADERS
 	@$(PYTHON) -m pybind11 --includes >/dev/null || { echo "missing pybind11 (pip install pybind11)" >&2; exit 1; }
 	mkdir -p $(HARNESS_BUILD)
 	echo "#define WENLIX_PYTHON \"$$($(PYTHON) -c 'import sys; print(sys.executable)')\"" \
-	  > $(HARNESS_BUILD)/python_executable.h
+	  > $(HARNESS_BUILD)/python_executable.new
+	cmp -s $(HARNESS_BUILD)/python_executable.new $(HARNESS_BUILD)/python_executable.h || \
+	  mv $(HARNESS_BUILD)/python_executable.new $(HARNESS_BUILD)/python_executable.h
 	verilator --cc --exe --build -j 1 -O2 -Wno-fatal --top-module wenlix_control \
 	  --Mdir $(HARNESS_BUILD)/obj -o ../wenlix_harness \
 	  -CFLAGS "$(HARNESS_CFLAGS)" -LDFLAGS "$(HARNESS_LDFLAGS)" \
