@@ -157,3 +157,14 @@ def test_parse_output():
     assert logic.parse_output("lock_us = 3.2\nfailures = 0\n")[2]
     assert logic.parse_output("")[2]
     assert logic.parse_output(good, returncode=2, stderr="error: boom")[2] == "error: boom"
+
+
+def test_correction_slope():
+    errors = [-60.0 + 5.0 * index for index in range(25)]
+    # slope 0.8 around a zero at 12 ps, a shallower reversed one near the other crossing
+    corrections = [-0.8 * (e - 12.0) if abs(e - 12.0) < 40 else 0.3 * (e - 12.0) for e in errors]
+    injection = {"period_ps": 125.0, "error_ps": errors, "correction_ps": corrections}
+    assert scenarios.correction_slope(injection, 18.0) == pytest.approx(0.8)
+    flat = dict(injection, correction_ps=[1.0] * len(errors))
+    with pytest.raises(ValueError):
+        scenarios.correction_slope(flat, 18.0)

@@ -562,16 +562,35 @@ class Restarts(Case):
 class WrongCrossing(Restarts):
     """Weak injection (slope scaled to 0.6), where capture at the other crossing escapes slowly."""
 
+    slope = 0.6
+
     def plant_params(self, params):
         params = copy.deepcopy(params)
         injection = params["injection"]
-        errors, corrections = injection["error_ps"], injection["correction_ps"]
-        near = sorted(zip(errors, corrections), key=lambda point: abs(point[0]))[:4]
-        slope = -sum(e * c for e, c in near) / max(sum(e * e for e, _ in near), 1e-9)
-        if slope > 0.6:
-            injection["correction_ps"] = [c * 0.6 / slope for c in corrections]
+        measured = correction_slope(injection, params["null_ps"])
+        if measured > self.slope:
+            injection["correction_ps"] = [c * self.slope / measured
+                                          for c in injection["correction_ps"]]
         self.params = params
         return params
+
+
+def correction_slope(injection, near_ps):
+    """-dc/de by least squares over a tenth of a period around the falling zero nearest NEAR_PS."""
+    points = sorted(zip(injection["error_ps"], injection["correction_ps"]))
+    zeros = [e0 - c0 * (e1 - e0) / (c1 - c0) for (e0, c0), (e1, c1) in zip(points, points[1:])
+             if c0 > 0 >= c1]
+    if not zeros:
+        raise ValueError("the correction curve has no falling zero")
+    zero = min(zeros, key=lambda e: abs(e - near_ps))
+    span = injection["period_ps"] / 10
+    near = [(e, c) for e, c in points if abs(e - zero) <= span]
+    if len(near) < 2:
+        raise ValueError("too few correction points near the zero")
+    mean_e = sum(e for e, _ in near) / len(near)
+    mean_c = sum(c for _, c in near) / len(near)
+    return -sum((e - mean_e) * (c - mean_c) for e, c in near) / sum(
+        (e - mean_e) ** 2 for e, _ in near)
 
 
 class GoodCode(Restarts):
