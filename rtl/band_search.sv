@@ -162,6 +162,7 @@ module band_search #(
   logic [2:0]  dac_bit;
   logic [9:0]  beat_start;
   logic [9:0]  code_first;
+  logic [9:0]  code_second;
   logic [6:0]  beat_first;
   logic [6:0]  beat_second;
   logic [9:0]  code_lower;
@@ -178,7 +179,6 @@ module band_search #(
   logic [1:0]  repeats;
 
   logic [3:0]  band_trial;
-  logic [9:0]  code_second;
   logic [6:0]  beat_small;
   logic [7:0]  beat_total;
   logic [6:0]  beat_difference;
@@ -191,7 +191,6 @@ module band_search #(
   logic [9:0]  target_64;
 
   assign band_trial = band_kept | trial_bit;
-  assign code_second = (code_first > 10'd1007) ? code_first - DIRECTION_SPAN : code_first + DIRECTION_SPAN;
   assign beat_small = (beat_upper < beat_lower) ? beat_upper : beat_lower;
   assign beat_total = 8'(beat_lower) + 8'(beat_upper);
   assign beat_difference = (beat_upper < beat_lower) ? beat_lower - beat_upper : beat_upper - beat_lower;
@@ -237,6 +236,7 @@ module band_search #(
       dac_bit        <= '0;
       beat_start     <= MID_CODE;
       code_first     <= MID_CODE;
+      code_second    <= MID_CODE;
       beat_first     <= '0;
       beat_second    <= '0;
       numerator      <= '0;
@@ -368,10 +368,14 @@ module band_search #(
           end
 
           // BEAT SEARCH
+          // The start code is a dropped DAC trial, so the ring runs faster than N fref there
+          // and the second code is taken below it, where the beat is slower and stays clear
+          // of fref / 2.
           BEAT_FIRST: if (window_end) begin
-            beat_first <= beat_next;
-            step       <= BEAT_SECOND;
-            code       <= code_second;
+            beat_first  <= beat_next;
+            step        <= BEAT_SECOND;
+            code        <= (code_first < DIRECTION_SPAN) ? code_first + DIRECTION_SPAN : code_first - DIRECTION_SPAN;
+            code_second <= (code_first < DIRECTION_SPAN) ? code_first + DIRECTION_SPAN : code_first - DIRECTION_SPAN;
           end
 
           BEAT_SECOND: if (window_end) begin
@@ -455,11 +459,12 @@ module band_search #(
               done   <= 1'b1;
               result <= TIMEOUT;
             end else begin
-              repeats    <= repeats + 2'd1;
-              code_first <= code;
-              beat_first <= beat_next;
-              step       <= BEAT_SECOND;
-              code       <= (code > 10'd1007) ? code - DIRECTION_SPAN : code + DIRECTION_SPAN;
+              repeats     <= repeats + 2'd1;
+              code_first  <= code;
+              beat_first  <= beat_next;
+              step        <= BEAT_SECOND;
+              code        <= (code > 10'd1007) ? code - DIRECTION_SPAN : code + DIRECTION_SPAN;
+              code_second <= (code > 10'd1007) ? code - DIRECTION_SPAN : code + DIRECTION_SPAN;
             end
           end
 

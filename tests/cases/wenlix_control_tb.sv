@@ -354,9 +354,9 @@ module wenlix_control_tb;
     // OVERRIDES
     // A fixed code rarely balances the signs, so lock is flagged on the count alone here.
     write(4, 255 << 4);
-    write(2, band);
-    write(3, code);
     held = code;
+    write(2, band);
+    write(3, held);
     write(0, 1 | 2 | 4 | 8);
     repeat (3) @(posedge clk);
     check(!locked, "restart with overrides");
