@@ -112,7 +112,9 @@ class Case:
         bench = self.bench
         plant = bench.plant
         if not bench.reference_running:
+            # the first pulse after a return is a new start, wherever inject_en stood
             self.ring_history.clear()
+            self.was_injecting = False
             return
         self.ring_history.append(plant.ring_cycles)
         if self.pulse_pending:
@@ -411,13 +413,14 @@ class ReferenceStop(Case):
             remaining = stop + self.stop_s - bench.time_s
             if remaining > 0:
                 bench.step(int(round(remaining * bench.reference_hz)))
-            held = not (bench.locked or bench.inject_en or bench.out_enable)
+            ends = (bench.locked, bench.inject_en, bench.out_enable)
             bench.start_reference(period * phase / self.phases)
             start = bench.time_s
             states.clear()
             causes.clear()
             elapsed = self.wait_lock(start, name=f"stop_{phase}_relock")
-            self.check(f"stop_{phase}_held_off", held, "outputs stayed cleared while stopped")
+            self.check(f"stop_{phase}_held_off", not any(ends),
+                       "locked {}, inject_en {}, out_enable {} at the end of the stop".format(*ends))
             seen = set(states)
             self.check(f"stop_{phase}_path",
                        STATE["beat_search"] in seen and STATE["crossing_wait"] in seen,
