@@ -1,4 +1,3 @@
-// Verilated wenlix_control closed around the Python plant, one reference period a step.
 #pragma once
 
 #include <cstdint>

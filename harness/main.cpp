@@ -1,4 +1,3 @@
-// Command-line harness: one logic-bench case of wenlix_control around the plant model.
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>

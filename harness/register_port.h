@@ -1,4 +1,3 @@
-// Register port of wenlix_control, as seen by software.
 #pragma once
 
 #include <cstdint>
