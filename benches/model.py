@@ -21,6 +21,8 @@ LOCK_WAIT_US = 10.0  # a case gives up on lock after twice the 5 us limit
 CODES = (0, 1023)
 RING_STEPS = 50
 INJECTION_STEPS = 50
+# The kit's models can stop with a time step too small at 50 steps on the fast corner.
+FINE_STEPS = 100
 
 # The harness's own time limit stops a case; this only catches a hung process.
 HARNESS_TIMEOUT = 1800
@@ -33,6 +35,10 @@ FIGURE = re.compile(r"^(lock_us|status|band|code|cycles|failures) = (\S+)$")
 
 class BenchError(RuntimeError):
     pass
+
+
+def record(path, result):
+    path.write_text(json.dumps(result, indent=1, default=lambda value: value.tolist()))
 
 
 def run_case(params_path, folder, name, ratio, seed):
@@ -78,10 +84,19 @@ def main():
 
     # MEASURE AND FIT
     try:
-        table, curve, (band, code) = fit.measure(folder, codes=CODES, ring_steps=RING_STEPS,
-                                                 injection_steps=INJECTION_STEPS)
-        (folder / "measured.json").write_text(json.dumps(
-            {"table": table, "curve": curve}, indent=1, default=lambda value: value.tolist()))
+        table = fit.measure_table(folder, CODES, RING_STEPS)
+        record(folder / "ring_table.json", table)
+        try:
+            steps = INJECTION_STEPS
+            curve, band, code = fit.measure_curve(folder, table, steps)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            print(f"# the correction curve stopped on a time step too small at {steps} steps "
+                  f"a ring cycle, so it is rerun at {FINE_STEPS}")
+            steps = FINE_STEPS
+            curve, band, code = fit.measure_curve(folder, table, steps)
+        record(folder / "correction_curve.json", curve)
         source = (f"benches/model.py at {corner['corner']}, wire load x{corner['wire_scale']:g}, "
                   f"run in {folder}; " + fit.NOISE_SOURCE)
         params = fit.fit(table, curve, corner["corner"], source, fit.SAMPLER_SIGMA_PS,
@@ -97,7 +112,7 @@ def main():
     print(f"# ring table at codes {', '.join(map(str, CODES))}, {RING_STEPS} steps a ring cycle, "
           f"{table['cpu'] / 60:.2f} CPU minutes")
     print(f"# correction curve at band {band}, code {code}, width {fit.WIDTH}, N = {fit.RATIO}, "
-          f"{INJECTION_STEPS} steps a ring cycle, {curve['cpu'] / 60:.2f} CPU minutes")
+          f"{steps} steps a ring cycle, {curve['cpu'] / 60:.2f} CPU minutes")
     print(f"# vddr settled within {curve['vddr_settled_mv']:.3f} mV before the probed edges")
     print(f"# flop null {params['null_ps']:.2f} ps, correction zero {curve['zero_ps']:.2f} ps, "
           f"beta {fit.injection_slope(params):.3f}")

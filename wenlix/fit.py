@@ -250,12 +250,17 @@ WIDTH = 3
 RATIO = 32
 
 
-def measure(folder, codes=(0, 256, 512, 768, 1023), ring_steps=50, injection_steps=100):
-    """Ring table, operating point at RATIO * fref and correction curve there, at this corner."""
-    from wenlix import injection, tuning
+def measure_table(folder, codes=(0, 256, 512, 768, 1023), steps=50):
+    from wenlix import tuning
 
-    table = tuning.ring_table(folder, codes=codes, steps_per_cycle=ring_steps)
+    return tuning.ring_table(folder, codes=codes, steps_per_cycle=steps)
+
+
+def measure_curve(folder, table, steps=100):
+    """The correction curve at the operating point, RATIO * fref; the curve, band and code."""
+    from wenlix import injection
+
     band, code = operating_point(table, RATIO * FREF_HZ)
     curve = injection.correction_curve(folder, band, code, width=WIDTH, ratio=RATIO,
-                                       steps_per_cycle=injection_steps)
-    return table, curve, (band, code)
+                                       steps_per_cycle=steps)
+    return curve, band, code
