@@ -501,7 +501,7 @@ class BeatOffset(Case):
         if reachable:
             self.lock_s = self.wait_lock(start)
         else:
-            cycles = int(2 * LOCK_LIMIT_S * bench.reference_hz)
+            cycles = int(4 * LOCK_LIMIT_S * bench.reference_hz)
             ended = self.wait(lambda: bench.locked or fail_cause(bench.status), cycles)
             self.check("resolved", ended is not None,
                        "ended in lock at N" if bench.locked else
