@@ -40,18 +40,20 @@ Np_inj_a inject_b pulse vdd vdd pmos_lvt l=20n nfin=4 $ single pmos
 Np_inj_b inject_b inject_en vdd vdd pmos_lvt l=20n nfin=4 $ holds inject low while disabled
 Nn_inject inject inject_b vss vss nmos_lvt l=20n nfin=12 $ fanout of four into the 48-fin injection switch
 Np_inject inject inject_b vdd vdd pmos_lvt l=20n nfin=12 $ as the nmos
-Ncap_match vdd inject_b vdd vss nmos_lvt l=40n nfin=56 $ delays inject against strobe by about 7 ps, the flop's aperture on the running ring
+Ncap_match vdd inject_b vdd vss nmos_lvt l=40n nfin=142 $ delays inject against strobe so that the flop's null in steady lock meets the injection's zero at every corner
 
 * STROBE BRANCH
 * The nmos stack copies the inject gate with its enable tied on, so the rising edges match. The
 * pmos pair is in series, and the hold path keeps strobe_b low after the pulse until release_b
 * falls, so the flop evaluates for about 90 ps at every setting, 60 ps at ff. The keeper gives
-* strobe_b a static pull-up while ref is low.
+* strobe_b a static pull-up while ref is low. It has three fins because a single fin left
+* strobe_b 23 mV low after a 200 ps low phase, which moved the strobe about 1 ps against inject
+* with the time since the last edge.
 Nn_str_a strobe_b pulse mid_s vss nmos_lvt l=20n nfin=6 $ as inj_a
 Nn_str_b mid_s vdd vss vss nmos_lvt l=20n nfin=6 $ as inj_b, tied on
 Np_str_a strobe_b pulse stack vdd pmos_lvt l=20n nfin=4 $ as inj_a
 Np_str_b stack release_b vdd vdd pmos_lvt l=20n nfin=4 $ ends the strobe
-Np_keep stack early vdd vdd pmos_lvt l=20n nfin=1 $ off before the pulse starts, never fights the stack
+Np_keep stack early vdd vdd pmos_lvt l=20n nfin=3 $ off before the pulse starts, never fights the stack
 Nn_hold strobe_b strobe hold vss nmos_lvt l=20n nfin=4 $ completes the fall of strobe_b after a short pulse
 Nn_unhold hold release_b hold_en vss nmos_lvt l=20n nfin=4 $ lets go when release_b falls, so the release never fights it
 Nn_hold_en hold_en early vss vss nmos_lvt l=20n nfin=4 $ off while ref is low, which opens the strobe loops at the operating point
@@ -61,9 +63,9 @@ Crelease release_b vss {4f*cap_scale}
 
 * STROBE LEAD
 * Half of each width step is added to strobe_b, so the strobe keeps its lead on the pulse centre
-* at every setting. With both bits clear, the overlap of these loads, less the copy on inject_b,
-* is the fixed delay that puts the strobe about 3.5 ps ahead of the centre. That is where the
-* flop's null sits against its strobe at the quarter-vddr crossing.
+* at every setting. The flop still compares ring1 with ring2 while the pulse starts to pull them
+* together, so its null moves with the inject timing, and Ncap_match was trimmed against the
+* settled null rather than against the flop alone.
 Ncap_s0 width0_b strobe_b width0_b vss nmos_lvt l=40n nfin=19 $ long for area, half the width0 step
 Ncap_s1 width1_b strobe_b width1_b vss nmos_lvt l=40n nfin=36 $ long for area, half the width1 step against the 6-fin stack
 Nn_strobe strobe strobe_b vss vss nmos_lvt l=20n nfin=12 $ as the inject driver

@@ -24,8 +24,13 @@ Nn_latch_l out_l out_r vss vss nmos_lvt l=20n nfin=1 $ single fin keeps the outp
 Nn_latch_r out_r out_l vss vss nmos_lvt l=20n nfin=1 $ as latch_l
 
 * RESET
+* The tail and both sides are cleared as well. Left floating, they sat near 110 mV after a
+* 4 ns rest and near 200 mV 375 ps after a decision, which moved the null by over 1 ps.
 Nn_reset_l out_l strobe_b vss vss nmos_lvt l=20n nfin=1 $ clears well within the low phase
 Nn_reset_r out_r strobe_b vss vss nmos_lvt l=20n nfin=1 $ as reset_l
+Nn_clear_l left strobe_b vss vss nmos_lvt l=20n nfin=1 $ as reset_l
+Nn_clear_r right strobe_b vss vss nmos_lvt l=20n nfin=1 $ as reset_l
+Nn_clear_t tail strobe_b vss vss nmos_lvt l=20n nfin=1 $ as reset_l
 
 * OUTPUT BUFFERS
 * The buffers give both latch outputs the same load whatever the SR state. Gates of the SR latch
