@@ -55,9 +55,14 @@ def run_case(params_path, folder, name, ratio, seed):
     if result.returncode != 0:
         last = (result.stderr.strip().splitlines() or ["no message"])[-1]
         raise BenchError(f"{name} at N = {ratio} exited with {result.returncode}: {last}")
+    return parse_harness(result.stdout, f"{name} at N = {ratio}")
+
+
+def parse_harness(text, label):
+    """Lock time (us, None if no lock), the printed figures and the failed checks of one run."""
     figures = {}
     failed = []
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = match.group(2)
@@ -65,12 +70,30 @@ def run_case(params_path, folder, name, ratio, seed):
             failed.append(line[len("check "):])
     missing = {"lock_us", "status", "band", "code", "failures"} - set(figures)
     if missing:
-        raise BenchError(f"{name} at N = {ratio} printed no " + ", ".join(sorted(missing)))
+        raise BenchError(f"{label} printed no " + ", ".join(sorted(missing)))
     if figures["lock_us"] == "none":
-        lock_us = None
-    else:
+        return None, figures, failed
+    try:
         lock_us = float(figures["lock_us"])
+    except ValueError as error:
+        raise BenchError(f"{label} printed lock_us = {figures['lock_us']}") from error
+    if not lock_us >= 0:
+        raise BenchError(f"{label} printed lock_us = {figures['lock_us']}")
     return lock_us, figures, failed
+
+
+def worst_lock(results):
+    """The worst lock time of (name, us or None) pairs and the cases that set it.
+
+    A case that never locked counts as the harness's whole wait, a lower bound.
+    """
+    if not results:
+        raise BenchError("no lock runs")
+    unlocked = [name for name, lock_us in results if lock_us is None]
+    if unlocked:
+        return LOCK_WAIT_US, unlocked
+    name, lock_us = max(results, key=lambda result: result[1])
+    return lock_us, [name]
 
 
 def main():
@@ -123,8 +146,7 @@ def main():
     print(f"gain_shift_clamp = {shift}")
 
     # LOCK RUNS
-    worst = None
-    unlocked = []
+    results = []
     seed = FIRST_SEED
     try:
         for case in CASES:
@@ -136,25 +158,19 @@ def main():
                       f"{figures['failures']} failed checks")
                 for line in failed:
                     print(f"#   {line}")
-                if lock_us is None:
-                    unlocked.append(f"{case} N = {ratio}")
-                elif worst is None or lock_us > worst[0]:
-                    worst = (lock_us, f"{case} N = {ratio}")
+                results.append((f"{case} N = {ratio}", lock_us))
                 seed += 1
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    if unlocked:
-        print(f"# no lock within {LOCK_WAIT_US:.0f} us in " + ", ".join(unlocked)
+    lock_us, names = worst_lock(results)
+    if lock_us == LOCK_WAIT_US:
+        print(f"# no lock within {LOCK_WAIT_US:.0f} us in " + ", ".join(names)
               + ", so lock_us gives that wait as a lower bound")
-        print(f"lock_us = {LOCK_WAIT_US:.3f}")
-    elif worst is None:
-        print("error: no case gave a lock time", file=sys.stderr)
-        return 1
     else:
-        print(f"# worst: {worst[1]}")
-        print(f"lock_us = {worst[0]:.3f}")
+        print(f"# worst: {names[0]}")
+    print(f"lock_us = {lock_us:.3f}")
     return 0
 
 
