@@ -164,8 +164,11 @@ def _stepped_run(folder, name, segments, dwell, band_of, code_of, steps_per_cycl
 
 
 def expected_frequency(band):
-    """Rough typical tuning curve, used only to size dwell times and the band scan."""
-    return 12e9 / (1 + 0.22 * band)
+    """Rough typical tuning curve at mid code, used only to size dwell times and the band scan.
+
+    The graded band units give even steps of about 12%.
+    """
+    return 12.45e9 / 1.118 ** band
 
 
 def band_dwell(band, periods=3.0, settle=0.12e-9):
