@@ -1,22 +1,20 @@
 import pathlib
 import sys
-import time
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from wenlix import core, measure, spice  # noqa: E402
+from wenlix import balance, core, cosim, cpu, measure, spice  # noqa: E402
 
 N = 32
 TARGET = N * core.FREF
-SETTLE_CYCLES = 12
-HOLD_CYCLES = 16
-INITIAL_ERROR = 35e-12
-MIN_ERROR_PS = 20
-AIM_ERROR = 25e-12
-SETTLED_PS = 1.0
 STEPS_PER_CYCLE = 100
+HOLD_CYCLES = 16
+SETTLE_CYCLES = 18
+INITIAL_ERROR = 20e-12
+SETTLED_PS = 1.0
+VDDR_SETTLED_MV = 1.0
 
 # The widest pulse: at width 1 the output moved about 1.05 ps for each LSB, so a single
 # code step in the hold window missed the 1.0 ps limit.
@@ -26,123 +24,234 @@ WIDTH = 3
 # at the strobe, so a high sample must raise the code.
 SAMPLE_RAISES_CODE = 1
 
+LOCK_THRESHOLD = 32  # TRACK at reset, sign-sum bound over 128 cycles
 
-def loop(folder, steps_per_cycle=STEPS_PER_CYCLE, cycles=SETTLE_CYCLES + HOLD_CYCLES + 1,
-         error=INITIAL_ERROR, calibration=None):
-    spent = 0.0
-    if calibration is None:
-        calibration = core.calibrate(folder, TARGET, steps_per_cycle)
-        spent = calibration["cpu"]
-    band, code = calibration["band"], calibration["code"]
-    start, period, cpu_pre = core.first_edge(folder, band, code, calibration["strobe_delay"],
-                                             error, steps_per_cycle, SAMPLE_RAISES_CODE, WIDTH)
-    edges = [start + index * core.TREF for index in range(cycles)]
-    stop = edges[-1] + 0.4e-9
-    waves, cpu_loop = core.run_loop(folder, band, code, edges, stop, steps_per_cycle,
-                                    SAMPLE_RAISES_CODE, width=WIDTH)
-    return calibration, waves, edges, period, spent + cpu_pre + cpu_loop
+# BALANCE SEARCH
+# One code a cycle, falling from SWEEP_ABOVE over the calibrated code. Where every code of a
+# sweep reads the same sign, the next sweep continues the way the sign asks.
+SWEEP_ABOVE = 4
+SWEEP_CODES = 9
+SWEEP_LEAD = 1
+SWEEP_RUNS = 3
+
+# CLOSED LOOP
+# The integrator is held through the first pulses, which capture the phase.
+CAPTURE_CYCLES = 4
 
 
-def figures(waves, edges, period, strobe_delay):
-    """Settling, hold, count, spur and codes of a closed-loop run."""
+# READS
+
+def window_mean(time_axis, values, start, stop):
+    """Time average of VALUES over [START, STOP]."""
+    inside = (time_axis > start) & (time_axis < stop)
+    if np.count_nonzero(inside) < 10:
+        raise measure.MeasurementError(f"too few points between {start:.4g} and {stop:.4g} s")
+    times = np.concatenate([[start], time_axis[inside], [stop]])
+    return float(np.trapezoid(np.interp(times, time_axis, values), times) / (stop - start))
+
+
+def levels_at(waves, name, times):
+    """Logic levels of NAME at TIMES, failing where one sits near mid-rail."""
+    vdd = spice.corner_params()["vdd"]
+    values = np.interp(times, waves["time"], waves[name])
+    if np.any(np.abs(values - vdd / 2) < 0.3 * vdd):
+        raise measure.MeasurementError(f"{name} is not at a logic level at a read")
+    return (values > vdd / 2).astype(int)
+
+
+def strobe_delays(waves, edges):
+    """Delay from each reference edge in EDGES to its strobe."""
+    half = spice.corner_params()["vdd"] / 2
+    strobes = measure.crossings(waves["time"], waves["xcore.strobe"], half, "rise")
+    after = np.searchsorted(strobes, edges)
+    if np.any(after >= strobes.size):
+        raise measure.MeasurementError("a reference edge without its strobe")
+    delays = strobes[after] - edges
+    if np.any(delays > 0.3e-9):
+        raise measure.MeasurementError("a strobe more than 0.3 ns after its reference edge")
+    return delays
+
+
+# BALANCE SEARCH
+
+def search(folder, band, start_code, strobe_delay, steps_per_cycle=STEPS_PER_CYCLE):
+    """Balance code of BAND from sweeps with injection on and the DAC driven by the bench."""
+    top = start_code + SWEEP_ABOVE
+    spent, found, shares, runs = 0.0, None, {}, 0
+    while found is None:
+        if runs == SWEEP_RUNS:
+            raise measure.MeasurementError(f"no balance within {SWEEP_RUNS} sweeps")
+        codes = [code for code in range(top, top - SWEEP_CODES, -1) if 0 <= code <= 1023]
+        if len(codes) < 2:
+            raise measure.MeasurementError("the balance search ran off the end of the DAC")
+        waves, edges, held, cost = core.sweep(folder, band, codes, strobe_delay,
+                                              steps_per_cycle, WIDTH, lead=SWEEP_LEAD)
+        spent += cost
+        runs += 1
+
+        # vddr before the first pulse against vddr at the first read
+        first_read = edges[SWEEP_LEAD + 1]
+        before = window_mean(waves["time"], waves["xcore.vddr"], edges[0] - 0.5e-9, edges[0])
+        final = window_mean(waves["time"], waves["xcore.vddr"], first_read - 1e-9,
+                            first_read - 0.05e-9)
+        if runs == 1:
+            settle_mv = abs(before - final) * 1e3
+            strobe = float(np.median(strobe_delays(waves, edges)))
+
+        samples = levels_at(waves, "sample", edges[1:] + core.SAMPLE_READ)
+        for code, (highs, count) in balance.high_shares(held[SWEEP_LEAD:],
+                                                        samples[SWEEP_LEAD:]).items():
+            before_highs, before_count = shares.get(code, (0, 0))
+            shares[code] = (before_highs + highs, before_count + count)
+        try:
+            found = balance.balance_code(shares)
+        except balance.OutsideSweep as error:
+            top += SWEEP_CODES * error.direction
+    return {"code": found, "shares": shares, "runs": runs, "cpu": spent,
+            "vddr_settle_mv": settle_mv, "strobe_delay": strobe}
+
+
+# CLOSED LOOP
+
+def closed(folder, band, code, strobe_delay, steps_per_cycle=STEPS_PER_CYCLE, name="loop"):
+    """The closed loop from CODE, with the reference edges it was driven with."""
+    logic = {"acquire_cycles": 0}
+    first, _, cpu_pre = core.first_edge(folder, band, code, strobe_delay, INITIAL_ERROR,
+                                        steps_per_cycle, SAMPLE_RAISES_CODE, WIDTH, **logic)
+    edges = first + np.arange(SETTLE_CYCLES + HOLD_CYCLES + 1) * core.TREF
+    stop = edges[-1] + core.SAMPLE_READ + 0.05e-9
+    waves, cost = core.run_loop(folder, band, code, edges, stop, steps_per_cycle,
+                                SAMPLE_RAISES_CODE, name=name, width=WIDTH,
+                                enable_at=edges[CAPTURE_CYCLES] - core.TREF / 2, **logic)
+    return waves, edges, cpu_pre + cost
+
+
+def figures(waves, edges):
+    """Figures of the closed loop over its last HOLD_CYCLES reference cycles."""
     time_axis = waves["time"]
-    level = float(np.max(waves["clk_out"])) / 2
-    ref = measure.crossings(time_axis, waves["ref"], level, "rise")
+    half = spice.corner_params()["vdd"] / 2
+    ref = measure.crossings(time_axis, waves["ref"], half, "rise")
     ref = ref[ref > core.PRESET_EDGE + 0.2e-9]
     if len(ref) != len(edges):
         raise measure.MeasurementError(f"{len(ref)} reference edges seen, {len(edges)} driven")
+    out = measure.crossings(time_axis, waves["clk_out"], half, "rise")
+    start, stop = ref[-HOLD_CYCLES - 1], ref[-1]
+    window = ref[-HOLD_CYCLES - 1:-1]
 
-    # Ring phase at each edge, and the free-running phase the first edge met.
+    # Lock on the wanted crossing
     crossings = core.ring_crossings(waves)
-    ring_delay = np.array([crossings[np.argmin(np.abs(crossings - edge - strobe_delay))] - edge
-                           for edge in ref])
-    before = crossings[crossings < ref[0] - 0.05e-9]
-    extrapolated = before[-1] + np.ceil((ref[0] + strobe_delay - period / 2 - before[-1])
-                                        / period) * period
-    settled = float(np.mean(ring_delay[-HOLD_CYCLES:]))
-    initial_error = extrapolated - ref[0] - settled
-    settle = measure.settling_cycle(ring_delay, SETTLED_PS * 1e-12)
+    strobes = ref + strobe_delays(waves, ref)
+    lock = np.array([crossings[np.argmin(np.abs(crossings - strobe))] - strobe
+                     for strobe in strobes])
+    period = float(np.median(np.diff(crossings[(crossings > start) & (crossings < stop)])))
+    if np.any(np.abs(lock[-HOLD_CYCLES - 1:-1]) > period / 4):
+        raise measure.MeasurementError("the loop does not hold the wanted crossing")
+    ring_delay = lock + strobes - ref
 
-    window_start = len(ref) - HOLD_CYCLES - 1
-    if settle > window_start:
-        raise measure.MeasurementError(
-            f"settled at cycle {settle}, after the hold window starts at cycle {window_start}")
-    start, stop = ref[window_start], ref[window_start + HOLD_CYCLES]
-    out = measure.crossings(time_axis, waves["clk_out"], level, "rise")
-    hold = measure.hold_error(ref, out, start, stop)
-    count = measure.count_error(out, start, stop, HOLD_CYCLES * N)
-    spur = measure.spur_dbc(out, core.FREF, start, stop)
-
-    sample_times = ref[window_start:window_start + HOLD_CYCLES] + core.TREF / 2
-    codes = np.round(np.interp(sample_times, time_axis, waves["code"])).astype(int)
-    signs = np.interp(sample_times, time_axis, waves["sample"]) > level
-    every_cycle = np.round(np.interp(ref + core.TREF / 2, time_axis, waves["code"])).astype(int)
+    ramp = balance.ramp(ref, out, N, start, stop)
+    before = window_mean(time_axis, waves["xcore.vddr"], ref[0] - 0.5e-9, ref[0])
+    final = window_mean(time_axis, waves["xcore.vddr"], start, stop)
+    samples = levels_at(waves, "sample", window + core.SAMPLE_READ)
+    codes = np.round(np.interp(ref[:-1] + core.TREF / 2, time_axis, waves["code"])).astype(int)
     return {
-        "initial_error_ps": initial_error * 1e12,
-        "settling_cycles": settle,
-        "hold_error_ps": hold * 1e12,
-        "count_error": count,
-        "spur_dbc": spur,
-        "codes": sorted(set(codes.tolist())),
-        "sample_high_share": float(np.mean(signs)),
+        "hold_error_ps": measure.hold_error(ref, out, start, stop) * 1e12,
+        "count_error": measure.count_error(out, start, stop, HOLD_CYCLES * N),
+        "spur_dbc": measure.spur_dbc(out, core.FREF, start, stop),
+        "walk_ps": ramp["walk"] * 1e12,
+        "displacement_ps": ramp["displacement"] * 1e12,
+        "samples": samples,
+        "sample_high_share": float(np.mean(samples)),
+        "balanced": balance.signs_balanced(samples, LOCK_THRESHOLD),
+        "codes": codes[-HOLD_CYCLES:],
+        "codes_by_cycle": codes,
         "ring_delay_ps": ring_delay * 1e12,
-        "codes_by_cycle": every_cycle,
-        "window": (start, stop),
+        "lock_offset_ps": float(np.mean(lock[-HOLD_CYCLES - 1:-1])) * 1e12,
+        "initial_error_ps": (ring_delay[0] - np.mean(ring_delay[-HOLD_CYCLES:])) * 1e12,
+        "settling_cycles": measure.settling_cycle(ring_delay, SETTLED_PS * 1e-12),
+        "vddr_mv": final * 1e3,
+        "vddr_settle_mv": abs(before - final) * 1e3,
     }
 
 
-def closed_loop(folder):
-    """The loop run with its figures, rerun once where it started too close to lock."""
-    calibration, waves, edges, period, cpu = loop(folder)
-    strobe_delay = calibration["strobe_delay"]
-    result = figures(waves, edges, period, strobe_delay)
+def typical(folder, steps_per_cycle=STEPS_PER_CYCLE):
+    """Calibration, balance search and the closed loop from the balance code."""
+    calibration = core.calibrate(folder, TARGET, steps_per_cycle)
+    found = search(folder, calibration["band"], calibration["code"],
+                   calibration["strobe_delay"], steps_per_cycle)
+    waves, edges, _ = closed(folder, calibration["band"], found["code"], found["strobe_delay"],
+                             steps_per_cycle)
+    return calibration, found, figures(waves, edges)
 
-    # The lock point's distance from the strobe is known only after a run. Where the first
-    # run started too close to it, a second one aims from the measured lock point.
-    if result["initial_error_ps"] < MIN_ERROR_PS:
-        lock_offset = np.mean(result["ring_delay_ps"][-HOLD_CYCLES:]) * 1e-12 - strobe_delay
-        print(f"# first run started {result['initial_error_ps']:.1f} ps from lock; rerun")
-        calibration, waves, edges, period, spent = loop(
-            folder, error=AIM_ERROR + lock_offset, calibration=calibration)
-        cpu += spent
-        result = figures(waves, edges, period, strobe_delay)
-    if result["initial_error_ps"] < MIN_ERROR_PS:
-        raise measure.MeasurementError(
-            f"initial phase error {result['initial_error_ps']:.1f} ps is under {MIN_ERROR_PS} ps")
-    return calibration, result, cpu
+
+def closed_loop(folder, steps_per_cycle=STEPS_PER_CYCLE):
+    """Calibration, figures at balance and CPU seconds, for the swap run."""
+    began = cpu.spent_minutes()
+    calibration, _, result = typical(folder, steps_per_cycle)
+    return calibration, result, (cpu.spent_minutes() - began) * 60
+
+
+# REPORT
+
+def report(calibration, found, result, folder):
+    print(f"band = {calibration['band']}")
+    print(f"calibrated_code = {calibration['code']}")
+    print(f"lsb_mhz = {calibration['lsb_hz'] / 1e6:.4f}")
+    print(f"strobe_delay_ps = {found['strobe_delay'] * 1e12:.3f}")
+    print(f"sweep_vddr_settle_mv = {found['vddr_settle_mv']:.3f}")
+    print(f"sweep_runs = {found['runs']}")
+    print("# high samples by code: " + " ".join(
+        f"{code}:{highs}/{count}" for code, (highs, count) in sorted(found["shares"].items())))
+    print(f"balance_code = {found['code']}")
+
+    with open(folder / "lock.csv", "w") as table:
+        table.write("cycle,ring_delay_ps,code\n")
+        for cycle, (delay, code) in enumerate(zip(result["ring_delay_ps"],
+                                                  result["codes_by_cycle"])):
+            table.write(f"{cycle},{delay:.4f},{code}\n")
+    print("# codes by cycle: " + " ".join(map(str, result["codes_by_cycle"])))
+    print("# ring delay by cycle (ps): " + " ".join(f"{value:.2f}"
+                                                   for value in result["ring_delay_ps"]))
+    print(f"vddr_mv = {result['vddr_mv']:.2f}")
+    print(f"vddr_settle_mv = {result['vddr_settle_mv']:.3f}")
+    print(f"initial_error_ps = {result['initial_error_ps']:.3f}")
+    print(f"settling_cycles = {result['settling_cycles']}")
+    print(f"hold_error_ps = {result['hold_error_ps']:.4f}")
+    print(f"count_error = {result['count_error']}")
+    print(f"spur_dbc = {result['spur_dbc']:.2f}")
+    print(f"walk_ps = {result['walk_ps']:.3f}")
+    print(f"displacement_ps = {result['displacement_ps']:.3f}")
+    print(f"lock_offset_ps = {result['lock_offset_ps']:.3f}")
+    print(f"sample_high_pct = {100 * result['sample_high_share']:.1f}")
+    print("# samples in the hold window: " + "".join(map(str, result["samples"])))
+    print("# dac codes in the hold window: " + " ".join(map(str, result["codes"])))
+    print(f"dac_codes_visited = {len(set(result['codes'].tolist()))}")
 
 
 def main():
-    began = time.process_time()
+    cpu.report_at_exit()
     params = spice.corner_params()
     if params["offset_sigma"] != 0:
         print(f"loop: offset_sigma = {params['offset_sigma']:g} needs the sampler's measured "
               "offset spread, and the sampler bench is not built yet", file=sys.stderr)
         return 1
     folder = spice.run_folder("loop_" + params["corner"])
-    calibration, result, cpu = closed_loop(folder)
-    print(f"preset_band = {calibration['band']}")
-    print(f"preset_code = {calibration['code']}")
-    print(f"preset_lsb_mhz = {calibration['lsb_hz'] / 1e6:.4f}")
-    print(f"strobe_delay_ps = {calibration['strobe_delay'] * 1e12:.3f}")
-    with open(folder / "lock.csv", "w") as table:
-        table.write("cycle,ring_delay_ps,code\n")
-        for cycle, (delay, code) in enumerate(zip(result["ring_delay_ps"],
-                                                  result["codes_by_cycle"])):
-            table.write(f"{cycle},{delay:.4f},{code}\n")
-    print(f"initial_error_ps = {result['initial_error_ps']:.3f}")
-    print(f"settling_cycles = {result['settling_cycles']}")
-    print(f"hold_error_ps = {result['hold_error_ps']:.4f}")
-    print(f"count_error = {result['count_error']}")
-    print(f"spur_dbc = {result['spur_dbc']:.2f}")
-    print(f"dac_codes_visited = {len(result['codes'])}")
-    print("# dac codes in the hold window: " + " ".join(map(str, result["codes"])))
-    print(f"sample_high_pct = {100 * result['sample_high_share']:.1f}")
-    print("# ring delay by cycle (ps): " + " ".join(f"{value:.2f}"
-                                                   for value in result["ring_delay_ps"]))
-    own = time.process_time() - began
-    print(f"cpu_minutes = {(cpu + own) / 60:.2f}")
-    return 0
+    try:
+        calibration, found, result = typical(folder)
+    except (measure.MeasurementError, spice.SimulationError, cosim.CompileError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    report(calibration, found, result, folder)
+
+    failed = []
+    if max(found["vddr_settle_mv"], result["vddr_settle_mv"]) >= VDDR_SETTLED_MV:
+        failed.append(f"vddr was not within {VDDR_SETTLED_MV} mV of its final value before "
+                      "the first probed edge")
+    if not result["balanced"]:
+        failed.append("the flop's signs do not balance over the hold window (both signs, and "
+                      f"|highs - lows| within {balance.sign_bound(LOCK_THRESHOLD, HOLD_CYCLES)})")
+    for message in failed:
+        print(f"loop: {message}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

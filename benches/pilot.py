@@ -1,62 +1,69 @@
+import concurrent.futures
 import pathlib
 import sys
-import time
-
-import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from wenlix import core, measure, spice  # noqa: E402
+from wenlix import core, cosim, cpu, measure, spice  # noqa: E402
 
 import loop  # noqa: E402
 
-CYCLES = 5
-SETTINGS = (50, 100, 200)
+FINER = 2 * loop.STEPS_PER_CYCLE
 TOLERANCE_PS = 0.1
+COMPARED = ("hold_error_ps", "walk_ps", "displacement_ps")
 
-# Each setting starts the ring from rest and reaches the first edge with a slightly different
-# free-running phase and frequency, so the absolute delays differ by the setting's frequency
-# error. The hold window measures the spread of the delay, so the settings are compared on
-# the change of the delay from cycle to cycle after the first correction.
+
+def closed_figures(name, band, code, strobe_delay, steps_per_cycle):
+    folder = spice.run_folder(name)
+    waves, edges, _ = loop.closed(folder, band, code, strobe_delay, steps_per_cycle)
+    return loop.figures(waves, edges)
 
 
 def main():
-    began = time.process_time()
-    params = spice.corner_params()
-    folder = spice.run_folder("pilot_" + params["corner"])
-    calibration = core.calibrate(folder, loop.TARGET, 100)
-    band, code = calibration["band"], calibration["code"]
-    start, period, _ = core.first_edge(folder, band, code, calibration["strobe_delay"],
-                                       loop.INITIAL_ERROR, 100, loop.SAMPLE_RAISES_CODE)
-    edges = [start + index * core.TREF for index in range(CYCLES)]
-    stop = edges[-1] + 0.4e-9
+    cpu.report_at_exit()
+    corner = spice.corner_params()["corner"]
+    folder = spice.run_folder("pilot_" + corner)
+    settings = (loop.STEPS_PER_CYCLE, FINER)
 
-    delays, minutes = {}, {}
-    for setting in SETTINGS:
-        waves, cpu = core.run_loop(folder, band, code, edges, stop, setting,
-                                   loop.SAMPLE_RAISES_CODE, name=f"pilot_{setting}")
-        level = params["vdd"] / 2
-        ref = measure.crossings(waves["time"], waves["ref"], level, "rise")
-        ref = ref[ref > core.PRESET_EDGE + 0.2e-9]
-        out = measure.crossings(waves["time"], waves["clk_out"], level, "rise")
-        delays[setting] = measure.delays(ref, out)
-        crossings = core.ring_crossings(waves)
-        free = crossings[(crossings > edges[0] - 0.6e-9) & (crossings < edges[0])]
-        print(f"free_period_ps_{setting} = {float(np.mean(np.diff(free))) * 1e12:.4f}")
-        minutes[setting] = cpu / 60
-        print(f"cpu_minutes_{setting} = {minutes[setting]:.3f}")
-        print(f"cpu_minutes_per_cycle_{setting} = {minutes[setting] / CYCLES:.4f}")
+    # Both closed runs start from one balance search at the loop's own step.
+    try:
+        calibration = core.calibrate(folder, loop.TARGET, loop.STEPS_PER_CYCLE)
+        found = loop.search(folder, calibration["band"], calibration["code"],
+                            calibration["strobe_delay"])
+        with concurrent.futures.ProcessPoolExecutor(max_workers=len(settings)) as pool:
+            jobs = {steps: pool.submit(closed_figures, f"pilot_{corner}_{steps}",
+                                       calibration["band"], found["code"],
+                                       found["strobe_delay"], steps)
+                    for steps in settings}
+            results = {steps: job.result() for steps, job in jobs.items()}
+    except (measure.MeasurementError, spice.SimulationError, cosim.CompileError) as error:
+        print(f"pilot: {error}", file=sys.stderr)
+        return 1
 
-    reference = np.diff(delays[SETTINGS[-1]])[1:]
-    chosen = SETTINGS[-1]
-    for setting in SETTINGS:
-        deviation = float(np.max(np.abs(np.diff(delays[setting])[1:] - reference))) * 1e12
-        print(f"delay_step_deviation_ps_{setting} = {deviation:.4f}")
-        print("# delays (ps): " + " ".join(f"{value * 1e12:.2f}" for value in delays[setting]))
-        if deviation <= TOLERANCE_PS and setting < chosen:
-            chosen = setting
-    print(f"chosen_steps_per_cycle = {chosen}")
-    print(f"cpu_minutes = {(time.process_time() - began) / 60 + sum(minutes.values()):.2f}")
+    print(f"band = {calibration['band']}")
+    print(f"balance_code = {found['code']}")
+    for steps, result in results.items():
+        for key in COMPARED + ("spur_dbc", "sample_high_share", "vddr_settle_mv"):
+            print(f"{key}_{steps} = {result[key]:.4f}")
+        print(f"count_error_{steps} = {result['count_error']}")
+        print(f"# steps {steps}: codes in the hold window " + " ".join(map(str, result["codes"]))
+              + ", samples " + "".join(map(str, result["samples"])))
+
+    worst = 0.0
+    for key in COMPARED:
+        difference = abs(results[settings[0]][key] - results[settings[1]][key])
+        worst = max(worst, difference)
+        print(f"{key}_difference = {difference:.4f}")
+    spur = abs(results[settings[0]]["spur_dbc"] - results[settings[1]]["spur_dbc"])
+    print(f"spur_difference_db = {spur:.3f}")
+    print(f"step_difference_ps = {worst:.4f}")
+    print(f"chosen_steps_per_cycle = {settings[0] if worst <= TOLERANCE_PS else settings[1]}")
+
+    unbalanced = [steps for steps, result in results.items() if not result["balanced"]]
+    if unbalanced:
+        print("pilot: the flop's signs do not balance over the hold window at "
+              + " and ".join(f"{steps} steps" for steps in unbalanced), file=sys.stderr)
+        return 1
     return 0
 
 

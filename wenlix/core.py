@@ -227,7 +227,7 @@ def calibrate(folder, target, steps_per_cycle=100):
 # The logic runs in d_cosim. One early reference edge loads the preset while reset is held,
 # injection is enabled before the first timed edge, and a short pre-run of the same deck
 # gives the free-running phase so that the first timed edge meets the ring with the wanted
-# phase error.
+# phase error. ENABLE_AT holds the integrator through the first pulses, which capture the phase.
 
 PRESET_EDGE = 0.05e-9
 PRESET_HIGH = 0.3e-9
@@ -235,14 +235,21 @@ RESET_RELEASE = 0.6e-9
 INJECT_ON = 0.9e-9
 PRE_RUN = 1.3e-9
 
+# The flop's SR latch keeps its decision until the next strobe, so it is read well before then.
+SAMPLE_READ = 0.4e-9
 
-def loop_body(band, timed_edges, ratio=32, width=1):
+
+def loop_body(band, timed_edges, ratio=32, width=1, enable_at=None):
     rises = [PRESET_EDGE] + list(timed_edges)
+    if enable_at is None:
+        enable = static("enable", 1)
+    else:
+        enable = steps("enable", [(0.0, 0), (enable_at, 1)])
     body = [reference(rises, first_high=PRESET_HIGH),
             control_sources(band, ratio, width),
             steps("inject_en", [(0.0, 0), (INJECT_ON, 1)]),
             steps("rst_n", [(0.0, 0), (RESET_RELEASE, 1)]),
-            static("enable", 1),
+            enable,
             cosim.netlist(),
             "Bcode code 0 V = (" + " + ".join(f"v({node})" for node in THERM) + ")/{vdd}*64"
             + "".join(f" + v(bin{index})/{{vdd}}*{1 << index}" for index in range(6)),
@@ -250,31 +257,83 @@ def loop_body(band, timed_edges, ratio=32, width=1):
     return "\n".join(body)
 
 
-LOOP_VECTORS = ["v(ref)", "v(xcore.ring1)", "v(xcore.ring2)", "v(clk_out)", "v(sample)",
-                "v(code)", "v(xcore.vddr)"]
+LOOP_VECTORS = ["v(ref)", "v(xcore.ring1)", "v(xcore.ring2)", "v(xcore.strobe)", "v(clk_out)",
+                "v(sample)", "v(code)", "v(xcore.vddr)"]
 
 
 def run_loop(folder, band, code, timed_edges, stop, steps_per_cycle, sample_raises_code,
-             name="loop", gain_shift=0, width=1):
+             name="loop", gain_shift=0, width=1, acquire_cycles=8, enable_at=None):
     cosim.compile(folder, preset_code=code, gain_shift=gain_shift,
-                  sample_raises_code=sample_raises_code)
-    text = deck(name, loop_body(band, timed_edges, width=width), stop, LOOP_VECTORS,
-                steps_per_cycle)
+                  sample_raises_code=sample_raises_code, acquire_cycles=acquire_cycles)
+    text = deck(name, loop_body(band, timed_edges, width=width, enable_at=enable_at), stop,
+                LOOP_VECTORS, steps_per_cycle)
     log, cpu = spice.run(text, folder, name, timeout=3 * 3600)
     cosim.check_log(log)
     return measure.read_waves(folder / "out.txt"), cpu
 
 
-def first_edge(folder, band, code, strobe_delay, error, steps_per_cycle, sample_raises_code,
-               width=1):
-    """Time of the first timed reference edge that meets the ring ERROR late at the strobe."""
-    waves, cpu = run_loop(folder, band, code, [], PRE_RUN, steps_per_cycle, sample_raises_code,
-                          name="pre_run", width=width)
+def aim(waves, strobe_delay, error, earliest):
+    """A reference edge after EARLIEST whose strobe meets the free-running ring ERROR late."""
     crossings = ring_crossings(waves)
-    crossings = crossings[crossings > PRE_RUN - 0.6e-9]
+    crossings = crossings[crossings > waves["time"][-1] - 0.6e-9]
     if len(crossings) < 3:
         raise measure.MeasurementError("the ring did not start in the pre-run")
     period = float(np.mean(np.diff(crossings)))
-    earliest = PRE_RUN + 0.1e-9
     count = int(np.ceil((earliest + strobe_delay + error - crossings[-1]) / period))
-    return crossings[-1] + count * period - strobe_delay - error, period, cpu
+    return crossings[-1] + count * period - strobe_delay - error, period
+
+
+def first_edge(folder, band, code, strobe_delay, error, steps_per_cycle, sample_raises_code,
+               width=1, **logic):
+    """Time of the first timed reference edge that meets the ring ERROR late at the strobe."""
+    waves, cpu = run_loop(folder, band, code, [], PRE_RUN, steps_per_cycle, sample_raises_code,
+                          name="pre_run", width=width, **logic)
+    edge, period = aim(waves, strobe_delay, error, PRE_RUN + 0.1e-9)
+    return edge, period, cpu
+
+
+# BALANCE SWEEP
+# Injection is on from the first timed edge and the bench drives the DAC: the first code for
+# LEAD cycles, then one code a reference cycle. Each code changes just after its reference
+# edge, as the logic's output would.
+
+CODE_DELAY = 10e-12
+
+SWEEP_VECTORS = ["v(ref)", "v(xcore.ring1)", "v(xcore.ring2)", "v(xcore.strobe)", "v(sample)",
+                 "v(xcore.vddr)", "v(clk_out)"]
+
+
+def sweep_body(band, timed_edges, segments, width):
+    if len(timed_edges):
+        source = reference(timed_edges)
+    else:
+        source = "Vref ref_source 0 0\nRref ref_source ref {100*res_scale}"
+    body = [source, control_sources(band, width=width), static("inject_en", 1)]
+    levels = [code_bits(code) for _, code in segments]
+    for index, node in enumerate(THERM + BINARY):
+        body.append(steps(node, [(start, level[index])
+                                 for (start, _), level in zip(segments, levels)]))
+    body.append(".ic v(xcore.ring0)=0 v(xcore.ring1)={vdd}")
+    return "\n".join(body)
+
+
+def sweep(folder, band, codes, strobe_delay, steps_per_cycle, width, lead=1, error=0.0):
+    """Injection on, LEAD cycles at CODES[0], then a cycle at each code.
+
+    Returns the waves, the timed reference edges and the code held through each cycle (the
+    cycle from each edge to the next).
+    """
+    text = deck("sweep_pre", sweep_body(band, [], [(0.0, codes[0])], width), PRE_RUN,
+                SWEEP_VECTORS, steps_per_cycle)
+    _, cpu_pre = spice.run(text, folder, "sweep_pre")
+    first, _ = aim(measure.read_waves(folder / "out.txt"), strobe_delay, error,
+                   PRE_RUN + 0.1e-9)
+
+    held = [codes[0]] * lead + list(codes)
+    edges = first + np.arange(len(held) + 1) * TREF
+    segments = [(0.0, codes[0])] + [(edges[lead + index] + CODE_DELAY, code)
+                                    for index, code in enumerate(codes) if index]
+    text = deck("sweep", sweep_body(band, edges, segments, width),
+                edges[-1] + SAMPLE_READ + 0.05e-9, SWEEP_VECTORS, steps_per_cycle)
+    _, cpu = spice.run(text, folder, "sweep", timeout=3 * 3600)
+    return measure.read_waves(folder / "out.txt"), edges, np.array(held), cpu_pre + cpu
