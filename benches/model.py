@@ -31,6 +31,8 @@ HARNESS_TIMEOUT = 1800
 THREADS = {name: "1" for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS")}
 
 FIGURE = re.compile(r"^(lock_us|status|band|code|cycles|failures) = (\S+)$")
+# A change case locks from enable first, and that lock counts as one more lock time.
+FIRST_LOCK = re.compile(r"^check first_lock \w+: ([0-9.]+) us against")
 
 
 class BenchError(RuntimeError):
@@ -66,7 +68,11 @@ def parse_harness(text, label):
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = match.group(2)
-        elif line.startswith("check ") and " FAIL" in line:
+            continue
+        match = FIRST_LOCK.match(line.strip())
+        if match:
+            figures["first_lock_us"] = float(match.group(1))
+        if line.startswith("check ") and " FAIL" in line:
             failed.append(line[len("check "):])
     missing = {"lock_us", "status", "band", "code", "failures"} - set(figures)
     if missing:
@@ -153,12 +159,17 @@ def main():
             for ratio in RATIOS:
                 lock_us, figures, failed = run_case(params_path, folder, case, ratio, seed)
                 shown = "no lock" if lock_us is None else f"{lock_us:.3f} us"
+                if "first_lock_us" in figures:
+                    shown += f" (lock from enable first {figures['first_lock_us']:.3f} us)"
                 print(f"# {case} N = {ratio} seed {seed}: {shown}, STATUS {figures['status']}, "
                       f"band {figures['band']}, code {figures['code']}, "
                       f"{figures['failures']} failed checks")
                 for line in failed:
                     print(f"#   {line}")
                 results.append((f"{case} N = {ratio}", lock_us))
+                if "first_lock_us" in figures:
+                    results.append((f"{case} N = {ratio}, lock from enable first",
+                                    figures["first_lock_us"]))
                 seed += 1
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)

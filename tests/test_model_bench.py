@@ -32,6 +32,11 @@ def test_failed_checks_are_kept():
         "holds FAIL: locked and out_enable high for 1000 cycles"]
 
 
+def test_first_lock_of_a_change_case_is_kept():
+    text = "check first_lock FAIL: 5.35 us against 5.0 us\n" + LOCKED
+    assert bench.parse_harness(text, "case")[1]["first_lock_us"] == 5.35
+
+
 def test_no_lock_reads_none():
     assert bench.parse_harness(LOCKED.replace("3.428", "none"), "case")[0] is None
 
