@@ -21,8 +21,10 @@ LOCK_WAIT_US = 10.0  # a case gives up on lock after twice the 5 us limit
 CODES = (0, 1023)
 RING_STEPS = 50
 INJECTION_STEPS = 50
-# The kit's models can stop with a time step too small at 50 steps on the fast corner.
+# The kit's models stop with a time step too small in the pulse generator at 50 steps on the
+# fast corner, so that corner starts at 100, and any other that stops is rerun there.
 FINE_STEPS = 100
+FINE_PROCESSES = ("ff",)
 
 # The harness's own time limit stops a case; this only catches a hung process.
 HARNESS_TIMEOUT = 1800
@@ -116,10 +118,10 @@ def main():
         table = fit.measure_table(folder, CODES, RING_STEPS)
         record(folder / "ring_table.json", table)
         try:
-            steps = INJECTION_STEPS
+            steps = FINE_STEPS if corner["process"] in FINE_PROCESSES else INJECTION_STEPS
             curve, band, code = fit.measure_curve(folder, table, steps)
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower():
+            if steps == FINE_STEPS or "timestep too small" not in str(error).lower():
                 raise
             print(f"# the correction curve stopped on a time step too small at {steps} steps "
                   f"a ring cycle, so it is rerun at {FINE_STEPS}")
