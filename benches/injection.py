@@ -33,10 +33,34 @@ def guarded(job, *args):
                 "trace": traceback.format_exc(limit=3)}
 
 
+def free_frequency(folder, band, code, ratio):
+    settle = max(injection.SETTLE, injection.SETTLE_PERIODS / core.expected_frequency(band))
+    waves, cpu = injection.simulate(folder, f"preset_{band}_{code}", band, code, 3, ratio, [],
+                                    core.REF_HIGH, settle + 0.5e-9, STEPS_PER_CYCLE)
+    period, _ = injection.settled_period(waves, settle + 0.5e-9)
+    return 1 / period
+
+
 def preset(folder, ratio):
-    calibration = core.calibrate(folder, ratio * core.FREF, STEPS_PER_CYCLE)
-    return {"band": calibration["band"], "code": calibration["code"],
-            "lsb_hz": calibration["lsb_hz"]}
+    """Band and code that put the free-running ring near RATIO times the reference.
+
+    The steady-lock run sets its reference period from the measured ring period, so the
+    preset needs only to be near the target, not on it.
+    """
+    target = ratio * core.FREF
+    bands = np.arange(16)
+    band = int(np.argmin(np.abs(core.expected_frequency(bands) - target)))
+    middle = free_frequency(folder, band, 512, ratio)
+    scale = middle / core.expected_frequency(band)
+    better = int(np.argmin(np.abs(scale * core.expected_frequency(bands) - target)))
+    if better != band:
+        band = better
+        middle = free_frequency(folder, band, 512, ratio)
+    end = 1023 if middle < target else 0
+    far = free_frequency(folder, band, end, ratio)
+    code = int(round(float(np.interp(target, sorted([middle, far]),
+                                     [512, end] if middle < far else [end, 512]))))
+    return {"band": band, "code": code, "mid_code_hz": middle, "end_code_hz": far}
 
 
 def single_pulse(folder, band, code, width, ratio):
