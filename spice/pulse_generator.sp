@@ -40,7 +40,7 @@ Np_inj_a inject_b pulse vdd vdd pmos_lvt l=20n nfin=4 $ single pmos
 Np_inj_b inject_b inject_en vdd vdd pmos_lvt l=20n nfin=4 $ holds inject low while disabled
 Nn_inject inject inject_b vss vss nmos_lvt l=20n nfin=12 $ fanout of four into the 48-fin injection switch
 Np_inject inject inject_b vdd vdd pmos_lvt l=20n nfin=12 $ as the nmos
-Ncap_match vdd inject_b vdd vss nmos_lvt l=40n nfin=142 $ delays inject against strobe so that the flop's null in steady lock meets the injection's zero at every corner
+Ncap_match vdd inject_b vdd vss nmos_lvt l=40n nfin=147 $ delays inject against strobe so that the flop's null in steady lock meets the injection's zero at every corner
 
 * STROBE BRANCH
 * The nmos stack copies the inject gate with its enable tied on, so the rising edges match. The

@@ -7,7 +7,7 @@ import numpy as np
 
 from wenlix import core, measure, spice
 
-SETTLE = 1.4e-9
+SETTLE = 2.2e-9
 SETTLE_PERIODS = 12
 SETTLED_MV = 1.0
 TIMING_EDGE = 0.25e-9
