@@ -172,3 +172,10 @@ def test_held_null_one_side_and_bad_input():
         injection.held_null([], [])
     with pytest.raises(MeasurementError):
         injection.held_null([1e-12, 2e-12], [0, 2])
+
+
+def test_unsettled_vddr_fails(capsys):
+    injection.report_settling(0.2, 0.6135, 4, 427)
+    assert "0.200 mV" in capsys.readouterr().out
+    with pytest.raises(MeasurementError, match="1.50 mV"):
+        injection.report_settling(1.5, 0.6135, 4, 427)

@@ -1,5 +1,3 @@
-"""Correction curve of the injection and the sense flops' signs against the ring's phase error."""
-
 import math
 import time
 
@@ -21,8 +19,8 @@ SWEEP_EDGES = 12
 GOLDEN = (math.sqrt(5) - 1) / 2
 SLOPE_SPAN = 8e-12
 
-# The first crossing after a pulse is skipped and so is the one nearest the next strobe,
-# because the pulse still moves the ring's amplitude there.
+# A ring crossing less than CLEAR_AFTER periods after a strobe, or CLEAR_BEFORE periods before
+# the next, is left out of the phase, because a pulse still moves it.
 CLEAR_AFTER = 0.75
 CLEAR_BEFORE = 0.5
 
@@ -77,6 +75,14 @@ def vddr_settling(time_axis, vddr, period, stop):
         final = last - (last - second) ** 2 / curvature
         return abs(last - final) * 1e3, final
     return (abs(last - second) + abs(second - first)) * 1e3, last
+
+
+def report_settling(settling_mv, final, band, code):
+    print(f"# band {band} code {code}: vddr {settling_mv:.3f} mV from its final "
+          f"{final * 1e3:.1f} mV at the first probe edge")
+    if settling_mv > SETTLED_MV:
+        raise measure.MeasurementError(f"vddr is {settling_mv:.2f} mV from its final value at "
+                                       "the first probe edge")
 
 
 def settled_period(waves, stop):
@@ -269,7 +275,10 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
     """Correction c(e) of one pulse and the flops' signs over a ring period, on a settled core.
 
     A free run gives the settled period and the ring's phase. The probe run repeats it exactly
-    up to its first reference edge, so that edge meets the ring at a planned error.
+    up to its first reference edge, so that edge meets the ring at a planned error. Its pulses
+    come a few ring periods apart, which reads the same null as a lock at the reference rate
+    only because neither the flop nor the strobe keeps a memory of the last edge. Recheck
+    against steady_lock after a change to either.
     """
     began = time.process_time()
     folder = spice.run_folder(folder) if isinstance(folder, str) else folder
@@ -284,7 +293,8 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
     if len(strobes) != 1:
         raise measure.MeasurementError(f"{len(strobes)} strobes for the timing edge")
     strobe_delay = strobes[0] - TIMING_EDGE
-    rises, spacing = edge_plan(crossings[-1], period, strobe_delay, settle)
+    rises, spacing = edge_plan(crossings[-1], period, strobe_delay, settle, ramp_edges,
+                               sweep_edges, ramp_ps)
     high = min(core.REF_HIGH, spacing / 2)
     stop = rises[-1] + spacing + TAIL_PERIODS * period
 
@@ -301,9 +311,7 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
     first = strobes[0]
     settling_mv, final = vddr_settling(time_axis, waves["xcore.vddr"], period,
                                        rises[0] - 0.05e-9)
-    if settling_mv > SETTLED_MV:
-        raise measure.MeasurementError(f"vddr is {settling_mv:.2f} mV from its final value at "
-                                       "the first probe edge")
+    report_settling(settling_mv, final, band, code)
 
     all_crossings = core.ring_crossings(waves)
     free_before = all_crossings[(all_crossings > first - 0.5e-9)
@@ -392,9 +400,7 @@ def steady_lock(folder, band, code, width=3, ratio=32, walks_ps=STEADY_WALKS_PS,
         raise measure.MeasurementError(f"{len(strobes)} strobes for {len(rises)} reference edges")
     settling_mv, final = vddr_settling(time_axis, waves["xcore.vddr"], period,
                                        rises[0] - 0.05e-9)
-    if settling_mv > SETTLED_MV:
-        raise measure.MeasurementError(f"vddr is {settling_mv:.2f} mV from its final value at "
-                                       "the first reference edge")
+    report_settling(settling_mv, final, band, code)
 
     all_crossings = core.ring_crossings(waves)
     free_before = all_crossings[(all_crossings > strobes[0] - 0.5e-9)
