@@ -11,6 +11,7 @@ include mk/swap.mk
 include mk/harness.mk
 include mk/model.mk
 include mk/injection.mk
+include mk/ring.mk
 
 # SET-UP
 setup: tools

@@ -1,80 +1,73 @@
+import os
 import pathlib
+import resource
 import sys
-import time
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from wenlix import core, measure, spice  # noqa: E402
+from wenlix import core, measure, spice, tuning  # noqa: E402
 
 CODES = (0, 512, 1023)
-CODE_SETTLE = 1.0e-9
-BAND_SETTLE = 0.1e-9
-PERIODS = 2.8
+DIVIDER_STEPS = 50
+DIVIDER_SETTLE = 0.3e-9
 
 
-def band_plan(bands):
-    """Codes 0, mid and top over BANDS, each code settled once, each band for a few periods."""
-    plan = []
-    for code in CODES:
-        plan.append({"band": bands[0], "code": code, "dwell": CODE_SETTLE, "settle": True})
-        for band in bands:
-            plan.append({"band": band, "code": code,
-                         "dwell": core.band_dwell(band, PERIODS, BAND_SETTLE)})
-    return plan
+def spent_minutes():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage) / 60
 
 
-def divider_plan(band, code):
-    """N = 16 from the start of the run, then N = 32, at one ring setting.
+# ROWS OF THIS POINT
+# The range, overlap and divider rows are judged at the temperature ends, dac_monotonic at the
+# corner's own temperature. signoff names each point's folder after its corner and the `at`
+# values that made it, and at the ss corner the folder is all that tells the two 125 C points
+# apart, so the folder name decides. Outside signoff WENLIX_RING_ROWS chooses, and every row
+# runs by default.
 
-    Only the last whole divider period of each segment is counted: the first one after
-    start-up, and the ones after a ratio change (the old period runs out, then one of up to
-    1.5 N), mix states.
-    """
-    period = 1 / (0.8 * core.expected_frequency(band))
-    return [{"band": band, "code": code, "ratio": 16, "dwell": 0.5e-9 + 2.2 * 16 * period},
-            {"band": band, "code": code, "ratio": 32, "dwell": 2.8 * 32 * period}]
+def served_rows():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        name = pathlib.Path(folder).name
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        if name.startswith(corner + "_"):
+            return {"table", "divider"} if "_temp_" in name else {"boundaries"}
+        return {"table", "divider", "boundaries"}
+    choice = os.environ.get("WENLIX_RING_ROWS", "all")
+    rows = {"all": {"table", "divider", "boundaries"}, "temperature": {"table", "divider"},
+            "nominal": {"boundaries"}}
+    if choice not in rows:
+        raise ValueError(f"WENLIX_RING_ROWS is all, temperature or nominal, not {choice!r}")
+    return rows[choice]
 
 
-def divider_errors(waves, starts, plan, level):
-    """Ring edges between successive divider edges, less N, for the counted periods."""
-    time_axis = waves["time"]
-    ring = measure.crossings(time_axis, waves["xcore.ring0"], level, "rise")
-    divider = measure.crossings(time_axis, waves["div_out"], float(np.max(waves["div_out"])) / 2,
-                                "rise")
+# DIVIDER
+# N = 16 from the start of the run, then N = 32, at one ring setting. Only the last whole
+# divider period of each ratio is counted: the first one after start-up (about 25 ring
+# cycles from the run's initial state), and the ones after a ratio change (the old period
+# runs out, then one of up to 1.5 N), mix states.
+
+def divider_errors(folder, name, band, code, frequency, vddr):
+    period = 1 / frequency
+    segments = [{"band": band, "code": code, "ratio": 16,
+                 "dwell": DIVIDER_SETTLE + 3.2 * 16 * period},
+                {"band": band, "code": code, "ratio": 32, "dwell": 2.8 * 32 * period}]
+    waves, starts, _ = tuning.run(folder, name, segments, frequency, DIVIDER_STEPS,
+                                  divider=True, vddr_start=vddr, extra=["v(div_out)"])
+    ring = measure.crossings(waves["time"], waves["ring0"], vddr / 2, "rise")
+    divider = measure.crossings(waves["time"], waves["div_out"],
+                                float(np.max(waves["div_out"])) / 2, "rise")
     errors = []
-    for start, segment in zip(starts, plan):
-        if "ratio" not in segment:
-            continue
+    for start, segment in zip(starts, segments):
         stop = start + segment["dwell"]
         edges = divider[(divider > start) & (divider < stop)][-2:]
         if len(edges) < 2:
             raise measure.MeasurementError(
-                f"{len(edges)} divider edges at N = {segment['ratio']}, band {segment['band']}")
-        for first, second in zip(edges[:-1], edges[1:]):
-            count = int(np.count_nonzero((ring > first) & (ring <= second)))
-            errors.append(count - segment["ratio"])
+                f"{len(edges)} divider edges at N = {segment['ratio']}, band {band}")
+        count = int(np.count_nonzero((ring > edges[0]) & (ring <= edges[1])))
+        errors.append(count - segment["ratio"])
     return errors
-
-
-def run_group(folder, name, bands, divider_setting, fring, steps_per_cycle):
-    plan = divider_plan(*divider_setting) + band_plan(bands)
-    waves, starts, cpu = core.stepped(folder, name, plan, steps_per_cycle, fring,
-                                      vectors=["v(div_out)"])
-    level = float(np.mean(waves["xcore.vddr"])) / 2
-    table = {}
-    for start, segment in zip(starts, plan):
-        if segment.get("settle") or "ratio" in segment:
-            continue
-        dwell = segment["dwell"]
-        frequency = measure.frequency(waves["time"], waves["xcore.ring0"], level,
-                                      start + BAND_SETTLE, start + dwell)
-        window = (waves["time"] >= start + BAND_SETTLE) & (waves["time"] < start + dwell)
-        table[(segment["band"], segment["code"])] = (
-            frequency, float(np.mean(waves["xcore.vddr"][window])),
-            float(-np.mean(waves["i(Vdd)"][window])))
-    return table, divider_errors(waves, starts, plan, level), cpu
 
 
 # SEGMENT BOUNDARIES
@@ -87,7 +80,7 @@ def run_group(folder, name, bands, divider_setting, fring, steps_per_cycle):
 # ring's own sensitivities, read from the transient of the fastest band.
 
 UNITS = [[f"nu{unit}_{device}" for device in range(8)] for unit in range(15)]
-BITS = [["nbin0a"], ["nbin1"], ["nbin2"], ["nbin3"], [f"nbin4_{d}" for d in range(2)],
+BITS = [["nbin0_s0"], ["nbin1_s0"], ["nbin2_s0"], ["nbin3"], [f"nbin4_{d}" for d in range(2)],
         [f"nbin5_{d}" for d in range(4)]]
 
 
@@ -110,72 +103,114 @@ def header_currents(folder, low, high):
     return sweep, current
 
 
-def boundary_steps(folder, band_table):
-    f0, v0, i0 = band_table[(0, 0)]
-    f2, v2, i2 = band_table[(0, 1023)]
-    v1 = band_table[(0, 512)][1]
-    df_dv = (f2 - f0) / (v2 - v0)
-    load_g = (i2 - i0) / (v2 - v0)
-    sweep, current = header_currents(folder, min(v0, v2) - 0.006, max(v0, v2) + 0.006)
-    unit = [sum(current[device] for device in group) for group in UNITS]
-    bit = [sum(current[device] for device in group) for group in BITS]
+def boundary_steps(frequency, vddr, current, sweep, device):
+    """Frequency steps at the 15 segment boundaries of one band.
+
+    FREQUENCY, VDDR and CURRENT (the supply's) are the band's at CODES. SWEEP and DEVICE are
+    the vddr axis and each header device's current along it.
+    """
+    codes = np.array(CODES, dtype=float)
+    order = np.argsort(vddr)
+    if len(set(vddr)) != len(vddr):
+        raise measure.MeasurementError("vddr does not change with the code")
+    df_dv = np.gradient(frequency[order], vddr[order])
+    load_g = np.gradient(current[order], vddr[order])
+    unit = [sum(device[name] for name in group) for group in UNITS]
+    bit = [sum(device[name] for name in group) for group in BITS]
 
     def total(code):
         units = code >> 6
-        return (current["nbase"] + sum(unit[:units], np.zeros_like(sweep))
+        return (device["nbase"] + sum(unit[:units], np.zeros_like(sweep))
                 + sum((bit[index] for index in range(6) if (code >> index) & 1),
                       np.zeros_like(sweep)))
 
     steps = []
     for boundary in range(1, 16):
-        level = float(np.interp(64 * boundary, [0, 512, 1023], [v0, v1, v2]))
+        level = float(np.interp(64 * boundary, codes, vddr))
+        if not sweep[0] <= level <= sweep[-1]:
+            raise measure.MeasurementError(f"vddr {level:.4f} V lies outside the DC sweep")
         step = float(np.interp(level, sweep, unit[boundary - 1] - sum(bit)))
         header_g = -float(np.interp(level, sweep, np.gradient(total(64 * boundary), sweep)))
-        steps.append(df_dv * step / (header_g + load_g))
+        slope = float(np.interp(level, vddr[order], df_dv))
+        conductance = float(np.interp(level, vddr[order], load_g))
+        steps.append(slope * step / (header_g + conductance))
     return np.array(steps)
 
 
+# FIGURES
+
+def table_figures(table, vdd):
+    frequency = {(band, code): table["band_hz"][row, column]
+                 for row, band in enumerate(table["bands"])
+                 for column, code in enumerate(table["codes"])}
+    top, mid = CODES[-1], CODES[1]
+    steps = [frequency[(band, mid)] - frequency[(band + 1, mid)] for band in range(15)]
+    overlaps = [100 * (frequency[(band + 1, top)] - frequency[(band, 0)]) / step
+                for band, step in zip(range(15), steps)]
+    spans = [(frequency[(band, top)] - frequency[(band, 0)]) / step
+             for band, step in zip(range(15), steps)]
+    ratios = [100 * (frequency[(band, mid)] / frequency[(band + 1, mid)] - 1)
+              for band in range(15)]
+    print("# band  f(code 0)  f(code 512)  f(code 1023)  GHz   vddr(code 0) V")
+    for row, band in enumerate(table["bands"]):
+        print(f"# {band:4d} " + " ".join(f"{frequency[(band, code)] / 1e9:10.4f}"
+                                         for code in CODES)
+              + f"   {table['vddr'][row, 0]:.4f}")
+    print("# band steps at mid code (%): " + " ".join(f"{value:.1f}" for value in ratios))
+    return {
+        "fmax_ghz": frequency[(0, top)] / 1e9,
+        "fmin_ghz": frequency[(15, 0)] / 1e9,
+        "overlap_min_pct": min(overlaps),
+        "dac_range_bands_min": min(spans),
+        "band_step_min_pct": min(ratios),
+        "band_step_max_pct": max(ratios),
+        "header_drop_code0_mv": 1e3 * (vdd - float(table["vddr"][:, 0].min())),
+        "vddr_drift_mv": 1e3 * table["vddr_drift"],
+    }
+
+
 def main():
-    began = time.process_time()
     params = spice.corner_params()
     folder = spice.run_folder("ring_" + params["corner"])
-    # The kit's models stop with a step too small above about 3 ps, so both groups run
-    # at 2.5 ps, 50 steps of an 8 GHz cycle.
-    slow, slow_divider, cpu_slow = run_group(folder, "ring_slow", list(range(15, 7, -1)),
-                                             (15, 0), 8e9, 50)
-    fast, fast_divider, cpu_fast = run_group(folder, "ring_fast", list(range(7, -1, -1)),
-                                             (0, 1023), 8e9, 50)
-    table = {**slow, **fast}
-    frequency = {key: value[0] for key, value in table.items()}
-    steps = boundary_steps(folder, table)
+    rows = served_rows()
+    print("# rows served: " + ", ".join(sorted(rows)))
+    figures = {}
+    bands = range(16) if "table" in rows else [0]
+    table = tuning.ring_table(folder, CODES, bands, details=True)
+    hz, vddr = table["band_hz"], table["vddr"]
 
-    overlaps = []
-    for band in range(15):
-        step = frequency[(band, 512)] - frequency[(band + 1, 512)]
-        overlap = frequency[(band + 1, 1023)] - frequency[(band, 0)]
-        overlaps.append(100 * overlap / step)
-    divider = slow_divider + fast_divider
+    if "table" in rows:
+        figures.update(table_figures(table, params["vdd"]))
+    else:
+        figures["vddr_drift_mv"] = 1e3 * table["vddr_drift"]
+        figures["header_drop_code0_mv"] = 1e3 * (params["vdd"] - float(vddr[0, 0]))
 
-    with open(folder / "tuning.csv", "w") as tuning:
-        tuning.write("band,code,ghz\n")
-        for (band, code), value in sorted(frequency.items()):
-            tuning.write(f"{band},{code},{value / 1e9:.5f}\n")
-    print("# band  f(code 0)  f(code 512)  f(code 1023)  GHz")
-    for band in range(16):
-        print(f"# {band:4d} " + " ".join(f"{frequency[(band, code)] / 1e9:10.4f}"
-                                         for code in CODES))
-    print("# boundary steps (MHz): " + " ".join(f"{value / 1e6:.3f}" for value in steps))
-    print("# divider count errors: " + " ".join(map(str, divider)))
-    print(f"fmax_ghz = {frequency[(0, 1023)] / 1e9:.4f}")
-    print(f"fmin_ghz = {frequency[(15, 0)] / 1e9:.4f}")
-    print(f"overlap_min_pct = {min(overlaps):.2f}")
-    print(f"dac_step_min_mhz = {steps.min() / 1e6:.4f}")
-    print(f"divider_count_error = {max(abs(value) for value in divider)}")
-    print(f"dac_range_bands_min = {min((frequency[(b, 1023)] - frequency[(b, 0)]) / (frequency[(b, 512)] - frequency[(b + 1, 512)]) for b in range(15)):.3f}")
-    own = time.process_time() - began
-    print(f"cpu_minutes = {(cpu_slow + cpu_fast + own) / 60:.2f}")
+    if "divider" in rows:
+        errors = []
+        for name, row, code in (("divider_fast", 0, len(CODES) - 1), ("divider_slow", -1, 0)):
+            band = table["bands"][row]
+            errors += divider_errors(folder, name, band, CODES[code], float(hz[row, code]),
+                                     float(vddr[row, code]))
+        print("# divider count errors (fast N=16, N=32, slow N=16, N=32): "
+              + " ".join(map(str, errors)))
+        figures["divider_count_error"] = max(abs(value) for value in errors)
+
+    if "boundaries" in rows:
+        sweep, device = header_currents(folder, vddr[0].min() - 0.006, vddr[0].max() + 0.006)
+        steps = boundary_steps(hz[0], vddr[0], table["current"][0], sweep, device)
+        print("# boundary steps (MHz): " + " ".join(f"{value / 1e6:.3f}" for value in steps))
+        average = (hz[0, -1] - hz[0, 0]) / 1023
+        figures["dac_step_min_mhz"] = steps.min() / 1e6
+        figures["lsb_average_fast_band_mhz"] = average / 1e6
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        status = main()
+    finally:
+        print(f"cpu_minutes = {spent_minutes():.2f}", flush=True)
+    sys.exit(status)
