@@ -75,16 +75,16 @@ def steady(folder, band, code, width, ratio, centre_ps, start_ps):
                                  start_error_ps=start_ps, steps_per_cycle=STEPS_PER_CYCLE)
 
 
-def run_all(pool, corner):
+def run_all(pool, corner, ratios=RATIOS):
     def folder(name):
         return spice.run_folder(f"injection_{corner}_{name}")
 
     presets = {ratio: pool.submit(guarded, preset, folder(f"n{ratio}"), ratio)
-               for ratio in RATIOS}
+               for ratio in ratios}
     presets = {ratio: future.result() for ratio, future in presets.items()}
 
     singles = {}
-    for ratio in RATIOS:
+    for ratio in ratios:
         if not presets[ratio]["ok"]:
             continue
         band, code = presets[ratio]["band"], presets[ratio]["code"]
@@ -112,7 +112,7 @@ def report(presets, singles, steadies):
     failures = 0
     print("# N  width  zero_ps  null_ps  offset_ps  beta_early  beta_late  walk_ps  "
           "steady_null_ps  steady_offset_ps  vddr_mv  cpu_min")
-    for ratio in RATIOS:
+    for ratio in presets:
         if not presets[ratio]["ok"]:
             failures += 1
             print(f"# N = {ratio}: preset failed: {presets[ratio]['error']}")
@@ -153,11 +153,13 @@ def main():
     began = time.time()
     corner = spice.corner_params()["corner"]
     workers = int(os.environ.get("WENLIX_WORKERS", "3"))
+    ratios = [int(ratio) for ratio in os.environ.get("WENLIX_RATIOS", "16,24,32").split(",")]
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        presets, singles, steadies = run_all(pool, corner)
+        presets, singles, steadies = run_all(pool, corner, ratios)
     failures = report(presets, singles, steadies)
 
-    record = spice.run_folder(f"injection_{corner}") / "results.json"
+    name = "results_n" + "_".join(str(ratio) for ratio in ratios) + ".json"
+    record = spice.run_folder(f"injection_{corner}") / name
     record.write_text(json.dumps({
         "corner": corner,
         "presets": {str(ratio): result for ratio, result in presets.items()},

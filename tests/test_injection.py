@@ -179,3 +179,25 @@ def test_unsettled_vddr_fails(capsys):
     assert "0.200 mV" in capsys.readouterr().out
     with pytest.raises(MeasurementError, match="1.50 mV"):
         injection.report_settling(1.5, 0.6135, 4, 427)
+
+
+def ring_waves(period, stop, step=0.5e-12):
+    time_axis = np.arange(0, stop, step)
+    phase = 2 * np.pi * time_axis / period
+    return {"time": time_axis, "xcore.ring1": 0.3 + 0.3 * np.cos(phase),
+            "xcore.ring2": 0.3 + 0.3 * np.cos(phase - 2 * np.pi / 3)}
+
+
+def test_settled_period_of_a_slow_ring():
+    period, crossings = injection.settled_period(ring_waves(250e-12, 3e-9), 3e-9)
+    assert period == pytest.approx(250e-12, rel=1e-3)
+    assert len(crossings) == 5
+    period, _ = injection.settled_period(ring_waves(90e-12, 3e-9), 3e-9)
+    assert period == pytest.approx(90e-12, rel=1e-3)
+
+
+def test_settled_period_fails_on_a_stopped_ring():
+    with pytest.raises(MeasurementError, match="stopped"):
+        injection.settled_period(ring_waves(125e-12, 1e-9), 2e-9)
+    with pytest.raises(MeasurementError, match="not running"):
+        injection.settled_period(ring_waves(125e-12, 0.4e-9), 0.4e-9)

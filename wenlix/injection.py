@@ -85,13 +85,17 @@ def report_settling(settling_mv, final, band, code):
                                        "the first probe edge")
 
 
-def settled_period(waves, stop):
-    """Free-running period of the wanted crossing over the last 0.5 ns before STOP."""
+def settled_period(waves, stop, count=4):
+    """Free-running period of the wanted crossing over its last COUNT periods before STOP."""
     crossings = core.ring_crossings(waves)
-    crossings = crossings[(crossings > stop - 0.5e-9) & (crossings < stop)]
-    if len(crossings) < 3:
+    crossings = crossings[crossings < stop]
+    if len(crossings) < count + 1:
         raise measure.MeasurementError("the ring is not running before the first probe edge")
-    return float(np.mean(np.diff(crossings))), crossings
+    crossings = crossings[-count - 1:]
+    period = float(np.mean(np.diff(crossings)))
+    if stop - crossings[-1] > 2 * period:
+        raise measure.MeasurementError("the ring stopped before the first probe edge")
+    return period, crossings
 
 
 # CURVE EXTRACTION
