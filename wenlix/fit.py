@@ -256,11 +256,11 @@ def measure_table(folder, codes=(0, 256, 512, 768, 1023), steps=50):
     return tuning.ring_table(folder, codes=codes, steps_per_cycle=steps)
 
 
-def measure_curve(folder, table, steps=100):
+def measure_curve(folder, table, steps=100, **options):
     """The correction curve at the operating point, RATIO * fref; the curve, band and code."""
     from wenlix import injection
 
     band, code = operating_point(table, RATIO * FREF_HZ)
     curve = injection.correction_curve(folder, band, code, width=WIDTH, ratio=RATIO,
-                                       steps_per_cycle=steps)
+                                       steps_per_cycle=steps, **options)
     return curve, band, code
