@@ -11,7 +11,7 @@ N = 32
 TARGET = N * core.FREF
 STEPS_PER_CYCLE = 100
 HOLD_CYCLES = 16
-SETTLE_CYCLES = 18
+SETTLE_CYCLES = 14
 INITIAL_ERROR = 20e-12
 SETTLED_PS = 1.0
 VDDR_SETTLED_MV = 1.0
@@ -27,12 +27,13 @@ SAMPLE_RAISES_CODE = 1
 LOCK_THRESHOLD = 32  # TRACK at reset, sign-sum bound over 128 cycles
 
 # BALANCE SEARCH
-# One code a cycle, falling from SWEEP_ABOVE over the calibrated code. Where every code of a
-# sweep reads the same sign, the next sweep continues the way the sign asks.
-SWEEP_ABOVE = 4
-SWEEP_CODES = 9
+# A coarse sweep, one code a cycle in steps of COARSE_STEP around the calibrated code, brackets
+# the balance, and a fine sweep through the bracket finds it. Where every code of a sweep reads
+# the same sign, the next one continues the way the sign asks.
+COARSE_STEP = 3
+COARSE_CODES = 9
 SWEEP_LEAD = 1
-SWEEP_RUNS = 3
+SWEEP_RUNS = 4
 
 # CLOSED LOOP
 # The integrator is held through the first pulses, which capture the phase.
@@ -74,41 +75,51 @@ def strobe_delays(waves, edges):
 
 # BALANCE SEARCH
 
+def sweep_shares(folder, band, codes, strobe_delay, steps_per_cycle):
+    """Shares of high samples at CODES, with the vddr settling and the strobe delay."""
+    codes = [code for code in codes if 0 <= code <= 1023]
+    if len(codes) < 2:
+        raise measure.MeasurementError("the balance search ran off the end of the DAC")
+    waves, edges, held, cost = core.sweep(folder, band, codes, strobe_delay, steps_per_cycle,
+                                          WIDTH, lead=SWEEP_LEAD)
+
+    # vddr before the first pulse against vddr at the first read
+    first_read = edges[SWEEP_LEAD + 1]
+    before = window_mean(waves["time"], waves["xcore.vddr"], edges[0] - 0.5e-9, edges[0])
+    final = window_mean(waves["time"], waves["xcore.vddr"], first_read - 1e-9,
+                        first_read - 0.05e-9)
+
+    samples = levels_at(waves, "sample", edges[1:] + core.SAMPLE_READ)
+    shares = balance.high_shares(held[SWEEP_LEAD:], samples[SWEEP_LEAD:])
+    return shares, abs(before - final) * 1e3, float(np.median(strobe_delays(waves, edges))), cost
+
+
 def search(folder, band, start_code, strobe_delay, steps_per_cycle=STEPS_PER_CYCLE):
     """Balance code of BAND from sweeps with injection on and the DAC driven by the bench."""
-    top = start_code + SWEEP_ABOVE
-    spent, found, shares, runs = 0.0, None, {}, 0
-    while found is None:
-        if runs == SWEEP_RUNS:
+    runs = []
+
+    def sweep(codes):
+        if len(runs) == SWEEP_RUNS:
             raise measure.MeasurementError(f"no balance within {SWEEP_RUNS} sweeps")
-        codes = [code for code in range(top, top - SWEEP_CODES, -1) if 0 <= code <= 1023]
-        if len(codes) < 2:
-            raise measure.MeasurementError("the balance search ran off the end of the DAC")
-        waves, edges, held, cost = core.sweep(folder, band, codes, strobe_delay,
-                                              steps_per_cycle, WIDTH, lead=SWEEP_LEAD)
-        spent += cost
-        runs += 1
+        runs.append(sweep_shares(folder, band, codes, strobe_delay, steps_per_cycle))
+        return runs[-1][0]
 
-        # vddr before the first pulse against vddr at the first read
-        first_read = edges[SWEEP_LEAD + 1]
-        before = window_mean(waves["time"], waves["xcore.vddr"], edges[0] - 0.5e-9, edges[0])
-        final = window_mean(waves["time"], waves["xcore.vddr"], first_read - 1e-9,
-                            first_read - 0.05e-9)
-        if runs == 1:
-            settle_mv = abs(before - final) * 1e3
-            strobe = float(np.median(strobe_delays(waves, edges)))
-
-        samples = levels_at(waves, "sample", edges[1:] + core.SAMPLE_READ)
-        for code, (highs, count) in balance.high_shares(held[SWEEP_LEAD:],
-                                                        samples[SWEEP_LEAD:]).items():
-            before_highs, before_count = shares.get(code, (0, 0))
-            shares[code] = (before_highs + highs, before_count + count)
+    # Coarse bracket
+    top = start_code + COARSE_STEP * (COARSE_CODES - 1) // 2
+    coarse = {}
+    while True:
+        coarse.update(sweep(range(top, top - COARSE_STEP * COARSE_CODES, -COARSE_STEP)))
         try:
-            found = balance.balance_code(shares)
+            late, early = balance.bracket(coarse)
+            break
         except balance.OutsideSweep as error:
-            top += SWEEP_CODES * error.direction
-    return {"code": found, "shares": shares, "runs": runs, "cpu": spent,
-            "vddr_settle_mv": settle_mv, "strobe_delay": strobe}
+            top += COARSE_STEP * COARSE_CODES * error.direction
+
+    # Fine sweep through the bracket
+    fine = sweep(range(early, late - 1, -1)) if early > late + 1 else {}
+    return {"code": balance.balance_code(fine) if fine else late, "coarse": coarse,
+            "fine": fine, "runs": len(runs), "cpu": sum(run[3] for run in runs),
+            "vddr_settle_mv": max(run[1] for run in runs), "strobe_delay": runs[0][2]}
 
 
 # CLOSED LOOP
@@ -199,8 +210,9 @@ def report(calibration, found, result, folder):
     print(f"strobe_delay_ps = {found['strobe_delay'] * 1e12:.3f}")
     print(f"sweep_vddr_settle_mv = {found['vddr_settle_mv']:.3f}")
     print(f"sweep_runs = {found['runs']}")
-    print("# high samples by code: " + " ".join(
-        f"{code}:{highs}/{count}" for code, (highs, count) in sorted(found["shares"].items())))
+    for name in ("coarse", "fine"):
+        print(f"# high samples by code, {name} sweep: " + " ".join(
+            f"{code}:{highs}/{count}" for code, (highs, count) in sorted(found[name].items())))
     print(f"balance_code = {found['code']}")
 
     with open(folder / "lock.csv", "w") as table:

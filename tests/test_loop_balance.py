@@ -177,3 +177,14 @@ def test_ramp_refuses_unsorted_edges():
     reference, output = locked_edges(1e-12)
     with pytest.raises(MeasurementError):
         balance.ramp(reference, output[::-1], N, reference[1], reference[-2])
+
+
+def test_bracket_of_a_coarse_sweep():
+    shares = shares_of({350: 1, 353: 1, 356: 0, 359: 0})
+    assert balance.bracket(shares) == (353, 356)
+    assert balance.bracket(dict(reversed(list(shares.items())))) == (353, 356)
+
+
+def test_bracket_rejects_a_rising_share():
+    with pytest.raises(MeasurementError):
+        balance.bracket(shares_of({350: 0, 353: 1, 356: 1}))

@@ -76,3 +76,29 @@ def test_sweep_changes_each_code_after_its_edge():
     assert bin0.startswith("Vbin0 bin0 0 PWL(0.000000e+00 {0*vdd} 6.010000e-09 {0*vdd}")
     assert "{1*vdd}" in bin0
     assert "Vinject_en inject_en 0 {1*vdd}" in body
+
+
+@pytest.mark.parametrize("balance_code, runs", [(380, 2), (371, 2), (395, 3), (360, 3)])
+def test_search_brackets_then_sweeps_the_bracket(monkeypatch, balance_code, runs):
+    swept = []
+
+    def fake_sweep(folder, band, codes, strobe_delay, steps_per_cycle):
+        codes = list(codes)
+        swept.append(codes)
+        shares = {code: (int(code <= balance_code), 1) for code in codes}
+        return shares, 0.1, 46e-12, 60.0
+
+    monkeypatch.setattr(loop, "sweep_shares", fake_sweep)
+    found = loop.search(None, 4, 378, 40e-12)
+    assert found["code"] == balance_code
+    assert found["runs"] == runs
+    assert swept[0] == list(range(390, 363, -3))
+    assert found["strobe_delay"] == 46e-12
+
+
+def test_search_gives_up_after_its_sweeps(monkeypatch):
+    monkeypatch.setattr(loop, "sweep_shares",
+                        lambda folder, band, codes, delay, steps: ({code: (1, 1) for code in codes},
+                                                                   0.1, 46e-12, 60.0))
+    with pytest.raises(MeasurementError):
+        loop.search(None, 4, 378, 40e-12)

@@ -50,12 +50,12 @@ def high_shares(codes, samples, skip=0):
     return shares
 
 
-def balance_code(shares):
-    """The highest code whose share of high samples is one half or more.
+def bracket(shares):
+    """The codes swept on either side of the balance, as (late, early).
 
-    A high sample asks for a higher code, so the share must fall with the code. Every code
-    swept below the balance must read high at least half the time and every code above it
-    less, and the code just above must have been swept, or the balance is not located.
+    A high sample asks for a higher code, so the share of high samples must fall with the
+    code. LATE is the highest code that reads high at least half the time, and every code
+    swept below it must do the same, while EARLY and every code above it read high less.
     """
     if not shares:
         raise MeasurementError("no codes to search")
@@ -73,10 +73,16 @@ def balance_code(shares):
         raise MeasurementError("the share of high samples does not fall with the code: "
                                + " ".join(f"{code}:{shares[code][0]}/{shares[code][1]}"
                                           for code in codes))
-    if codes[last + 1] != codes[last] + 1:
-        raise MeasurementError(f"the balance lies between codes {codes[last]} and "
-                               f"{codes[last + 1]}, which are not adjacent")
-    return codes[last]
+    return codes[last], codes[last + 1]
+
+
+def balance_code(shares):
+    """The highest code that reads high at least half the time, with the next code swept."""
+    late, early = bracket(shares)
+    if early != late + 1:
+        raise MeasurementError(f"the balance lies between codes {late} and {early}, which "
+                               "are not adjacent")
+    return late
 
 
 # SIGN BALANCE OVER A WINDOW
