@@ -203,7 +203,7 @@ def closed_loop(folder, steps_per_cycle=STEPS_PER_CYCLE):
 
 # REPORT
 
-def report(calibration, found, result, folder):
+def report_search(calibration, found):
     print(f"band = {calibration['band']}")
     print(f"calibrated_code = {calibration['code']}")
     print(f"lsb_mhz = {calibration['lsb_hz'] / 1e6:.4f}")
@@ -213,8 +213,10 @@ def report(calibration, found, result, folder):
     for name in ("coarse", "fine"):
         print(f"# high samples by code, {name} sweep: " + " ".join(
             f"{code}:{highs}/{count}" for code, (highs, count) in sorted(found[name].items())))
-    print(f"balance_code = {found['code']}")
+    print(f"balance_code = {found['code']}", flush=True)
 
+
+def report_loop(result, folder):
     with open(folder / "lock.csv", "w") as table:
         table.write("cycle,ring_delay_ps,code\n")
         for cycle, (delay, code) in enumerate(zip(result["ring_delay_ps"],
@@ -248,11 +250,17 @@ def main():
         return 1
     folder = spice.run_folder("loop_" + params["corner"])
     try:
-        calibration, found, result = typical(folder)
+        calibration = core.calibrate(folder, TARGET, STEPS_PER_CYCLE)
+        found = search(folder, calibration["band"], calibration["code"],
+                       calibration["strobe_delay"])
+        report_search(calibration, found)
+        waves, edges, _ = closed(folder, calibration["band"], found["code"],
+                                 found["strobe_delay"])
+        result = figures(waves, edges)
     except (measure.MeasurementError, spice.SimulationError, cosim.CompileError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-    report(calibration, found, result, folder)
+    report_loop(result, folder)
 
     failed = []
     if max(found["vddr_settle_mv"], result["vddr_settle_mv"]) >= VDDR_SETTLED_MV:

@@ -233,7 +233,7 @@ PRESET_EDGE = 0.05e-9
 PRESET_HIGH = 0.3e-9
 RESET_RELEASE = 0.6e-9
 INJECT_ON = 0.9e-9
-PRE_RUN = 1.3e-9
+PRE_RUN = 1.8e-9
 
 # The flop's SR latch keeps its decision until the next strobe, so it is read well before then.
 SAMPLE_READ = 0.4e-9
