@@ -239,3 +239,9 @@ def test_boundary_steps_needs_the_sweep_to_cover_vddr():
     vddr = np.array([0.45, 0.59, 0.62])
     with pytest.raises(MeasurementError):
         bench.boundary_steps(2e9 + 10e9 * vddr, vddr, 1e-3 + vddr, sweep, device)
+
+
+def test_interpolate_between_end_bands():
+    measured = {0: 12e9, 15: 12e9 / 1.12 ** 15}
+    assert tuning.interpolate(measured, 7) == pytest.approx(12e9 / 1.12 ** 7)
+    assert tuning.interpolate({4: 8e9}, 4) == 8e9

@@ -7,8 +7,8 @@ from wenlix import core, measure, spice
 SETTLE_PERIODS = 1.0
 MEASURE_PERIODS = 1.5
 DWELL_MARGIN = 0.85
-CODE_SETTLE = 1.0e-9     # about five header time constants at code 0
-FIRST_SETTLE = 1.6e-9    # the units' capacitors charge from 0 V at the start and dip vddr
+CODE_SETTLE = 1.6e-9     # five header time constants at ss and 125 C, where it is 0.3 ns
+FIRST_SETTLE = 2.4e-9    # the units' capacitors charge from 0 V at the start and dip vddr
 SETTLE_CYCLES = 3        # a settling segment also holds whole periods to average vddr over
 FIRST_SEGMENT = 0.05e-9
 PROBE_STEPS = 25
@@ -214,7 +214,7 @@ def plan(bands, codes, estimate, first_settle):
     order = sorted(bands, reverse=True)
     for index, code in enumerate(sorted(codes)):
         settle = max(first_settle if index == 0 else CODE_SETTLE,
-                     SETTLE_CYCLES / estimate(order[0]))
+                     SETTLE_CYCLES / (DWELL_MARGIN * estimate(order[0])))
         segments.append({"band": order[0], "code": code, "settle": True, "dwell": settle})
         for band in order:
             segments.append({"band": band, "code": code, "estimate": estimate(band),
@@ -222,29 +222,45 @@ def plan(bands, codes, estimate, first_settle):
     return segments
 
 
-def probe(folder, band, code, steps_per_cycle):
-    """Frequency and vddr of one band at CODE, at a coarse step, to size the table's runs.
+def probe(folder, bands, code, steps_per_cycle):
+    """Frequencies of the end BANDS at CODE and vddr, at a coarse step, to size the table's runs.
 
-    The dwell allows for the slowest corner, at less than half the typical frequency.
+    Each dwell allows for the slowest corner, at less than half the typical frequency. The
+    slow band's figure comes just after its units were switched in, which is close enough for
+    a dwell but not for the table.
     """
-    slow = 0.45 * core.expected_frequency(band)
-    segments = [{"band": band, "code": code, "settle": True,
-                 "dwell": max(FIRST_SETTLE, SETTLE_CYCLES / slow)},
-                {"band": band, "code": code, "estimate": slow, "dwell": dwell(slow)}]
-    waves, starts, _ = run(folder, "ring_probe", segments, slow / 0.45, steps_per_cycle)
-    setting = read_settings(waves, starts, segments)[(band, code)]
-    return setting["hz"], setting["vddr"]
+    ends = sorted({min(bands), max(bands)})
+    slow = {band: 0.45 * core.expected_frequency(band) for band in ends}
+    segments = [{"band": ends[0], "code": code, "settle": True,
+                 "dwell": max(FIRST_SETTLE, SETTLE_CYCLES / slow[ends[0]])}]
+    segments += [{"band": band, "code": code, "estimate": slow[band],
+                  "dwell": dwell(slow[band])} for band in ends]
+    waves, starts, _ = run(folder, "ring_probe", segments, slow[ends[0]] / 0.45,
+                           steps_per_cycle)
+    settings = read_settings(waves, starts, segments)
+    return ({band: settings[(band, code)]["hz"] for band in ends},
+            settings[(ends[0], code)]["vddr"])
+
+
+def interpolate(measured, band):
+    """Geometric interpolation between the measured end bands; the band steps are even."""
+    ends = sorted(measured)
+    low, high = ends[0], ends[-1]
+    if high == low:
+        return measured[low]
+    share = (band - low) / (high - low)
+    return measured[low] * (measured[high] / measured[low]) ** share
 
 
 def ring_table(folder, codes=(0, 256, 512, 768, 1023), bands=range(16), steps_per_cycle=50,
                groups=3, details=False):
     """Free-running ring frequency at every band and code, injection off.
 
-    A coarse probe of the fastest band at the lowest code scales the typical tuning curve,
-    which sets the dwell of every setting. The bands then run in GROUPS of neighbours, one
-    transient each, so the step cap follows the group's fastest band. Returns codes, bands,
-    band_hz (bands by codes) and cpu in seconds; with DETAILS also vddr, the supply current
-    and the largest vddr drift over a measured window.
+    A coarse probe of the end bands at the lowest code sets the dwell of every setting. The
+    bands then run in GROUPS of neighbours, one transient each, so the step cap follows the
+    group's fastest band. Returns codes, bands, band_hz (bands by codes) and cpu in seconds;
+    with DETAILS also vddr, the supply current and the largest vddr drift over a measured
+    window. A setting whose vddr moved more than 1 mV fails.
     """
     folder = spice.run_folder(folder) if isinstance(folder, str) else folder
     codes = [int(code) for code in codes]
@@ -257,11 +273,10 @@ def ring_table(folder, codes=(0, 256, 512, 768, 1023), bands=range(16), steps_pe
         raise ValueError("codes and bands must not repeat")
 
     before = children_seconds()
-    measured, vddr = probe(folder, bands[0], min(codes), PROBE_STEPS)
-    scale = measured / core.expected_frequency(bands[0])
+    measured, vddr = probe(folder, bands, min(codes), PROBE_STEPS)
 
     def estimate(band):
-        return scale * core.expected_frequency(band)
+        return interpolate(measured, band)
 
     settings = {}
     for group in np.array_split(np.array(bands), min(groups, len(bands))):
