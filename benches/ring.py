@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from wenlix import core, measure, spice, tuning  # noqa: E402
 
 CODES = (0, 512, 1023)
-DIVIDER_STEPS = 50
+DIVIDER_STEPS = 25        # a count, not a frequency: the same counts as 50 at ff and -40 C
 DIVIDER_SETTLE = 0.3e-9
 
 
