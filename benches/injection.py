@@ -75,7 +75,7 @@ def steady(folder, band, code, width, ratio, centre_ps, start_ps):
                                  start_error_ps=start_ps, steps_per_cycle=STEPS_PER_CYCLE)
 
 
-def run_all(pool, corner, ratios=RATIOS):
+def run_all(pool, corner, ratios=RATIOS, widths=WIDTHS):
     def folder(name):
         return spice.run_folder(f"injection_{corner}_{name}")
 
@@ -88,7 +88,7 @@ def run_all(pool, corner, ratios=RATIOS):
         if not presets[ratio]["ok"]:
             continue
         band, code = presets[ratio]["band"], presets[ratio]["code"]
-        for width in WIDTHS:
+        for width in widths:
             singles[ratio, width] = pool.submit(guarded, single_pulse,
                                                 folder(f"n{ratio}_w{width}_pulse"),
                                                 band, code, width, ratio)
@@ -117,7 +117,7 @@ def report(presets, singles, steadies):
             failures += 1
             print(f"# N = {ratio}: preset failed: {presets[ratio]['error']}")
             continue
-        for width in WIDTHS:
+        for width in sorted({width for (key, width) in singles if key == ratio}):
             single = singles.get((ratio, width))
             if not single["ok"]:
                 failures += 1
@@ -154,11 +154,13 @@ def main():
     corner = spice.corner_params()["corner"]
     workers = int(os.environ.get("WENLIX_WORKERS", "3"))
     ratios = [int(ratio) for ratio in os.environ.get("WENLIX_RATIOS", "16,24,32").split(",")]
+    widths = [int(width) for width in os.environ.get("WENLIX_WIDTHS", "0,1,2,3").split(",")]
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        presets, singles, steadies = run_all(pool, corner, ratios)
+        presets, singles, steadies = run_all(pool, corner, ratios, widths)
     failures = report(presets, singles, steadies)
 
-    name = "results_n" + "_".join(str(ratio) for ratio in ratios) + ".json"
+    name = ("results_n" + "_".join(str(ratio) for ratio in ratios)
+            + "_w" + "".join(str(width) for width in widths) + ".json")
     record = spice.run_folder(f"injection_{corner}") / name
     record.write_text(json.dumps({
         "corner": corner,

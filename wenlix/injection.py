@@ -262,7 +262,7 @@ def edge_plan(first_crossing, period, strobe_delay, start, ramp_edges=RAMP_EDGES
     the ring. A fixed fraction would not do, because the strong correction locks the ring
     into a short cycle of phases.
     """
-    multiple = max(2, math.ceil(MIN_SPACING / period))
+    multiple = max(3, math.ceil(MIN_SPACING / period))
     spacing = multiple * period
     predicted = first_crossing + math.ceil((start + strobe_delay - first_crossing) / period) * period
     rises = [predicted - strobe_delay]
