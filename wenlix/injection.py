@@ -144,6 +144,43 @@ def curve_points(crossings, strobes, period, stop, before):
     return errors, corrections
 
 
+def held_points(crossings, strobes, period, start, stop):
+    """Error and correction at each strobe from a line fitted to each interval's crossings.
+
+    Between strobes a whole reference period apart a period error of 0.1 ps would add 3 ps
+    to the correction at N = 32, and vddr may still creep by a fraction of a millivolt, so
+    every interval gets its own period. START opens the free-running interval before the
+    first strobe and STOP closes the last.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    strobes = np.asarray(strobes, dtype=float)
+    if strobes.size == 0:
+        raise measure.MeasurementError("no strobe in the run")
+    bounds = [start] + list(strobes) + [stop + CLEAR_BEFORE * period]
+    lines = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        inside = crossings[(crossings > first + CLEAR_AFTER * period)
+                           & (crossings < last - CLEAR_BEFORE * period)]
+        if len(inside) < 3:
+            raise measure.MeasurementError(
+                f"fewer than three clean ring crossings between {first:.4e} and {last:.4e} s")
+        index = np.round((inside - inside[0]) / period)
+        slope, intercept = np.polyfit(index, inside, 1)
+        lines.append((intercept, slope))
+
+    def nearest(line, moment):
+        intercept, slope = line
+        return intercept + np.round((moment - intercept) / slope) * slope
+
+    errors, corrections = [], []
+    for index, strobe in enumerate(strobes):
+        before = nearest(lines[index], strobe)
+        after = nearest(lines[index + 1], before)
+        errors.append(before - strobe)
+        corrections.append(after - before)
+    return wrap(errors, period), wrap(corrections, period)
+
+
 def read_bits(time_axis, signal, strobes, spacing, level):
     times = np.asarray(strobes) + READ_SHARE * np.asarray(spacing)
     return (np.interp(times, time_axis, signal) > level).astype(int)
@@ -391,7 +428,7 @@ def steady_lock(folder, band, code, width=3, ratio=32, walks_ps=STEADY_WALKS_PS,
     for walk in walks_ps:
         rises.append(rises[-1] + ratio * period - walk * 1e-12)
     rises = np.array(rises)
-    stop = rises[-1] + TAIL_PERIODS * period + 0.1e-9
+    stop = rises[-1] + 8 * period
 
     waves, spent = simulate(folder, "steady", band, code, width, ratio,
                             np.concatenate([[TIMING_EDGE], rises]), core.REF_HIGH, stop,
@@ -406,11 +443,8 @@ def steady_lock(folder, band, code, width=3, ratio=32, walks_ps=STEADY_WALKS_PS,
                                        rises[0] - 0.05e-9)
     report_settling(settling_mv, final, band, code)
 
-    all_crossings = core.ring_crossings(waves)
-    free_before = all_crossings[(all_crossings > strobes[0] - 0.5e-9)
-                                & (all_crossings < strobes[0] - CLEAR_BEFORE * period)]
-    before = np.angle(np.mean(np.exp(2j * np.pi * free_before / period))) * period / (2 * np.pi)
-    errors, corrections = curve_points(all_crossings, strobes, period, stop, before)
+    errors, corrections = held_points(core.ring_crossings(waves), strobes, period,
+                                      strobes[0] - 0.7e-9, stop)
     spacings = np.diff(np.concatenate([strobes, [stop]]))
     samples = read_bits(time_axis, waves["sample"], strobes, np.minimum(spacings, 0.5e-9),
                         vdd / 2)
