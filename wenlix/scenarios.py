@@ -76,6 +76,8 @@ def table_frequency(params, band, code):
 class Case:
     """One logic-bench case: a script over the bench, with watches that run every cycle."""
 
+    crossing_checked = True
+
     def __init__(self, ratio, post, seed, cycles=0):
         self.ratio = ratio
         self.post = post
@@ -148,6 +150,8 @@ class Case:
         high = self.params["crossing_high_ps"] / measured + 1 / 12
         wrong = [(time_s, error, period) for time_s, error, period in self.first_pulses
                  if not low <= error / period <= high]
+        if not self.crossing_checked:
+            return
         if wrong:
             time_s, error, period = wrong[0]
             self.check("injection_at_wanted_crossing", False,
@@ -450,7 +454,8 @@ class BeatOffset(Case):
     offset leaves the wanted code inside the band, as after a DAC search that ended OFFSET_HZ off.
 
     Past fref / 2 the flop alone cannot tell N from N +/- 1, so there the case asks only that
-    the logic never locks away from N and ends in lock or a fail cause.
+    the logic never locks away from N and ends in lock or a fail cause. Injection that starts
+    there beats at nearly fref / 2, so its first pulse can fall at any phase and is not checked.
     """
 
     beat_limit_hz = 6e6  # the 4 MHz rule and the search's 2 MHz resolution
@@ -498,6 +503,7 @@ class BeatOffset(Case):
         start = self.enable()
         bench.add_watch(self.watch_search)
         reachable = abs(self.offset_hz) < self.params["fref_hz"] / 2
+        self.crossing_checked = reachable
         if reachable:
             self.lock_s = self.wait_lock(start)
         else:
