@@ -95,22 +95,25 @@ def run(folder, name, segments, fastest, steps_per_cycle, divider=False, vddr_st
     """One transient through SEGMENTS; returns waves, segment starts and CPU seconds.
 
     The step is capped at a ring period of FASTEST over STEPS_PER_CYCLE. Where the kit's
-    models stop with a step too small, the run is repeated once at twice the steps, and both
-    runs are counted.
+    models stop with a step too small, the run is repeated at two, four and eight times the
+    steps; the divider at its slowest setting at ff and -40 C needs a cap near 1.5 ps. Every
+    attempt is counted.
     """
     starts = [FIRST_SEGMENT]
     for segment in segments[:-1]:
         starts.append(starts[-1] + segment["dwell"])
     stop = starts[-1] + segments[-1]["dwell"]
     vectors = ["v(ring0)", "v(vddr)", "i(Vdd)"] + list(extra)
+    attempts = [1, 2, 4, 8]
     before = children_seconds()
-    for attempt in range(2):
-        tmax = 1 / fastest / (steps_per_cycle * 2 ** attempt)
+    for index, factor in enumerate(attempts):
+        tmax = 1 / fastest / (steps_per_cycle * factor)
         text = deck(name, segments, starts, stop, tmax, vectors, divider, vddr_start)
         try:
             spice.run(text, folder, name)
         except spice.SimulationError as error:
-            if attempt or "timestep too small" not in str(error).lower():
+            last = index == len(attempts) - 1
+            if last or "timestep too small" not in str(error).lower():
                 raise
             continue
         break
