@@ -171,7 +171,8 @@ def table_figures(table, vdd):
 
 def main():
     params = spice.corner_params()
-    folder = spice.run_folder("ring_" + params["corner"])
+    folder = spice.run_folder(f"ring_{params['corner']}_{params['temp']:g}c_"
+                              f"wire{params['wire_scale']:g}")
     rows = served_rows()
     print("# rows served: " + ", ".join(sorted(rows)))
     figures = {}
