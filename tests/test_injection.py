@@ -207,13 +207,15 @@ def test_held_points_take_the_true_period():
     # Strobes 32 periods apart on a ring 0.15 ps slower than the period given.
     rises = np.array([0.7e-9 + index * 32 * PERIOD for index in range(5)])
     crossings = 2e-12 + np.arange(5 * 32 + 40) * (PERIOD + 0.15e-12)
-    measured_errors, measured_corrections = injection.held_points(crossings, rises, PERIOD,
-                                                                  0.0, rises[-1] + 8 * PERIOD)
+    measured_errors, measured_corrections, periods = injection.held_points(
+        crossings, rises, PERIOD, 0.0, rises[-1] + 8 * PERIOD)
+    assert np.allclose(periods, PERIOD + 0.15e-12, atol=1e-17)
     assert np.allclose(measured_corrections, 0.0, atol=1e-15)
     nearest = [crossings[np.argmin(np.abs(crossings - rise))] - rise for rise in rises]
     assert np.allclose(measured_errors, nearest, atol=1e-15)
     shifted = crossings + np.where(crossings > rises[2] + 20e-12, -3e-12, 0.0)
-    _, corrections = injection.held_points(shifted, rises, PERIOD, 0.0, rises[-1] + 8 * PERIOD)
+    _, corrections, _ = injection.held_points(shifted, rises, PERIOD, 0.0,
+                                              rises[-1] + 8 * PERIOD)
     assert corrections[2] == pytest.approx(-3e-12, abs=1e-15)
     assert np.allclose(np.delete(corrections, 2), 0.0, atol=1e-15)
 

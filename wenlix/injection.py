@@ -145,7 +145,7 @@ def curve_points(crossings, strobes, period, stop, before):
 
 
 def held_points(crossings, strobes, period, start, stop):
-    """Error and correction at each strobe from a line fitted to each interval's crossings.
+    """Error and correction at each strobe, and the ring period of each interval after one.
 
     Between strobes a whole reference period apart a period error of 0.1 ps would add 3 ps
     to the correction at N = 32, and vddr may still creep by a fraction of a millivolt, so
@@ -178,7 +178,8 @@ def held_points(crossings, strobes, period, start, stop):
         after = nearest(lines[index + 1], before)
         errors.append(before - strobe)
         corrections.append(after - before)
-    return wrap(errors, period), wrap(corrections, period)
+    periods = np.array([slope for _, slope in lines[1:]])
+    return wrap(errors, period), wrap(corrections, period), periods
 
 
 def read_bits(time_axis, signal, strobes, spacing, level):
@@ -443,8 +444,11 @@ def steady_lock(folder, band, code, width=3, ratio=32, walks_ps=STEADY_WALKS_PS,
                                        rises[0] - 0.05e-9)
     report_settling(settling_mv, final, band, code)
 
-    errors, corrections = held_points(core.ring_crossings(waves), strobes, period,
-                                      strobes[0] - 0.7e-9, stop)
+    errors, corrections, periods = held_points(core.ring_crossings(waves), strobes, period,
+                                               strobes[0] - 0.7e-9, stop)
+    # The ring can run at another period under injection than free, because the pulses move
+    # vddr, so the walk that held it is read back from the fitted periods.
+    walks = ratio * periods[:-1] - np.diff(strobes)
     spacings = np.diff(np.concatenate([strobes, [stop]]))
     samples = read_bits(time_axis, waves["sample"], strobes, np.minimum(spacings, 0.5e-9),
                         vdd / 2)
@@ -457,6 +461,8 @@ def steady_lock(folder, band, code, width=3, ratio=32, walks_ps=STEADY_WALKS_PS,
     null, low, high = held_null(held_errors, held_samples)
     return {
         "walk_ps": list(walks_ps),
+        "held_walk_ps": (walks * 1e12).tolist(),
+        "held_period_ps": (periods * 1e12).tolist(),
         "error_ps": (held_errors * 1e12).tolist(),
         "correction_ps": (corrections[1:] * 1e12).tolist(),
         "sample": held_samples.tolist(),
