@@ -59,12 +59,14 @@ def main():
     print(f"step_difference_ps = {worst:.4f}")
     print(f"chosen_steps_per_cycle = {settings[0] if worst <= TOLERANCE_PS else settings[1]}")
 
-    unbalanced = [steps for steps, result in results.items() if not result["balanced"]]
-    if unbalanced:
-        print("pilot: the flop's signs do not balance over the hold window at "
-              + " and ".join(f"{steps} steps" for steps in unbalanced), file=sys.stderr)
-        return 1
-    return 0
+    failed = [f"the flop's signs do not balance over the hold window at {steps} steps"
+              for steps, result in results.items() if not result["balanced"]]
+    failed += [f"vddr had not settled before the first timed edge at {steps} steps"
+               for steps, result in results.items()
+               if result["vddr_settle_mv"] >= loop.VDDR_SETTLED_MV]
+    for message in failed:
+        print(f"pilot: {message}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
