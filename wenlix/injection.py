@@ -445,7 +445,7 @@ def steady_lock(folder, band, code, width=3, ratio=32, walks_ps=STEADY_WALKS_PS,
     report_settling(settling_mv, final, band, code)
 
     errors, corrections, periods = held_points(core.ring_crossings(waves), strobes, period,
-                                               strobes[0] - 0.7e-9, stop)
+                                               strobes[0] - max(0.7e-9, 6 * period), stop)
     # The ring can run at another period under injection than free, because the pulses move
     # vddr, so the walk that held it is read back from the fitted periods.
     walks = ratio * periods[:-1] - np.diff(strobes)
