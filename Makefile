@@ -37,9 +37,6 @@ test: setup logic
 ring: setup
 	$(PYTHON) benches/ring.py
 
-injection: setup
-	$(PYTHON) benches/injection.py
-
 pilot: setup logic
 	$(PYTHON) benches/pilot.py
 

@@ -25,7 +25,8 @@ Xpulse ref inject_en width0 width1 inject strobe vdd vss pulse_generator
 
 * LOADS
 * inject drives the 48-fin injection switch between two ring-like nodes at the quarter-vddr
-* crossing, and strobe drives the sense flop, which reads the same nodes.
+* crossing, and strobe drives both sense flops, the sample flop on the same nodes and the
+* crossing flop on ring0 against ring1.
 Vring1 ring1_src 0 0.16
 Vring2 ring2_src 0 0.15
 Rring1 ring1_src ring1 {5k*res_scale}
@@ -34,10 +35,16 @@ Cring1 ring1 vss {2f*cap_scale}
 Cring2 ring2 vss {2f*cap_scale}
 Nswitch ring1 inject ring2 vss nmos_lvt l=20n nfin=48
 Xflop strobe ring1 ring2 sample sample_b vddr vdd vss sense_flop
+Vring0 ring0 0 0.45
+Xcrossing strobe ring0 ring1 crossing crossing_b vddr vdd vss sense_flop
 Nn_sample sample_in sample vss vss nmos_lvt l=20n nfin=2
 Np_sample sample_in sample vdd vdd pmos_lvt l=20n nfin=2
 Nn_sample_b sample_b_in sample_b vss vss nmos_lvt l=20n nfin=2
 Np_sample_b sample_b_in sample_b vdd vdd pmos_lvt l=20n nfin=2
+Nn_crossing crossing_in crossing vss vss nmos_lvt l=20n nfin=2
+Np_crossing crossing_in crossing vdd vdd pmos_lvt l=20n nfin=2
+Nn_crossing_b crossing_b_in crossing_b vss vss nmos_lvt l=20n nfin=2
+Np_crossing_b crossing_b_in crossing_b vdd vdd pmos_lvt l=20n nfin=2
 
 * WIRE LOADS
 Cw_ref ref vss {0.15f*wire_scale*cap_scale}
@@ -49,6 +56,11 @@ Cw_sample sample vss {0.15f*wire_scale*cap_scale}
 Cw_sample_b sample_b vss {0.15f*wire_scale*cap_scale}
 Cw_sample_in sample_in vss {0.15f*wire_scale*cap_scale}
 Cw_sample_b_in sample_b_in vss {0.15f*wire_scale*cap_scale}
+Cw_ring0 ring0 vss {0.15f*wire_scale*cap_scale}
+Cw_crossing crossing vss {0.15f*wire_scale*cap_scale}
+Cw_crossing_b crossing_b vss {0.15f*wire_scale*cap_scale}
+Cw_crossing_in crossing_in vss {0.15f*wire_scale*cap_scale}
+Cw_crossing_b_in crossing_b_in vss {0.15f*wire_scale*cap_scale}
 
 .options method=trap
 .control
