@@ -25,8 +25,10 @@ INJECTION_STEPS = 50
 # fast corner, so that corner starts at 100, and any other that stops is rerun there.
 FINE_STEPS = 100
 FINE_PROCESSES = ("ff",)
-# Eight ramp edges read the same null, zero and slope as the default fourteen, for less CPU.
+# Eight ramp edges read the same null, zero and slope as the default fourteen, and the CPU
+# saved goes to four more sweep edges, which close the gaps that the golden steps leave.
 RAMP_EDGES = 8
+SWEEP_EDGES = 16
 
 # The harness's own time limit stops a case; this only catches a hung process.
 HARNESS_TIMEOUT = 1800
@@ -121,14 +123,16 @@ def main():
         record(folder / "ring_table.json", table)
         try:
             steps = FINE_STEPS if corner["process"] in FINE_PROCESSES else INJECTION_STEPS
-            curve, band, code = fit.measure_curve(folder, table, steps, ramp_edges=RAMP_EDGES)
+            curve, band, code = fit.measure_curve(folder, table, steps, ramp_edges=RAMP_EDGES,
+                                                  sweep_edges=SWEEP_EDGES)
         except spice.SimulationError as error:
             if steps == FINE_STEPS or "timestep too small" not in str(error).lower():
                 raise
             print(f"# the correction curve stopped on a time step too small at {steps} steps "
                   f"a ring cycle, so it is rerun at {FINE_STEPS}")
             steps = FINE_STEPS
-            curve, band, code = fit.measure_curve(folder, table, steps, ramp_edges=RAMP_EDGES)
+            curve, band, code = fit.measure_curve(folder, table, steps, ramp_edges=RAMP_EDGES,
+                                                  sweep_edges=SWEEP_EDGES)
         record(folder / "correction_curve.json", curve)
         source = (f"benches/model.py at {corner['corner']}, wire load x{corner['wire_scale']:g}, "
                   f"run in {folder}; " + fit.NOISE_SOURCE)
