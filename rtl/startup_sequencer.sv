@@ -429,9 +429,13 @@ module startup_sequencer #(
 
       // ---------------------------------------------------------------------
       // RAIL GUARD
+      // Ring noise flips a few signs even when the rail cannot reach balance, so the guard
+      // counts the net push at the rail rather than a run of pushes.
       if (tracking && integrate && rail_push)
         rail_cycles <= (rail_cycles == 9'(RAIL_CYCLES - 1)) ? '0 : rail_cycles + 9'd1;
-      else
+      else if (tracking && integrate && (saturated_high || saturated_low) && rail_cycles != '0)
+        rail_cycles <= rail_cycles - 9'd1;
+      else if (!(tracking && integrate && (saturated_high || saturated_low)))
         rail_cycles <= '0;
 
       // ---------------------------------------------------------------------

@@ -66,6 +66,8 @@ module wenlix_control (
   logic [9:0]  dac_code;
   logic        saturated_high;
   logic        saturated_low;
+  logic        at_top;
+  logic        at_bottom;
 
   // COUNTS AND LOCK
   logic [7:0]  divider_gray;
@@ -109,7 +111,7 @@ module wenlix_control (
       .sample(sample_registered), .crossing(crossing_registered),
       .search_done, .search_result, .band,
       .start_band, .start_dac, .start_beat, .start_check, .search_abort, .band_load, .band_value,
-      .saturated_high, .saturated_low, .integrate, .acquire, .offset,
+      .saturated_high(at_top), .saturated_low(at_bottom), .integrate, .acquire, .offset,
       .window_done, .count_ok, .sum_ok, .crossing_ok, .stopped_seen, .lock_active,
       .dac_enable, .inject_en(inject_registered), .ratio, .post_sel,
       .out_enable(out_registered), .locked(locked_registered), .fault(fault_registered)
@@ -140,6 +142,11 @@ module wenlix_control (
       .saturated_high,
       .saturated_low
   );
+
+  // The rail guard sees the code at 0 or 1023, not the full level, so the fractional steps
+  // of a sign dithered by ring noise do not clear the rail.
+  assign at_top = saturated_high || (code == 10'h3ff);
+  assign at_bottom = saturated_low || (code == 10'h000);
 
   gray_counter divider_counter (
       .div_clk, .rst_n, .gray(divider_gray)
