@@ -28,7 +28,7 @@ loop: setup logic
 	$(PYTHON) benches/loop.py
 
 # TESTS AND SIGN-OFF
-test: setup logic
+test: setup logic harness
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/wenlix.toml
 	$(PYTHON) tools/bench_cpu.py build/signoff/wenlix

@@ -1,27 +1,19 @@
-import atexit
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wenlix import scenarios, spice  # noqa: E402
+from wenlix import cpu, scenarios, spice  # noqa: E402
 
 HARNESS = ROOT / "build" / "harness" / "wenlix_harness"
 PLANT = ROOT / "wenlix" / "plants" / "tt_0p70v_25c.json"
 RUN_TIMEOUT_S = 600  # a hung harness, not a limit on the case
 CHECK_LINE = re.compile(r"^check (\S+) (pass|FAIL): (.*)$")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def single_thread():
@@ -73,7 +65,7 @@ def run_case(name, ratio, post, seed, folder, params=PLANT):
 
 
 def main(arguments):
-    atexit.register(lambda: print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True))
+    cpu.report_at_exit()
     params = pathlib.Path(arguments[1]).resolve() if len(arguments) > 1 else PLANT
     if not params.exists():
         print(f"error: missing plant parameters {params}", file=sys.stderr)

@@ -16,9 +16,10 @@ RATIOS = (16, 24, 32)
 FIRST_SEED = 101
 LOCK_WAIT_US = 10.0  # a case gives up on lock after twice the 5 us limit
 
-# The end codes of every band and 50 steps a ring cycle keep both measurements within the
-# bench's share. f(code) is then linear in each band, so the bandwidth uses the band's mean LSB.
-CODES = (0, 1023)
+# Three codes a band and 50 steps a ring cycle keep both measurements near the bench's share.
+# The end codes alone put the 8 GHz operating point about 140 codes off at typical, because the
+# header's curve is compressive, and halved the bandwidth read from the mean LSB.
+CODES = (0, 512, 1023)
 RING_STEPS = 50
 INJECTION_STEPS = 50
 # The kit's models stop with a time step too small in the pulse generator at 50 steps on the
