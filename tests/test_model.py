@@ -56,7 +56,7 @@ def start_at(plant, error_ps, code=512, band=0):
     """Start the ring, then set its phase so that the next strobe sees ERROR_PS."""
     plant.advance(0.0, band, code, 1, N)
     period_ps = 1e12 / plant.table[band][code]
-    plant.phase = plant.crossing_high - error_ps / period_ps
+    plant.phase = plant.anchor - error_ps / period_ps
 
 
 # RING AND PHASE
@@ -181,6 +181,16 @@ def test_late_ring_reads_high_and_early_low():
 def test_crossing_flop_window():
     plant = model.Plant(plant_params(), seed=8)
     cases = {15.0: 1, 25.0: 0, -35.0: 1, -48.0: 0, 60.0: 0}
+    for error, expected in cases.items():
+        start_at(plant, error)
+        assert cycle(plant, inject=0)[1] == expected, error
+
+
+def test_swapped_crossing_window_reads_the_other_crossing():
+    params = plant_params()
+    params.update(crossing_low_ps=PERIOD_PS / 6, crossing_high_ps=-PERIOD_PS / 3)
+    plant = model.Plant(params, seed=8)
+    cases = {15.0: 0, 25.0: 1, -35.0: 0, -48.0: 1, 60.0: 1}
     for error, expected in cases.items():
         start_at(plant, error)
         assert cycle(plant, inject=0)[1] == expected, error
@@ -329,7 +339,7 @@ def test_garbled_parameter_file_fails(name):
     lambda p: p["injection"]["correction_ps"].pop(),
     lambda p: p["injection"].update(error_ps=[-10.0, 0.0, 5.0, 10.0],
                                     correction_ps=[0.0] * 4, sample=[0] * 4),
-    lambda p: p.update(crossing_low_ps=5.0),
+    lambda p: p.update(crossing_low_ps=-0.6 * PERIOD_PS),
     lambda p: p.update(ring_walk_ps=-1.0),
     lambda p: p.update(codes=[0, 512, 1000]),
 ])

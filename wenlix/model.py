@@ -62,8 +62,6 @@ def check(params):
     for key in ("sampler_sigma_ps", "ring_walk_ps"):
         if _number(params, key) < 0:
             raise ParameterError(f"{key} must not be negative")
-    if params["crossing_low_ps"] >= 0 or params["crossing_high_ps"] <= 0:
-        raise ParameterError("the crossing window must hold the wanted crossing")
     if not isinstance(params.get("width"), int) or not 0 <= params["width"] <= 3:
         raise ParameterError("width must be a pulse width setting of 0 to 3")
 
@@ -214,7 +212,7 @@ class Plant:
 
     The state is the ring0 phase in cycles since the last rising ring0 edge. The wanted
     crossing (ring1 falling through ring2) follows that edge by h = crossing_high_ps / P of a
-    cycle, where P is the period at which the injection was measured, so at a strobe
+    cycle (the later window edge, for a window that reads high around the other crossing), where P is the period at which the injection was measured, so at a strobe
 
         e = wrap(h - phase) * T            (ps, positive when the ring is late)
 
@@ -247,6 +245,11 @@ class Plant:
         self.measured_ps = float(injection["period_ps"])
         self.crossing_low = float(params["crossing_low_ps"]) / self.measured_ps
         self.crossing_high = float(params["crossing_high_ps"]) / self.measured_ps
+        # A window whose low edge lies after its high edge reads high around the other
+        # crossing, as a crossing flop with swapped inputs does. Its later edge is then
+        # still the one that follows the ring0 edge.
+        self.complement = self.crossing_low > self.crossing_high
+        self.anchor = max(self.crossing_low, self.crossing_high)
         points = sorted((wrap(error, self.measured_ps), correction) for error, correction
                         in zip(injection["error_ps"], injection["correction_ps"]))
         first, last = points[0], points[-1]
@@ -331,12 +334,15 @@ class Plant:
         self.frequency_hz = frequency = self.table[band][code]
         period_ps = 1e12 / frequency
 
-        error_ps = wrap(self.crossing_high - self.phase, 1.0) * period_ps
+        error_ps = wrap(self.anchor - self.phase, 1.0) * period_ps
         self.phase_error_s = error_ps * 1e-12
         sensed = wrap(error_ps - self.null_ps + self.sigma_ps * self.normal(), period_ps)
         sample = int(sensed >= 0)
         seen = wrap(error_ps + self.sigma_ps * self.normal(), period_ps) / period_ps
-        crossing = int(self.crossing_low < seen < self.crossing_high)
+        if self.complement:
+            crossing = int(seen > self.crossing_low or seen < self.crossing_high)
+        else:
+            crossing = int(self.crossing_low < seen < self.crossing_high)
 
         if inject_en:
             if width != self.width:
