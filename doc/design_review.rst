@@ -3,7 +3,7 @@ Design review
 
 Wenlix multiplies a 250 MHz reference by N = 16 to 32 in a three-stage inverter ring that runs on vddr, the output of a 10-bit PMOS header DAC. At every reference edge a short pulse turns on an NMOS switch between ring1 and ring2, and a StrongARM flop compares the same pair just ahead of the pulse's centre. The flop's null is therefore the injection's zero at every N and corner. A slow integrator of the flop's sign trims the DAC, which keeps the free-running ring at N·fref, and the injection corrects phase only. Calibration runs a band search, a DAC search and a beat search with injection off before acquisition and tracking (Wenlix architecture, Normal operation).
 
-The plan was reviewed twice before design work, by working concrete failing cases through it, and the plan now carries every fix. No limit of the Wenlix specification was eased. The first 19 rows come from the first review and the last six from the second. Where the part that covers a row is not built yet, the row says "comes with" that part, and the part stays on the pending list.
+The plan was reviewed twice before design work, by working concrete failing cases through it, and the plan now carries every fix. The first closed loop was then reviewed once more, by rerunning its benches and reading its waveforms. No limit of the Wenlix specification was eased. The first 19 rows come from the first review, the next six from the second and the last seven (L1 to L7) from the review of the first closed loop. Where the part that covers a row is not built yet, the row says "comes with" that part, and the part stays on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -23,17 +23,17 @@ The plan was reviewed twice before design work, by working concrete failing case
      - The band search kept the band just below the target, which can sit one band step and one count above it, while mid code reached only 0.8 step up. At N = 25 the top code stopped 44 MHz short, the DAC sat at the rail and the search repeated for ever.
      - high
      - The search keeps the nearer of the two bracketing bands, and the DAC spans at least 1.8 band steps. A rail loss moves one band instead of repeating the search.
-     - Comes with the band search and the logic bench. A case steps the target by 0.2% across a band gap in each corner's ring table, and every target must lock and hold for 2000 cycles.
+     - Logic bench case band_gap_step, which steps the target by 0.2% across a band gap in the typical plant table, each target locking and holding. The same case at each corner's fitted table comes with the model bench's lock runs.
    * - Injection outside its hold range
      - The search could end 126 MHz off, past fref/2, while injection holds only about β·fref/4 (19 MHz at β = 0.3). The flop's sign then beat with a mean near zero, the fine steps had no direction and lock_time failed.
      - high
      - A beat search with injection off counts the flop's sign changes over 64 cycles (2 MHz resolution) and takes the direction from two codes 16 LSB apart. Injection is turned on only within 4 MHz, and lock is budgeted at 700 cycles (2.8 µs).
-     - Comes with the beat search, the logic bench and the model. Cases start 62.5, 93 and 126.5 MHz slow and 62.5 MHz fast, at β = 0.3 and 0.8.
+     - Logic bench beat cases (45, 64, 95 and 126.5 MHz off on each side at N = 16 and 32, with ring noise) and wrong_crossing (slope scaled to 0.6).
    * - Lock detector blind to a beat
      - A 64-cycle count resolves only 125 MHz at N = 32, and a ring beating 50 MHz off read 64 in 60% of windows and was flagged locked. The switch can also hold (N ± ½)·fref. A divider edge inside the synchroniser's window read 63 or 65 and flagged a false loss.
      - high
      - Lock needs a count of 128 ± 1 over 128 cycles. A neighbouring harmonic then reads at least 4 away and a half harmonic at least 2 away at N = 32. Injection stays off until the ring is within 4 MHz.
-     - Comes with the lock detector and the logic bench, with cases for a 50 MHz beat, a half-harmonic lock and a divider edge swept through the synchroniser's window.
+     - Logic bench cases beat_50mhz and half_harmonic, which must not read as lock. The divider edge swept through the synchroniser's window is in the sequencer testbench (make logic-control-tb).
    * - DAC toggle breaks the hold
      - The integrator toggles between two codes every 5 to 12 cycles, and every 16-cycle window contains a toggle. At β = 0.3 and 2 MHz per LSB the delay spread 2 to 3 ps against 1.0 ps.
      - high
@@ -48,7 +48,7 @@ The plan was reviewed twice before design work, by working concrete failing case
      - At ss and N = 32 the top code gave 8.005 GHz, and lock sat within 16 codes of the rail. Lock was flagged, lost after 256 cycles and flagged again without end. At 7.96 GHz the coverage count still read 128 in some window phases, and no fail cause was set.
      - medium
      - A rail loss needs the integrator saturated and asking for more for 256 cycles, and then moves a band or sets the fail cause. The ring reaches 8.0 and 4.0 GHz at codes 1023−G and G. The coverage test is set by the coverage margin row below.
-     - Comes with the sequencer and the logic bench, with cases at 8.005 GHz (holds 4000 cycles) and at 7.96 GHz with the window phase swept (fail cause within 5 µs). The second case also comes with the bring-up harness.
+     - Logic bench cases rail_guard_8005 (holds 4000 cycles) and rail_guard_7960 (fail cause within 5 µs). The bring-up harness case comes with the bring-up code.
    * - Transistor loop too slow to settle
      - Below 2 MHz of bandwidth the integrator needs 96 to 256 cycles to absorb the sampler offset. An 80-cycle run read an unsettled loop, and a run long enough took 36 to 90 minutes a corner against 30.
      - high
@@ -68,12 +68,12 @@ The plan was reviewed twice before design work, by working concrete failing case
      - A stopped reference left ``locked`` high.
      - low
      - A watchdog clocked by the divider flags it.
-     - Comes with the watchdog and the logic bench (reference stopped).
+     - Logic bench case reference_stop.
    * - Gray counter at reset
      - The Gray counter in the divider domain has no clock while the ring is stopped.
      - low
      - It is reset asynchronously.
-     - Comes with the Icarus reset test.
+     - Icarus reset test in the logic bench (logic.reset_unknowns).
    * - Base device at reset
      - The always-on base device of the header DAC kept the ring running at reset, where it must be stopped.
      - low
@@ -83,12 +83,12 @@ The plan was reviewed twice before design work, by working concrete failing case
      - A write to RATIO that changes only the post-divider or the width restarted the search and cost a relock.
      - low
      - Such a write leaves the search alone.
-     - Comes with the register block and the logic bench.
+     - Logic bench case post_change, which also checks that the search is not restarted.
    * - Gain shift raises the bandwidth
      - The gain shift in TRACK could raise the loop bandwidth above 2 MHz.
      - low
      - The shift is clamped.
-     - Comes with the model, as a figure of the bandwidth at each corner.
+     - The 3-bit gain shift field cannot raise the step above 1/16 LSB a cycle. The model bench prints the tracking bandwidth and the clamp at each corner.
    * - Unary unit mismatch
      - A 64-LSB unary unit built as one device has about 1.4 LSB of mismatch.
      - low
@@ -98,12 +98,12 @@ The plan was reviewed twice before design work, by working concrete failing case
      - A G(z) sampled at the injections leaves out the phase built up between them.
      - low
      - The model integrates that phase in continuous time.
-     - Comes with the model.
+     - Comes with the noise half of the model.
    * - Wide pulse at ss
      - A 48 ps pulse at ss approaches half of the 125 ps period at 8 GHz.
      - low
      - Every pulse width is checked against the ring period.
-     - Comes with the model's injection sweeps, at each width.
+     - Injection bench (make injection) at every width, N = 32. Widths 0 and 1 give almost no correction at this landing and stand on the pending list.
    * - No noise in the model cards
      - The model cards have no noise section, and flicker falls back to the BSIM-CMG defaults.
      - low
@@ -113,29 +113,64 @@ The plan was reviewed twice before design work, by working concrete failing case
      - At N = 16 a band giving 4.15 GHz at mid code reads 16 counts, the target, in about 40% of 16-cycle windows. A DAC search ending 150 MHz high lets the beat search alias to 17·fref, injection holds it there and the 128-cycle count reads 136. Lock is never flagged, and the integrator never saturates to move a band.
      - high
      - All four DAC bits use 64-cycle windows, and the beat search starts 32 LSB above the DAC search's result. This adds about 96 cycles, and lock takes about 3.2 µs.
-     - Comes with the DAC and beat searches, not built yet. The rule is in the parts' description and listed as pending.
+     - Logic bench case harmonic_trap.
    * - Flop balance in a short run
      - A transistor run started from the model's settled code moves at most 1.5 LSB in 24 cycles. With a 5 ps flop-null offset in the core against 1 ps in the model, it reads -35 dBc where the true spur is -28.9 dBc.
      - high
      - The transistor flop's signs must balance within the lock threshold over the hold window. Otherwise the start code is shifted the way they ask and the run repeated, and the bench fails if they never balance.
-     - Comes with the two-run form of the loop, not built yet, with the rule listed as pending. The loop bench at this landing prints the share of high samples in its hold window (sample_high_pct) for information only.
+     - The typical loop bench fails unless the flop's signs balance over its hold window. The other loop points come with the two-run form of the loop and the sampler bench, listed as pending.
    * - Capture at the wrong crossing
      - The ring1 and ring2 nodes cross twice a period, and injection can capture the crossing of opposite flop sign, where the integrator drives the frequency away. At N = 16 and β = 0.6 the ring escapes after about 60 cycles, and lock takes about 6.8 µs against the specification's 5 µs.
      - high
      - The ring0 node is sampled with the same strobe, and injection is turned on only at the wanted crossing. The DAC is offset by a few LSB while it waits.
-     - Comes with the sequencer's acquisition, not built yet. The rule is in the part's description and listed as pending. The loop bench starts near the wanted crossing (ring1 rising through ring2) and states it.
+     - Logic bench case wrong_crossing. The crossing flop is in the core, and the circuit fault that swaps its inputs is caught by lock_time.
    * - Coverage margin rejects 8 GHz
      - At ss, -40 °C and N = 32 the top code gives 8.05 GHz and meets the range row. The coverage count at code 991 needs 130 counts (8.125 GHz) with the 2-count margin, and the rate is rejected.
      - medium
      - Coverage is tested at codes 0 and 1023 without a margin, and borderline cases are left to the beat search. A range failure is reported only when no usable code is found in an end band.
-     - Comes with the sequencer's coverage test, not built yet. The rule is in the part's description and listed as pending.
+     - Logic bench cases out_of_range and rail_guard_8005.
    * - Good code rejected by the beat check
      - A ring random walk of about 1.5 ps a reference cycle crosses the flop null about four times in 64 cycles (8 MHz), and extrapolating from 80 MHz away can miss by about 8 MHz. The check then rejects the code after all three windows are spent, and only a timeout follows.
      - high
      - After a failed check the search is repeated from the new code within the 5 µs limit, and sign changes that reverse within a few cycles are ignored. The model's lock runs include ring noise.
-     - Comes with the beat search and the model, not built yet. The rule is in the parts' description and listed as pending.
+     - Logic bench case good_code (ring walk of 1.5 ps a cycle).
    * - Lock held after the reference stops
      - The logic, ``out_enable`` and the register port are clocked by the reference. When it stops, ``locked`` stays high and the free-running ring drives the port.
      - high
      - The divider-clocked watchdog clears ``locked`` asynchronously, sets ``fault`` and gates the output. They are released synchronously once the reference returns and relock completes.
-     - Comes with the watchdog and the lock detector, not built yet. The rule is in the parts' description and listed as pending. A logic-bench case stops the reference and checks the outputs while it is absent.
+     - Logic bench case reference_stop, which returns the reference at eight phases across a ring period.
+   * - L1. One DAC step decides the hold
+     - One LSB was about 2 MHz at 8 GHz, about 1 ps of drift a reference cycle, and one code step in the 16-cycle window gave 1.054 ps at the middle pulse width. Equal 14.4 fF band units gave band steps of 16% near 8 GHz, so the header had to span about 24% of the frequency.
+     - high
+     - Fifteen graded band units behind a thermometer decoder give even band steps (about 12% at typical, 9.5 to 13.5% over corners, because the ring must also reach 8 GHz at ss and 125 °C and 4 GHz at ff and -40 °C), and the header spans 1.4 to 1.5 band steps. One LSB at 8 GHz is now 1.58 MHz at typical (band 4, code 396), about 0.79 ps of drift a cycle, not the planned 1.25 MHz.
+     - Ring bench (band_overlap, dac_monotonic) and the typical loop bench at balance. lock_hold at the largest local LSB comes with the two-run loop.
+   * - L2. The loop balanced 8.5 ps off the injection's zero
+     - The injection bench probed 0.7 ns after a cold start, before vddr settled, and its 56-fin inject trim was chosen from that figure. In the locked loop the flop's null sat about 8.5 ps from the injection's zero, and at balance the typical loop read hold 1.012 ps and a spur of -23.7 dBc.
+     - high
+     - Every bench that probes the core checks and prints that vddr has settled within 1 mV. The inject trim is now 147 fins, set against the settled null at ff, tt and ss, and the flop's inner nodes are cleared between decisions so that single-pulse and steady-lock nulls agree within 0.2 ps.
+     - correction_curve (single pulse, settled) and steady_lock in the injection bench, at every width and at N = 16, 24 and 32 (make injection). The typical loop bench at balance prints the walk, the pulse's displacement and the spur. The spur at ±3σ of the sampler offset comes with the sampler bench.
+   * - L3. The beat search was blind to large beats
+     - A beat 64 to 126.5 MHz off reverses the flop's sign every cycle or two, so a filter of quick reversals discarded every change and injection was turned on far outside its hold range.
+     - high
+     - Reversals are filtered only at a raw count of 8 or fewer, and a fifth DAC-search bit of 32 LSB starts the beat search within about 95 MHz.
+     - Logic bench beat cases at 45, 64, 95 and 126.5 MHz on each side at N = 16 and 32 with ring noise, and the logic fault that filters at every count.
+   * - L4. A returning reference injected at a random phase
+     - The watchdog left inject_en set, so the first returning pulse met the ring at any phase and could capture the wrong crossing.
+     - medium
+     - The watchdog also clears inject_en asynchronously, and relock goes through a beat check at the stored code and the crossing wait.
+     - Logic bench case reference_stop at eight phases across a ring period.
+   * - L5. CI time
+     - The ring bench cost 11 CPU minutes a point at 18 points, and the whole run about 880 CPU minutes as planned against 200. CI's CPU print left out runs that stopped early.
+     - high
+     - Each bench simulates only what its rows read, and every bench prints its CPU minutes at exit, children and early stops included.
+     - CI prints each bench's CPU minutes. The benches still over their shares stand on the pending list.
+   * - L6. The loop's step against the pilot's rule
+     - The pilot compared cycle-to-cycle delays, which picked 200 steps a ring cycle, while the figures themselves agreed within 0.03 ps at 100 steps.
+     - low
+     - The pilot compares the loop's own figures at its step and at twice the steps, within 0.1 ps.
+     - make pilot, rerun on the circuits of this landing.
+   * - L7. The behavioural swap was not finished
+     - The loop was closed on transistors directly, and no record says which block's first cut moved the lock point.
+     - low
+     - None needed for the product. The settling runs use the model in the harness.
+     - None.

@@ -1,6 +1,6 @@
 # Wenlix
 
-Wenlix is an injection-locked clock multiplier for the port serializers of a network-switch die, designed at transistor level on the ASAP7 predictive kit with LVT FinFETs (0.7 V ±5 %, -40 to 125 °C). A 250 MHz reference is multiplied by N = 16 to 32 into a three-stage inverter ring running at 4 to 8 GHz. At every reference edge a short pulse closes an NMOS switch between ring1 and ring2, which realigns the ring's phase in both directions. A StrongARM flop compares the same pair just ahead of the pulse, and a slow digital integrator turns its sign into a 10-bit PMOS header DAC code, so the free-running ring stays at N·fref and the injection corrects phase, never frequency. A post-divider of 1, 2 or 4 and a CMOS buffer drive the port clock.
+Wenlix is an injection-locked clock multiplier for the port serializers of a network-switch die, designed at transistor level on the ASAP7 predictive kit with LVT FinFETs (0.7 V ±5 %, -40 to 125 °C). A 250 MHz reference is multiplied by N = 16 to 32 into a three-stage inverter ring running at 4 to 8 GHz. At every reference edge a short pulse closes an NMOS switch between ring1 and ring2, which realigns the ring's phase in both directions. A StrongARM flop compares the same pair just ahead of the pulse, and a slow digital integrator turns its sign into a 10-bit PMOS header DAC code, so the free-running ring stays at N·fref and the injection corrects phase, never frequency. A second flop compares ring0 with ring1 on the same strobe, so that injection is only turned on at the wanted crossing. A post-divider of 1, 2 or 4 and a CMOS buffer drive the port clock. The control logic calibrates the ring from enable (band, DAC and beat searches with injection off), waits for the wanted crossing, acquires, tracks and flags lock.
 
 ```
                   ref (250 MHz)
@@ -11,43 +11,43 @@ Wenlix is an injection-locked clock multiplier for the port serializers of a net
                        | inject                   ^ ring1, ring2         |
    vdd --[ header_dac ]--vddr--+                  |                      v
               ^        |   +-----------------+    |   +------------------------+
-              |        +-->| ring_oscillator |----+   |  tracking_integrator   |
-              |            | 3 stages, bands |        |  (SystemVerilog)       |
-              |            | ring1-ring2 NMOS|        +------------------------+
-              |            +-----------------+                 |
-              |              | ring0       | ring0             | dac code
-              |              v             v                   |
-              |      +--------------+ +------------------+     |
-              |      | post_divider | | feedback_divider |     |
-              |      +--------------+ +------------------+     |
-              |              |                                 |
-              |      +---------------+                         |
-              |      | output_buffer |---> clk_out (50 fF)     |
-              |      +---------------+                         |
-              +------------------------------------------------+
+              |        +-->| ring_oscillator |----+   |    wenlix_control      |
+              |            | 3 stages, bands |        |  sequencer, searches,  |
+              |            | ring1-ring2 NMOS|        |  tracking, lock, regs  |
+              |            +-----------------+        +------------------------+
+              |              | ring0       | ring0        |   ^ div    | band, dac code,
+              |              v             v              |   |        | ratio, post_sel,
+              |      +--------------+ +------------------+    |        | inject_en, width
+              |      | post_divider | | feedback_divider |----+        |
+              |      +--------------+ +------------------+             |
+              |              |                                         |
+              |      +---------------+                                 |
+              |      | output_buffer |---> clk_out (50 fF)             |
+              |      +---------------+                                 |
+              +--------------------------------------------------------+
 ```
 
 ## Results
 
-All figures are from schematic simulations at tt_0p70v_25c (0.7 V, 25 °C), with no layout and no noise. The ring figures come from `signoff run signoff/wenlix.toml`, the loop figures from `make loop` with the same bench, and the injection and pilot figures from `make injection` and `make pilot`. The loop runs with the widest injection pulse (setting 11); the injection bench was run at setting 01.
+Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients, and no random jitter is given yet.
 
-| figure | value | limit | run |
+| figure | value | limit | source |
 |---|---|---|---|
-| hold error over 16 cycles, N = 32, divide by 1 | 0.92 ps | 1.0 ps or less | loop bench, transistors with the integrator in d_cosim |
-| ring cycles over 16 reference cycles, less 16 N | 0 | 0 | loop bench |
-| settling cycles from a 23.0 ps phase error | 7 | | loop bench |
-| reference spur at 250 MHz (flop offset untrimmed, not at ±3 sigma) | -31.4 dBc | -30 dBc at ±3 sigma of the flop offset | loop bench, noiseless |
-| fastest band at the top code | 10.72 GHz | 8.0 GHz or more | ring bench |
-| slowest band at code 0 | 2.59 GHz | 4.0 GHz or less | ring bench |
-| least band overlap | 56.9 % of a band step | 30 % or more | ring bench |
-| least frequency step at a DAC segment boundary, fastest band | 0.67 MHz | more than 0 | ring bench |
-| feedback divider miscount, N = 16 and 32 at the fastest and slowest settings | 0 | 0 | ring bench |
-| flop null against the injection's zero, N = 32 | 0.62 ps | 1.5 ps budget | injection bench |
-| injection correction slope, early and late side | 0.79 and 0.84 | 0.6 to 0.9 budget | injection bench |
+| hold error over 16 cycles at balance, N = 32, divide by 1, typical | 0.821 ps | 1.0 ps or less | loop bench, schematic with the integrator in d_cosim |
+| ring cycles over 16 reference cycles, less 16 N, typical | 0 | 0 | loop bench, schematic |
+| reference spur at balance, typical, flop offset untrimmed (not at ±3 sigma) | -45.4 dBc | -30 dBc at ±3 sigma | loop bench, schematic |
+| share of high flop samples in the hold window | 56.2 % (codes 397 and 398) | balanced: 6 to 10 of 16 | loop bench, schematic |
+| walk at balance and the pulse's own displacement, typical | 0.65 ps and 0.16 ps | walk 1.5 ps or less | loop bench, schematic |
+| flop null against the injection's zero in steady lock, N = 32, width 3 | -0.66 (ff), +0.68 (tt), -0.47 (ss) ps | 1.5 ps budget | injection measurement, schematic |
+| injection slope early and late, N = 32, width 3 | 0.81 to 1.11 | 0.6 to 1.2 budget | injection measurement, schematic |
+| fastest band at the top code, ss at 125 °C, doubled wire load | 8.65 GHz | 8.0 GHz or more | ring bench, schematic |
+| slowest band at code 0, ff at -40 °C, doubled wire load | 3.83 GHz | 4.0 GHz or less | ring bench, schematic |
+| one LSB at 8 GHz, typical (band 4, code 396) | 1.58 MHz | 1.25 MHz planned | ring bench, schematic |
+| lock from enable or a change of N or post-divider, worst case | 4.02 (tt), 4.19 (ss), 3.96 (ff) µs | 5 µs | model bench, model fitted at each corner with the RTL in the harness |
+| logic bench cases, failed checks | 33 cases, 0 failures | 0 | logic bench, RTL around the typical model |
+| output bits unknown after reset | 0 | 0 | logic bench, Icarus |
 
-The ring bench stops at 12 of its 18 corner points (ss, ff at -40 °C, and the typical corner at -40 and 125 °C with nominal wire load), so every ring row stands in `signoff/pending`; the figures of the 6 points that ran are in that list. Rows of the model, the logic, the buffer and the power bench are not built yet and stand there too.
-
-Every figure above comes from a noiseless transient. No random jitter is given yet: it will come from the phase-domain model as an estimate.
+The ring, model and loop figures above come from this landing's runs of each bench at the points named, before the whole sign-off run. The rows still open, with their figures and reasons, stand in `signoff/pending`.
 
 ## Use
 
@@ -55,10 +55,12 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with 
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the typical closed loop on transistors with the tracking integrator in d_cosim, printing its figures |
+| `make loop` | the main job: the typical closed loop at balance on transistors with the tracking integrator in d_cosim, printing its figures |
 | `make test` | the tests (pytest), then `signoff run signoff/wenlix.toml` whole, then the CPU minutes of every bench point |
 
-Other targets run one bench at the corner named by `CORNER` (default `tt_0p70v_25c`): `make ring`, `make injection`, `make pilot`, `make checks` (the block decks), `make swap` (the behavioural loop and its swaps to transistors), `make plots`.
+Other targets run one bench at the corner named by `CORNER` (default `tt_0p70v_25c`): `make ring`, `make ring-points`, `make injection` (every width at N = 16, 24 and 32, single pulse and in steady lock), `make model`, `make plant` (the plant parameters of the corner, written to wenlix/plants/), `make pilot` (the loop's figures at twice the steps), `make checks` (the block decks), `make harness` and `make lock-plot` (the lock-from-enable trace), `make logic-checks` (lint, synthesis, testbenches and the reset test), `make swap` and `make plots`.
+
+Verilator 5.046, Yosys with read_slang, g++ and the Python headers are part of the machine too. pybind11, which embeds the model in the harness, comes from requirements.txt.
 
 The project needs `signoff`, the sign-off command installed on these machines. It judges every row of the specification from the benches' printed figures. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in `signoff/pending`, the list of what is not met or not built, with its reason.
 
@@ -68,9 +70,12 @@ The project needs `signoff`, the sign-off command installed on these machines. I
 |---|---|
 | spice/ | one subcircuit a block, and wenlix_core.sp, which wires them |
 | spice/behavioural/ | behavioural stand-ins, used only by the swap run |
-| rtl/ | the tracking integrator and its co-simulation top |
-| benches/ | the loop, ring, injection and pilot benches, and short block decks |
-| wenlix/ | deck assembly, ngspice runs, the co-simulation bridges and the measurements |
+| rtl/ | the control logic (wenlix_control and its modules) and the loop's co-simulation top |
+| harness/ | the Verilator harness that closes the logic around the model, and its register port |
+| benches/ | the loop, ring, model, logic, injection and pilot benches, and short block decks |
+| wenlix/ | deck assembly, ngspice runs, the co-simulation bridges, the measurements, the phase-domain model, its fit and the logic-bench cases |
+| wenlix/plants/ | plant parameters fitted at a corner, generated by tools/fit_plant.py |
+| tools/ | the plant generator, plots and the CPU summary |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
-| tests/ | pytest tests, with their inputs in tests/cases |
+| tests/ | pytest tests, with their inputs in tests/cases and the planted faults in tests/faults |

@@ -1,8 +1,8 @@
 # Wenlix datasheet
 
-Wenlix multiplies a 250 MHz reference by N = 16 to 32 into a three-stage inverter ring and realigns the ring at every reference edge through an NMOS switch between ring1 and ring2. A StrongARM flop compares the same pair just ahead of the injection, and the tracking integrator turns its sign into the code of a 10-bit PMOS header DAC, so that the free-running ring sits at N·fref and the injection only corrects phase. This first cut closes the whole loop on transistors at the typical corner. The logic that brings the loop up (sequencer, searches, lock detection, registers) is not built yet, so the loop bench starts from a band and code that it measures first.
+Wenlix multiplies a 250 MHz reference by N = 16 to 32 into a three-stage inverter ring and realigns the ring at every reference edge through an NMOS switch between ring1 and ring2. A StrongARM flop compares the same pair just ahead of the injection, and the tracking integrator turns its sign into the code of a 10-bit PMOS header DAC, so that the free-running ring sits at N·fref and the injection only corrects phase. A second flop compares ring0 with ring1 on the same strobe and tells the logic which of the two ring1-ring2 crossings the strobe sees. The control logic brings the ring up from enable, with the band, DAC and beat searches run with injection off, and turns injection on only at the wanted crossing.
 
-All figures below are from schematic simulations in ngspice 45 with the ASAP7 BSIM-CMG cards (LVT devices), noiseless. No random jitter or phase noise is given yet.
+The transistor figures below are from schematic simulations in ngspice 45 with the ASAP7 BSIM-CMG cards (LVT devices), noiseless. Lock times come from the phase-domain model fitted at each corner, closed around the RTL in the Verilator harness. No random jitter or phase noise is given yet.
 
 ## Core ports
 
@@ -10,40 +10,41 @@ All figures below are from schematic simulations in ngspice 45 with the ASAP7 BS
 |---|---|---|---|
 | ref | in | vdd | 250 MHz reference |
 | inject_en | in | vdd | enables the injection pulse; the strobe runs regardless |
-| width0, width1 | in | vdd | injection pulse width, 14 to 32 ps at typical |
-| band0..band3 | in | vdd | switched-capacitor units on each ring node; band 15 is the slowest |
+| width0, width1 | in | vdd | injection pulse width; setting 11 is the operating width |
+| band0..band3 | in | vdd | band of the ring, decoded into 15 graded capacitor units on each node; band 15 is the slowest |
 | therm0..therm14, bin0..bin5 | in | vdd | header DAC code, 15 units of 64 LSB and 6 binary bits |
 | dac_enable | in | vdd | low turns the whole header off, base device included, and stops the ring |
 | ratio0..ratio5 | in | vdd | feedback divider ratio N, 16 to 32 in binary |
 | post_sel0, post_sel1 | in | vdd | post-divider: 00 divide by 1, 01 by 2, 10 or 11 by 4 |
 | out_enable | in | vdd | glitch-free output gate |
 | sample, sample_b | out | vdd | sense flop decision, high when ring1 is above ring2 at the strobe |
+| crossing, crossing_b | out | vdd | crossing flop decision, high when ring0 is above ring1 at the strobe, which holds around the wanted crossing |
 | div_out | out | vdd | feedback divider output, fref at lock |
 | clk_out | out | vdd | port clock into 50 fF |
 | vdd, vss | supply | | 0.7 V ±5 % |
 
 ## Blocks
 
-| block | devices | first-cut design |
+| block | devices | design |
 |---|---|---|
-| ring_oscillator | 20 | 144/96-fin stages at twice minimum length on vddr, 48 fF per node, 4-bit bank of 14.4 fF units behind NMOS switches, 48-fin injection switch between ring1 and ring2 and an off copy on ring0 |
-| header_dac | 176 | 80-fin base device, 15 units of eight single-fin devices, bits 5 to 3 from the same devices, bits 2 to 0 from long devices, one inverter a gate, 2 pF on vddr |
-| pulse_generator | 43 | NAND of the buffered reference and its delayed inverse, four widths from switched gate loads, inject and strobe branches from the same NAND, stretched strobe for the flop |
-| sense_flop | 27 | StrongARM on vddr with a PMOS input pair of three 2-fin devices a side, inverter buffers, NAND latch on vdd |
+| ring_oscillator | 139 | 144/96-fin stages at twice minimum length on vddr, 27.4 fF per node, 15 graded units of 20.1 to 46.6 fF on each node behind NMOS switches of 1.2 fins a fF, a static thermometer decoder of band[3:0] on vddr, the 48-fin injection switch between ring1 and ring2 and an off copy on ring0 |
+| header_dac | 186 | 106-fin base device and 15 units of eight single-fin devices at 60 nm, bits 5 to 3 from the unit's devices, bits 2 to 0 from 2, 4 and 8 unit devices in series, one inverter a gate, 2 pF on vddr |
+| pulse_generator | 43 | NAND of the buffered reference and its delayed inverse, four widths from switched gate loads, inject and strobe branches from the same NAND with a 147-fin trim on inject_b set against the settled null, stretched strobe for both flops |
+| sense_flop | 30 | StrongARM on vddr with a PMOS input pair of three 2-fin devices a side, tail and input sides cleared between decisions, inverter buffers, NAND latch on vdd; two instances, sample and crossing |
 | feedback_divider | 127 | vddr input inverter, four TSPC 2/3 cells and a fifth enabled for N = 32 |
 | post_divider | 49 | two vddr input inverters, TSPC divide by 2 and 4, mux, enable flip-flop clocked by the selected clock, NOR output gate |
 | output_buffer | 10 | four tapered inverters into 50 fF |
 
-The tracking integrator (rtl/tracking_integrator.sv) keeps a 22-bit level with 12 fractional bits and moves it by 2^-(4+gain_shift) LSB a reference cycle, so its gain is 1/16 LSB a cycle or less. Only the top 10 bits reach the DAC, decoded into thermometer and binary bits and registered. In the loop run it is compiled with Icarus and co-simulated in ngspice through d_cosim, with 10 ps on the co-simulation delay, 1 ps on the input bridges and 10 ps edges on the DAC bridges.
+The three ring nodes carry equal loads. ring1 and ring2 each carry 12 fins of flop input, and ring0 carries the crossing flop's 6 fins with the two dividers' inputs. A 6-fin dummy gate on ring2 in the core makes up the crossing flop's load on ring1.
 
 ## Block figures
 
-The closed-loop, ring and injection figures are in the README. The figures below come from the block decks (`make checks`) at tt_0p70v_25c, each block loaded by its next stage, with vddr held at 0.6 V where a block reads the ring.
+The closed-loop, ring and injection figures are in the README. The figures below come from the block decks (`make checks`) at tt_0p70v_25c, each block loaded by its next stage, with vddr held at 0.6 V where a block reads the ring. The pulse widths were rerun on the pulse generator of this landing, with both flops on the strobe. The other rows come from the first closed loop's blocks, whose divider, post-divider and buffer are unchanged.
 
 | block | figure | value |
 |---|---|---|
-| pulse_generator | inject pulse width, settings 00, 01, 10, 11 | 14.0, 20.5, 25.7, 31.7 ps |
-| pulse_generator | inject rising edge after ref | 29.7 ps |
+| pulse_generator | inject pulse width, settings 10 and 11 | 18.1 and 27.1 ps |
+| pulse_generator | inject pulse width, settings 00 and 01 | about 8 ps, too weak to correct (pending list) |
 | sense_flop | least resolved input difference at a 0.3 V common mode | 30 µV |
 | sense_flop | clock to sample at the 0.15 V lock crossing | about 42 ps |
 | feedback_divider | miscount at N = 16, 24, 31, 32 from 3 to 12 GHz | 0 |
@@ -51,32 +52,94 @@ The closed-loop, ring and injection figures are in the README. The figures below
 | post_divider and output_buffer | duty cycle at divide by 1, 8 GHz, 50 fF | 50.4 % |
 | output_buffer | supply power at 8 GHz into 50 fF | 0.26 mW |
 
-The pulse generator's widths were measured before the inject branch got its 56-fin trim load, which delays the whole pulse by about 7 ps against the strobe. The ring and header draw about 1.5 mA from vdd at 8 GHz in the ring bench, about 1 mW. The power row of the specification waits for its own bench.
+## Injection
 
-## Loop start
+The null is set by the trim load on inject_b, measured on a settled core: every injection run free-runs with the DAC frozen until vddr is within 1 mV of its final value (extrapolated from the last ring periods, and printed), and only then meets the ring with reference edges. `correction_curve` (wenlix/injection.py) sweeps the phase over a whole ring period in one run, with the edges three ring periods apart. `steady_lock` injects at every 250 MHz edge with the DAC frozen and reads the static error at which the correction equals the walk. At N = 32 and width 11 the two agree within 0.2 ps.
 
-The loop locks where ring1 falls through ring2. That crossing lies near a quarter of vddr, where the injection switch has the most gate drive, and there a late ring still shows ring1 above ring2 at the strobe, so a high sample raises the code. The loop bench measures the preset in three short runs with injection off (all bands near 8 GHz at mid code, five codes of the chosen band, then two codes 24 LSB apart around the interpolated code), and a pre-run of the closed-loop deck gives the ring's free-running phase, so that the first injected edge meets the ring at least 20 ps from its lock point. Where the first run starts closer, the bench repeats it, aiming from the lock point that the first run found. The loop runs with the pulse width at setting 11 and the integrator's tracking gain at 1/16 LSB a cycle, after 8 cycles of whole-LSB acquisition.
+| corner | band, code | correction zero, single pulse | flop null, steady lock | null less zero | slope early / late | walk at balance |
+|---|---|---|---|---|---|---|
+| ff_0p735v_m40c | 9, 579 | 9.88 ps | 9.19 ps | -0.66 ps | 0.81 / 0.86 | -0.55 ps |
+| tt_0p70v_25c | 4, 426 | 12.82 ps | 13.53 ps | +0.68 ps | 0.99 / 1.11 | +0.71 ps |
+| ss_0p665v_125c | 0, 479 | 18.51 ps | 18.81 ps | -0.47 ps | 0.99 / 1.05 | -0.48 ps |
+
+At typical and width 11 the null sits 1.65 ps early of the zero single-pulse at N = 24 (2.61 ps in steady lock) and 1.72 ps at N = 16, because the heavier bands slow the ring's edges against a trim set at N = 32. A strobe delay calibrated by the logic would hold the null at every N, and this stands on the pending list with the narrow widths.
+
+## Loop at balance
+
+The loop locks where ring1 falls through ring2. That crossing lies near a quarter of vddr, where the injection switch has the most gate drive, and there a late ring still shows ring1 above ring2 at the strobe, so a high sample raises the code. The loop bench (`make loop`) reads its figures at balance. It calibrates the band and code with injection off, then sweeps the DAC with injection on, one code a reference cycle, coarsely (9 codes 3 LSB apart) and then through the bracket, and takes the highest code that still reads high as the balance code. The closed loop starts there with the integrator at the code plus half an LSB, settles for 14 cycles and holds for 16. The bench fails unless vddr has settled within 1 mV and both flop signs appear in the hold window with at most 4 more of one than the other (6 to 10 highs of 16, the lock threshold of 32 over 128 cycles scaled to the window).
+
+| figure at typical, N = 32, width 11 | value |
+|---|---|
+| balance code | 397 (band 4) |
+| hold error over 16 cycles | 0.821 ps |
+| count error | 0 |
+| spur at 250 MHz | -45.4 dBc |
+| high samples in the hold window | 9 of 16 |
+| codes in the hold window | 397 and 398 |
+| walk (folded ramp of the output edges) | 0.65 ps a cycle |
+| the pulse's own displacement | 0.16 ps |
+
+On the first closed loop's circuits the same bench found balance at code 373 with hold 1.023 ps, a spur of -24.1 dBc and a walk of 7.83 ps, which agrees with the review of that landing.
 
 ## Simulation step
 
-The step was chosen from a pilot of 5 reference cycles of the closed loop at each step cap (`make pilot`, tt_0p70v_25c). The delays are compared as their change from cycle to cycle, because each setting reaches the first edge with its own free-running phase.
+The loop runs at 100 steps a ring cycle. The rule is that the loop's figures at twice the steps agree within 0.1 ps (`make pilot`). The closed loop at 200 steps stopped with a time step too small at 51.5 ns, so that comparison at balance has not been made. At the fixed codes 397 and 398 with injection on, the output's delay step (-0.810 and -0.811 ps) and its spread (0.842 and 0.840 ps) agree at 100 and 200 steps, while the walk at one fixed code differs by up to 0.98 ps, because the ring's period is 0.03 ps shorter at 200 steps and a fixed code sits at a different distance from balance. This stands on the pending list.
 
-| steps a ring cycle | CPU minutes a reference cycle | free-running period | worst change against 200 steps |
+## Control logic
+
+The logic is synthesisable SystemVerilog clocked by the reference (rtl/). wenlix_control holds the register block, the start-up sequencer, the band, DAC and beat searches, the tracking integrator and the lock detector. The feedback divider's edges are counted by an 8-bit Gray counter in the divider's own clock domain, reset asynchronously, and a two-flop synchroniser brings the count into the reference domain. Verilator's lint (`-Wall`, one waiver on the reserved bits of reg_wdata) and Yosys (`read_slang`, `synth`: 3558 cells, 466 flops, no latch) take it without warnings (`make logic-lint logic-synth`).
+
+| port | direction | function |
+|---|---|---|
+| clk | in | reference, 250 MHz |
+| rst_n | in | asynchronous reset, active low, released synchronously to clk |
+| div_clk | in | feedback divider output |
+| sample, crossing | in | the two sense flops, valid one reference cycle after their strobe |
+| reg_addr[3:0], reg_wdata[15:0], reg_write | in | register port, synchronous to clk |
+| reg_rdata[15:0] | out | register read data |
+| band[3:0], dac_therm[14:0], dac_bin[5:0], dac_enable | out | ring band and header DAC code |
+| inject_en, pulse_width[1:0] | out | injection enable and pulse width |
+| ratio[5:0], post_sel[1:0], out_enable | out | feedback ratio N, post-divider, output gate |
+| locked, fault | out | status |
+
+### Registers
+
+| address | register | bits | reset | function |
+|---|---|---|---|---|
+| 0 | CONTROL | [0] enable, [1] restart, [2] band override, [3] DAC override, [4] hold tracking | 0x0000 | restart clears itself |
+| 1 | RATIO | [5:0] n, [7:6] post_div, [9:8] pulse_width | 0x0320 | n is clamped to 16 to 32, post_div 00 is divide by 1, 01 by 2, 10 and 11 by 4 |
+| 2 | BAND_OVERRIDE | [3:0] band | 0x0000 | used while CONTROL[2] is set |
+| 3 | DAC_OVERRIDE | [9:0] code | 0x0200 | used while CONTROL[3] is set |
+| 4 | TRACK | [2:0] gain shift, [11:4] lock threshold | 0x0200 | tracking step 2^-(4+shift) LSB a cycle, so the 3-bit field is its own clamp at 1/16 LSB |
+| 5 | STATUS | [3:0] state, [4] locked, [5] lost, [6] fault, [9:8] fail cause | | lost is sticky and cleared by writing 1 to bit 5; fail cause 0 none, 1 range, 2 timeout, 3 reference |
+| 6 | BAND | [3:0] | | band in use |
+| 7 | DAC | [9:0] | | DAC code in use |
+| 8 | COUNT | [15:0] | | divider edges in the last 128-cycle lock window |
+
+A write to RATIO that changes n restarts the band search. A write that changes only post_div gates out_enable for exactly 4 cycles and changes post_sel in the second of them, and the ring stays locked. A write that changes only pulse_width restarts nothing.
+
+### Start-up sequence
+
+Reset holds dac_enable low, so the header is off and the ring stopped, and out_enable low. Setting CONTROL[0] starts the sequence below. The cycle counts are those of a harness run at N = 32 on the hand-made typical plant of the tests (model and RTL), which locked 855 cycles (3.40 µs) after the enabling write.
+
+| STATUS.state | step | what it does | cycles |
 |---|---|---|---|
-| 50 | 0.37 | 125.09 ps | 1.20 ps |
-| 100 | 0.62 | 124.99 ps | 0.26 ps |
-| 200 | 1.20 | 124.96 ps | reference |
+| 0 | idle | header off, injection off, output gated | |
+| 1 | band search | injection off, mid code, divider at 16, three 16-cycle windows and one of 64, each after 4 cycles of settling, keeping the nearer of the two bands that bracket the target | 131 |
+| 2 | DAC search | the top five DAC bits, each in a 64-cycle window after 4 cycles of settling; a rail result adds one coverage window at code 0 or 1023 | 343 |
+| 3 | beat search | flop sign changes over 64 cycles at 32 LSB above the DAC result and 16 LSB below it, then a check window; a failed check repeats it (about 150 cycles) | 222 |
+| 4 | crossing wait | DAC offset by 12 LSB, its sign turned every 128 cycles; injection starts on a strobe with crossing and sample both high | up to 512 |
+| 5 | acquisition | divider at N, four capture pulses, then whole-LSB steps until the sign first reverses | up to 128 |
+| 6 | tracking | steps of 2^-(4+shift) LSB a cycle; lock windows start after the first divider edge | up to 2048 |
+| 7 | locked | lock flagged, output released | |
+| 15 | failed | fault set, fail cause range or timeout, injection off | |
 
-Within 0.1 ps of the 200-step run, the pilot picks 200 steps, which would take about 35 CPU minutes a loop point. The loop bench runs at 100 steps (about 21 CPU minutes at typical), and that choice stays open in the pending list.
+Values 8 to 14 are not used.
 
-## Logic not built yet
-
-These parts come with the next landings. Their rules, including the cases of the plan's second review, are fixed here so that the parts are built to them.
-
-- The DAC search uses 64-cycle windows for all four bits, and the beat search starts 32 LSB above the DAC search's result, so that a coarse window cannot leave the ring at (N+1)·fref.
-- Injection is turned on only when the strobe samples ring0 at the phase of the wanted crossing. While it waits, the DAC is offset by a few LSB so that the phase keeps moving.
-- Band coverage is tested at codes 0 and 1023 without a margin. A range failure is reported only when the beat search finds no usable code in an end band.
-- A failed beat check repeats the search from the new code within the 5 µs lock limit, and sign changes that reverse within a few cycles are ignored.
-- The divider-clocked watchdog clears locked, sets fault and gates the output asynchronously when the reference stops. They are released synchronously once the reference returns and relock completes.
-- In the two-run form of the loop bench, the transistor flop's signs must balance within the lock threshold over the hold window. If they do not, the start code is shifted the way they ask and the run repeated, and the bench fails if they never balance.
-- The feedback divider's first output period after a ratio change mixes both ratios (up to 1.5 N), so the lock detector discards one divider period after a change.
+- Lock is flagged when the 128-cycle divider count is 127 to 129, the sign sum stays within the TRACK threshold, and the crossing flop reads high at every strobe of the window. One divider period after a ratio change is discarded.
+- One window with the crossing flop low clears `locked`, and two in a row start a relock. A wrong count starts a relock. Once locked, only a second sign-sum miss in a row clears `locked`.
+- The first relock goes through a beat check at the stored code and the crossing wait. A second relock before any lock repeats the DAC search, because the flop alone cannot tell N from N ± 1, and a third sets fail cause timeout.
+- Beat changes that reverse within a few cycles are ignored only when the raw count is 8 or fewer, and the beat count is the smaller of the two flops' counts. Injection is turned on only at |Δf| of 4 MHz or less (2 changes).
+- Coverage is tested at codes 0 and 1023 of the end bands with no margin. Fail cause range is set only when no usable code is found in an end band.
+- When the integrator sits at a rail with the sign asking for more for 256 cycles, the sequencer moves one band that way and repeats the DAC and beat searches. A move back towards a band already left fails with cause range. This record is cleared at each lock.
+- The divider-clocked watchdog trips after 16 divider edges without a reference edge. It clears locked and inject_en, sets fault and gates the output asynchronously. When the reference returns, relock goes through the beat check and the crossing wait, and the outputs are released synchronously once lock is flagged again.
