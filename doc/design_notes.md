@@ -81,3 +81,71 @@ With the pulse width at setting 01 the loop locked, but in a noiseless run the f
 ## Acquisition before tracking
 
 Started from a preset a few LSB off the balance point, the integrator at 1/16 LSB a cycle was still walking the code through the hold window. The integrator now takes whole-LSB steps for its first 8 cycles after reset, as acquisition does in the plan, and tracks at the fractional gain after that.
+
+## Inject trim chosen on an unsettled core
+
+Probed on a settled core, the flop's null sat 4.7 ps (ff) to 6.6 ps (ss) late of the injection's zero with the 56-fin trim on inject_b, and the locked loop balanced with a walk of 7.8 ps a cycle (spur -24.1 dBc). The trim had been set from a bench that probed 0.7 ns after a `uic` start, while the header was still charging vddr. Every injection run now free-runs until vddr is within 1 mV of its final value and prints it, and the trim is 147 fins, set against the settled null at ff, tt and ss.
+
+## Pulse train and steady lock disagreed on the null
+
+A fast train of single pulses read the null 2.6 ps earlier than steady lock at 250 MHz. The flop's tail and input sides floated between decisions (about 110 mV after a 4 ns rest, 200 mV after 375 ps), and the 1-fin keeper left strobe_b 23 mV low, so the decision depended on the time since the last edge. Three devices now clear those nodes during reset and the keeper is 3 fins, and the two measurements agree within 0.2 ps.
+
+## Narrow pulse widths lost their correction
+
+With the 147-fin trim on inject_b, widths 00 and 01 barely open the switch (no stable zero at 00, slopes near 0.2 at 01) and width 10 sits 2.6 ps off. The trim slows the edge of inject_b. Width 11 stays the operating width, and a delay stage in place of the trim load is the fix that is still open.
+
+## Null moves with N
+
+At N = 24 the null sits 1.7 ps early of the zero single-pulse and 2.6 ps in steady lock, and 1.7 ps at N = 16. The heavier bands that reach 4 to 6 GHz give slower ring edges, which move the flop's aperture against a trim set at N = 32. A strobe delay calibrated by the logic is the fix that is still open.
+
+## Ring range too narrow for the corner spread
+
+With 40 fF on each node the fastest setting at ss, 125 °C and doubled wire load reached only 6.8 GHz. Against typical, that point runs at 0.62 times the frequency and ff at -40 °C at up to 1.8 times, so a 3 to 11 GHz typical range cannot cover 4 to 8 GHz at both ends. The fixed load is now 27.4 fF and the graded bands span 2.1 to 13.6 GHz at typical in steps of about 12 %.
+
+## Band overlap shrank at slow bands
+
+With 90 nm header units the overlap fell to 30.7 % at ff in band 14. The band switches' gates sit at vddr, so raising vddr also makes the units more effective and takes tuning away from the DAC at heavy bands. The header units are now 60 nm long.
+
+## Ring bench settling and divider windows
+
+vddr drifted 1.1 to 5 mV after the start and after each code change, because the narrower header's time constant is about 0.3 ns at ss and 125 °C and a dwell estimated from one band was 16 % off. The bench now probes both end bands for its dwells, settles 2.4 ns at the start and 1.6 ns after a code change, and fails when vddr moves by more than 1 mV. The N = 16 divider window held only one edge, because the first edge comes about 25 ring cycles after the start, so that window is now 3.2 divider periods.
+
+## A slow beat read as lock
+
+A ring beating 50 MHz off kept the 128-cycle count within one of 128 and the sign sum near zero while injection slipped it, and lock was flagged. Lock now also needs the crossing flop high at every strobe of its window, and two windows at the other crossing start a relock.
+
+## Beat search starts that cost a repeat
+
+A start 95 MHz high took its second beat window above the start, where the beat neared fref/2 and the count ran short, so the search repeated twice (5.0 µs). A start 64 MHz off at N = 16 chose a code 10 LSB off when the two beats straddled the target (5.2 µs). The second code is now taken 16 LSB below the start, where the ring is known to be fast, and beats that straddle the target are interpolated before the small-beat shortcut.
+
+## Acquisition overshoot
+
+Acquisition overshot balance by 5 to 7 LSB, because the capture transient's signs drove whole-LSB steps and the first pulse could land near the edge of the crossing window. Four capture pulses now pass before the first step, and injection starts only on a strobe with both crossing and sample high. Lock at N = 32 fell from 982 to 854 cycles.
+
+## Relock on the neighbouring harmonic
+
+A beat search started past fref/2 settled at N ± 1, and the relock's beat check kept accepting that code, because the flop alone cannot tell the harmonics apart. A second relock without a lock between them now repeats the DAC search.
+
+## Rail guard stalled by ring noise
+
+A target stepped past code 1023 did not relock within 5 µs. The guard counted 256 pushes in a row, and with 1.5 ps of ring walk a few low samples kept restarting it. It now counts the net push while the code sits at 0 or 1023.
+
+## Model plant rejected a measured crossing window
+
+The plant refused a crossing window that did not hold the wanted crossing, so the model bench stopped on the circuit with the crossing flop's inputs swapped instead of showing its effect. A measured window may lie around the other crossing, and the plant now reads it as measured.
+
+## Correction curve with gaps
+
+The first correction curves left 52 ps and then 25 ps of the period unmeasured, because a sweep of 12 edges at a fixed step cannot cover the period, and a fixed golden step once locked the ring into a two-cycle pattern. The sweep now uses 16 to 18 edges with varying steps, and the fit refuses a gap over a fifth of the period.
+
+## Two-code table misplaced the operating point
+
+With the ring table at codes 0 and 1023 only, the model put the 8 GHz operating point about 140 codes off at typical and halved the bandwidth read from the band's mean LSB, because the header's curve is compressive. The model bench now measures three codes a band.
+
+## Balance search missed the balance
+
+The calibrated code sat 11 LSB above the balance, so a sweep of 4 codes either way missed it. The short dwells of the calibration after each code step, with the slower header, are the likely cause. The search is now a coarse sweep of 9 codes 3 LSB apart followed by a fine sweep through the bracket.
+
+## The 200-step loop stopped
+
+The closed loop at 200 steps a ring cycle stopped with a time step too small at 51.5 ns, at a falling reference edge, so the loop's figures at twice the steps are not compared at balance. The cause is not known yet.
