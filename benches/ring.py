@@ -12,6 +12,9 @@ from wenlix import core, measure, spice, tuning  # noqa: E402
 CODES = (0, 512, 1023)
 DIVIDER_STEPS = 25        # a count, not a frequency: the same counts as 50 at ff and -40 C
 DIVIDER_SETTLE = 0.3e-9
+START_PERIODS = 5.5       # N = 16 periods from the run's start
+CHANGE_PERIODS = 3.3      # N = 32 periods after the ratio change
+COLD_STEP = 2e-12         # longest slow divider step below 0 C
 
 
 def spent_minutes():
@@ -44,16 +47,22 @@ def served_rows():
 
 # DIVIDER
 # N = 16 from the start of the run, then N = 32, at one ring setting. Only the last whole
-# divider period of each ratio is counted: the first one after start-up (about 25 ring
-# cycles from the run's initial state), and the ones after a ratio change (the old period
-# runs out, then one of up to 1.5 N), mix states.
+# divider period of each ratio is counted, because the periods before it mix states.
+# The chain has no reset, and from the run's initial state its first output edge can take
+# up to three N = 16 periods (43 ring cycles at ss, -40 C and doubled wire load), so the
+# N = 16 window allows 5.5 periods. After the ratio change the old modulus can run for up
+# to two more N = 16 periods before the N = 32 periods start.
 
-def divider_errors(folder, name, band, code, frequency, vddr):
+def divider_errors(folder, name, band, code, frequency, vddr, longest_step=None):
     period = 1 / frequency
+    steps = DIVIDER_STEPS
+    if longest_step is not None:
+        steps = max(steps, period / longest_step)
     segments = [{"band": band, "code": code, "ratio": 16,
-                 "dwell": DIVIDER_SETTLE + 3.2 * 16 * period},
-                {"band": band, "code": code, "ratio": 32, "dwell": 2.8 * 32 * period}]
-    waves, starts, _ = tuning.run(folder, name, segments, frequency, DIVIDER_STEPS,
+                 "dwell": DIVIDER_SETTLE + START_PERIODS * 16 * period},
+                {"band": band, "code": code, "ratio": 32,
+                 "dwell": CHANGE_PERIODS * 32 * period}]
+    waves, starts, _ = tuning.run(folder, name, segments, frequency, steps,
                                   divider=True, vddr_start=vddr, extra=["v(div_out)"])
     ring = measure.crossings(waves["time"], waves["ring0"], vddr / 2, "rise")
     divider = measure.crossings(waves["time"], waves["div_out"],
@@ -187,11 +196,15 @@ def main():
         figures["header_drop_code0_mv"] = 1e3 * (params["vdd"] - float(vddr[0, 0]))
 
     if "divider" in rows:
+        # Below 0 C the kit's models stop the slow divider run on steps of 3 ps and more,
+        # late in a long run, so it starts at 2 ps there instead of wasting the retries.
+        cold = COLD_STEP if params["temp"] < 0 else None
         errors = []
-        for name, row, code in (("divider_fast", 0, len(CODES) - 1), ("divider_slow", -1, 0)):
+        for name, row, code, longest in (("divider_fast", 0, len(CODES) - 1, None),
+                                         ("divider_slow", -1, 0, cold)):
             band = table["bands"][row]
             errors += divider_errors(folder, name, band, CODES[code], float(hz[row, code]),
-                                     float(vddr[row, code]))
+                                     float(vddr[row, code]), longest)
         print("# divider count errors (fast N=16, N=32, slow N=16, N=32): "
               + " ".join(map(str, errors)))
         figures["divider_count_error"] = max(abs(value) for value in errors)

@@ -168,6 +168,70 @@ def test_table_figures_needs_every_band():
         load_bench().table_figures(table, 0.7)
 
 
+# DIVIDER COUNT
+
+def divider_waves(frequency, first_edge, ratios, delay_periods=2):
+    """A fake transient: the ring at FREQUENCY and a divider whose first rise comes after
+    FIRST_EDGE ring cycles, then counts RATIOS[0] until DELAY_PERIODS periods past the ratio
+    change, then RATIOS[1].
+    """
+    def run(folder, name, segments, fastest, steps, **options):
+        starts = [tuning.FIRST_SEGMENT, tuning.FIRST_SEGMENT + segments[0]["dwell"]]
+        stop = starts[-1] + segments[-1]["dwell"]
+        time, ring = ring_wave([frequency], [stop], step=1 / frequency / 40)
+        rises, cycle = [], first_edge + 0.25
+        while cycle / frequency < starts[1]:
+            rises.append(cycle)
+            cycle += ratios[0]
+        for _ in range(delay_periods):
+            rises.append(cycle)
+            cycle += ratios[0]
+        while cycle / frequency < stop:
+            rises.append(cycle)
+            cycle += ratios[1]
+        cycles = time * frequency
+        high = np.zeros(time.shape, dtype=bool)
+        for rise in rises:
+            high |= (cycles >= rise) & (cycles < rise + 4)
+        return {"time": time, "ring0": ring, "div_out": 0.7 * high}, np.array(starts), 0.0
+    return run
+
+
+def test_divider_count_with_a_late_start(monkeypatch):
+    bench = load_bench()
+    monkeypatch.setattr(bench.tuning, "run", divider_waves(10.6e9, 43, (16, 32)))
+    assert bench.divider_errors(None, "divider", 0, 1023, 10.6e9, 0.6) == [0, 0]
+
+
+def test_divider_count_errors_keep_their_sign(monkeypatch):
+    bench = load_bench()
+    monkeypatch.setattr(bench.tuning, "run", divider_waves(10.6e9, 30, (15, 33)))
+    assert bench.divider_errors(None, "divider", 0, 1023, 10.6e9, 0.6) == [-1, 1]
+
+
+def test_divider_step_capped_in_time(monkeypatch):
+    bench = load_bench()
+    fake = divider_waves(1.6e9, 30, (16, 32))
+    seen = []
+
+    def run(folder, name, segments, fastest, steps, **options):
+        seen.append(steps)
+        return fake(folder, name, segments, fastest, steps, **options)
+
+    monkeypatch.setattr(bench.tuning, "run", run)
+    bench.divider_errors(None, "divider", 15, 0, 1.6e9, 0.6)
+    bench.divider_errors(None, "divider", 15, 0, 1.6e9, 0.6, longest_step=2e-12)
+    bench.divider_errors(None, "divider", 15, 0, 1.6e9, 0.6, longest_step=1e-9)
+    assert seen == [bench.DIVIDER_STEPS, pytest.approx(312.5), bench.DIVIDER_STEPS]
+
+
+def test_divider_without_two_edges_fails(monkeypatch):
+    bench = load_bench()
+    monkeypatch.setattr(bench.tuning, "run", divider_waves(10.6e9, 95, (16, 32)))
+    with pytest.raises(MeasurementError):
+        bench.divider_errors(None, "divider", 0, 1023, 10.6e9, 0.6)
+
+
 # ROWS OF A POINT
 
 @pytest.mark.parametrize("folder, rows", [
