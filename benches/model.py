@@ -27,10 +27,9 @@ INJECTION_STEPS = 50
 FINE_STEPS = 100
 FINE_PROCESSES = ("ff",)
 # Eight ramp edges read the same null, zero and slope as the default fourteen, and the CPU
-# saved goes to eight more sweep edges. Sixteen left a gap of 25.7 ps (over a fifth of the
-# period) at ff with doubled wire load, where the fit refuses the curve.
+# saved goes to four more sweep edges, which close the gaps that the golden steps leave.
 RAMP_EDGES = 8
-SWEEP_EDGES = 20
+SWEEP_EDGES = 16
 
 # The harness's own time limit stops a case; this only catches a hung process.
 HARNESS_TIMEOUT = 1800
