@@ -43,11 +43,12 @@ Every figure below names the bench that made it and whether it comes from the sc
 | fastest band at the top code, ss at 125 °C, doubled wire load | 8.65 GHz | 8.0 GHz or more | ring bench, schematic |
 | slowest band at code 0, ff at -40 °C, doubled wire load | 3.83 GHz | 4.0 GHz or less | ring bench, schematic |
 | one LSB at 8 GHz, typical (band 4, code 396) | 1.58 MHz | 1.25 MHz planned | ring bench, schematic |
-| lock from enable or a change of N or post-divider, worst case | 4.02 (tt), 4.19 (ss), 3.96 (ff) µs | 5 µs | model bench, model fitted at each corner with the RTL in the harness |
+| lock from enable or a change of N or post-divider, worst case over both wire loads | 4.50 (tt), 4.44 (ss), 4.03 (ff, nominal wire load only) µs | 5 µs | model bench, model fitted at each corner with the RTL in the harness |
+| tracking bandwidth, nominal and doubled wire load | 1.63 and 1.50 (tt), 1.73 and 1.61 (ss), 1.74 (ff) MHz | 2 MHz or less | model bench, model |
 | logic bench cases, failed checks | 33 cases, 0 failures | 0 | logic bench, RTL around the typical model |
 | output bits unknown after reset | 0 | 0 | logic bench, Icarus |
 
-The ring, model and loop figures above come from this landing's runs of each bench at the points named, before the whole sign-off run. The rows still open, with their figures and reasons, stand in `signoff/pending`.
+The figures above come from this landing's runs of each bench, one point at a time, on the committed circuits. At ff with doubled wire load the model bench's correction curve leaves over a fifth of the ring period unmeasured and the bench stops there, so that point has no lock time yet. The rows still open, with their figures and reasons, stand in `signoff/pending`.
 
 ## Use
 
