@@ -33,11 +33,11 @@ Every figure below names the bench that made it and whether it comes from the sc
 
 | figure | value | limit | source |
 |---|---|---|---|
-| hold error over 16 cycles at balance, N = 32, divide by 1, typical | 0.821 ps | 1.0 ps or less | loop bench, schematic with the integrator in d_cosim |
+| hold error over 16 cycles at balance, N = 32, divide by 1, typical | 0.836 ps | 1.0 ps or less | loop bench, schematic with the integrator in d_cosim |
 | ring cycles over 16 reference cycles, less 16 N, typical | 0 | 0 | loop bench, schematic |
-| reference spur at balance, typical, flop offset untrimmed (not at ±3 sigma) | -45.4 dBc | -30 dBc at ±3 sigma | loop bench, schematic |
+| reference spur at balance, typical, flop offset untrimmed (not at ±3 sigma) | -45.5 dBc | -30 dBc at ±3 sigma | loop bench, schematic |
 | share of high flop samples in the hold window | 56.2 % (codes 397 and 398) | balanced: 6 to 10 of 16 | loop bench, schematic |
-| walk at balance and the pulse's own displacement, typical | 0.65 ps and 0.16 ps | walk 1.5 ps or less | loop bench, schematic |
+| walk at balance and the pulse's own displacement, typical | 0.64 ps and 0.16 ps | walk 1.5 ps or less | loop bench, schematic |
 | flop null against the injection's zero in steady lock, N = 32, width 3 | -0.66 (ff), +0.68 (tt), -0.47 (ss) ps | 1.5 ps budget | injection measurement, schematic |
 | injection slope early and late, N = 32, width 3 | 0.81 to 1.11 | 0.6 to 1.2 budget | injection measurement, schematic |
 | fastest band at the top code, ss at 125 °C, doubled wire load | 8.65 GHz | 8.0 GHz or more | ring bench, schematic |

@@ -71,12 +71,12 @@ The loop locks where ring1 falls through ring2. That crossing lies near a quarte
 | figure at typical, N = 32, width 11 | value |
 |---|---|
 | balance code | 397 (band 4) |
-| hold error over 16 cycles | 0.821 ps |
+| hold error over 16 cycles | 0.836 ps |
 | count error | 0 |
-| spur at 250 MHz | -45.4 dBc |
+| spur at 250 MHz | -45.5 dBc |
 | high samples in the hold window | 9 of 16 |
 | codes in the hold window | 397 and 398 |
-| walk (folded ramp of the output edges) | 0.65 ps a cycle |
+| walk (folded ramp of the output edges) | 0.64 ps a cycle |
 | the pulse's own displacement | 0.16 ps |
 
 On the first closed loop's circuits the same bench found balance at code 373 with hold 1.023 ps, a spur of -24.1 dBc and a walk of 7.83 ps, which agrees with the review of that landing.
