@@ -1,13 +1,12 @@
 import os
 import pathlib
-import resource
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from wenlix import core, measure, spice, tuning  # noqa: E402
+from wenlix import core, cpu, measure, spice, tuning  # noqa: E402
 
 CODES = (0, 512, 1023)
 DIVIDER_STEPS = 25        # a count, not a frequency: the same counts as 50 at ff and -40 C
@@ -15,11 +14,6 @@ DIVIDER_SETTLE = 0.3e-9
 START_PERIODS = 5.5       # N = 16 periods from the run's start
 CHANGE_PERIODS = 3.3      # N = 32 periods after the ratio change
 COLD_STEP = 2e-12         # longest slow divider step below 0 C
-
-
-def spent_minutes():
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(item.ru_utime + item.ru_stime for item in usage) / 60
 
 
 # ROWS OF THIS POINT
@@ -226,5 +220,5 @@ if __name__ == "__main__":
     try:
         status = main()
     finally:
-        print(f"cpu_minutes = {spent_minutes():.2f}", flush=True)
+        print(f"cpu_minutes = {cpu.spent_minutes():.2f}", flush=True)
     sys.exit(status)
