@@ -1,11 +1,16 @@
+import json
+import os
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-from wenlix import balance, core, cosim, cpu, measure, spice  # noqa: E402
+from wenlix import balance, core, cosim, cpu, fit, injection, measure, model, scenarios  # noqa: E402
+from wenlix import spice, tuning  # noqa: E402
 
 N = 32
 TARGET = N * core.FREF
@@ -15,6 +20,7 @@ SETTLE_CYCLES = 14
 INITIAL_ERROR = 20e-12
 SETTLED_PS = 1.0
 VDDR_SETTLED_MV = 1.0
+STEP_TAIL = 0.7e-9  # run on after the last edge, so its pulse's correction can be read
 
 # The widest pulse: at width 1 the output moved about 1.05 ps for each LSB, so a single
 # code step in the hold window missed the 1.0 ps limit.
@@ -38,6 +44,28 @@ SWEEP_RUNS = 4
 # CLOSED LOOP
 # The integrator is held through the first pulses, which capture the phase.
 CAPTURE_CYCLES = 4
+
+# OFFSET POINTS
+# The transistor run starts in lock at the settled state of the harness run, so one pulse
+# ahead of the hold window is enough. The reference steps follow the window.
+OFFSET_STEPS_PER_CYCLE = 100
+LEAD_CYCLES = 2
+STEP_PS = (10.0, -10.0)
+STEP_PULSES = 3
+START_RERUNS = 2
+TABLE_SPAN = 24  # codes either side of the calibrated code in the ring table
+MODEL_STEPS = 50
+# The kit's models stop with a time step too small in the pulse generator at 50 steps on the
+# fast corner, so the correction curve runs at 100 there, as in the model bench.
+FINE_STEPS = 100
+FINE_PROCESSES = ("ff",)
+RAMP_EDGES = 8
+SWEEP_EDGES = 16
+HARNESS = ROOT / "build" / "harness" / "wenlix_harness"
+SETTLE_SEED = 7
+SETTLE_RUN_CYCLES = 2048
+HARNESS_TIMEOUT = 600
+THREADS = {name: "1" for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS")}
 
 
 # READS
@@ -137,17 +165,23 @@ def closed(folder, band, code, strobe_delay, steps_per_cycle=STEPS_PER_CYCLE, na
     return waves, edges, cpu_pre + cost
 
 
-def figures(waves, edges):
-    """Figures of the closed loop over its last HOLD_CYCLES reference cycles."""
+def figures(waves, edges, window_end=None):
+    """Figures of the closed loop over the HOLD_CYCLES reference cycles ending at edge WINDOW_END.
+
+    The window ends at the last edge unless WINDOW_END is given.
+    """
     time_axis = waves["time"]
     half = spice.corner_params()["vdd"] / 2
     ref = measure.crossings(time_axis, waves["ref"], half, "rise")
     ref = ref[ref > core.PRESET_EDGE + 0.2e-9]
     if len(ref) != len(edges):
         raise measure.MeasurementError(f"{len(ref)} reference edges seen, {len(edges)} driven")
+    end = len(ref) - 1 if window_end is None else window_end
+    if not HOLD_CYCLES <= end < len(ref):
+        raise measure.MeasurementError(f"no {HOLD_CYCLES}-cycle window ends at edge {end}")
     out = measure.crossings(time_axis, waves["clk_out"], half, "rise")
-    start, stop = ref[-HOLD_CYCLES - 1], ref[-1]
-    window = ref[-HOLD_CYCLES - 1:-1]
+    start, stop = ref[end - HOLD_CYCLES], ref[end]
+    window = ref[end - HOLD_CYCLES:end]
 
     # Lock on the wanted crossing
     crossings = core.ring_crossings(waves)
@@ -155,7 +189,7 @@ def figures(waves, edges):
     lock = np.array([crossings[np.argmin(np.abs(crossings - strobe))] - strobe
                      for strobe in strobes])
     period = float(np.median(np.diff(crossings[(crossings > start) & (crossings < stop)])))
-    if np.any(np.abs(lock[-HOLD_CYCLES - 1:-1]) > period / 4):
+    if np.any(np.abs(lock[end - HOLD_CYCLES:end]) > period / 4):
         raise measure.MeasurementError("the loop does not hold the wanted crossing")
     ring_delay = lock + strobes - ref
 
@@ -173,15 +207,158 @@ def figures(waves, edges):
         "samples": samples,
         "sample_high_share": float(np.mean(samples)),
         "balanced": balance.signs_balanced(samples, LOCK_THRESHOLD),
-        "codes": codes[-HOLD_CYCLES:],
+        "codes": codes[end - HOLD_CYCLES:end],
         "codes_by_cycle": codes,
         "ring_delay_ps": ring_delay * 1e12,
-        "lock_offset_ps": float(np.mean(lock[-HOLD_CYCLES - 1:-1])) * 1e12,
-        "initial_error_ps": (ring_delay[0] - np.mean(ring_delay[-HOLD_CYCLES:])) * 1e12,
-        "settling_cycles": measure.settling_cycle(ring_delay, SETTLED_PS * 1e-12),
+        "lock_offset_ps": float(np.mean(lock[end - HOLD_CYCLES:end])) * 1e12,
+        "initial_error_ps": (ring_delay[0]
+                             - np.mean(ring_delay[end - HOLD_CYCLES + 1:end + 1])) * 1e12,
+        "settling_cycles": measure.settling_cycle(ring_delay[:end + 1], SETTLED_PS * 1e-12),
         "vddr_mv": final * 1e3,
         "vddr_settle_mv": abs(before - final) * 1e3,
+        "strobes": strobes,
+        "crossings": crossings,
+        "period": period,
     }
+
+
+# OFFSET POINTS: MODEL AT THE CORNER
+
+def full_table(table, calibration):
+    """A 16-band table from the measured band rows.
+
+    Bands not measured are the nearest measured row scaled by the calibration's mean band step,
+    so they rise with code as the plant requires. The settling run holds the band, so it never
+    visits them.
+    """
+    freqs = np.asarray(calibration["band_freqs"], dtype=float)
+    if freqs.size < 2 or np.any(freqs <= 0):
+        raise measure.MeasurementError("the calibration gives no band step")
+    step = float(np.exp(np.mean(np.diff(np.log(freqs)) / np.diff(calibration["bands"]))))
+    measured = {band: np.asarray(row, dtype=float)
+                for band, row in zip(table["bands"], table["band_hz"])}
+    rows = []
+    for band in range(model.BANDS):
+        nearest = min(measured, key=lambda known: abs(known - band))
+        rows.append(measured[nearest] * step ** (band - nearest))
+    return {"codes": list(table["codes"]), "band_hz": np.array(rows), "cpu": table["cpu"],
+            "measured_bands": sorted(measured)}
+
+
+def table_codes(code):
+    low = min(max(code - TABLE_SPAN, 1), 1022 - 2 * TABLE_SPAN)
+    return [0, low, low + 2 * TABLE_SPAN, 1023]
+
+
+def operating_code(table, band, target=TARGET):
+    row = np.asarray(table["band_hz"][band], dtype=float)
+    if not row[0] <= target <= row[-1]:
+        raise measure.MeasurementError(f"band {band} does not reach {target / 1e9:.3f} GHz")
+    return int(round(float(np.interp(target, row, table["codes"]))))
+
+
+def corner_model(folder, corner):
+    """Calibration, the ring table of the operating band, the correction curve and the fit."""
+    calibration = core.calibrate(folder, TARGET, MODEL_STEPS)
+    band = calibration["band"]
+    measured = tuning.ring_table(folder, codes=table_codes(calibration["code"]), bands=[band],
+                                 steps_per_cycle=MODEL_STEPS)
+    table = full_table(measured, calibration)
+    code = operating_code(table, band)
+    steps = FINE_STEPS if corner["process"] in FINE_PROCESSES else MODEL_STEPS
+    curve = injection.correction_curve(folder, band, code, width=WIDTH, ratio=N,
+                                       steps_per_cycle=steps, ramp_edges=RAMP_EDGES,
+                                       sweep_edges=SWEEP_EDGES)
+    source = (f"benches/loop.py at {corner['corner']}, wire load x{corner['wire_scale']:g}, "
+              f"flop offset {corner['offset_sigma']:+g} sigma planted, run in {folder}; band "
+              f"{band} measured at codes {', '.join(map(str, table['codes']))} and the other "
+              f"bands scaled by the band step; " + fit.NOISE_SOURCE)
+    params = fit.fit(table, curve, corner["corner"], source, fit.SAMPLER_SIGMA_PS,
+                     fit.RING_WALK_PS, width=WIDTH)
+    shift = fit.gain_shift_clamp(params)
+    params["preset"] = {"band": band, "code": code, "gain_shift": shift}
+    return calibration, table, curve, params
+
+
+def settle(folder, params):
+    """The settling run in the harness; its trace and the figures of its last cycles."""
+    params_path = folder / "plant.json"
+    params_path.write_text(json.dumps(params, indent=1, default=lambda value: value.tolist())
+                           + "\n")
+    trace = folder / "settle.csv"
+    trace.unlink(missing_ok=True)
+    command = [str(HARNESS), "--params", str(params_path), "--ratio", str(N), "--post", "1",
+               "--seed", str(SETTLE_SEED), "--case", "settle", "--cycles", str(SETTLE_RUN_CYCLES),
+               "--trace", str(trace)]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                                timeout=HARNESS_TIMEOUT, stdin=subprocess.DEVNULL,
+                                env={**os.environ, **THREADS})
+    except subprocess.TimeoutExpired as error:
+        raise measure.MeasurementError(f"the settling run hung past {HARNESS_TIMEOUT} s") from error
+    (folder / "settle.log").write_text(result.stdout + result.stderr)
+    failed = [line for line in result.stdout.splitlines()
+              if line.startswith("check ") and " FAIL" in line]
+    if result.returncode or failed or "failures = 0" not in result.stdout:
+        last = (failed or result.stderr.strip().splitlines() or ["no message"])[-1]
+        raise measure.MeasurementError(f"the settling run failed: {last}")
+
+    data = balance.read_trace(trace)
+    tail = scenarios.SETTLE_TAIL
+    drift = balance.code_drift(data["code"], tail)
+    if abs(drift) > scenarios.SETTLED_LSB:
+        raise measure.MeasurementError(f"the settling run's mean code moved {drift:+.3f} LSB "
+                                       f"over its last {tail} cycles")
+    last = slice(-tail, None)
+    if not np.all(data["inject_en"][last] == 1):
+        raise measure.MeasurementError("injection was off in the settling run's last cycles")
+    mean_code = float(np.mean(data["code"][last]))
+    return {"code": int(round(mean_code)), "mean_code": mean_code, "drift": drift,
+            "error_ps": float(np.mean(data["phase_error_ps"][last])),
+            "cycles": int(data["cycle"][-1]), "tail": tail}
+
+
+# OFFSET POINTS: TRANSISTOR CYCLES
+
+def stepped_edges(first):
+    """Reference edges: the lead, the hold window, then each step held for STEP_PULSES."""
+    window_end = LEAD_CYCLES + HOLD_CYCLES
+    edges = first + np.arange(window_end + 1 + len(STEP_PS) * STEP_PULSES) * core.TREF
+    starts = []
+    for index, step in enumerate(STEP_PS):
+        starts.append(window_end + 1 + index * STEP_PULSES)
+        edges[starts[-1]:] += step * 1e-12
+    return edges, window_end, starts
+
+
+def stepped(folder, band, code, strobe_delay, error, steps_per_cycle, gain_shift, vddr,
+            name="loop"):
+    """The transistor run from a settled state, with the reference steps after the window."""
+    logic = {"acquire_cycles": 0, "gain_shift": gain_shift, "vddr": vddr}
+    first, _, cpu_pre = core.first_edge(folder, band, code, strobe_delay, error,
+                                        steps_per_cycle, SAMPLE_RAISES_CODE, WIDTH, **logic)
+    edges, window_end, starts = stepped_edges(first)
+    stop = edges[-1] + STEP_TAIL
+    waves, cost = core.run_loop(folder, band, code, edges, stop, steps_per_cycle,
+                                SAMPLE_RAISES_CODE, name=name, width=WIDTH,
+                                enable_at=edges[1] - core.TREF / 2, **logic)
+    return waves, edges, window_end, starts, cpu_pre + cost
+
+
+def transistor_steps(result, window_end, starts, stop):
+    """Errors and per-pulse corrections at every strobe from the hold window on."""
+    strobes = result["strobes"]
+    first = window_end - HOLD_CYCLES
+    errors, corrections, _ = injection.held_points(result["crossings"], strobes[first:],
+                                                   result["period"], strobes[first - 1], stop)
+    errors, corrections = errors * 1e12, corrections * 1e12
+    held_error = float(np.mean(errors[:HOLD_CYCLES]))
+    held_correction = float(np.mean(corrections[:HOLD_CYCLES]))
+    rows = [balance.step_corrections(corrections, start - first, held_correction, STEP_PULSES)
+            for start in starts]
+    firsts = [errors[start - first] - held_error for start in starts]
+    return {"held_error_ps": held_error, "held_correction_ps": held_correction,
+            "corrections": np.array(rows), "first_errors": np.array(firsts)}
 
 
 def typical(folder, steps_per_cycle=STEPS_PER_CYCLE):
@@ -201,6 +378,96 @@ def closed_loop(folder, steps_per_cycle=STEPS_PER_CYCLE):
     return calibration, result, (cpu.spent_minutes() - began) * 60
 
 
+# OFFSET POINTS: RUN
+
+def flop_offset(folder, params):
+    """The flop's offset spread at the corner and the planted copy of the netlist."""
+    from wenlix import sampler
+
+    spread = sampler.sensitivity(folder)
+    offset_mv = params["offset_sigma"] * spread["sigma_mv"]
+    sampler.planted(folder, offset_mv)
+    return {"sigma_mv": spread["sigma_mv"], "offset_mv": offset_mv, "cpu": spread.get("cpu", 0.0)}
+
+
+def offset_point(params):
+    name = (f"loop_{params['corner']}_wire{params['wire_scale']:g}"
+            f"_offset{params['offset_sigma']:+g}")
+    folder = spice.run_folder(name)
+    steps = OFFSET_STEPS_PER_CYCLE
+    began = cpu.spent_minutes()
+    try:
+        flop = flop_offset(folder, params)
+        print(f"# run {name}, sampler: sense flop alone at the corner (schematic)")
+        print(f"sampler_sigma_mv = {flop['sigma_mv']:.4f}")
+        print(f"planted_offset_mv = {flop['offset_mv']:.4f}", flush=True)
+        spent = cpu.spent_minutes()
+        print(f"# {spent - began:.2f} CPU minutes for the flop's spread")
+
+        calibration, table, curve, plant = corner_model(folder, params)
+        band, preset = plant["preset"]["band"], plant["preset"]["code"]
+        shift = plant["preset"]["gain_shift"]
+        report_model(name, calibration, table, curve, plant)
+        settled = settle(folder, plant)
+        report_settle(name, settled)
+        print(f"# {cpu.spent_minutes() - spent:.2f} CPU minutes for the model at the corner")
+        spent = cpu.spent_minutes()
+
+        plant_model = model.Plant(plant, SETTLE_SEED)
+        frequencies = np.asarray(model.frequency_table(plant)[band])
+        period_ps = 1e12 / frequencies[settled["code"]]
+
+        def correction(error_ps):
+            return plant_model.correction_ps(error_ps, period_ps)
+
+        lsb_ps = core.TREF * float(np.gradient(frequencies)[settled["code"]]) \
+            / frequencies[settled["code"]] * 1e12
+        code = settled["code"]
+        vddr = curve["vddr_final_mv"] * 1e-3
+        strobe_delay = curve["strobe_delay_ps"] * 1e-12
+        starts_tried = []
+        while True:
+            starts_tried.append(code)
+            waves, edges, window_end, starts, _ = stepped(
+                folder, band, code, strobe_delay, settled["error_ps"] * 1e-12, steps, shift,
+                vddr, name=f"loop_{code}")
+            result = figures(waves, edges, window_end)
+            recovery = transistor_steps(result, window_end, starts, waves["time"][-1])
+            if result["balanced"] or len(starts_tried) > START_RERUNS:
+                break
+            move = balance.code_shift(correction, recovery["held_error_ps"], plant["null_ps"],
+                                      lsb_ps, result["samples"])
+            print(f"# start code {code}: {int(result['samples'].sum())} of {HOLD_CYCLES} "
+                  f"samples high, so the run is repeated from code {code + move}")
+            code += move
+        modelled = balance.model_recovery(correction, settled["error_ps"], STEP_PS, STEP_PULSES)
+        agreement = balance.step_agreement(recovery["corrections"], modelled)
+    except (measure.MeasurementError, spice.SimulationError, cosim.CompileError, fit.FitError,
+            model.ParameterError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
+    run = f"{name}/loop_{code}"
+    print(f"# run {run}: {len(edges)} reference cycles of the whole core at {steps} steps a "
+          f"ring cycle, integrator in d_cosim (schematic), {cpu.spent_minutes() - spent:.2f} "
+          "CPU minutes")
+    print(f"start_code = {code}")
+    print(f"start_reruns = {len(starts_tried) - 1}")
+    report_loop(result, folder)
+    report_steps(run, recovery, modelled, agreement)
+
+    failed = []
+    if result["vddr_settle_mv"] >= VDDR_SETTLED_MV:
+        failed.append(f"vddr was not within {VDDR_SETTLED_MV} mV of its final value before "
+                      "the first probed edge")
+    if not result["balanced"]:
+        failed.append("the flop's signs do not balance over the hold window from start codes "
+                      + ", ".join(map(str, starts_tried)))
+    for message in failed:
+        print(f"loop: {message}", file=sys.stderr)
+    return 1 if failed else 0
+
+
 # REPORT
 
 def report_search(calibration, found):
@@ -214,6 +481,46 @@ def report_search(calibration, found):
         print(f"# high samples by code, {name} sweep: " + " ".join(
             f"{code}:{highs}/{count}" for code, (highs, count) in sorted(found[name].items())))
     print(f"balance_code = {found['code']}", flush=True)
+
+
+def report_model(name, calibration, table, curve, plant):
+    print(f"# run {name}, model: band {plant['preset']['band']} measured at codes "
+          + ", ".join(map(str, table["codes"])) + f" ({table['cpu'] / 60:.2f} CPU minutes), the "
+          f"correction curve at code {curve['code']}, width {WIDTH}, N = {N}, "
+          f"{curve['steps_per_cycle']} steps a ring cycle ({curve['cpu'] / 60:.2f} CPU minutes), "
+          "fitted (schematic, planted flop)")
+    print(f"# vddr settled within {curve['vddr_settled_mv']:.3f} mV before the probed edges")
+    print(f"model_band = {plant['preset']['band']}")
+    print(f"model_code = {plant['preset']['code']}")
+    print(f"model_lsb_mhz = {calibration['lsb_hz'] / 1e6:.4f}")
+    print(f"model_null_ps = {plant['null_ps']:.3f}")
+    print(f"model_zero_ps = {curve['zero_ps']:.3f}")
+    print(f"model_beta = {fit.injection_slope(plant):.3f}")
+    print(f"model_gain_shift = {plant['preset']['gain_shift']}", flush=True)
+
+
+def report_settle(name, settled):
+    print(f"# run {name}/settle.csv: settling run in the harness, RTL around the model, "
+          f"{settled['cycles']} reference cycles")
+    print(f"settle_code = {settled['code']}")
+    print(f"settle_mean_code = {settled['mean_code']:.3f}")
+    print(f"settle_code_drift_lsb = {settled['drift']:.3f}")
+    print(f"settle_error_ps = {settled['error_ps']:.3f}", flush=True)
+
+
+def report_steps(run, recovery, modelled, agreement):
+    print(f"held_error_ps = {recovery['held_error_ps']:.3f}")
+    for step, first, row, model_row in zip(STEP_PS, recovery["first_errors"],
+                                           recovery["corrections"], modelled):
+        label = f"{step:+g} ps step"
+        print(f"# {label}: error at its first strobe {first:+.3f} ps from the held error")
+        print(f"# {label}: corrections per pulse (ps), transistors " + " ".join(
+            f"{value:+.3f}" for value in row) + ", model " + " ".join(
+            f"{value:+.3f}" for value in model_row))
+    print(f"# step_agree_pct from {run} against the model's recovery from the same steps: "
+          f"100 * rms(transistors - model) / rms(model) over the {STEP_PULSES} pulses after "
+          "each step, each pulse's correction taken beyond the held one")
+    print(f"step_agree_pct = {agreement:.2f}")
 
 
 def report_loop(result, folder):
@@ -241,13 +548,7 @@ def report_loop(result, folder):
     print(f"dac_codes_visited = {len(set(result['codes'].tolist()))}")
 
 
-def main():
-    cpu.report_at_exit()
-    params = spice.corner_params()
-    if params["offset_sigma"] != 0:
-        print(f"loop: offset_sigma = {params['offset_sigma']:g} needs the sampler's measured "
-              "offset spread, and the sampler bench is not built yet", file=sys.stderr)
-        return 1
+def typical_point(params):
     folder = spice.run_folder("loop_" + params["corner"])
     try:
         calibration = core.calibrate(folder, TARGET, STEPS_PER_CYCLE)
@@ -272,6 +573,14 @@ def main():
     for message in failed:
         print(f"loop: {message}", file=sys.stderr)
     return 1 if failed else 0
+
+
+def main():
+    cpu.report_at_exit()
+    params = spice.corner_params()
+    if params["offset_sigma"] == 0:
+        return typical_point(params)
+    return offset_point(params)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,6 @@
+import math
+import pathlib
+
 import numpy as np
 
 from wenlix.measure import MeasurementError
@@ -147,3 +150,129 @@ def ramp(reference_edges, output_edges, ratio, start, stop):
     slope, offset = np.polyfit(index[1:-1], turned[1:-1], 1)
     displacement = float(np.max(np.abs(turned - (offset + slope * index))))
     return {"walk": float(slope * ratio), "displacement": displacement, "folded": folded}
+
+
+# SETTLING RUN
+
+def code_drift(codes, tail=256):
+    """Mean code over the second half of the last TAIL cycles less that over the first half.
+
+    The settling run in the harness is settled only if this stays within a fraction of an LSB.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or not np.all(np.isfinite(codes)):
+        raise MeasurementError("codes must be a 1-D array of finite numbers")
+    if tail < 4 or tail % 2 or codes.size < tail:
+        raise MeasurementError(f"need {tail} codes for the settling check, found {codes.size}")
+    last = codes[-tail:]
+    return float(last[tail // 2:].mean() - last[:tail // 2].mean())
+
+
+def read_trace(path):
+    """Cycle, code and phase error (ps) columns of a harness trace."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from error
+    if not lines:
+        raise MeasurementError(f"{path}: empty trace")
+    names = lines[0].split(",")
+    wanted = ("cycle", "code", "phase_error_ps", "inject_en")
+    if any(name not in names for name in wanted):
+        raise MeasurementError(f"{path}: the header does not name " + ", ".join(wanted))
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}: line {number} has {len(fields)} fields")
+        try:
+            rows.append([float(fields[names.index(name)]) for name in wanted])
+        except ValueError as error:
+            raise MeasurementError(f"{path}: line {number}: {error}") from error
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two cycles")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: cycles must rise and every value be finite")
+    return {name: data[:, index] for index, name in enumerate(wanted)}
+
+
+# STEP RECOVERY
+# A reference step of S moves the error at the next strobe by -S (a later reference finds the
+# ring early). Each later pulse then corrects by c(e) - c(e0) beyond the correction that holds
+# the walk at the settled error e0.
+
+def model_recovery(correction, settled_ps, steps_ps, pulses):
+    """Per-pulse corrections (ps) of the model after each reference step in STEPS_PS.
+
+    CORRECTION(e) is the model's c(e) in ps and SETTLED_PS its settled error. PULSES follow
+    each step, and the next step starts from where they left the error. Returns one row a step.
+    """
+    if pulses < 1 or not len(steps_ps) or not math.isfinite(settled_ps):
+        raise MeasurementError("a recovery needs a finite settled error, a step and a pulse")
+    held = correction(settled_ps)
+    error = settled_ps
+    rows = []
+    for step in steps_ps:
+        if not math.isfinite(step):
+            raise MeasurementError(f"step {step} is not finite")
+        error -= step
+        row = []
+        for _ in range(pulses):
+            extra = correction(error) - held
+            row.append(extra)
+            error += extra
+        rows.append(row)
+    return np.array(rows)
+
+
+def step_corrections(corrections, first, settled, pulses):
+    """The transistor's per-pulse corrections from pulse FIRST on, less the settled correction."""
+    corrections = np.asarray(corrections, dtype=float)
+    if corrections.ndim != 1 or not np.all(np.isfinite(corrections)):
+        raise MeasurementError("corrections must be a 1-D array of finite values")
+    if first < 0 or first + pulses > corrections.size:
+        raise MeasurementError(f"pulses {first} to {first + pulses - 1} are not in the run")
+    return corrections[first:first + pulses] - settled
+
+
+def step_agreement(transistor, model):
+    """Disagreement of two sets of per-pulse corrections, percent of the model's rms.
+
+    100 * rms(transistor - model) / rms(model) over every pulse of every step, taken pulse by
+    pulse, so a correction of twice the size reads 100 % and one of the wrong sign 200 %.
+    """
+    transistor = np.concatenate([np.ravel(np.asarray(values, dtype=float))
+                                 for values in transistor])
+    model = np.concatenate([np.ravel(np.asarray(values, dtype=float)) for values in model])
+    if transistor.size == 0 or transistor.shape != model.shape:
+        raise MeasurementError("transistor and model corrections must pair up pulse by pulse")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise MeasurementError("corrections must be finite")
+    scale = math.sqrt(float(np.mean(model ** 2)))
+    if scale == 0:
+        raise MeasurementError("the model corrects nothing after the steps")
+    return 100 * math.sqrt(float(np.mean((transistor - model) ** 2))) / scale
+
+
+# START CODE
+
+def code_shift(correction, settled_ps, null_ps, ps_per_lsb, samples):
+    """Codes to move the start by when the flop's signs over the hold window do not balance.
+
+    At the held error e0 the pulse cancels a walk of -c(e0), and at the flop's null it would
+    cancel -c(null), so the code moves by (c(null) - c(e0)) / ps_per_lsb, rounded and at least
+    one code the way the signs ask (more highs raise the code).
+    """
+    samples = np.asarray(samples)
+    if samples.ndim != 1 or samples.size == 0 or not np.all(np.isin(samples, (0, 1))):
+        raise MeasurementError("samples must be a non-empty 1-D array of 0 and 1")
+    if not ps_per_lsb > 0:
+        raise MeasurementError(f"walk a code of {ps_per_lsb} ps is not positive")
+    highs = int(samples.sum())
+    lows = samples.size - highs
+    if highs == lows:
+        return 0
+    direction = 1 if highs > lows else -1
+    shift = int(round((correction(null_ps) - correction(settled_ps)) / ps_per_lsb))
+    return direction * max(1, direction * shift)

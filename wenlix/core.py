@@ -239,7 +239,7 @@ PRE_RUN = 1.8e-9
 SAMPLE_READ = 0.4e-9
 
 
-def loop_body(band, timed_edges, ratio=32, width=1, enable_at=None):
+def loop_body(band, timed_edges, ratio=32, width=1, enable_at=None, vddr=None):
     rises = [PRESET_EDGE] + list(timed_edges)
     if enable_at is None:
         enable = static("enable", 1)
@@ -253,7 +253,8 @@ def loop_body(band, timed_edges, ratio=32, width=1, enable_at=None):
             cosim.netlist(),
             "Bcode code 0 V = (" + " + ".join(f"v({node})" for node in THERM) + ")/{vdd}*64"
             + "".join(f" + v(bin{index})/{{vdd}}*{1 << index}" for index in range(6)),
-            ".ic v(xcore.ring0)=0 v(xcore.ring1)={vdd}"]
+            ".ic v(xcore.ring0)=0 v(xcore.ring1)={vdd}"
+            + ("" if vddr is None else f" v(xcore.vddr)={vddr:.6f}")]
     return "\n".join(body)
 
 
@@ -262,11 +263,11 @@ LOOP_VECTORS = ["v(ref)", "v(xcore.ring1)", "v(xcore.ring2)", "v(xcore.strobe)",
 
 
 def run_loop(folder, band, code, timed_edges, stop, steps_per_cycle, sample_raises_code,
-             name="loop", gain_shift=0, width=1, acquire_cycles=8, enable_at=None):
+             name="loop", gain_shift=0, width=1, acquire_cycles=8, enable_at=None, vddr=None):
     cosim.compile(folder, preset_code=code, gain_shift=gain_shift,
                   sample_raises_code=sample_raises_code, acquire_cycles=acquire_cycles)
-    text = deck(name, loop_body(band, timed_edges, width=width, enable_at=enable_at), stop,
-                LOOP_VECTORS, steps_per_cycle)
+    text = deck(name, loop_body(band, timed_edges, width=width, enable_at=enable_at, vddr=vddr),
+                stop, LOOP_VECTORS, steps_per_cycle)
     log, cpu = spice.run(text, folder, name, timeout=3 * 3600)
     cosim.check_log(log)
     return measure.read_waves(folder / "out.txt"), cpu

@@ -11,12 +11,18 @@ POST_CODES = {1: 0, 2: 1, 4: 2}
 RING_WALK_PS = 1.5  # the walk at which the beat check once rejected good codes
 OUTPUT_LAG = 2  # cycles from locked to out_enable, both registered
 BEAT_CODE_CYCLES = 3  # the beat search sets its first code within these, ahead of its settling
+CROSSING_WAIT = 1024  # cycles for the wanted crossing with the DAC held
+SETTLE_TAIL = 256  # cycles over which a settled code must not move
+SETTLED_LSB = 0.5
 
 # REGISTERS
 CONTROL, RATIO, BAND_OVERRIDE, DAC_OVERRIDE, TRACK, STATUS, BAND, DAC, COUNT = range(9)
 ENABLE = 1
 RESTART = 2
 HOLD_TRACKING = 16
+BAND_HELD = 4
+DAC_HELD = 8
+LOCK_THRESHOLD = 32  # TRACK at reset
 CAUSES = {0: "none", 1: "range", 2: "timeout", 3: "reference"}
 
 # STATUS.state values of the start-up sequencer
@@ -685,6 +691,47 @@ class FalseLock(Case):
                        f"{(false_locks[0][0] - start) * 1e6:.2f} us after the move")
 
 
+# SETTLING RUN
+
+class Settle(Case):
+    """The loop from the band and code in the plant's "preset", tracking until settled.
+
+    Injection starts from the crossing wait with the DAC held at the preset, so the first pulse
+    meets the ring with a phase error. The override is then released and the integrator tracks
+    from the preset. The code must not move over the last SETTLE_TAIL cycles.
+    """
+
+    capture_cycles = 8
+    default_cycles = 2048
+
+    def body(self):
+        from wenlix import balance
+
+        bench = self.bench
+        preset = self.params.get("preset")
+        if not isinstance(preset, dict) or not {"band", "code"} <= set(preset):
+            raise ValueError("the settling run needs a preset band and code in the plant")
+        cycles = self.cycles or self.default_cycles
+        bench.write(BAND_OVERRIDE, int(preset["band"]))
+        bench.write(DAC_OVERRIDE, int(preset["code"]))
+        bench.write(TRACK, int(preset.get("gain_shift", 0)) | LOCK_THRESHOLD << 4)
+        bench.write(RATIO, ratio_word(self.ratio, self.post, self.params["width"]))
+        bench.write(CONTROL, ENABLE | BAND_HELD | DAC_HELD)
+        if self.wait(lambda: bench.inject_en, CROSSING_WAIT) is None:
+            self.check("injection_started", False, f"no injection within {CROSSING_WAIT} cycles")
+            return
+        bench.step(self.capture_cycles)
+        bench.write(CONTROL, ENABLE | BAND_HELD)
+        codes = []
+        bench.add_watch(lambda: codes.append(bench.code))
+        bench.step(max(cycles - bench.cycle, SETTLE_TAIL))
+        drift = balance.code_drift(codes, SETTLE_TAIL)
+        self.check("code_settled", abs(drift) <= SETTLED_LSB,
+                   f"mean code moved {drift:+.3f} LSB over the last {SETTLE_TAIL} cycles, "
+                   f"{SETTLED_LSB} allowed")
+        self.check("band_held", bench.band == int(preset["band"]), f"band {bench.band}")
+
+
 # CASE TABLE
 
 def _beat_cases():
@@ -710,6 +757,7 @@ CASES = {
     "half_harmonic": lambda *args: FalseLock(0.5, 0.0, *args),
     "rail_guard_8005": lambda *args: RailGuard(8.005e9, *args),
     "rail_guard_7960": lambda *args: RailGuard(7.96e9, *args),
+    "settle": Settle,
     **_beat_cases(),
 }
 

@@ -1,0 +1,250 @@
+import json
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from wenlix import balance, scenarios, spice
+from wenlix.measure import MeasurementError
+
+ROOT = spice.ROOT
+HARNESS = ROOT / "build" / "harness" / "wenlix_harness"
+PLANT = ROOT / "tests" / "cases" / "plant_typical.json"
+
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+
+
+def linear(beta, zero=0.0):
+    return lambda error: -beta * (error - zero)
+
+
+# STEP RECOVERY
+
+def test_model_recovery_known_answer():
+    rows = balance.model_recovery(linear(0.5, 3.0), 3.0, [10.0, -10.0], 3)
+    # +10 ps: the error drops to -10 and each pulse takes back half of what is left.
+    np.testing.assert_allclose(rows[0], [5.0, 2.5, 1.25])
+    # -10 ps from the 1.25 ps still left of the first step
+    np.testing.assert_allclose(rows[1], [-4.375, -2.1875, -1.09375])
+
+
+def test_model_recovery_holds_the_settled_correction():
+    # A curve offset by the held correction gives the same extra corrections.
+    held = balance.model_recovery(lambda error: -0.8 * error - 4.0, 0.0, [10.0], 2)
+    plain = balance.model_recovery(linear(0.8), 0.0, [10.0], 2)
+    np.testing.assert_allclose(held, plain)
+
+
+@pytest.mark.parametrize("settled, steps, pulses", [
+    (float("nan"), [10.0], 3), (0.0, [], 3), (0.0, [10.0], 0), (0.0, [float("inf")], 2)])
+def test_model_recovery_rejects_bad_input(settled, steps, pulses):
+    with pytest.raises(MeasurementError):
+        balance.model_recovery(linear(0.5), settled, steps, pulses)
+
+
+def test_step_corrections_less_the_held_one():
+    corrections = [-1.0, -1.0, 7.0, 1.0, -1.0]
+    np.testing.assert_allclose(balance.step_corrections(corrections, 2, -1.0, 3), [8, 2, 0])
+
+
+@pytest.mark.parametrize("first, pulses", [(4, 3), (-1, 2)])
+def test_step_corrections_outside_the_run(first, pulses):
+    with pytest.raises(MeasurementError):
+        balance.step_corrections([0.0] * 5, first, 0.0, pulses)
+
+
+def test_step_agreement_exact():
+    model = [[8.0, 1.6, 0.3], [-8.0, -1.6, -0.3]]
+    assert balance.step_agreement(model, model) == pytest.approx(0.0)
+
+
+def test_step_agreement_catches_twice_the_correction():
+    model = np.array([[8.0, 1.6, 0.3], [-8.0, -1.6, -0.3]])
+    assert balance.step_agreement(2 * model, model) == pytest.approx(100.0)
+    assert balance.step_agreement(model, 2 * model) == pytest.approx(50.0)
+
+
+def test_step_agreement_catches_a_swapped_sign():
+    model = np.array([[8.0, 1.6, 0.3], [-8.0, -1.6, -0.3]])
+    assert balance.step_agreement(-model, model) == pytest.approx(200.0)
+
+
+def test_step_agreement_small_error():
+    model = np.array([[10.0, 0.0], [-10.0, 0.0]])
+    transistor = np.array([[9.0, 0.0], [-10.0, 1.0]])
+    # rms difference sqrt(2 / 4), rms model sqrt(200 / 4)
+    assert balance.step_agreement(transistor, model) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("transistor, model", [
+    ([[1.0, 2.0]], [[1.0]]), ([[]], [[]]), ([[1.0, np.nan]], [[1.0, 2.0]]),
+    ([[1.0, 2.0]], [[0.0, 0.0]])])
+def test_step_agreement_rejects_garbled_input(transistor, model):
+    with pytest.raises(MeasurementError):
+        balance.step_agreement(transistor, model)
+
+
+# SETTLING CHECK
+
+def test_code_drift_of_a_settled_code():
+    codes = [380] * 500 + [397, 398] * 128
+    assert balance.code_drift(codes) == pytest.approx(0.0)
+
+
+def test_code_drift_of_a_moving_code():
+    # One LSB up half way through the last 256 cycles
+    codes = [397] * 400 + [398] * 128
+    assert balance.code_drift(codes) == pytest.approx(1.0)
+    assert abs(balance.code_drift(codes)) > scenarios.SETTLED_LSB
+    assert balance.code_drift([398] * 400 + [397] * 128) == pytest.approx(-1.0)
+
+
+def test_code_drift_reads_only_the_tail():
+    codes = list(range(300, 600)) + [450] * 256
+    assert balance.code_drift(codes) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("codes, tail", [([1.0] * 100, 256), ([1.0] * 300, 255),
+                                         ([[1.0] * 300], 256), ([np.nan] * 300, 256)])
+def test_code_drift_rejects_short_or_garbled(codes, tail):
+    with pytest.raises(MeasurementError):
+        balance.code_drift(codes, tail)
+
+
+def write_trace(path, rows, header="cycle,time_us,band,code,phase_error_ps,inject_en,locked,"
+                                   "state,out_enable,fault"):
+    path.write_text(header + "\n" + "".join(row + "\n" for row in rows))
+    return path
+
+
+def test_read_trace(tmp_path):
+    path = write_trace(tmp_path / "trace.csv", ["1,0.004,4,397,1.5,1,0,6,0,0",
+                                                "2,0.008,4,398,-0.5,1,0,6,0,0"])
+    data = balance.read_trace(path)
+    np.testing.assert_allclose(data["code"], [397, 398])
+    np.testing.assert_allclose(data["phase_error_ps"], [1.5, -0.5])
+
+
+@pytest.mark.parametrize("rows, header", [
+    (["1,0.004,4,397,1.5,1,0,6,0,0", "2,0.008,4,398"], None),
+    (["1,0.004,4,397,x,1,0,6,0,0", "2,0.008,4,398,1,1,0,6,0,0"], None),
+    (["2,0.004,4,397,1,1,0,6,0,0", "1,0.008,4,398,1,1,0,6,0,0"], None),
+    (["1,0.004,4,397,1,1,0,6,0,0"], None),
+    (["1,0.004,4,397,1,1", "2,0.008,4,398,1,1"], "cycle,time_us,band,code,error,inject_en"),
+])
+def test_read_trace_rejects_garbled(tmp_path, rows, header):
+    path = write_trace(tmp_path / "trace.csv", rows, *([header] if header else []))
+    with pytest.raises(MeasurementError):
+        balance.read_trace(path)
+
+
+def test_read_trace_missing(tmp_path):
+    with pytest.raises(MeasurementError):
+        balance.read_trace(tmp_path / "none.csv")
+
+
+# START CODE
+
+def test_code_shift_follows_the_signs():
+    curve = linear(1.0)
+    # Held 2 ps late of a null at 0 with 0.8 ps of walk a code: up by 2.5, rounded to 2
+    assert balance.code_shift(curve, 2.0, 0.0, 0.8, [1] * 14 + [0] * 2) == 2
+    # Held early: down
+    assert balance.code_shift(curve, -2.0, 0.0, 0.8, [0] * 14 + [1] * 2) == -2
+
+
+def test_code_shift_moves_at_least_one_code_the_way_the_signs_ask():
+    curve = linear(1.0)
+    assert balance.code_shift(curve, 0.1, 0.0, 0.8, [1] * 12 + [0] * 4) == 1
+    assert balance.code_shift(curve, 0.1, 0.0, 0.8, [0] * 12 + [1] * 4) == -1
+    assert balance.code_shift(curve, 3.0, 0.0, 0.8, [1, 0] * 8) == 0
+
+
+@pytest.mark.parametrize("samples, lsb", [([], 0.8), ([1, 2], 0.8), ([1, 0], 0.0)])
+def test_code_shift_rejects_bad_input(samples, lsb):
+    with pytest.raises(MeasurementError):
+        balance.code_shift(linear(1.0), 1.0, 0.0, lsb, samples)
+
+
+# REFERENCE EDGES
+
+def test_stepped_edges():
+    edges, window_end, starts = loop.stepped_edges(1e-9)
+    period = np.diff(edges)
+    assert window_end == loop.LEAD_CYCLES + loop.HOLD_CYCLES
+    assert starts == [window_end + 1, window_end + 1 + loop.STEP_PULSES]
+    assert len(edges) == starts[-1] + loop.STEP_PULSES
+    # Whole reference periods up to the window's end and between the steps
+    np.testing.assert_allclose(period[:window_end], 4e-9, rtol=0, atol=1e-18)
+    # The +10 ps step lengthens one cycle, the -10 ps step shortens one
+    assert period[starts[0] - 1] == pytest.approx(4.01e-9, abs=1e-18)
+    assert period[starts[1] - 1] == pytest.approx(3.99e-9, abs=1e-18)
+    np.testing.assert_allclose(np.delete(period, [starts[0] - 1, starts[1] - 1]), 4e-9,
+                               rtol=0, atol=1e-18)
+
+
+def test_full_table_scales_the_other_bands():
+    table = {"codes": [0, 400, 448, 1023], "bands": [4],
+             "band_hz": np.array([[7.0e9, 7.9e9, 8.1e9, 9.0e9]]), "cpu": 1.0}
+    calibration = {"bands": [3, 4, 5], "band_freqs": [9.0e9, 8.0e9, 8.0e9 / 1.125]}
+    full = loop.full_table(table, calibration)
+    assert full["band_hz"].shape == (16, 4)
+    np.testing.assert_allclose(full["band_hz"][4], table["band_hz"][0])
+    # The band step is 1/1.125, so band 6 is two steps slower and band 2 two faster
+    np.testing.assert_allclose(full["band_hz"][6], table["band_hz"][0] / 1.125 ** 2)
+    np.testing.assert_allclose(full["band_hz"][2], table["band_hz"][0] * 1.125 ** 2)
+
+
+def test_table_codes_bracket_the_calibrated_code():
+    assert loop.table_codes(400) == [0, 376, 424, 1023]
+    assert loop.table_codes(5) == [0, 1, 49, 1023]
+    assert loop.table_codes(1020) == [0, 974, 1022, 1023]
+
+
+# SETTLING CASE IN THE HARNESS
+
+@pytest.fixture(scope="module")
+def harness():
+    result = subprocess.run(["make", "--no-print-directory", "harness"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return HARNESS
+
+
+def run_settle(harness, params, folder, cycles=2048):
+    path = folder / "plant.json"
+    path.write_text(json.dumps(params))
+    environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    return subprocess.run([str(harness), "--params", str(path), "--ratio", "32", "--seed", "7",
+                           "--case", "settle", "--cycles", str(cycles),
+                           "--trace", str(folder / "settle.csv")],
+                          cwd=ROOT, capture_output=True, text=True, env=environment, timeout=600)
+
+
+def test_settle_case_settles(harness, tmp_path):
+    params = json.loads(PLANT.read_text())
+    params["preset"] = {"band": 2, "code": 341, "gain_shift": 0}
+    result = run_settle(harness, params, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "check code_settled pass" in result.stdout
+    assert "failures = 0" in result.stdout
+    data = balance.read_trace(tmp_path / "settle.csv")
+    assert np.all(data["inject_en"][-256:] == 1)
+    # The preset is 6 codes above where the typical plant settles at N = 32.
+    assert abs(np.mean(data["code"][-256:]) - 335) < 4
+
+
+def test_settle_case_too_short_to_settle(harness, tmp_path):
+    params = json.loads(PLANT.read_text())
+    # 20 codes off, so the integrator still slews through the last 256 cycles
+    params["preset"] = {"band": 2, "code": 355, "gain_shift": 0}
+    result = run_settle(harness, params, tmp_path, cycles=300)
+    assert "check code_settled FAIL" in result.stdout
+
+
+def test_settle_case_needs_a_preset(harness, tmp_path):
+    result = run_settle(harness, json.loads(PLANT.read_text()), tmp_path)
+    assert result.returncode != 0
