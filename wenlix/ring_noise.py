@@ -1,0 +1,323 @@
+import re
+import resource
+
+import numpy as np
+from scipy import optimize
+
+from wenlix import injection, measure, spice, tuning
+
+# IMPULSE SENSITIVITY
+# Each kick puts KICK_CHARGE into ring1 through a 2 ps triangle. About 2% of the node's swing
+# charge keeps the response linear and still moves the edges by tenths of a picosecond,
+# well above the solver's crossing noise.
+KICKS = 30
+KICK_CHARGE = 0.5e-15
+KICK_WIDTH = 2e-12
+KICK_SPACING = 4        # ring periods from one kick to the next
+FIT_PERIODS = 2.5       # crossings this far before a kick set the undisturbed line
+RECOVERY_PERIODS = 1.2  # crossings this soon after a kick still carry its amplitude disturbance
+SETTLE = 2.5e-9
+STEPS_PER_CYCLE = 100
+SETTLED_MV = 1.0
+
+# DEVICE NOISE
+INSTANTS = 32
+NOISE_START_HZ = 1e4
+NOISE_STOP_HZ = 1e10
+NOISE_POINTS_PER_DECADE = 2
+GRID = 1024
+
+# The three stages and their loads are equal, so ring1's kicks and its driving stage stand
+# for every node, and the sums are tripled.
+NODES = 3
+STAGE_DEVICES = ("Np0", "Nn0")  # the stage that drives ring1 from ring0
+KICKED_NODE = "ring1"
+
+VECTORS = ["v(ring0)", "v(ring1)", "v(ring2)", "v(vddr)"]
+
+
+class NoiseError(RuntimeError):
+    pass
+
+
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# KICKED TRANSIENT
+
+def kick_times(start, period, count=KICKS, spacing=KICK_SPACING):
+    """Kick centres that step through the cycle by one COUNT-th of a period each time."""
+    return start + np.arange(count) * (spacing + 1 / count) * period
+
+
+def kick_source(times, charge=KICK_CHARGE, width=KICK_WIDTH):
+    peak = 2 * charge / width
+    points = [(0.0, 0.0)]
+    for centre in times:
+        points += [(centre - width / 2, 0.0), (centre, peak), (centre + width / 2, 0.0)]
+    text = " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
+    return f"Ikick 0 {KICKED_NODE} PWL({text})"
+
+
+def kick_deck(band, code, times, stop, period):
+    segment = {"band": band, "code": code}
+    tmax = period / STEPS_PER_CYCLE
+    text = tuning.deck(f"ring impulse sensitivity, band {band}, code {code}", [segment], [0.0],
+                       stop, tmax, VECTORS)
+    marker = ".options method=trap"
+    if marker not in text:
+        raise NoiseError("the ring deck has no options line to place the kicks before")
+    return text.replace(marker, kick_source(times) + "\n" + marker, 1)
+
+
+def edge_sequences(waves):
+    """Crossing times of every ring node at half of vddr, rising and falling, and the lock crossing."""
+    time = waves["time"]
+    level = float(np.mean(waves["vddr"])) / 2
+    sequences = [measure.crossings(time, waves[node], level, edge)
+                 for node in ("ring0", "ring1", "ring2") for edge in ("rise", "fall")]
+    sequences.append(lock_crossings(waves))
+    return sequences
+
+
+def lock_crossings(waves):
+    return measure.crossings(waves["time"], waves["ring1"] - waves["ring2"], 0.0, "fall")
+
+
+def kick_shift(sequences, centre, next_centre, period):
+    """Delay (s) of the ring's edges after the kick at CENTRE against the line before it.
+
+    Every sequence keeps its own offset and all share one period, fitted with an offset step
+    at the kick.
+    """
+    rows, times = [], []
+    count = len(sequences)
+    for index, crossings in enumerate(sequences):
+        before = crossings[(crossings > centre - FIT_PERIODS * period)
+                           & (crossings < centre - KICK_WIDTH)]
+        after = crossings[(crossings > centre + RECOVERY_PERIODS * period)
+                          & (crossings < next_centre - KICK_WIDTH)]
+        if before.size < 2 or after.size < 1:
+            continue
+        for value, late in [(value, 0.0) for value in before] + [(value, 1.0) for value in after]:
+            row = np.zeros(count + 2)
+            row[index] = 1.0
+            row[count] = round((value - centre) / period)
+            row[count + 1] = late
+            rows.append(row)
+            times.append(value - centre)
+    if len(rows) < 12:
+        raise NoiseError(f"too few ring edges around the kick at {centre * 1e9:.3f} ns")
+    matrix = np.array(rows)
+    used = np.flatnonzero(np.any(matrix[:, :count] != 0, axis=0))
+    matrix = matrix[:, list(used) + [count, count + 1]]
+    solution, *_ = np.linalg.lstsq(matrix, np.array(times), rcond=None)
+    return float(solution[-1])
+
+
+def kick_phase(lock, centre, period):
+    """Kick centre after the last lock crossing before it, as a share of time in [0, period)."""
+    earlier = lock[lock < centre - KICK_WIDTH]
+    if earlier.size == 0:
+        raise NoiseError("no lock crossing before a kick")
+    return float((centre - earlier[-1]) % period)
+
+
+def impulse_sensitivity(waves, times, period, charge=KICK_CHARGE):
+    """Phases (s after the lock crossing) and sensitivities h (s of delay a coulomb), sorted."""
+    sequences = edge_sequences(waves)
+    lock = sequences[-1]
+    ends = list(times[1:]) + [waves["time"][-1]]
+    phases, shifts = [], []
+    for centre, next_centre in zip(times, ends):
+        phases.append(kick_phase(lock, centre, period))
+        shifts.append(kick_shift(sequences, centre, next_centre, period))
+    order = np.argsort(phases)
+    return np.array(phases)[order], np.array(shifts)[order] / charge
+
+
+def settled_ring(waves, first_kick):
+    """Period of the lock crossing and vddr's distance (mV) from its final value before the kicks."""
+    lock = lock_crossings(waves)
+    lock = lock[lock < first_kick - KICK_WIDTH]
+    if lock.size < 6:
+        raise NoiseError("the ring is not running before the first kick")
+    period = float(np.mean(np.diff(lock[-5:])))
+    distance, final = injection.vddr_settling(waves["time"], waves["vddr"], period,
+                                              first_kick - KICK_WIDTH)
+    return period, distance, final
+
+
+# DEVICE NOISE AT THE BIAS POINTS OF ONE CYCLE
+
+def stage_devices(netlist):
+    """Model, length and fins of ring1's driving devices, read from the ring's subcircuit."""
+    body = re.search(r"^\.subckt ring_oscillator .*?^\.ends", netlist, re.MULTILINE | re.DOTALL)
+    if not body:
+        raise NoiseError("the netlist has no ring_oscillator subcircuit")
+    devices = {}
+    for name in STAGE_DEVICES:
+        match = re.search(rf"^{name}\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$",
+                          body.group(0), re.MULTILINE)
+        if not match:
+            raise NoiseError(f"ring_oscillator has no device {name}")
+        drain, gate, source, _, model, rest = match.groups()
+        if (drain, gate) != ("ring1", "ring0") or source not in ("vddr", "vss"):
+            raise NoiseError(f"{name} does not drive ring1 from ring0")
+        length = re.search(r"\bl=(\S+)", rest)
+        fins = re.search(r"\bnfin=(\S+)", rest)
+        if not length or not fins:
+            raise NoiseError(f"{name} has no length or fin count")
+        devices[name] = {"model": model, "l": length.group(1), "nfin": fins.group(1),
+                         "pmos": source == "vddr"}
+    return devices
+
+
+def bias_points(waves, start, period, count=INSTANTS):
+    """ring0, ring1 and vddr at COUNT instants of the cycle that starts at lock crossing START."""
+    time = waves["time"]
+    instants = np.arange(count) * period / count
+    return {"phase": instants,
+            "ring0": np.interp(start + instants, time, waves["ring0"]),
+            "ring1": np.interp(start + instants, time, waves["ring1"]),
+            "vddr": np.interp(start + instants, time, waves["vddr"])}
+
+
+def noise_deck(devices, bias):
+    """One biased copy of each stage device at each instant, its drain current read by a CCVS."""
+    lines = ["* ring stage device noise at the bias points of one cycle", spice.header()]
+    analyses = []
+    for index in range(len(bias["phase"])):
+        for name, device in devices.items():
+            tag = f"{name.lower()}_{index}"
+            source = f"s_{tag}" if device["pmos"] else "0"
+            if device["pmos"]:
+                lines.append(f"Vs_{tag} s_{tag} 0 DC {bias['vddr'][index]:.6f}")
+            lines += [
+                f"Vg_{tag} g_{tag} 0 DC {bias['ring0'][index]:.6f} AC 1",
+                f"Vd_{tag} f_{tag} 0 DC {bias['ring1'][index]:.6f}",
+                f"Vm_{tag} d_{tag} f_{tag} DC 0",
+                f"H_{tag} o_{tag} 0 Vm_{tag} 1",
+                f"N{tag} d_{tag} g_{tag} {source} {source} {device['model']} "
+                f"l={device['l']} nfin={device['nfin']}"]
+            analyses.append(tag)
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    for number, tag in enumerate(analyses):
+        control += [f"noise v(o_{tag}) Vg_{tag} dec {NOISE_POINTS_PER_DECADE} "
+                    f"{NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
+                    f"setplot noise{2 * number + 1}",
+                    f"wrdata noise_{tag}.txt onoise_spectrum"]
+    control += ["echo WENLIX END", ".endc"]
+    return "\n".join(lines + control + [".end", ""]), analyses
+
+
+def white_and_flicker(frequency, density):
+    """S(f) = white + flicker / f fitted to a current noise density (A/sqrt(Hz)), both >= 0."""
+    frequency = np.asarray(frequency, float)
+    power = np.asarray(density, float) ** 2
+    if frequency.size < 3 or power.shape != frequency.shape or not np.all(power > 0):
+        raise NoiseError("a noise spectrum needs three positive points or more")
+    matrix = np.column_stack([1 / power, 1 / (frequency * power)])
+    (white, flicker), _ = optimize.nnls(matrix, np.ones(frequency.size))
+    return float(white), float(flicker)
+
+
+def device_noise(folder, devices, bias):
+    """White (A^2/Hz) and flicker (A^2) of each stage device at each instant, and CPU seconds."""
+    text, analyses = noise_deck(devices, bias)
+    _, cpu = spice.run(text, folder, "ring_device_noise")
+    count = len(bias["phase"])
+    result = {name: {"white": np.zeros(count), "flicker": np.zeros(count)} for name in devices}
+    for tag in analyses:
+        name, index = tag.rsplit("_", 1)
+        name = next(key for key in devices if key.lower() == name)
+        waves = measure.read_waves(folder / f"noise_{tag}.txt", scale="frequency")
+        white, flicker = white_and_flicker(waves["frequency"], waves["onoise_spectrum"])
+        result[name]["white"][int(index)] = white
+        result[name]["flicker"][int(index)] = flicker
+    return result, cpu
+
+
+# COMBINATION
+
+def periodic(phases, values, period, grid):
+    phases = np.asarray(phases, float)
+    values = np.asarray(values, float)
+    return np.interp(grid, phases, values, period=period)
+
+
+def combine(isf_phases, sensitivity, noise, bias_phases, period, nodes=NODES, grid=GRID):
+    """Timing diffusion (s) and flicker coefficient (s^2/C^2 times A^2) of the whole ring.
+
+    With h(t) the delay a coulomb and S(t, f) = W(t) + K(t)/f each device's drain current noise
+    over the cycle, a free-running ring at f0 has
+
+        L(f) = f0^2 * D / f^2 + f0^2 * F / (2 f^3),  D = <h^2 W> / 2,  F = sum <h sqrt(K)>^2,
+
+    where <> is the mean over one period, W adds over devices and F over independent devices.
+    """
+    times = np.arange(grid) * period / grid
+    h = periodic(isf_phases, sensitivity, period, times)
+    white = sum(periodic(bias_phases, device["white"], period, times) for device in noise.values())
+    diffusion = nodes * 0.5 * float(np.mean(h ** 2 * white))
+    flicker = nodes * sum(float(np.mean(h * np.sqrt(periodic(bias_phases, device["flicker"],
+                                                              period, times)))) ** 2
+                          for device in noise.values())
+    return diffusion, flicker
+
+
+def coefficients(diffusion, flicker, f0):
+    """L(f) = a / f^2 + a3 / f^3 of a free-running ring at F0, from the timing coefficients."""
+    return f0 ** 2 * diffusion, f0 ** 2 * flicker / 2
+
+
+# WHOLE MEASUREMENT
+
+def ring_sources(folder, band, code, frequency_hz):
+    """The ring's noise at BAND and CODE, running near FREQUENCY_HZ; every figure an estimate.
+
+    Returns the phases and h of the kicks, the bias points and device noise, the timing
+    diffusion and flicker coefficients, a and a3 at the measured frequency, the lock
+    crossing's slew (V/s, ring1 - ring2), vddr's settling distance and the CPU seconds.
+    """
+    before = children_seconds()
+    period_estimate = 1 / frequency_hz
+    first = SETTLE + 0.3 * period_estimate
+    times = kick_times(first, period_estimate)
+    stop = times[-1] + (KICK_SPACING + 1) * period_estimate
+    spice.run(kick_deck(band, code, times, stop, period_estimate), folder, "ring_kicks")
+    waves = measure.read_waves(folder / "out.txt")
+
+    period, settling_mv, final = settled_ring(waves, times[0])
+    print(f"# ring noise at band {band}, code {code}: vddr {settling_mv:.3f} mV from its final "
+          f"{final * 1e3:.1f} mV at the first kick, ring at {1e-9 / period:.4f} GHz")
+    if settling_mv > SETTLED_MV:
+        raise NoiseError(f"vddr is {settling_mv:.2f} mV from its final value at the first kick")
+    phases, sensitivity = impulse_sensitivity(waves, times, period)
+
+    lock = lock_crossings(waves)
+    start = float(lock[lock < times[0] - KICK_WIDTH][-2])
+    bias = bias_points(waves, start, period)
+    slew = lock_slew(waves, start)
+    devices = stage_devices(spice.cells_netlist())
+    noise, _ = device_noise(folder, devices, bias)
+
+    diffusion, flicker = combine(phases, sensitivity, noise, bias["phase"], period)
+    a, a3 = coefficients(diffusion, flicker, 1 / period)
+    return {"band": band, "code": code, "period_s": period, "kick_charge_c": KICK_CHARGE,
+            "phases_s": phases, "sensitivity_s_per_c": sensitivity, "bias": bias,
+            "noise": noise, "diffusion_s": diffusion, "flicker": flicker, "a": a, "a3": a3,
+            "lock_slew_v_per_s": slew, "vddr_settled_mv": settling_mv,
+            "cpu": children_seconds() - before}
+
+
+def lock_slew(waves, start, span=2e-12):
+    """Slope of ring1 - ring2 through the lock crossing at START (V/s, negative)."""
+    time = waves["time"]
+    difference = waves["ring1"] - waves["ring2"]
+    inside = (time > start - span) & (time < start + span)
+    if np.count_nonzero(inside) < 3:
+        raise NoiseError("too few points around the lock crossing for its slew")
+    return float(np.polyfit(time[inside], difference[inside], 1)[0])
