@@ -12,6 +12,7 @@ include mk/harness.mk
 include mk/model.mk
 include mk/injection.mk
 include mk/ring.mk
+include mk/power.mk
 
 # SET-UP
 setup: tools
