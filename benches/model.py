@@ -1,14 +1,17 @@
 import json
+import math
 import os
 import pathlib
 import re
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wenlix import cpu, fit, measure, model, spice  # noqa: E402
+from wenlix import cpu, fit, measure, model, noise, ring_noise, spice  # noqa: E402
 
 HARNESS = ROOT / "build" / "harness" / "wenlix_harness"
 CASES = ("lock_from_enable", "ratio_change", "post_change")
@@ -36,6 +39,12 @@ HARNESS_TIMEOUT = 1800
 
 # One thread a process, as for every other bench run.
 THREADS = {name: "1" for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS")}
+
+# The sampler bench gives no noise figure yet, so the flop's input-referred noise is the budget
+# value of the plant file, in time at the lock crossing.
+SAMPLER_NOISE_PS = fit.SAMPLER_SIGMA_PS
+SAMPLER_NOISE_SOURCE = "budget value, not measured"
+PLOT_POINTS = 241
 
 FIGURE = re.compile(r"^(lock_us|status|band|code|cycles|failures) = (\S+)$")
 # A change case locks from enable first, and that lock counts as one more lock time.
@@ -191,7 +200,83 @@ def main():
     else:
         print(f"# worst: {names[0]}")
     print(f"lock_us = {lock_us:.3f}")
+
+    # NOISE
+    try:
+        jitter_estimate(folder, corner, params, band, code, shift)
+    except (spice.SimulationError, measure.MeasurementError, fit.FitError, noise.NoiseError,
+            ring_noise.NoiseError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     return 0
+
+
+def jitter_estimate(folder, corner, params, band, code, shift):
+    """Random jitter at N = 32 from the ring's noise sources and the fitted plant, printed."""
+    beta = fit.injection_slope(params)
+    ratio = fit.RATIO
+    f0 = ratio * fit.FREF_HZ
+    running = model.frequency_table(params)[band][code]
+    sources = ring_noise.ring_sources(folder, band, code, running)
+    record(folder / "ring_noise.json", sources)
+    ring = {"diffusion": sources["diffusion_s"], "flicker": sources["flicker"],
+            "period": sources["period_s"]}
+    ring["a"], ring["a3"] = ring_noise.coefficients(ring["diffusion"], ring["flicker"], f0)
+    walk = noise.ring_walk_ps(ring["diffusion"], ring["flicker"])
+    tracking = noise.tracking_terms(params, shift, band, code, SAMPLER_NOISE_PS, walk)
+
+    frequency, levels = noise.output_levels(beta, ratio, ring, True, tracking)
+    each = noise.jitter_by_source(beta, ratio, ring, tracking)
+    crossing = noise.crossing_beta(ratio, ring, tracking)
+    peak = float(abs(sources["sensitivity_s_per_c"]).max())
+    free = 10 * math.log10(ring["a"] / 1e12 + ring["a3"] / 1e18)
+
+    print("# NOISE: every figure below is an estimate; the model cards carry no noise section, "
+          "so flicker uses the BSIM-CMG defaults")
+    print(f"# estimate: impulse sensitivity from {len(sources['phases_s'])} kicks of "
+          f"{sources['kick_charge_c'] * 1e15:.2f} fC on ring1, peak {peak * 1e-3:.3f} ps/fC; "
+          f"stage device noise at {len(sources['bias']['phase'])} bias points of one cycle; "
+          f"{sources['cpu'] / 60:.2f} CPU minutes")
+    print(f"# estimate: free-running ring L(f) = {ring['a']:.4g}/f^2 + {ring['a3']:.4g}/f^3 at "
+          f"{f0 / 1e9:g} GHz, {free:.1f} dBc/Hz at 1 MHz, walk {walk:.3f} ps a reference cycle")
+    print(f"# estimate: sampler noise {SAMPLER_NOISE_PS:.2f} ps ({SAMPLER_NOISE_SOURCE}); "
+          f"tracking bandwidth {tracking['bandwidth_hz'] / 1e6:.3f} MHz at band {band}, code "
+          f"{code}, gain shift {shift}, with these noises")
+    print(f"# estimate: jitter by source at {f0 / 1e9:g} GHz, 10 kHz to 125 MHz: reference "
+          f"{each['reference']:.3f} ps, pulse generator {each['pulse_generator']:.3f} ps, ring "
+          f"{each['ring']:.3f} ps, sampler and DAC through the tracking loop "
+          f"{each['tracking']:.3f} ps")
+    print(width_note(beta, crossing, ratio, ring, tracking, each["total"]))
+    print(f"jitter_reference_ps = {each['reference']:.3f}")
+    print(f"jitter_pulse_generator_ps = {each['pulse_generator']:.3f}")
+    print(f"jitter_ring_ps = {each['ring']:.3f}")
+    print(f"jitter_tracking_ps = {each['tracking']:.3f}")
+    if crossing is not None:
+        print(f"crossing_beta = {crossing:.3f}")
+    print(f"pulse_width = {fit.WIDTH}")
+    print(f"jitter_ps = {each['total']:.3f}")
+
+    picked = np.unique(np.linspace(0, len(frequency) - 1, PLOT_POINTS).round().astype(int))
+    record(folder / "noise.json", {
+        "generator": "benches/model.py", "run": str(folder), "corner": corner["corner"],
+        "wire_scale": corner["wire_scale"], "kind": "model, estimate",
+        "sampler_noise_ps": SAMPLER_NOISE_PS, "sampler_noise_source": SAMPLER_NOISE_SOURCE,
+        "beta": beta, "crossing_beta": crossing, "width": fit.WIDTH, "ratio": ratio,
+        "band": band, "code": code, "ring": ring, "tracking": tracking, "jitter_ps": each,
+        "frequency_hz": frequency[picked],
+        "levels_dbc": {name: 10 * np.log10(level[picked]) for name, level in levels.items()}})
+
+
+def width_note(beta, crossing, ratio, ring, tracking, total):
+    """How the pulse width was chosen, with the crossing beta, as a comment line."""
+    head = (f"# estimate: width {fit.WIDTH} chosen because it is the only width whose correction "
+            f"curve is measured at this corner (beta {beta:.3f});")
+    if crossing is None:
+        return head + " the reference and ring sides do not cross for beta in (0, 2)"
+    at_crossing = noise.jitter_by_source(crossing, ratio, ring, tracking)["total"]
+    side = "above" if beta > crossing else "below"
+    return (head + f" the reference and ring sides cross at beta {crossing:.3f}, {side} it, "
+            f"where the total would be {at_crossing:.3f} ps against {total:.3f} ps")
 
 
 if __name__ == "__main__":

@@ -10,13 +10,13 @@ from wenlix import injection, measure, spice, tuning
 # Each kick puts KICK_CHARGE into ring1 through a 2 ps triangle. About 2% of the node's swing
 # charge keeps the response linear and still moves the edges by tenths of a picosecond,
 # well above the solver's crossing noise.
-KICKS = 30
+KICKS = 24
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 2e-12
-KICK_SPACING = 4        # ring periods from one kick to the next
-FIT_PERIODS = 2.5       # crossings this far before a kick set the undisturbed line
+KICK_SPACING = 3        # ring periods from one kick to the next
+FIT_PERIODS = 1.6       # crossings this far before a kick set the undisturbed line
 RECOVERY_PERIODS = 1.2  # crossings this soon after a kick still carry its amplitude disturbance
-SETTLE = 2.5e-9
+SETTLE = 1.6e-9
 STEPS_PER_CYCLE = 100
 SETTLED_MV = 1.0
 
