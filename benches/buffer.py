@@ -259,30 +259,38 @@ def main():
     print("# seeds 1 to 30: delvtrand from numpy default_rng(seed), normal, sigma 10 mV, one "
           "value a device in netlist order (ring stage devices, post-divider, output buffer)")
     chosen = settings(folder)
-    print("# codes reaching 8 GHz: " + ", ".join(f"band {s['band']} code {s['code']}"
-                                                  for s in chosen))
+    print("# codes reaching 8 GHz: " + ", ".join(f"band {item['band']} code {item['code']}"
+                                                  for item in chosen))
 
+    # One band reaching 8 GHz gives one setting, which is then both the lowest and the
+    # highest code.
     figures = {}
     everything = []
-    for index, setting in enumerate(chosen):
+    results = {}
+    for setting in chosen:
         nominal, values = point(folder, setting, params["vdd"])
         stats = duty.spread(values)
         print(f"# band {setting['band']} code {setting['code']}: mean {stats['mean']:.3f} %, "
-              f"sigma {stats['sigma']:.3f} %")
+              f"sigma {stats['sigma']:.3f} %, nominal {nominal['duty']:.3f} %")
+        results[id(setting)] = (nominal, stats)
         everything += [(value, seed, setting) for seed, value in zip(SEEDS, values)]
-        for key in ("low", "high"):
-            side = min if key == "low" else max
-            name = f"duty_{key}_pct"
-            figures[name] = side(figures.get(name, stats[key]), stats[key])
-        figures[f"duty_mean_{'low' if index == 0 else 'high'}_code_pct"] = stats["mean"]
-        figures[f"duty_sigma_{'low' if index == 0 else 'high'}_code_pct"] = stats["sigma"]
-        figures[f"code_{'low' if index == 0 else 'high'}"] = setting["code"]
-        figures[f"band_{'low' if index == 0 else 'high'}"] = setting["band"]
+
+    for end, setting in (("lowest", chosen[0]), ("highest", chosen[-1])):
+        nominal, stats = results[id(setting)]
+        figures[f"{end}_code"] = setting["code"]
+        figures[f"{end}_code_band"] = setting["band"]
+        figures[f"{end}_code_ghz"] = nominal["hz"] / 1e9
+        figures[f"{end}_code_nominal_pct"] = nominal["duty"]
+        figures[f"{end}_code_mean_pct"] = stats["mean"]
+        figures[f"{end}_code_sigma_pct"] = stats["sigma"]
+    figures["duty_low_pct"] = min(results[id(item)][1]["low"] for item in chosen)
+    figures["duty_high_pct"] = max(results[id(item)][1]["high"] for item in chosen)
 
     value, seed, setting = everything[duty.worst([item[0] for item in everything])]
     print(f"# worst seed {seed} at band {setting['band']} code {setting['code']}: "
           f"{value:.3f} %")
     figures["worst_seed"] = seed
+    figures["worst_seed_code"] = setting["code"]
     figures["worst_seed_duty_pct"] = value
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

@@ -167,3 +167,31 @@ def test_mismatch_sigma():
 def test_mismatch_refuses_a_netlist_without_edge_devices():
     with pytest.raises(ValueError):
         buffer.mismatched(".subckt sense_flop a b\nNx a b 0 0 nmos_lvt\n.ends\n", 1)
+
+
+# SETTLING
+
+def settling_waves(step_mv, tau=0.15e-9):
+    time = np.arange(0, 2e-9, 0.5e-12)
+    vddr = 0.59 - step_mv * 1e-3 * np.exp(-time / tau)
+    ring = vddr / 2 * (1 + np.sin(2 * np.pi * 8e9 * time))
+    return {"time": time, "ring0": ring, "vddr": vddr}
+
+
+def test_settled_vddr_reads_the_ring_frequency():
+    off, vddr, frequency = buffer.settled_vddr(settling_waves(5.0), 0.8e-9)
+    assert off < 0.05e-3
+    assert vddr == pytest.approx(0.59, abs=0.1e-3)
+    assert frequency == pytest.approx(8e9, rel=1e-3)
+
+
+def test_unsettled_vddr_fails():
+    with pytest.raises(MeasurementError):
+        buffer.settled_vddr(settling_waves(5.0), 0.1e-9)
+
+
+def test_settling_time_follows_the_time_constant():
+    # 20 mV decays to the 0.25 mV margin after ln(80) time constants, 0.66 ns here.
+    settle = buffer.settling_time(settling_waves(20.0))
+    assert 0.66e-9 < settle < 0.66e-9 + 2 / 8e9 + 1 / 8e9
+    assert buffer.settling_time(settling_waves(0.0)) == buffer.SEED_SETTLE
