@@ -13,6 +13,7 @@ include mk/model.mk
 include mk/injection.mk
 include mk/ring.mk
 include mk/power.mk
+include mk/sampler.mk
 
 # SET-UP
 setup: tools

@@ -229,3 +229,85 @@ def test_planted_offset_reads_back_at_typical(tmp_path, monkeypatch):
     got = sampler.offset_mv("sampler_readback", "planted", cells_text=plant["netlist"],
                             subckt=plant["subckt"], near_mv=want)
     assert got == pytest.approx(want, rel=0.1)
+
+
+# SEEDS
+
+def test_seed_shifts_are_fixed_and_sized():
+    cells = spice.cells_netlist()
+    first = sampler.seed_shifts(cells, 3)
+    assert first == sampler.seed_shifts(cells, 3)
+    assert first != sampler.seed_shifts(cells, 4)
+    assert set(first) == set(sampler.devices(cells))
+    values = [value for seed in range(30) for value in sampler.seed_shifts(cells, seed).values()]
+    assert np.std(values) == pytest.approx(0.01, rel=0.1)
+    assert abs(np.mean(values)) < 0.001
+
+
+def test_spread_known_answer():
+    mean, sigma = sampler.spread([1.0, 3.0, 5.0, 7.0])
+    assert mean == pytest.approx(4.0)
+    assert sigma == pytest.approx(np.sqrt(20 / 3))
+    with pytest.raises(MeasurementError):
+        sampler.spread([1.0])
+    with pytest.raises(MeasurementError):
+        sampler.spread([1.0, float("nan")])
+
+
+# NOISE
+
+def test_integrated_white_noise_over_a_window():
+    frequency = np.logspace(3, 15, 6001)
+    density = np.full(frequency.shape, 8e-9)
+    short = sampler.integrated_noise(frequency, density, 16e-12)
+    assert short == pytest.approx(8e-9 / np.sqrt(2 * 16e-12), rel=0.01)
+    assert sampler.integrated_noise(frequency, density, 32e-12) == pytest.approx(
+        short / np.sqrt(2), rel=0.01)
+
+
+def test_integrated_noise_refuses_a_bad_table():
+    with pytest.raises(MeasurementError):
+        sampler.integrated_noise([1e9, 1e8], [1e-9, 1e-9], 1e-11)
+    with pytest.raises(MeasurementError):
+        sampler.integrated_noise([1e8, 1e9], [1e-9, np.nan], 1e-11)
+    with pytest.raises(MeasurementError):
+        sampler.integrated_noise([1e8, 1e9], [1e-9, 1e-9], 0.0)
+
+
+def test_integration_window_known_ramp():
+    time = np.arange(0, 300e-12, 0.1e-12)
+    strobe = np.clip((time - 95e-12) / 10e-12, 0, 1) * VDD
+    ramp = np.clip((time - 100e-12) / 20e-12, 0, None) * 0.25
+    nodes = {"out_l": ramp * 1.2, "out_r": ramp * 0.8, "left": ramp + 0.1, "right": ramp + 0.1}
+    window, levels = sampler.integration_window(time, strobe, nodes, VDD, 50e-12)
+    assert window == pytest.approx(20e-12, rel=0.01)
+    assert levels["out_l"] == pytest.approx(0.15, rel=0.02)
+    assert levels["out_r"] == pytest.approx(0.1, rel=0.02)
+    assert levels["left"] == pytest.approx(0.225, rel=0.02)
+    with pytest.raises(MeasurementError):
+        sampler.integration_window(time, strobe, nodes, VDD, 200e-12)
+    flat = {node: np.zeros_like(time) for node in nodes}
+    with pytest.raises(MeasurementError):
+        sampler.integration_window(time, strobe, flat, VDD, 50e-12)
+
+
+# SLEW
+
+def triangle(time, period, rise_share):
+    phase = (time / period) % 1
+    return np.where(phase < rise_share, phase / rise_share, (1 - phase) / (1 - rise_share))
+
+
+def test_slew_reads_the_falling_crossing():
+    period = 125e-12
+    time = np.arange(0, 10 * period, 0.05e-12)
+    # rises 0.6 V in 100 ps (6 mV/ps), falls in 25 ps (24 mV/ps), centred on zero
+    difference = 0.6 * triangle(time, period, 0.8) - 0.3
+    waves = {"time": time, "ring1": difference + 0.3, "ring2": np.full(time.shape, 0.3)}
+    assert sampler.slew_mv_per_ps(waves) == pytest.approx(24.0, rel=0.01)
+    swapped = {"time": time, "xcore.ring1": waves["ring2"], "xcore.ring2": waves["ring1"]}
+    assert sampler.slew_mv_per_ps(swapped) == pytest.approx(6.0, rel=0.01)
+    with pytest.raises(MeasurementError):
+        sampler.slew_mv_per_ps({"time": time, "ring1": difference})
+    with pytest.raises(MeasurementError):
+        sampler.slew_mv_per_ps(waves, start=time[-1])

@@ -417,3 +417,174 @@ def core_text(core, subckt):
         raise ValueError(f"the core holds {len(hits)} ring1 against ring2 flops")
     lines[hits[0]] = re.sub(r"sense_flop\s*$", subckt, lines[hits[0]])
     return "\n".join(lines) + ("\n" if core.endswith("\n") else "")
+
+
+# SEEDED SPREAD
+
+def seed_shifts(cells_text, seed, sigma=DELVTRAND_V):
+    """delvtrand (V) drawn for every device of the flop from one fixed seed."""
+    generator = np.random.default_rng(seed)
+    return {device: float(generator.normal(0.0, sigma)) for device in devices(cells_text)}
+
+
+def spread(values_mv):
+    values = np.asarray(values_mv, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError("a spread needs two finite offsets or more")
+    return float(np.mean(values)), float(np.std(values, ddof=1))
+
+
+def seeded(folder, seeds=SEEDS, cells_text=None, bench=None, name="seeded"):
+    """Offsets (mV) of the flop under 10 mV delvtrand on every device, one fixed seed each.
+
+    Returns seeds, offsets_mv, mean_mv, sigma_mv (sample deviation) and cpu (s).
+    """
+    cells_text = spice.cells_netlist() if cells_text is None else cells_text
+    seeds = [int(seed) for seed in seeds]
+    found, cpu = [], 0.0
+    for start in range(0, len(seeds), FLOPS_PER_DECK):
+        group = seeds[start:start + FLOPS_PER_DECK]
+        variants = [seed_shifts(cells_text, seed) for seed in group]
+        values, record = offsets(folder, f"{name}_{group[0]}", variants, bench, cells_text)
+        found += [value * 1e3 for value in values]
+        cpu += record["cpu"]
+    mean, sigma = spread(found)
+    return {"seeds": seeds, "offsets_mv": found, "mean_mv": mean, "sigma_mv": sigma, "cpu": cpu}
+
+
+# NOISE ESTIMATE
+# ngspice devices are silent in a transient, so the noise comes from .noise at the bias of the
+# integration phase. The strobe is held high, and the input pair's drains and the latch outputs
+# are held by sources at their mean levels over the integration window. The output is the
+# difference between the two sides of the current into the holds, so the latch pmos, which
+# only moves current between holds of one side, drop out. The input-referred density is
+# weighted by the integrate-and-dump response of the window, |sinc(pi f T)|^2, whose noise
+# bandwidth is 1/(2T).
+
+LATCH_THRESHOLD = 0.25    # V, about where the latch nmos turn on and regeneration takes over
+HELD = ("left", "right", "out_l", "out_r")
+
+
+def integration_window(time, strobe, nodes, vdd, start):
+    """From the strobe's rise after START to the outputs' mean reaching LATCH_THRESHOLD.
+
+    NODES maps left, right, out_l and out_r to their waves. Returns the window (s) and the
+    mean level of each node over it (V).
+    """
+    rises = measure.crossings(time, strobe, vdd / 2, "rise")
+    rises = rises[rises >= start]
+    if rises.size == 0:
+        raise measure.MeasurementError("no strobe edge after the settling time")
+    common = (nodes["out_l"] + nodes["out_r"]) / 2
+    ends = measure.crossings(time, common, LATCH_THRESHOLD, "rise")
+    ends = ends[ends > rises[0]]
+    if ends.size == 0:
+        raise measure.MeasurementError("the latch outputs never reach the threshold")
+    inside = (time >= rises[0]) & (time <= ends[0])
+    if np.count_nonzero(inside) < 3:
+        raise measure.MeasurementError("too few time points in the integration window")
+    span = time[inside][-1] - time[inside][0]
+    levels = {node: float(np.trapezoid(nodes[node][inside], time[inside]) / span)
+              for node in HELD}
+    return float(ends[0] - rises[0]), levels
+
+
+def integrated_noise(frequency, density, window):
+    """rms (V) of an input density (V/sqrt(Hz)) through an integrate-and-dump of WINDOW (s)."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.shape != density.shape or not window > 0:
+        raise measure.MeasurementError("a noise spectrum needs two points or more and a window")
+    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)):
+        raise measure.MeasurementError("the noise spectrum is not a rising, finite table")
+    weight = np.sinc(frequency * window) ** 2
+    return float(np.sqrt(np.trapezoid(density ** 2 * weight, frequency)))
+
+
+def window_deck(bench, cells_text, source="sense_flop"):
+    steps = [0.0, 0.0]
+    stop = FIRST_STROBE + PERIOD * (WARMUP + len(steps))
+    return "\n".join([
+        "* sense_flop integration window", spice.header(),
+        renamed_copy(cells_text, "sense_flop_bench0", {}, source),
+        "Vdd vdd 0 {vdd}", f"Vddr vddr 0 {bench.vddr:.6f}",
+        f"Vstrobe_b strobe_b 0 {strobe_points(WARMUP + len(steps))}",
+        f"Cw_strobe_b strobe_b 0 {WIRE}", f"Cw_vddr vddr 0 {WIRE}",
+        "\n".join(flop_block(0, "sense_flop_bench0", steps, bench)),
+        ".options method=trap",
+        spice.control(f"tran 0.1p {stop:.6e} 0 {TMAX:.4e}",
+                      ["v(strobe0)"] + [f"v(xflop0.{node})" for node in HELD]),
+        ".end", ""])
+
+
+def noise_deck(bench, cells_text, levels, source="sense_flop"):
+    lines = subcircuit(cells_text, source)
+    copy = [lines[0].replace(source, "sense_flop_noise", 1) + " " + " ".join(HELD)]
+    holds = [f"Vhold_{node} held_{node} 0 {levels[node]:.6f}" for node in HELD]
+    return "\n".join([
+        "* sense_flop noise at the integration bias", spice.header(),
+        "\n".join(copy + lines[1:-1]), ".ends sense_flop_noise",
+        "Vdd vdd 0 {vdd}", f"Vddr vddr 0 {bench.vddr:.6f}",
+        "Vstrobe strobe 0 {vdd}",
+        f"Vinp inp 0 dc {bench.common_mode:.6f} ac 1",
+        f"Vinn inn 0 {bench.common_mode:.6f}",
+        "Xflop strobe inp inn sample sample_b vddr vdd 0 " + " ".join(f"held_{node}"
+                                                                     for node in HELD)
+        + " sense_flop_noise",
+        "\n".join(holds),
+        "Hleft sense_a 0 Vhold_left 1", "Hout_l sense_b sense_a Vhold_out_l 1",
+        "Hright sense_c sense_b Vhold_right -1", "Hout_r sense_out sense_c Vhold_out_r -1",
+        "Nsample_n sample_in sample 0 0 nmos_lvt l=20n nfin=2 $ next stage",
+        "Nsample_p sample_in sample vdd vdd pmos_lvt l=20n nfin=2 $ next stage",
+        "Nsample_b_n sample_b_in sample_b 0 0 nmos_lvt l=20n nfin=2 $ next stage",
+        "Nsample_b_p sample_b_in sample_b vdd vdd pmos_lvt l=20n nfin=2 $ next stage",
+        ".control", "noise v(sense_out) Vinp dec 20 1e3 1e12",
+        "setplot noise1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+        "wrdata noise.txt inoise_spectrum onoise_spectrum", "echo WENLIX END", ".endc",
+        ".end", ""])
+
+
+def noise_mv(folder, cells_text=None, bench=None, source="sense_flop"):
+    """Input-referred rms noise (mV) of the flop, an estimate from .noise.
+
+    Returns noise_mv, window_ps (the integration window from the transient), levels (the held
+    nodes' bias, V), density_nv (input density at 1 GHz, nV/sqrt(Hz)) and cpu (s).
+    """
+    folder = spice.run_folder(folder) if isinstance(folder, str) else folder
+    bench = bench or Bench()
+    cells_text = spice.cells_netlist() if cells_text is None else cells_text
+    before = children_seconds()
+    spice.run(window_deck(bench, cells_text, source), folder, "noise_window")
+    waves = measure.read_waves(folder / "out.txt")
+    settle = FIRST_STROBE + PERIOD * WARMUP - PERIOD / 2
+    window, levels = integration_window(
+        waves["time"], waves["strobe0"], {node: waves[f"xflop0.{node}"] for node in HELD},
+        bench.vdd, settle)
+    spice.run(noise_deck(bench, cells_text, levels, source), folder, "noise")
+    spectrum = measure.read_waves(folder / "noise.txt", scale="frequency")
+    frequency, density = spectrum["frequency"], spectrum["inoise_spectrum"]
+    return {"noise_mv": integrated_noise(frequency, density, window) * 1e3,
+            "window_ps": window * 1e12, "levels": levels,
+            "density_nv": float(np.interp(1e9, frequency, density)) * 1e9,
+            "cpu": children_seconds() - before}
+
+
+# DIFFERENTIAL SLEW
+
+def slew_mv_per_ps(waves, start=0.0):
+    """Mean slope (mV/ps) of ring1 minus ring2 where ring1 falls through ring2, after START.
+
+    WAVES holds ring1 and ring2 (or xcore.ring1 and xcore.ring2) against time. Offsets and
+    noise in mV divide by it to give ps at the strobe.
+    """
+    prefix = "" if "ring1" in waves else "xcore."
+    try:
+        time, difference = waves["time"], waves[prefix + "ring1"] - waves[prefix + "ring2"]
+    except KeyError as error:
+        raise measure.MeasurementError(f"no vector {error} for the differential slew") from error
+    falls = measure.crossings(time, difference, 0.0, "fall")
+    falls = falls[falls >= start]
+    if falls.size == 0:
+        raise measure.MeasurementError("ring1 never falls through ring2 after the start")
+    slopes = np.gradient(difference, time)
+    return float(np.mean(np.abs(np.interp(falls, time, slopes)))) * 1e3 * 1e-12
