@@ -311,3 +311,37 @@ def test_slew_reads_the_falling_crossing():
         sampler.slew_mv_per_ps({"time": time, "ring1": difference})
     with pytest.raises(MeasurementError):
         sampler.slew_mv_per_ps(waves, start=time[-1])
+
+
+# QUICK SENSITIVITY
+
+def test_mirror_names():
+    assert sampler.mirror("Np_latch_l") == "Np_latch_r"
+    assert sampler.mirror("Nn_buf_r") == "Nn_buf_l"
+    assert sampler.mirror("Np_inp2") == "Np_inn2"
+    assert sampler.mirror("Np_inn3") == "Np_inp3"
+    assert sampler.mirror("Np_tail") is None
+    assert sampler.mirror("Np_reset") is None
+
+
+def test_representatives_of_the_committed_flop():
+    cells = spice.cells_netlist()
+    runs = sampler.representatives(cells, sampler.movable(cells))
+    assert len({device for device, _ in runs.values()}) == 7
+    assert runs["Np_inp3"] == ("Np_inp1", 1)
+    assert runs["Np_inn2"] == ("Np_inp1", -1)
+    assert runs["Np_latch_r"] == ("Np_latch_l", -1)
+    assert runs["Nn_buf_l"] == ("Nn_buf_r", -1)
+
+
+def test_representatives_refuse_a_mirror_of_another_size():
+    cells = CELLS.replace("Np_inn1 right inn tail vddr pmos_lvt l=20n nfin=2",
+                          "Np_inn1 right inn tail vddr pmos_lvt l=20n nfin=3")
+    with pytest.raises(ValueError, match="sized"):
+        sampler.representatives(cells, ["Np_inp1", "Np_inn1"])
+
+
+def test_expand_turns_a_mirror_round():
+    runs = {"a": ("a", 1), "b": ("a", 1), "c": ("a", -1), "d": ("d", 1)}
+    values = sampler.expand(["a", "b", "c", "d"], runs, 0.5, {"a": 2.0, "d": 0.0})
+    assert values == pytest.approx([2.0, 2.0, -1.0, 0.0])

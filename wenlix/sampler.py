@@ -19,7 +19,8 @@ OUTPUT_STEP = 5e-12
 WARMUP = 2
 SOURCE_OHMS = 5e3         # a ring node near its crossing, as in the flop's block check
 SOURCE_FARADS = 2e-15
-TMAX = 0.5e-12           # 2 ps moved a latch device's share of the offset by 4 %
+TMAX = 0.5e-12            # 2 ps moved a latch device's share of the offset by 4 %
+QUICK_TMAX = 2e-12
 
 # Coarse to fine. The first stage spans the window, and each later stage spans the bracket
 # found before it, one step wider on each side. The last stage runs up and then down.
@@ -149,7 +150,7 @@ def flop_block(k, subckt, staircase, bench):
     return lines
 
 
-def deck(title, variants, staircases, bench, cells_text, source="sense_flop"):
+def deck(title, variants, staircases, bench, cells_text, source="sense_flop", tmax=TMAX):
     """One transient of every flop in VARIANTS ({device: delvtrand}) on its own staircase."""
     count = WARMUP + max(len(steps) for steps in staircases)
     if any(len(steps) != count - WARMUP for steps in staircases):
@@ -171,7 +172,7 @@ def deck(title, variants, staircases, bench, cells_text, source="sense_flop"):
         f"Cw_vddr vddr 0 {WIRE}",
         "\n".join(body),
         ".options method=trap interp",
-        spice.control(f"tran {OUTPUT_STEP:.4e} {stop:.6e} 0 {TMAX:.4e}", vectors),
+        spice.control(f"tran {OUTPUT_STEP:.4e} {stop:.6e} 0 {tmax:.4e}", vectors),
         ".end", ""])
 
 
@@ -265,7 +266,7 @@ def settled_check(differences, planned, step, index):
 
 
 def offsets(folder, name, variants, bench=None, cells_text=None, first=FIRST_STAGE,
-            centre=0.0, source="sense_flop"):
+            centre=0.0, source="sense_flop", tmax=TMAX):
     """Input-referred offsets (V) of one flop for each of VARIANTS, and the run's record.
 
     Each stage runs every flop in one transient, each on its own staircase.
@@ -287,10 +288,11 @@ def offsets(folder, name, variants, bench=None, cells_text=None, first=FIRST_STA
             count = int(round(stages[number - 1][0] / step)) + 3
         plans = []
         for low in lows:
-            up = step * math.floor(low / step + 1e-9) + step * np.arange(count)
+            start = step * math.floor(low / step + 1e-9)
+            up = staircase(start, start + step * (count - 1), step)
             plans.append(np.concatenate([up, up[::-1]]) if last else up)
         text = deck(f"{source} offset, stage {number + 1}", variants, plans, bench, cells_text,
-                    source)
+                    source, tmax)
         spice.run(text, folder, f"{name}_stage{number + 1}")
         read = analyse(folder / "out.txt", plans, bench.vdd)
         lows = []
@@ -340,20 +342,77 @@ def movable(cells_text, with_latch=False):
     return [device for device in devices(cells_text) if device not in skip]
 
 
-def sensitivity(folder, cells_text=None, bench=None, with_latch=False, name="sensitivity"):
+def sensitivity(folder, cells_text=None, bench=None, with_latch=False, name="sensitivity",
+                quick=False):
     """Offset change (mV) for +10 mV of delvtrand on each device, against the nominal flop.
 
     Returns nominal_mv, devices (name and change, largest first), sigma_mv (the root-sum-square
-    of the changes, the spread at 10 mV a device), hysteresis_mv and cpu (s).
+    of the changes, the spread at 10 mV a device), hysteresis_mv, measured (the devices run)
+    and cpu (s). QUICK runs one device of each set of parallel devices and of each mirrored
+    pair at a 2 ps step cap, and gives the others the same change, or the opposite one for a
+    mirror. It takes about a sixth of the CPU time.
     """
     cells_text = spice.cells_netlist() if cells_text is None else cells_text
     names = movable(cells_text, with_latch)
-    variants = [{}] + [{device: DELVTRAND_V} for device in names]
-    found, record = offsets(folder, name, variants, bench, cells_text, NEAR_STAGE)
-    result = summary(names, [value * 1e3 for value in found])
+    runs = representatives(cells_text, names) if quick else {device: (device, 1)
+                                                              for device in names}
+    measured = sorted({device for device, _ in runs.values()}, key=names.index)
+    variants = [{}] + [{device: DELVTRAND_V} for device in measured]
+    found, record = offsets(folder, name, variants, bench, cells_text, NEAR_STAGE,
+                            tmax=QUICK_TMAX if quick else TMAX)
+    filled = expand(names, runs, found[0], dict(zip(measured, found[1:])))
+    result = summary(names, [value * 1e3 for value in [found[0]] + filled])
     result.update({"hysteresis_mv": max(abs(value) for value in record["hysteresis_mv"]),
-                   "settled_uv": record["settled_uv"], "cpu": record["cpu"]})
+                   "settled_uv": record["settled_uv"], "cpu": record["cpu"],
+                   "measured": measured})
     return result
+
+
+def expand(names, runs, nominal, by_device):
+    """Offsets of NAMES from the devices run in their place, a mirror's change turned round."""
+    return [nominal + sign * (by_device[device] - nominal)
+            for device, sign in (runs[name] for name in names)]
+
+
+def mirror(device):
+    """The device's counterpart on the other side of the flop, by name, or None.
+
+    The SR latch holds a state, so its set and reset halves are not mirrors.
+    """
+    head, _, tail = device.rpartition("_")
+    swaps = {"l": "r", "r": "l"}
+    if tail in swaps and head:
+        return f"{head}_{swaps[tail]}"
+    for old, new in (("inp", "inn"), ("inn", "inp")):
+        if tail.startswith(old):
+            return f"{head}_{new}{tail[len(old):]}"
+    return None
+
+
+def representatives(cells_text, names):
+    """{device: (device run in its place, sign of its change)} over NAMES.
+
+    Devices with the same nets and size share a run, and a mirrored pair shares one with the
+    sign turned. A mirror must have the same model and size as its device.
+    """
+    lines = {line.split()[0]: line.partition("$")[0].split()
+             for line in subcircuit(cells_text) if line.split() and line.split()[0] in names}
+    runs = {}
+    for device in names:
+        if device in runs:
+            continue
+        runs[device] = (device, 1)
+        for other in names:
+            if other not in runs and lines[other][1:] == lines[device][1:]:
+                runs[other] = (device, 1)
+        opposite = mirror(device)
+        if opposite in lines and opposite not in runs:
+            if lines[opposite][5:] != lines[device][5:]:
+                raise ValueError(f"{opposite} is not sized as its mirror {device}")
+            for other in names:
+                if other not in runs and lines[other][1:] == lines[opposite][1:]:
+                    runs[other] = (device, -1)
+    return runs
 
 
 def summary(names, found_mv):
