@@ -153,3 +153,13 @@ def test_noise_deck_biases_every_instant():
     assert "Vg_nn0_2 g_nn0_2 0 DC 0.300000 AC 1" in text
     assert "Vs_np0_3 s_np0_3 0 DC 0.590000" in text
     assert "setplot noise15" in text
+
+
+def test_kick_shift_with_an_edge_half_a_period_from_the_kick():
+    centre = 1.0e-9
+    shift = 0.4e-12
+    offset = (centre + PERIOD / 2 - 0.2e-12) % PERIOD
+    sequences = [edges(0.5e-9, 2e-9, offset + extra, centre, shift)
+                 for extra in (0, 20e-12, 41e-12)]
+    assert ring_noise.kick_shift(sequences, centre, centre + 3 * PERIOD, PERIOD) == pytest.approx(
+        shift, abs=1e-16)

@@ -16,6 +16,7 @@ KICK_WIDTH = 2e-12
 KICK_SPACING = 3        # ring periods from one kick to the next
 FIT_PERIODS = 1.6       # crossings this far before a kick set the undisturbed line
 RECOVERY_PERIODS = 1.2  # crossings this soon after a kick still carry its amplitude disturbance
+MAX_SHIFT = 0.05        # of a period, for one kick
 SETTLE = 1.6e-9
 STEPS_PER_CYCLE = 100
 SETTLED_MV = 1.0
@@ -90,7 +91,8 @@ def kick_shift(sequences, centre, next_centre, period):
     """Delay (s) of the ring's edges after the kick at CENTRE against the line before it.
 
     Every sequence keeps its own offset and all share one period, fitted with an offset step
-    at the kick.
+    at the kick. Edges are counted from each sequence's first edge, not from the kick, because
+    an edge half a period from the kick would round to a different count before and after it.
     """
     rows, times = [], []
     count = len(sequences)
@@ -104,7 +106,7 @@ def kick_shift(sequences, centre, next_centre, period):
         for value, late in [(value, 0.0) for value in before] + [(value, 1.0) for value in after]:
             row = np.zeros(count + 2)
             row[index] = 1.0
-            row[count] = round((value - centre) / period)
+            row[count] = round((value - before[0]) / period)
             row[count + 1] = late
             rows.append(row)
             times.append(value - centre)
@@ -134,6 +136,11 @@ def impulse_sensitivity(waves, times, period, charge=KICK_CHARGE):
     for centre, next_centre in zip(times, ends):
         phases.append(kick_phase(lock, centre, period))
         shifts.append(kick_shift(sequences, centre, next_centre, period))
+    largest = max(abs(shift) for shift in shifts)
+    if largest > MAX_SHIFT * period:
+        raise NoiseError(f"a kick moved the ring by {largest * 1e12:.2f} ps, more than "
+                         f"{MAX_SHIFT} of a period, so the edges were miscounted or the "
+                         "response is not small")
     order = np.argsort(phases)
     return np.array(phases)[order], np.array(shifts)[order] / charge
 
