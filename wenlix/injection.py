@@ -17,6 +17,8 @@ RAMP_EDGES = 14
 RAMP_PS = 6.0
 SWEEP_EDGES = 12
 GOLDEN = (math.sqrt(5) - 1) / 2
+FILL_GAP = 0.16          # under the fit's bound of a fifth of the period
+MAX_FILLS = 2
 SLOPE_SPAN = 8e-12
 
 # A ring crossing less than CLEAR_AFTER periods after a strobe, or CLEAR_BEFORE periods before
@@ -312,6 +314,46 @@ def edge_plan(first_crossing, period, strobe_delay, start, ramp_edges=RAMP_EDGES
     return np.array(rises), spacing
 
 
+def probe(folder, name, band, code, width, ratio, rises, high, stop, steps_per_cycle, vdd,
+          period):
+    """One probe run after the timing edge and the free run; its points and vddr settling.
+
+    PERIOD is the free run's, for the settling check before the first edge.
+    """
+    waves, cpu = simulate(folder, name, band, code, width, ratio,
+                          np.concatenate([[TIMING_EDGE], rises]), high, stop,
+                          steps_per_cycle, first_high=TIMING_HIGH)
+    time_axis = waves["time"]
+    strobes = measure.crossings(time_axis, waves["xcore.strobe"], vdd / 2, "rise")
+    strobes = strobes[strobes > rises[0]]
+    if len(strobes) != len(rises):
+        raise measure.MeasurementError(f"{len(strobes)} strobes for {len(rises)} reference edges")
+    first = strobes[0]
+    all_crossings = core.ring_crossings(waves)
+    settling_mv, final = vddr_settling(time_axis, waves["xcore.vddr"], period,
+                                       rises[0] - 0.05e-9)
+    free_before = all_crossings[(all_crossings > first - 0.5e-9)
+                                & (all_crossings < first - CLEAR_BEFORE * period)]
+    period, _ = settled_period(waves, first - CLEAR_BEFORE * period)
+    before = np.angle(np.mean(np.exp(2j * np.pi * free_before / period))) * period / (2 * np.pi)
+    errors, corrections = curve_points(all_crossings, strobes, period, stop, before)
+    spacings = np.diff(np.concatenate([strobes, [stop]]))
+    points = {
+        "errors": errors, "corrections": corrections, "period": period, "strobes": strobes,
+        "samples": read_bits(time_axis, waves["sample"], strobes, spacings, vdd / 2),
+        "crossing": read_bits(time_axis, waves["crossing"], strobes, spacings, vdd / 2),
+    }
+    return points, settling_mv, final, cpu
+
+
+def widest_gap(errors, period):
+    """Start and length of the widest stretch of the period with no measured error."""
+    ordered = np.sort(wrap(errors, period))
+    ends = np.concatenate([ordered[1:], [ordered[0] + period]])
+    widest = int(np.argmax(ends - ordered))
+    return float(ordered[widest]), float(ends[widest] - ordered[widest])
+
+
 def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
                      ramp_edges=RAMP_EDGES, sweep_edges=SWEEP_EDGES, ramp_ps=RAMP_PS):
     """Correction c(e) of one pulse and the flops' signs over a ring period, on a settled core.
@@ -330,6 +372,7 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
     free, cpu = simulate(folder, "free", band, code, width, ratio, [TIMING_EDGE], TIMING_HIGH,
                          settle + 0.1e-9, steps_per_cycle)
     period, crossings = settled_period(free, settle)
+    free_period = period
     strobes = measure.crossings(free["time"], free["xcore.strobe"], vdd / 2, "rise")
     strobes = strobes[strobes > TIMING_EDGE]
     if len(strobes) != 1:
@@ -341,29 +384,35 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
     stop = rises[-1] + spacing + TAIL_PERIODS * period
 
     # The timing edge comes first, with its own short high time.
-    waves, spent = simulate(folder, "probe", band, code, width, ratio,
-                            np.concatenate([[TIMING_EDGE], rises]), high, stop,
-                            steps_per_cycle, first_high=TIMING_HIGH)
+    points, settling_mv, final, spent = probe(folder, "probe", band, code, width, ratio, rises,
+                                              high, stop, steps_per_cycle, vdd, period)
     cpu += spent
-    time_axis = waves["time"]
-    strobes = measure.crossings(time_axis, waves["xcore.strobe"], vdd / 2, "rise")
-    strobes = strobes[strobes > rises[0]]
-    if len(strobes) != len(rises):
-        raise measure.MeasurementError(f"{len(strobes)} strobes for {len(rises)} reference edges")
-    first = strobes[0]
-    settling_mv, final = vddr_settling(time_axis, waves["xcore.vddr"], period,
-                                       rises[0] - 0.05e-9)
     report_settling(settling_mv, final, band, code)
+    period = points["period"]
 
-    all_crossings = core.ring_crossings(waves)
-    free_before = all_crossings[(all_crossings > first - 0.5e-9)
-                                & (all_crossings < first - CLEAR_BEFORE * period)]
-    period, _ = settled_period(waves, first - CLEAR_BEFORE * period)
-    before = np.angle(np.mean(np.exp(2j * np.pi * free_before / period))) * period / (2 * np.pi)
-    errors, corrections = curve_points(all_crossings, strobes, period, stop, before)
-    spacings = np.diff(np.concatenate([strobes, [stop]]))
-    samples = read_bits(time_axis, waves["sample"], strobes, spacings, vdd / 2)
-    crossing = read_bits(time_axis, waves["crossing"], strobes, spacings, vdd / 2)
+    # Gap filling
+    # Where the pulses pull the ring toward the zero faster than the sweep moves it, a stretch
+    # of the period is never reached from a held ring. The first edge after the free run
+    # meets the ring exactly where it is planned, so a short run aims one edge at the middle
+    # of each such stretch.
+    for index in range(MAX_FILLS):
+        low, gap = widest_gap(points["errors"], period)
+        if gap <= FILL_GAP * period:
+            break
+        aim = low + gap / 2
+        rise = rises[0] - aim
+        fill, fill_mv, fill_final, spent = probe(
+            folder, f"fill{index}", band, code, width, ratio, np.array([rise]), high,
+            rise + spacing + TAIL_PERIODS * period, steps_per_cycle, vdd, free_period)
+        cpu += spent
+        report_settling(fill_mv, fill_final, band, code)
+        print(f"# gap of {gap * 1e12:.1f} ps filled at {fill['errors'][0] * 1e12:.1f} ps "
+              f"(aimed at {wrap(aim, period) * 1e12:.1f} ps)")
+        for key in ("errors", "corrections", "samples", "crossing"):
+            points[key] = np.concatenate([points[key], fill[key]])
+    errors, corrections = points["errors"], points["corrections"]
+    samples, crossing = points["samples"], points["crossing"]
+    strobes = points["strobes"]
 
     result = summarize(errors, corrections, samples, crossing, period)
     result.update({
@@ -371,6 +420,7 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
         "steps_per_cycle": steps_per_cycle,
         "vddr_settled_mv": settling_mv, "vddr_final_mv": final * 1e3,
         "strobe_delay_ps": float(np.mean(strobes - rises)) * 1e12,
+        "fills": len(errors) - len(rises),
         "ramp_points": ramp_edges,
         "cpu": cpu + time.process_time() - began,
     })
@@ -419,6 +469,7 @@ def steady_lock(folder, band, code, width=3, ratio=32, walks_ps=STEADY_WALKS_PS,
     free, cpu = simulate(folder, "free", band, code, width, ratio, [TIMING_EDGE], TIMING_HIGH,
                          settle + 0.1e-9, steps_per_cycle)
     period, crossings = settled_period(free, settle)
+    free_period = period
     strobes = measure.crossings(free["time"], free["xcore.strobe"], vdd / 2, "rise")
     strobes = strobes[strobes > TIMING_EDGE]
     if len(strobes) != 1:

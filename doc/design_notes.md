@@ -138,6 +138,8 @@ The plant refused a crossing window that did not hold the wanted crossing, so th
 
 The first correction curves left 52 ps and then 25 ps of the period unmeasured, because a sweep of 12 edges at a fixed step cannot cover the period, and a fixed golden step once locked the ring into a two-cycle pattern. The sweep now uses 16 to 18 edges with varying steps, and the fit refuses a gap over a fifth of the period.
 
+At ff with doubled wire load the sweep still left 25.7 ps of the 124.8 ps period unmeasured, and 20 sweep edges left the same gap. The pulses pull a held ring toward the zero faster than the sweep moves it, so no held ring reaches that stretch. Only the first edge after the free run lands exactly where it is planned, so the curve now runs one short probe a gap with its first edge aimed at the middle of any gap over 0.16 of the period (two at most). At that point the filler landed at 45.7 ps as aimed, the widest gap fell to 17.0 ps, and the lock time became 4.60 µs (model, harness cases on the refitted plant).
+
 ## Two-code table misplaced the operating point
 
 With the ring table at codes 0 and 1023 only, the model put the 8 GHz operating point about 140 codes off at typical and halved the bandwidth read from the band's mean LSB, because the header's curve is compressive. The model bench now measures three codes a band.
