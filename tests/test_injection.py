@@ -225,3 +225,21 @@ def test_held_points_need_crossings():
     crossings = np.arange(0, 0.6e-9, PERIOD)
     with pytest.raises(MeasurementError, match="fewer than three"):
         injection.held_points(crossings, rises, PERIOD, 0.0, rises[-1] + 8 * PERIOD)
+
+
+def test_widest_gap_finds_the_stretch_and_its_start():
+    period = 100e-12
+    errors = np.array([-40, -30, -20, 10, 20, 30]) * 1e-12
+    low, gap = injection.widest_gap(errors, period)
+    assert gap == pytest.approx(30e-12)
+    assert low == pytest.approx(-20e-12)
+    low, gap = injection.widest_gap(errors[::-1], period)
+    assert low == pytest.approx(-20e-12)
+
+
+def test_widest_gap_across_the_wrap():
+    period = 100e-12
+    errors = np.array([-20, -10, 0, 10, 15]) * 1e-12
+    low, gap = injection.widest_gap(errors, period)
+    assert gap == pytest.approx(65e-12)
+    assert low == pytest.approx(15e-12)
