@@ -14,17 +14,23 @@ WIDTH = 3
 STEPS_PER_CYCLE = int(os.environ.get("WENLIX_POWER_STEPS", "50"))
 
 # TUNING
-# Three codes over the two bands around the target, then two codes either side of the
-# interpolated one in the chosen band.
-TUNE_CODES = (0, 512, 1023)
-FINE_SPAN = 40
-TUNE_STEPS = 50
+# One short ring run at three codes of the band nearest the target, moved by a quarter of the
+# range where the target lies outside them. The run starts near the final vddr and the bench
+# runs at typical only, where the header settles in about 0.1 ns, so each code settles for
+# less than the ring table allows. The drift check guards that.
+TUNE_CODES = (256, 512, 768)
+TUNE_SHIFT = 256
+TUNE_RUNS = 3
+FIRST_SETTLE = 1.2e-9
+CODE_SETTLE = 0.8e-9
+VDDR_START = 0.83         # of vdd, near vddr at mid code
 
 # LOCKED RUN
 CAL_EDGE = 0.3e-9         # one reference edge with injection off gives the strobe delay
-PRE_RUN = 1.8e-9
-INJECT_ON = PRE_RUN
-SETTLE_CYCLES = 2
+CAL_HIGH = 0.3e-9
+INJECT_ON = 0.7e-9        # inside the pre-run, so the aim allows for any kick it gives the ring
+PRE_RUN = 1.0e-9
+SETTLE_CYCLES = 1
 WINDOW_CYCLES = 2
 VDDR_SETTLED_MV = 1.0
 END_MARGIN = 0.05e-9
@@ -41,53 +47,64 @@ LIMIT_MW = 12.0
 # TUNING
 
 def code_for(frequencies, codes, target):
-    """Code at TARGET by linear interpolation, or None outside the measured span."""
+    """Code at TARGET on the parabola through three settings, or None outside them."""
     frequencies = np.asarray(frequencies, dtype=float)
-    if not frequencies.min() <= target <= frequencies.max():
-        return None
-    if np.any(np.diff(frequencies) <= 0):
+    if frequencies.size != 3 or np.any(np.diff(frequencies) <= 0):
         raise measure.MeasurementError("the ring frequency does not rise with the code")
-    return float(np.interp(target, frequencies, codes))
+    if not frequencies[0] <= target <= frequencies[-1]:
+        return None
+    grid = np.linspace(codes[0], codes[-1], 4097)
+    curve = np.polyval(np.polyfit(codes, frequencies, 2), grid)
+    if np.any(np.diff(curve) <= 0):
+        raise measure.MeasurementError("the parabola through the settings is not monotonic")
+    return float(np.interp(target, curve, grid))
 
 
-def tune(folder):
-    """Band, code and vddr that put the free-running ring nearest TARGET."""
-    above = [band for band in range(16) if core.expected_frequency(band) >= TARGET]
-    first = max(above) if above else 0
-    bands = sorted({first, min(first + 1, 15)})
-    table = tuning.ring_table(folder, TUNE_CODES, bands, TUNE_STEPS, groups=1, details=True)
-    candidates = []
-    for row, band in enumerate(table["bands"]):
-        code = code_for(table["band_hz"][row], TUNE_CODES, TARGET)
-        print(f"# band {band}: " + " ".join(f"{value / 1e9:.4f}"
-                                            for value in table["band_hz"][row])
-              + " GHz at codes " + " ".join(map(str, TUNE_CODES)))
-        if code is not None:
-            candidates.append((abs(code - 512), band, row, code))
-    if not candidates:
-        raise measure.MeasurementError(f"no band of {bands} reaches {TARGET / 1e9:.3f} GHz")
-    _, band, row, coarse = min(candidates)
-
-    codes = [int(np.clip(round(coarse) + offset, 0, 1023)) for offset in (-FINE_SPAN, FINE_SPAN)]
-    low, high = np.interp(codes, TUNE_CODES, table["band_hz"][row])
-    vddr = float(np.interp(codes[0], TUNE_CODES, table["vddr"][row]))
-    segments = tuning.plan([band], codes, lambda _: low, tuning.FIRST_SETTLE)
-    waves, starts, _ = tuning.run(folder, "power_fine", segments, high, TUNE_STEPS,
-                                  vddr_start=vddr)
+def ring_settings(folder, name, band, codes, vdd):
+    estimate = 0.8 * core.expected_frequency(band)
+    segments = []
+    for index, code in enumerate(sorted(codes)):
+        segments += [{"band": band, "code": code, "settle": True,
+                      "dwell": FIRST_SETTLE if index == 0 else CODE_SETTLE},
+                     {"band": band, "code": code, "estimate": estimate,
+                      "dwell": tuning.dwell(estimate)}]
+    waves, starts, _ = tuning.run(folder, name, segments, TARGET, STEPS_PER_CYCLE,
+                                  vddr_start=VDDR_START * vdd)
     settings = tuning.read_settings(waves, starts, segments)
-    fine = [settings[(band, code)] for code in codes]
-    drift = max(setting["drift"] for setting in fine)
+    found = [settings[(band, code)] for code in codes]
+    drift = max(setting["drift"] for setting in found)
     if drift > tuning.VDDR_TOLERANCE:
-        raise measure.MeasurementError(f"vddr moved {drift * 1e3:.2f} mV in the fine tuning run")
-    frequencies = [setting["hz"] for setting in fine]
-    slope = (frequencies[1] - frequencies[0]) / (codes[1] - codes[0])
-    if not slope > 0:
-        raise measure.MeasurementError(f"DAC slope not positive near code {coarse:.0f}")
-    code = int(np.clip(round(codes[0] + (TARGET - frequencies[0]) / slope), 0, 1023))
-    vddr = float(np.interp(code, codes, [setting["vddr"] for setting in fine]))
-    print(f"# fine tuning: {frequencies[0] / 1e9:.4f} and {frequencies[1] / 1e9:.4f} GHz at "
-          f"codes {codes[0]} and {codes[1]}, {slope / 1e6:.3f} MHz an LSB")
-    return band, code, vddr, slope
+        raise measure.MeasurementError(f"vddr moved {drift * 1e3:.2f} mV in the ring run")
+    return found
+
+
+def tune(folder, vdd):
+    """Band, code and vddr that put the free-running ring nearest TARGET."""
+    band = min(range(16), key=lambda index: abs(core.expected_frequency(index) - TARGET))
+    codes = list(TUNE_CODES)
+    for attempt in range(TUNE_RUNS):
+        found = ring_settings(folder, f"power_tune_{attempt}", band, codes, vdd)
+        frequencies = [setting["hz"] for setting in found]
+        print(f"# band {band}: " + " ".join(f"{value / 1e9:.4f}" for value in frequencies)
+              + " GHz at codes " + " ".join(map(str, codes)))
+        code = code_for(frequencies, codes, TARGET)
+        if code is not None:
+            break
+        faster = TARGET > frequencies[-1]
+        if (codes[-1] if faster else codes[0]) in (0, 1023):
+            band += -1 if faster else 1
+            codes = list(TUNE_CODES)
+        else:
+            codes = [int(np.clip(value + (TUNE_SHIFT if faster else -TUNE_SHIFT), 0, 1023))
+                     for value in codes]
+        if not 0 <= band <= 15:
+            break
+    else:
+        raise measure.MeasurementError(f"{TARGET / 1e9:.3f} GHz not found in {TUNE_RUNS} runs")
+    if code is None:
+        raise measure.MeasurementError(f"no band reaches {TARGET / 1e9:.3f} GHz")
+    vddr = float(np.interp(code, codes, [setting["vddr"] for setting in found]))
+    return band, int(round(code)), vddr
 
 
 # DECK
@@ -105,14 +122,16 @@ def bench_loads():
 
 def deck(name, top, band, code, vddr, rises, stop, vectors, steps_per_cycle):
     tmax = 1 / TARGET / steps_per_cycle
-    body = [core.reference(rises), core.control_sources(band, N, WIDTH),
+    if len(rises) > 1 and rises[1] < rises[0] + CAL_HIGH + 2 * core.EDGE:
+        raise measure.MeasurementError("the first timed reference edge overlaps the pre-run's")
+    body = [core.reference(rises, first_high=CAL_HIGH), core.control_sources(band, N, WIDTH),
             core.steps("inject_en", [(0.0, 0), (INJECT_ON, 1)])]
     body += [core.static(node, level)
              for node, level in zip(core.THERM + core.BINARY, core.code_bits(code))]
     body.append(f".ic v(ring0)=0 v(ring1)={{vdd}} v(vddr)={vddr:.4f}")
     return "\n".join([
         f"* {name}", spice.header(), spice.cells_netlist(), "\n".join(top), bench_loads(),
-        "\n".join(body), ".options method=trap",
+        "\n".join(body), ".save " + " ".join(vectors), ".options method=trap",
         spice.control(f"set xtrtol=7\ntran {tmax:.4e} {stop:.6e} 0 {tmax:.4e} uic", vectors),
         ".end", ""])
 
@@ -160,7 +179,7 @@ def locked_run(folder, band, code, vddr, steps_per_cycle):
     first = first_edge(waves, delay)
 
     edges = first + np.arange(SETTLE_CYCLES + WINDOW_CYCLES + 1) * core.TREF
-    stop = edges[-1] + core.SAMPLE_READ + END_MARGIN
+    stop = edges[-1] + END_MARGIN
     text = deck("power_locked", top, band, code, vddr, [CAL_EDGE] + list(edges), stop,
                 voltages + currents, steps_per_cycle)
     spice.run(text, folder, "power_locked", timeout=3 * 3600)
@@ -176,7 +195,7 @@ def main():
     print(f"# {params['corner']}, wire_scale {params['wire_scale']:g}, "
           f"{STEPS_PER_CYCLE} steps a ring cycle, N = {N}, width {WIDTH}, divide by 1")
 
-    band, code, vddr, slope = tune(folder)
+    band, code, vddr = tune(folder, vdd)
     print(f"# band {band}, code {code}, vddr {vddr:.4f} V from the ring run")
     waves, blocks, edges, delay = locked_run(folder, band, code, vddr, STEPS_PER_CYCLE)
     time = waves["time"]
@@ -188,7 +207,7 @@ def main():
     dividers = power.cycle_counts(
         measure.crossings(time, waves["div_out"], vdd / 2, "rise"), window)
     strobes = measure.crossings(time, waves["strobe"], vdd / 2, "rise")
-    strobes = strobes[(strobes >= edges[0]) & (strobes < edges[-1] + delay + 0.1e-9)]
+    strobes = strobes[(strobes >= edges[0]) & (strobes < edges[-1])]
     errors = power.strobe_errors(wanted_crossings(waves), strobes)
     print("# ring cycles in each window cycle: " + " ".join(map(str, counts)))
     print("# divider edges in each window cycle: " + " ".join(map(str, dividers)))
@@ -213,19 +232,19 @@ def main():
                                              core.TREF)
     print(f"# shares add up to {added:.4f} mW ({100 * (added / total - 1):+.3f} %)")
     print(f"# counter input of the bench, not counted: {counter:.4f} mW")
-    print("# budget            share mW   budget mW")
+    print(f"# {'block':34s} {'mW':>8s} {'budget':>8s}")
     for label, names, budget in BUDGET_MW:
         print(f"# {label:34s} {sum(groups[name] for name in names):8.3f} {budget:8.1f}")
     print(f"# margin against {LIMIT_MW:g} mW: {LIMIT_MW - total:.3f} mW, against the "
           f"{BUDGET_TOTAL_MW} mW budget: {BUDGET_TOTAL_MW - total:.3f} mW")
 
-    print(f"power.band = {band}")
-    print(f"power.code = {code}")
-    print(f"power.ring_cycles_per_ref = {np.mean(counts):.3f}")
-    print(f"power.vddr_settled_mv = {settled * 1e3:.4f}")
-    print(f"power.total_mw = {total:.4f}")
+    print(f"band = {band}")
+    print(f"code = {code}")
+    print(f"ring_cycles_per_ref = {np.mean(counts):.3f}")
+    print(f"vddr_settled_mv = {settled * 1e3:.4f}")
+    print(f"total_mw = {total:.4f}")
     for name in sorted(groups):
-        print(f"power.{name}_mw = {groups[name]:.4f}")
+        print(f"{name}_mw = {groups[name]:.4f}")
     return 0
 
 

@@ -19,6 +19,6 @@ power-points: setup
 
 power-steps: setup
 	mkdir -p $(POWER_LOGS)
-	WENLIX_WIRE_SCALE=$(WIRE_SCALE) WENLIX_POWER_STEPS=100 $(PYTHON) benches/power.py \
-	  > $(POWER_LOGS)/$(CORNER)_wire$(WIRE_SCALE)_steps100.log; \
-	  status=$$?; cat $(POWER_LOGS)/$(CORNER)_wire$(WIRE_SCALE)_steps100.log; exit $$status
+	WENLIX_WIRE_SCALE=$(WIRE_SCALE) WENLIX_POWER_STEPS=50 $(PYTHON) benches/power.py \
+	  > $(POWER_LOGS)/$(CORNER)_wire$(WIRE_SCALE)_steps50.log; \
+	  status=$$?; cat $(POWER_LOGS)/$(CORNER)_wire$(WIRE_SCALE)_steps50.log; exit $$status

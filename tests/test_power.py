@@ -201,12 +201,15 @@ def test_strobe_error_is_positive_for_a_late_ring():
 
 # BENCH
 
-def test_code_for_interpolates_and_refuses_outside():
+def test_code_for_reads_the_parabola():
     bench = load_bench()
-    assert bench.code_for([7.2e9, 8.2e9, 8.7e9], (0, 512, 1023), 8.0e9) == pytest.approx(409.6)
-    assert bench.code_for([8.1e9, 9.2e9, 9.8e9], (0, 512, 1023), 8.0e9) is None
+    codes = (256, 512, 768)
+    frequencies = [7.0e9 + 2.5e6 * code - 1.0e3 * code ** 2 for code in codes]
+    assert bench.code_for(frequencies, codes, 8.0e9) == pytest.approx(500.0, abs=0.05)
+    assert bench.code_for(frequencies, codes, 8.4e9) is None
+    assert bench.code_for(frequencies, codes, 7.5e9) is None
     with pytest.raises(MeasurementError):
-        bench.code_for([7.2e9, 8.7e9, 8.2e9], (0, 512, 1023), 8.0e9)
+        bench.code_for([frequencies[0], frequencies[2], frequencies[1]], codes, 8.0e9)
 
 
 @pytest.mark.parametrize("case", ["power_short_row.txt", "power_garbled.txt"])
@@ -218,7 +221,7 @@ def test_garbled_output_fails(case):
 def test_failed_simulation_exits_non_zero(monkeypatch):
     bench = load_bench()
 
-    def failing(folder):
+    def failing(folder, vdd):
         raise spice.SimulationError("deck.log: timestep too small")
     monkeypatch.setattr(bench, "tune", failing)
     assert bench.entry() == 1
@@ -227,9 +230,28 @@ def test_failed_simulation_exits_non_zero(monkeypatch):
 def test_missing_output_exits_non_zero(monkeypatch, tmp_path):
     bench = load_bench()
     monkeypatch.setenv("WENLIX_RUNS", str(tmp_path))
-    monkeypatch.setattr(bench, "tune", lambda folder: (4, 400, 0.6, 1.5e6))
+    monkeypatch.setattr(bench, "tune", lambda folder, vdd: (4, 400, 0.6))
 
     def missing(folder, band, code, vddr, steps):
         return measure.read_waves(tmp_path / "out.txt"), [], np.arange(5) * PERIOD, 1e-10
     monkeypatch.setattr(bench, "locked_run", missing)
     assert bench.entry() == 1
+
+
+def reference_times(text):
+    line = next(line for line in text.splitlines() if line.startswith("Vref "))
+    words = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    return np.array([float(word) for word in words[0::2]])
+
+
+def test_locked_deck_reference_times_increase():
+    bench = load_bench()
+    top, _ = core_top()
+    rises = [bench.CAL_EDGE, 2.1e-9, 6.1e-9]
+    text = bench.deck("power_locked", top, 4, 400, 0.59, rises, 7e-9, ["v(ref)"], 25)
+    times = reference_times(text)
+    assert np.all(np.diff(times) >= 0) and np.count_nonzero(np.diff(times) == 0) == 0
+    assert times[1] == pytest.approx(bench.CAL_EDGE - 10e-12)
+    with pytest.raises(MeasurementError, match="overlaps"):
+        bench.deck("power_locked", top, 4, 400, 0.59, [bench.CAL_EDGE, 0.4e-9], 7e-9,
+                   ["v(ref)"], 25)
