@@ -11,7 +11,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wenlix import cpu, fit, measure, model, noise, ring_noise, spice  # noqa: E402
+from wenlix import cpu, fit, measure, model, noise, ring_noise, sampler, spice  # noqa: E402
 
 HARNESS = ROOT / "build" / "harness" / "wenlix_harness"
 CASES = ("lock_from_enable", "ratio_change", "post_change")
@@ -40,10 +40,6 @@ HARNESS_TIMEOUT = 1800
 # One thread a process, as for every other bench run.
 THREADS = {name: "1" for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS")}
 
-# The sampler bench gives no noise figure yet, so the flop's input-referred noise is the budget
-# value of the plant file, in time at the lock crossing.
-SAMPLER_NOISE_PS = fit.SAMPLER_SIGMA_PS
-SAMPLER_NOISE_SOURCE = "budget value, not measured"
 PLOT_POINTS = 241
 
 FIGURE = re.compile(r"^(lock_us|status|band|code|cycles|failures) = (\S+)$")
@@ -223,7 +219,10 @@ def jitter_estimate(folder, corner, params, band, code, shift):
             "period": sources["period_s"]}
     ring["a"], ring["a3"] = ring_noise.coefficients(ring["diffusion"], ring["flicker"], f0)
     walk = noise.ring_walk_ps(ring["diffusion"], ring["flicker"])
-    tracking = noise.tracking_terms(params, shift, band, code, SAMPLER_NOISE_PS, walk)
+    flop = sampler.noise_mv(folder, bench=sampler.Bench(vddr=sources["vddr_v"]))
+    slew = abs(sources["lock_slew_v_per_s"]) * 1e-9
+    flop_ps = flop["noise_mv"] / slew
+    tracking = noise.tracking_terms(params, shift, band, code, flop_ps, walk)
 
     frequency, levels = noise.output_levels(beta, ratio, ring, True, tracking)
     each = noise.jitter_by_source(beta, ratio, ring, tracking)
@@ -239,9 +238,12 @@ def jitter_estimate(folder, corner, params, band, code, shift):
           f"{sources['cpu'] / 60:.2f} CPU minutes")
     print(f"# estimate: free-running ring L(f) = {ring['a']:.4g}/f^2 + {ring['a3']:.4g}/f^3 at "
           f"{f0 / 1e9:g} GHz, {free:.1f} dBc/Hz at 1 MHz, walk {walk:.3f} ps a reference cycle")
-    print(f"# estimate: sampler noise {SAMPLER_NOISE_PS:.2f} ps ({SAMPLER_NOISE_SOURCE}); "
-          f"tracking bandwidth {tracking['bandwidth_hz'] / 1e6:.3f} MHz at band {band}, code "
-          f"{code}, gain shift {shift}, with these noises")
+    print(f"# estimate: sampler noise {flop['noise_mv']:.3f} mV input-referred over its "
+          f"{flop['window_ps']:.1f} ps integration window at vddr {sources['vddr_v']:.3f} V, "
+          f"{flop_ps:.3f} ps at the lock crossing's {slew:.2f} mV/ps; {flop['cpu'] / 60:.2f} "
+          "CPU minutes")
+    print(f"# estimate: tracking bandwidth {tracking['bandwidth_hz'] / 1e6:.3f} MHz at band "
+          f"{band}, code {code}, gain shift {shift}, with these noises")
     print(f"# estimate: jitter by source at {f0 / 1e9:g} GHz, 10 kHz to 125 MHz: reference "
           f"{each['reference']:.3f} ps, pulse generator {each['pulse_generator']:.3f} ps, ring "
           f"{each['ring']:.3f} ps, sampler and DAC through the tracking loop "
@@ -260,7 +262,7 @@ def jitter_estimate(folder, corner, params, band, code, shift):
     record(folder / "noise.json", {
         "generator": "benches/model.py", "run": str(folder), "corner": corner["corner"],
         "wire_scale": corner["wire_scale"], "kind": "model, estimate",
-        "sampler_noise_ps": SAMPLER_NOISE_PS, "sampler_noise_source": SAMPLER_NOISE_SOURCE,
+        "sampler_noise_mv": flop["noise_mv"], "sampler_noise_ps": flop_ps,
         "beta": beta, "crossing_beta": crossing, "width": fit.WIDTH, "ratio": ratio,
         "band": band, "code": code, "ring": ring, "tracking": tracking, "jitter_ps": each,
         "frequency_hz": frequency[picked],

@@ -163,3 +163,15 @@ def test_kick_shift_with_an_edge_half_a_period_from_the_kick():
                  for extra in (0, 20e-12, 41e-12)]
     assert ring_noise.kick_shift(sequences, centre, centre + 3 * PERIOD, PERIOD) == pytest.approx(
         shift, abs=1e-16)
+
+
+def test_lock_slew_of_known_waves():
+    time = np.arange(0, 1e-9, 0.05e-12)
+    phase = 2 * np.pi * time / PERIOD
+    waves = {"time": time, "ring1": 0.3 + 0.3 * np.cos(phase),
+             "ring2": 0.3 + 0.3 * np.cos(phase - 2 * np.pi / 3)}
+    # ring1 - ring2 = -0.3 sqrt(3) sin(phase - pi / 3), which falls at 2 pi * 0.3 sqrt(3) / T
+    expected = -2 * np.pi * 0.3 * np.sqrt(3) / PERIOD
+    assert ring_noise.lock_slew(waves, 0.1e-9, 0.9e-9) == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(NoiseError):
+        ring_noise.lock_slew(waves, 0.95e-9, 0.96e-9)

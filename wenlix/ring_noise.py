@@ -287,7 +287,8 @@ def ring_sources(folder, band, code, frequency_hz):
 
     Returns the phases and h of the kicks, the bias points and device noise, the timing
     diffusion and flicker coefficients, a and a3 at the measured frequency, the lock
-    crossing's slew (V/s, ring1 - ring2), vddr's settling distance and the CPU seconds.
+    crossing's slew (V/s, ring1 - ring2), vddr's settling distance and final value, and the CPU
+    seconds.
     """
     before = children_seconds()
     period_estimate = 1 / frequency_hz
@@ -307,7 +308,7 @@ def ring_sources(folder, band, code, frequency_hz):
     lock = lock_crossings(waves)
     start = float(lock[lock < times[0] - KICK_WIDTH][-2])
     bias = bias_points(waves, start, period)
-    slew = lock_slew(waves, start)
+    slew = lock_slew(waves, SETTLE / 2, times[0] - KICK_WIDTH)
     devices = stage_devices(spice.cells_netlist())
     noise, _ = device_noise(folder, devices, bias)
 
@@ -316,15 +317,16 @@ def ring_sources(folder, band, code, frequency_hz):
     return {"band": band, "code": code, "period_s": period, "kick_charge_c": KICK_CHARGE,
             "phases_s": phases, "sensitivity_s_per_c": sensitivity, "bias": bias,
             "noise": noise, "diffusion_s": diffusion, "flicker": flicker, "a": a, "a3": a3,
-            "lock_slew_v_per_s": slew, "vddr_settled_mv": settling_mv,
+            "lock_slew_v_per_s": slew, "vddr_settled_mv": settling_mv, "vddr_v": final,
             "cpu": children_seconds() - before}
 
 
-def lock_slew(waves, start, span=2e-12):
-    """Slope of ring1 - ring2 through the lock crossing at START (V/s, negative)."""
+def lock_slew(waves, start, stop):
+    """Mean slope of ring1 - ring2 at the lock crossings in [START, STOP) (V/s, negative)."""
     time = waves["time"]
     difference = waves["ring1"] - waves["ring2"]
-    inside = (time > start - span) & (time < start + span)
-    if np.count_nonzero(inside) < 3:
-        raise NoiseError("too few points around the lock crossing for its slew")
-    return float(np.polyfit(time[inside], difference[inside], 1)[0])
+    crossings = lock_crossings(waves)
+    crossings = crossings[(crossings >= start) & (crossings < stop)]
+    if crossings.size == 0:
+        raise NoiseError("no lock crossing to read the slew at")
+    return float(np.mean(np.interp(crossings, time, np.gradient(difference, time))))
