@@ -14,6 +14,7 @@ include mk/injection.mk
 include mk/ring.mk
 include mk/power.mk
 include mk/sampler.mk
+include mk/buffer.mk
 
 # SET-UP
 setup: tools
