@@ -46,8 +46,9 @@ def plot(path, output):
                   label=f"total, {jitter['total']:.2f} ps")
     axes.set_xlabel("offset from 8 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Phase noise by source, estimate (model), {corner}, wire load x{wire:g}\n"
-                   f"{generator}, run {run}", fontsize=7)
+    axes.set_title(f"Phase noise by source at 8 GHz, estimate (model), {corner}, wire load "
+                   f"x{wire:g}\nrun {pathlib.Path(run).name} of {generator}, plotted by "
+                   "tools/plot_noise.py", fontsize=7)
     axes.legend(fontsize=7, title="jitter 10 kHz to 125 MHz", title_fontsize=7)
     axes.grid(alpha=0.3, which="both")
     figure.tight_layout()
