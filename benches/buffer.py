@@ -1,6 +1,4 @@
-import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -98,6 +96,8 @@ def settings(folder):
 # order: the ring's stage devices (gate and drain on ring nodes), and every device of the
 # post-divider and the output buffer. The values come from numpy's default_rng(seed), normal
 # with a sigma of 10 mV, and are written into a copy of the cells netlist in the run folder.
+# Every seed runs in its own deck with its own ring and header, so no seed loads another's
+# ring node or vddr.
 
 def shaping(cell, fields):
     if cell in ("post_divider", "output_buffer"):
