@@ -62,9 +62,9 @@ def kick_source(times, charge=KICK_CHARGE, width=KICK_WIDTH):
     return f"Ikick 0 {KICKED_NODE} PWL({text})"
 
 
-def kick_deck(band, code, times, stop, period):
+def kick_deck(band, code, times, stop, period, steps=STEPS_PER_CYCLE):
     segment = {"band": band, "code": code}
-    tmax = period / STEPS_PER_CYCLE
+    tmax = period / steps
     text = tuning.deck(f"ring impulse sensitivity, band {band}, code {code}", [segment], [0.0],
                        stop, tmax, VECTORS)
     marker = ".options method=trap"
@@ -295,7 +295,17 @@ def ring_sources(folder, band, code, frequency_hz):
     first = SETTLE + 0.3 * period_estimate
     times = kick_times(first, period_estimate)
     stop = times[-1] + (KICK_SPACING + 1) * period_estimate
-    spice.run(kick_deck(band, code, times, stop, period_estimate), folder, "ring_kicks")
+    for factor in (1, 2):
+        deck = kick_deck(band, code, times, stop, period_estimate, STEPS_PER_CYCLE * factor)
+        try:
+            spice.run(deck, folder, "ring_kicks")
+        except spice.SimulationError as error:
+            if factor == 2 or "timestep too small" not in str(error).lower():
+                raise
+            print(f"# the kicked ring stopped on a time step too small at {STEPS_PER_CYCLE} steps "
+                  "a cycle, so it is rerun at twice the steps")
+            continue
+        break
     waves = measure.read_waves(folder / "out.txt")
 
     period, settling_mv, final = settled_ring(waves, times[0])
