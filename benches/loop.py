@@ -48,10 +48,13 @@ CAPTURE_CYCLES = 4
 # OFFSET POINTS
 # The transistor run starts in lock at the settled state of the harness run, so one pulse
 # ahead of the hold window is enough. The reference steps follow the window.
+# At 50 steps a ring cycle the free-running ring is slow enough to move the balance by about
+# five codes (pilot, typical), so the transistor cycles and the ring table of the model run at
+# 100, where the typical point was balanced.
 OFFSET_STEPS_PER_CYCLE = 100
-LEAD_CYCLES = 2
+LEAD_CYCLES = 1
 STEP_PS = (10.0, -10.0)
-STEP_PULSES = 3
+STEP_PULSES = 2
 START_RERUNS = 2
 TABLE_SPAN = 24  # codes either side of the calibrated code in the ring table
 MODEL_STEPS = 50
@@ -257,18 +260,29 @@ def operating_code(table, band, target=TARGET):
     return int(round(float(np.interp(target, row, table["codes"]))))
 
 
+def at_steps(measurement, steps, *args, **options):
+    """MEASUREMENT at STEPS a ring cycle, rerun at FINE_STEPS where the solver stops."""
+    try:
+        return measurement(*args, steps, **options), steps
+    except spice.SimulationError as error:
+        if steps >= FINE_STEPS or "timestep too small" not in str(error).lower():
+            raise
+    print(f"# {measurement.__name__} stopped on a time step too small at {steps} steps a ring "
+          f"cycle, so it is rerun at {FINE_STEPS}")
+    return measurement(*args, FINE_STEPS, **options), FINE_STEPS
+
+
 def corner_model(folder, corner):
     """Calibration, the ring table of the operating band, the correction curve and the fit."""
-    calibration = core.calibrate(folder, TARGET, MODEL_STEPS)
+    steps = FINE_STEPS if corner["process"] in FINE_PROCESSES else MODEL_STEPS
+    calibration, _ = at_steps(core.calibrate, MODEL_STEPS, folder, TARGET)
     band = calibration["band"]
-    measured = tuning.ring_table(folder, codes=table_codes(calibration["code"]), bands=[band],
-                                 steps_per_cycle=MODEL_STEPS)
+    measured, _ = at_steps(tuning.ring_table, OFFSET_STEPS_PER_CYCLE, folder,
+                           table_codes(calibration["code"]), [band])
     table = full_table(measured, calibration)
     code = operating_code(table, band)
-    steps = FINE_STEPS if corner["process"] in FINE_PROCESSES else MODEL_STEPS
-    curve = injection.correction_curve(folder, band, code, width=WIDTH, ratio=N,
-                                       steps_per_cycle=steps, ramp_edges=RAMP_EDGES,
-                                       sweep_edges=SWEEP_EDGES)
+    curve, _ = at_steps(injection.correction_curve, steps, folder, band, code, WIDTH, N,
+                        ramp_edges=RAMP_EDGES, sweep_edges=SWEEP_EDGES)
     source = (f"benches/loop.py at {corner['corner']}, wire load x{corner['wire_scale']:g}, "
               f"flop offset {corner['offset_sigma']:+g} sigma planted, run in {folder}; band "
               f"{band} measured at codes {', '.join(map(str, table['codes']))} and the other "
@@ -381,13 +395,27 @@ def closed_loop(folder, steps_per_cycle=STEPS_PER_CYCLE):
 # OFFSET POINTS: RUN
 
 def flop_offset(folder, params):
-    """The flop's offset spread at the corner and the planted copy of the netlist."""
+    """The flop's offset spread at the corner, and its offset planted in a copy of the netlist.
+
+    Every later deck of this process reads the copy. Both flops take the planted shifts,
+    because they share sense_flop and the core deck has no other flop to place. The crossing
+    flop's output only gates injection, which the bench drives itself in the transistor runs.
+    """
     from wenlix import sampler
 
-    spread = sampler.sensitivity(folder)
+    cells = spice.cells_netlist()
+    spread = sampler.sensitivity(folder, cells_text=cells, quick=True)
     offset_mv = params["offset_sigma"] * spread["sigma_mv"]
-    sampler.planted(folder, offset_mv)
-    return {"sigma_mv": spread["sigma_mv"], "offset_mv": offset_mv, "cpu": spread.get("cpu", 0.0)}
+    shifts = sampler.planted(cells, offset_mv, sampler.input_slope(spread))["shifts"]
+    original = "\n".join(sampler.subcircuit(cells))
+    planted = cells.replace(original, sampler.renamed_copy(cells, "sense_flop", shifts), 1)
+    path = folder / "planted_cells.sp"
+    path.write_text(planted)
+    read_back = sampler.offset_mv(folder, "planted", cells_text=planted)
+    os.environ["SIGNOFF_NETLIST"] = str(path)
+    return {"sigma_mv": spread["sigma_mv"], "nominal_mv": spread["nominal_mv"],
+            "offset_mv": offset_mv, "read_back_mv": read_back, "shifts": shifts,
+            "devices": spread["devices"]}
 
 
 def offset_point(params):
@@ -398,9 +426,17 @@ def offset_point(params):
     began = cpu.spent_minutes()
     try:
         flop = flop_offset(folder, params)
-        print(f"# run {name}, sampler: sense flop alone at the corner (schematic)")
+        print(f"# run {name}, sampler: sense flop alone at the corner, +10 mV of delvtrand on "
+              "one device of each parallel set and mirrored pair in turn, and the planted "
+              "copy read back (schematic)")
+        print("# largest offset changes (mV): " + ", ".join(
+            f"{device} {change:+.3f}" for device, change in flop["devices"][:4]))
+        print("# planted delvtrand (mV): " + ", ".join(
+            f"{device} {shift * 1e3:+.3f}" for device, shift in flop["shifts"].items()))
         print(f"sampler_sigma_mv = {flop['sigma_mv']:.4f}")
-        print(f"planted_offset_mv = {flop['offset_mv']:.4f}", flush=True)
+        print(f"sampler_nominal_mv = {flop['nominal_mv']:.4f}")
+        print(f"planted_offset_mv = {flop['offset_mv']:.4f}")
+        print(f"planted_read_back_mv = {flop['read_back_mv']:.4f}", flush=True)
         spent = cpu.spent_minutes()
         print(f"# {spent - began:.2f} CPU minutes for the flop's spread")
 
