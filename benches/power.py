@@ -30,8 +30,11 @@ CAL_EDGE = 0.3e-9         # one reference edge with injection off gives the stro
 CAL_HIGH = 0.3e-9
 INJECT_ON = 0.7e-9        # inside the pre-run, so the aim allows for any kick it gives the ring
 PRE_RUN = 1.0e-9
-SETTLE_CYCLES = 1
 WINDOW_CYCLES = 2
+
+# The first pulse captures the phase, so the window starts half a reference cycle after it.
+# vddr is compared over the half cycle after each edge, the first of them before the window.
+WINDOW_START = 0.5
 VDDR_SETTLED_MV = 1.0
 END_MARGIN = 0.05e-9
 
@@ -150,12 +153,15 @@ def strobe_delay(waves, vdd):
 
 
 def first_edge(waves, delay):
-    """A reference edge after the pre-run whose strobe meets the wanted crossing."""
+    """A reference edge after the pre-run whose strobe meets the wanted crossing.
+
+    The ring is still speeding up at the end of the pre-run, so only its last period is used.
+    """
     found = wanted_crossings(waves)
     found = found[found > waves["time"][-1] - 0.6e-9]
     if found.size < 3:
         raise measure.MeasurementError("the ring did not run in the pre-run")
-    period = float(np.mean(np.diff(found)))
+    period = found[-1] - found[-2]
     count = int(np.ceil((PRE_RUN + 0.1e-9 + delay - found[-1]) / period))
     return found[-1] + count * period - delay
 
@@ -178,8 +184,8 @@ def locked_run(folder, band, code, vddr, steps_per_cycle):
     delay = strobe_delay(waves, vdd)
     first = first_edge(waves, delay)
 
-    edges = first + np.arange(SETTLE_CYCLES + WINDOW_CYCLES + 1) * core.TREF
-    stop = edges[-1] + END_MARGIN
+    edges = first + np.arange(WINDOW_CYCLES + 1) * core.TREF
+    stop = first + (WINDOW_START + WINDOW_CYCLES) * core.TREF + END_MARGIN
     text = deck("power_locked", top, band, code, vddr, [CAL_EDGE] + list(edges), stop,
                 voltages + currents, steps_per_cycle)
     spice.run(text, folder, "power_locked", timeout=3 * 3600)
@@ -199,7 +205,7 @@ def main():
     print(f"# band {band}, code {code}, vddr {vddr:.4f} V from the ring run")
     waves, blocks, edges, delay = locked_run(folder, band, code, vddr, STEPS_PER_CYCLE)
     time = waves["time"]
-    window = edges[SETTLE_CYCLES:]
+    window = edges[0] + (WINDOW_START + np.arange(WINDOW_CYCLES + 1)) * core.TREF
     start, stop = window[0], window[-1]
 
     # LOCK
@@ -207,7 +213,7 @@ def main():
     dividers = power.cycle_counts(
         measure.crossings(time, waves["div_out"], vdd / 2, "rise"), window)
     strobes = measure.crossings(time, waves["strobe"], vdd / 2, "rise")
-    strobes = strobes[(strobes >= edges[0]) & (strobes < edges[-1])]
+    strobes = strobes[strobes >= edges[0]]
     errors = power.strobe_errors(wanted_crossings(waves), strobes)
     print("# ring cycles in each window cycle: " + " ".join(map(str, counts)))
     print("# divider edges in each window cycle: " + " ".join(map(str, dividers)))
@@ -217,11 +223,11 @@ def main():
         raise measure.MeasurementError("the core is not locked over the window")
 
     # VDDR
-    means = power.cycle_means(time, waves["vddr"], edges)
-    settled = power.settling(means, SETTLE_CYCLES - 1)
-    print("# vddr over each reference cycle (V): " + " ".join(f"{value:.5f}" for value in means))
-    print(f"# vddr within {settled * 1e3:.3f} mV of its last cycle from cycle "
-          f"{SETTLE_CYCLES - 1} on")
+    means = power.interval_means(time, waves["vddr"], edges, core.TREF / 2)
+    settled = power.settling(means, 0)
+    print("# vddr over the half cycle after each edge (V): "
+          + " ".join(f"{value:.5f}" for value in means))
+    print(f"# vddr within {settled * 1e3:.3f} mV of the last from the first pulse on")
     if settled > VDDR_SETTLED_MV * 1e-3:
         raise measure.MeasurementError(f"vddr moved {settled * 1e3:.3f} mV before or in the "
                                        "window")

@@ -185,6 +185,12 @@ def test_cycle_counts():
                                    reference)) == [32, 33]
 
 
+def test_interval_means_of_a_ramp():
+    time = np.linspace(0, 3 * PERIOD, 3001)
+    means = power.interval_means(time, time / PERIOD, [0.0, PERIOD, 2 * PERIOD], PERIOD / 2)
+    assert means == pytest.approx([0.25, 1.25, 2.25], rel=1e-6)
+
+
 def test_settling_reads_from_the_given_cycle():
     means = [0.50, 0.598, 0.6004, 0.6]
     assert power.settling(means, 1) == pytest.approx(0.002)

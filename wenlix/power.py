@@ -214,14 +214,10 @@ def cycle_counts(ring_edges, reference_edges):
                      for low, high in zip(reference_edges[:-1], reference_edges[1:])])
 
 
-def cycle_means(time, signal, reference_edges):
-    """Mean of SIGNAL over each reference cycle."""
-    edges = np.asarray(reference_edges, dtype=float)
-    if edges.size < 2:
-        raise MeasurementError("need two reference edges or more")
-    period = float(np.mean(np.diff(edges)))
-    return np.array([window_mean(time, signal, low, high, period)
-                     for low, high in zip(edges[:-1], edges[1:])])
+def interval_means(time, signal, starts, length):
+    """Mean of SIGNAL over [start, start + LENGTH) for each of STARTS."""
+    return np.array([window_mean(time, signal, start, start + length, length)
+                     for start in starts])
 
 
 def settling(means, first):
