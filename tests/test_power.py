@@ -125,6 +125,12 @@ def test_instance_with_a_missing_net_fails():
         power.split_top(core, spice.cells_netlist())
 
 
+def test_core_device_on_vdd_outside_a_block_fails():
+    core = ".subckt wenlix_core a vdd vss\nCodd a vdd 1f\n.ends\n"
+    with pytest.raises(MeasurementError, match="Codd"):
+        power.split_top(core, spice.cells_netlist())
+
+
 # SHARES
 
 # Mean currents in mA: each block's vdd supply and vddr branch.

@@ -54,12 +54,13 @@ def split_top(core, cells):
                if line.split()[:2] == [".subckt", "wenlix_core"]]
     closing = [index for index, line in enumerate(lines)
                if line.split()[:1] == [".ends"]]
-    if len(opening) != 1 or not closing or closing[-1] < opening[0]:
+    closing = [index for index in closing if opening and index > opening[0]]
+    if len(opening) != 1 or not closing:
         raise MeasurementError("the core netlist holds no single wenlix_core subcircuit")
     ports = lines[opening[0]].split()[2:]
     if "vdd" not in ports or "vss" not in ports:
         raise MeasurementError("wenlix_core has no vdd or vss port")
-    body = lines[opening[0] + 1:closing[-1]]
+    body = lines[opening[0] + 1:closing[0]]
     cell_ports = subckt_ports(cells)
 
     blocks, deck = [], []
@@ -100,6 +101,8 @@ def split_top(core, cells):
             words = [words[0]] + [{"vdd": "vdd_core_devices", "vddr": "vddr_core_devices"}
                                   .get(word, word) for word in words[1:]]
             deck.append(" ".join(words))
+        elif "vdd" in words[1:]:
+            raise MeasurementError(f"{words[0]} connects to vdd outside a block")
         else:
             deck.append(" ".join(words))
 
