@@ -56,6 +56,7 @@ LEAD_CYCLES = 1
 STEP_PS = (10.0, -10.0)
 STEP_PULSES = 2
 START_RERUNS = 2
+QUICK_SENSITIVITY = os.environ.get("WENLIX_QUICK_SENSITIVITY", "1") == "1"
 TABLE_SPAN = 24  # codes either side of the calibrated code in the ring table
 MODEL_STEPS = 50
 # The kit's models stop with a time step too small in the pulse generator at 50 steps on the
@@ -394,6 +395,14 @@ def closed_loop(folder, steps_per_cycle=STEPS_PER_CYCLE):
 
 # OFFSET POINTS: RUN
 
+def planted_cells(cells, shifts):
+    """CELLS with sense_flop's devices in SHIFTS given that delvtrand (V)."""
+    from wenlix import sampler
+
+    original = "\n".join(sampler.subcircuit(cells))
+    return cells.replace(original, sampler.renamed_copy(cells, "sense_flop", shifts), 1)
+
+
 def flop_offset(folder, params):
     """The flop's offset spread at the corner, and its offset planted in a copy of the netlist.
 
@@ -404,11 +413,10 @@ def flop_offset(folder, params):
     from wenlix import sampler
 
     cells = spice.cells_netlist()
-    spread = sampler.sensitivity(folder, cells_text=cells, quick=True)
+    spread = sampler.sensitivity(folder, cells_text=cells, quick=QUICK_SENSITIVITY)
     offset_mv = params["offset_sigma"] * spread["sigma_mv"]
     shifts = sampler.planted(cells, offset_mv, sampler.input_slope(spread))["shifts"]
-    original = "\n".join(sampler.subcircuit(cells))
-    planted = cells.replace(original, sampler.renamed_copy(cells, "sense_flop", shifts), 1)
+    planted = planted_cells(cells, shifts)
     path = folder / "planted_cells.sp"
     path.write_text(planted)
     read_back = sampler.offset_mv(folder, "planted", cells_text=planted)

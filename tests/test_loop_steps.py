@@ -248,3 +248,22 @@ def test_settle_case_too_short_to_settle(harness, tmp_path):
 def test_settle_case_needs_a_preset(harness, tmp_path):
     result = run_settle(harness, json.loads(PLANT.read_text()), tmp_path)
     assert result.returncode != 0
+
+
+# PLANTED NETLIST
+
+def test_planted_cells_shift_only_the_named_devices():
+    cells = spice.cells_netlist()
+    planted = loop.planted_cells(cells, {"Np_inp1": 0.005, "Np_inn1": -0.005})
+    changed = [(old, new) for old, new in zip(cells.splitlines(), planted.splitlines())
+               if old != new]
+    assert len(planted.splitlines()) == len(cells.splitlines())
+    assert [new.split()[0] for _, new in changed if not new.startswith(".ends")] == [
+        "Np_inp1", "Np_inn1"]
+    assert "delvtrand=0.005" in planted and "delvtrand=-0.005" in planted
+    assert planted.count(".subckt sense_flop ") == 1
+
+
+def test_planted_cells_refuse_an_unknown_device():
+    with pytest.raises(ValueError):
+        loop.planted_cells(spice.cells_netlist(), {"Np_none": 0.005})
