@@ -76,6 +76,17 @@ def test_flip_without_a_single_change_fails(bits):
         sampler.flip(sampler.staircase(-5e-3, 5e-3, 0.5e-3), bits)
 
 
+def test_flip_places_a_narrow_mixed_band_by_count():
+    steps = sampler.staircase(38.0e-3, 39.0e-3, 0.05e-3)
+    bits = (steps > 38.32e-3).astype(int)
+    bits[7] = 0
+    assert steps[7] == pytest.approx(38.35e-3)
+    assert sampler.flip(steps, bits) == pytest.approx((38.35e-3, 38.4e-3))
+    bits[15] = 0
+    with pytest.raises(MeasurementError, match="back and forth"):
+        sampler.flip(steps, bits)
+
+
 def test_flip_refuses_a_staircase_that_turns():
     steps = np.array([0.0, 1e-3, 2e-3, 1e-3])
     with pytest.raises(MeasurementError, match="one way"):

@@ -29,6 +29,7 @@ NEAR_STAGE = (2e-3, 12e-3)       # a single 10 mV shift moves the offset by less
 FINER_STEPS = (0.25e-3, 0.05e-3)
 SETTLE_SHARE = 0.1        # the pins must sit within this share of a step of the staircase
 DECIDED = 0.2             # a read level within this share of vdd of a rail is a decision
+CHATTER = 0.2e-3          # widest band of mixed decisions (V), 0.1 mV seen at ss
 
 DELVTRAND_V = 0.01
 SEEDS = range(30)
@@ -217,8 +218,10 @@ def analyse(path, plans, vdd):
 def flip(differences, bits):
     """Bracket (low, high) of the inp minus inn at which sample turns from 0 to 1.
 
-    DIFFERENCES must run one way, up or down. The bits must change exactly once, and sample
-    must be high on the side where inp is above inn.
+    DIFFERENCES must run one way, up or down. sample must be low at the lowest step and high
+    at the highest. Near the threshold a slow corner can decide either way over a few steps,
+    so the bracket is placed by the count of low decisions, and a band of mixed decisions
+    wider than CHATTER fails.
     """
     differences = np.asarray(differences, dtype=float)
     bits = np.asarray(bits, dtype=int)
@@ -231,15 +234,16 @@ def flip(differences, bits):
         raise measure.MeasurementError("decisions must be 0 or 1")
     order = np.argsort(differences)
     differences, bits = differences[order], bits[order]
-    changes = np.flatnonzero(np.diff(bits))
-    if changes.size == 0:
+    if bits[0] == 1 and bits[-1] == 0:
+        raise measure.MeasurementError("sample is high where inp is below inn: swapped inputs")
+    if bits[0] == bits[-1]:
         raise measure.MeasurementError(
             f"no flip between {differences[0] * 1e3:.3f} and {differences[-1] * 1e3:.3f} mV")
-    if changes.size > 1:
-        raise measure.MeasurementError(f"the decision flips {changes.size} times")
-    low = changes[0]
-    if bits[low] != 0:
-        raise measure.MeasurementError("sample is high where inp is below inn: swapped inputs")
+    band = differences[np.flatnonzero(bits == 0)[-1]] - differences[np.flatnonzero(bits)[0]]
+    if band > CHATTER:
+        raise measure.MeasurementError(
+            f"the decision flips back and forth over {band * 1e3:.3f} mV")
+    low = np.count_nonzero(bits == 0) - 1
     return float(differences[low]), float(differences[low + 1])
 
 
