@@ -18,6 +18,8 @@ FIT_PERIODS = 1.6       # crossings this far before a kick set the undisturbed l
 RECOVERY_PERIODS = 1.2  # crossings this soon after a kick still carry its amplitude disturbance
 MAX_SHIFT = 0.05        # of a period, for one kick
 SETTLE = 1.6e-9
+# 100 steps a cycle gave the ring's diffusion and flicker within 2% of 200 steps at typical,
+# for half the CPU time.
 STEPS_PER_CYCLE = 100
 SETTLED_MV = 1.0
 
