@@ -76,7 +76,7 @@ def kick_deck(band, code, times, stop, period, steps=STEPS_PER_CYCLE):
 
 
 def edge_sequences(waves):
-    """Crossing times of every ring node at half of vddr, rising and falling, and the lock crossing."""
+    """Edge times of every ring node at half of vddr, both senses, and the lock crossing."""
     time = waves["time"]
     level = float(np.mean(waves["vddr"])) / 2
     sequences = [measure.crossings(time, waves[node], level, edge)
@@ -148,7 +148,7 @@ def impulse_sensitivity(waves, times, period, charge=KICK_CHARGE):
 
 
 def settled_ring(waves, first_kick):
-    """Period of the lock crossing and vddr's distance (mV) from its final value before the kicks."""
+    """Lock crossing period, and vddr's distance (mV) from its final value before the kicks."""
     lock = lock_crossings(waves)
     lock = lock[lock < first_kick - KICK_WIDTH]
     if lock.size < 6:
