@@ -5,6 +5,7 @@ import subprocess
 import sys
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -49,8 +50,8 @@ CAPTURE_CYCLES = 4
 # The transistor run starts in lock at the settled state of the harness run, so one pulse
 # ahead of the hold window is enough. The reference steps follow the window.
 # At 50 steps a ring cycle the free-running ring is slow enough to move the balance by about
-# five codes (pilot, typical), so the transistor cycles and the ring table of the model run at
-# 100, where the typical point was balanced.
+# five codes (pilot, typical), so the transistor cycles and every measurement of the model that
+# sets the ring's frequency run at 100, where the typical point was balanced.
 OFFSET_STEPS_PER_CYCLE = 100
 LEAD_CYCLES = 1
 STEP_PS = (10.0, -10.0)
@@ -60,9 +61,8 @@ QUICK_SENSITIVITY = os.environ.get("WENLIX_QUICK_SENSITIVITY", "1") == "1"
 TABLE_SPAN = 24  # codes either side of the calibrated code in the ring table
 MODEL_STEPS = 50
 # The kit's models stop with a time step too small in the pulse generator at 50 steps on the
-# fast corner, so the correction curve runs at 100 there, as in the model bench.
+# fast corner, so a calibration that stops is rerun at 100.
 FINE_STEPS = 100
-FINE_PROCESSES = ("ff",)
 RAMP_EDGES = 8
 SWEEP_EDGES = 16
 HARNESS = ROOT / "build" / "harness" / "wenlix_harness"
@@ -169,6 +169,14 @@ def closed(folder, band, code, strobe_delay, steps_per_cycle=STEPS_PER_CYCLE, na
     return waves, edges, cpu_pre + cost
 
 
+def settling(ring_delay):
+    """The settling cycle of the ring delays, or None where they never settle."""
+    try:
+        return measure.settling_cycle(ring_delay, SETTLED_PS * 1e-12)
+    except measure.MeasurementError:
+        return None
+
+
 def figures(waves, edges, window_end=None):
     """Figures of the closed loop over the HOLD_CYCLES reference cycles ending at edge WINDOW_END.
 
@@ -217,7 +225,7 @@ def figures(waves, edges, window_end=None):
         "lock_offset_ps": float(np.mean(lock[end - HOLD_CYCLES:end])) * 1e12,
         "initial_error_ps": (ring_delay[0]
                              - np.mean(ring_delay[end - HOLD_CYCLES + 1:end + 1])) * 1e12,
-        "settling_cycles": measure.settling_cycle(ring_delay[:end + 1], SETTLED_PS * 1e-12),
+        "settling_cycles": settling(ring_delay[:end + 1]),
         "vddr_mv": final * 1e3,
         "vddr_settle_mv": abs(before - final) * 1e3,
         "strobes": strobes,
@@ -249,6 +257,24 @@ def full_table(table, calibration):
             "measured_bands": sorted(measured)}
 
 
+def core_scaled(table, band, code, period_ps):
+    """TABLE scaled so that BAND runs at CODE with the whole core's free-running period.
+
+    The ring table's deck carries stand-in loads, and at typical its ring ran about 20 codes
+    fast of the core's. The correction curve's free run is the whole core, settled.
+    """
+    row = np.asarray(table["band_hz"][band], dtype=float)
+    measured = float(PchipInterpolator(table["codes"], row)(code))
+    if not period_ps > 0:
+        raise measure.MeasurementError(f"a ring period of {period_ps} ps")
+    scale = 1e12 / period_ps / measured
+    if abs(scale - 1) > 0.05:
+        raise measure.MeasurementError(f"the core runs {100 * (scale - 1):+.2f} % from the ring "
+                                       f"table at band {band}, code {code}")
+    return {**table, "band_hz": np.asarray(table["band_hz"], dtype=float) * scale,
+            "core_scale": scale}
+
+
 def table_codes(code):
     low = min(max(code - TABLE_SPAN, 1), 1022 - 2 * TABLE_SPAN)
     return [0, low, low + 2 * TABLE_SPAN, 1023]
@@ -275,19 +301,20 @@ def at_steps(measurement, steps, *args, **options):
 
 def corner_model(folder, corner):
     """Calibration, the ring table of the operating band, the correction curve and the fit."""
-    steps = FINE_STEPS if corner["process"] in FINE_PROCESSES else MODEL_STEPS
     calibration, _ = at_steps(core.calibrate, MODEL_STEPS, folder, TARGET)
     band = calibration["band"]
     measured, _ = at_steps(tuning.ring_table, OFFSET_STEPS_PER_CYCLE, folder,
                            table_codes(calibration["code"]), [band])
     table = full_table(measured, calibration)
     code = operating_code(table, band)
-    curve, _ = at_steps(injection.correction_curve, steps, folder, band, code, WIDTH, N,
-                        ramp_edges=RAMP_EDGES, sweep_edges=SWEEP_EDGES)
+    curve = injection.correction_curve(folder, band, code, WIDTH, N, OFFSET_STEPS_PER_CYCLE,
+                                       ramp_edges=RAMP_EDGES, sweep_edges=SWEEP_EDGES)
+    table = core_scaled(table, band, code, curve["period_ps"])
     source = (f"benches/loop.py at {corner['corner']}, wire load x{corner['wire_scale']:g}, "
               f"flop offset {corner['offset_sigma']:+g} sigma planted, run in {folder}; band "
               f"{band} measured at codes {', '.join(map(str, table['codes']))} and the other "
-              f"bands scaled by the band step; " + fit.NOISE_SOURCE)
+              f"bands scaled by the band step, all scaled to the core's period at code {code}; "
+              + fit.NOISE_SOURCE)
     params = fit.fit(table, curve, corner["corner"], source, fit.SAMPLER_SIGMA_PS,
                      fit.RING_WALK_PS, width=WIDTH)
     shift = fit.gain_shift_clamp(params)
@@ -479,8 +506,8 @@ def offset_point(params):
             recovery = transistor_steps(result, window_end, starts, waves["time"][-1])
             if result["balanced"] or len(starts_tried) > START_RERUNS:
                 break
-            move = balance.code_shift(correction, recovery["held_error_ps"], plant["null_ps"],
-                                      lsb_ps, result["samples"])
+            move = balance.code_shift(recovery["held_correction_ps"],
+                                      correction(plant["null_ps"]), lsb_ps, result["samples"])
             print(f"# start code {code}: {int(result['samples'].sum())} of {HOLD_CYCLES} "
                   f"samples high, so the run is repeated from code {code + move}")
             code += move
@@ -537,6 +564,8 @@ def report_model(name, calibration, table, curve, plant):
     print(f"model_band = {plant['preset']['band']}")
     print(f"model_code = {plant['preset']['code']}")
     print(f"model_lsb_mhz = {calibration['lsb_hz'] / 1e6:.4f}")
+    print(f"# ring table scaled by {table['core_scale']:.5f} to the core's free-running period "
+          f"at code {curve['code']}")
     print(f"model_null_ps = {plant['null_ps']:.3f}")
     print(f"model_zero_ps = {curve['zero_ps']:.3f}")
     print(f"model_beta = {fit.injection_slope(plant):.3f}")
@@ -579,7 +608,11 @@ def report_loop(result, folder):
     print(f"vddr_mv = {result['vddr_mv']:.2f}")
     print(f"vddr_settle_mv = {result['vddr_settle_mv']:.3f}")
     print(f"initial_error_ps = {result['initial_error_ps']:.3f}")
-    print(f"settling_cycles = {result['settling_cycles']}")
+    if result["settling_cycles"] is None:
+        print(f"# the ring delay does not stay within {SETTLED_PS} ps over the last "
+              f"{measure.SETTLE_TAIL} cycles up to the window's end")
+    else:
+        print(f"settling_cycles = {result['settling_cycles']}")
     print(f"hold_error_ps = {result['hold_error_ps']:.4f}")
     print(f"count_error = {result['count_error']}")
     print(f"spur_dbc = {result['spur_dbc']:.2f}")

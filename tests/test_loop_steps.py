@@ -149,24 +149,23 @@ def test_read_trace_missing(tmp_path):
 # START CODE
 
 def test_code_shift_follows_the_signs():
-    curve = linear(1.0)
-    # Held 2 ps late of a null at 0 with 0.8 ps of walk a code: up by 2.5, rounded to 2
-    assert balance.code_shift(curve, 2.0, 0.0, 0.8, [1] * 14 + [0] * 2) == 2
+    # Held with 15 ps of walk where the null holds 6 ps, at 1.2 ps a code: up by 7.5, to 8
+    assert balance.code_shift(-15.0, -6.0, 1.2, [1] * 16) == 8
     # Held early: down
-    assert balance.code_shift(curve, -2.0, 0.0, 0.8, [0] * 14 + [1] * 2) == -2
+    assert balance.code_shift(2.0, -6.0, 1.0, [0] * 14 + [1] * 2) == -8
 
 
 def test_code_shift_moves_at_least_one_code_the_way_the_signs_ask():
-    curve = linear(1.0)
-    assert balance.code_shift(curve, 0.1, 0.0, 0.8, [1] * 12 + [0] * 4) == 1
-    assert balance.code_shift(curve, 0.1, 0.0, 0.8, [0] * 12 + [1] * 4) == -1
-    assert balance.code_shift(curve, 3.0, 0.0, 0.8, [1, 0] * 8) == 0
+    assert balance.code_shift(-6.1, -6.0, 0.8, [1] * 12 + [0] * 4) == 1
+    assert balance.code_shift(-6.1, -6.0, 0.8, [0] * 12 + [1] * 4) == -1
+    assert balance.code_shift(-9.0, -6.0, 0.8, [1, 0] * 8) == 0
 
 
-@pytest.mark.parametrize("samples, lsb", [([], 0.8), ([1, 2], 0.8), ([1, 0], 0.0)])
-def test_code_shift_rejects_bad_input(samples, lsb):
+@pytest.mark.parametrize("samples, lsb, held", [([], 0.8, 1.0), ([1, 2], 0.8, 1.0),
+                                                ([1, 0], 0.0, 1.0), ([1, 1], 0.8, np.nan)])
+def test_code_shift_rejects_bad_input(samples, lsb, held):
     with pytest.raises(MeasurementError):
-        balance.code_shift(linear(1.0), 1.0, 0.0, lsb, samples)
+        balance.code_shift(held, -6.0, lsb, samples)
 
 
 # REFERENCE EDGES
@@ -267,3 +266,18 @@ def test_planted_cells_shift_only_the_named_devices():
 def test_planted_cells_refuse_an_unknown_device():
     with pytest.raises(ValueError):
         loop.planted_cells(spice.cells_netlist(), {"Np_none": 0.005})
+
+
+def test_core_scaled_meets_the_core_period():
+    table = {"codes": [0, 376, 424, 1023], "band_hz": np.array([[7.0e9, 7.9e9, 8.1e9, 9.0e9]] * 16)}
+    # The core runs 125 ps at code 400, 8 GHz, where the table reads 8.0 GHz by its cubic
+    scaled = loop.core_scaled(table, 4, 400, 1e12 / 7.96e9)
+    assert scaled["core_scale"] == pytest.approx(7.96 / 8.0, rel=2e-3)
+    np.testing.assert_allclose(scaled["band_hz"], table["band_hz"] * scaled["core_scale"])
+
+
+@pytest.mark.parametrize("period_ps", [0.0, 1e12 / 9e9])
+def test_core_scaled_refuses_a_far_or_missing_period(period_ps):
+    table = {"codes": [0, 376, 424, 1023], "band_hz": np.array([[7.0e9, 7.9e9, 8.1e9, 9.0e9]] * 16)}
+    with pytest.raises(MeasurementError):
+        loop.core_scaled(table, 4, 400, period_ps)

@@ -257,22 +257,25 @@ def step_agreement(transistor, model):
 
 # START CODE
 
-def code_shift(correction, settled_ps, null_ps, ps_per_lsb, samples):
+def code_shift(held_correction_ps, null_correction_ps, ps_per_lsb, samples):
     """Codes to move the start by when the flop's signs over the hold window do not balance.
 
-    At the held error e0 the pulse cancels a walk of -c(e0), and at the flop's null it would
-    cancel -c(null), so the code moves by (c(null) - c(e0)) / ps_per_lsb, rounded and at least
-    one code the way the signs ask (more highs raise the code).
+    The pulse cancels the ring's walk, so the walk held in the window is -HELD_CORRECTION_PS,
+    and at the flop's null it would be -NULL_CORRECTION_PS, the correction there. The code
+    moves by their difference over PS_PER_LSB (the walk of one code), rounded and at least one
+    code the way the signs ask (more highs raise the code).
     """
     samples = np.asarray(samples)
     if samples.ndim != 1 or samples.size == 0 or not np.all(np.isin(samples, (0, 1))):
         raise MeasurementError("samples must be a non-empty 1-D array of 0 and 1")
     if not ps_per_lsb > 0:
         raise MeasurementError(f"walk a code of {ps_per_lsb} ps is not positive")
+    if not (math.isfinite(held_correction_ps) and math.isfinite(null_correction_ps)):
+        raise MeasurementError("corrections must be finite")
     highs = int(samples.sum())
     lows = samples.size - highs
     if highs == lows:
         return 0
     direction = 1 if highs > lows else -1
-    shift = int(round((correction(null_ps) - correction(settled_ps)) / ps_per_lsb))
+    shift = int(round((null_correction_ps - held_correction_ps) / ps_per_lsb))
     return direction * max(1, direction * shift)
