@@ -136,10 +136,14 @@ def test_garbled_output_file_fails(case):
 
 def test_unsettled_pins_fail():
     plan = sampler.staircase(0, 1e-3, 0.05e-3)
+    common = plan + 6e-6
+    assert sampler.settled_check(common, plan, 0.05e-3, 0) == pytest.approx(6e-6)
     pins = plan.copy()
     pins[3] += 6e-6
     with pytest.raises(MeasurementError, match="uV"):
         sampler.settled_check(pins, plan, 0.05e-3, 0)
+    with pytest.raises(MeasurementError, match="uV"):
+        sampler.settled_check(plan + 30e-6, plan, 0.05e-3, 0)
 
 
 # NETLIST COPIES

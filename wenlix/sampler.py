@@ -262,10 +262,20 @@ def children_seconds():
 
 
 def settled_check(differences, planned, step, index):
+    """Largest distance (V) of the pins from the staircase, which must step as planned.
+
+    At ss and 125 C the reset kick still decays by a few uV at the strobe, much the same at
+    every step, so the steps between strobes are held to SETTLE_SHARE of a step and the pins
+    to half a step. The flip is read from the pins.
+    """
+    differences = np.asarray(differences, dtype=float)
+    planned = np.asarray(planned, dtype=float)
+    stepping = float(np.max(np.abs(np.diff(differences) - np.diff(planned))))
     worst = float(np.max(np.abs(differences - planned)))
-    if worst > SETTLE_SHARE * step:
+    if stepping > SETTLE_SHARE * step or worst > step / 2:
         raise measure.MeasurementError(
-            f"flop {index}: the pins sat {worst * 1e6:.1f} uV from the staircase at a strobe")
+            f"flop {index}: the pins sat {worst * 1e6:.1f} uV from the staircase and stepped "
+            f"{stepping * 1e6:.1f} uV off it at a strobe")
     return worst
 
 
@@ -304,12 +314,12 @@ def offsets(folder, name, variants, bench=None, cells_text=None, first=FIRST_STA
             worst = settled_check(pins, plan, step, index)
             if last:
                 settled = max(settled, worst)
-                up = sum(flip(plan[:count], bits[:count])) / 2
-                down = sum(flip(plan[count:], bits[count:])) / 2
+                up = sum(flip(pins[:count], bits[:count])) / 2
+                down = sum(flip(pins[count:], bits[count:])) / 2
                 result[index] = (up + down) / 2
                 hysteresis[index] = up - down
             else:
-                lows.append(flip(plan, bits)[0] - stages[number + 1][0])
+                lows.append(flip(pins, bits)[0] - stages[number + 1][0])
     record = {"settled_uv": settled * 1e6, "hysteresis_mv": [value * 1e3 for value in hysteresis],
               "cpu": children_seconds() - before, "vddr": bench.vddr,
               "common_mode": bench.common_mode}
