@@ -10,7 +10,10 @@ from wenlix import core, cpu, duty, measure, spice, tuning  # noqa: E402
 TARGET = 8e9
 SEEDS = range(1, 31)
 SIGMA_VT = 0.010
-STEPS_PER_CYCLE = 100
+# At typical, 50 steps a ring cycle read the same mean, sigma and three-sigma bounds as 100
+# within 0.05 % of duty (46.26 against 46.30 % mean, 1.036 against 1.03 % sigma), in 60 % of
+# the CPU time.
+STEPS_PER_CYCLE = 50
 TABLE_CODES = (0, 512, 1023)
 TABLE_STEPS = 50
 PROBE_BANDS = (0, 8)
