@@ -23,10 +23,13 @@ TMAX = 0.5e-12            # 2 ps moved a latch device's share of the offset by 4
 QUICK_TMAX = 2e-12
 
 # Coarse to fine. The first stage spans the window, and each later stage spans the bracket
-# found before it, one step wider on each side. The last stage runs up and then down.
+# found before it, MARGIN of its own steps wider on each side. The last stage runs up and
+# then down.
 FIRST_STAGE = (4e-3, 48e-3)      # step and half span (V), wide enough for a planted 3 sigma
 NEAR_STAGE = (2e-3, 12e-3)       # a single 10 mV shift moves the offset by less than 6 mV
 FINER_STEPS = (0.25e-3, 0.05e-3)
+MARGIN = 3                       # steps each side of the bracket, since a decision within 0.1 mV
+                                 # of the threshold can differ between runs at ff
 SETTLE_SHARE = 0.1        # the pins must sit within this share of a step of the staircase
 DECIDED = 0.2             # a read level within this share of vdd of a rail is a decision
 CHATTER = 0.2e-3          # widest band of mixed decisions (V), 0.1 mV seen at ss
@@ -299,7 +302,7 @@ def offsets(folder, name, variants, bench=None, cells_text=None, first=FIRST_STA
     for number, (step, _) in enumerate(stages):
         last = number == len(stages) - 1
         if number:
-            count = int(round(stages[number - 1][0] / step)) + 3
+            count = int(round(stages[number - 1][0] / step)) + 1 + 2 * MARGIN
         plans = []
         for low in lows:
             start = step * math.floor(low / step + 1e-9)
@@ -319,7 +322,7 @@ def offsets(folder, name, variants, bench=None, cells_text=None, first=FIRST_STA
                 result[index] = (up + down) / 2
                 hysteresis[index] = up - down
             else:
-                lows.append(flip(pins, bits)[0] - stages[number + 1][0])
+                lows.append(flip(pins, bits)[0] - MARGIN * stages[number + 1][0])
     record = {"settled_uv": settled * 1e6, "hysteresis_mv": [value * 1e3 for value in hysteresis],
               "cpu": children_seconds() - before, "vddr": bench.vddr,
               "common_mode": bench.common_mode}
