@@ -28,9 +28,10 @@ QUICK_TMAX = 2e-12
 FIRST_STAGE = (4e-3, 48e-3)      # step and half span (V), wide enough for a planted 3 sigma
 NEAR_STAGE = (2e-3, 12e-3)       # a single 10 mV shift moves the offset by less than 6 mV
 FINER_STEPS = (0.25e-3, 0.05e-3)
-MARGIN = 3                       # steps each side of the bracket, since a decision within 0.1 mV
-                                 # of the threshold can differ between runs at ff
-SETTLE_SHARE = 0.1        # the pins must sit within this share of a step of the staircase
+# A decision within 0.1 mV of the threshold can differ between runs at ff and ss, so each
+# later stage reaches MARGIN steps past the bracket on either side.
+MARGIN = 3
+SETTLE_SHARE = 0.1        # steps between strobes must match the staircase to this share
 DECIDED = 0.2             # a read level within this share of vdd of a rail is a decision
 CHATTER = 0.2e-3          # widest band of mixed decisions (V), 0.1 mV seen at ss
 
