@@ -12,6 +12,7 @@ include mk/harness.mk
 include mk/model.mk
 include mk/injection.mk
 include mk/ring.mk
+include mk/loop.mk
 include mk/power.mk
 include mk/sampler.mk
 include mk/buffer.mk

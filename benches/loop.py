@@ -652,11 +652,24 @@ def typical_point(params):
     return 1 if failed else 0
 
 
+# OFFSET POINTS IN SIGN-OFF
+# An offset point costs 36 to 60 CPU minutes (the flop's spread, the model at the corner and
+# 22 transistor cycles, rerun up to twice until the signs balance), and none completes yet.
+# Twelve of them would take the sign-off run past CI's time limit, so under signoff they stop
+# at once with this reason and run through `make loop-points` instead.
+OUTSIDE_SIGNOFF = "WENLIX_LOOP_POINTS"
+
+
 def main():
     cpu.report_at_exit()
     params = spice.corner_params()
     if params["offset_sigma"] == 0:
         return typical_point(params)
+    if "SIGNOFF_CORNER" in os.environ and os.environ.get(OUTSIDE_SIGNOFF) != "1":
+        print(f"loop: offset_sigma = {params['offset_sigma']:g} is not run under signoff, "
+              "because each offset point costs 36 to 60 CPU minutes and twelve would take the "
+              "run past CI's time limit; run it with `make loop-points`", file=sys.stderr)
+        return 1
     return offset_point(params)
 
 
