@@ -29,26 +29,28 @@ Wenlix is an injection-locked clock multiplier for the port serializers of a net
 
 ## Results
 
-Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients, and no random jitter is given yet.
+Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 828f7e6 (`make test` on a clean clone), and doc/margins.md gives every row at every corner and both wire loads with its margin.
 
 | figure | value | limit | source |
 |---|---|---|---|
 | hold error over 16 cycles at balance, N = 32, divide by 1, typical | 0.836 ps | 1.0 ps or less | loop bench, schematic with the integrator in d_cosim |
 | ring cycles over 16 reference cycles, less 16 N, typical | 0 | 0 | loop bench, schematic |
-| reference spur at balance, typical, flop offset untrimmed (not at ±3 sigma) | -45.5 dBc | -30 dBc at ±3 sigma | loop bench, schematic |
-| share of high flop samples in the hold window | 56.2 % (codes 397 and 398) | balanced: 6 to 10 of 16 | loop bench, schematic |
+| reference spur at balance, typical, flop offset untrimmed | -45.5 dBc | -30 dBc at ±3 sigma | loop bench, schematic |
 | walk at balance and the pulse's own displacement, typical | 0.64 ps and 0.16 ps | walk 1.5 ps or less | loop bench, schematic |
-| flop null against the injection's zero in steady lock, N = 32, width 3 | -0.66 (ff), +0.68 (tt), -0.47 (ss) ps | 1.5 ps budget | injection measurement, schematic |
-| injection slope early and late, N = 32, width 3 | 0.81 to 1.11 | 0.6 to 1.2 budget | injection measurement, schematic |
-| fastest band at the top code, ss at 125 °C, doubled wire load | 8.65 GHz | 8.0 GHz or more | ring bench, schematic |
-| slowest band at code 0, ff at -40 °C, doubled wire load | 3.83 GHz | 4.0 GHz or less | ring bench, schematic |
-| one LSB at 8 GHz, typical (band 4, code 396) | 1.58 MHz | 1.25 MHz planned | ring bench, schematic |
-| lock from enable or a change of N or post-divider, worst case over both wire loads | 4.50 (tt), 4.44 (ss), 4.03 (ff, nominal wire load only) µs | 5 µs | model bench, model fitted at each corner with the RTL in the harness |
-| tracking bandwidth, nominal and doubled wire load | 1.63 and 1.50 (tt), 1.73 and 1.61 (ss), 1.74 (ff) MHz | 2 MHz or less | model bench, model |
+| spur, hold, count and step agreement at ±3 sigma of flop offset | not reached (pending) | as above, 20 % | loop bench outside sign-off |
+| sense flop offset, three sigma at the lock crossing | 2.4 (tt), 1.4 (ss), 2.0 (ff) ps | 1 ps budget | sampler bench, schematic |
+| flop null against the injection's zero in steady lock, N = 32, width 11 | -0.66 (ff), +0.68 (tt), -0.47 (ss) ps | 1.5 ps budget | injection measurement, schematic, earlier landing |
+| fastest band at the top code, worst point | 8.65 GHz (ss, 125 °C, doubled wire load) | 8.0 GHz or more | ring bench, schematic |
+| slowest band at code 0, worst point | 3.85 GHz (ff, -40 °C) | 4.0 GHz or less | ring bench, schematic |
+| output duty cycle at 8 GHz, divide by 1, mean less and plus 3 sigma over 30 seeds | 41.2 % (ff) and 56.2 % (ss, doubled wire load) at worst | 45 to 55 % | buffer bench, schematic, outside CI since that run |
+| supply power at 8 GHz, divide by 1, into 50 fF, typical | 1.204 mW (1.223 mW with doubled wire load) | 12 mW or less | power bench, schematic |
+| integrated jitter, 10 kHz to 125 MHz at 8 GHz, worst point | 0.460 ps rms (ss, doubled wire load), estimate | 4 ps (stretch 3 ps) | model bench, model |
+| lock from enable or a change of N or post-divider, worst point | 4.60 µs (ff, doubled wire load) | 5 µs | model bench, model fitted at each corner with the RTL in the harness |
+| tracking bandwidth, widest point | 1.74 MHz (ff), with budget noise values | 2 MHz or less | model bench, model |
 | logic bench cases, failed checks | 33 cases, 0 failures | 0 | logic bench, RTL around the typical model |
 | output bits unknown after reset | 0 | 0 | logic bench, Icarus |
 
-The figures above come from this landing's runs of each bench, one point at a time, on the committed circuits. At ff with doubled wire load the model bench's correction curve leaves over a fifth of the ring period unmeasured and the bench stops there, so that point has no lock time yet. The rows still open, with their figures and reasons, stand in `signoff/pending`.
+The duty rows, the loop rows at ±3 sigma of flop offset, the bring-up and the flow stand in `signoff/pending` with their figures and causes, together with the parts not built yet.
 
 ## Use
 
@@ -59,7 +61,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with 
 | `make loop` | the main job: the typical closed loop at balance on transistors with the tracking integrator in d_cosim, printing its figures |
 | `make test` | the tests (pytest), then `signoff run signoff/wenlix.toml` whole, then the CPU minutes of every bench point |
 
-Other targets run one bench at the corner named by `CORNER` (default `tt_0p70v_25c`): `make ring`, `make ring-points`, `make injection` (every width at N = 16, 24 and 32, single pulse and in steady lock), `make model`, `make plant` (the plant parameters of the corner, written to wenlix/plants/), `make pilot` (the loop's figures at twice the steps), `make checks` (the block decks), `make harness` and `make lock-plot` (the lock-from-enable trace), `make logic-checks` (lint, synthesis, testbenches and the reset test), `make swap` and `make plots`.
+Other targets run one bench at the corner named by `CORNER` (default `tt_0p70v_25c`): `make ring`, `make ring-points`, `make buffer`, `make power`, `make sampler`, `make loop-points` (the loop's offset points, which stop under signoff), `make injection` (every width at N = 16, 24 and 32, single pulse and in steady lock), `make model`, `make plant` (the plant parameters of the corner, written to wenlix/plants/), `make pilot` (the loop's figures at twice the steps), `make checks` (the block decks), `make harness` and `make lock-plot` (the lock-from-enable trace), `make logic-checks` (lint, synthesis, testbenches and the reset test), `make swap` and `make plots`.
 
 Verilator 5.046, Yosys with read_slang, g++ and the Python headers are part of the machine too. pybind11, which embeds the model in the harness, comes from requirements.txt.
 
@@ -73,10 +75,10 @@ The project needs `signoff`, the sign-off command installed on these machines. I
 | spice/behavioural/ | behavioural stand-ins, used only by the swap run |
 | rtl/ | the control logic (wenlix_control and its modules) and the loop's co-simulation top |
 | harness/ | the Verilator harness that closes the logic around the model, and its register port |
-| benches/ | the loop, ring, model, logic, injection and pilot benches, and short block decks |
+| benches/ | the loop, ring, model, buffer, power, sampler, logic, injection and pilot benches, and short block decks |
 | wenlix/ | deck assembly, ngspice runs, the co-simulation bridges, the measurements, the phase-domain model, its fit and the logic-bench cases |
 | wenlix/plants/ | plant parameters fitted at a corner, generated by tools/fit_plant.py |
-| tools/ | the plant generator, plots and the CPU summary |
+| tools/ | the plant generator, plots, the margins table and the CPU summary |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
 | tests/ | pytest tests, with their inputs in tests/cases and the planted faults in tests/faults |

@@ -2,7 +2,7 @@
 
 Wenlix multiplies a 250 MHz reference by N = 16 to 32 into a three-stage inverter ring and realigns the ring at every reference edge through an NMOS switch between ring1 and ring2. A StrongARM flop compares the same pair just ahead of the injection, and the tracking integrator turns its sign into the code of a 10-bit PMOS header DAC, so that the free-running ring sits at N·fref and the injection only corrects phase. A second flop compares ring0 with ring1 on the same strobe and tells the logic which of the two ring1-ring2 crossings the strobe sees. The control logic brings the ring up from enable, with the band, DAC and beat searches run with injection off, and turns injection on only at the wanted crossing.
 
-The transistor figures below are from schematic simulations in ngspice 45 with the ASAP7 BSIM-CMG cards (LVT devices), noiseless. Lock times come from the phase-domain model fitted at each corner, closed around the RTL in the Verilator harness. No random jitter or phase noise is given yet.
+The transistor figures below are from schematic simulations in ngspice 45 with the ASAP7 BSIM-CMG cards (LVT devices), noiseless. Lock times come from the phase-domain model fitted at each corner, closed around the RTL in the Verilator harness. Jitter and phase noise are estimates from the model, with the ring's noise sources and impulse sensitivity taken from transistor runs at each corner, because ngspice's devices are silent in a transient and the model cards carry no noise section.
 
 ## Core ports
 
@@ -80,6 +80,79 @@ The loop locks where ring1 falls through ring2. That crossing lies near a quarte
 | the pulse's own displacement | 0.16 ps |
 
 On the first closed loop's circuits the same bench found balance at code 373 with hold 1.023 ps, a spur of -24.1 dBc and a walk of 7.83 ps, which agrees with the review of that landing.
+
+## Output duty cycle
+
+The buffer bench (`make buffer`) finds the lowest and highest DAC codes that put the ring at 8 GHz at the corner and runs the ring with its header and every reader, the post-divider at divide by 1 and the buffer into 50 fF. Each of 30 fixed seeds draws 10 mV sigma of delvtrand for the 65 devices that shape the output edge (the ring's stage devices, the post-divider and the buffer) and runs in its own deck. The duty cycle is read at mid-swing over whole output periods once vddr has settled within 1 mV.
+
+| corner, wire load | codes (band) | mean | sigma | mean less 3 sigma | mean plus 3 sigma |
+|---|---|---|---|---|---|
+| tt, x1 | 416 (4) | 46.26 % | 1.04 % | 43.16 % | 49.37 % |
+| tt, x2 | 432 (4) | 46.66 % | 1.11 % | 43.33 % | 49.99 % |
+| ss, x1 | 441 (0) | 51.05 % | 1.13 % | 47.67 % | 54.44 % |
+| ss, x2 | 455 (0) | 52.03 % | 1.37 % | 47.91 % | 56.15 % |
+| ff, x1 | 68 (8) and 569 (9) | 44.22 and 44.54 % | 1.01 and 0.92 % | 41.18 % | 47.31 % |
+| ff, x2 | 87 (8) and 608 (9) | 44.51 and 44.94 % | 1.02 and 0.95 % | 41.45 % | 47.78 % |
+
+The figures are from the sign-off run of commit 828f7e6 on a clean clone (schematic, 50 steps a ring cycle). At ff 8 GHz lies in two bands, and the bounds take the worse code of the two. The bench is not in the CI configuration, because its six points run ahead of the typical loop point and took the whole run close to CI's time limit; `make buffer-points` runs it.
+
+duty_low and duty_high stand on the pending list. The ring node's own duty falls with the band, from 50.2 % in band 0 to 41.2 % in band 9, because the band units' NMOS switches are gated at vddr and follow only the lower part of the swing (design notes).
+
+## Power
+
+The power bench (`make power`) runs the whole core locked at 8 GHz (N = 32, divide by 1, width 11, 32 ring cycles in every reference cycle of the window), with one supply source a block, and averages over two whole reference cycles once vddr has settled. vddr current is charged at vdd, because the header draws it from vdd.
+
+| block, typical corner | wire load x1 (mW) | wire load x2 (mW) | budget (mW) |
+|---|---|---|---|
+| ring and header | 0.905 | 0.910 | 4.0 |
+| output buffer into 50 fF | 0.262 | 0.264 | 2.0 |
+| feedback divider | 0.014 | 0.019 | 1.0 |
+| post-divider | 0.018 | 0.024 | 0.3 |
+| pulse generator and sense flops | 0.005 | 0.006 | 0.5 |
+| total, against 12 mW | 1.204 | 1.223 | 7.8 |
+
+The figures are from the sign-off run of commit 828f7e6 (schematic, band 4 at codes 393 and 413, 50 steps a ring cycle, 0.15 % above a run at 100 steps).
+
+The kit's cards carry no junction capacitance and no layout is drawn, so these schematic figures read low.
+
+## Jitter
+
+The model bench gives the integrated jitter from 10 kHz to 125 MHz at 8 GHz at every corner and both wire loads. These are estimates. The ring's L(f) comes from 24 charge kicks in one settled transient (impulse sensitivity) and .noise of the stage devices at 32 bias points of one cycle. The sampler's input noise comes from .noise over its measured integration window. The reference is taken as -150 dBc/Hz at 250 MHz with a flicker rise below 30 kHz, and the pulse generator's noise is scaled from the ring's, not measured. The per-cycle correction sets G(z) = beta/(z - (1 - beta)), reference and pulse generator noise reach the output through N squared times the continuous-time path, ring noise through its complement, and the sampler and DAC through the tracking loop.
+
+| corner, wire load | total | reference | pulse generator | ring | sampler and DAC | slope at width 11 | slope where the sides cross |
+|---|---|---|---|---|---|---|---|
+| tt, x1 | 0.440 ps | 0.293 | 0.206 | 0.232 | 0.109 | 1.05 | 0.77 |
+| tt, x2 | 0.457 ps | 0.315 | 0.222 | 0.227 | 0.097 | 1.14 | 0.77 |
+| ss, x1 | 0.449 ps | 0.285 | 0.214 | 0.250 | 0.110 | 1.02 | 0.79 |
+| ss, x2 | 0.460 ps | 0.302 | 0.226 | 0.244 | 0.099 | 1.09 | 0.79 |
+| ff, x1 | 0.334 ps | 0.245 | 0.114 | 0.175 | 0.092 | 0.84 | 0.62 |
+| ff, x2 | 0.337 ps | 0.253 | 0.117 | 0.168 | 0.085 | 0.88 | 0.62 |
+
+The figures (rms, ps) are estimates from the sign-off run of commit 828f7e6. The worst, 0.460 ps at ss with doubled wire load, leaves 3.5 ps to the 4 ps row and 2.5 ps to the 3 ps stretch. The free-running ring reads about -84 dBc/Hz at 1 MHz from 8 GHz at tt and ss and -87 dBc/Hz at ff.
+
+![Phase noise by source](plots/phase_noise_by_source.png)
+
+Width 11 is the only width whose correction curve is measured in the model bench, and its slope lies above the one where the reference and ring sides cross (0.62 to 0.79), where the total would be at most 0.03 ps lower.
+
+## Sense flop offset
+
+The sampler bench (`make sampler`) runs the flop alone with a real strobe driver and source impedance and reads its offset by staircases of the differential input (0.05 mV resolution). Its sigma at the lock crossing sets the unit of the loop rows' offset points.
+
+| figure, nominal wire load | tt | ss | ff |
+|---|---|---|---|
+| offset sigma over 30 seeds | 12.7 mV | not run | 11.7 mV |
+| offset sigma from each device's sensitivity | 11.0 mV | 13.0 mV | 10.3 mV |
+| slew of ring1 less ring2 at the lock crossing | 15.8 mV/ps | 28.2 mV/ps | 17.1 mV/ps |
+| three sigma in time | 2.4 ps | 1.4 ps (from the sensitivity) | 2.0 ps |
+| input noise, estimate | 1.39 mV | 1.89 mV | 1.15 mV |
+
+Three sigma is over the 1 ps that the spur budget allows, and it stands on the pending list with the offset points of the loop rows.
+
+## Margins
+
+doc/margins.md gives every row at every corner and both wire loads with its figure, limit and margin, generated by tools/margins.py from the sign-off run that is named there. The rows that gave no figure in that run (the loop rows at ±3 sigma of flop offset, the bring-up and the flow) are not in it and stand in the pending list. The spur plot below is from the same run's typical loop point, a noiseless transient.
+
+![Reference spur](plots/reference_spur.png)
 
 ## Simulation step
 

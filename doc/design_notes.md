@@ -151,3 +151,34 @@ The calibrated code sat 11 LSB above the balance, so a sweep of 4 codes either w
 ## The 200-step loop stopped
 
 The closed loop at 200 steps a ring cycle stopped with a time step too small at 51.5 ns, at a falling reference edge, so the loop's figures at twice the steps are not compared at balance. The cause is not known yet.
+
+## Output duty cycle falls with the band
+
+The buffer bench missed duty_low at tt and ff (mean less three sigma 43.2 % and 41.3 %) and duty_high at ss with doubled wire load (56.2 %). The ring node's own mid-swing duty falls as more band units are switched in: 50.2 % in band 0 (where 8 GHz lies at ss), 45.1 % in band 4 (tt) and 41.2 to 41.9 % in bands 8 and 9 (ff). The units' NMOS switches are gated at vddr, so each switch stops conducting a threshold below vddr and its capacitor loads only the lower part of the swing. With the band-4 switch gates forced to 1.2 V in a trial run the node read 49.8 %. The spread of the nominal duty over the corners (43.9 to 51.4 %) and three sigma of 1.0 to 1.4 % do not fit in 45 to 55 %, so no fixed trip shift in the post-divider can meet every point. No fix is made yet. The fix at the cause is band units that follow the whole swing, with complementary switches or a gate level above vddr, and it moves every ring, injection and loop figure, so it needs the ring, injection and loop benches rerun at every corner.
+
+## Sense flop offset over its budget
+
+The sampler bench puts the flop's input-referred offset at 12.7 mV sigma at tt and 11.7 mV at ff over 30 seeds (11.0 and 10.3 mV from the sensitivity of each device). At the lock crossing's slew that is 2.4 and 2.0 ps at three sigma, against the 1 ps that the spur budget allows. Each 2-fin latch pmos passes about half of its threshold shift to the input (5.0 mV for 10 mV at tt, 6.9 mV at ss), and the input devices 3.4 mV each. No fix is made yet. Either about five times the latch and input area, which adds load and kickback on the ring nodes, or a calibration of the balance code by the logic to the code of zero walk would meet it.
+
+## Two-run loop at the offset points
+
+- The model started the transistors at code 379 at tt with +3 sigma, where they held 15 ps of walk with every sample high (hold 8.65 ps, spur -18.4 dBc). The ring table's stand-in loads run about 0.25 % (8 codes) fast of the whole core. The table is now scaled to the core's free-running period from the correction curve, and every frequency is measured at 100 steps.
+- From adjacent start codes the flop read 4 and 13 of 16 high at +3 sigma and 16 and 11 at -3 sigma, so the signs never balanced in the 16-cycle window. The co-simulated integrator can only be preset to a code, and at 1/16 LSB a cycle it spends about 8 cycles before the code can move, while the harness's settled level sits on a code boundary. A preset of the integrator's fraction from the settled mean is needed.
+- At ss and ff the quick flop sensitivity stopped (a flip read three times, or no flip in the searched window), so those points do not reach the model.
+- Each offset point costs 36 to 60 CPU minutes, so under signoff the loop bench stops at the offset points and they run through `make loop-points`.
+
+## Pilot at 50 steps
+
+At the fixed code 397 the loop at 50 steps a ring cycle read the same hold as at 100 (0.851 against 0.839 ps), but the ring ran slow enough to move the balance by about 5 codes, so the walk read 4.73 against 0.65 ps and the spur -28.5 against -44.0 dBc. The loop and its offset points stay at 100 steps.
+
+## Slow divider run below 0 C
+
+The divider count at the ring's slowest setting below 0 C needs a step of 2 ps, and at ss and -40 C that run alone costs about 13 CPU minutes. Caps of 3, 4, 6, 8, 12 and 24 ps stopped with a time step too small, at a header gate node (xdac.gt0 or xdac.gbase) or the crossing flop's tail, with and without rshunt = 1e12, with gear integration, with reltol = 1e-4 or abstol = 1e-14, and with the header gates preset by .ic. A start from the operating point instead of uic gave no operating point. The bench stays at 2 ps there.
+
+## Ring kicks counted across a period
+
+The first impulse-sensitivity run at ss gave 144 ps/fC and a jitter of 17.9 ps, because an edge lying half a period from a kick was counted in a different period before and after it. Edges are now counted from the first edge of each sequence, and a kick that moves the ring by more than 5 % of a period fails the bench.
+
+## Power bench at 25 steps
+
+At 25 steps a ring cycle the locked run stopped with a time step too small at the pulse generator's reference input on the first reference edge. The bench runs at 50 steps, and 100 steps read 0.15 % less.
