@@ -22,15 +22,8 @@ HARMONICS = 8
 
 
 def harmonic_spurs(edges, fref, count=HARMONICS):
-    """Spur in dBc at each multiple of FREF, from a line and tones fitted to the edge times."""
-    index = np.arange(edges.size) - (edges.size - 1) / 2
-    columns = [np.ones(edges.size), index]
-    for harmonic in range(1, count + 1):
-        angle = 2 * np.pi * harmonic * fref * edges
-        columns += [np.cos(angle), np.sin(angle)]
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), edges - edges.mean(), rcond=None)
-    period = solution[1]
-    amplitudes = np.hypot(solution[2::2], solution[3::2])
+    """Spur in dBc at each multiple of FREF."""
+    period, amplitudes = measure.harmonic_amplitudes(edges, fref, count)
     return period, [20 * math.log10(max(math.pi * a / period, 1e-10)) for a in amplitudes]
 
 

@@ -182,17 +182,26 @@ def spur_dbc(output_edges, fref, start, stop):
     if edges.size < 8 or (edges[-1] - edges[0]) * fref < 2:
         raise MeasurementError("the window must hold at least two reference cycles of edges")
 
-    # Fit line and tone jointly because a sinusoid over whole cycles still leaks
-    # into a separately fitted slope and biases the amplitude low.
-    index = np.arange(edges.size) - (edges.size - 1) / 2
-    angle = 2 * np.pi * fref * edges
-    basis = np.column_stack([np.ones(edges.size), index, np.cos(angle), np.sin(angle)])
-    (_, period, cosine, sine), *_ = np.linalg.lstsq(basis, edges - edges.mean(), rcond=None)
-
-    amplitude = math.hypot(cosine, sine)
+    period, (amplitude,) = harmonic_amplitudes(edges, fref, 1)
     if amplitude < 1e-18:
         return SPUR_FLOOR_DBC
     return 20 * math.log10(math.pi * amplitude / period)
+
+
+def harmonic_amplitudes(edges, fref, count):
+    """Output period and the amplitude in seconds of the tone at each of COUNT multiples of FREF.
+
+    The line and the tones are fitted jointly, because a sinusoid over whole cycles still leaks
+    into a separately fitted slope and biases the amplitude low.
+    """
+    index = np.arange(edges.size) - (edges.size - 1) / 2
+    columns = [np.ones(edges.size), index]
+    for harmonic in range(1, count + 1):
+        angle = 2 * np.pi * harmonic * fref * edges
+        columns += [np.cos(angle), np.sin(angle)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), edges - edges.mean(), rcond=None)
+    return float(solution[1]), [math.hypot(cosine, sine)
+                                for cosine, sine in zip(solution[2::2], solution[3::2])]
 
 
 def settling_cycle(delays, tolerance):
