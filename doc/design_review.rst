@@ -143,12 +143,12 @@ The plan was reviewed twice before design work, by working concrete failing case
      - One LSB was about 2 MHz at 8 GHz, about 1 ps of drift a reference cycle, and one code step in the 16-cycle window gave 1.054 ps at the middle pulse width. Equal 14.4 fF band units gave band steps of 16% near 8 GHz, so the header had to span about 24% of the frequency.
      - high
      - Fifteen graded band units behind a thermometer decoder give even band steps (about 12% at typical, 9.5 to 13.5% over corners, because the ring must also reach 8 GHz at ss and 125 °C and 4 GHz at ff and -40 °C), and the header spans 1.4 to 1.5 band steps. One LSB at 8 GHz is now 1.58 MHz at typical (band 4, code 396), about 0.79 ps of drift a cycle, not the planned 1.25 MHz.
-     - Ring bench (band_overlap, dac_monotonic) and the typical loop bench at balance. lock_hold at the largest local LSB comes with the two-run loop.
+     - Ring bench (band_overlap, dac_monotonic) and the typical loop bench at balance. lock_hold at the largest local LSB comes with the two-run loop, whose offset points do not complete yet (pending list).
    * - L2. The loop balanced 8.5 ps off the injection's zero
      - The injection bench probed 0.7 ns after a cold start, before vddr settled, and its 56-fin inject trim was chosen from that figure. In the locked loop the flop's null sat about 8.5 ps from the injection's zero, and at balance the typical loop read hold 1.012 ps and a spur of -23.7 dBc.
      - high
      - Every bench that probes the core checks and prints that vddr has settled within 1 mV. The inject trim is now 147 fins, set against the settled null at ff, tt and ss, and the flop's inner nodes are cleared between decisions so that single-pulse and steady-lock nulls agree within 0.2 ps.
-     - correction_curve (single pulse, settled) and steady_lock in the injection bench, at every width and at N = 16, 24 and 32 (make injection). The typical loop bench at balance prints the walk, the pulse's displacement and the spur. The spur at ±3σ of the sampler offset comes with the sampler bench.
+     - correction_curve (single pulse, settled) and steady_lock in the injection bench, at every width and at N = 16, 24 and 32 (make injection). The typical loop bench at balance prints the walk, the pulse's displacement and the spur. The sampler bench (make sampler, nominal wire load) puts three sigma of the flop's offset at 2.4 ps at tt and 2.0 ps at ff, over the 1 ps budget. The spur at ±3σ is not measured yet, because the two-run loop's offset points do not complete (pending list).
    * - L3. The beat search was blind to large beats
      - A beat 64 to 126.5 MHz off reverses the flop's sign every cycle or two, so a filter of quick reversals discarded every change and injection was turned on far outside its hold range.
      - high
@@ -163,12 +163,12 @@ The plan was reviewed twice before design work, by working concrete failing case
      - The ring bench cost 11 CPU minutes a point at 18 points, and the whole run about 880 CPU minutes as planned against 200. CI's CPU print left out runs that stopped early.
      - high
      - Each bench simulates only what its rows read, and every bench prints its CPU minutes at exit, children and early stops included.
-     - CI prints each bench's CPU minutes. The benches still over their shares stand on the pending list.
+     - CI prints each bench's CPU minutes. The .ci/run of commit 828f7e6 on a clean clone printed 431 CPU minutes for the benches against 200 and took 121 minutes of wall time, so the buffer bench was left out of the CI configuration. This finding stays open on the pending list (ci_cpu).
    * - L6. The loop's step against the pilot's rule
      - The pilot compared cycle-to-cycle delays, which picked 200 steps a ring cycle, while the figures themselves agreed within 0.03 ps at 100 steps.
      - low
      - The pilot compares the loop's own figures at its step and at twice the steps, within 0.1 ps.
-     - make pilot, rerun on the circuits of this landing.
+     - make pilot at the fixed code 397: 50 steps a ring cycle moved the walk by 4.08 ps and the spur by 15.5 dB against 100, so the loop stays at 100 steps. The buffer bench's duty bounds agreed within 0.05 % at 50 and 100 steps at typical, so it runs at 50. The comparison at balance at 200 steps is still open (loop_step).
    * - L7. The behavioural swap was not finished
      - The loop was closed on transistors directly, and no record says which block's first cut moved the lock point.
      - low

@@ -38,7 +38,7 @@ Every figure below names the bench that made it and whether it comes from the sc
 | reference spur at balance, typical, flop offset untrimmed | -45.5 dBc | -30 dBc at ±3 sigma | loop bench, schematic |
 | walk at balance and the pulse's own displacement, typical | 0.64 ps and 0.16 ps | walk 1.5 ps or less | loop bench, schematic |
 | spur, hold, count and step agreement at ±3 sigma of flop offset | not reached (pending) | as above, 20 % | loop bench outside sign-off |
-| sense flop offset, three sigma at the lock crossing | 2.4 (tt), 1.4 (ss), 2.0 (ff) ps | 1 ps budget | sampler bench, schematic |
+| sense flop offset, three sigma at the lock crossing | 2.4 (tt), 1.4 (ss), 2.0 (ff) ps | 1 ps budget | sampler bench, schematic, make sampler runs named in the datasheet |
 | flop null against the injection's zero in steady lock, N = 32, width 11 | -0.66 (ff), +0.68 (tt), -0.47 (ss) ps | 1.5 ps budget | injection measurement, schematic, earlier landing |
 | fastest band at the top code, worst point | 8.65 GHz (ss, 125 °C, doubled wire load) | 8.0 GHz or more | ring bench, schematic |
 | slowest band at code 0, worst point | 3.85 GHz (ff, -40 °C) | 4.0 GHz or less | ring bench, schematic |

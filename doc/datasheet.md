@@ -136,7 +136,7 @@ Width 11 is the only width whose correction curve is measured in the model bench
 
 ## Sense flop offset
 
-The sampler bench (`make sampler`) runs the flop alone with a real strobe driver and source impedance and reads its offset by staircases of the differential input (0.05 mV resolution). Its sigma at the lock crossing sets the unit of the loop rows' offset points.
+The sampler bench (`make sampler`, outside CI) runs the flop alone with a real strobe driver and source impedance and reads its offset by staircases of the differential input (0.05 mV resolution). Its sigma at the lock crossing sets the unit of the loop rows' offset points.
 
 | figure, nominal wire load | tt | ss | ff |
 |---|---|---|---|
@@ -146,7 +146,7 @@ The sampler bench (`make sampler`) runs the flop alone with a real strobe driver
 | three sigma in time | 2.4 ps | 1.4 ps (from the sensitivity) | 2.0 ps |
 | input noise, estimate | 1.39 mV | 1.89 mV | 1.15 mV |
 
-Three sigma is over the 1 ps that the spur budget allows, and it stands on the pending list with the offset points of the loop rows.
+The figures are schematic, from `make sampler` runs of this landing at nominal wire load: tt at commit 2fae842, ff at c2b402f, and ss from a first run at 2fae842 that stopped before its seeds on a measurement fault since mended. Three sigma is over the 1 ps that the spur budget allows, and it stands on the pending list with the offset points of the loop rows.
 
 ## Margins
 
