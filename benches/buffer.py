@@ -49,7 +49,7 @@ def reaching_code(codes, hz):
 
 
 def settings(folder):
-    measured, vddr = tuning.probe(folder, PROBE_BANDS, PROBE_CODE, tuning.PROBE_STEPS)
+    measured, vddr, _ = tuning.probe(folder, PROBE_BANDS, PROBE_CODE, tuning.PROBE_STEPS)
 
     def estimate(band):
         return 0.9 * tuning.interpolate(measured, band)

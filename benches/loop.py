@@ -1,3 +1,4 @@
+import concurrent.futures
 import json
 import os
 import pathlib
@@ -39,6 +40,8 @@ LOCK_THRESHOLD = 32  # TRACK at reset, sign-sum bound over 128 cycles
 # the same sign, the next one continues the way the sign asks.
 COARSE_STEP = 3
 COARSE_CODES = 9
+COARSE_PARTS = 3  # the coarse codes run as three sweeps side by side: the typical point is
+                  # sign-off's longest run, and the end of its wall time is CI's
 SWEEP_LEAD = 1
 SWEEP_RUNS = 4
 
@@ -107,13 +110,34 @@ def strobe_delays(waves, edges):
 
 # BALANCE SEARCH
 
-def sweep_shares(folder, band, codes, strobe_delay, steps_per_cycle):
-    """Shares of high samples at CODES, with the vddr settling and the strobe delay."""
+def sweep_shares(folder, band, codes, strobe_delay, steps_per_cycle, parts=1):
+    """Shares of high samples at CODES, with the vddr settling and the strobe delay.
+
+    With PARTS above one the codes run as that many sweeps side by side, each from its own
+    pre-run and lead cycle: more CPU, a fraction of the wall time.
+    """
     codes = [code for code in codes if 0 <= code <= 1023]
     if len(codes) < 2:
         raise measure.MeasurementError("the balance search ran off the end of the DAC")
+    parts = max(1, min(parts, len(codes) // 2))
+    if parts == 1:
+        return sweep_part(folder, band, codes, strobe_delay, steps_per_cycle, "sweep")
+    chunks = [[int(code) for code in chunk] for chunk in np.array_split(codes, parts)]
+    names = [f"sweep_{index}" for index in range(parts)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=parts) as pool:
+        found = list(pool.map(lambda job: sweep_part(folder, band, job[0], strobe_delay,
+                                                     steps_per_cycle, job[1]),
+                              zip(chunks, names)))
+    shares = {}
+    for part in found:
+        shares.update(part[0])
+    return (shares, max(part[1] for part in found), found[0][2],
+            sum(part[3] for part in found))
+
+
+def sweep_part(folder, band, codes, strobe_delay, steps_per_cycle, name):
     waves, edges, held, cost = core.sweep(folder, band, codes, strobe_delay, steps_per_cycle,
-                                          WIDTH, lead=SWEEP_LEAD)
+                                          WIDTH, lead=SWEEP_LEAD, name=name)
 
     # vddr before the first pulse against vddr at the first read
     first_read = edges[SWEEP_LEAD + 1]
@@ -130,17 +154,18 @@ def search(folder, band, start_code, strobe_delay, steps_per_cycle=STEPS_PER_CYC
     """Balance code of BAND from sweeps with injection on and the DAC driven by the bench."""
     runs = []
 
-    def sweep(codes):
+    def sweep(codes, parts=1):
         if len(runs) == SWEEP_RUNS:
             raise measure.MeasurementError(f"no balance within {SWEEP_RUNS} sweeps")
-        runs.append(sweep_shares(folder, band, codes, strobe_delay, steps_per_cycle))
+        runs.append(sweep_shares(folder, band, codes, strobe_delay, steps_per_cycle, parts))
         return runs[-1][0]
 
-    # Coarse bracket
+    # Coarse bracket, its codes in COARSE_PARTS sweeps side by side
     top = start_code + COARSE_STEP * (COARSE_CODES - 1) // 2
     coarse = {}
     while True:
-        coarse.update(sweep(range(top, top - COARSE_STEP * COARSE_CODES, -COARSE_STEP)))
+        coarse.update(sweep(range(top, top - COARSE_STEP * COARSE_CODES, -COARSE_STEP),
+                            COARSE_PARTS))
         try:
             late, early = balance.bracket(coarse)
             break

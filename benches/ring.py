@@ -1,3 +1,4 @@
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -9,11 +10,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from wenlix import core, cpu, measure, spice, tuning  # noqa: E402
 
 CODES = (0, 512, 1023)
-DIVIDER_STEPS = 25        # a count, not a frequency: the same counts as 50 at ff and -40 C
-DIVIDER_SETTLE = 0.3e-9
-START_PERIODS = 5.5       # N = 16 periods from the run's start
-CHANGE_PERIODS = 3.3      # N = 32 periods after the ratio change
-COLD_STEP = 2e-12         # longest slow divider step below 0 C
 
 
 # ROWS OF THIS POINT
@@ -40,37 +36,112 @@ def served_rows():
 
 
 # DIVIDER
-# N = 16 from the start of the run, then N = 32, at one ring setting. Only the last whole
-# divider period of each ratio is counted, because the periods before it mix states.
-# The chain has no reset, and from the run's initial state its first output edge can take
-# up to three N = 16 periods (43 ring cycles at ss, -40 C and doubled wire load), so the
-# N = 16 window allows 5.5 periods. After the ratio change the old modulus can run for up
-# to two more N = 16 periods before the N = 32 periods start.
+# Each ratio at each setting is one run from a preset divider state, and one whole divider
+# period is counted, between its first two output edges. The chain has no reset, and from the
+# zero state of an unset start its first output edge took up to three N = 16 periods (43 ring
+# cycles at ss, -40 C and doubled wire load), which made the slow setting the costliest run
+# of the bench. So the divider alone is first clocked by an ideal source at the ring's measured
+# frequency and vddr for PRESET_PERIODS of its own periods, and its node voltages are read
+# DIVIDER_LEAD input cycles before an output edge, in the low half of the clock, where the
+# ring run starts (ring0 at 0 V). The ring run must then give its first output edge within
+# FIRST_EDGE_CYCLES, which shows the preset held.
 
-def divider_errors(folder, name, band, code, frequency, vddr, longest_step=None):
+DIVIDER_STEPS = 25        # a count, not a frequency: the same counts as 50 at ff and -40 C
+RATIOS = (16, 32)
+PRESET_PERIODS = 4        # the first output edge of the divider alone comes within one period
+PRESET_STEPS = 50         # steps a clock period
+PRESET_EDGE = 20e-12      # clock edges, an eighth of the period where that is shorter
+PRESET_LONGEST_STEP = 4e-12  # at ss and 125 C a 17 ps cap stopped on a time step too small
+PRESET_RETRIES = (1, 2, 4)   # step divisors, as the ring runs retry
+DIVIDER_LEAD = 3          # ring cycles from the preset to the first output edge
+FIRST_EDGE_CYCLES = 6     # the ring starts within a cycle, so the edge comes in 3 to 5
+DIVIDER_SPAN = 2.5        # ring cycles after the second edge's due time
+COLD_STEP = 2e-12         # longest slow divider step below 0 C
+
+
+def divider_nodes():
+    """The internal nodes of the feedback divider, read from its netlist."""
+    text = (spice.ROOT / "spice" / "feedback_divider.sp").read_text()
+    body = text[text.index(".subckt feedback_divider"):text.index(".ends")].splitlines()
+    ports = set(body[0].split()[2:])
+    nodes = set()
+    for line in body[1:]:
+        if line.startswith("N"):
+            nodes.update(line.split()[1:5])
+        elif line.startswith("C"):
+            nodes.add(line.split()[1])
+    return sorted(nodes - ports - {"vdd", "vss", "vddr"})
+
+
+def divider_state(folder, name, ratio, frequency, vddr):
+    """Node voltages of the divider alone, DIVIDER_LEAD cycles before an output edge."""
     period = 1 / frequency
+    edge = min(PRESET_EDGE, period / 8)
+    nodes = divider_nodes()
+    vectors = [f"v(xdivider.{node})" for node in nodes] + ["v(in)", "v(div_out)"]
+    lines = [f"* {name}", spice.header(), spice.cells_netlist(), "Vdd vdd 0 {vdd}",
+             f"Vr vddr 0 {vddr:.4f}",
+             f"Vin in 0 PULSE({vddr:.4f} 0 0 {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} "
+             f"{period:.4e})"]
+    lines += [core.static(node, level) for node, level in zip(core.RATIO, core.bits(ratio, 6))]
+    lines.append("Xdivider in " + " ".join(core.RATIO) + " div_out vddr vdd 0 feedback_divider")
+    lines.append("Cw_div_out div_out 0 {0.15f*wire_scale*cap_scale}")
+    stop = (PRESET_PERIODS * ratio + 1) * period
+    for factor in PRESET_RETRIES:
+        tmax = min(period / PRESET_STEPS, PRESET_LONGEST_STEP) / factor
+        text = "\n".join(lines + [".options method=trap", spice.control(
+            f"tran {tmax:.4e} {stop:.6e} 0 {tmax:.4e} uic", vectors, f"{name}_waves.txt"),
+            ".end", ""])
+        try:
+            spice.run(text, folder, name)
+        except spice.SimulationError as error:
+            if factor == PRESET_RETRIES[-1] or "timestep too small" not in str(error).lower():
+                raise
+            continue
+        break
+    waves = measure.read_waves(folder / f"{name}_waves.txt")
+    time = waves["time"]
+    edges = measure.crossings(time, waves["div_out"], float(np.max(waves["div_out"])) / 2,
+                              "rise")
+    if len(edges) < 3:
+        raise measure.MeasurementError(f"{name}: {len(edges)} output edges of the divider alone")
+    # The input rises half a period into each cycle, so the low half of the cycle LEAD cycles
+    # before the one whose rise makes the last edge holds the state.
+    cycle = np.floor(edges[-1] / period - 0.5) - DIVIDER_LEAD + 1
+    at = (cycle + 0.25) * period
+    if np.interp(at, time, waves["in"]) > 0.1 * vddr:
+        raise measure.MeasurementError(f"{name}: the clock is not low where the state is read")
+    state = {f"xdivider.{node}": float(np.interp(at, time, waves[f"xdivider.{node}"]))
+             for node in nodes}
+    state["div_out"] = float(np.interp(at, time, waves["div_out"]))
+    return state
+
+
+def divider_error(folder, name, band, code, ratio, frequency, vddr, longest_step=None):
+    """Ring cycles in the first whole divider period at RATIO less RATIO, and the vddr shift."""
+    period = 1 / frequency
+    preset = divider_state(folder, f"{name}_preset", ratio, frequency, vddr)
     steps = DIVIDER_STEPS
     if longest_step is not None:
         steps = max(steps, period / longest_step)
-    segments = [{"band": band, "code": code, "ratio": 16,
-                 "dwell": DIVIDER_SETTLE + START_PERIODS * 16 * period},
-                {"band": band, "code": code, "ratio": 32,
-                 "dwell": CHANGE_PERIODS * 32 * period}]
-    waves, starts, _ = tuning.run(folder, name, segments, frequency, steps,
-                                  divider=True, vddr_start=vddr, extra=["v(div_out)"])
+    dwell = (FIRST_EDGE_CYCLES + ratio + DIVIDER_SPAN) * period
+    segments = [{"band": band, "code": code, "ratio": ratio, "dwell": dwell}]
+    waves, starts, _ = tuning.run(folder, name, segments, frequency, steps, divider=True,
+                                  vddr_start=vddr, extra=["v(div_out)"], preset=preset)
     ring = measure.crossings(waves["time"], waves["ring0"], vddr / 2, "rise")
     divider = measure.crossings(waves["time"], waves["div_out"],
                                 float(np.max(waves["div_out"])) / 2, "rise")
-    errors = []
-    for start, segment in zip(starts, segments):
-        stop = start + segment["dwell"]
-        edges = divider[(divider > start) & (divider < stop)][-2:]
-        if len(edges) < 2:
-            raise measure.MeasurementError(
-                f"{len(edges)} divider edges at N = {segment['ratio']}, band {band}")
-        count = int(np.count_nonzero((ring > edges[0]) & (ring <= edges[1])))
-        errors.append(count - segment["ratio"])
-    return errors
+    if len(divider) < 2:
+        raise measure.MeasurementError(f"{len(divider)} divider edges at N = {ratio}, band {band}")
+    first = int(np.count_nonzero(ring <= divider[0]))
+    if first > FIRST_EDGE_CYCLES:
+        raise measure.MeasurementError(
+            f"the first divider edge at N = {ratio}, band {band} came after {first} ring "
+            f"cycles, so the preset state did not hold")
+    count = int(np.count_nonzero((ring > divider[0]) & (ring <= divider[1])))
+    window = (waves["time"] > divider[0]) & (waves["time"] <= divider[1])
+    shift = abs(float(np.mean(waves["vddr"][window])) - vddr)
+    return count - ratio, shift
 
 
 # SEGMENT BOUNDARIES
@@ -192,15 +263,24 @@ def main():
     if "divider" in rows:
         # Below 0 C the kit's models stop the slow divider run on steps of 3 ps and more,
         # late in a long run, so it starts at 2 ps there instead of wasting the retries.
+        # Each ratio at each setting is an independent run; the four go side by side.
         cold = COLD_STEP if params["temp"] < 0 else None
-        errors = []
-        for name, row, code, longest in (("divider_fast", 0, len(CODES) - 1, None),
-                                         ("divider_slow", -1, 0, cold)):
-            band = table["bands"][row]
-            errors += divider_errors(folder, name, band, CODES[code], float(hz[row, code]),
-                                     float(vddr[row, code]), longest)
+        runs = [(f"divider_{label}_n{ratio}", row, column, ratio, longest)
+                for label, row, column, longest in (("fast", 0, len(CODES) - 1, None),
+                                                    ("slow", -1, 0, cold))
+                for ratio in RATIOS]
+
+        def count(name, row, column, ratio, longest):
+            return divider_error(folder, name, table["bands"][row], CODES[column], ratio,
+                                 float(hz[row, column]), float(vddr[row, column]), longest)
+
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+            counted = list(pool.map(lambda run: count(*run), runs))
+        errors = [error for error, _ in counted]
         print("# divider count errors (fast N=16, N=32, slow N=16, N=32): "
               + " ".join(map(str, errors)))
+        print("# vddr over each counted period against the table's (mV): "
+              + " ".join(f"{1e3 * shift:.3f}" for _, shift in counted))
         figures["divider_count_error"] = max(abs(value) for value in errors)
 
     if "boundaries" in rows:

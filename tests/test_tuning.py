@@ -170,66 +170,131 @@ def test_table_figures_needs_every_band():
 
 # DIVIDER COUNT
 
-def divider_waves(frequency, first_edge, ratios, delay_periods=2):
-    """A fake transient: the ring at FREQUENCY and a divider whose first rise comes after
-    FIRST_EDGE ring cycles, then counts RATIOS[0] until DELAY_PERIODS periods past the ratio
-    change, then RATIOS[1].
+def divider_waves(frequency, first_edge, period_cycles, vddr_shift=0.0):
+    """A fake ring run: the ring at FREQUENCY and a divider whose first rise comes after
+    FIRST_EDGE ring cycles and then every PERIOD_CYCLES, vddr 0.6 V plus VDDR_SHIFT.
     """
     def run(folder, name, segments, fastest, steps, **options):
-        starts = [tuning.FIRST_SEGMENT, tuning.FIRST_SEGMENT + segments[0]["dwell"]]
-        stop = starts[-1] + segments[-1]["dwell"]
+        assert options["preset"] == {"xdivider.q0": 0.7}
+        stop = tuning.FIRST_SEGMENT + segments[0]["dwell"]
         time, ring = ring_wave([frequency], [stop], step=1 / frequency / 40)
-        rises, cycle = [], first_edge + 0.25
-        while cycle / frequency < starts[1]:
-            rises.append(cycle)
-            cycle += ratios[0]
-        for _ in range(delay_periods):
-            rises.append(cycle)
-            cycle += ratios[0]
-        while cycle / frequency < stop:
-            rises.append(cycle)
-            cycle += ratios[1]
         cycles = time * frequency
         high = np.zeros(time.shape, dtype=bool)
-        for rise in rises:
+        rise = first_edge + 0.25
+        while rise < cycles[-1]:
             high |= (cycles >= rise) & (cycles < rise + 4)
-        return {"time": time, "ring0": ring, "div_out": 0.7 * high}, np.array(starts), 0.0
+            rise += period_cycles
+        waves = {"time": time, "ring0": ring, "div_out": 0.7 * high,
+                 "vddr": np.full(time.shape, 0.6 + vddr_shift)}
+        return waves, np.array([tuning.FIRST_SEGMENT]), 0.0
     return run
 
 
-def test_divider_count_with_a_late_start(monkeypatch):
+def preset_bench(monkeypatch, run):
     bench = load_bench()
-    monkeypatch.setattr(bench.tuning, "run", divider_waves(10.6e9, 43, (16, 32)))
-    assert bench.divider_errors(None, "divider", 0, 1023, 10.6e9, 0.6) == [0, 0]
+    monkeypatch.setattr(bench, "divider_state", lambda *args: {"xdivider.q0": 0.7})
+    monkeypatch.setattr(bench.tuning, "run", run)
+    return bench
 
 
-def test_divider_count_errors_keep_their_sign(monkeypatch):
-    bench = load_bench()
-    monkeypatch.setattr(bench.tuning, "run", divider_waves(10.6e9, 30, (15, 33)))
-    assert bench.divider_errors(None, "divider", 0, 1023, 10.6e9, 0.6) == [-1, 1]
+@pytest.mark.parametrize("ratio", [16, 32])
+def test_divider_count_from_the_preset(monkeypatch, ratio):
+    bench = preset_bench(monkeypatch, divider_waves(10.6e9, 3, ratio, vddr_shift=0.4e-3))
+    error, shift = bench.divider_error(None, "divider", 0, 1023, ratio, 10.6e9, 0.6)
+    assert error == 0
+    assert shift == pytest.approx(0.4e-3)
+
+
+@pytest.mark.parametrize("ratio, period, expected", [(16, 15, -1), (32, 33, 1), (16, 8, -8),
+                                                     (32, 64, 32)])
+def test_divider_count_errors_keep_their_sign(monkeypatch, ratio, period, expected):
+    bench = preset_bench(monkeypatch, divider_waves(10.6e9, 3, period))
+    dwell = (bench.FIRST_EDGE_CYCLES + ratio + bench.DIVIDER_SPAN) / 10.6e9
+    if 3 + period > dwell * 10.6e9:
+        with pytest.raises(MeasurementError):
+            bench.divider_error(None, "divider", 0, 1023, ratio, 10.6e9, 0.6)
+    else:
+        assert bench.divider_error(None, "divider", 0, 1023, ratio, 10.6e9, 0.6)[0] == expected
 
 
 def test_divider_step_capped_in_time(monkeypatch):
-    bench = load_bench()
-    fake = divider_waves(1.6e9, 30, (16, 32))
+    fake = divider_waves(1.6e9, 3, 16)
     seen = []
 
     def run(folder, name, segments, fastest, steps, **options):
         seen.append(steps)
         return fake(folder, name, segments, fastest, steps, **options)
 
-    monkeypatch.setattr(bench.tuning, "run", run)
-    bench.divider_errors(None, "divider", 15, 0, 1.6e9, 0.6)
-    bench.divider_errors(None, "divider", 15, 0, 1.6e9, 0.6, longest_step=2e-12)
-    bench.divider_errors(None, "divider", 15, 0, 1.6e9, 0.6, longest_step=1e-9)
+    bench = preset_bench(monkeypatch, run)
+    bench.divider_error(None, "divider", 15, 0, 16, 1.6e9, 0.6)
+    bench.divider_error(None, "divider", 15, 0, 16, 1.6e9, 0.6, longest_step=2e-12)
+    bench.divider_error(None, "divider", 15, 0, 16, 1.6e9, 0.6, longest_step=1e-9)
     assert seen == [bench.DIVIDER_STEPS, pytest.approx(312.5), bench.DIVIDER_STEPS]
 
 
 def test_divider_without_two_edges_fails(monkeypatch):
-    bench = load_bench()
-    monkeypatch.setattr(bench.tuning, "run", divider_waves(10.6e9, 95, (16, 32)))
+    bench = preset_bench(monkeypatch, divider_waves(10.6e9, 3, 40))
     with pytest.raises(MeasurementError):
-        bench.divider_errors(None, "divider", 0, 1023, 10.6e9, 0.6)
+        bench.divider_error(None, "divider", 0, 1023, 16, 10.6e9, 0.6)
+
+
+def test_divider_late_first_edge_fails(monkeypatch):
+    bench = preset_bench(monkeypatch, divider_waves(10.6e9, bench_first_edge() + 1, 16))
+    with pytest.raises(MeasurementError, match="preset"):
+        bench.divider_error(None, "divider", 0, 1023, 16, 10.6e9, 0.6)
+
+
+def bench_first_edge():
+    return load_bench().FIRST_EDGE_CYCLES
+
+
+def state_waves(frequency, ratio, clock_high_first=True):
+    """The divider alone: the clock falls at each period's start (or rises, when not
+    CLOCK_HIGH_FIRST), the output rises 0.38 period after the input's rise every RATIO
+    cycles from cycle 16, and node q0 holds the time in ns, so the read instant shows."""
+    period = 1 / frequency
+    time = np.arange(0, (4 * ratio + 1) * period, period / 200)
+    phase = (time / period) % 1
+    low = phase < 0.5 if clock_high_first else phase >= 0.5
+    clock = np.where(low, 0.0, 0.6)
+    cycles = time / period
+    out = np.zeros(time.shape)
+    rise = 16.88
+    while rise < cycles[-1]:
+        out[(cycles >= rise) & (cycles < rise + 2)] = 0.7
+        rise += ratio
+    return {"time": time, "in": clock, "div_out": out, "xdivider.q0": time * 1e9}
+
+
+@pytest.mark.parametrize("ratio", [16, 32])
+def test_divider_state_read_lead_cycles_before_an_edge(monkeypatch, ratio):
+    bench = load_bench()
+    frequency = 2e9
+    monkeypatch.setattr(bench, "divider_nodes", lambda: ["q0"])
+    monkeypatch.setattr(bench.spice, "run", lambda *args, **kwargs: ("", 0.0))
+    monkeypatch.setattr(bench.measure, "read_waves", lambda path: state_waves(frequency, ratio))
+    state = bench.divider_state(pathlib.Path("."), "preset", ratio, frequency, 0.6)
+    last = 16.88 + ratio * np.floor((4 * ratio + 1 - 16.88) / ratio)
+    read = state["xdivider.q0"] * 1e-9 * frequency
+    rises = np.arange(0.5, last, 1.0)
+    assert np.count_nonzero((rises > read) & (rises < last)) == bench.DIVIDER_LEAD
+    assert read % 1 == pytest.approx(0.25, abs=0.01)
+
+
+def test_divider_state_refuses_a_high_clock(monkeypatch):
+    bench = load_bench()
+    monkeypatch.setattr(bench, "divider_nodes", lambda: ["q0"])
+    monkeypatch.setattr(bench.spice, "run", lambda *args, **kwargs: ("", 0.0))
+    monkeypatch.setattr(bench.measure, "read_waves",
+                        lambda path: state_waves(2e9, 16, clock_high_first=False))
+    with pytest.raises(MeasurementError, match="clock"):
+        bench.divider_state(pathlib.Path("."), "preset", 16, 2e9, 0.6)
+
+
+def test_divider_nodes_are_internal():
+    nodes = load_bench().divider_nodes()
+    assert {"q0", "m3", "ck0", "ckr", "q4"} <= set(nodes)
+    assert not {"in", "out", "vdd", "vss", "vddr", "ratio0"} & set(nodes)
 
 
 # ROWS OF A POINT

@@ -78,8 +78,11 @@ def bench_loads():
     return "\n".join(loads)
 
 
-def deck(title, body, analysis, vectors, steps_per_cycle, fring=8e9):
-    """Header, cells, core and BODY, with trap and a step cap of one ring period over STEPS_PER_CYCLE."""
+def deck(title, body, analysis, vectors, steps_per_cycle, fring=8e9, data="out.txt"):
+    """Header, cells, core and BODY, with trap and a step cap of one ring period over STEPS_PER_CYCLE.
+
+    The waves go to DATA in the run folder.
+    """
     tmax = 1 / fring / steps_per_cycle
     core = (spice.ROOT / "spice" / "wenlix_core.sp").read_text()
     return "\n".join([
@@ -88,7 +91,8 @@ def deck(title, body, analysis, vectors, steps_per_cycle, fring=8e9):
         "Xcore " + " ".join(CORE_PORTS) + " wenlix_core",
         bench_loads(), body,
         ".options method=trap",
-        spice.control(f"set xtrtol=7\ntran {tmax:.4e} {analysis:.6e} 0 {tmax:.4e} uic", vectors),
+        spice.control(f"set xtrtol=7\ntran {tmax:.4e} {analysis:.6e} 0 {tmax:.4e} uic", vectors,
+                      data),
         ".end", ""])
 
 
@@ -318,23 +322,27 @@ def sweep_body(band, timed_edges, segments, width):
     return "\n".join(body)
 
 
-def sweep(folder, band, codes, strobe_delay, steps_per_cycle, width, lead=1, error=0.0):
+def sweep(folder, band, codes, strobe_delay, steps_per_cycle, width, lead=1, error=0.0,
+          name="sweep"):
     """Injection on, LEAD cycles at CODES[0], then a cycle at each code.
 
     Returns the waves, the timed reference edges and the code held through each cycle (the
-    cycle from each edge to the next).
+    cycle from each edge to the next). Runs named NAME_pre and NAME, with their own data
+    files, so sweeps of different codes can run side by side in one folder.
     """
-    text = deck("sweep_pre", sweep_body(band, [], [(0.0, codes[0])], width), PRE_RUN,
-                SWEEP_VECTORS, steps_per_cycle)
-    _, cpu_pre = spice.run(text, folder, "sweep_pre")
-    first, _ = aim(measure.read_waves(folder / "out.txt"), strobe_delay, error,
+    text = deck(f"{name}_pre", sweep_body(band, [], [(0.0, codes[0])], width), PRE_RUN,
+                SWEEP_VECTORS, steps_per_cycle, data=f"{name}_pre_waves.txt")
+    _, cpu_pre = spice.run(text, folder, f"{name}_pre")
+    first, _ = aim(measure.read_waves(folder / f"{name}_pre_waves.txt"), strobe_delay, error,
                    PRE_RUN + 0.1e-9)
 
     held = [codes[0]] * lead + list(codes)
     edges = first + np.arange(len(held) + 1) * TREF
     segments = [(0.0, codes[0])] + [(edges[lead + index] + CODE_DELAY, code)
                                     for index, code in enumerate(codes) if index]
-    text = deck("sweep", sweep_body(band, edges, segments, width),
-                edges[-1] + SAMPLE_READ + 0.05e-9, SWEEP_VECTORS, steps_per_cycle)
-    _, cpu = spice.run(text, folder, "sweep", timeout=3 * 3600)
-    return measure.read_waves(folder / "out.txt"), edges, np.array(held), cpu_pre + cpu
+    text = deck(name, sweep_body(band, edges, segments, width),
+                edges[-1] + SAMPLE_READ + 0.05e-9, SWEEP_VECTORS, steps_per_cycle,
+                data=f"{name}_waves.txt")
+    _, cpu = spice.run(text, folder, name, timeout=3 * 3600)
+    return (measure.read_waves(folder / f"{name}_waves.txt"), edges, np.array(held),
+            cpu_pre + cpu)

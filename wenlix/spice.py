@@ -1,8 +1,8 @@
 import os
 import pathlib
 import re
-import resource
 import subprocess
+import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -16,7 +16,11 @@ CELLS = ["pulse_generator", "ring_oscillator", "header_dac", "sense_flop",
 
 
 class SimulationError(RuntimeError):
-    pass
+    """A run that stopped or printed an error; SECONDS is the CPU time it spent first."""
+
+    def __init__(self, message, seconds=0.0):
+        super().__init__(message)
+        self.seconds = seconds
 
 
 def corners():
@@ -95,26 +99,46 @@ BENIGN = re.compile(r"Warning: Model issue on line|warning from checkvalid", re.
 
 
 def run(deck, folder, name="deck", timeout=3600):
-    """Run one deck in batch mode; raise on any error line or a missing end of run."""
+    """Run one deck in batch mode; raise on any error line or a missing end of run.
+
+    Returns the log and the CPU seconds of this ngspice process alone, read when it is reaped,
+    so that decks run side by side from threads each count only their own time.
+    """
     folder = pathlib.Path(folder)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=folder,
-                       timeout=timeout, check=False, stdin=subprocess.DEVNULL,
-                       stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{path}: ngspice ran past {timeout} s") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    process = subprocess.Popen(["ngspice", "-b", path.name, "-o", log.name], cwd=folder,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                               stderr=subprocess.STDOUT)
+    seconds = reap(process, timeout)
+    if seconds is None:
+        raise SimulationError(f"{path}: ngspice ran past {timeout} s")
     text = log.read_text(errors="replace") if log.exists() else ""
     bad = [line for line in text.splitlines() if FATAL.search(line) and not BENIGN.search(line)]
     if not text or bad:
-        raise SimulationError(f"{log}: " + ("; ".join(bad[:5]) if bad else "no log"))
+        raise SimulationError(f"{log}: " + ("; ".join(bad[:5]) if bad else "no log"), seconds)
     if "WENLIX END" not in text:
-        raise SimulationError(f"{log}: the run did not reach its end marker")
-    return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        raise SimulationError(f"{log}: the run did not reach its end marker", seconds)
+    return text, seconds
+
+
+def reap(process, timeout):
+    """CPU seconds of PROCESS once it ends, or None after killing it at TIMEOUT wall seconds."""
+    deadline = time.monotonic() + timeout
+    pause = 0.01
+    while True:
+        pid, _, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = 0  # reaped here; Popen must not wait for it again
+            return usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            _, _, usage = os.wait4(process.pid, 0)
+            process.returncode = -9
+            return None
+        time.sleep(pause)
+        pause = min(0.2, pause * 2)
 
 
 def control(analysis, vectors, data="out.txt"):

@@ -1,4 +1,4 @@
-import resource
+import concurrent.futures
 
 import numpy as np
 
@@ -60,8 +60,12 @@ def loads(divider=False):
     return "\n".join(lines)
 
 
-def deck(title, segments, starts, stop, tmax, vectors, divider=False, vddr_start=None):
-    """The ring bench deck stepping through SEGMENTS (band, code and optionally ratio)."""
+def deck(title, segments, starts, stop, tmax, vectors, divider=False, vddr_start=None,
+         preset=None, data="out.txt"):
+    """The ring bench deck stepping through SEGMENTS (band, code and optionally ratio).
+
+    PRESET maps further nodes to their initial voltages; the waves go to DATA.
+    """
     body = []
     levels = [core.bits(segment["band"], 4) for segment in segments]
     for index, node in enumerate(core.BAND):
@@ -78,6 +82,8 @@ def deck(title, segments, starts, stop, tmax, vectors, divider=False, vddr_start
                                           for start, level in zip(starts, levels)]))
     vddr_start = "{0.82*vdd}" if vddr_start is None else f"{vddr_start:.4f}"
     initial = f".ic v(ring0)=0 v(ring1)={{vdd}} v(vddr)={vddr_start}"
+    if preset:
+        initial += "\n.ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in preset.items())
     return "\n".join([
         f"* {title}", spice.header(), spice.cells_netlist(),
         "Vdd vdd 0 {vdd}",
@@ -86,12 +92,18 @@ def deck(title, segments, starts, stop, tmax, vectors, divider=False, vddr_start
         "Xring inject " + " ".join(core.BAND) + " ring0 ring1 ring2 vddr 0 ring_oscillator",
         loads(divider), "\n".join(body), initial,
         ".options method=trap",
-        spice.control(f"set xtrtol=7\ntran {tmax:.4e} {stop:.6e} 0 {tmax:.4e} uic", vectors),
+        spice.control(f"set xtrtol=7\ntran {tmax:.4e} {stop:.6e} 0 {tmax:.4e} uic", vectors,
+                      data),
         ".end", ""])
 
 
+def waves_file(name):
+    """The data file of the run NAME; each run has its own, so runs can share a folder at once."""
+    return f"{name}_waves.txt"
+
+
 def run(folder, name, segments, fastest, steps_per_cycle, divider=False, vddr_start=None,
-        extra=()):
+        extra=(), preset=None):
     """One transient through SEGMENTS; returns waves, segment starts and CPU seconds.
 
     The step is capped at a ring period of FASTEST over STEPS_PER_CYCLE. Where the kit's
@@ -105,24 +117,24 @@ def run(folder, name, segments, fastest, steps_per_cycle, divider=False, vddr_st
     stop = starts[-1] + segments[-1]["dwell"]
     vectors = ["v(ring0)", "v(vddr)", "i(Vdd)"] + list(extra)
     attempts = [1, 2, 4, 8]
-    before = children_seconds()
+    seconds = 0.0
     for index, factor in enumerate(attempts):
         tmax = 1 / fastest / (steps_per_cycle * factor)
-        text = deck(name, segments, starts, stop, tmax, vectors, divider, vddr_start)
+        text = deck(name, segments, starts, stop, tmax, vectors, divider, vddr_start, preset,
+                    waves_file(name))
         try:
-            spice.run(text, folder, name)
+            seconds += spice.run(text, folder, name)[1]
         except spice.SimulationError as error:
+            seconds += error.seconds
             last = index == len(attempts) - 1
             if last or "timestep too small" not in str(error).lower():
                 raise
+            print(f"# {name}: a time step too small at a {tmax * 1e12:.2f} ps cap after "
+                  f"{error.seconds / 60:.2f} CPU minutes, so it is rerun at half the cap",
+                  flush=True)
             continue
         break
-    return measure.read_waves(folder / "out.txt"), np.array(starts), children_seconds() - before
-
-
-def children_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    return measure.read_waves(folder / waves_file(name)), np.array(starts), seconds
 
 
 # FREQUENCY OF ONE SETTING
@@ -238,11 +250,11 @@ def probe(folder, bands, code, steps_per_cycle):
                  "dwell": max(FIRST_SETTLE, SETTLE_CYCLES / slow[ends[0]])}]
     segments += [{"band": band, "code": code, "estimate": slow[band],
                   "dwell": dwell(slow[band])} for band in ends]
-    waves, starts, _ = run(folder, "ring_probe", segments, slow[ends[0]] / 0.45,
-                           steps_per_cycle)
+    waves, starts, seconds = run(folder, "ring_probe", segments, slow[ends[0]] / 0.45,
+                                 steps_per_cycle)
     settings = read_settings(waves, starts, segments)
     return ({band: settings[(band, code)]["hz"] for band in ends},
-            settings[(ends[0], code)]["vddr"])
+            settings[(ends[0], code)]["vddr"], seconds)
 
 
 def interpolate(measured, band):
@@ -275,20 +287,27 @@ def ring_table(folder, codes=(0, 256, 512, 768, 1023), bands=range(16), steps_pe
     if len(set(codes)) != len(codes) or len(set(bands)) != len(bands):
         raise ValueError("codes and bands must not repeat")
 
-    before = children_seconds()
-    measured, vddr = probe(folder, bands, min(codes), PROBE_STEPS)
+    measured, vddr, seconds = probe(folder, bands, min(codes), PROBE_STEPS)
 
     def estimate(band):
         return interpolate(measured, band)
 
-    settings = {}
-    for group in np.array_split(np.array(bands), min(groups, len(bands))):
+    def measure_group(group):
         group = [int(band) for band in group]
         segments = plan(group, codes, estimate, FIRST_SETTLE)
         fastest = estimate(min(group)) * TOP_CODE_GAIN
-        waves, starts, _ = run(folder, f"ring_bands_{group[0]}_{group[-1]}", segments,
-                               fastest, steps_per_cycle, vddr_start=vddr)
-        settings.update(read_settings(waves, starts, segments))
+        waves, starts, cost = run(folder, f"ring_bands_{group[0]}_{group[-1]}", segments,
+                                  fastest, steps_per_cycle, vddr_start=vddr)
+        return read_settings(waves, starts, segments), cost
+
+    # The groups are independent runs, so they run side by side: the same decks and figures
+    # as one after another, in a third of the wall time.
+    settings = {}
+    split = np.array_split(np.array(bands), min(groups, len(bands)))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(split)) as pool:
+        for found, cost in pool.map(measure_group, split):
+            settings.update(found)
+            seconds += cost
 
     worst = max(settings, key=lambda key: settings[key]["drift"])
     drift = settings[worst]["drift"]
@@ -297,8 +316,7 @@ def ring_table(folder, codes=(0, 256, 512, 768, 1023), bands=range(16), steps_pe
             f"vddr moved {drift * 1e3:.2f} mV within the measured window of band {worst[0]} "
             f"at code {worst[1]}, more than {VDDR_TOLERANCE * 1e3:.0f} mV")
     band_hz = np.array([[settings[(band, code)]["hz"] for code in codes] for band in bands])
-    table = {"codes": codes, "bands": bands, "band_hz": band_hz,
-             "cpu": children_seconds() - before}
+    table = {"codes": codes, "bands": bands, "band_hz": band_hz, "cpu": seconds}
     if details:
         table["vddr"] = np.array([[settings[(b, c)]["vddr"] for c in codes] for b in bands])
         table["current"] = np.array([[settings[(b, c)]["current"] for c in codes]

@@ -66,7 +66,7 @@ At typical and width 11 the null sits 1.65 ps early of the zero single-pulse at 
 
 ## Loop at balance
 
-The loop locks where ring1 falls through ring2. That crossing lies near a quarter of vddr, where the injection switch has the most gate drive, and there a late ring still shows ring1 above ring2 at the strobe, so a high sample raises the code. The loop bench (`make loop`) reads its figures at balance. It calibrates the band and code with injection off, then sweeps the DAC with injection on, one code a reference cycle, coarsely (9 codes 3 LSB apart) and then through the bracket, and takes the highest code that still reads high as the balance code. The closed loop starts there with the integrator at the code plus half an LSB, settles for 14 cycles and holds for 16. The bench fails unless vddr has settled within 1 mV and both flop signs appear in the hold window with at most 4 more of one than the other (6 to 10 highs of 16, the lock threshold of 32 over 128 cycles scaled to the window).
+The loop locks where ring1 falls through ring2. That crossing lies near a quarter of vddr, where the injection switch has the most gate drive, and there a late ring still shows ring1 above ring2 at the strobe, so a high sample raises the code. The loop bench (`make loop`) reads its figures at balance. It calibrates the band and code with injection off, then sweeps the DAC with injection on, one code a reference cycle, coarsely (9 codes 3 LSB apart, run as three sweeps of three codes side by side, each after its own pre-run and lead cycle) and then through the bracket in one sweep, and takes the highest code that still reads high as the balance code. The closed loop starts there with the integrator at the code plus half an LSB, settles for 14 cycles and holds for 16. The bench fails unless vddr has settled within 1 mV and both flop signs appear in the hold window with at most 4 more of one than the other (6 to 10 highs of 16, the lock threshold of 32 over 128 cycles scaled to the window).
 
 | figure at typical, N = 32, width 11 | value |
 |---|---|

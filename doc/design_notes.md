@@ -173,7 +173,7 @@ At the fixed code 397 the loop at 50 steps a ring cycle read the same hold as at
 
 ## Slow divider run below 0 C
 
-The divider count at the ring's slowest setting below 0 C needs a step of 2 ps, and at ss and -40 C that run alone costs about 13 CPU minutes. Caps of 3, 4, 6, 8, 12 and 24 ps stopped with a time step too small, at a header gate node (xdac.gt0 or xdac.gbase) or the crossing flop's tail, with and without rshunt = 1e12, with gear integration, with reltol = 1e-4 or abstol = 1e-14, and with the header gates preset by .ic. A start from the operating point instead of uic gave no operating point. The bench stays at 2 ps there.
+The divider count at the ring's slowest setting below 0 C needs a step of 2 ps, and at ss and -40 C that run alone cost about 13 CPU minutes (before the preset divider state below). Caps of 3, 4, 6, 8, 12 and 24 ps stopped with a time step too small, at a header gate node (xdac.gt0 or xdac.gbase) or the crossing flop's tail, with and without rshunt = 1e12, with gear integration, with reltol = 1e-4 or abstol = 1e-14, and with the header gates preset by .ic. A start from the operating point instead of uic gave no operating point. The bench stays at 2 ps there.
 
 ## Ring kicks counted across a period
 
@@ -182,3 +182,11 @@ The first impulse-sensitivity run at ss gave 144 ps/fC and a jitter of 17.9 ps, 
 ## Power bench at 25 steps
 
 At 25 steps a ring cycle the locked run stopped with a time step too small at the pulse generator's reference input on the first reference edge. The bench runs at 50 steps, and 100 steps read 0.15 % less.
+
+## Sign-off past CI's two hours
+
+The .ci/run of the landing after 828f7e6 did not finish within CI's 7200 s. signoff hands out its points in the order of the locked rows, so the typical loop point, the longest single run (about 60 CPU minutes), waited for a slot behind the twelve ring temperature points (9 to 27 CPU minutes each), and the circuit fault then reran the model bench at six points on four slots (24 minutes). Three changes shorten the wall time without changing a deck's figures: the ring table's three band groups run side by side, the ring bench's divider runs go side by side, and the loop's coarse balance sweep runs as three sweeps of three codes side by side, each from its own pre-run and lead cycle. Each ngspice run now reports its own CPU time, read when it is reaped, so runs side by side count correctly.
+
+## Divider count from a preset state
+
+From the unset start of a run the divider's first output edge took up to three N = 16 periods, so the ring bench held 5.5 N = 16 periods and then 3.3 N = 32 periods after the ratio change, about 194 ring cycles, and at the slowest setting, where the kit's models need steps of 1 to 4 ps, that run took 10 to 17 of a temperature point's CPU minutes. Each ratio now runs on its own from a divider state read off the divider alone, clocked by an ideal source at the ring's measured frequency and vddr: three input cycles before an output edge, in the low half of the clock, as the ring run starts with ring0 at 0 V. The ring run must give its first output edge within 6 ring cycles, or the bench fails, and one whole period is counted after it, as before. The divider alone at ss and 125 C stopped with a time step too small on its input inverter at a 17 ps cap, so it is capped at 4 ps and retried at half and a quarter; at ff and -40 C its 20 ps clock edges left no low half in a 48 ps period, which the bench's own check caught, so the edges are at most an eighth of the period.
