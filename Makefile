@@ -16,6 +16,7 @@ include mk/loop.mk
 include mk/power.mk
 include mk/sampler.mk
 include mk/buffer.mk
+include mk/dac.mk
 
 # SET-UP
 setup: tools

@@ -5,11 +5,11 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from wenlix import core, cpu, duty, measure, spice, tuning  # noqa: E402
+from wenlix import core, cpu, duty, measure, mismatch, spice, tuning  # noqa: E402
 
 TARGET = 8e9
 SEEDS = range(1, 31)
-SIGMA_VT = 0.010
+SIGMA_VT = mismatch.SIGMA_VT
 # At typical, 50 steps a ring cycle read the same mean, sigma and three-sigma bounds as 100
 # within 0.05 % of duty (46.26 against 46.30 % mean, 1.036 against 1.03 % sigma), in 60 % of
 # the CPU time.
@@ -109,29 +109,7 @@ def shaping(cell, fields):
 
 
 def mismatched(netlist, seed):
-    devices = []
-    cell = None
-    lines = netlist.splitlines()
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt":
-            cell = fields[1]
-        elif fields[0].lower() == ".ends":
-            cell = None
-        elif fields[0][0] in "Nn" and cell and shaping(cell, fields):
-            if "delvtrand" in line.lower():
-                raise ValueError(f"{fields[0]} in {cell} already carries delvtrand")
-            devices.append(index)
-    if not devices:
-        raise ValueError("no device of the ring stages, post-divider or buffer found")
-    values = np.random.default_rng(seed).normal(0.0, SIGMA_VT, len(devices))
-    for index, value in zip(devices, values):
-        device, _, comment = lines[index].partition("$")
-        lines[index] = f"{device.rstrip()} delvtrand={value:.6e}" + (f" ${comment}"
-                                                                      if comment else "")
-    return "\n".join(lines) + "\n", len(devices)
+    return mismatch.seeded(netlist, seed, shaping, SIGMA_VT)
 
 
 # BENCH DECK

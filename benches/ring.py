@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from wenlix import core, cpu, measure, spice, tuning  # noqa: E402
+from wenlix import core, cpu, dac, measure, spice, tuning  # noqa: E402
 
 CODES = (0, 512, 1023)
 
@@ -153,9 +153,7 @@ def divider_error(folder, name, band, code, ratio, frequency, vddr, longest_step
 # turned into a frequency step through the header's conductance at that code and the running
 # ring's own sensitivities, read from the transient of the fastest band.
 
-UNITS = [[f"nu{unit}_{device}" for device in range(8)] for unit in range(15)]
-BITS = [["nbin0_s0"], ["nbin1_s0"], ["nbin2_s0"], ["nbin3"], [f"nbin4_{d}" for d in range(2)],
-        [f"nbin5_{d}" for d in range(4)]]
+UNITS, BITS = dac.UNITS, dac.BITS
 
 
 def header_currents(folder, low, high):

@@ -93,7 +93,7 @@ The plan was reviewed twice before design work, by working concrete failing case
      - A 64-LSB unary unit built as one device has about 1.4 LSB of mismatch.
      - low
      - Every unit is at least 8 devices, and the header DAC is built with eight.
-     - Comes with the seeded DNL check of the DAC.
+     - Seeded DNL check in the tests and `make dnl`, schematic, typical, vddr held at 0.59 V: 11 of 20 seeds step down by more than one LSB, worst -2.30 LSB at code 255 to 256; a unit boundary's DNL has 0.64 LSB sigma. Open (dac_dnl_seeded): eight devices a unit are not enough.
    * - Phase between injections
      - A G(z) sampled at the injections leaves out the phase built up between them.
      - low

@@ -190,3 +190,7 @@ The .ci/run of the landing after 828f7e6 did not finish within CI's 7200 s. sign
 ## Divider count from a preset state
 
 From the unset start of a run the divider's first output edge took up to three N = 16 periods, so the ring bench held 5.5 N = 16 periods and then 3.3 N = 32 periods after the ratio change, about 194 ring cycles, and at the slowest setting, where the kit's models need steps of 1 to 4 ps, that run took 10 to 17 of a temperature point's CPU minutes. Each ratio now runs on its own from a divider state read off the divider alone, clocked by an ideal source at the ring's measured frequency and vddr: three input cycles before an output edge, in the low half of the clock, as the ring run starts with ring0 at 0 V. The ring run must give its first output edge within 6 ring cycles, or the bench fails, and one whole period is counted after it, as before. The divider alone at ss and 125 C stopped with a time step too small on its input inverter at a 17 ps cap, so it is capped at 4 ps and retried at half and a quarter; at ff and -40 C its 20 ps clock edges left no low half in a 48 ps period, which the bench's own check caught, so the edges are at most an eighth of the period.
+
+## Header DAC not monotonic under mismatch
+
+The seeded DNL check at typical, with 10 mV sigma of delvtrand on every current device of the header and vddr held at 0.59 V, found 11 of 20 seeds stepping down by more than one LSB, the worst -2.30 LSB at code 255 to 256. At the unit boundaries the DNL has 0.64 LSB sigma: each single-fin device carries about 2 % of current error at 10 mV, eight of them make a unit, and the binary bits it replaces are built of the same devices. About four times the area of every current device would bring the sigma near 0.3 LSB, but the 60 nm length sets the header's span, so the span and every ring row move with it. Not yet mended; the check stays in the tests with the failing seeds listed.
