@@ -18,7 +18,11 @@ N = 32
 TARGET = N * core.FREF
 STEPS_PER_CYCLE = 100
 HOLD_CYCLES = 16
-SETTLE_CYCLES = 14
+SETTLE_CYCLES = 8
+# The balance code is the highest that still reads high, so the balanced loop dithers across
+# the boundary above it, where its integrator level sits: the run starts a step (1/16 LSB)
+# under that boundary. From half an LSB the code sat still for 11 cycles before its dither.
+START_FRACTION = 4096 - 256
 INITIAL_ERROR = 20e-12
 SETTLED_PS = 1.0
 VDDR_SETTLED_MV = 1.0
@@ -40,8 +44,10 @@ LOCK_THRESHOLD = 32  # TRACK at reset, sign-sum bound over 128 cycles
 # the same sign, the next one continues the way the sign asks.
 COARSE_STEP = 3
 COARSE_CODES = 9
-COARSE_PARTS = 3  # the coarse codes run as three sweeps side by side: the typical point is
-                  # sign-off's longest run, and the end of its wall time is CI's
+# The typical point is sign-off's longest run and the end of its wall time is CI's, so the
+# sweeps run in parts side by side, each part from its own pre-run and lead cycle.
+COARSE_PARTS = 3
+FINE_PARTS = 2
 SWEEP_LEAD = 1
 SWEEP_RUNS = 4
 
@@ -110,7 +116,7 @@ def strobe_delays(waves, edges):
 
 # BALANCE SEARCH
 
-def sweep_shares(folder, band, codes, strobe_delay, steps_per_cycle, parts=1):
+def sweep_shares(folder, band, codes, strobe_delay, steps_per_cycle, parts=1, label="sweep"):
     """Shares of high samples at CODES, with the vddr settling and the strobe delay.
 
     With PARTS above one the codes run as that many sweeps side by side, each from its own
@@ -121,9 +127,9 @@ def sweep_shares(folder, band, codes, strobe_delay, steps_per_cycle, parts=1):
         raise measure.MeasurementError("the balance search ran off the end of the DAC")
     parts = max(1, min(parts, len(codes) // 2))
     if parts == 1:
-        return sweep_part(folder, band, codes, strobe_delay, steps_per_cycle, "sweep")
+        return sweep_part(folder, band, codes, strobe_delay, steps_per_cycle, label)
     chunks = [[int(code) for code in chunk] for chunk in np.array_split(codes, parts)]
-    names = [f"sweep_{index}" for index in range(parts)]
+    names = [f"{label}_{index}" for index in range(parts)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=parts) as pool:
         found = list(pool.map(lambda job: sweep_part(folder, band, job[0], strobe_delay,
                                                      steps_per_cycle, job[1]),
@@ -154,18 +160,19 @@ def search(folder, band, start_code, strobe_delay, steps_per_cycle=STEPS_PER_CYC
     """Balance code of BAND from sweeps with injection on and the DAC driven by the bench."""
     runs = []
 
-    def sweep(codes, parts=1):
+    def sweep(codes, parts, label):
         if len(runs) == SWEEP_RUNS:
             raise measure.MeasurementError(f"no balance within {SWEEP_RUNS} sweeps")
-        runs.append(sweep_shares(folder, band, codes, strobe_delay, steps_per_cycle, parts))
+        runs.append(sweep_shares(folder, band, codes, strobe_delay, steps_per_cycle, parts,
+                                 label))
         return runs[-1][0]
 
-    # Coarse bracket, its codes in COARSE_PARTS sweeps side by side
+    # Coarse bracket
     top = start_code + COARSE_STEP * (COARSE_CODES - 1) // 2
     coarse = {}
     while True:
         coarse.update(sweep(range(top, top - COARSE_STEP * COARSE_CODES, -COARSE_STEP),
-                            COARSE_PARTS))
+                            COARSE_PARTS, f"coarse{len(runs)}"))
         try:
             late, early = balance.bracket(coarse)
             break
@@ -173,7 +180,7 @@ def search(folder, band, start_code, strobe_delay, steps_per_cycle=STEPS_PER_CYC
             top += COARSE_STEP * COARSE_CODES * error.direction
 
     # Fine sweep through the bracket
-    fine = sweep(range(early, late - 1, -1)) if early > late + 1 else {}
+    fine = sweep(range(early, late - 1, -1), FINE_PARTS, "fine") if early > late + 1 else {}
     return {"code": balance.balance_code(fine) if fine else late, "coarse": coarse,
             "fine": fine, "runs": len(runs), "cpu": sum(run[3] for run in runs),
             "vddr_settle_mv": max(run[1] for run in runs), "strobe_delay": runs[0][2]}
@@ -183,7 +190,7 @@ def search(folder, band, start_code, strobe_delay, steps_per_cycle=STEPS_PER_CYC
 
 def closed(folder, band, code, strobe_delay, steps_per_cycle=STEPS_PER_CYCLE, name="loop"):
     """The closed loop from CODE, with the reference edges it was driven with."""
-    logic = {"acquire_cycles": 0}
+    logic = {"acquire_cycles": 0, "preset_fraction": START_FRACTION}
     first, _, cpu_pre = core.first_edge(folder, band, code, strobe_delay, INITIAL_ERROR,
                                         steps_per_cycle, SAMPLE_RAISES_CODE, WIDTH, **logic)
     edges = first + np.arange(SETTLE_CYCLES + HOLD_CYCLES + 1) * core.TREF
@@ -399,9 +406,10 @@ def stepped_edges(first):
 
 
 def stepped(folder, band, code, strobe_delay, error, steps_per_cycle, gain_shift, vddr,
-            name="loop"):
+            fraction, name="loop"):
     """The transistor run from a settled state, with the reference steps after the window."""
-    logic = {"acquire_cycles": 0, "gain_shift": gain_shift, "vddr": vddr}
+    logic = {"acquire_cycles": 0, "gain_shift": gain_shift, "vddr": vddr,
+             "preset_fraction": fraction}
     first, _, cpu_pre = core.first_edge(folder, band, code, strobe_delay, error,
                                         steps_per_cycle, SAMPLE_RAISES_CODE, WIDTH, **logic)
     edges, window_end, starts = stepped_edges(first)
@@ -518,7 +526,7 @@ def offset_point(params):
 
         lsb_ps = core.TREF * float(np.gradient(frequencies)[settled["code"]]) \
             / frequencies[settled["code"]] * 1e12
-        code = settled["code"]
+        code, fraction = balance.integrator_start(settled["mean_code"])
         vddr = curve["vddr_final_mv"] * 1e-3
         strobe_delay = curve["strobe_delay_ps"] * 1e-12
         starts_tried = []
@@ -526,7 +534,7 @@ def offset_point(params):
             starts_tried.append(code)
             waves, edges, window_end, starts, _ = stepped(
                 folder, band, code, strobe_delay, settled["error_ps"] * 1e-12, steps, shift,
-                vddr, name=f"loop_{code}")
+                vddr, fraction, name=f"loop_{code}")
             result = figures(waves, edges, window_end)
             recovery = transistor_steps(result, window_end, starts, waves["time"][-1])
             if result["balanced"] or len(starts_tried) > START_RERUNS:
@@ -548,6 +556,7 @@ def offset_point(params):
           f"ring cycle, integrator in d_cosim (schematic), {cpu.spent_minutes() - spent:.2f} "
           "CPU minutes")
     print(f"start_code = {code}")
+    print(f"start_fraction_lsb = {fraction / 4096:.4f}")
     print(f"start_reruns = {len(starts_tried) - 1}")
     report_loop(result, folder)
     report_steps(run, recovery, modelled, agreement)

@@ -115,6 +115,7 @@ def worst_lock(results):
 
 
 def main():
+    cpu.yield_to_the_loop()
     cpu.report_at_exit()
     corner = spice.corner_params()
     name = f"model_{corner['corner']}_wire{corner['wire_scale']:g}"

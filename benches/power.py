@@ -194,6 +194,7 @@ def locked_run(folder, band, code, vddr, steps_per_cycle):
 
 
 def main():
+    cpu.yield_to_the_loop()
     params = spice.corner_params()
     vdd = params["vdd"]
     folder = spice.run_folder(f"power_{params['corner']}_wire{params['wire_scale']:g}"

@@ -242,6 +242,7 @@ def table_figures(table, vdd):
 
 
 def main():
+    cpu.yield_to_the_loop()
     params = spice.corner_params()
     folder = spice.run_folder(f"ring_{params['corner']}_{params['temp']:g}c_"
                               f"wire{params['wire_scale']:g}")

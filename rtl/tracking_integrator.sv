@@ -10,6 +10,7 @@ module tracking_integrator #(
     input  logic [2:0]        gain_shift,
     input  logic              preset_load,
     input  logic [9:0]        preset_code,
+    input  logic [11:0]       preset_fraction,  // 1/4096 LSB above preset_code
     input  logic signed [5:0] offset,      // added at the DAC only, level untouched
     output logic [9:0]        code,
     output logic [9:0]        dac_code,
@@ -44,7 +45,7 @@ module tracking_integrator #(
   always_comb begin
     level_next = level;
     if (preset_load)
-      level_next = {preset_code, 1'b1, {(FRACTION - 1){1'b0}}};
+      level_next = {preset_code, preset_fraction};
     else if (enable && raise)
       level_next = (level > TOP - step) ? TOP : level + step;
     else if (enable)

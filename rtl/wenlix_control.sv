@@ -134,6 +134,7 @@ module wenlix_control (
       .gain_shift,
       .preset_load   (search_busy || dac_override),
       .preset_code   (dac_override ? override_code : search_code),
+      .preset_fraction(12'h800),
       .offset,
       .code,
       .dac_code,

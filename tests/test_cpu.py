@@ -17,3 +17,16 @@ def test_report_printed_when_the_bench_fails():
                             cwd=str(cpu.__file__).rsplit("/wenlix/", 1)[0])
     assert result.returncode == 3
     assert result.stdout.strip().startswith("cpu_minutes = ")
+
+
+def test_bench_yields_to_the_loop_with_its_children():
+    script = ("import os, subprocess\nfrom wenlix import cpu\nbefore = os.nice(0)\n"
+              "cpu.yield_to_the_loop()\n"
+              "child = subprocess.run(['python3', '-c', 'import os; print(os.nice(0))'],\n"
+              "                       capture_output=True, text=True).stdout.strip()\n"
+              "print(before, os.nice(0), child)\n")
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
+                            cwd=str(cpu.__file__).rsplit("/wenlix/", 1)[0], check=True)
+    before, after, child = map(int, result.stdout.split())
+    assert after == min(19, before + cpu.YIELD_NICENESS)
+    assert child == after

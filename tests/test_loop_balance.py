@@ -188,3 +188,18 @@ def test_bracket_of_a_coarse_sweep():
 def test_bracket_rejects_a_rising_share():
     with pytest.raises(MeasurementError):
         balance.bracket(shares_of({350: 0, 353: 1, 356: 1}))
+
+
+# INTEGRATOR START
+
+@pytest.mark.parametrize("mean_code, expected", [
+    (397.5, (398, 0)), (397.2, (397, 2867)), (397.9, (398, 1638)), (0.0, (0, 2048)),
+    (1023.0, (1023, 2048)), (511.499, (511, 4092)), (1022.9, (1023, 1638))])
+def test_integrator_starts_half_an_lsb_over_the_mean_code(mean_code, expected):
+    assert balance.integrator_start(mean_code) == expected
+
+
+@pytest.mark.parametrize("mean_code", [-0.1, 1023.5, float("nan"), float("inf")])
+def test_integrator_start_refuses_a_code_outside_the_dac(mean_code):
+    with pytest.raises(MeasurementError):
+        balance.integrator_start(mean_code)

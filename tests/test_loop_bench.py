@@ -82,7 +82,7 @@ def test_sweep_changes_each_code_after_its_edge():
 def test_search_brackets_then_sweeps_the_bracket(monkeypatch, balance_code, runs):
     swept = []
 
-    def fake_sweep(folder, band, codes, strobe_delay, steps_per_cycle, parts=1):
+    def fake_sweep(folder, band, codes, strobe_delay, steps_per_cycle, parts=1, label=""):
         codes = list(codes)
         swept.append(codes)
         shares = {code: (int(code <= balance_code), 1) for code in codes}
@@ -96,16 +96,16 @@ def test_search_brackets_then_sweeps_the_bracket(monkeypatch, balance_code, runs
     assert found["strobe_delay"] == 46e-12
 
 
-def test_search_splits_only_the_coarse_sweep(monkeypatch):
+def test_search_splits_its_sweeps(monkeypatch):
     parts = []
 
-    def fake_sweep(folder, band, codes, strobe_delay, steps_per_cycle, split=1):
-        parts.append(split)
+    def fake_sweep(folder, band, codes, strobe_delay, steps_per_cycle, split=1, label=""):
+        parts.append((split, label))
         return {code: (int(code <= 380), 1) for code in codes}, 0.1, 46e-12, 60.0
 
     monkeypatch.setattr(loop, "sweep_shares", fake_sweep)
     loop.search(None, 4, 378, 40e-12)
-    assert parts == [loop.COARSE_PARTS, 1]
+    assert parts == [(loop.COARSE_PARTS, "coarse0"), (loop.FINE_PARTS, "fine")]
 
 
 @pytest.mark.parametrize("settles", [(0.2, 0.7, 0.4), (0.7, 0.2, 0.4), (0.4, 0.2, 0.7)])
@@ -120,7 +120,8 @@ def test_split_sweep_merges_its_parts(monkeypatch, settles):
 
     monkeypatch.setattr(loop, "sweep_part", fake_part)
     codes = list(range(390, 363, -3))
-    shares, settle, delay, cost = loop.sweep_shares(None, 4, codes, 40e-12, 100, parts=3)
+    shares, settle, delay, cost = loop.sweep_shares(None, 4, codes, 40e-12, 100, parts=3,
+                                                    label="sweep")
     assert sorted(calls) == [("sweep_0", [390, 387, 384]), ("sweep_1", [381, 378, 375]),
                              ("sweep_2", [372, 369, 366])]
     assert shares == {code: (code % 2, 1) for code in codes}
@@ -143,7 +144,7 @@ def test_split_sweep_keeps_two_codes_a_part(monkeypatch):
 
 def test_search_gives_up_after_its_sweeps(monkeypatch):
     monkeypatch.setattr(loop, "sweep_shares",
-                        lambda folder, band, codes, delay, steps, parts=1: (
+                        lambda folder, band, codes, delay, steps, parts=1, label="": (
                             {code: (1, 1) for code in codes}, 0.1, 46e-12, 60.0))
     with pytest.raises(MeasurementError):
         loop.search(None, 4, 378, 40e-12)

@@ -168,6 +168,23 @@ def code_drift(codes, tail=256):
     return float(last[tail // 2:].mean() - last[:tail // 2].mean())
 
 
+def integrator_start(mean_code, fraction_bits=12):
+    """Code and fraction (in 2**-FRACTION_BITS LSB) that start the integrator at its settled level.
+
+    A settled loop dithers its code across one boundary, where its integrator level sits, and
+    the code read each cycle is that level rounded down, so over a symmetric dither the mean
+    code lies half an LSB under the level.
+    """
+    if not math.isfinite(mean_code) or not 0 <= mean_code <= 1023:
+        raise MeasurementError(f"a settled mean code of {mean_code} is outside the DAC")
+    level = min(mean_code + 0.5, 1023 + 1 - 2.0 ** -fraction_bits)
+    code = int(math.floor(level))
+    fraction = int(round((level - code) * 2 ** fraction_bits))
+    if fraction == 2 ** fraction_bits:
+        code, fraction = code + 1, 0
+    return code, fraction
+
+
 def read_trace(path):
     """Cycle, code and phase error (ps) columns of a harness trace."""
     try:

@@ -1,6 +1,9 @@
 import atexit
+import os
 import resource
 import sys
+
+YIELD_NICENESS = 10
 
 
 def spent_minutes():
@@ -17,3 +20,12 @@ def report_at_exit():
         print(f"cpu_minutes = {spent_minutes():.2f}", flush=True)
         sys.stdout.flush()
     atexit.register(report)
+
+
+def yield_to_the_loop():
+    """Run this bench and its children below the typical loop point's priority.
+
+    The loop point is sign-off's longest run and ends its wall time; the benches beside it
+    take what CPU it leaves. Only the wall time moves, never a figure.
+    """
+    os.nice(YIELD_NICENESS)

@@ -3,6 +3,7 @@
 
 module loop_logic #(
     parameter int PRESET_CODE = 512,
+    parameter int PRESET_FRACTION = 2048,  // 1/4096 LSB, half an LSB by default
     parameter int GAIN_SHIFT = 0,
     parameter bit SAMPLE_RAISES_CODE = 1'b1,
     parameter int ACQUIRE_CYCLES = 8
@@ -36,7 +37,8 @@ module loop_logic #(
 
   // INTEGRATOR
   // Reset loads the preset on the clock instead of clearing asynchronously, so the
-  // DAC already shows PRESET_CODE while the loop is held in reset.
+  // DAC already shows PRESET_CODE while the loop is held in reset. PRESET_FRACTION starts
+  // the integrator where a settling run left it.
   tracking_integrator #(
       .SAMPLE_RAISES_CODE(SAMPLE_RAISES_CODE)
   ) integrator (
@@ -48,6 +50,7 @@ module loop_logic #(
       .gain_shift    (3'(GAIN_SHIFT)),
       .preset_load   (!rst_n),
       .preset_code   (10'(PRESET_CODE)),
+      .preset_fraction(12'(PRESET_FRACTION)),
       .offset        (6'sd0),
       .code          (),
       .dac_code      (),

@@ -11,6 +11,7 @@ module tracking_integrator_tb;
   logic [2:0]  gain_shift = 3'd0;
   logic        preset_load = 1'b0;
   logic [9:0]  preset_code = '0;
+  logic [11:0] preset_fraction = 12'h800;
   logic signed [5:0] offset = '0;
 
   logic [9:0]  code;
@@ -33,7 +34,8 @@ module tracking_integrator_tb;
   tracking_integrator #(
       .SAMPLE_RAISES_CODE(1'b0)
   ) dut_falling (
-      .clk, .rst_n, .enable, .sample, .acquire, .gain_shift, .preset_load, .preset_code, .offset,
+      .clk, .rst_n, .enable, .sample, .acquire, .gain_shift, .preset_load, .preset_code,
+      .preset_fraction, .offset,
       .code          (code_falling),
       .dac_code      (),
       .dac_therm     (),
@@ -153,6 +155,21 @@ module tracking_integrator_tb;
     check(cycles == 9 && code == 511, $sformatf("first step down after %0d cycles", cycles));
     run_until_change(64, 1'b0, cycles);
     check(cycles == 16 && code == 510, $sformatf("next step down after %0d cycles", cycles));
+
+    // PRESET FRACTION
+    // Fifteen sixteenths of an LSB up, the next code is one step away and the one below 16.
+    preset_fraction = 12'hF00;
+    preset(512);
+    run_until_change(64, 1'b1, cycles);
+    check(cycles == 1 && code == 513, $sformatf("from 15/16 up after %0d cycles", cycles));
+    preset(512);
+    run_until_change(64, 1'b0, cycles);
+    check(cycles == 16 && code == 511, $sformatf("from 15/16 down after %0d cycles", cycles));
+    preset_fraction = 12'h000;
+    preset(512);
+    run_until_change(64, 1'b0, cycles);
+    check(cycles == 1 && code == 511, $sformatf("from zero down after %0d cycles", cycles));
+    preset_fraction = 12'h800;
 
     // Up and down in equal numbers leave the code alone.
     preset(700);

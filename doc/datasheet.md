@@ -66,7 +66,7 @@ At typical and width 11 the null sits 1.65 ps early of the zero single-pulse at 
 
 ## Loop at balance
 
-The loop locks where ring1 falls through ring2. That crossing lies near a quarter of vddr, where the injection switch has the most gate drive, and there a late ring still shows ring1 above ring2 at the strobe, so a high sample raises the code. The loop bench (`make loop`) reads its figures at balance. It calibrates the band and code with injection off, then sweeps the DAC with injection on, one code a reference cycle, coarsely (9 codes 3 LSB apart, run as three sweeps of three codes side by side, each after its own pre-run and lead cycle) and then through the bracket in one sweep, and takes the highest code that still reads high as the balance code. The closed loop starts there with the integrator at the code plus half an LSB, settles for 14 cycles and holds for 16. The bench fails unless vddr has settled within 1 mV and both flop signs appear in the hold window with at most 4 more of one than the other (6 to 10 highs of 16, the lock threshold of 32 over 128 cycles scaled to the window).
+The loop locks where ring1 falls through ring2. That crossing lies near a quarter of vddr, where the injection switch has the most gate drive, and there a late ring still shows ring1 above ring2 at the strobe, so a high sample raises the code. The loop bench (`make loop`) reads its figures at balance. It calibrates the band and code with injection off, then sweeps the DAC with injection on, one code a reference cycle, coarsely (9 codes 3 LSB apart, run as three sweeps of three codes side by side, each after its own pre-run and lead cycle) and then through the bracket in one sweep, and takes the highest code that still reads high as the balance code. The closed loop starts there with the integrator a sixteenth of an LSB under the next code, the boundary its balanced dither straddles, settles for 8 cycles and holds for 16. The bench fails unless vddr has settled within 1 mV and both flop signs appear in the hold window with at most 4 more of one than the other (6 to 10 highs of 16, the lock threshold of 32 over 128 cycles scaled to the window).
 
 | figure at typical, N = 32, width 11 | value |
 |---|---|
@@ -175,7 +175,7 @@ The loop runs at 100 steps a ring cycle. The rule is that the loop's figures at 
 
 ## Control logic
 
-The logic is synthesisable SystemVerilog clocked by the reference (rtl/). wenlix_control holds the register block, the start-up sequencer, the band, DAC and beat searches, the tracking integrator and the lock detector. The feedback divider's edges are counted by an 8-bit Gray counter in the divider's own clock domain, reset asynchronously, and a two-flop synchroniser brings the count into the reference domain. Verilator's lint (`-Wall`, one waiver on the reserved bits of reg_wdata) and Yosys (`read_slang`, `synth`: 3558 cells, 466 flops, no latch) take it without warnings (`make logic-lint logic-synth`).
+The logic is synthesisable SystemVerilog clocked by the reference (rtl/). wenlix_control holds the register block, the start-up sequencer, the band, DAC and beat searches, the tracking integrator and the lock detector. The feedback divider's edges are counted by an 8-bit Gray counter in the divider's own clock domain, reset asynchronously, and a two-flop synchroniser brings the count into the reference domain. Verilator's lint (`-Wall`, one waiver on the reserved bits of reg_wdata) and Yosys (`read_slang`, `synth`: 3687 cells, 481 flops, no latch, read from `make logic-synth` on this landing) take it without warnings (`make logic-lint logic-synth`).
 
 | port | direction | function |
 |---|---|---|

@@ -194,3 +194,7 @@ From the unset start of a run the divider's first output edge took up to three N
 ## Header DAC not monotonic under mismatch
 
 The seeded DNL check at typical, with 10 mV sigma of delvtrand on every current device of the header and vddr held at 0.59 V, found 11 of 20 seeds stepping down by more than one LSB, the worst -2.30 LSB at code 255 to 256. At the unit boundaries the DNL has 0.64 LSB sigma: each single-fin device carries about 2 % of current error at 10 mV, eight of them make a unit, and the binary bits it replaces are built of the same devices. About four times the area of every current device would bring the sigma near 0.3 LSB, but the 60 nm length sets the header's span, so the span and every ring row move with it. Not yet mended; the check stays in the tests with the failing seeds listed.
+
+## Closed loop started half an LSB from its dither
+
+The transistor loop started with the integrator at the balance code plus half an LSB, as the logic's preset left it, and the code then sat still for 11 cycles while the fraction climbed to the next code, so 14 settling cycles came before the hold window. At the offset points the same preset kept the transistor run from starting where the settling run in the harness had left the integrator, and the flop's signs did not balance in the window. The integrator now takes a preset fraction with its preset code (the control logic still gives half an LSB), and the co-simulated loop starts a sixteenth of an LSB under the boundary above the balance code at typical, or at the settling run's mean code plus half an LSB at the offset points.
