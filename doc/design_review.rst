@@ -163,7 +163,7 @@ The plan was reviewed twice before design work, by working concrete failing case
      - The ring bench cost 11 CPU minutes a point at 18 points, and the whole run about 880 CPU minutes as planned against 200. CI's CPU print left out runs that stopped early.
      - high
      - Each bench simulates only what its rows read, and every bench prints its CPU minutes at exit, children and early stops included.
-     - CI prints each bench's CPU minutes. The .ci/run of commit 828f7e6 on a clean clone printed 431 CPU minutes for the benches against 200 and took 121 minutes of wall time, so the buffer bench was left out of the CI configuration. This finding stays open on the pending list (ci_cpu).
+     - CI prints each bench's CPU minutes. The .ci/run of commit 828f7e6 on a clean clone printed 431 CPU minutes for the benches against 200 and took 121 minutes of wall time, so the buffer bench was left out of the CI configuration; the run of the next landing still passed CI's two hours. With the divider counted from a preset state, the ring table's decks, the divider runs and the loop's balance sweeps side by side, the typical loop started at its dither boundary and the other benches below its priority, the .ci/run of commit 43a7c99 printed 274 CPU minutes and took 86 minutes. This finding stays open on the pending list (ci_cpu).
    * - L6. The loop's step against the pilot's rule
      - The pilot compared cycle-to-cycle delays, which picked 200 steps a ring cycle, while the figures themselves agreed within 0.03 ps at 100 steps.
      - low

@@ -29,20 +29,20 @@ Wenlix is an injection-locked clock multiplier for the port serializers of a net
 
 ## Results
 
-Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 828f7e6 (`make test` on a clean clone), and doc/margins.md gives every row at every corner and both wire loads with its margin.
+Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 43a7c99 (`make test` on a clean clone), and doc/margins.md gives every row at every corner and both wire loads with its margin.
 
 | figure | value | limit | source |
 |---|---|---|---|
-| hold error over 16 cycles at balance, N = 32, divide by 1, typical | 0.836 ps | 1.0 ps or less | loop bench, schematic with the integrator in d_cosim |
+| hold error over 16 cycles at balance, N = 32, divide by 1, typical | 0.824 ps | 1.0 ps or less | loop bench, schematic with the integrator in d_cosim |
 | ring cycles over 16 reference cycles, less 16 N, typical | 0 | 0 | loop bench, schematic |
-| reference spur at balance, typical, flop offset untrimmed | -45.5 dBc | -30 dBc at ±3 sigma | loop bench, schematic |
-| walk at balance and the pulse's own displacement, typical | 0.64 ps and 0.16 ps | walk 1.5 ps or less | loop bench, schematic |
-| spur, hold, count and step agreement at ±3 sigma of flop offset | not reached (pending) | as above, 20 % | loop bench outside sign-off |
+| reference spur at balance, typical, flop offset untrimmed | -46.1 dBc | -30 dBc at ±3 sigma | loop bench, schematic |
+| walk at balance and the pulse's own displacement, typical | 0.60 ps and 0.21 ps | walk 1.5 ps or less | loop bench, schematic |
+| spur, hold, count and step agreement at ±3 sigma of flop offset | tt, +3 sigma, nominal wire: -26.2 dBc, 0.974 ps, 0, 124 %; the other eleven points not run | -30 dBc, 1.0 ps, 0, 20 % | loop bench outside sign-off (make loop-points), schematic, commit 43a7c99 |
 | sense flop offset, three sigma at the lock crossing | 2.4 (tt), 1.4 (ss), 2.0 (ff) ps | 1 ps budget | sampler bench, schematic, make sampler runs named in the datasheet |
 | flop null against the injection's zero in steady lock, N = 32, width 11 | -0.66 (ff), +0.68 (tt), -0.47 (ss) ps | 1.5 ps budget | injection measurement, schematic, earlier landing |
 | fastest band at the top code, worst point | 8.65 GHz (ss, 125 °C, doubled wire load) | 8.0 GHz or more | ring bench, schematic |
 | slowest band at code 0, worst point | 3.85 GHz (ff, -40 °C) | 4.0 GHz or less | ring bench, schematic |
-| output duty cycle at 8 GHz, divide by 1, mean less and plus 3 sigma over 30 seeds | 41.2 % (ff) and 56.2 % (ss, doubled wire load) at worst | 45 to 55 % | buffer bench, schematic, outside CI since that run |
+| output duty cycle at 8 GHz, divide by 1, mean less and plus 3 sigma over 30 seeds | 41.2 % (ff) and 56.2 % (ss, doubled wire load) at worst | 45 to 55 % | buffer bench, schematic, sign-off run of 828f7e6; outside CI since |
 | supply power at 8 GHz, divide by 1, into 50 fF, typical | 1.204 mW (1.223 mW with doubled wire load) | 12 mW or less | power bench, schematic |
 | integrated jitter, 10 kHz to 125 MHz at 8 GHz, worst point | 0.460 ps rms (ss, doubled wire load), estimate | 4 ps (stretch 3 ps) | model bench, model |
 | lock from enable or a change of N or post-divider, worst point | 4.60 µs (ff, doubled wire load) | 5 µs | model bench, model fitted at each corner with the RTL in the harness |

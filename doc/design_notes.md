@@ -198,3 +198,7 @@ The seeded DNL check at typical, with 10 mV sigma of delvtrand on every current 
 ## Closed loop started half an LSB from its dither
 
 The transistor loop started with the integrator at the balance code plus half an LSB, as the logic's preset left it, and the code then sat still for 11 cycles while the fraction climbed to the next code, so 14 settling cycles came before the hold window. At the offset points the same preset kept the transistor run from starting where the settling run in the harness had left the integrator, and the flop's signs did not balance in the window. The integrator now takes a preset fraction with its preset code (the control logic still gives half an LSB), and the co-simulated loop starts a sixteenth of an LSB under the boundary above the balance code at typical, or at the settling run's mean code plus half an LSB at the offset points.
+
+## First offset point: spur and step agreement
+
+The first offset point to complete (tt, +3 sigma of flop offset, nominal wire load, started at the settling run's integrator level) balanced on its first start and held within 0.974 ps with no miscount, but the planted offset moved the flop's null far enough from the injection's zero that the walk read 6.2 ps and the spur -26.2 dBc. Its +10 ps step agreed with the model within 3 % on the first pulse, while the -10 ps step gave -15.6 ps on transistors against -4.4 ps in the model, so step agreement read 124 %. The cause of the -10 ps disagreement is not found yet: that step leaves the error near 8 ps, where the model's correction curve is fitted from the planted circuit's probe at this corner. The flop offset itself needs the calibration or the larger latch named under the sense flop's offset.
