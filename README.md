@@ -37,7 +37,7 @@ Every figure below names the bench that made it and whether it comes from the sc
 | ring cycles over 16 reference cycles, less 16 N, typical | 0 | 0 | loop bench, schematic |
 | reference spur at balance, typical, flop offset untrimmed | -46.1 dBc | -30 dBc at ±3 sigma | loop bench, schematic |
 | walk at balance and the pulse's own displacement, typical | 0.60 ps and 0.21 ps | walk 1.5 ps or less | loop bench, schematic |
-| spur, hold, count and step agreement at ±3 sigma of flop offset | tt, +3 sigma, nominal wire: -26.2 dBc, 0.974 ps, 0, 124 %; the other eleven points not run | -30 dBc, 1.0 ps, 0, 20 % | loop bench outside sign-off (make loop-points), schematic, commit 43a7c99 |
+| spur, hold, count and step agreement at ±3 sigma of flop offset | tt, +3 sigma, nominal wire: -26.2 dBc, 0.974 ps, 0, 124 %; tt, +3 sigma, doubled wire: the settling run found no injection; tt, -3 sigma, nominal wire: not finished; the other nine points not run | -30 dBc, 1.0 ps, 0, 20 % | loop bench outside sign-off (make loop-points), schematic, commit 43a7c99 |
 | sense flop offset, three sigma at the lock crossing | 2.4 (tt), 1.4 (ss), 2.0 (ff) ps | 1 ps budget | sampler bench, schematic, make sampler runs named in the datasheet |
 | flop null against the injection's zero in steady lock, N = 32, width 11 | -0.66 (ff), +0.68 (tt), -0.47 (ss) ps | 1.5 ps budget | injection measurement, schematic, earlier landing |
 | fastest band at the top code, worst point | 8.65 GHz (ss, 125 °C, doubled wire load) | 8.0 GHz or more | ring bench, schematic |

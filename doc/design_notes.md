@@ -201,4 +201,4 @@ The transistor loop started with the integrator at the balance code plus half an
 
 ## First offset point: spur and step agreement
 
-The first offset point to complete (tt, +3 sigma of flop offset, nominal wire load, started at the settling run's integrator level) balanced on its first start and held within 0.974 ps with no miscount, but the planted offset moved the flop's null far enough from the injection's zero that the walk read 6.2 ps and the spur -26.2 dBc. Its +10 ps step agreed with the model within 3 % on the first pulse, while the -10 ps step gave -15.6 ps on transistors against -4.4 ps in the model, so step agreement read 124 %. The cause of the -10 ps disagreement is not found yet: that step leaves the error near 8 ps, where the model's correction curve is fitted from the planted circuit's probe at this corner. The flop offset itself needs the calibration or the larger latch named under the sense flop's offset.
+The first offset point to complete (tt, +3 sigma of flop offset, nominal wire load, started at the settling run's integrator level) balanced on its first start and held within 0.974 ps with no miscount, but the planted offset moved the flop's null far enough from the injection's zero that the walk read 6.2 ps and the spur -26.2 dBc. Its +10 ps step agreed with the model within 3 % on the first pulse, while the -10 ps step gave -15.6 ps on transistors against -4.4 ps in the model, so step agreement read 124 %. The cause of the -10 ps disagreement is not found yet: that step leaves the error near 8 ps, where the model's correction curve is fitted from the planted circuit's probe at this corner. The flop offset itself needs the calibration or the larger latch named under the sense flop's offset. At +3 sigma with doubled wire load the planted circuit's fitted null sat at 30.2 ps against the correction's zero at 15.5 ps, and the settling run in the harness never turned injection on within 1024 cycles; at -3 sigma with nominal wire load the start from the settling run's level read no high sample in the window, and the bench moved the start code down by one.
