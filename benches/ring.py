@@ -153,12 +153,8 @@ def divider_error(folder, name, band, code, ratio, frequency, vddr, longest_step
 # turned into a frequency step through the header's conductance at that code and the running
 # ring's own sensitivities, read from the transient of the fastest band.
 
-UNITS, BITS = dac.UNITS, dac.BITS
-
-
 def header_currents(folder, low, high):
-    devices = [device for group in UNITS + BITS for device in group] + ["nbase"]
-    vectors = [f"@n.xdac.{device}[ids]" for device in devices]
+    vectors = [f"@n.xdac.{device}[ids]" for device in dac.DEVICES]
     lines = ["* header DAC at DC", spice.header(), spice.cells_netlist(),
              "Vdd vdd 0 {vdd}", "Vr vddr 0 0.6", "Ven en 0 {vdd}"]
     lines += [f"V{node} {node} 0 {{vdd}}" for node in core.THERM + core.BINARY]
@@ -169,7 +165,7 @@ def header_currents(folder, low, high):
     spice.run("\n".join(lines), folder, "boundaries")
     waves = measure.read_waves(folder / "dac.txt", scale="v-sweep")
     sweep = waves["v-sweep"]
-    current = {device: -waves[f"@n.xdac.{device}[ids]"] for device in devices}
+    current = {device: -waves[f"@n.xdac.{device}[ids]"] for device in dac.DEVICES}
     if any(not np.all((value >= 0) & (value < 0.02)) for value in current.values()):
         raise measure.MeasurementError("implausible header device currents")
     return sweep, current
@@ -187,14 +183,8 @@ def boundary_steps(frequency, vddr, current, sweep, device):
         raise measure.MeasurementError("vddr does not change with the code")
     df_dv = np.gradient(frequency[order], vddr[order])
     load_g = np.gradient(current[order], vddr[order])
-    unit = [sum(device[name] for name in group) for group in UNITS]
-    bit = [sum(device[name] for name in group) for group in BITS]
-
-    def total(code):
-        units = code >> 6
-        return (device["nbase"] + sum(unit[:units], np.zeros_like(sweep))
-                + sum((bit[index] for index in range(6) if (code >> index) & 1),
-                      np.zeros_like(sweep)))
+    unit = [sum(device[name] for name in group) for group in dac.UNITS]
+    bit = [sum(device[name] for name in group) for group in dac.BITS]
 
     steps = []
     for boundary in range(1, 16):
@@ -202,7 +192,7 @@ def boundary_steps(frequency, vddr, current, sweep, device):
         if not sweep[0] <= level <= sweep[-1]:
             raise measure.MeasurementError(f"vddr {level:.4f} V lies outside the DC sweep")
         step = float(np.interp(level, sweep, unit[boundary - 1] - sum(bit)))
-        header_g = -float(np.interp(level, sweep, np.gradient(total(64 * boundary), sweep)))
+        header_g = -float(np.interp(level, sweep, np.gradient(dac.code_current(device, 64 * boundary), sweep)))
         slope = float(np.interp(level, vddr[order], df_dv))
         conductance = float(np.interp(level, vddr[order], load_g))
         steps.append(slope * step / (header_g + conductance))

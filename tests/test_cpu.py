@@ -30,3 +30,16 @@ def test_bench_yields_to_the_loop_with_its_children():
     before, after, child = map(int, result.stdout.split())
     assert after == min(19, before + cpu.YIELD_NICENESS)
     assert child == after
+
+
+def test_reap_counts_a_run_it_had_to_stop():
+    from wenlix import spice
+
+    busy = subprocess.Popen([sys.executable, "-c", "while True: pass"])
+    seconds, finished = spice.reap(busy, 1.0)
+    assert not finished
+    assert 0.3 < seconds < 5.0
+    quick = subprocess.Popen([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"])
+    seconds, finished = spice.reap(quick, 60.0)
+    assert finished
+    assert seconds > 0.05

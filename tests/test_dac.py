@@ -114,3 +114,12 @@ def test_seeded_dac_is_monotonic_at_typical(folder, seed, monkeypatch):
     assert result["devices"] == 142
     assert result["lsb_ua"] == pytest.approx(1.06, rel=0.05)
     assert result["dnl"].min() > -1
+
+
+def test_code_current_leaves_array_inputs_alone():
+    on = {device: np.full(3, 1.0) for device in dac.DEVICES}
+    first = dac.code_current(on, 1023)
+    again = dac.code_current(on, 1023)
+    assert np.all(on["nbase"] == 1.0)
+    assert np.all(first == again)
+    assert first[0] == len(dac.DEVICES)

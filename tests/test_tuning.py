@@ -4,7 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from wenlix import core, tuning
+from wenlix import core, dac, tuning
 from wenlix.measure import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -334,10 +334,10 @@ def linear_header(unit_g, bit_share, vdd=0.7):
     bench = load_bench()
     sweep = np.linspace(0.5, 0.7, 101)
     device = {"nbase": 5e-3 * (vdd - sweep)}
-    for group in bench.UNITS:
+    for group in dac.UNITS:
         for name in group:
             device[name] = unit_g / len(group) * (vdd - sweep)
-    for index, group in enumerate(bench.BITS):
+    for index, group in enumerate(dac.BITS):
         for name in group:
             device[name] = unit_g * bit_share * 2 ** index / 64 / len(group) * (vdd - sweep)
     return bench, sweep, device

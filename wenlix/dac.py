@@ -26,16 +26,11 @@ def carries_current(cell, fields):
 
 
 def code_current(on, code):
-    """The DAC's current at CODE from each device's current with its gate ON."""
+    """The DAC's current at CODE from each device's current with its gate ON (floats or arrays)."""
     if not 0 <= code < CODES:
         raise ValueError(f"code {code} is outside 0 to {CODES - 1}")
-    total = on["nbase"]
-    for group in UNITS[:code >> 6]:
-        total += sum(on[device] for device in group)
-    for bit, group in enumerate(BITS):
-        if (code >> bit) & 1:
-            total += sum(on[device] for device in group)
-    return total
+    groups = UNITS[:code >> 6] + [group for bit, group in enumerate(BITS) if (code >> bit) & 1]
+    return on["nbase"] + sum(on[device] for group in groups for device in group)
 
 
 def transfer(on):

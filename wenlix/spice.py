@@ -111,9 +111,9 @@ def run(deck, folder, name="deck", timeout=3600):
     process = subprocess.Popen(["ngspice", "-b", path.name, "-o", log.name], cwd=folder,
                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
                                stderr=subprocess.STDOUT)
-    seconds = reap(process, timeout)
-    if seconds is None:
-        raise SimulationError(f"{path}: ngspice ran past {timeout} s")
+    seconds, finished = reap(process, timeout)
+    if not finished:
+        raise SimulationError(f"{path}: ngspice ran past {timeout} s", seconds)
     text = log.read_text(errors="replace") if log.exists() else ""
     bad = [line for line in text.splitlines() if FATAL.search(line) and not BENIGN.search(line)]
     if not text or bad:
@@ -124,19 +124,22 @@ def run(deck, folder, name="deck", timeout=3600):
 
 
 def reap(process, timeout):
-    """CPU seconds of PROCESS once it ends, or None after killing it at TIMEOUT wall seconds."""
+    """CPU seconds of PROCESS and whether it ended by itself before TIMEOUT wall seconds.
+
+    A process still running at TIMEOUT is killed, and its CPU seconds still count.
+    """
     deadline = time.monotonic() + timeout
     pause = 0.01
     while True:
         pid, _, usage = os.wait4(process.pid, os.WNOHANG)
         if pid:
             process.returncode = 0  # reaped here; Popen must not wait for it again
-            return usage.ru_utime + usage.ru_stime
+            return usage.ru_utime + usage.ru_stime, True
         if time.monotonic() > deadline:
             process.kill()
             _, _, usage = os.wait4(process.pid, 0)
             process.returncode = -9
-            return None
+            return usage.ru_utime + usage.ru_stime, False
         time.sleep(pause)
         pause = min(0.2, pause * 2)
 
