@@ -331,16 +331,29 @@ def at_steps(measurement, steps, *args, **options):
     return measurement(*args, FINE_STEPS, **options), FINE_STEPS
 
 
+def step_landings():
+    """Errors (s) from the held null at which the reference steps' first pulses land.
+
+    A reference edge moved later by a step meets the ring that much earlier. The run of commit
+    43a7c99 at tt, +3 sigma, showed why these points are measured: its curve had no point
+    between 18.8 and 35.8 ps, and the -10 ps step landed at 28.7 ps, where the model's
+    correction beyond the held one, interpolated across the gap, was -4.4 ps against -15.6 ps
+    on transistors.
+    """
+    return tuple(-step * 1e-12 for step in STEP_PS)
+
+
 def corner_model(folder, corner):
     """Calibration, the ring table of the operating band, the correction curve and the fit."""
-    calibration, _ = at_steps(core.calibrate, MODEL_STEPS, folder, TARGET)
+    calibration, _ = at_steps(core.calibrate, MODEL_STEPS, folder, TARGET, **core.SETTLED)
     band = calibration["band"]
     measured, _ = at_steps(tuning.ring_table, OFFSET_STEPS_PER_CYCLE, folder,
                            table_codes(calibration["code"]), [band])
     table = full_table(measured, calibration)
     code = operating_code(table, band)
     curve = injection.correction_curve(folder, band, code, WIDTH, N, OFFSET_STEPS_PER_CYCLE,
-                                       ramp_edges=RAMP_EDGES, sweep_edges=SWEEP_EDGES)
+                                       ramp_edges=RAMP_EDGES, sweep_edges=SWEEP_EDGES,
+                                       aims=step_landings())
     table = core_scaled(table, band, code, curve["period_ps"])
     source = (f"benches/loop.py at {corner['corner']}, wire load x{corner['wire_scale']:g}, "
               f"flop offset {corner['offset_sigma']:+g} sigma planted, run in {folder}; band "
@@ -455,20 +468,24 @@ def closed_loop(folder, steps_per_cycle=STEPS_PER_CYCLE):
 
 # OFFSET POINTS: RUN
 
+PLANTED_FLOP = "sense_flop_planted"
+
+
 def planted_cells(cells, shifts):
-    """CELLS with sense_flop's devices in SHIFTS given that delvtrand (V)."""
+    """CELLS and a copy of sense_flop, PLANTED_FLOP, with its devices in SHIFTS given that
+    delvtrand (V)."""
     from wenlix import sampler
 
-    original = "\n".join(sampler.subcircuit(cells))
-    return cells.replace(original, sampler.renamed_copy(cells, "sense_flop", shifts), 1)
+    return cells.rstrip("\n") + "\n" + sampler.renamed_copy(cells, PLANTED_FLOP, shifts) + "\n"
 
 
 def flop_offset(folder, params):
     """The flop's offset spread at the corner, and its offset planted in a copy of the netlist.
 
-    Every later deck of this process reads the copy. Both flops take the planted shifts,
-    because they share sense_flop and the core deck has no other flop to place. The crossing
-    flop's output only gates injection, which the bench drives itself in the transistor runs.
+    Every later deck of this process reads the copy, and the core's phase flop takes the
+    planted subcircuit. The crossing flop keeps the nominal one, because its mismatch is its
+    own. The ring table's stand-in loads keep sense_flop for both, since the offset does not
+    change the load.
     """
     from wenlix import sampler
 
@@ -479,8 +496,11 @@ def flop_offset(folder, params):
     planted = planted_cells(cells, shifts)
     path = folder / "planted_cells.sp"
     path.write_text(planted)
-    read_back = sampler.offset_mv(folder, "planted", cells_text=planted)
+    read_back = sampler.offset_mv(folder, "planted", cells_text=planted, subckt=PLANTED_FLOP,
+                                  finer=(sampler.QUICK_FINER_STEPS if QUICK_SENSITIVITY
+                                         else sampler.FINER_STEPS))
     os.environ["SIGNOFF_NETLIST"] = str(path)
+    os.environ[core.SAMPLE_FLOP] = PLANTED_FLOP
     return {"sigma_mv": spread["sigma_mv"], "nominal_mv": spread["nominal_mv"],
             "offset_mv": offset_mv, "read_back_mv": read_back, "shifts": shifts,
             "devices": spread["devices"]}

@@ -14,8 +14,9 @@ TOLERANCE_PS = 0.1
 COMPARED = ("hold_error_ps", "walk_ps", "displacement_ps")
 
 # The typical balance of the loop bench (band 4, codes 397 and 398, strobe 47 ps after the
-# reference edge, 7.5 ps from the wanted crossing, vddr 591.6 mV). The pilot starts there at
-# fixed codes, because it compares steps, not the search.
+# reference edge, 7.5 ps from the wanted crossing, vddr 591.6 mV). The pilot starts there,
+# with the integrator at the typical loop's start fraction, because it compares steps, not the
+# search.
 BAND = 4
 CODE = 397
 STROBE_DELAY = 46.97e-12
@@ -26,7 +27,8 @@ VDDR = 0.5916
 def stepped_figures(name, steps_per_cycle):
     folder = spice.run_folder(name)
     waves, edges, window_end, starts, cost = loop.stepped(
-        folder, BAND, CODE, STROBE_DELAY, START_ERROR, steps_per_cycle, 0, VDDR)
+        folder, BAND, CODE, STROBE_DELAY, START_ERROR, steps_per_cycle, 0, VDDR,
+        loop.START_FRACTION)
     result = loop.figures(waves, edges, window_end)
     steps = loop.transistor_steps(result, window_end, starts, waves["time"][-1])
     return result, steps, cost

@@ -14,3 +14,9 @@ loop-points: setup logic harness
 	  WENLIX_WIRE_SCALE=$$wire WENLIX_OFFSET_SIGMA=$$offset $(PYTHON) benches/loop.py > $$log 2>&1 \
 	    || status=1; tail -20 $$log; \
 	done; done; exit $$status
+
+# Offset point figures for tools/margins.py
+.PHONY: loop-values
+
+loop-values:
+	$(PYTHON) tools/loop_points.py $(wildcard $(LOOP_LOGS)/*.log) > $(LOOP_LOGS)/values.csv

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from wenlix import balance, scenarios, spice
+from wenlix import balance, core, scenarios, spice
 from wenlix.measure import MeasurementError
 
 ROOT = spice.ROOT
@@ -43,6 +43,23 @@ def test_model_recovery_holds_the_settled_correction():
 def test_model_recovery_rejects_bad_input(settled, steps, pulses):
     with pytest.raises(MeasurementError):
         balance.model_recovery(linear(0.5), settled, steps, pulses)
+
+
+def test_step_landings_are_where_the_model_meets_each_step():
+    # The curve's aimed points must lie where the model reads its first pulse after each step:
+    # a later reference edge meets the ring earlier, so +10 ps lands 10 ps below the null. A
+    # slope of 1 takes each step back in one pulse, so every step starts from the null.
+    seen = []
+    full = linear(1.0, 18.0)
+
+    def recording(error):
+        seen.append(error)
+        return full(error)
+
+    balance.model_recovery(recording, 18.0, list(loop.STEP_PS), 1)
+    landings = [18.0 + 1e12 * distance for distance in loop.step_landings()]
+    np.testing.assert_allclose(seen[1:], landings)
+    assert loop.step_landings()[0] < 0 < loop.step_landings()[1]
 
 
 def test_step_corrections_less_the_held_one():
@@ -252,15 +269,34 @@ def test_settle_case_needs_a_preset(harness, tmp_path):
 # PLANTED NETLIST
 
 def test_planted_cells_shift_only_the_named_devices():
+    from wenlix import sampler
+
     cells = spice.cells_netlist()
     planted = loop.planted_cells(cells, {"Np_inp1": 0.005, "Np_inn1": -0.005})
-    changed = [(old, new) for old, new in zip(cells.splitlines(), planted.splitlines())
-               if old != new]
-    assert len(planted.splitlines()) == len(cells.splitlines())
-    assert [new.split()[0] for _, new in changed if not new.startswith(".ends")] == [
-        "Np_inp1", "Np_inn1"]
-    assert "delvtrand=0.005" in planted and "delvtrand=-0.005" in planted
-    assert planted.count(".subckt sense_flop ") == 1
+    assert planted.startswith(cells.rstrip("\n"))
+    nominal = sampler.subcircuit(planted, "sense_flop")
+    copy = sampler.subcircuit(planted, loop.PLANTED_FLOP)
+    assert "delvtrand" not in "\n".join(nominal)
+    changed = [new.split()[0] for old, new in zip(nominal[1:-1], copy[1:-1]) if old != new]
+    assert changed == ["Np_inp1", "Np_inn1"]
+    assert "delvtrand=0.005" in "\n".join(copy) and "delvtrand=-0.005" in "\n".join(copy)
+
+
+def test_phase_flop_alone_takes_the_planted_copy(monkeypatch):
+    monkeypatch.setenv(core.SAMPLE_FLOP, loop.PLANTED_FLOP)
+    text = core.core_netlist()
+    assert f"Xflop strobe ring1 ring2 sample sample_b vddr vdd vss {loop.PLANTED_FLOP}\n" in text
+    assert "Xcrossing strobe ring0 ring1 crossing crossing_b vddr vdd vss sense_flop\n" in text
+    monkeypatch.delenv(core.SAMPLE_FLOP)
+    assert core.core_netlist() == (spice.ROOT / "spice" / "wenlix_core.sp").read_text()
+
+
+def test_phase_flop_that_moved_fails(monkeypatch):
+    monkeypatch.setenv(core.SAMPLE_FLOP, loop.PLANTED_FLOP)
+    monkeypatch.setattr(core, "PHASE_FLOP", "Xflop strobe ring2 ring1 sample sample_b vddr vdd "
+                        "vss sense_flop")
+    with pytest.raises(ValueError):
+        core.core_netlist()
 
 
 def test_planted_cells_refuse_an_unknown_device():
@@ -281,3 +317,25 @@ def test_core_scaled_refuses_a_far_or_missing_period(period_ps):
     table = {"codes": [0, 376, 424, 1023], "band_hz": np.array([[7.0e9, 7.9e9, 8.1e9, 9.0e9]] * 16)}
     with pytest.raises(MeasurementError):
         loop.core_scaled(table, 4, 400, period_ps)
+
+
+def test_pilot_calls_the_stepped_run_with_every_argument(monkeypatch):
+    # The pilot once called the stepped run without the integrator's start fraction; its call
+    # must bind to the bench's own signature.
+    import inspect
+
+    import pilot
+
+    seen = {}
+    signature = inspect.signature(loop.stepped)
+
+    def stepped(*args, **kwargs):
+        seen["bound"] = signature.bind(*args, **kwargs)
+        raise RuntimeError("stop here")
+
+    monkeypatch.setattr(loop, "stepped", stepped)
+    monkeypatch.setattr(pilot.spice, "run_folder", lambda name: name)
+    with pytest.raises(RuntimeError, match="stop here"):
+        pilot.stepped_figures("pilot_case", 50)
+    assert seen["bound"].arguments["fraction"] == loop.START_FRACTION
+    assert seen["bound"].arguments["steps_per_cycle"] == 50

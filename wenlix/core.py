@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 
 from wenlix import cosim, measure, spice
@@ -78,13 +80,31 @@ def bench_loads():
     return "\n".join(loads)
 
 
+# SAMPLE FLOP
+# The loop's offset points plant the sampler's offset in the phase flop alone. The crossing
+# flop is the same cell with its own mismatch, so it keeps the nominal one. SAMPLE_FLOP names
+# the subcircuit that the core's phase flop takes instead of sense_flop.
+SAMPLE_FLOP = "WENLIX_SAMPLE_FLOP"
+PHASE_FLOP = "Xflop strobe ring1 ring2 sample sample_b vddr vdd vss sense_flop"
+
+
+def core_netlist():
+    text = (spice.ROOT / "spice" / "wenlix_core.sp").read_text()
+    name = os.environ.get(SAMPLE_FLOP)
+    if not name:
+        return text
+    if text.count(PHASE_FLOP + "\n") != 1:
+        raise ValueError("the core holds no single phase flop to give its own subcircuit")
+    return text.replace(PHASE_FLOP + "\n", PHASE_FLOP.rsplit(" ", 1)[0] + f" {name}\n")
+
+
 def deck(title, body, analysis, vectors, steps_per_cycle, fring=8e9, data="out.txt"):
     """Header, cells, core and BODY, with trap and a step cap of one ring period over STEPS_PER_CYCLE.
 
     The waves go to DATA in the run folder.
     """
     tmax = 1 / fring / steps_per_cycle
-    core = (spice.ROOT / "spice" / "wenlix_core.sp").read_text()
+    core = core_netlist()
     return "\n".join([
         f"* {title}", spice.header(), spice.cells_netlist(), core,
         "Vdd vdd 0 {vdd}",
@@ -155,10 +175,15 @@ def segment_frequencies(waves, starts, dwells, share=0.55):
                      for start, dwell in zip(starts, dwells)])
 
 
-def _stepped_run(folder, name, segments, dwell, band_of, code_of, steps_per_cycle):
+def _stepped_run(folder, name, segments, dwell, band_of, code_of, steps_per_cycle, settle=0.0):
+    """SETTLE (s), where given, opens the run in the first segment's setting, unmeasured."""
     plan = [{"band": band_of(seg), "code": code_of(seg), "dwell": dwell} for seg in segments]
+    if settle:
+        plan.insert(0, dict(plan[0], dwell=settle))
     waves, starts, cpu = stepped(folder, name, plan, steps_per_cycle)
-    frequencies = segment_frequencies(waves, starts, [dwell] * len(plan))
+    if settle:
+        starts = starts[1:]
+    frequencies = segment_frequencies(waves, starts, [dwell] * len(segments))
     half = spice.corner_params()["vdd"] / 2
     strobe = measure.crossings(waves["time"], waves["xcore.strobe"], half, "rise")
     ref = measure.crossings(waves["time"], waves["ref"], half, "rise")
@@ -175,20 +200,49 @@ def expected_frequency(band):
     return 12.45e9 / 1.118 ** band
 
 
-def band_dwell(band, periods=3.0, settle=0.12e-9):
-    return settle + periods / (0.7 * expected_frequency(band))
+def band_dwell(band, periods=3.0, settle=0.12e-9, slow=0.7):
+    return settle + periods / (slow * expected_frequency(band))
 
 
-def calibrate(folder, target, steps_per_cycle=100):
-    """Band and code that put the free-running ring nearest TARGET, and the strobe delay."""
+# The band scan of the calibration reaches from 0.45 to 1.6 times the target on the typical
+# curve, because at ff and -40 C the ring at 8 GHz lies in band 9, where the typical curve
+# reads 4.6 GHz. Each band dwells for three periods at half its typical frequency, since at ss
+# and 125 C the ring runs at 0.57 to 0.6 of it, and the scan opens with SCAN_SETTLE in its
+# first band, while the header charges vddr from the start.
+SCAN_LOW, SCAN_HIGH = 0.45, 1.6
+SCAN_SLOW = 0.5
+SCAN_SETTLE = 1.0e-9
+
+
+# SETTLED, the calibration of the loop's offset points: at ss and 125 C vddr charges from the
+# start for about 4 ns and moves for most of 0.9 ns after each code step, so the code runs
+# open with 2.4 ns unmeasured at their first code and dwell longer. The offset points fit the
+# model from a table 24 codes either side of the calibrated code, a frequency span of 0.7 %.
+# The typical point keeps the shorter runs, because its balance search starts from them and
+# moves its sweep until it brackets the balance.
+SETTLED = {"settle": 2.4e-9, "code_dwell": 1.6e-9, "fine_dwell": 2.0e-9}
+
+
+def calibrate(folder, target, steps_per_cycle=100, settle=0.0, code_dwell=None,
+              fine_dwell=None):
+    """Band and code that put the free-running ring nearest TARGET, and the strobe delay.
+
+    SETTLE opens the code runs unmeasured at their first code; CODE_DWELL and FINE_DWELL
+    replace CODE_DWELL and FINE_DWELL.
+    """
+    code_dwell = code_dwell or CODE_DWELL
+    fine_dwell = fine_dwell or FINE_DWELL
     bands = [band for band in range(16)
-             if 0.6 * target < expected_frequency(band) < 1.6 * target]
-    plan = [{"band": band, "code": 512, "dwell": band_dwell(band)} for band in bands]
+             if SCAN_LOW * target < expected_frequency(band) < SCAN_HIGH * target]
+    plan = [{"band": band, "code": 512, "dwell": band_dwell(band, slow=SCAN_SLOW)}
+            for band in bands]
+    plan[0]["dwell"] += SCAN_SETTLE
     waves, starts, cpu_bands = stepped(folder, "cal_bands", plan, steps_per_cycle)
+    opens = starts + np.array([SCAN_SETTLE] + [0.0] * (len(plan) - 1))
     band_freqs = np.array([measure.frequency(waves["time"], waves["xcore.ring0"],
                                              float(np.mean(waves["xcore.vddr"])) / 2,
-                                             start + 0.12e-9, start + seg["dwell"])
-                           for start, seg in zip(starts, plan)])
+                                             start + 0.12e-9, end + seg["dwell"])
+                           for start, end, seg in zip(opens, starts, plan)])
     nearest = int(np.argmin(np.abs(band_freqs - target)))
     if nearest in (0, len(bands) - 1) and bands[nearest] not in (0, 15):
         raise measure.MeasurementError(f"the band nearest {target / 1e9:.3f} GHz lies at the "
@@ -203,8 +257,8 @@ def calibrate(folder, target, steps_per_cycle=100):
 
     codes = [0, 256, 512, 768, 1023]
     code_freqs, _, cpu_codes = _stepped_run(
-        folder, "cal_codes", codes, CODE_DWELL, lambda code: band, lambda code: code,
-        steps_per_cycle)
+        folder, "cal_codes", codes, code_dwell, lambda code: band, lambda code: code,
+        steps_per_cycle, settle)
     if not (code_freqs.min() <= target <= code_freqs.max()):
         raise measure.MeasurementError(
             f"band {band} spans {code_freqs.min()/1e9:.3f} to {code_freqs.max()/1e9:.3f} GHz, "
@@ -213,8 +267,8 @@ def calibrate(folder, target, steps_per_cycle=100):
 
     fine_codes = [int(max(0, min(1023, round(coarse) + offset))) for offset in (-12, 12)]
     fine_freqs, _, cpu_fine = _stepped_run(
-        folder, "cal_fine", fine_codes, FINE_DWELL, lambda code: band, lambda code: code,
-        steps_per_cycle)
+        folder, "cal_fine", fine_codes, fine_dwell, lambda code: band, lambda code: code,
+        steps_per_cycle, settle)
     slope = (fine_freqs[1] - fine_freqs[0]) / (fine_codes[1] - fine_codes[0])
     if slope <= 0:
         raise measure.MeasurementError(f"DAC slope not positive near code {coarse:.0f}")

@@ -355,7 +355,8 @@ def widest_gap(errors, period):
 
 
 def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
-                     ramp_edges=RAMP_EDGES, sweep_edges=SWEEP_EDGES, ramp_ps=RAMP_PS):
+                     ramp_edges=RAMP_EDGES, sweep_edges=SWEEP_EDGES, ramp_ps=RAMP_PS,
+                     aims=()):
     """Correction c(e) of one pulse and the flops' signs over a ring period, on a settled core.
 
     A free run gives the settled period and the ring's phase. The probe run repeats it exactly
@@ -363,6 +364,10 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
     come a few ring periods apart, which reads the same null as a lock at the reference rate
     only because neither the flop nor the strobe keeps a memory of the last edge. Recheck
     against steady_lock after a change to either.
+
+    AIMS are distances (s) from the flop's null, read from the points measured so far, at
+    which one more edge each is aimed, so that the curve is measured where a reference step
+    from the held lock lands, not interpolated across a gap.
     """
     began = time.process_time()
     folder = spice.run_folder(folder) if isinstance(folder, str) else folder
@@ -395,21 +400,38 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
     # of the period is never reached from a held ring. The first edge after the free run
     # meets the ring exactly where it is planned, so a short run aims one edge at the middle
     # of each such stretch.
+    def aimed(name, aim):
+        """One edge aimed at error AIM, its point added to the curve; the error it met."""
+        nonlocal cpu
+        rise = rises[0] - aim
+        fill, fill_mv, fill_final, spent = probe(
+            folder, name, band, code, width, ratio, np.array([rise]), high,
+            rise + spacing + TAIL_PERIODS * period, steps_per_cycle, vdd, free_period)
+        cpu += spent
+        report_settling(fill_mv, fill_final, band, code)
+        for key in ("errors", "corrections", "samples", "crossing"):
+            points[key] = np.concatenate([points[key], fill[key]])
+        return fill["errors"][0]
+
     for index in range(MAX_FILLS):
         low, gap = widest_gap(points["errors"], period)
         if gap <= FILL_GAP * period:
             break
         aim = low + gap / 2
-        rise = rises[0] - aim
-        fill, fill_mv, fill_final, spent = probe(
-            folder, f"fill{index}", band, code, width, ratio, np.array([rise]), high,
-            rise + spacing + TAIL_PERIODS * period, steps_per_cycle, vdd, free_period)
-        cpu += spent
-        report_settling(fill_mv, fill_final, band, code)
-        print(f"# gap of {gap * 1e12:.1f} ps filled at {fill['errors'][0] * 1e12:.1f} ps "
+        met = aimed(f"fill{index}", aim)
+        print(f"# gap of {gap * 1e12:.1f} ps filled at {met * 1e12:.1f} ps "
               f"(aimed at {wrap(aim, period) * 1e12:.1f} ps)")
-        for key in ("errors", "corrections", "samples", "crossing"):
-            points[key] = np.concatenate([points[key], fill[key]])
+
+    # Aims from the null
+    # The null is read from the points so far, as summarize reads it from them all.
+    if len(aims):
+        zero = stable_zero(points["errors"], points["corrections"], period)
+        null, _ = sign_change(points["errors"], points["samples"], zero, period)
+        for index, distance in enumerate(aims):
+            aim = wrap(null + distance, period)
+            met = aimed(f"aim{index}", aim)
+            print(f"# {distance * 1e12:+.1f} ps from the null at {null * 1e12:.1f} ps: "
+                  f"measured at {met * 1e12:.1f} ps (aimed at {float(aim) * 1e12:.1f} ps)")
     errors, corrections = points["errors"], points["corrections"]
     samples, crossing = points["samples"], points["crossing"]
     strobes = points["strobes"]
@@ -420,7 +442,8 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
         "steps_per_cycle": steps_per_cycle,
         "vddr_settled_mv": settling_mv, "vddr_final_mv": final * 1e3,
         "strobe_delay_ps": float(np.mean(strobes - rises)) * 1e12,
-        "fills": len(errors) - len(rises),
+        "fills": len(errors) - len(rises) - len(aims),
+        "aimed": len(aims),
         "ramp_points": ramp_edges,
         "cpu": cpu + time.process_time() - began,
     })

@@ -28,6 +28,10 @@ QUICK_TMAX = 2e-12
 FIRST_STAGE = (4e-3, 48e-3)      # step and half span (V), wide enough for a planted 3 sigma
 NEAR_STAGE = (2e-3, 12e-3)       # a single 10 mV shift moves the offset by less than 6 mV
 FINER_STEPS = (0.25e-3, 0.05e-3)
+# The quick runs of the loop's offset points stop at 0.25 mV, about a fiftieth of the spread they
+# read: at ss and 125 C with doubled wire load the kick left at the strobe differs by 12 uV
+# from step to step, a quarter of the finest step.
+QUICK_FINER_STEPS = (0.25e-3,)
 # A decision within 0.1 mV of the threshold can differ between runs at ff and ss, so each
 # later stage reaches MARGIN steps past the bracket on either side.
 MARGIN = 3
@@ -284,16 +288,17 @@ def settled_check(differences, planned, step, index):
 
 
 def offsets(folder, name, variants, bench=None, cells_text=None, first=FIRST_STAGE,
-            centre=0.0, source="sense_flop", tmax=TMAX):
+            centre=0.0, source="sense_flop", tmax=TMAX, finer=FINER_STEPS):
     """Input-referred offsets (V) of one flop for each of VARIANTS, and the run's record.
 
-    Each stage runs every flop in one transient, each on its own staircase.
+    Each stage runs every flop in one transient, each on its own staircase; FINER are the
+    steps of the stages after the first.
     """
     folder = spice.run_folder(folder) if isinstance(folder, str) else folder
     bench = bench or Bench()
     cells_text = spice.cells_netlist() if cells_text is None else cells_text
     variants = list(variants)
-    stages = [first] + [(step, None) for step in FINER_STEPS]
+    stages = [first] + [(step, None) for step in finer]
     before = children_seconds()
     lows = [centre - first[1]] * len(variants)
     count = int(round(2 * first[1] / first[0])) + 1
@@ -331,7 +336,7 @@ def offsets(folder, name, variants, bench=None, cells_text=None, first=FIRST_STA
 
 
 def offset_mv(folder, name, shifts=None, common_mode=None, vddr=None, cells_text=None,
-              subckt="sense_flop", near_mv=None):
+              subckt="sense_flop", near_mv=None, finer=FINER_STEPS):
     """inp minus inn (mV) at which the flop's decision flips, SHIFTS {device: delvtrand V} applied.
 
     The flop (SUBCKT of CELLS_TEXT, by default sense_flop of spice.cells_netlist()) runs alone
@@ -342,7 +347,7 @@ def offset_mv(folder, name, shifts=None, common_mode=None, vddr=None, cells_text
     """
     first, centre = (FIRST_STAGE, 0.0) if near_mv is None else (NEAR_STAGE, near_mv * 1e-3)
     found, _ = offsets(folder, name, [shifts or {}], Bench(vddr, common_mode), cells_text,
-                       first, centre, subckt)
+                       first, centre, subckt, finer=finer)
     return found[0] * 1e3
 
 
@@ -367,8 +372,8 @@ def sensitivity(folder, cells_text=None, bench=None, with_latch=False, name="sen
     Returns nominal_mv, devices (name and change, largest first), sigma_mv (the root-sum-square
     of the changes, the spread at 10 mV a device), hysteresis_mv, measured (the devices run)
     and cpu (s). QUICK runs one device of each set of parallel devices and of each mirrored
-    pair at a 2 ps step cap, and gives the others the same change, or the opposite one for a
-    mirror. It takes about a sixth of the CPU time.
+    pair at a 2 ps step cap and to a finest step of 0.25 mV, and gives the others the same
+    change, or the opposite one for a mirror. It takes about a sixth of the CPU time.
     """
     cells_text = spice.cells_netlist() if cells_text is None else cells_text
     names = movable(cells_text, with_latch)
@@ -377,7 +382,8 @@ def sensitivity(folder, cells_text=None, bench=None, with_latch=False, name="sen
     measured = sorted({device for device, _ in runs.values()}, key=names.index)
     variants = [{}] + [{device: DELVTRAND_V} for device in measured]
     found, record = offsets(folder, name, variants, bench, cells_text, NEAR_STAGE,
-                            tmax=QUICK_TMAX if quick else TMAX)
+                            tmax=QUICK_TMAX if quick else TMAX,
+                            finer=QUICK_FINER_STEPS if quick else FINER_STEPS)
     filled = expand(names, runs, found[0], dict(zip(measured, found[1:])))
     result = summary(names, [value * 1e3 for value in [found[0]] + filled])
     result.update({"hysteresis_mv": max(abs(value) for value in record["hysteresis_mv"]),
