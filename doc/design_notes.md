@@ -201,4 +201,43 @@ The transistor loop started with the integrator at the balance code plus half an
 
 ## First offset point: spur and step agreement
 
-The first offset point to complete (tt, +3 sigma of flop offset, nominal wire load, started at the settling run's integrator level) balanced on its first start and held within 0.974 ps with no miscount, but the planted offset moved the flop's null far enough from the injection's zero that the walk read 6.2 ps and the spur -26.2 dBc. Its +10 ps step agreed with the model within 3 % on the first pulse, while the -10 ps step gave -15.6 ps on transistors against -4.4 ps in the model, so step agreement read 124 %. The cause of the -10 ps disagreement is not found yet: that step leaves the error near 8 ps, where the model's correction curve is fitted from the planted circuit's probe at this corner. The flop offset itself needs the calibration or the larger latch named under the sense flop's offset. At +3 sigma with doubled wire load the planted circuit's fitted null sat at 30.2 ps against the correction's zero at 15.5 ps, and the settling run in the harness never turned injection on within 1024 cycles; at -3 sigma with nominal wire load the start from the settling run's level read no high sample in the window, and the bench moved the start code down by one.
+The first offset point to complete (tt, +3 sigma of flop offset, nominal wire load, started at the settling run's integrator level) balanced on its first start and held within 0.974 ps with no miscount, but the planted offset moved the flop's null far enough from the injection's zero that the walk read 6.2 ps and the spur -26.2 dBc. Its +10 ps step agreed with the model within 3 % on the first pulse, while the -10 ps step gave -15.6 ps on transistors against -4.4 ps in the model, so step agreement read 124 %. The cause of the -10 ps disagreement is given under the next heading. The flop offset itself needs the calibration or the larger latch named under the sense flop's offset. At +3 sigma with doubled wire load the planted circuit's fitted null sat at 30.2 ps against the correction's zero at 15.5 ps, and the settling run in the harness never turned injection on within 1024 cycles; at -3 sigma with nominal wire load the start from the settling run's level read no high sample in the window, and the bench moved the start code down by one.
+
+## Correction curve interpolated where a step lands
+
+The -10 ps step of the first offset point landed at 28.7 ps on the curve's error axis (the held error of 18.3 ps plus 10.4 ps), and the curve measured at that corner had no point between 18.8 and 35.8 ps. The model's c(e) is linear between measured points, so across the gap it took a slope of 0.41 where the transistors, on both sides of the held error, show about 1. That gave -4.4 ps beyond the held correction against -15.6 ps on transistors. The +10 ps step landed at 8.7 ps, inside the densely measured ramp, and agreed within 3 %. The correction curve of an offset point now aims one more edge at each step's landing, the null less each step, read from the points measured before.
+
+## Offset points at slow and fast corners
+
+- At ff and -40 C the ring reaches 8 GHz in band 9, which the calibration's band scan (0.6 to 1.6 times the target on the typical tuning curve) left out. The scan now reaches 0.45 times the target.
+- At ss and 125 C the scan's first band saw one ring edge while the header charged vddr from the start, and the code runs read periods still shrinking by 0.3 % a period. There vddr takes about 4 ns to charge and most of 0.9 ns to follow a code step. The scan dwells three periods at half the typical frequency and opens with 1 ns in its first band. The offset points' code runs open with 2.4 ns at their first code, unmeasured, and dwell 1.6 and 2.0 ns, since their model table spans only 24 codes either side of the calibrated code. The typical point keeps its shorter code runs, because its balance search moves until it brackets the balance. Its calibration after the change gave the same band, code and LSB as the sign-off run of 43a7c99 (band 4, code 408, 2.443 MHz).
+- At ss with doubled wire load the quick flop sensitivity stopped at its 0.05 mV stage, where the pins stepped 11.9 µV off the staircase at a strobe against the 5 µV that the bench allows. The quick runs of the offset points stop at 0.25 mV, a fiftieth of the spread they read.
+
+## Offset planted in both flops
+
+The phase flop and the crossing flop are one cell, so the first pass over all twelve offset points planted the same offset in both. Three settling runs in the harness then failed. At tt with -3 sigma and at ss with +3 sigma, one of two injection starts came about a third of a period from the wanted crossing, and at tt with +3 sigma and doubled wire load injection never turned on within 1024 cycles. Two flops with the same offset are a correlated case that mismatch does not give, because each flop has its own. The core's phase flop now takes a planted copy of the cell, and the crossing flop stays nominal. With that change the ss point settles, while the two tt points still fail as before, and so do both ff points with doubled wire load (see Crossing wait with a planted offset).
+
+## Flop offset moves the null more than its slew predicts
+
+In that first pass the planted circuit's fitted null moved from the nominal circuit's null (model bench at the same corner, sign-off run of 43a7c99) as follows.
+
+| corner | wire load | +3 sigma | -3 sigma |
+|---|---|---|---|
+| tt | 1 | +3.9 ps | -10.9 ps |
+| tt | 2 | +12.2 ps | -6.7 ps |
+| ss | 1 | +4.3 ps | -4.8 ps |
+| ss | 2 | +6.2 ps | -5.2 ps |
+| ff | 1 | +4.1 ps | -4.4 ps |
+
+Three sigma over the lock crossing's free-running slew is 2.1 ps at tt (11.1 mV over 15.9 mV/ps), so the locked null moves two to five times further than the slew predicts, and not evenly on both sides. The flop decides while the pulse is pulling the ring nodes, where the difference it reads may change more slowly with phase than in the free-running ring. That cause is not measured.
+
+A sizing study of the flop (schematic, quick sensitivity at tt and ss, nominal wire load) found the following.
+
+- Under the rule of 10 mV a device, more fins on each device leave the spread at 11.0 to 11.2 mV at tt. The fix has to be k parallel copies of today's devices. Sixteen seeds of that form at k = 4 read 5.25 mV at tt.
+- At k = 6 the spread scales to 4.56 mV at tt and 5.57 mV at ss, 0.87 and 0.60 ps at three sigma over the slew. The flop adds 3.7 fF to each ring node it reads while evaluating (2.6 % at tt), the ring runs 1.3 % slower at a fixed code, and the kick on the ring nodes grows six times.
+- With the null moving two to five times further than the slew predicts, even k = 6 would leave 2 to 5 ps of null movement at three sigma in the loop. A calibration of the balance by the logic, such as a trim of the strobe delay that puts the null on the injection's zero, is the fix at the cause. It is not built.
+
+## Crossing wait with a planted offset
+
+In the settling runs that failed, the logic's crossing wait turned injection on at the wrong crossing. At ff with doubled wire load and +3 sigma, injection started at cycle 147 with the ring 52 ps from the strobe in a 125 ps period, injection went off again at cycle 410 and came back at the wanted crossing at cycle 642, and no lock was declared within 2048 cycles. The crossing wait starts injection on a strobe where the crossing flop and the phase flop both read high, so an offset in the phase flop moves the edge of that window, and at these points a wrong crossing also met it. Lock time at these offsets would miss 5 µs. The fix belongs in the crossing wait, for example a window read from the crossing flop alone or two strobes in a row, and it is not built.
+
