@@ -331,6 +331,12 @@ def at_steps(measurement, steps, *args, **options):
     return measurement(*args, FINE_STEPS, **options), FINE_STEPS
 
 
+# At tt, +3 sigma with doubled wire load, the null lay 15 ps from the zero, beyond the ramp's
+# dense points, and it shared one 18.5 ps gap with the crossing window's later edge, so the
+# fitted window between them was empty and the settling run's crossing wait never ended.
+NULL_RESOLVE = 2e-12
+
+
 def step_landings():
     """Errors (s) from the held null at which the reference steps' first pulses land.
 
@@ -353,7 +359,7 @@ def corner_model(folder, corner):
     code = operating_code(table, band)
     curve = injection.correction_curve(folder, band, code, WIDTH, N, OFFSET_STEPS_PER_CYCLE,
                                        ramp_edges=RAMP_EDGES, sweep_edges=SWEEP_EDGES,
-                                       aims=step_landings())
+                                       aims=step_landings(), resolve=NULL_RESOLVE)
     table = core_scaled(table, band, code, curve["period_ps"])
     source = (f"benches/loop.py at {corner['corner']}, wire load x{corner['wire_scale']:g}, "
               f"flop offset {corner['offset_sigma']:+g} sigma planted, run in {folder}; band "

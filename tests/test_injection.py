@@ -243,3 +243,20 @@ def test_widest_gap_across_the_wrap():
     low, gap = injection.widest_gap(errors, period)
     assert gap == pytest.approx(65e-12)
     assert low == pytest.approx(15e-12)
+
+
+def test_neighbours_of_an_edge_known_answer():
+    errors = np.array([-40.0, -5.0, 2.0, 9.0, 30.0]) * 1e-12
+    low, high = injection.neighbours(errors, 5e-12, 100e-12)
+    assert (low, high) == pytest.approx((2e-12, 9e-12))
+
+
+def test_neighbours_go_round_the_period():
+    errors = np.array([-45.0, 0.0, 10.0, 44.0]) * 1e-12
+    low, high = injection.neighbours(errors, 48e-12, 100e-12)
+    assert (low, high) == pytest.approx((44e-12, 55e-12))  # -45 ps is 55 ps going round
+
+
+def test_neighbours_need_both_sides():
+    with pytest.raises(injection.measure.MeasurementError):
+        injection.neighbours(np.array([5e-12]), 5e-12, 100e-12)

@@ -19,6 +19,7 @@ SWEEP_EDGES = 12
 GOLDEN = (math.sqrt(5) - 1) / 2
 FILL_GAP = 0.16          # under the fit's bound of a fifth of the period
 MAX_FILLS = 2
+MAX_HALVINGS = 4         # edges aimed to close in on the null and the crossing window's edge
 SLOPE_SPAN = 8e-12
 
 # A ring crossing less than CLEAR_AFTER periods after a strobe, or CLEAR_BEFORE periods before
@@ -346,6 +347,15 @@ def probe(folder, name, band, code, width, ratio, rises, high, stop, steps_per_c
     return points, settling_mv, final, cpu
 
 
+def neighbours(errors, edge, period):
+    """The measured errors nearest EDGE below and above it, going round the period."""
+    offsets = wrap(np.asarray(errors, dtype=float) - edge, period)
+    below, above = offsets[offsets < 0], offsets[offsets > 0]
+    if below.size == 0 or above.size == 0:
+        raise measure.MeasurementError("no measured error on one side of the edge")
+    return float(edge + below.max()), float(edge + above.min())
+
+
 def widest_gap(errors, period):
     """Start and length of the widest stretch of the period with no measured error."""
     ordered = np.sort(wrap(errors, period))
@@ -356,7 +366,7 @@ def widest_gap(errors, period):
 
 def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
                      ramp_edges=RAMP_EDGES, sweep_edges=SWEEP_EDGES, ramp_ps=RAMP_PS,
-                     aims=()):
+                     aims=(), resolve=None):
     """Correction c(e) of one pulse and the flops' signs over a ring period, on a settled core.
 
     A free run gives the settled period and the ring's phase. The probe run repeats it exactly
@@ -367,7 +377,10 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
 
     AIMS are distances (s) from the flop's null, read from the points measured so far, at
     which one more edge each is aimed, so that the curve is measured where a reference step
-    from the held lock lands, not interpolated across a gap.
+    from the held lock lands, not interpolated across a gap. RESOLVE (s), where given, is the
+    widest bracket of measured points left around the flop's null and around the later edge
+    of the crossing window, each closed by halving with up to MAX_HALVINGS edges; a null far
+    from the zero can otherwise share one gap with the window's edge.
     """
     began = time.process_time()
     folder = spice.run_folder(folder) if isinstance(folder, str) else folder
@@ -422,11 +435,28 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
         print(f"# gap of {gap * 1e12:.1f} ps filled at {met * 1e12:.1f} ps "
               f"(aimed at {wrap(aim, period) * 1e12:.1f} ps)")
 
+    # Null and window edge
+    def null_now():
+        zero = stable_zero(points["errors"], points["corrections"], period)
+        return sign_change(points["errors"], points["samples"], zero, period)[0]
+
+    def window_edge_now():
+        return window_edges(points["errors"], points["crossing"], period)[1]
+
+    if resolve is not None:
+        for label, edge in (("null", null_now), ("edge", window_edge_now)):
+            for index in range(MAX_HALVINGS):
+                low, high = neighbours(points["errors"], edge(), period)
+                if high - low <= resolve:
+                    break
+                met = aimed(f"{label}{index}", wrap((low + high) / 2, period))
+                print(f"# {label}: {(high - low) * 1e12:.1f} ps between {low * 1e12:.1f} and "
+                      f"{high * 1e12:.1f} ps, halved at {met * 1e12:.1f} ps")
+
     # Aims from the null
     # The null is read from the points so far, as summarize reads it from them all.
     if len(aims):
-        zero = stable_zero(points["errors"], points["corrections"], period)
-        null, _ = sign_change(points["errors"], points["samples"], zero, period)
+        null = null_now()
         for index, distance in enumerate(aims):
             aim = wrap(null + distance, period)
             met = aimed(f"aim{index}", aim)

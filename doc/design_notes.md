@@ -215,7 +215,7 @@ The -10 ps step of the first offset point landed at 28.7 ps on the curve's error
 
 ## Offset planted in both flops
 
-The phase flop and the crossing flop are one cell, so the first pass over all twelve offset points planted the same offset in both. Three settling runs in the harness then failed. At tt with -3 sigma and at ss with +3 sigma, one of two injection starts came about a third of a period from the wanted crossing, and at tt with +3 sigma and doubled wire load injection never turned on within 1024 cycles. Two flops with the same offset are a correlated case that mismatch does not give, because each flop has its own. The core's phase flop now takes a planted copy of the cell, and the crossing flop stays nominal. With that change the ss point settles, while the two tt points still fail as before, and so do both ff points with doubled wire load (see Crossing wait with a planted offset).
+The phase flop and the crossing flop are one cell, so the first pass over all twelve offset points planted the same offset in both. Three settling runs in the harness then failed. At tt with -3 sigma and at ss with +3 sigma, one of two injection starts came about a third of a period from the wanted crossing, and at tt with +3 sigma and doubled wire load injection never turned on within 1024 cycles. Two flops with the same offset are a correlated case that mismatch does not give, because each flop has its own. The core's phase flop now takes a planted copy of the cell, and the crossing flop stays nominal. With that change the ss point settles, while the two tt points still fail as before, and so do both ff points with doubled wire load (see Crossing wait lands past its window).
 
 ## Flop offset moves the null more than its slew predicts
 
@@ -237,7 +237,14 @@ A sizing study of the flop (schematic, quick sensitivity at tt and ss, nominal w
 - At k = 6 the spread scales to 4.56 mV at tt and 5.57 mV at ss, 0.87 and 0.60 ps at three sigma over the slew. The flop adds 3.7 fF to each ring node it reads while evaluating (2.6 % at tt), the ring runs 1.3 % slower at a fixed code, and the kick on the ring nodes grows six times.
 - With the null moving two to five times further than the slew predicts, even k = 6 would leave 2 to 5 ps of null movement at three sigma in the loop. A calibration of the balance by the logic, such as a trim of the strobe delay that puts the null on the injection's zero, is the fix at the cause. It is not built.
 
-## Crossing wait with a planted offset
+## Crossing wait lands past its window
 
-In the settling runs that failed, the logic's crossing wait turned injection on at the wrong crossing. At ff with doubled wire load and +3 sigma, injection started at cycle 147 with the ring 52 ps from the strobe in a 125 ps period, injection went off again at cycle 410 and came back at the wanted crossing at cycle 642, and no lock was declared within 2048 cycles. The crossing wait starts injection on a strobe where the crossing flop and the phase flop both read high, so an offset in the phase flop moves the edge of that window, and at these points a wrong crossing also met it. Lock time at these offsets would miss 5 µs. The fix belongs in the crossing wait, for example a window read from the crossing flop alone or two strobes in a row, and it is not built.
+In the settling runs that failed, the logic's crossing wait turned injection on at the wrong crossing. The wait's DAC offset of 12 LSB moves the ring's phase by about 13 ps a reference cycle at ff and 20 to 24 ps at tt, and the first pulse comes two cycles after the strobe that saw the window where the crossing and phase flops both read high (from the phase flop's null to the crossing window's later edge, 23 to 33 ps wide at these points). When the phase moves later, the first pulse lands 26 to 45 ps past the strobe that saw the window, beyond the wanted zero's reach, and the ring is pulled toward the other crossing.
 
+| point | strobe that saw the window | first pulse | window |
+|---|---|---|---|
+| ff, doubled wire, +3 sigma | 25.6 ps, cycle 145 | 52.5 ps, cycle 147 | 16.2 to 39.5 ps |
+| ff, doubled wire, -3 sigma | 11.6 ps, cycle 144 | 39.9 ps, cycle 146 | 6.7 to 39.4 ps |
+| tt, nominal wire, -3 sigma | 23.6 ps, cycle 142 | 60.1 ps, cycle 144 | 3.5 to 27.2 ps |
+
+In each of these runs injection went off again 263 cycles later, the next wait, with the phase moving earlier, started at the wanted crossing (at 24.1, 14.8 and 4.0 ps), and lock was declared at 3.2 to 3.7 µs. The settling run's own check fails on the wrong first start, and the 500 cycles (2 µs) that it costs would take the slowest lock from enable, 4.60 µs at ff, past 5 µs. The planted offset only moves the window's early edge, so the same can happen without it whenever the wait's offset moves the phase later. The wait must stop the phase within the window, for example by dropping the DAC offset on the strobe that sees it, before the pulse two cycles later, or by a smaller offset where the LSB is large. Lock time at ff, 4.60 µs against 5 µs, leaves little room for a slower wait. This is not built. At tt with +3 sigma and doubled wire load the settling run never turned injection on within 1024 cycles, and that cause is not found.
