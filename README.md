@@ -29,7 +29,7 @@ Wenlix is an injection-locked clock multiplier for the port serializers of a net
 
 ## Results
 
-Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 43a7c99 (`make test` on a clean clone), and doc/margins.md gives every row at every corner and both wire loads with its margin.
+Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 43a7c99 (`make test` on a clean clone), which the run of b489284 repeated to the last digit, and doc/margins.md gives every row at every corner and both wire loads with its margin.
 
 | figure | value | limit | source |
 |---|---|---|---|
@@ -37,7 +37,7 @@ Every figure below names the bench that made it and whether it comes from the sc
 | ring cycles over 16 reference cycles, less 16 N, typical | 0 | 0 | loop bench, schematic |
 | reference spur at balance, typical, flop offset untrimmed | -46.1 dBc | -30 dBc at ±3 sigma | loop bench, schematic |
 | walk at balance and the pulse's own displacement, typical | 0.60 ps and 0.21 ps | walk 1.5 ps or less | loop bench, schematic |
-| spur, hold, count and step agreement at ±3 sigma of flop offset | tt, +3 sigma, nominal wire: -26.2 dBc, 0.974 ps, 0, 124 %; tt, +3 sigma, doubled wire: the settling run found no injection; tt, -3 sigma, nominal wire: not finished; the other nine points not run | -30 dBc, 1.0 ps, 0, 20 % | loop bench outside sign-off (make loop-points), schematic, commit 43a7c99 |
+| spur, hold, count and step agreement at ±3 sigma of flop offset | balanced at 3 of 12 points: ff, +3 sigma, nominal wire, -31.4 dBc, 0.627 ps, 0, 3.4 % (all met); tt, -3 sigma, doubled wire, -28.8 dBc, 0.803 ps, 0, 7.6 %; ss, -3 sigma, nominal wire, -27.6 dBc, 1.461 ps, 0, 7.4 %; five more points ran three starts without balancing, and the settling run failed at four | -30 dBc, 1.0 ps, 0, 20 % | loop bench outside sign-off (make loop-points), schematic, commit 3f2c97a; the datasheet's Loop at the offset points has every point |
 | sense flop offset, three sigma at the lock crossing | 2.4 (tt), 1.4 (ss), 2.0 (ff) ps | 1 ps budget | sampler bench, schematic, make sampler runs named in the datasheet |
 | flop null against the injection's zero in steady lock, N = 32, width 11 | -0.66 (ff), +0.68 (tt), -0.47 (ss) ps | 1.5 ps budget | injection measurement, schematic, earlier landing |
 | fastest band at the top code, worst point | 8.65 GHz (ss, 125 °C, doubled wire load) | 8.0 GHz or more | ring bench, schematic |
@@ -62,7 +62,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with 
 | `make loop` | the main job: the typical closed loop at balance on transistors with the tracking integrator in d_cosim, printing its figures |
 | `make test` | the tests (pytest), then `signoff run signoff/wenlix.toml` whole, then the CPU minutes of every bench point |
 
-Other targets run one bench at the corner named by `CORNER` (default `tt_0p70v_25c`): `make ring`, `make ring-points`, `make buffer`, `make power`, `make sampler`, `make dnl` (the header DAC's seeded DNL), `make loop-points` (the loop's offset points, which stop under signoff), `make injection` (every width at N = 16, 24 and 32, single pulse and in steady lock), `make model`, `make plant` (the plant parameters of the corner, written to wenlix/plants/), `make pilot` (the loop's figures at twice the steps), `make checks` (the block decks), `make harness` and `make lock-plot` (the lock-from-enable trace), `make logic-checks` (lint, synthesis, testbenches and the reset test), `make swap` and `make plots`.
+Other targets run one bench at the corner named by `CORNER` (default `tt_0p70v_25c`): `make ring`, `make ring-points`, `make buffer`, `make power`, `make sampler`, `make dnl` (the header DAC's seeded DNL), `make loop-points` (the loop's offset points, which stop under signoff) and `make loop-values` (their figures as a values.csv for tools/margins.py), `make injection` (every width at N = 16, 24 and 32, single pulse and in steady lock), `make model`, `make plant` (the plant parameters of the corner, written to wenlix/plants/), `make pilot` (the loop's figures at twice the steps), `make checks` (the block decks), `make harness` and `make lock-plot` (the lock-from-enable trace), `make logic-checks` (lint, synthesis, testbenches and the reset test), `make swap` and `make plots`.
 
 Verilator 5.046, Yosys with read_slang, g++ and the Python headers are part of the machine too. pybind11, which embeds the model in the harness, comes from requirements.txt.
 

@@ -248,3 +248,7 @@ In the settling runs that failed, the logic's crossing wait turned injection on 
 | tt, nominal wire, -3 sigma | 23.6 ps, cycle 142 | 60.1 ps, cycle 144 | 3.5 to 27.2 ps |
 
 In each of these runs injection went off again 263 cycles later, the next wait, with the phase moving earlier, started at the wanted crossing (at 24.1, 14.8 and 4.0 ps), and lock was declared at 3.2 to 3.7 µs. The settling run's own check fails on the wrong first start, and the 500 cycles (2 µs) that it costs would take the slowest lock from enable, 4.60 µs at ff, past 5 µs. The planted offset only moves the window's early edge, so the same can happen without it whenever the wait's offset moves the phase later. The wait must stop the phase within the window, for example by dropping the DAC offset on the strobe that sees it, before the pulse two cycles later, or by a smaller offset where the LSB is large. Lock time at ff, 4.60 µs against 5 µs, leaves little room for a slower wait. This is not built. At tt with +3 sigma and doubled wire load the settling run never turned injection on within 1024 cycles, and that cause is not found.
+
+## Offset points that never balanced
+
+At five points the transistor runs bounced between neighbouring start codes (390 and 391 at tt, 408 and 409, 418 and 419, 434 and 436 at ss, 571 and 572 at ff) and read 11 to 16 highs of 16 at the last one. The bench moves the start by whole codes from the walk the signs show, while the integrator's start fraction stays at the settling run's level, so a balance that lies inside one code is never met. At ss the first start from the settling run's code read no high sample at all four points, and the bench moved 16 to 19 codes down, so at ss the model fitted at the corner puts the settled code far from the transistors' balance. The rerun should move the start fraction once the code is bracketed. At ss the hold missed at every point, 1.34 to 1.46 ps, as one header LSB at 8 GHz moves the output further there than at tt and ff.
