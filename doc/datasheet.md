@@ -83,7 +83,7 @@ The figures are from the typical loop point of the sign-off run of commit 43a7c9
 
 ## Loop at the offset points
 
-At the other twelve points of the loop rows (three corners, both wire loads, ±3 sigma of the flop's offset) the loop runs in two parts. The flop's spread at the corner comes from the quick sensitivity of each device, and that many sigma of offset is planted on the phase flop's input devices in a copy of the netlist (the crossing flop keeps its own, nominal offset). The model is fitted at the corner on the planted circuit: calibration, the operating band at four codes, and the correction curve with extra edges aimed to close the null and the crossing window's edge to 2 ps and to measure where each reference step lands. The settling run in the harness then runs the RTL around that model for 2048 cycles, and 22 transistor cycles of the whole core with the integrator in d_cosim start at its settled code and level: a lead cycle, the 16-cycle hold window, and the +10 ps and -10 ps reference steps with two pulses each. Where the flop's signs do not balance, the start code moves by the walk they show and the transistor run repeats, at most twice. A point that reaches the transistor run costs 55 to 105 CPU minutes (15 to 26 where the settling run fails), so the points run through `make loop-points` and stop under signoff.
+At the other twelve points of the loop rows (three corners, both wire loads, ±3 sigma of the flop's offset) the loop runs in two parts. The flop's spread at the corner comes from the quick sensitivity of each device, and that many sigma of offset is planted on the phase flop's input devices in a copy of the netlist (the crossing flop keeps its own, nominal offset). The model is fitted at the corner on the planted circuit: calibration, the operating band at four codes, and the correction curve with extra edges aimed to close the null and the crossing window's edge to 2 ps and to measure where each reference step lands. The settling run in the harness then runs the RTL around that model for 2048 cycles, and 22 transistor cycles of the whole core with the integrator in d_cosim start at its settled code and level: a lead cycle, the 16-cycle hold window, and the +10 ps and -10 ps reference steps with two pulses each. Where the flop's signs do not balance, the start code moves by the walk they show and the transistor run repeats, at most twice. A point that reaches the transistor run costs 55 to 116 CPU minutes (15 to 26 where the settling run fails), so the points run through `make loop-points` and stop under signoff.
 
 | point | null less zero | start code | highs of 16 | hold | count | spur | walk | step agreement |
 |---|---|---|---|---|---|---|---|---|
