@@ -118,12 +118,12 @@ The plan was reviewed twice before design work, by working concrete failing case
      - A transistor run started from the model's settled code moves at most 1.5 LSB in 24 cycles. With a 5 ps flop-null offset in the core against 1 ps in the model, it reads -35 dBc where the true spur is -28.9 dBc.
      - high
      - The transistor flop's signs must balance within the lock threshold over the hold window. Otherwise the start code is shifted the way they ask and the run repeated, and the bench fails if they never balance.
-     - The typical loop bench fails unless the flop's signs balance over its hold window. The other loop points come with the two-run form of the loop and the sampler bench, listed as pending.
+     - The typical loop bench fails unless the flop's signs balance over its hold window, and so does each offset point. In make loop-points of commit 3f2c97a three of twelve points balanced and five did not within three starts, because the start moves by whole codes while the integrator's fraction stays (pending list).
    * - Capture at the wrong crossing
      - The ring1 and ring2 nodes cross twice a period, and injection can capture the crossing of opposite flop sign, where the integrator drives the frequency away. At N = 16 and β = 0.6 the ring escapes after about 60 cycles, and lock takes about 6.8 µs against the specification's 5 µs.
      - high
      - The ring0 node is sampled with the same strobe, and injection is turned on only at the wanted crossing. The DAC is offset by a few LSB while it waits.
-     - Logic bench case wrong_crossing. The crossing flop is in the core, and the circuit fault that swaps its inputs is caught by lock_time.
+     - Logic bench case wrong_crossing. The crossing flop is in the core, and the circuit fault that swaps its inputs is caught by lock_time. The settling runs of three offset points (make loop-points, commit 3f2c97a) show the wait's first pulse landing 26 to 45 ps past its window when its offset moves the phase later, so this finding is open again (pending list, reference_spur).
    * - Coverage margin rejects 8 GHz
      - At ss, -40 °C and N = 32 the top code gives 8.05 GHz and meets the range row. The coverage count at code 991 needs 130 counts (8.125 GHz) with the 2-count margin, and the rate is rejected.
      - medium
@@ -143,12 +143,12 @@ The plan was reviewed twice before design work, by working concrete failing case
      - One LSB was about 2 MHz at 8 GHz, about 1 ps of drift a reference cycle, and one code step in the 16-cycle window gave 1.054 ps at the middle pulse width. Equal 14.4 fF band units gave band steps of 16% near 8 GHz, so the header had to span about 24% of the frequency.
      - high
      - Fifteen graded band units behind a thermometer decoder give even band steps (about 12% at typical, 9.5 to 13.5% over corners, because the ring must also reach 8 GHz at ss and 125 °C and 4 GHz at ff and -40 °C), and the header spans 1.4 to 1.5 band steps. One LSB at 8 GHz is now 1.58 MHz at typical (band 4, code 396), about 0.79 ps of drift a cycle, not the planned 1.25 MHz.
-     - Ring bench (band_overlap, dac_monotonic) and the typical loop bench at balance. lock_hold at the largest local LSB comes with the two-run loop, whose offset points do not complete yet (pending list).
+     - Ring bench (band_overlap, dac_monotonic) and the typical loop bench at balance. lock_hold at the offset points, make loop-points of commit 3f2c97a: 0.627 and 0.803 ps where the signs balanced at ff and tt, 1.461 ps at ss, where the local LSB is largest, so this finding stays open at ss (pending list, lock_hold and dac_lsb_8ghz).
    * - L2. The loop balanced 8.5 ps off the injection's zero
      - The injection bench probed 0.7 ns after a cold start, before vddr settled, and its 56-fin inject trim was chosen from that figure. In the locked loop the flop's null sat about 8.5 ps from the injection's zero, and at balance the typical loop read hold 1.012 ps and a spur of -23.7 dBc.
      - high
      - Every bench that probes the core checks and prints that vddr has settled within 1 mV. The inject trim is now 147 fins, set against the settled null at ff, tt and ss, and the flop's inner nodes are cleared between decisions so that single-pulse and steady-lock nulls agree within 0.2 ps.
-     - correction_curve (single pulse, settled) and steady_lock in the injection bench, at every width and at N = 16, 24 and 32 (make injection). The typical loop bench at balance prints the walk, the pulse's displacement and the spur. The sampler bench (make sampler, nominal wire load) puts three sigma of the flop's offset at 2.4 ps at tt and 2.0 ps at ff, over the 1 ps budget. The spur at ±3σ is not measured yet, because the two-run loop's offset points do not complete (pending list).
+     - correction_curve (single pulse, settled) and steady_lock in the injection bench, at every width and at N = 16, 24 and 32 (make injection). The typical loop bench at balance prints the walk, the pulse's displacement and the spur. The sampler bench (make sampler, nominal wire load) puts three sigma of the flop's offset at 2.4 ps at tt and 2.0 ps at ff, over the 1 ps budget. The spur at ±3σ, make loop-points of commit 3f2c97a: -31.4 dBc at ff, +3σ, and -28.8 and -27.6 dBc at the other two points that balanced, with the null moved 4 to 13 ps by the planted offset, so the fix of a calibrated strobe stays open (pending list, reference_spur and sampler_offset).
    * - L3. The beat search was blind to large beats
      - A beat 64 to 126.5 MHz off reverses the flop's sign every cycle or two, so a filter of quick reversals discarded every change and injection was turned on far outside its hold range.
      - high
@@ -163,7 +163,7 @@ The plan was reviewed twice before design work, by working concrete failing case
      - The ring bench cost 11 CPU minutes a point at 18 points, and the whole run about 880 CPU minutes as planned against 200. CI's CPU print left out runs that stopped early.
      - high
      - Each bench simulates only what its rows read, and every bench prints its CPU minutes at exit, children and early stops included.
-     - CI prints each bench's CPU minutes. The .ci/run of commit 828f7e6 on a clean clone printed 431 CPU minutes for the benches against 200 and took 121 minutes of wall time, so the buffer bench was left out of the CI configuration; the run of the next landing still passed CI's two hours. With the divider counted from a preset state, the ring table's decks, the divider runs and the loop's balance sweeps side by side, the typical loop started at its dither boundary and the other benches below its priority, the .ci/run of commit 43a7c99 printed 274 CPU minutes and took 86 minutes. This finding stays open on the pending list (ci_cpu).
+     - CI prints each bench's CPU minutes. The .ci/run of commit 828f7e6 on a clean clone printed 431 CPU minutes for the benches against 200 and took 121 minutes of wall time, so the buffer bench was left out of the CI configuration; the run of the next landing still passed CI's two hours. With the divider counted from a preset state, the ring table's decks, the divider runs and the loop's balance sweeps side by side, the typical loop started at its dither boundary and the other benches below its priority, the .ci/run of commit 43a7c99 printed 274 CPU minutes and took 86 minutes. The run of b489284 printed 326 with the offset points running beside it. This finding stays open on the pending list (ci_cpu).
    * - L6. The loop's step against the pilot's rule
      - The pilot compared cycle-to-cycle delays, which picked 200 steps a ring cycle, while the figures themselves agreed within 0.03 ps at 100 steps.
      - low
