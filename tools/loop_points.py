@@ -12,10 +12,9 @@ import csv
 import pathlib
 import re
 import sys
-import tomllib
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "wenlix.limits.toml"
+import margins
+
 HEADER = re.compile(r"^# run loop_(?P<corner>\S+?)_wire(?P<wire>[0-9.]+)"
                     r"_offset(?P<offset>[+-][0-9.]+),")
 FIGURE = re.compile(r"^(?P<key>[a-z_]+) = (?P<value>\S+)$")
@@ -25,12 +24,10 @@ class PointError(ValueError):
     pass
 
 
-def loop_rows(limits_path=LIMITS):
+def loop_rows():
     """{bench figure: [(row, unit)]} for the rows at the offset points."""
-    with open(limits_path, "rb") as handle:
-        specs = tomllib.load(handle)["spec"]
     found = {}
-    for spec in specs:
+    for spec in margins.rows().values():
         bench, _, key = spec["figure"].partition(".")
         if bench == "loop" and "offset_sigma" in spec.get("at", {}):
             found.setdefault(key, []).append((spec["name"], spec["unit"]))

@@ -223,26 +223,24 @@ SCAN_SETTLE = 1.0e-9
 SETTLED = {"settle": 2.4e-9, "code_dwell": 1.6e-9, "fine_dwell": 2.0e-9}
 
 
-def calibrate(folder, target, steps_per_cycle=100, settle=0.0, code_dwell=None,
-              fine_dwell=None):
+def calibrate(folder, target, steps_per_cycle=100, settle=0.0, code_dwell=CODE_DWELL,
+              fine_dwell=FINE_DWELL):
     """Band and code that put the free-running ring nearest TARGET, and the strobe delay.
 
-    SETTLE opens the code runs unmeasured at their first code; CODE_DWELL and FINE_DWELL
-    replace CODE_DWELL and FINE_DWELL.
+    SETTLE opens the code runs unmeasured at their first code.
     """
-    code_dwell = code_dwell or CODE_DWELL
-    fine_dwell = fine_dwell or FINE_DWELL
     bands = [band for band in range(16)
              if SCAN_LOW * target < expected_frequency(band) < SCAN_HIGH * target]
     plan = [{"band": band, "code": 512, "dwell": band_dwell(band, slow=SCAN_SLOW)}
             for band in bands]
     plan[0]["dwell"] += SCAN_SETTLE
     waves, starts, cpu_bands = stepped(folder, "cal_bands", plan, steps_per_cycle)
-    opens = starts + np.array([SCAN_SETTLE] + [0.0] * (len(plan) - 1))
+    opens = starts + 0.12e-9
+    opens[0] += SCAN_SETTLE
     band_freqs = np.array([measure.frequency(waves["time"], waves["xcore.ring0"],
                                              float(np.mean(waves["xcore.vddr"])) / 2,
-                                             start + 0.12e-9, end + seg["dwell"])
-                           for start, end, seg in zip(opens, starts, plan)])
+                                             begin, start + seg["dwell"])
+                           for begin, start, seg in zip(opens, starts, plan)])
     nearest = int(np.argmin(np.abs(band_freqs - target)))
     if nearest in (0, len(bands) - 1) and bands[nearest] not in (0, 15):
         raise measure.MeasurementError(f"the band nearest {target / 1e9:.3f} GHz lies at the "

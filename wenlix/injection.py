@@ -413,9 +413,12 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
     # of the period is never reached from a held ring. The first edge after the free run
     # meets the ring exactly where it is planned, so a short run aims one edge at the middle
     # of each such stretch.
-    def aimed(name, aim):
+    added = {"fill": 0, "aimed": 0}
+
+    def aimed(name, aim, kind="aimed"):
         """One edge aimed at error AIM, its point added to the curve; the error it met."""
         nonlocal cpu
+        added[kind] += 1
         rise = rises[0] - aim
         fill, fill_mv, fill_final, spent = probe(
             folder, name, band, code, width, ratio, np.array([rise]), high,
@@ -431,7 +434,7 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
         if gap <= FILL_GAP * period:
             break
         aim = low + gap / 2
-        met = aimed(f"fill{index}", aim)
+        met = aimed(f"fill{index}", aim, "fill")
         print(f"# gap of {gap * 1e12:.1f} ps filled at {met * 1e12:.1f} ps "
               f"(aimed at {wrap(aim, period) * 1e12:.1f} ps)")
 
@@ -472,8 +475,8 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
         "steps_per_cycle": steps_per_cycle,
         "vddr_settled_mv": settling_mv, "vddr_final_mv": final * 1e3,
         "strobe_delay_ps": float(np.mean(strobes - rises)) * 1e12,
-        "fills": len(errors) - len(rises) - len(aims),
-        "aimed": len(aims),
+        "fills": added["fill"],
+        "aimed": added["aimed"],
         "ramp_points": ramp_edges,
         "cpu": cpu + time.process_time() - began,
     })
