@@ -247,7 +247,11 @@ In the settling runs that failed, the logic's crossing wait turned injection on 
 | ff, doubled wire, -3 sigma | 11.6 ps, cycle 144 | 39.9 ps, cycle 146 | 6.7 to 39.4 ps |
 | tt, nominal wire, -3 sigma | 23.6 ps, cycle 142 | 60.1 ps, cycle 144 | 3.5 to 27.2 ps |
 
-In each of these runs injection went off again 263 cycles later, the next wait, with the phase moving earlier, started at the wanted crossing (at 24.1, 14.8 and 4.0 ps), and lock was declared at 3.2 to 3.7 µs. The settling run's own check fails on the wrong first start, and the 500 cycles (2 µs) that it costs would take the slowest lock from enable, 4.60 µs at ff, past 5 µs. The planted offset only moves the window's early edge, so the same can happen without it whenever the wait's offset moves the phase later. The wait must stop the phase within the window, for example by dropping the DAC offset on the strobe that sees it, before the pulse two cycles later, or by a smaller offset where the LSB is large. Lock time at ff, 4.60 µs against 5 µs, leaves little room for a slower wait. This is not built. At tt with +3 sigma and doubled wire load the settling run never turned injection on within 1024 cycles, and that cause is not found.
+In each of these runs injection went off again 263 cycles later, the next wait, with the phase moving earlier, started at the wanted crossing (at 24.1, 14.8 and 4.0 ps), and lock was declared at 3.2 to 3.7 µs. The settling run's own check fails on the wrong first start, and the 500 cycles (2 µs) that it costs would take the slowest lock from enable, 4.60 µs at ff, past 5 µs. The planted offset only moves the window's early edge, so the same can happen without it whenever the wait's offset moves the phase later. The wait must stop the phase within the window, for example by dropping the DAC offset on the strobe that sees it, before the pulse two cycles later, or by a smaller offset where the LSB is large. Lock time at ff, 4.60 µs against 5 µs, leaves little room for a slower wait. This is not built. At tt with +3 sigma and doubled wire load the settling run never turned injection on within 1024 cycles for another reason, given under the next heading.
+
+## Null and window edge in one gap
+
+At tt with +3 sigma and doubled wire load the null lay 15 ps late of the correction's zero, beyond the ramp's dense points, and the correction curve had one 18.5 ps gap from 20.9 to 39.4 ps holding both the null and the crossing window's later edge. Both were read at the gap's middle, so the fitted window where the crossing and phase flops both read high was empty, and the crossing wait could never start injection. The offset points now halve the bracket of measured points around the null, and then around the window's edge, with up to four aimed edges each, until it is 2 ps or less. Rerun with that (commit 67760fb), the point read a null of 28.6 ps against the zero at 15.5 ps and a window edge near 38 ps, injection started three times at the wanted crossing, and the settled code still moved 19.3 LSB over the last 256 cycles, because 13 ps of walk a cycle is beyond what the pulse holds.
 
 ## Offset points that never balanced
 
