@@ -14,6 +14,9 @@ PLANT = ROOT / "wenlix" / "plants" / "tt_0p70v_25c.json"
 RUN_TIMEOUT_S = 600  # a hung harness, not a limit on the case
 CHECK_LINE = re.compile(r"^check (\S+) (pass|FAIL): (.*)$")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+HARNESS_FIGURES = {"lock_us", "status", "band", "code", "cycles", "failures"}
+# Case figures whose worst value over the bench is printed as a figure of its own
+WORST_FIGURES = ("band_move_relock_us", "landing_outside_ps")
 
 
 def single_thread():
@@ -76,6 +79,7 @@ def main(arguments):
 
     failures, cases, broken = 0, 0, []
     failing = []
+    worst = {}
     for name, ratio, post, seed in scenarios.BENCH_RUNS:
         label = scenarios.run_name(name, ratio, post)
         checks, figures, error, output = run_case(name, ratio, post, seed, folder, params)
@@ -88,13 +92,22 @@ def main(arguments):
             continue
         failed = [check for check, passed, _ in checks if not passed]
         failures += len(failed)
-        print(f"# {label}: lock {figures.get('lock_us', 'none')} us, {len(checks)} checks, "
+        extra = "".join(f", {figure} {value}" for figure, value in figures.items()
+                        if figure not in HARNESS_FIGURES)
+        print(f"# {label}: lock {figures.get('lock_us', 'none')} us{extra}, {len(checks)} checks, "
               f"{len(failed)} failed")
+        for figure in WORST_FIGURES:
+            if figure in figures and float(figures[figure]) >= worst.get(figure, (-1.0, ""))[0]:
+                worst[figure] = (float(figures[figure]), label)
         if failed:
             failing.append((label, failed))
 
     print(f"failures = {failures}")
     print(f"cases = {cases}")
+    for figure in WORST_FIGURES:
+        if figure in worst:
+            print(f"# worst {figure}: {worst[figure][1]}")
+            print(f"{figure} = {worst[figure][0]:.3f}")
     for label, failed in failing:
         print(f"failing case: {label} ({', '.join(failed)})")
 

@@ -17,7 +17,8 @@ HARNESS = ROOT / "build" / "harness" / "wenlix_harness"
 CASES = ("lock_from_enable", "ratio_change", "post_change")
 RATIOS = (16, 24, 32)
 FIRST_SEED = 101
-LOCK_WAIT_US = 10.0  # a case gives up on lock after twice the 5 us limit
+LOCK_LIMIT_US = 5.0  # the specification's lock-time row
+LOCK_WAIT_US = 2 * LOCK_LIMIT_US  # a case gives up on lock after twice the limit
 
 # Three codes a band and 50 steps a ring cycle keep both measurements near the bench's share.
 # The end codes alone put the 8 GHz operating point about 140 codes off at typical, because the
@@ -114,6 +115,11 @@ def worst_lock(results):
     return lock_us, [name]
 
 
+def lock_margin_pct(lock_us):
+    """Room left under the lock-time limit, in percent of it; negative past the limit."""
+    return 100 * (LOCK_LIMIT_US - lock_us) / LOCK_LIMIT_US
+
+
 def main():
     cpu.yield_to_the_loop()
     cpu.report_at_exit()
@@ -197,6 +203,7 @@ def main():
     else:
         print(f"# worst: {names[0]}")
     print(f"lock_us = {lock_us:.3f}")
+    print(f"lock_margin_pct = {lock_margin_pct(lock_us):.1f}")
 
     # NOISE
     try:

@@ -125,6 +125,9 @@ int main(int argc, char** argv) {
       std::printf("lock_us = none\n");
     else
       std::printf("lock_us = %.3f\n", lock_s.cast<double>() * 1e6);
+    if (result.contains("figures"))
+      for (auto item : result["figures"].cast<py::dict>())
+        std::printf("%s = %.3f\n", item.first.cast<std::string>().c_str(), item.second.cast<double>());
     auto out = bench.outputs();
     std::printf("status = 0x%04x\n", bench.status());
     std::printf("band = %u\n", out.band);

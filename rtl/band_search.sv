@@ -25,7 +25,9 @@ module band_search #(
     output logic [9:0] code,
     output logic       busy,
     output logic       done,         // one cycle, with result
-    output logic [2:0] result
+    output logic [2:0] result,
+    output logic [4:0] wait_step,    // crossing wait's DAC offset, LSB
+    output logic       wait_rise     // its first sign, against the residual beat
 );
 
   localparam logic [2:0] PASS = 3'd0;
@@ -38,6 +40,8 @@ module band_search #(
   localparam logic [6:0] USABLE_BEAT = 7'd2;     // 2 changes in 64 cycles, about 4 MHz
   localparam logic [6:0] FILTER_LIMIT = 7'd8;
   localparam logic [9:0] DIRECTION_SPAN = 10'd16;
+  localparam logic [9:0] DAC_SPAN = 10'd32;         // 31 from code 992 to the top rail
+  localparam logic [4:0] WAIT_STEP_DEFAULT = 5'd4;  // no beat search yet, as under a DAC override
 
   typedef enum logic [3:0] {
     IDLE,
@@ -62,6 +66,7 @@ module band_search #(
   logic [1:0]  sign_last;
   logic [1:0]  filtered_sign;
   logic [1:0]  disagree [2];
+  logic signed [7:0] turn;      // later minus earlier changes in this window
 
   // ---------------------------------------------------------------------------
   // WINDOW
@@ -71,6 +76,7 @@ module band_search #(
 
   logic        counting;
   logic        window_end;
+  logic        half_end;
   logic [9:0]  edge_next;
   logic [1:0]  signs;
   logic [6:0]  raw_next [2];
@@ -78,9 +84,14 @@ module band_search #(
   logic [1:0]  flip;
   logic [6:0]  flop_beat [2];
   logic [6:0]  beat_next;
+  logic signed [7:0] turn_next;
+  logic        turn_later;
+  logic        slow_next;
+  logic        known_next;
 
   assign counting = (timer >= 7'(SETTLE));
   assign window_end = counting && (timer - 7'(SETTLE) == window - 7'd1);
+  assign half_end = counting && (timer - 7'(SETTLE) == (window >> 1) - 7'd1);
   assign edge_next = edge_count + 10'(edges);
   assign signs = {crossing, sample};
 
@@ -95,12 +106,23 @@ module band_search #(
 
   assign beat_next = (flop_beat[1] < flop_beat[0]) ? flop_beat[1] : flop_beat[0];
 
+  // The flops change in quadrature. As a slow ring falls later, sample rises while crossing
+  // is high and crossing falls while sample is high, so the order of the filtered changes
+  // gives the beat's sign. Changes of both flops in one cycle carry no order and are skipped.
+  assign turn_later = (flip == 2'b01) ? (signs[0] == filtered_sign[1]) : (signs[1] != filtered_sign[0]);
+  assign turn_next = (!counting || flip == 2'b00 || flip == 2'b11) ? turn
+                     : turn_later ? turn + 8'sd1 : turn - 8'sd1;
+
+  assign slow_next = (turn_next > 0);
+  assign known_next = (turn_next != 0) && raw_next[0] <= FILTER_LIMIT && raw_next[1] <= FILTER_LIMIT;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       timer         <= '0;
       edge_count    <= '0;
       sign_last     <= '0;
       filtered_sign <= '0;
+      turn          <= '0;
       for (int k = 0; k < 2; k++) begin
         raw_changes[k]      <= '0;
         filtered_changes[k] <= '0;
@@ -112,6 +134,7 @@ module band_search #(
         timer         <= '0;
         edge_count    <= '0;
         filtered_sign <= signs;
+        turn          <= '0;
         for (int k = 0; k < 2; k++) begin
           raw_changes[k]      <= '0;
           filtered_changes[k] <= '0;
@@ -123,6 +146,7 @@ module band_search #(
       end else begin
         timer      <= timer + 7'd1;
         edge_count <= edge_next;
+        turn       <= turn_next;
         for (int k = 0; k < 2; k++) begin
           raw_changes[k]      <= raw_next[k];
           filtered_changes[k] <= filtered_next[k];
@@ -161,6 +185,18 @@ module band_search #(
   logic [4:0]  dac_kept;
   logic [2:0]  dac_bit;
   logic [9:0]  beat_start;
+  logic [6:0]  beat_kept;      // beat at the DAC search's last kept code
+  logic [6:0]  beat_dropped;   // and at the code above it, a dropped trial or the top rail
+  logic [1:0]  sense_kept;     // {known, slow} of each beat
+  logic [1:0]  sense_dropped;
+  logic [1:0]  sense_first;
+  logic [1:0]  sense_second;
+  logic        pair_ready;
+  logic        wide;           // the pair spans 32 LSB
+  logic [7:0]  slope;          // beat change across the pair
+  logic        sizing;
+  logic [9:0]  step_sum;
+  logic [4:0]  step_count;
   logic [9:0]  code_first;
   logic [9:0]  code_second;
   logic [6:0]  beat_first;
@@ -168,9 +204,11 @@ module band_search #(
   logic [9:0]  code_lower;
   logic [6:0]  beat_lower;
   logic [6:0]  beat_upper;
-  logic [11:0] numerator;
+  logic [1:0]  sense_lower;
+  logic [1:0]  sense_upper;
+  logic [12:0] numerator;
   logic [7:0]  denominator;
-  logic [11:0] quotient;
+  logic [12:0] quotient;
   logic [7:0]  remainder;
   logic [3:0]  divide_count;
   logic [10:0] base;
@@ -183,7 +221,12 @@ module band_search #(
   logic [7:0]  beat_total;
   logic [6:0]  beat_difference;
   logic [8:0]  remainder_shifted;
-  logic signed [12:0] chosen;
+  logic signed [13:0] chosen;
+  logic [9:0]  span;
+  logic [7:0]  floor_span;
+  logic [9:0]  step_goal;
+  logic        nearer_known;
+  logic        straddle_sensed;
   logic        band_keep;
   logic [3:0]  band_final;
   logic [9:0]  kept_next;
@@ -194,8 +237,15 @@ module band_search #(
   assign beat_small = (beat_upper < beat_lower) ? beat_upper : beat_lower;
   assign beat_total = 8'(beat_lower) + 8'(beat_upper);
   assign beat_difference = (beat_upper < beat_lower) ? beat_lower - beat_upper : beat_upper - beat_lower;
-  assign remainder_shifted = {remainder, numerator[11]};
-  assign chosen = downward ? 13'(base) - 13'(quotient) : 13'(base) + 13'(quotient);
+  assign remainder_shifted = {remainder, numerator[12]};
+  assign chosen = downward ? 14'(base) - 14'(quotient) : 14'(base) + 14'(quotient);
+  assign span = wide ? DAC_SPAN : DIRECTION_SPAN;
+  assign floor_span = wide ? {1'b0, slope_floor, 1'b0} : {2'b00, slope_floor};
+  assign step_goal = span << 2;
+
+  // The target lies above a slow code and below a fast one.
+  assign nearer_known = (beat_upper < beat_lower) ? sense_upper[1] : sense_lower[1];
+  assign straddle_sensed = (beat_upper < beat_lower) ? !sense_upper[0] : sense_lower[0];
 
   // Final band from this window's decision
   assign target_64 = {2'b00, ratio_n, 2'b00};
@@ -207,13 +257,17 @@ module band_search #(
   // Pair of codes in order, lower first
   always_comb begin
     if (code_second < code_first) begin
-      code_lower = code_second;
-      beat_lower = beat_second;
-      beat_upper = beat_first;
+      code_lower  = code_second;
+      beat_lower  = beat_second;
+      beat_upper  = beat_first;
+      sense_lower = sense_second;
+      sense_upper = sense_first;
     end else begin
-      code_lower = code_first;
-      beat_lower = beat_first;
-      beat_upper = beat_second;
+      code_lower  = code_first;
+      beat_lower  = beat_first;
+      beat_upper  = beat_second;
+      sense_lower = sense_first;
+      sense_upper = sense_second;
     end
   end
 
@@ -239,6 +293,10 @@ module band_search #(
       code_second    <= MID_CODE;
       beat_first     <= '0;
       beat_second    <= '0;
+      sense_first    <= '0;
+      sense_second   <= '0;
+      sense_kept     <= '0;
+      sense_dropped  <= '0;
       numerator      <= '0;
       denominator    <= '0;
       quotient       <= '0;
@@ -248,12 +306,32 @@ module band_search #(
       downward       <= 1'b0;
       railed         <= 1'b0;
       repeats        <= '0;
+      beat_kept      <= '0;
+      beat_dropped   <= '0;
+      pair_ready     <= 1'b0;
+      wide           <= 1'b0;
+      slope          <= '0;
+      sizing         <= 1'b0;
+      step_sum       <= '0;
+      step_count     <= '0;
+      wait_step      <= WAIT_STEP_DEFAULT;
+      wait_rise      <= 1'b1;
     end else begin
       done           <= 1'b0;
       restart_window <= 1'b0;
 
       if (band_load)
         band <= band_value;
+
+      // CROSSING WAIT STEP
+      // The wait's offset must move the phase twice as fast as the largest beat that the
+      // check passes, 4 changes in 64 cycles (3.9 ps a cycle at N = 32, 7.8 ps at N = 16).
+      // The offset is the least whole LSB whose share of the pair's slope reaches that,
+      // found by one addition a cycle while the check runs.
+      if (step == BEAT_CHECK && sizing && step_sum < step_goal && step_count != 5'd31) begin
+        step_sum   <= step_sum + 10'(slope);
+        step_count <= step_count + 5'd1;
+      end
 
       if (abort) begin
         step <= IDLE;
@@ -274,10 +352,27 @@ module band_search #(
         dac_kept       <= '0;
         dac_bit        <= 3'd4;
         code           <= MID_CODE;
+        pair_ready     <= 1'b0;
+
+      // The DAC search's windows counted the beat too. Its last kept code and the code above
+      // it, 31 or 32 LSB higher, bracket the target, so they serve as the first pair.
+      end else if (start_beat && pair_ready) begin
+        step           <= DIRECTION;
+        window         <= 7'd64;
+        wide           <= 1'b1;
+        code_first     <= beat_start;
+        beat_first     <= beat_dropped;
+        sense_first    <= sense_dropped;
+        code_second    <= {dac_kept, 5'd0};
+        beat_second    <= beat_kept;
+        sense_second   <= sense_kept;
+        repeats        <= '0;
+        railed         <= 1'b0;
       end else if (start_beat) begin
         step           <= BEAT_FIRST;
         window         <= 7'd64;
         restart_window <= 1'b1;
+        wide           <= 1'b0;
         code_first     <= beat_start;
         code           <= beat_start;
         repeats        <= '0;
@@ -333,8 +428,14 @@ module band_search #(
 
           // DAC SEARCH
           DAC_STEP: if (window_end) begin
-            if (edge_next <= target)
-              dac_kept <= dac_kept | (5'd1 << dac_bit);
+            if (edge_next <= target) begin
+              dac_kept   <= dac_kept | (5'd1 << dac_bit);
+              beat_kept  <= beat_next;
+              sense_kept <= {known_next, slow_next};
+            end else begin
+              beat_dropped  <= beat_next;
+              sense_dropped <= {known_next, slow_next};
+            end
             if (dac_bit == 3'd0) begin
               if ((dac_kept | 5'd1) == 5'h1f && edge_next <= target) begin
                 step <= COVERAGE;
@@ -346,6 +447,7 @@ module band_search #(
                 step       <= IDLE;
                 done       <= 1'b1;
                 result     <= PASS;
+                pair_ready <= 1'b1;
                 beat_start <= {dac_kept | 5'(edge_next <= target), 5'd0} + 10'd32;
               end
             end else begin
@@ -359,6 +461,14 @@ module band_search #(
             step       <= IDLE;
             done       <= 1'b1;
             beat_start <= (code == 10'd0) ? 10'd32 : 10'd1023;
+            pair_ready <= 1'b1;
+            if (code == 10'd0) begin
+              beat_kept  <= beat_next;
+              sense_kept <= {known_next, slow_next};
+            end else begin
+              beat_dropped  <= beat_next;
+              sense_dropped <= {known_next, slow_next};
+            end
             if (code != 10'd0 && edge_next + 10'd1 < target)
               result <= (band == 4'd0) ? RANGE : FASTER;
             else if (code == 10'd0 && edge_next > target + 10'd1)
@@ -373,44 +483,51 @@ module band_search #(
           // of fref / 2.
           BEAT_FIRST: if (window_end) begin
             beat_first  <= beat_next;
+            sense_first <= {known_next, slow_next};
             step        <= BEAT_SECOND;
             code        <= (code_first < DIRECTION_SPAN) ? code_first + DIRECTION_SPAN : code_first - DIRECTION_SPAN;
             code_second <= (code_first < DIRECTION_SPAN) ? code_first + DIRECTION_SPAN : code_first - DIRECTION_SPAN;
           end
 
           BEAT_SECOND: if (window_end) begin
-            beat_second <= beat_next;
-            step        <= DIRECTION;
+            beat_second  <= beat_next;
+            sense_second <= {known_next, slow_next};
+            step         <= DIRECTION;
           end
 
-          // Beats on one side of the target differ by the slope over 16 LSB. Beats that
-          // straddle it add up to that slope, and their difference is small, so they are
-          // interpolated. On one side, a usable beat keeps its code and a larger one is
-          // extrapolated.
+          // Beats on one side of the target differ by the slope over the span, and beats
+          // that straddle it add up to that slope, so a difference below the least credible
+          // slope is a straddle. Otherwise the smaller beat's sign, where it is known, tells
+          // on which side of its code the target lies. Without it a usable beat keeps its
+          // code and a larger one is extrapolated.
           DIRECTION: begin
             step         <= DIVIDE;
             divide_count <= '0;
             quotient     <= '0;
             remainder    <= '0;
-            if (beat_difference < 7'(slope_floor)) begin
+            if (8'(beat_difference) < floor_span || (nearer_known && straddle_sensed)) begin
+              slope       <= beat_total;
               base        <= 11'(code_lower);
-              numerator   <= {1'b0, beat_lower, 4'd0} + 12'(beat_total >> 1);
+              numerator   <= (wide ? 13'(beat_lower) << 5 : 13'(beat_lower) << 4) + 13'(beat_total >> 1);
               denominator <= (beat_total == 8'd0) ? 8'd1 : beat_total;
               downward    <= 1'b0;
-            end else if (beat_small <= USABLE_BEAT) begin
-              base        <= 11'(beat_upper < beat_lower ? code_lower + DIRECTION_SPAN : code_lower);
+            end else if (!nearer_known && beat_small <= USABLE_BEAT) begin
+              slope       <= 8'(beat_difference);
+              base        <= 11'(beat_upper < beat_lower ? code_lower + span : code_lower);
               numerator   <= '0;
               denominator <= 8'd1;
               downward    <= 1'b0;
             end else if (beat_upper < beat_lower) begin
-              base        <= 11'(code_lower + DIRECTION_SPAN);
-              numerator   <= {1'b0, beat_upper, 4'd0} + 12'(beat_difference >> 1);
-              denominator <= 8'(beat_difference);
+              slope       <= 8'(beat_difference);
+              base        <= 11'(code_lower + span);
+              numerator   <= (wide ? 13'(beat_upper) << 5 : 13'(beat_upper) << 4) + 13'(beat_difference >> 1);
+              denominator <= (beat_difference == 7'd0) ? 8'd1 : 8'(beat_difference);
               downward    <= 1'b0;
             end else begin
+              slope       <= 8'(beat_difference);
               base        <= 11'(code_lower);
-              numerator   <= {1'b0, beat_lower, 4'd0} + 12'(beat_difference >> 1);
-              denominator <= 8'(beat_difference);
+              numerator   <= (wide ? 13'(beat_lower) << 5 : 13'(beat_lower) << 4) + 13'(beat_difference >> 1);
+              denominator <= (beat_difference == 7'd0) ? 8'd1 : 8'(beat_difference);
               downward    <= 1'b1;
             end
           end
@@ -421,19 +538,22 @@ module band_search #(
             numerator    <= numerator << 1;
             if (remainder_shifted >= {1'b0, denominator}) begin
               remainder <= 8'(remainder_shifted - {1'b0, denominator});
-              quotient  <= {quotient[10:0], 1'b1};
+              quotient  <= {quotient[11:0], 1'b1};
             end else begin
               remainder <= remainder_shifted[7:0];
-              quotient  <= {quotient[10:0], 1'b0};
+              quotient  <= {quotient[11:0], 1'b0};
             end
-            if (divide_count == 4'd12) begin
+            if (divide_count == 4'd13) begin
               step           <= BEAT_CHECK;
               restart_window <= 1'b1;
               quotient       <= quotient;
-              railed         <= chosen < 0 || chosen > 13'sd1023;
+              sizing         <= 1'b1;
+              step_sum       <= '0;
+              step_count     <= '0;
+              railed         <= chosen < 0 || chosen > 14'sd1023;
               if (chosen < 0)
                 code <= 10'd0;
-              else if (chosen > 13'sd1023)
+              else if (chosen > 14'sd1023)
                 code <= 10'd1023;
               else
                 code <= chosen[9:0];
@@ -441,12 +561,17 @@ module band_search #(
           end
 
           // A failed check repeats the search from the checked code, whose window serves
-          // as the first of the new pair.
-          BEAT_CHECK: if (window_end) begin
+          // as the first of the new pair. Half a window without a sign change already
+          // bounds the beat below 4 MHz, so the check then passes early.
+          BEAT_CHECK: if (window_end || (half_end && beat_next == '0)) begin
+            sizing <= 1'b0;
             if (beat_next <= USABLE_BEAT) begin
-              step   <= IDLE;
-              done   <= 1'b1;
-              result <= PASS;
+              step      <= IDLE;
+              done      <= 1'b1;
+              result    <= PASS;
+              wait_rise <= !known_next || slow_next;
+              if (sizing)
+                wait_step <= step_count;
             end else if (railed) begin
               step   <= IDLE;
               done   <= 1'b1;
@@ -460,8 +585,10 @@ module band_search #(
               result <= TIMEOUT;
             end else begin
               repeats     <= repeats + 2'd1;
+              wide        <= 1'b0;
               code_first  <= code;
               beat_first  <= beat_next;
+              sense_first <= {known_next, slow_next};
               step        <= BEAT_SECOND;
               code        <= (code > 10'd1007) ? code - DIRECTION_SPAN : code + DIRECTION_SPAN;
               code_second <= (code > 10'd1007) ? code - DIRECTION_SPAN : code + DIRECTION_SPAN;

@@ -3,7 +3,7 @@ module startup_sequencer #(
     parameter int CROSSING_TIMEOUT = 512,
     parameter int ACQUIRE_TIMEOUT = 128,
     parameter int LOCK_TIMEOUT = 2048,
-    parameter int RAIL_CYCLES = 256
+    parameter int RAIL_CYCLES = 128
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -31,6 +31,8 @@ module startup_sequencer #(
     input  logic              search_done,
     input  logic [2:0]        search_result,
     input  logic [3:0]        band,
+    input  logic [4:0]        wait_step,    // LSB, sized by the beat search
+    input  logic              wait_rise,
     output logic              start_band,
     output logic              start_dac,
     output logic              start_beat,
@@ -84,14 +86,20 @@ module startup_sequencer #(
   localparam logic [1:0] CAUSE_TIMEOUT = 2'd2;
   localparam logic [1:0] CAUSE_REFERENCE = 2'd3;
 
-  localparam logic signed [5:0] WAIT_OFFSET = 6'sd12;  // LSB, keeps the phase moving
   localparam logic [1:0] RELOCK_LIMIT = 2'd2;
   localparam logic [11:0] CAPTURE_CYCLES = 12'd4;        // pulses before the first step
+  localparam logic [1:0] SETTLE_READS = 2'd2;            // reads from a dropped offset to a strobe without it
+  localparam int RAIL_BITS = $clog2(RAIL_CYCLES);
 
   logic        output_on;     // output released by a flagged lock
   logic        divide_by_16;
   logic [11:0] timer;
-  logic [8:0]  rail_cycles;
+  logic [RAIL_BITS-1:0] rail_cycles;
+  logic [4:0]  wait_size;     // crossing wait's offset, LSB
+  logic        wait_up;       // its sign
+  logic        settling;      // offset dropped on a sighting of the window
+  logic [1:0]  settle_reads;
+  logic [4:0]  seek_cycles;   // since the wait last resumed
   logic [2:0]  gate_cycles;
   logic [1:0]  relocks;
   logic        moved_faster;
@@ -107,11 +115,13 @@ module startup_sequencer #(
   logic        rail_push;
   logic        move_faster;
   logic        move_blocked;
+  logic [4:0]  wait_half;
 
   assign stop_event = stopped_seen && !stopped_last;
   assign start_event = enable && (state == IDLE || restart || ratio_n_changed);
   assign tracking = (state == TRACK || state == LOCKED);
   assign rail_push = (saturated_high && sample) || (saturated_low && !sample);
+  assign wait_half = (wait_size > 5'd1) ? wait_size >> 1 : 5'd1;
 
   // BAND MOVES
   // Before lock is flagged, a move back towards a band already left would repeat a search,
@@ -160,6 +170,11 @@ module startup_sequencer #(
       divide_by_16  <= 1'b0;
       timer         <= '0;
       rail_cycles   <= '0;
+      wait_size     <= '0;
+      wait_up       <= 1'b1;
+      settling      <= 1'b0;
+      settle_reads  <= '0;
+      seek_cycles   <= '0;
       gate_cycles   <= '0;
       relocks       <= '0;
       moved_faster  <= 1'b0;
@@ -179,6 +194,16 @@ module startup_sequencer #(
       stopped_last  <= stopped_seen;
       sample_last   <= sample;
       timer         <= (timer == '1) ? timer : timer + 12'd1;
+
+      // Every crossing wait starts with the beat search's step and sign. The sign opposes
+      // the residual beat, so once the offset is dropped the residual carries the phase back
+      // toward the edge it came in by rather than on through the far edge.
+      if (state != CROSSING) begin
+        wait_size   <= wait_step;
+        wait_up     <= wait_rise;
+        settling    <= 1'b0;
+        seek_cycles <= '0;
+      end
 
       // ---------------------------------------------------------------------
       // DISABLED
@@ -297,23 +322,47 @@ module startup_sequencer #(
             end
           end
 
-          // Injection starts on a strobe that sees the ring up to T/6 late of the wanted
-          // crossing (crossing and sample both high), whichever way the phase drifts, so the
-          // first pulse never lands near the T/3 edge of the crossing flop's window.
-          // The offset changes sign every 128 cycles in case it cancels the beat.
+          // The window is where crossing and sample both read high, from the flop's null to
+          // the later edge of the crossing flop's window. The flops are read two edges after
+          // their strobe and the DAC code is registered, so the phase moves on for three
+          // cycles after the strobe that saw the window. The offset is dropped on that
+          // sighting, and injection starts only if the first strobe taken without the offset
+          // still sees the window. Otherwise the phase has overshot, and the wait resumes
+          // with the offset reversed and halved. The sign also changes every 128 cycles in
+          // case the offset cancels the beat.
           CROSSING: begin
-            offset <= timer[7] ? -WAIT_OFFSET : WAIT_OFFSET;
-            if (crossing && sample && timer > 12'd2) begin
-              state        <= (hold_tracking || dac_override) ? TRACK : ACQUIRE;
-              timer        <= '0;
-              offset       <= '0;
-              inject_en    <= 1'b1;
-              divide_by_16 <= 1'b0;
-            end else if (timer == 12'(CROSSING_TIMEOUT - 1)) begin
+            if (timer == 12'(CROSSING_TIMEOUT - 1)) begin
               state      <= FAILED;
               fault      <= 1'b1;
               fail_cause <= CAUSE_TIMEOUT;
               offset     <= '0;
+            end else if (settling) begin
+              settle_reads <= settle_reads + 2'd1;
+              if (settle_reads == SETTLE_READS && crossing && sample) begin
+                state        <= (hold_tracking || dac_override) ? TRACK : ACQUIRE;
+                timer        <= '0;
+                inject_en    <= 1'b1;
+                divide_by_16 <= 1'b0;
+              end else if (settle_reads == SETTLE_READS) begin
+                settling    <= 1'b0;
+                seek_cycles <= '0;
+                wait_up     <= !wait_up;
+                wait_size   <= wait_half;
+                offset      <= wait_up ? -6'(wait_half) : 6'(wait_half);
+              end
+            end else if (crossing && sample && timer > 12'd2) begin
+              settling     <= 1'b1;
+              settle_reads <= '0;
+              offset       <= '0;
+            end else begin
+              // A halved step may no longer outrun the residual beat, so it doubles again
+              // after 32 cycles without a sighting.
+              seek_cycles <= seek_cycles + 5'd1;
+              if (seek_cycles == '1 && wait_size < wait_step)
+                wait_size <= (wait_size << 1 < wait_step) ? wait_size << 1 : wait_step;
+              if (timer[6:0] == 7'h7f)
+                wait_up <= !wait_up;
+              offset <= (wait_up != (timer[6:0] == 7'h7f)) ? 6'(wait_size) : -6'(wait_size);
             end
           end
 
@@ -330,7 +379,7 @@ module startup_sequencer #(
           end
 
           TRACK, LOCKED: begin
-            if (rail_cycles == 9'(RAIL_CYCLES - 1)) begin
+            if (rail_cycles == RAIL_BITS'(RAIL_CYCLES - 1)) begin
               timer     <= '0;
               lost_set  <= locked;
               locked    <= 1'b0;
@@ -432,9 +481,9 @@ module startup_sequencer #(
       // Ring noise flips a few signs even when the rail cannot reach balance, so the guard
       // counts the net push at the rail rather than a run of pushes.
       if (tracking && integrate && rail_push)
-        rail_cycles <= (rail_cycles == 9'(RAIL_CYCLES - 1)) ? '0 : rail_cycles + 9'd1;
+        rail_cycles <= (rail_cycles == RAIL_BITS'(RAIL_CYCLES - 1)) ? '0 : rail_cycles + 1'b1;
       else if (tracking && integrate && (saturated_high || saturated_low) && rail_cycles != '0)
-        rail_cycles <= rail_cycles - 9'd1;
+        rail_cycles <= rail_cycles - 1'b1;
       else if (!(tracking && integrate && (saturated_high || saturated_low)))
         rail_cycles <= '0;
 

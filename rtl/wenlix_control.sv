@@ -62,6 +62,8 @@ module wenlix_control (
   logic        search_busy;
   logic        search_done;
   logic [2:0]  search_result;
+  logic [4:0]  wait_step;
+  logic        wait_rise;
   logic [9:0]  code;
   logic [9:0]  dac_code;
   logic        saturated_high;
@@ -109,7 +111,7 @@ module wenlix_control (
       .ratio_n, .post_div, .ratio_n_changed, .post_div_changed, .override_band,
       .state, .fail_cause, .lost_set,
       .sample(sample_registered), .crossing(crossing_registered),
-      .search_done, .search_result, .band,
+      .search_done, .search_result, .band, .wait_step, .wait_rise,
       .start_band, .start_dac, .start_beat, .start_check, .search_abort, .band_load, .band_value,
       .saturated_high(at_top), .saturated_low(at_bottom), .integrate, .acquire, .offset,
       .window_done, .count_ok, .sum_ok, .crossing_ok, .stopped_seen, .lock_active,
@@ -122,7 +124,8 @@ module wenlix_control (
       .crossing(crossing_registered),
       .start_band, .start_dac, .start_beat, .start_check, .check_code(code),
       .abort(search_abort), .band_load, .band_value,
-      .band, .code(search_code), .busy(search_busy), .done(search_done), .result(search_result)
+      .band, .code(search_code), .busy(search_busy), .done(search_done), .result(search_result),
+      .wait_step, .wait_rise
   );
 
   // The searches and a DAC override preset the integrator, so it alone drives the DAC.

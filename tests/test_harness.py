@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from wenlix import scenarios, spice
+from wenlix import model, scenarios, spice
 
 ROOT = spice.ROOT
 HARNESS = ROOT / "build" / "harness" / "wenlix_harness"
@@ -80,6 +80,37 @@ def test_reference_stop_and_return(harness, tmp_path):
     assert all(step == pytest.approx(returns[0], rel=0.05) for step in steps)
 
 
+def test_crossing_wait_lands_after_the_offset_has_left(harness, tmp_path):
+    """At 24 ps a cycle the wait overshoots, goes back at half the step, and injects only
+    after a strobe that saw the window with the DAC back at the checked code."""
+    result = run(harness, "--params", PLANT, "--ratio", 32, "--seed", 17, "--case",
+                 "crossing_step_24ps", "--plant", "tests.cases.strobe_plant.Plant", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    checks, figures, error = logic.parse_output(result.stdout)
+    assert error is None and all(passed for _, passed, _ in checks), checks
+    assert float(figures["landing_outside_ps"]) == 0.0
+
+    strobes = json.loads((tmp_path / "strobes.json").read_text())
+    first = next(index for index, strobe in enumerate(strobes) if strobe["inject_en"])
+    checked = strobes[first]["code"]
+    confirm = strobes[first - 3]
+    assert confirm["sample"] and confirm["crossing"]
+    assert all(strobe["code"] == checked for strobe in strobes[first - 2:first + 1])
+
+    # The wait follows the beat check, which holds the checked code for at least 36 strobes.
+    # Its offsets, in the order the DAC held them, halve at each change of sign.
+    held = [strobe["code"] == checked for strobe in strobes[:first]]
+    start = max(index for index in range(36, first) if all(held[index - 36:index]))
+    offsets = []
+    for strobe in strobes[start:first]:
+        offset = strobe["code"] - checked
+        if offset and (not offsets or offset != offsets[-1]):
+            offsets.append(offset)
+    assert len(offsets) >= 2, offsets
+    assert all((earlier > 0) != (later > 0) and abs(later) == max(abs(earlier) // 2, 1)
+               for earlier, later in zip(offsets, offsets[1:])), offsets
+
+
 def test_garbled_params_fail(harness, tmp_path):
     garbled = tmp_path / "garbled.json"
     garbled.write_text(PLANT.read_text()[:500])
@@ -136,6 +167,32 @@ def test_case_table():
     with pytest.raises(KeyError):
         scenarios.case("no_such_case", 32, 1, 1)
     assert scenarios.case("lock_from_enable", 16, 4, 1).post == 2
+    band_gap = {ratio for name, ratio, _, _ in scenarios.BENCH_RUNS if name == "band_gap_step"}
+    assert band_gap == set(range(16, 33))
+    steps = {name for name, _, _, _ in scenarios.BENCH_RUNS if name.startswith("crossing_step_")}
+    assert steps == {f"crossing_step_{step}ps" for step in (4, 8, 12, 16, 20, 24)}
+
+
+def test_crossing_step_respaces_the_wait_codes():
+    params = scenarios.load_params(PLANT)
+    case = scenarios.case("crossing_step_12ps", 32, 1, 1)
+    params = case.plant_params(params)
+    assert params["crossing_high_ps"] - params["null_ps"] == pytest.approx(23.0)
+
+    class Bench:
+        plant = model.Plant(params, 1)
+
+    case.bench = Bench()
+    case.checked = 400
+    row = list(Bench.plant.table[4])
+    case.respace(4, -6)
+    spaced = Bench.plant.table[4]
+    step_hz = 12e-12 * params["fref_hz"] * row[400]
+    assert spaced[406] - spaced[400] == pytest.approx(step_hz)
+    assert spaced[400] - spaced[397] == pytest.approx(step_hz / 2)
+    assert spaced[400] == row[400]
+    assert all(low < high for low, high in zip(spaced, spaced[1:]))
+    assert spaced[500] - spaced[406] == pytest.approx(row[500] - row[406])
 
 
 def test_scaled_table():
@@ -157,6 +214,8 @@ def test_parse_output():
     assert logic.parse_output("lock_us = 3.2\nfailures = 0\n")[2]
     assert logic.parse_output("")[2]
     assert logic.parse_output(good, returncode=2, stderr="error: boom")[2] == "error: boom"
+    extra = logic.parse_output(good + "landing_ps = 21.300\n")[1]
+    assert extra["landing_ps"] == "21.300"
 
 
 def test_correction_slope():

@@ -60,6 +60,13 @@ def test_a_case_without_lock_gives_the_whole_wait():
         bench.worst_lock([])
 
 
+def test_lock_margin_against_the_limit():
+    assert bench.LOCK_WAIT_US == 2 * bench.LOCK_LIMIT_US == 10.0
+    assert bench.lock_margin_pct(5.0) == 0.0
+    assert bench.lock_margin_pct(4.0) == pytest.approx(20.0)
+    assert bench.lock_margin_pct(bench.LOCK_WAIT_US) == pytest.approx(-100.0)
+
+
 def test_failing_harness_fails_the_run(tmp_path, monkeypatch):
     fake = tmp_path / "harness"
     fake.write_text("#!/bin/sh\necho 'error: no such case' >&2\nexit 2\n")

@@ -10,7 +10,7 @@ OFF_HARMONIC_GRACE = 2 * RING_COUNT_WINDOW + 16  # a detector sees a change with
 POST_CODES = {1: 0, 2: 1, 4: 2}
 RING_WALK_PS = 1.5  # the walk at which the beat check once rejected good codes
 OUTPUT_LAG = 2  # cycles from locked to out_enable, both registered
-BEAT_CODE_CYCLES = 3  # the beat search sets its first code within these, ahead of its settling
+BEAT_CODE_CYCLES = 16  # the beat search sets the code of its first window within these
 CROSSING_WAIT = 1024  # cycles for the wanted crossing with the DAC held
 SETTLE_TAIL = 256  # cycles over which a settled code must not move
 SETTLED_LSB = 0.5
@@ -91,6 +91,7 @@ class Case:
         self.cycles = cycles
         self.checks = []
         self.lock_s = None
+        self.figures = {}
 
     def plant_params(self, params):
         self.params = params
@@ -110,7 +111,7 @@ class Case:
         if bench.cycle < self.cycles:
             bench.step(self.cycles - bench.cycle)
         self.common_checks()
-        return {"checks": self.checks, "lock_s": self.lock_s}
+        return {"checks": self.checks, "lock_s": self.lock_s, "figures": self.figures}
 
     def body(self):
         raise NotImplementedError
@@ -149,24 +150,25 @@ class Case:
                        f"at {time_s * 1e6:.2f} us")
         else:
             self.check("lock_on_harmonic", True, "never locked away from N")
-        # The crossing flop's window is a share of the ring period, widened by a twelfth for
-        # the phase that moves between the strobe that saw it and the first pulse.
-        measured = self.params["injection"]["period_ps"]
-        low = self.params["crossing_low_ps"] / measured - 1 / 12
-        high = self.params["crossing_high_ps"] / measured + 1 / 12
-        wrong = [(time_s, error, period) for time_s, error, period in self.first_pulses
-                 if not low <= error / period <= high]
+        # Injection starts where both flops read high, from the flop's null to the later edge
+        # of the crossing flop's window, widened by a twelfth of the period for the residual
+        # beat between the last strobe that saw it and the first pulse.
         if not self.crossing_checked:
             return
+        measured = self.params["injection"]["period_ps"]
+        high = self.params["crossing_high_ps"] / measured + 1 / 12
+        wrong = [(time_s, error, period) for time_s, error, period in self.first_pulses
+                 if not self.params["null_ps"] * 1e-12 / period - 1 / 12 <= error / period <= high]
         if wrong:
             time_s, error, period = wrong[0]
             self.check("injection_at_wanted_crossing", False,
-                       f"{len(wrong)} of {len(self.first_pulses)} injection starts away from the "
-                       f"wanted crossing, first at {time_s * 1e6:.2f} us with "
+                       f"{len(wrong)} of {len(self.first_pulses)} injection starts outside the "
+                       f"window at the wanted crossing, first at {time_s * 1e6:.2f} us with "
                        f"{error * 1e12:.1f} ps of a {period * 1e12:.1f} ps period")
         else:
             self.check("injection_at_wanted_crossing", True,
-                       f"{len(self.first_pulses)} injection starts, each at the wanted crossing")
+                       f"{len(self.first_pulses)} injection starts, each in the window at the "
+                       "wanted crossing")
 
     # STEPS
     def check(self, name, passed, detail):
@@ -458,6 +460,8 @@ class BeatOffset(Case):
 
     The reference is first set so that N fref falls at mid code of the nearest band, so the
     offset leaves the wanted code inside the band, as after a DAC search that ended OFFSET_HZ off.
+    The beat search takes its first pair from the DAC search's windows, so the offset is first
+    seen by the window at the code the pair gave.
 
     Past fref / 2 the flop alone cannot tell N from N +/- 1, so there the case asks only that
     the logic never locks away from N and ends in lock or a fail cause. Injection that starts
@@ -480,8 +484,8 @@ class BeatOffset(Case):
         return self.params
 
     def watch_search(self):
-        """Move the reference once the beat search has set its first code, 32 LSB above the
-        DAC search's result, so that its first window sees the offset."""
+        """Move the reference once the beat search has set the code of its first window, so that
+        the window sees the offset."""
         bench = self.bench
         if bench.state == STATE["dac_search"]:
             self.dac_code = bench.code
@@ -617,10 +621,15 @@ class GoodCode(Restarts):
 
 
 class BandGapStep(Case):
-    """The target stepped by 0.2 % toward the nearer rail until the band moves, then two steps on."""
+    """The target stepped by 0.2 % toward the nearer rail until the band moves, then two steps on.
+
+    A relock is timed from the loss of lock to lock, and lock_s is the slowest. The band move's
+    relock is also timed from the step that caused it, which adds the time the code takes to
+    reach the rail.
+    """
 
     step = 0.002
-    limit_steps = 60
+    limit_steps = 120
 
     def body(self):
         bench = self.bench
@@ -629,15 +638,21 @@ class BandGapStep(Case):
         bench.step(300)
         band = bench.band
         direction = 1 if bench.code >= 512 else -1
-        failed, taken, after = [], 0, None
+        failed, taken, after, relocks = [], 0, None, []
         while taken < self.limit_steps and (after is None or after < 2):
             taken += 1
+            before = bench.band
             bench.set_reference_hz(bench.reference_hz * (1 + direction * self.step))
             start = bench.time_s
-            if self.wait(lambda: not bench.locked, 300) is not None:
-                if self.wait(lambda: bench.locked, int(LOCK_LIMIT_S * bench.reference_hz)) is None:
-                    failed.append(f"step {taken}: no relock within 5 us")
+            lost = self.wait(lambda: not bench.locked, 300)
+            if lost is not None:
+                relocked = self.wait(lambda: bench.locked, int(2 * LOCK_LIMIT_S * bench.reference_hz))
+                if relocked is None:
+                    failed.append(f"step {taken}: no relock within {2 * LOCK_LIMIT_S * 1e6:.0f} us")
                     break
+                relocks.append((relocked - lost, relocked - start, bench.band != before))
+                if relocked - lost > LOCK_LIMIT_S:
+                    failed.append(f"step {taken}: relock {(relocked - lost) * 1e6:.2f} us")
             held = self.wait(lambda: not bench.locked, 256)
             if held is not None:
                 failed.append(f"step {taken}: lost lock again after {(held - start) * 1e6:.2f} us")
@@ -646,6 +661,16 @@ class BandGapStep(Case):
         self.check("band_moved", bench.band != band,
                    f"band {band} to {bench.band} after {taken} steps of {self.step:.1%}")
         self.check("each_step_locks", not failed, "; ".join(failed) or f"{taken} steps, each locked")
+        moves = [(elapsed, since_step) for elapsed, since_step, moved in relocks if moved]
+        if moves:
+            elapsed, since_step = max(moves)
+            self.check("band_move_relock", elapsed <= LOCK_LIMIT_S,
+                       f"{elapsed * 1e6:.2f} us from the loss of lock to lock in the new band, "
+                       f"{since_step * 1e6:.2f} us from the step, {LOCK_LIMIT_S * 1e6:.1f} us allowed")
+            self.figures["band_move_relock_us"] = elapsed * 1e6
+            self.figures["band_move_from_step_us"] = since_step * 1e6
+        if relocks:
+            self.lock_s = max(elapsed for elapsed, _, _ in relocks)
         self.check_harmonic(self.ratio)
 
 
@@ -691,6 +716,87 @@ class FalseLock(Case):
                        f"{(false_locks[0][0] - start) * 1e6:.2f} us after the move")
 
 
+# CROSSING WAIT
+
+class CrossingStep(Case):
+    """The crossing wait's offset moves the phase STEP_PS a reference cycle toward a 23 ps window.
+
+    The window where both flops read high, from the flop's null to the later edge of the
+    crossing flop's window, is set to WINDOW_PS. When the wait applies its offset, the band's
+    codes within that offset of the checked code are respaced so that the offset moves the
+    phase STEP_PS a cycle, as a DAC would whose local step differs from the one the beat
+    search measured. Smaller offsets move it in proportion. The codes are restored when
+    injection starts, where the code is back at the checked one.
+    """
+
+    window_ps = 23.0
+
+    def __init__(self, step_ps, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.step_ps = step_ps
+        self.checked = None
+        self.respaced = None
+
+    def plant_params(self, params):
+        params = copy.deepcopy(params)
+        params["crossing_high_ps"] = params["null_ps"] + self.window_ps
+        self.params = params
+        return params
+
+    def respace(self, band, offset):
+        """Codes within OFFSET of the checked code moved so that OFFSET gives STEP_PS a cycle."""
+        plant = self.bench.plant
+        row = list(plant.table[band])
+        centre = self.checked
+        reach = abs(offset)
+        lsb_hz = self.step_ps * 1e-12 * self.params["fref_hz"] * row[centre] / reach
+        spaced = list(row)
+        for code in range(len(row)):
+            distance = code - centre
+            if abs(distance) <= reach:
+                spaced[code] = row[centre] + distance * lsb_hz
+            else:
+                edge = centre + math.copysign(reach, distance)
+                edge = min(max(int(edge), 0), len(row) - 1)
+                spaced[code] = row[code] + row[centre] + (edge - centre) * lsb_hz - row[edge]
+        self.respaced = (band, row)
+        plant.table[band] = spaced
+
+    def watch_wait(self):
+        bench = self.bench
+        if bench.state == STATE["beat_search"]:
+            self.checked = bench.code
+        elif (self.respaced is None and self.checked is not None
+              and bench.state == STATE["crossing_wait"] and bench.code != self.checked):
+            self.respace(bench.band, bench.code - self.checked)
+        if self.respaced and bench.inject_en:
+            band, row = self.respaced
+            bench.plant.table[band] = row
+            self.respaced = False
+
+    def body(self):
+        bench = self.bench
+        bench.add_watch(self.watch_wait)
+        self.lock_s = self.wait_lock(self.enable())
+        self.check("offset_respaced", self.respaced is False,
+                   f"the wait's offset moved the phase {self.step_ps:g} ps a cycle"
+                   if self.respaced is False else "the crossing wait never applied its offset")
+        if not self.first_pulses:
+            return
+        _, error, period = self.first_pulses[0]
+        low = self.params["null_ps"]
+        high = self.params["crossing_high_ps"] * period * 1e12 / self.params["injection"]["period_ps"]
+        landing = error * 1e12
+        outside = max(low - landing, landing - high, 0.0)
+        self.figures["landing_ps"] = landing
+        self.figures["landing_outside_ps"] = outside
+        self.check("landing", outside <= period * 1e12 / 12,
+                   f"first pulse at {landing:.1f} ps, {outside:.1f} ps outside the window "
+                   f"{low:.1f} to {high:.1f} ps")
+        if self.lock_s is not None:
+            self.check_phase(name="locked_phase")
+
+
 # SETTLING RUN
 
 class Settle(Case):
@@ -734,6 +840,9 @@ class Settle(Case):
 
 # CASE TABLE
 
+CROSSING_STEPS_PS = (4, 8, 12, 16, 20, 24)
+
+
 def _beat_cases():
     cases = {}
     for size in (45, 64, 95, 126.5):
@@ -759,6 +868,8 @@ CASES = {
     "rail_guard_7960": lambda *args: RailGuard(7.96e9, *args),
     "settle": Settle,
     **_beat_cases(),
+    **{f"crossing_step_{step}ps": (lambda step: lambda *args: CrossingStep(step, *args))(step)
+       for step in CROSSING_STEPS_PS},
 }
 
 # Every run of the logic bench: case, N, post-divider, seed.
@@ -769,9 +880,11 @@ BENCH_RUNS = (
        ("reference_stop", 16, 1, 6)]
     + [(name, n, 1, 7) for name in _beat_cases() for n in (16, 32)]
     + [("harmonic_trap", 16, 1, 8), ("wrong_crossing", 16, 1, 9),
-       ("good_code", 32, 1, 10), ("good_code", 16, 1, 11), ("band_gap_step", 32, 1, 12),
+       ("good_code", 32, 1, 10), ("good_code", 16, 1, 11),
        ("beat_50mhz", 32, 1, 13), ("half_harmonic", 32, 1, 14),
-       ("rail_guard_8005", 32, 1, 15), ("rail_guard_7960", 32, 1, 16)])
+       ("rail_guard_8005", 32, 1, 15), ("rail_guard_7960", 32, 1, 16)]
+    + [("band_gap_step", n, 1, 12) for n in range(16, 33)]
+    + [(f"crossing_step_{step}ps", 32, 1, 17) for step in CROSSING_STEPS_PS])
 
 
 def case(name, ratio, post, seed, cycles=0):
