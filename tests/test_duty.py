@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from wenlix import duty
+from wenlix import duty, tuning
 from wenlix.measure import MeasurementError
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
@@ -63,6 +63,50 @@ def test_too_few_periods_fail():
         duty.duty_pct(time, signal, 0.0, 3 * PERIOD, VDD)
 
 
+def clock(shares, step=0.25e-12):
+    """Clock whose high share in period k is SHARES[k]."""
+    time = np.arange(0, len(shares) * PERIOD - step / 2, step)
+    index = np.minimum(np.floor(time / PERIOD).astype(int), len(shares) - 1)
+    share = np.asarray(shares)[index]
+    phase = time - index * PERIOD
+    rise = PERIOD * 0.1
+    level = np.clip(0.5 + (phase - rise) / EDGE, 0, 1) * np.clip(
+        0.5 - (phase - rise - share * PERIOD) / EDGE, 0, 1)
+    return time, VDD * level
+
+
+def alternating(first, second, periods=8):
+    return clock([first, second] * (periods // 2))
+
+
+def test_set_count_of_periods_from_the_first_rise():
+    time, signal = alternating(0.44, 0.46)
+    assert duty.duty_pct(time, signal, 0.0, 0.95e-9, VDD, periods=2) == pytest.approx(45.0,
+                                                                                       abs=0.05)
+    assert duty.duty_pct(time, signal, 0.0, 0.95e-9, VDD, periods=1) == pytest.approx(44.0,
+                                                                                       abs=0.05)
+    assert duty.duty_pct(time, signal, 0.1e-9, 0.95e-9, VDD, periods=1) == pytest.approx(
+        46.0, abs=0.05)
+
+
+def test_edges_bound_exactly_the_periods_asked():
+    time, signal = square(0.5)
+    level, rises = duty.edges(time, signal, 0.1e-9, 0.95e-9, VDD, periods=2)
+    assert level == pytest.approx(VDD / 2)
+    assert rises.size == 3
+    assert rises[0] == pytest.approx(PERIOD * 1.1, abs=0.1e-12)
+    assert np.diff(rises) == pytest.approx([PERIOD, PERIOD], abs=0.1e-12)
+
+
+def test_set_count_needs_that_many_periods():
+    time, signal = square(0.5)
+    with pytest.raises(MeasurementError):
+        duty.duty_pct(time, signal, 0.1e-9, 0.3e-9, VDD, periods=2)
+    for periods in (0, 1.5):
+        with pytest.raises(MeasurementError):
+            duty.duty_pct(time, signal, 0.1e-9, 0.95e-9, VDD, periods=periods)
+
+
 def test_file_known_duty(tmp_path):
     time, signal = square(0.53)
     write_waves(tmp_path / "seed.txt", time, signal)
@@ -110,17 +154,47 @@ def test_worst_seed_in_both_orders(values, index):
     assert duty.worst(values) == index
 
 
+# MEANS OVER A WINDOW
+
+def test_window_mean_reads_between_samples():
+    time = np.arange(0, 1e-9, 10e-12)
+    ramp = time * 1e9
+    assert duty.window_means(time, ramp, 0.123e-9, 0.457e-9) == pytest.approx(0.29)
+    both = duty.window_means(time, np.column_stack([ramp, np.full(time.size, 0.6)]),
+                             0.123e-9, 0.457e-9)
+    assert both == pytest.approx([0.29, 0.6])
+
+
+def test_window_mean_outside_the_run_fails():
+    time = np.arange(0, 1e-9, 10e-12)
+    with pytest.raises(MeasurementError):
+        duty.window_means(time, time, 0.5e-9, 1.5e-9)
+    with pytest.raises(MeasurementError):
+        duty.window_means(time, time[:-1], 0.1e-9, 0.5e-9)
+
+
 # BENCH HELPERS
 
-def test_reaching_code_interpolates():
-    assert buffer.reaching_code((0, 512, 1023), (7.5e9, 8.5e9, 9.0e9)) == 256
-    assert buffer.reaching_code((0, 512, 1023), (8.1e9, 8.5e9, 9.0e9)) is None
-    assert buffer.reaching_code((0, 512, 1023), (7.0e9, 7.5e9, 7.9e9)) is None
+def test_reaching_code_follows_a_quadratic():
+    def curve(code):
+        return 7.0e9 + 3.0e6 * code - 1.0e3 * code ** 2
+
+    codes = (0, 512, 1023)
+    assert buffer.reaching_code(codes, [curve(code) for code in codes]) == 382
+    assert buffer.reaching_code((0, 1023), (7.5e9, 8.5e9)) == 512
+    assert buffer.reaching_code(codes, (8.1e9, 8.5e9, 9.0e9)) is None
+    assert buffer.reaching_code(codes, (7.0e9, 7.5e9, 7.9e9)) is None
+
+
+def test_reaching_code_takes_straight_lines_where_the_quadratic_turns():
+    assert buffer.reaching_code((0, 512, 1023), (7.0e9, 8.9e9, 9.0e9)) == 269
 
 
 def test_reaching_code_needs_a_rising_curve():
     with pytest.raises(MeasurementError):
         buffer.reaching_code((0, 512, 1023), (9.0e9, 8.5e9, 7.5e9))
+    with pytest.raises(MeasurementError):
+        buffer.reaching_code((0, 512), (7.5e9, 8.5e9, 9.0e9))
 
 
 NETLIST = """.subckt ring_oscillator inject ring0 ring1 ring2 vddr vss
@@ -190,8 +264,172 @@ def test_unsettled_vddr_fails():
         buffer.settled_vddr(settling_waves(5.0), 0.1e-9)
 
 
-def test_settling_time_follows_the_time_constant():
-    # 20 mV decays to the 0.25 mV margin after ln(80) time constants, 0.66 ns here.
-    settle = buffer.settling_time(settling_waves(20.0))
-    assert 0.66e-9 < settle < 0.66e-9 + 2 / 8e9 + 1 / 8e9
-    assert buffer.settling_time(settling_waves(0.0)) == buffer.SEED_SETTLE
+# SETTLED EDGES
+
+def test_settled_edges_compare_whole_turns():
+    pattern = [0.44, 0.46, 0.45, 0.45, 0.43, 0.47, 0.45, 0.45]
+    time, signal = clock(pattern * 2)
+    level, rises = duty.edges(time, signal, 0.0, 2e-9, VDD, periods=10)
+    assert buffer.settled_edges(time, signal, level, rises, 2) == pytest.approx((0, 0),
+                                                                                abs=1e-3)
+    for late in (0.4504, 0.4496):
+        time, signal = clock(pattern + [late] * 2 + pattern[2:])
+        level, rises = duty.edges(time, signal, 0.0, 2e-9, VDD, periods=10)
+        moved, _ = buffer.settled_edges(time, signal, level, rises, 2)
+        assert moved == pytest.approx(100 * (late - 0.45) * 2 / 8, abs=2e-3)
+    time, signal = clock(pattern + [0.452] * 2 + pattern[2:])
+    level, rises = duty.edges(time, signal, 0.0, 2e-9, VDD, periods=10)
+    with pytest.raises(MeasurementError):
+        buffer.settled_edges(time, signal, level, rises, 2)
+
+
+def test_settled_edges_need_a_turn_and_the_shift():
+    time, signal = clock([0.45] * 12)
+    level, rises = duty.edges(time, signal, 0.0, 1.5e-9, VDD, periods=9)
+    with pytest.raises(MeasurementError):
+        buffer.settled_edges(time, signal, level, rises, 2)
+
+
+# SAVED STATES
+
+def write_raw(path, names, values, flags="real", points=None):
+    header = ["Title: * test", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {points or len(values)}",
+              "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}"
+               for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode()
+                     + np.asarray(values, dtype="<f8").tobytes())
+
+
+RAW_NAMES = ["time", "v(ring0)", "v(vddr)", "v(xring.cb0_1)", "v(n.xpost.ni1p#di)", "v(band0)",
+             "i(vdd)"]
+RAW_VALUES = [[0.0, 0.0, 0.58, 0.1, 0.2, 0.7, -1e-3],
+              [1e-12, 0.1, 0.59, 0.15, 0.25, 0.7, -2e-3],
+              [2e-12, 0.2, 0.6, 0.2, 0.3, 0.7, -3e-3]]
+
+
+def test_raw_file_reads_back(tmp_path):
+    write_raw(tmp_path / "run.raw", RAW_NAMES, RAW_VALUES)
+    names, values = buffer.read_raw(tmp_path / "run.raw")
+    assert names == RAW_NAMES
+    assert values == pytest.approx(np.array(RAW_VALUES))
+
+
+@pytest.mark.parametrize("change", ["truncated", "complex", "count", "order", "missing"])
+def test_bad_raw_file_fails(tmp_path, change):
+    path = tmp_path / "run.raw"
+    if change == "truncated":
+        write_raw(path, RAW_NAMES, RAW_VALUES, points=4)
+    elif change == "complex":
+        write_raw(path, RAW_NAMES, RAW_VALUES, flags="complex")
+    elif change == "count":
+        write_raw(path, RAW_NAMES[:-1], np.array(RAW_VALUES)[:, :-1].tolist() + [[0.0] * 6])
+    elif change == "order":
+        write_raw(path, RAW_NAMES, RAW_VALUES[::-1])
+    with pytest.raises(MeasurementError):
+        buffer.read_raw(path)
+
+
+def test_garbled_raw_header_fails(tmp_path):
+    path = tmp_path / "run.raw"
+    write_raw(path, RAW_NAMES, RAW_VALUES)
+    path.write_bytes(path.read_bytes().replace(b"\t2\tv(vddr)", b"\tx\tv(vddr)"))
+    with pytest.raises(MeasurementError):
+        buffer.read_raw(path)
+
+
+def test_state_holds_every_node_but_vddr_sources_and_internals(tmp_path):
+    state = buffer.save_state(tmp_path, "run", RAW_NAMES, np.array(RAW_VALUES[-1]))
+    assert state["vddr"] == pytest.approx(0.6)
+    assert state["time"] == pytest.approx(2e-12)
+    text = (tmp_path / state["file"]).read_text()
+    assert text.split() == [".ic", "v(ring0)=0.200000", "v(xring.cb0_1)=0.200000"]
+    assert buffer.node_columns(RAW_NAMES) == {"ring0": 1, "vddr": 2, "xring.cb0_1": 3,
+                                              "band0": 5}
+
+
+# MERGED DEVICES
+
+CELLS = """.subckt header_dac g vddr vdd
+Nu0_0 vddr g vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
+Nu0_1 vddr g vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
+Nu0_2 vddr g vdd vdd pmos_lvt l=60n nfin=1
+Nu1_0 vddr h vdd vdd pmos_lvt l=60n nfin=1
+Nbig vddr g vdd vdd pmos_lvt l=60n nfin=2
+.ends
+.subckt output_buffer in out vdd vss
+Nb4pa out in vdd vdd pmos_lvt l=20n nfin=32 delvtrand=1e-3
+Nb4pb out in vdd vdd pmos_lvt l=20n nfin=32 delvtrand=-1e-3
+Nu0_9 vddr g vdd vdd pmos_lvt l=60n nfin=1
+.ends
+"""
+
+
+def test_alike_parallel_devices_merge():
+    text, devices = buffer.merged(CELLS)
+    lines = text.splitlines()
+    assert devices == 6
+    assert lines[1] == "Nu0_0 vddr g vdd vdd pmos_lvt l=60n nfin=1 m=3 $ one eighth of a unit"
+    assert not any(line.startswith(("Nu0_1", "Nu0_2")) for line in lines)
+    assert all(" m=" not in line for line in lines if not line.startswith("Nu0_0"))
+    assert [line.split()[0] for line in lines if line.startswith("N")] == [
+        "Nu0_0", "Nu1_0", "Nbig", "Nb4pa", "Nb4pb", "Nu0_9"]
+
+
+# RING SHIFTS AND VDDR FIT
+
+def test_ring_shifts_sum_by_polarity():
+    text = NETLIST.replace("nfin=144", "nfin=144 delvtrand=2.0e-03").replace(
+        "nfin=96", "nfin=96 delvtrand=-5.0e-03").replace("nfin=2\n", "nfin=2 delvtrand=9e-3\n")
+    assert buffer.ring_shifts(text) == pytest.approx((2e-3, -5e-3))
+    assert buffer.ring_shifts(NETLIST) == (0.0, 0.0)
+
+
+def test_prediction_follows_the_fit():
+    def offset(pmos, nmos):
+        return 1e-4 - 0.08 * pmos - 0.06 * nmos
+
+    points = [(0.01, -0.02), (-0.015, 0.005), (0.02, 0.01), (0.0, -0.01)]
+    values = [offset(*point) for point in points]
+    assert buffer.predicted((0.005, 0.012), points, values) == pytest.approx(offset(0.005, 0.012))
+    through_zero = [value - 1e-4 for value in values[:2]]
+    assert buffer.predicted((0.005, 0.012), points[:2], through_zero) == pytest.approx(
+        offset(0.005, 0.012) - 1e-4)
+    assert buffer.predicted((0.005, 0.012), points[:1], values[:1]) == 0.0
+
+
+# RING TABLE
+
+def test_table_starts_at_the_probe_code_and_sweeps_from_the_slowest_band():
+    plan = {3: [0], 4: [0, 512, 1023], 5: [1023]}
+    segments = buffer.table_plan(plan, lambda band: 8e9)
+    settles = [segment for segment in segments if segment.get("settle")]
+    assert [segment["code"] for segment in settles] == list(buffer.TABLE_CODES)
+    assert settles[0]["code"] == buffer.PROBE_CODE
+    assert [segment["dwell"] for segment in settles] == list(buffer.TABLE_SETTLES)
+    assert [segment["band"] for segment in settles] == [4, 5, 4]
+    measured = [(segment["band"], segment["code"]) for segment in segments
+                if not segment.get("settle")]
+    assert measured == [(4, 512), (5, 1023), (4, 1023), (4, 0), (3, 0)]
+    for index, segment in enumerate(segments[:-1]):
+        if segment.get("settle"):
+            assert segments[index + 1]["band"] == segment["band"]
+
+
+def test_largest_step_of_vddr_comes_last_and_waits_longest():
+    assert buffer.TABLE_CODES[-2:] in ((1023, 0), (0, 1023))
+    assert buffer.TABLE_SETTLES[-1] == max(buffer.TABLE_SETTLES)
+
+
+def test_deck_from_a_state_has_no_uic():
+    setting = [{"band": 4, "code": 416, "dwell": 1e-9}]
+    cold = buffer.deck("run", "cells.sp", setting, 2.5e-12, 0.59)
+    warm = buffer.deck("run", "cells.sp", setting, 2.5e-12, 0.59, state="state.ic")
+    assert " uic" in cold and "v(ring1)={vdd}" in cold
+    assert " uic" not in warm and ".include state.ic" in warm and ".ic v(vddr)=0.590000" in warm
+    for net in buffer.NETS:
+        assert f"Cw_{net} {net} 0 {{0.15f*wire_scale*cap_scale}}" in warm
+    stepped = buffer.deck("run", "cells.sp", setting + [{"band": 5, "code": 0, "dwell": 1e-9}],
+                          2.5e-12, 0.59)
+    assert "Vband0 band0 0 PWL(" in stepped and "tran 2.5000e-12 2.000000e-09" in stepped

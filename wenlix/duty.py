@@ -7,16 +7,19 @@ LEAST_SWING = 0.5         # of the supply, below which the output is not switchi
 LEAST_PERIODS = 3
 
 
-def duty_pct(time, signal, start, stop, supply):
-    """High time over period in percent at mid-swing, over the whole periods in [START, STOP).
+def edges(time, signal, start, stop, supply, periods=None):
+    """Mid-swing level and the rising crossings that bound the measured periods.
 
-    Mid-swing is halfway between the lowest and highest level in the window. Every period runs
-    from one rising crossing to the next and must hold exactly one falling crossing.
+    Mid-swing is halfway between the lowest and highest level in [START, STOP). With PERIODS,
+    exactly that many whole periods are taken from the first rising crossing in the window;
+    without it, every whole period in the window, at least LEAST_PERIODS of them.
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.shape != signal.shape:
         raise MeasurementError("signal must match the time axis")
+    if periods is not None and (int(periods) != periods or periods < 1):
+        raise MeasurementError(f"periods must be a whole number of at least 1, not {periods}")
     window = (time >= start) & (time < stop)
     if np.count_nonzero(window) < 3:
         raise MeasurementError(f"too few time points in [{start:.4g}, {stop:.4g})")
@@ -28,18 +31,54 @@ def duty_pct(time, signal, start, stop, supply):
 
     rises = measure.crossings(time, signal, level, "rise")
     rises = rises[(rises >= start) & (rises < stop)]
-    if rises.size < LEAST_PERIODS + 1:
+    need = LEAST_PERIODS if periods is None else int(periods)
+    if rises.size < need + 1:
         raise MeasurementError(f"{max(rises.size - 1, 0)} whole periods in the window, "
-                               f"need {LEAST_PERIODS}")
-    return measure.duty_cycle(time, signal, level, rises[0], rises[-1] + 1e-15)
+                               f"need {need}")
+    if periods is not None:
+        rises = rises[:need + 1]
+    return level, rises
 
 
-def read_duty(path, node, start, stop, supply):
-    """Duty of NODE in an ngspice wrdata file, over the whole periods in [START, STOP)."""
+def duty_pct(time, signal, start, stop, supply, periods=None):
+    """High time over period in percent at mid-swing, over whole periods in [START, STOP).
+
+    Every period runs from one rising crossing to the next and must hold exactly one falling
+    crossing. PERIODS is as for edges().
+    """
+    level, rises = edges(time, signal, start, stop, supply, periods)
+    return measure.duty_cycle(np.asarray(time, dtype=float), np.asarray(signal, dtype=float),
+                              level, rises[0], rises[-1] + 1e-15)
+
+
+def read_duty(path, node, start, stop, supply, periods=None):
+    """Duty of NODE in an ngspice wrdata file, over whole periods in [START, STOP)."""
     waves = measure.read_waves(path)
     if node not in waves:
         raise MeasurementError(f"{path}: no column for {node}")
-    return duty_pct(waves["time"], waves[node], start, stop, supply)
+    return duty_pct(waves["time"], waves[node], start, stop, supply, periods)
+
+
+def window_means(time, values, start, stop):
+    """Mean of each column of VALUES over [START, STOP), read between the samples at both ends.
+
+    VALUES is one signal along TIME or one column a signal.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    single = values.ndim == 1
+    values = values[:, None] if single else values
+    if values.ndim != 2 or values.shape[0] != time.size:
+        raise MeasurementError("values must have one row a time point")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window [{start:.4g}, {stop:.4g}) lies outside the run")
+    inside = (time > start) & (time < stop)
+    ends = np.array([[np.interp(moment, time, column) for column in values.T]
+                     for moment in (start, stop)])
+    points = np.concatenate([[start], time[inside], [stop]])
+    samples = np.vstack([ends[:1], values[inside], ends[1:]])
+    means = np.trapezoid(samples, points, axis=0) / (stop - start)
+    return float(means[0]) if single else means
 
 
 def spread(values):
