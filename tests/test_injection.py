@@ -260,3 +260,39 @@ def test_neighbours_go_round_the_period():
 def test_neighbours_need_both_sides():
     with pytest.raises(injection.measure.MeasurementError):
         injection.neighbours(np.array([5e-12]), 5e-12, 100e-12)
+
+
+# AIMED EDGES
+
+def ring_errors(rises, period, strobe_delay, crossing, correction):
+    """Errors met by edges at RISES on a ring whose wanted crossing is at CROSSING, each pulse
+    moving the later crossings by CORRECTION(error)."""
+    met = []
+    for rise in rises:
+        error = injection.wrap(crossing - (rise + strobe_delay), period)
+        met.append(float(error))
+        crossing += correction(error)
+    return np.array(met)
+
+
+def test_aimed_rises_meet_their_aims():
+    period, delay, crossing = 125e-12, 47e-12, 2.2e-9
+    first = crossing - delay
+    correction = lambda error: -0.8 * (error - 3e-12)  # noqa: E731
+    aims = [14e-12, 24e-12, -6e-12, 40e-12]
+    rises = injection.aimed_rises(first, aims, period, 3 * period, correction)
+    np.testing.assert_allclose(ring_errors(rises, period, delay, crossing, correction), aims,
+                               atol=1e-16)
+    assert np.all(np.diff(rises) >= 3 * period - 1e-18)
+
+    # A correction taken with the wrong sign misses every edge after the first
+    wrong = injection.aimed_rises(first, aims, period, 3 * period, lambda error: -correction(error))
+    missed = ring_errors(wrong, period, delay, crossing, correction) - aims
+    assert missed[0] == pytest.approx(0, abs=1e-16)
+    assert np.all(np.abs(missed[1:]) > 5e-12)
+
+
+def test_aimed_rises_spacing_in_whole_periods():
+    period = 100e-12
+    rises = injection.aimed_rises(1e-9, [0.0, 0.0, 0.0], period, 350e-12, lambda error: 0.0)
+    np.testing.assert_allclose(np.diff(rises), 400e-12)

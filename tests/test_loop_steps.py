@@ -1,5 +1,6 @@
 import json
 import os
+import pathlib
 import subprocess
 import sys
 
@@ -165,24 +166,39 @@ def test_read_trace_missing(tmp_path):
 
 # START CODE
 
-def test_code_shift_follows_the_signs():
-    # Held with 15 ps of walk where the null holds 6 ps, at 1.2 ps a code: up by 7.5, to 8
-    assert balance.code_shift(-15.0, -6.0, 1.2, [1] * 16) == 8
-    # Held early: down
-    assert balance.code_shift(2.0, -6.0, 1.0, [0] * 14 + [1] * 2) == -8
+STEP = 1 / 16
 
 
-def test_code_shift_moves_at_least_one_code_the_way_the_signs_ask():
-    assert balance.code_shift(-6.1, -6.0, 0.8, [1] * 12 + [0] * 4) == 1
-    assert balance.code_shift(-6.1, -6.0, 0.8, [0] * 12 + [1] * 4) == -1
-    assert balance.code_shift(-9.0, -6.0, 0.8, [1, 0] * 8) == 0
+def test_level_shift_from_a_window_of_both_signs():
+    # 12 highs and 4 lows: the level sat 8 steps of 1/16 LSB below the balance
+    assert balance.level_shift(-6.6, -6.0, 0.8, [1] * 12 + [0] * 4, STEP) == pytest.approx(0.5)
+    assert balance.level_shift(-6.6, -6.0, 0.8, [0] * 13 + [1] * 3, STEP) \
+        == pytest.approx(-0.625)
+    # The step scales it: a gain shift of one halves the step
+    assert balance.level_shift(-6.6, -6.0, 0.8, [1] * 12 + [0] * 4, STEP / 2) \
+        == pytest.approx(0.25)
+    assert balance.level_shift(-9.0, -6.0, 0.8, [1, 0] * 8, STEP) == 0.0
 
 
-@pytest.mark.parametrize("samples, lsb, held", [([], 0.8, 1.0), ([1, 2], 0.8, 1.0),
-                                                ([1, 0], 0.0, 1.0), ([1, 1], 0.8, np.nan)])
-def test_code_shift_rejects_bad_input(samples, lsb, held):
+def test_level_shift_from_the_walk_when_one_sign_fills_the_window():
+    # Held with 15 ps of walk where the null holds 6 ps, at 1.2 ps a code: up by 7.5
+    assert balance.level_shift(-15.0, -6.0, 1.2, [1] * 16, STEP) == pytest.approx(7.5)
+    # Held early: down by 8
+    assert balance.level_shift(2.0, -6.0, 1.0, [0] * 16, STEP) == pytest.approx(-8.0)
+    assert balance.level_shift(-6.1, -6.0, 0.8, [1] * 16, STEP) == balance.LEAST_SHIFT
+    assert balance.level_shift(-5.9, -6.0, 0.8, [0] * 16, STEP) == -balance.LEAST_SHIFT
+    # The walk says down while the signs say up: half a code up
+    assert balance.level_shift(-3.0, -6.0, 0.8, [1] * 16, STEP) == balance.DISAGREED_SHIFT
+
+
+@pytest.mark.parametrize("samples, lsb, held, step", [([], 0.8, 1.0, STEP),
+                                                      ([1, 2], 0.8, 1.0, STEP),
+                                                      ([1, 0], 0.0, 1.0, STEP),
+                                                      ([1, 1], 0.8, np.nan, STEP),
+                                                      ([1, 0], 0.8, 1.0, 0.0)])
+def test_level_shift_rejects_bad_input(samples, lsb, held, step):
     with pytest.raises(MeasurementError):
-        balance.code_shift(held, -6.0, lsb, samples)
+        balance.level_shift(held, -6.0, lsb, samples, step)
 
 
 # REFERENCE EDGES
@@ -214,10 +230,60 @@ def test_full_table_scales_the_other_bands():
     np.testing.assert_allclose(full["band_hz"][2], table["band_hz"][0] * 1.125 ** 2)
 
 
-def test_table_codes_bracket_the_calibrated_code():
-    assert loop.table_codes(400) == [0, 376, 424, 1023]
-    assert loop.table_codes(5) == [0, 1, 49, 1023]
-    assert loop.table_codes(1020) == [0, 974, 1022, 1023]
+def fake_rings(monkeypatch, mid_hz):
+    """Probe and ring table of a ring whose band B runs at MID_HZ[B] at code 512, +-15 %."""
+    tables = []
+
+    def probe(folder, bands, code, steps):
+        assert code == loop.SCAN_CODE
+        return {band: mid_hz[band] for band in bands}, 0.59, 1.0
+
+    def ring_table(folder, codes, bands, steps):
+        assert steps == loop.TABLE_STEPS
+        tables.append(bands[0])
+        row = mid_hz[bands[0]] * (0.85 + 0.3 * np.asarray(codes) / 1023)
+        return {"codes": list(codes), "bands": list(bands), "band_hz": np.array([row]),
+                "cpu": 2.0}
+
+    monkeypatch.setattr(loop.tuning, "probe", probe)
+    monkeypatch.setattr(loop.tuning, "ring_table", ring_table)
+    return tables
+
+
+def test_operating_table_takes_the_band_nearest_at_mid_code(monkeypatch):
+    mid_hz = {band: 12.5e9 / 1.12 ** band for band in range(16)}
+    tables = fake_rings(monkeypatch, mid_hz)
+    band, table, scan = loop.operating_table(None)
+    # 12.5 / 1.12^4 = 7.94 GHz lies nearest 8 GHz
+    assert band == 4 and tables == [4]
+    assert table["cpu"] == pytest.approx(3.0)
+    assert scan["bands"] == list(loop.SCAN_BANDS)
+    assert scan["band_freqs"][0] > scan["band_freqs"][1]
+
+
+def test_operating_table_moves_toward_the_target(monkeypatch):
+    # The scan's end bands say 8 GHz lies in band 4, while the true band 4 runs 25 % fast,
+    # so the table must move one band slower.
+    mid_hz = {band: 12.5e9 / 1.12 ** band for band in range(16)}
+    scanned = dict(mid_hz)
+    mid_hz[4] = 1.25 * mid_hz[4]
+    tables = fake_rings(monkeypatch, mid_hz)
+    monkeypatch.setattr(loop.tuning, "interpolate", lambda measured, band: scanned[band])
+    band, _, _ = loop.operating_table(None)
+    assert tables == [4, 5] and band == 5
+
+    # and a faster band when the chosen one is slow
+    mid_hz[4], mid_hz[3], mid_hz[2] = 0.75 * scanned[4], 0.6 * scanned[3], 0.8 * scanned[2]
+    tables.clear()
+    band, _, _ = loop.operating_table(None)
+    assert tables == [4, 3, 2] and band == 2
+
+
+def test_operating_table_fails_when_no_band_reaches(monkeypatch):
+    mid_hz = {band: 2e9 for band in range(16)}
+    fake_rings(monkeypatch, mid_hz)
+    with pytest.raises(MeasurementError):
+        loop.operating_table(None)
 
 
 # SETTLING CASE IN THE HARNESS
@@ -255,8 +321,9 @@ def test_settle_case_settles(harness, tmp_path):
 
 def test_settle_case_too_short_to_settle(harness, tmp_path):
     params = json.loads(PLANT.read_text())
-    # 20 codes off, so the integrator still slews through the last 256 cycles
-    params["preset"] = {"band": 2, "code": 355, "gain_shift": 0}
+    # 8 codes off, so the integrator still slews through the last 256 cycles. Further off, the
+    # held code beats faster than the crossing wait can confirm its window.
+    params["preset"] = {"band": 2, "code": 343, "gain_shift": 0}
     result = run_settle(harness, params, tmp_path, cycles=300)
     assert "check code_settled FAIL" in result.stdout
 
@@ -339,3 +406,56 @@ def test_pilot_calls_the_stepped_run_with_every_argument(monkeypatch):
         pilot.stepped_figures("pilot_case", 50)
     assert seen["bound"].arguments["fraction"] == loop.START_FRACTION
     assert seen["bound"].arguments["steps_per_cycle"] == 50
+
+
+# SETTLING RUN'S CHECKS
+
+SETTLED_PARAMS = {"null_ps": 14.0, "injection": {"period_ps": 125.0}}
+
+
+def fake_settle(monkeypatch, stdout, error_ps=14.5, code=441):
+    """loop.settle against a harness that prints STDOUT and writes a settled trace."""
+
+    def run(command, **options):
+        trace = command[command.index("--trace") + 1]
+        rows = ["cycle,time_us,band,code,phase_error_ps,inject_en"]
+        rows += [f"{cycle},{cycle * 0.004:.3f},0,{code + cycle % 2},{error_ps},1"
+                 for cycle in range(1, 600)]
+        pathlib.Path(trace).write_text("\n".join(rows) + "\n")
+        return subprocess.CompletedProcess(command, 1 if "FAIL" in stdout else 0, stdout, "")
+
+    monkeypatch.setattr(loop.subprocess, "run", run)
+
+
+LANDING = ("check injection_at_wanted_crossing FAIL: 1 of 1 injection starts outside the window "
+           "at the wanted crossing, first at 0.18 us with 1.1 ps of a 124.8 ps period\n")
+PASSED = "check code_settled pass: mean code moved +0.000 LSB\ncheck band_held pass: band 0\n"
+
+
+def test_settle_reports_a_landing_outside_the_window(monkeypatch, tmp_path, capsys):
+    fake_settle(monkeypatch, PASSED + LANDING + "failures = 1\n")
+    settled = loop.settle(tmp_path, SETTLED_PARAMS)
+    assert settled["mean_code"] == pytest.approx(441.5, abs=0.01)
+    assert settled["error_ps"] == pytest.approx(14.5)
+    assert "landing check" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("stdout", [
+    "check code_settled FAIL: mean code moved +3.000 LSB\nfailures = 1\n",
+    PASSED + LANDING + "failures = 2\n",
+    PASSED + LANDING,
+    ""])
+def test_settle_fails_on_any_other_miss(monkeypatch, tmp_path, stdout):
+    fake_settle(monkeypatch, stdout)
+    with pytest.raises(MeasurementError):
+        loop.settle(tmp_path, SETTLED_PARAMS)
+
+
+def test_settle_fails_away_from_the_wanted_crossing(monkeypatch, tmp_path):
+    # Held half a period from the null: the other crossing
+    fake_settle(monkeypatch, PASSED + "failures = 0\n", error_ps=14.0 - 62.5)
+    with pytest.raises(MeasurementError):
+        loop.settle(tmp_path, SETTLED_PARAMS)
+    fake_settle(monkeypatch, PASSED + "failures = 0\n", error_ps=14.0 + 40.0)
+    with pytest.raises(MeasurementError):
+        loop.settle(tmp_path, SETTLED_PARAMS)

@@ -274,25 +274,39 @@ def step_agreement(transistor, model):
 
 # START CODE
 
-def code_shift(held_correction_ps, null_correction_ps, ps_per_lsb, samples):
-    """Codes to move the start by when the flop's signs over the hold window do not balance.
+# A start whose window does not balance is moved by at least a quarter of an LSB, and by half
+# of one where the walk's change and the signs disagree.
+LEAST_SHIFT = 0.25
+DISAGREED_SHIFT = 0.5
 
-    The pulse cancels the ring's walk, so the walk held in the window is -HELD_CORRECTION_PS,
-    and at the flop's null it would be -NULL_CORRECTION_PS, the correction there. The code
-    moves by their difference over PS_PER_LSB (the walk of one code), rounded and at least one
-    code the way the signs ask (more highs raise the code).
+
+def level_shift(held_correction_ps, null_correction_ps, ps_per_lsb, samples, step_lsb):
+    """LSBs to move the integrator's start level by when the hold window's signs do not balance.
+
+    A level DELTA below the balance reads high until the integrator, STEP_LSB a cycle, has
+    climbed to it, and then dithers evenly, so a window that holds both signs gives DELTA as
+    STEP_LSB times highs less lows. A window of one sign only bounds it, and then the walk
+    does: the pulse cancels the walk, so the walk held in the window is -HELD_CORRECTION_PS,
+    and at the flop's null it would be -NULL_CORRECTION_PS. The level moves by their
+    difference over PS_PER_LSB (the walk of one code) the way the signs ask (more highs raise
+    the code).
     """
     samples = np.asarray(samples)
     if samples.ndim != 1 or samples.size == 0 or not np.all(np.isin(samples, (0, 1))):
         raise MeasurementError("samples must be a non-empty 1-D array of 0 and 1")
-    if not ps_per_lsb > 0:
-        raise MeasurementError(f"walk a code of {ps_per_lsb} ps is not positive")
+    if not ps_per_lsb > 0 or not step_lsb > 0:
+        raise MeasurementError(f"walk a code of {ps_per_lsb} ps and an integrator step of "
+                               f"{step_lsb} LSB must be positive")
     if not (math.isfinite(held_correction_ps) and math.isfinite(null_correction_ps)):
         raise MeasurementError("corrections must be finite")
     highs = int(samples.sum())
     lows = samples.size - highs
     if highs == lows:
-        return 0
+        return 0.0
+    if highs and lows:
+        return step_lsb * (highs - lows)
     direction = 1 if highs > lows else -1
-    shift = int(round((null_correction_ps - held_correction_ps) / ps_per_lsb))
-    return direction * max(1, direction * shift)
+    shift = (null_correction_ps - held_correction_ps) / ps_per_lsb
+    if direction * shift <= 0:
+        return direction * DISAGREED_SHIFT
+    return direction * max(LEAST_SHIFT, direction * shift)

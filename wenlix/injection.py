@@ -19,7 +19,7 @@ SWEEP_EDGES = 12
 GOLDEN = (math.sqrt(5) - 1) / 2
 FILL_GAP = 0.16          # under the fit's bound of a fifth of the period
 MAX_FILLS = 2
-MAX_HALVINGS = 4         # edges aimed to close in on the null and the crossing window's edge
+MAX_ROUNDS = 3           # runs of aimed edges, each quartering the null's and window edge's brackets
 SLOPE_SPAN = 8e-12
 
 # A ring crossing less than CLEAR_AFTER periods after a strobe, or CLEAR_BEFORE periods before
@@ -364,9 +364,26 @@ def widest_gap(errors, period):
     return float(ordered[widest]), float(ends[widest] - ordered[widest])
 
 
+def aimed_rises(first, aims, period, spacing, correction):
+    """Reference edges that meet the ring at errors AIMS, one after another.
+
+    FIRST is the edge that meets the free-running ring at zero error. Each pulse moves the
+    ring's later crossings by CORRECTION(error), so every later edge is moved with the sum of
+    the corrections before it, and by whole periods to lie at least SPACING after the last.
+    """
+    rises, shift = [], 0.0
+    for aim in aims:
+        rise = first - aim + shift
+        if rises:
+            rise += math.ceil((rises[-1] + spacing - rise) / period) * period
+        rises.append(rise)
+        shift += correction(aim)
+    return np.array(rises)
+
+
 def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
                      ramp_edges=RAMP_EDGES, sweep_edges=SWEEP_EDGES, ramp_ps=RAMP_PS,
-                     aims=(), resolve=None):
+                     aims=(), resolve=None, edge_resolve=None):
     """Correction c(e) of one pulse and the flops' signs over a ring period, on a settled core.
 
     A free run gives the settled period and the ring's phase. The probe run repeats it exactly
@@ -378,9 +395,9 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
     AIMS are distances (s) from the flop's null, read from the points measured so far, at
     which one more edge each is aimed, so that the curve is measured where a reference step
     from the held lock lands, not interpolated across a gap. RESOLVE (s), where given, is the
-    widest bracket of measured points left around the flop's null and around the later edge
-    of the crossing window, each closed by halving with up to MAX_HALVINGS edges; a null far
-    from the zero can otherwise share one gap with the window's edge.
+    widest bracket of measured points left around the flop's null, and EDGE_RESOLVE (RESOLVE
+    where not given) around the later edge of the crossing window, each quartered in up to
+    MAX_ROUNDS runs.
     """
     began = time.process_time()
     folder = spice.run_folder(folder) if isinstance(folder, str) else folder
@@ -408,37 +425,35 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
     report_settling(settling_mv, final, band, code)
     period = points["period"]
 
-    # Gap filling
-    # Where the pulses pull the ring toward the zero faster than the sweep moves it, a stretch
-    # of the period is never reached from a held ring. The first edge after the free run
-    # meets the ring exactly where it is planned, so a short run aims one edge at the middle
-    # of each such stretch.
+    # Aimed edges
+    # The edges of a round share one run. The first edge after the free run meets the ring
+    # exactly where it is planned, and each later one is planned from the corrections measured
+    # so far, which the ring carries from the edges before it. Fills go last in a round, since
+    # their own corrections are predicted across a gap.
     added = {"fill": 0, "aimed": 0}
 
-    def aimed(name, aim, kind="aimed"):
-        """One edge aimed at error AIM, its point added to the curve; the error it met."""
+    def predicted(error):
+        measured = wrap(points["errors"], period)
+        order = np.argsort(measured)
+        return float(np.interp(wrap(error, period), measured[order],
+                               np.asarray(points["corrections"])[order], period=period))
+
+    def aimed_round(name, plan):
+        """One run with an edge aimed at each (kind, label, error) of PLAN; the errors met."""
         nonlocal cpu
-        added[kind] += 1
-        rise = rises[0] - aim
-        fill, fill_mv, fill_final, spent = probe(
-            folder, name, band, code, width, ratio, np.array([rise]), high,
-            rise + spacing + TAIL_PERIODS * period, steps_per_cycle, vdd, free_period)
+        edges = aimed_rises(rises[0], [aim for _, _, aim in plan], period, spacing, predicted)
+        found, found_mv, found_final, spent = probe(
+            folder, name, band, code, width, ratio, edges, high,
+            edges[-1] + spacing + TAIL_PERIODS * period, steps_per_cycle, vdd, free_period)
         cpu += spent
-        report_settling(fill_mv, fill_final, band, code)
+        report_settling(found_mv, found_final, band, code)
         for key in ("errors", "corrections", "samples", "crossing"):
-            points[key] = np.concatenate([points[key], fill[key]])
-        return fill["errors"][0]
+            points[key] = np.concatenate([points[key], found[key]])
+        for (kind, label, aim), met in zip(plan, found["errors"]):
+            added[kind] += 1
+            print(f"# {label}: measured at {met * 1e12:.1f} ps (aimed at "
+                  f"{float(wrap(aim, period)) * 1e12:.1f} ps)")
 
-    for index in range(MAX_FILLS):
-        low, gap = widest_gap(points["errors"], period)
-        if gap <= FILL_GAP * period:
-            break
-        aim = low + gap / 2
-        met = aimed(f"fill{index}", aim, "fill")
-        print(f"# gap of {gap * 1e12:.1f} ps filled at {met * 1e12:.1f} ps "
-              f"(aimed at {wrap(aim, period) * 1e12:.1f} ps)")
-
-    # Null and window edge
     def null_now():
         zero = stable_zero(points["errors"], points["corrections"], period)
         return sign_change(points["errors"], points["samples"], zero, period)[0]
@@ -446,25 +461,38 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
     def window_edge_now():
         return window_edges(points["errors"], points["crossing"], period)[1]
 
-    if resolve is not None:
-        for label, edge in (("null", null_now), ("edge", window_edge_now)):
-            for index in range(MAX_HALVINGS):
-                low, high = neighbours(points["errors"], edge(), period)
-                if high - low <= resolve:
-                    break
-                met = aimed(f"{label}{index}", wrap((low + high) / 2, period))
-                print(f"# {label}: {(high - low) * 1e12:.1f} ps between {low * 1e12:.1f} and "
-                      f"{high * 1e12:.1f} ps, halved at {met * 1e12:.1f} ps")
+    # Where the pulses pull the ring toward the zero faster than the sweep moves it, a stretch
+    # of the period is never reached from a held ring, so the first round fills the widest.
+    fills = []
+    planned = list(points["errors"])
+    for index in range(MAX_FILLS):
+        low, gap = widest_gap(planned, period)
+        if gap <= FILL_GAP * period:
+            break
+        fills.append(("fill", f"gap of {gap * 1e12:.1f} ps", low + gap / 2))
+        planned.append(low + gap / 2)
 
-    # Aims from the null
-    # The null is read from the points so far, as summarize reads it from them all.
-    if len(aims):
-        null = null_now()
-        for index, distance in enumerate(aims):
-            aim = wrap(null + distance, period)
-            met = aimed(f"aim{index}", aim)
-            print(f"# {distance * 1e12:+.1f} ps from the null at {null * 1e12:.1f} ps: "
-                  f"measured at {met * 1e12:.1f} ps (aimed at {float(aim) * 1e12:.1f} ps)")
+    # A null far from the zero can share one gap with the crossing window's later edge, so
+    # each is closed in on by quartering its bracket. The aims are read from the null so far.
+    for index in range(MAX_ROUNDS):
+        plan = []
+        if resolve is not None:
+            for label, edge, widest in (("null", null_now, resolve),
+                                        ("edge", window_edge_now, edge_resolve or resolve)):
+                below, above = neighbours(points["errors"], edge(), period)
+                if above - below > widest:
+                    plan += [("aimed", f"{label} between {below * 1e12:.1f} and "
+                              f"{above * 1e12:.1f} ps", below + share * (above - below))
+                             for share in (0.25, 0.5, 0.75)]
+        if index == 0:
+            if len(aims):
+                null = null_now()
+                plan += [("aimed", f"{distance * 1e12:+.1f} ps from the null at "
+                          f"{null * 1e12:.1f} ps", null + distance) for distance in aims]
+            plan += fills
+        if not plan:
+            break
+        aimed_round(f"aimed{index}", plan)
     errors, corrections = points["errors"], points["corrections"]
     samples, crossing = points["samples"], points["crossing"]
     strobes = points["strobes"]

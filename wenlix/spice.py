@@ -83,6 +83,17 @@ def cells_netlist():
                       / f"{cell}.sp").read_text() for cell in CELLS)
 
 
+def workers(wanted):
+    """How many ngspice runs a bench may start side by side.
+
+    signoff gives each command bench one core, so under it a bench runs one deck at a time;
+    outside it, make targets may use the free cores.
+    """
+    if "SIGNOFF_CORNER" in os.environ or "SIGNOFF_DIR" in os.environ:
+        return 1
+    return max(1, min(int(wanted), os.cpu_count() or 1))
+
+
 def run_folder(name):
     """The signoff run folder, or NAME under WENLIX_RUNS (default build/runs) outside signoff."""
     runs = pathlib.Path(os.environ.get("WENLIX_RUNS", ROOT / "build" / "runs"))
