@@ -473,9 +473,15 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
         planned.append(low + gap / 2)
 
     # A null far from the zero can share one gap with the crossing window's later edge, so
-    # each is closed in on by quartering its bracket. The aims are read from the null so far.
+    # each is closed in on by quartering its bracket. The aims are read from the null so far
+    # and go first, where the ramp's dense points predict the corrections best. At ss a round
+    # that put them after the window edge's points landed them 7.5 ps from their aim.
     for index in range(MAX_ROUNDS):
         plan = []
+        if index == 0 and len(aims):
+            null = null_now()
+            plan += [("aimed", f"{distance * 1e12:+.1f} ps from the null at "
+                      f"{null * 1e12:.1f} ps", null + distance) for distance in aims]
         if resolve is not None:
             for label, edge, widest in (("null", null_now, resolve),
                                         ("edge", window_edge_now, edge_resolve or resolve)):
@@ -485,10 +491,6 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
                               f"{above * 1e12:.1f} ps", below + share * (above - below))
                              for share in (0.25, 0.5, 0.75)]
         if index == 0:
-            if len(aims):
-                null = null_now()
-                plan += [("aimed", f"{distance * 1e12:+.1f} ps from the null at "
-                          f"{null * 1e12:.1f} ps", null + distance) for distance in aims]
             plan += fills
         if not plan:
             break
