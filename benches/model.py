@@ -26,14 +26,22 @@ LOCK_WAIT_US = 2 * LOCK_LIMIT_US  # a case gives up on lock after twice the limi
 CODES = (0, 512, 1023)
 RING_STEPS = 50
 INJECTION_STEPS = 50
-# The kit's models stop with a time step too small in the pulse generator at 50 steps on the
-# fast corner, so that corner starts at 100, and any other that stops is rerun there.
+# The kit's models stop with a time step too small in the pulse generator's reference input at
+# 50 steps on the fast corner, so that corner starts at 70. At both wire loads 70 steps read the
+# lock time within 0.02 us of 100, the bandwidth within 0.3% and beta within 0.4%, for half the
+# CPU. A curve that stops is rerun at 100.
+FAST_STEPS = 70
+FAST_PROCESSES = ("ff",)
 FINE_STEPS = 100
-FINE_PROCESSES = ("ff",)
 # Eight ramp edges read the same null, zero and slope as the default fourteen, and the CPU
 # saved goes to four more sweep edges, which close the gaps that the golden steps leave.
 RAMP_EDGES = 8
 SWEEP_EDGES = 16
+
+# The kicked ring at 50 steps a cycle read the ring's jitter within 1% of 100 at tt and ss, but
+# its diffusion 6% high at ff and -40 C, where the edges are fastest, so that corner keeps 100.
+KICK_STEPS = 50
+WINDOW_SETTLED_PS = 0.1  # the flop's integration window, against the strobe before
 
 # The harness's own time limit stops a case; this only catches a hung process.
 HARNESS_TIMEOUT = 1800
@@ -50,6 +58,26 @@ FIRST_LOCK = re.compile(r"^check first_lock \w+: ([0-9.]+) us against")
 
 class BenchError(RuntimeError):
     pass
+
+
+class Ledger:
+    """CPU minutes of each part of the bench, read off a running total."""
+
+    def __init__(self, total=cpu.spent_minutes):
+        self.total = total
+        self.mark = total()
+        self.parts = {}
+
+    def close(self, part):
+        """Charge the CPU since the last part closed to PART; its minutes so far."""
+        now = self.total()
+        self.parts[part] = self.parts.get(part, 0.0) + now - self.mark
+        self.mark = now
+        return self.parts[part]
+
+    def line(self):
+        return "# CPU minutes by part: " + ", ".join(
+            f"{part} {minutes:.2f}" for part, minutes in self.parts.items())
 
 
 def record(path, result):
@@ -115,6 +143,14 @@ def worst_lock(results):
     return lock_us, [name]
 
 
+def curve_steps(process):
+    return FAST_STEPS if process in FAST_PROCESSES else INJECTION_STEPS
+
+
+def kick_steps(process):
+    return ring_noise.STEPS_PER_CYCLE if process in FAST_PROCESSES else KICK_STEPS
+
+
 def lock_margin_pct(lock_us):
     """Room left under the lock-time limit, in percent of it; negative past the limit."""
     return 100 * (LOCK_LIMIT_US - lock_us) / LOCK_LIMIT_US
@@ -130,12 +166,22 @@ def main():
         print(f"error: {HARNESS} is missing; build it with `make harness`", file=sys.stderr)
         return 1
 
+    ledger = Ledger()
+    try:
+        return measure_and_lock(folder, corner, ledger)
+    finally:
+        print(ledger.line())
+
+
+def measure_and_lock(folder, corner, ledger):
+    """The bench after its set-up; 0 when every figure was printed, else 1."""
     # MEASURE AND FIT
     try:
         table = fit.measure_table(folder, CODES, RING_STEPS)
         record(folder / "ring_table.json", table)
+        ledger.close("ring table")
         try:
-            steps = FINE_STEPS if corner["process"] in FINE_PROCESSES else INJECTION_STEPS
+            steps = curve_steps(corner["process"])
             curve, band, code = fit.measure_curve(folder, table, steps, ramp_edges=RAMP_EDGES,
                                                   sweep_edges=SWEEP_EDGES)
         except spice.SimulationError as error:
@@ -147,12 +193,14 @@ def main():
             curve, band, code = fit.measure_curve(folder, table, steps, ramp_edges=RAMP_EDGES,
                                                   sweep_edges=SWEEP_EDGES)
         record(folder / "correction_curve.json", curve)
+        ledger.close("correction curve")
         source = (f"benches/model.py at {corner['corner']}, wire load x{corner['wire_scale']:g}, "
                   f"run in {folder}; " + fit.NOISE_SOURCE)
         params = fit.fit(table, curve, corner["corner"], source, fit.SAMPLER_SIGMA_PS,
                          fit.RING_WALK_PS, width=fit.WIDTH)
         shift = fit.gain_shift_clamp(params)
         bandwidth, worst_band, worst_code = fit.worst_bandwidth(params, shift)
+        ledger.close("fit")
     except (spice.SimulationError, measure.MeasurementError, fit.FitError,
             model.ParameterError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -161,6 +209,10 @@ def main():
     params_path.write_text(json.dumps(params, indent=1) + "\n")
     print(f"# ring table at codes {', '.join(map(str, CODES))}, {RING_STEPS} steps a ring cycle, "
           f"{table['cpu'] / 60:.2f} CPU minutes")
+    if "vddr_drift" in table:
+        print(f"# ring table: vddr moved {table['vddr_drift'] * 1e3:.3f} mV at most over a "
+              "measured window" + (f", a band capacitor {table['slow_drift'] * 1e3:.3f} mV"
+                                   if "slow_drift" in table else ""))
     print(f"# correction curve at band {band}, code {code}, width {fit.WIDTH}, N = {fit.RATIO}, "
           f"{steps} steps a ring cycle, {curve['cpu'] / 60:.2f} CPU minutes")
     print(f"# vddr settled within {curve['vddr_settled_mv']:.3f} mV before the probed edges")
@@ -195,6 +247,7 @@ def main():
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    ledger.close("lock runs")
 
     lock_us, names = worst_lock(results)
     if lock_us == LOCK_WAIT_US:
@@ -207,7 +260,7 @@ def main():
 
     # NOISE
     try:
-        jitter_estimate(folder, corner, params, band, code, shift)
+        jitter_estimate(folder, corner, params, band, code, shift, ledger)
     except (spice.SimulationError, measure.MeasurementError, fit.FitError, noise.NoiseError,
             ring_noise.NoiseError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -215,19 +268,29 @@ def main():
     return 0
 
 
-def jitter_estimate(folder, corner, params, band, code, shift):
+def jitter_estimate(folder, corner, params, band, code, shift, ledger):
     """Random jitter at N = 32 from the ring's noise sources and the fitted plant, printed."""
     beta = fit.injection_slope(params)
     ratio = fit.RATIO
     f0 = ratio * fit.FREF_HZ
     running = model.frequency_table(params)[band][code]
-    sources = ring_noise.ring_sources(folder, band, code, running)
+    sources = ring_noise.ring_sources(folder, band, code, running,
+                                      steps=kick_steps(corner["process"]))
     record(folder / "ring_noise.json", sources)
+    ledger.close("ring noise")
     ring = {"diffusion": sources["diffusion_s"], "flicker": sources["flicker"],
             "period": sources["period_s"]}
     ring["a"], ring["a3"] = ring_noise.coefficients(ring["diffusion"], ring["flicker"], f0)
     walk = noise.ring_walk_ps(ring["diffusion"], ring["flicker"])
-    flop = sampler.noise_mv(folder, bench=sampler.Bench(vddr=sources["vddr_v"]))
+    flop_bench = sampler.Bench(vddr=sources["vddr_v"])
+    flop = sampler.noise_mv(folder, bench=flop_bench)
+    window_moved_ps, level_moved_mv = flop_settling(measure.read_waves(folder / "out.txt"),
+                                                    flop, flop_bench.vdd)
+    ledger.close("sampler noise")
+    print(f"# sampler integration window {flop['window_ps']:.2f} ps, {window_moved_ps:.3f} ps and "
+          f"its held levels {level_moved_mv:.3f} mV at most from the strobe before")
+    if window_moved_ps > WINDOW_SETTLED_PS or level_moved_mv > ring_noise.SETTLED_MV:
+        raise measure.MeasurementError("the sense flop had not settled by the measured strobe")
     slew = abs(sources["lock_slew_v_per_s"]) * 1e-9
     flop_ps = flop["noise_mv"] / slew
     tracking = noise.tracking_terms(params, shift, band, code, flop_ps, walk)
@@ -241,7 +304,8 @@ def jitter_estimate(folder, corner, params, band, code, shift):
     print("# NOISE: every figure below is an estimate; the model cards carry no noise section, "
           "so flicker uses the BSIM-CMG defaults")
     print(f"# estimate: impulse sensitivity from {len(sources['phases_s'])} kicks of "
-          f"{sources['kick_charge_c'] * 1e15:.2f} fC on ring1, peak {peak * 1e-3:.3f} ps/fC; "
+          f"{sources['kick_charge_c'] * 1e15:.2f} fC on ring1 at {sources['steps_per_cycle']} "
+          f"steps a cycle, peak {peak * 1e-3:.3f} ps/fC; "
           f"stage device noise at {len(sources['bias']['phase'])} bias points of one cycle; "
           f"{sources['cpu'] / 60:.2f} CPU minutes")
     print(f"# estimate: free-running ring L(f) = {ring['a']:.4g}/f^2 + {ring['a3']:.4g}/f^3 at "
@@ -275,6 +339,21 @@ def jitter_estimate(folder, corner, params, band, code, shift):
         "band": band, "code": code, "ring": ring, "tracking": tracking, "jitter_ps": each,
         "frequency_hz": frequency[picked],
         "levels_dbc": {name: 10 * np.log10(level[picked]) for name, level in levels.items()}})
+    ledger.close("noise model")
+
+
+def flop_settling(waves, flop, vdd):
+    """How far the flop's integration window (ps) and held levels (mV) moved into the measured
+    strobe from the one before it, from the window run's WAVES and noise_mv's FLOP."""
+    missing = [name for name in ["time", "strobe0"] + [f"xflop0.{node}" for node in sampler.HELD]
+               if name not in waves]
+    if missing:
+        raise measure.MeasurementError("the flop's window run lacks " + ", ".join(missing))
+    nodes = {node: waves[f"xflop0.{node}"] for node in sampler.HELD}
+    start = sampler.FIRST_STROBE + sampler.PERIOD * (sampler.WARMUP - 1) - sampler.PERIOD / 2
+    window, levels = sampler.integration_window(waves["time"], waves["strobe0"], nodes, vdd, start)
+    moved = max(abs(levels[node] - flop["levels"][node]) for node in sampler.HELD)
+    return abs(window * 1e12 - flop["window_ps"]), moved * 1e3
 
 
 def width_note(beta, crossing, ratio, ring, tracking, total):

@@ -152,6 +152,11 @@ def test_crossing_beta_balances_the_two_sides():
     assert reference < own
 
 
+def test_crossing_beta_halvings_reach_the_printed_precision():
+    fine = noise.crossing_beta(32, RING, TRACKING, steps=40)
+    assert noise.crossing_beta(32, RING, TRACKING) == pytest.approx(fine, abs=5e-5)
+
+
 def test_no_crossing_when_the_ring_is_silent():
     silent = dict(RING, a=0.0, a3=0.0)
     assert noise.crossing_beta(32, silent, TRACKING) is None

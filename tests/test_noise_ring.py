@@ -175,3 +175,55 @@ def test_lock_slew_of_known_waves():
     assert ring_noise.lock_slew(waves, 0.1e-9, 0.9e-9) == pytest.approx(expected, rel=1e-3)
     with pytest.raises(NoiseError):
         ring_noise.lock_slew(waves, 0.95e-9, 0.96e-9)
+
+
+# SETTLING BEFORE THE KICKS
+
+def test_band_capacitors_of_the_units_switched_in():
+    assert ring_noise.band_capacitors(0) == []
+    assert ring_noise.band_capacitors(2) == ["xring.cb0_1", "xring.cb1_1", "xring.cb2_1",
+                                             "xring.cb0_2", "xring.cb1_2", "xring.cb2_2"]
+
+
+def test_kick_deck_records_the_band_capacitors():
+    text = ring_noise.kick_deck(2, 300, [1e-9], 1.5e-9, PERIOD, 50)
+    assert "v(xring.cb0_2)" in text and "v(xring.cb2_1)" in text
+    assert "v(xring.cb0_3)" not in text
+    assert "v(xring.cb" not in ring_noise.kick_deck(0, 300, [1e-9], 1.5e-9, PERIOD, 50)
+
+
+def running_ring(slow):
+    """A ring at PERIOD with a flat vddr and SLOW nodes, each a function of time."""
+    time = np.arange(0, 2e-9, 0.5e-12)
+    phase = 2 * np.pi * time / PERIOD
+    waves = {"time": time, "vddr": np.full_like(time, 0.6),
+             "ring1": 0.3 + 0.3 * np.cos(phase),
+             "ring2": 0.3 + 0.3 * np.cos(phase - 2 * np.pi / 3)}
+    waves.update({node: shape(time) for node, shape in slow.items()})
+    return waves
+
+
+def test_settled_ring_reads_a_capacitor_still_charging():
+    # Aitken's rule finds the final value of an exponential, here 2 mV off it at 1.6 ns
+    def charging(time):
+        return 0.3 - 2e-3 * np.exp(-(time - 1.6e-9) / 0.3e-9)
+
+    def flat(time):
+        return np.full_like(time, 0.3)
+
+    for slow in ({"xring.cb0_1": charging, "xring.cb1_1": flat},
+                 {"xring.cb0_1": flat, "xring.cb1_1": charging}):
+        waves = running_ring(slow)
+        period, vddr_mv, final, moved_mv = ring_noise.settled_ring(waves, 1.6e-9, list(slow))
+        assert period == pytest.approx(PERIOD, rel=1e-4)
+        assert vddr_mv == pytest.approx(0.0, abs=1e-9) and final == pytest.approx(0.6)
+        # the mean over the last period before the kick sits this far from 0.3 V
+        last = 2e-3 * 0.3e-9 / PERIOD * (np.exp(PERIOD / 0.3e-9) - 1) * np.exp(
+            ring_noise.KICK_WIDTH / 0.3e-9)
+        assert moved_mv == pytest.approx(last * 1e3, rel=0.05)
+
+
+def test_settled_ring_without_its_capacitor_waves_fails():
+    waves = running_ring({})
+    with pytest.raises(NoiseError, match="xring.cb0_1"):
+        ring_noise.settled_ring(waves, 1.6e-9, ["xring.cb0_1"])

@@ -246,11 +246,11 @@ def side_jitter(beta, ratio, ring, tracking, fref=FREF_HZ):
     return reference, own
 
 
-def crossing_beta(ratio, ring, tracking, low=0.02, high=1.98, fref=FREF_HZ, steps=40):
+def crossing_beta(ratio, ring, tracking, low=0.02, high=1.98, fref=FREF_HZ, steps=16):
     """The beta at which the reference side's jitter equals the ring's, or None.
 
     A larger beta widens the band in which the reference passes and the ring is held, so the
-    reference side rises and the ring falls with it.
+    reference side rises and the ring falls with it. Sixteen halvings leave it within 3e-5.
     """
     def excess(beta):
         reference, own = side_jitter(beta, ratio, ring, tracking, fref)

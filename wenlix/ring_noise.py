@@ -9,8 +9,9 @@ from wenlix import injection, measure, spice, tuning
 # IMPULSE SENSITIVITY
 # Each kick puts KICK_CHARGE into ring1 through a 2 ps triangle. About 2% of the node's swing
 # charge keeps the response linear and still moves the edges by tenths of a picosecond,
-# well above the solver's crossing noise.
-KICKS = 24
+# well above the solver's crossing noise. Sixteen kicks read the ring's jitter within 1% of 24
+# at tt, ss and ff.
+KICKS = 16
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 2e-12
 KICK_SPACING = 3        # ring periods from one kick to the next
@@ -64,11 +65,17 @@ def kick_source(times, charge=KICK_CHARGE, width=KICK_WIDTH):
     return f"Ikick 0 {KICKED_NODE} PWL({text})"
 
 
+def band_capacitors(band):
+    """The capacitor nodes of the units BAND switches in, on all three ring nodes."""
+    return [f"xring.cb{side}_{unit}" for unit in range(1, band + 1) for side in range(3)]
+
+
 def kick_deck(band, code, times, stop, period, steps=STEPS_PER_CYCLE):
     segment = {"band": band, "code": code}
     tmax = period / steps
+    vectors = VECTORS + [f"v({node})" for node in band_capacitors(band)]
     text = tuning.deck(f"ring impulse sensitivity, band {band}, code {code}", [segment], [0.0],
-                       stop, tmax, VECTORS)
+                       stop, tmax, vectors)
     marker = ".options method=trap"
     if marker not in text:
         raise NoiseError("the ring deck has no options line to place the kicks before")
@@ -147,16 +154,25 @@ def impulse_sensitivity(waves, times, period, charge=KICK_CHARGE):
     return np.array(phases)[order], np.array(shifts)[order] / charge
 
 
-def settled_ring(waves, first_kick):
-    """Lock crossing period, and vddr's distance (mV) from its final value before the kicks."""
+def settled_ring(waves, first_kick, slow=()):
+    """Lock crossing period and vddr's distance (mV) from its final value before the kicks.
+
+    Returns the period, vddr's distance and final value, and the largest distance (mV) of the
+    further SLOW nodes from their own final values, zero without any.
+    """
     lock = lock_crossings(waves)
     lock = lock[lock < first_kick - KICK_WIDTH]
     if lock.size < 6:
         raise NoiseError("the ring is not running before the first kick")
     period = float(np.mean(np.diff(lock[-5:])))
+    missing = [node for node in slow if node not in waves]
+    if missing:
+        raise NoiseError("the kicked ring's waves lack " + ", ".join(missing))
     distance, final = injection.vddr_settling(waves["time"], waves["vddr"], period,
                                               first_kick - KICK_WIDTH)
-    return period, distance, final
+    moved = [injection.vddr_settling(waves["time"], waves[node], period,
+                                     first_kick - KICK_WIDTH)[0] for node in slow]
+    return period, distance, final, max(moved, default=0.0)
 
 
 # DEVICE NOISE AT THE BIAS POINTS OF ONE CYCLE
@@ -284,37 +300,43 @@ def coefficients(diffusion, flicker, f0):
 
 # WHOLE MEASUREMENT
 
-def ring_sources(folder, band, code, frequency_hz):
+def ring_sources(folder, band, code, frequency_hz, kicks=KICKS, steps=STEPS_PER_CYCLE):
     """The ring's noise at BAND and CODE, running near FREQUENCY_HZ; every figure an estimate.
 
     Returns the phases and h of the kicks, the bias points and device noise, the timing
     diffusion and flicker coefficients, a and a3 at the measured frequency, the lock
-    crossing's slew (V/s, ring1 - ring2), vddr's settling distance and final value, and the CPU
-    seconds.
+    crossing's slew (V/s, ring1 - ring2), vddr's settling distance and final value, the band
+    capacitors' largest settling distance, and the CPU seconds.
     """
     before = children_seconds()
     period_estimate = 1 / frequency_hz
     first = SETTLE + 0.3 * period_estimate
-    times = kick_times(first, period_estimate)
+    times = kick_times(first, period_estimate, kicks)
     stop = times[-1] + (KICK_SPACING + 1) * period_estimate
     for factor in (1, 2):
-        deck = kick_deck(band, code, times, stop, period_estimate, STEPS_PER_CYCLE * factor)
+        deck = kick_deck(band, code, times, stop, period_estimate, steps * factor)
         try:
             spice.run(deck, folder, "ring_kicks")
         except spice.SimulationError as error:
             if factor == 2 or "timestep too small" not in str(error).lower():
                 raise
-            print(f"# the kicked ring stopped on a time step too small at {STEPS_PER_CYCLE} steps "
-                  "a cycle, so it is rerun at twice the steps")
+            print(f"# the kicked ring stopped on a time step too small at {steps} steps a cycle, "
+                  "so it is rerun at twice the steps")
             continue
         break
     waves = measure.read_waves(folder / "out.txt")
 
-    period, settling_mv, final = settled_ring(waves, times[0])
+    capacitors = band_capacitors(band)
+    period, settling_mv, final, capacitor_mv = settled_ring(waves, times[0], capacitors)
+    held = (f" and the band capacitors {capacitor_mv:.3f} mV at most from theirs" if capacitors
+            else "")
     print(f"# ring noise at band {band}, code {code}: vddr {settling_mv:.3f} mV from its final "
-          f"{final * 1e3:.1f} mV at the first kick, ring at {1e-9 / period:.4f} GHz")
+          f"{final * 1e3:.1f} mV{held} at the first kick, ring at {1e-9 / period:.4f} GHz")
     if settling_mv > SETTLED_MV:
         raise NoiseError(f"vddr is {settling_mv:.2f} mV from its final value at the first kick")
+    if capacitor_mv > SETTLED_MV:
+        raise NoiseError(f"a band capacitor is {capacitor_mv:.2f} mV from its final value at the "
+                         "first kick")
     phases, sensitivity = impulse_sensitivity(waves, times, period)
 
     lock = lock_crossings(waves)
@@ -330,6 +352,7 @@ def ring_sources(folder, band, code, frequency_hz):
             "phases_s": phases, "sensitivity_s_per_c": sensitivity, "bias": bias,
             "noise": noise, "diffusion_s": diffusion, "flicker": flicker, "a": a, "a3": a3,
             "lock_slew_v_per_s": slew, "vddr_settled_mv": settling_mv, "vddr_v": final,
+            "capacitors_settled_mv": capacitor_mv, "steps_per_cycle": steps * factor,
             "cpu": children_seconds() - before}
 
 
