@@ -1,4 +1,5 @@
 import concurrent.futures
+import math
 import os
 import pathlib
 import sys
@@ -40,23 +41,31 @@ def served_rows():
 # period is counted, between its first two output edges. The chain has no reset, and from the
 # zero state of an unset start its first output edge took up to three N = 16 periods (43 ring
 # cycles at ss, -40 C and doubled wire load), which made the slow setting the costliest run
-# of the bench. So the divider alone is first clocked by an ideal source at the ring's measured
-# frequency and vddr for PRESET_PERIODS of its own periods, and its node voltages are read
-# DIVIDER_LEAD input cycles before an output edge, in the low half of the clock, where the
-# ring run starts (ring0 at 0 V). The ring run must then give its first output edge within
-# FIRST_EDGE_CYCLES, which shows the preset held.
+# of the bench. So the divider alone is first clocked by an ideal source at the fastest
+# setting's frequency and vddr, from every node at vdd, where its first edge comes sooner
+# than from 0 V, and its node voltages are read DIVIDER_LEAD input cycles before its second
+# output edge, in the low half of the clock, where the ring run starts (ring0 at 0 V). Both
+# settings of a ratio start from that state. The ring run must then give its first output
+# edge within FIRST_EDGE_CYCLES, which shows the preset held.
 
 DIVIDER_STEPS = 25        # a count, not a frequency: the same counts as 50 at ff and -40 C
 RATIOS = (16, 32)
-PRESET_PERIODS = 4        # the first output edge of the divider alone comes within one period
-PRESET_STEPS = 50         # steps a clock period
+FIRST_OUTPUT_CYCLES = 16  # from every node at vdd the first edge came in 10 cycles
+PRESET_STEPS = 25         # steps a clock period
 PRESET_EDGE = 20e-12      # clock edges, an eighth of the period where that is shorter
 PRESET_LONGEST_STEP = 4e-12  # at ss and 125 C a 17 ps cap stopped on a time step too small
 PRESET_RETRIES = (1, 2, 4)   # step divisors, as the ring runs retry
 DIVIDER_LEAD = 3          # ring cycles from the preset to the first output edge
+DIVIDER_HIGH = 0.3        # V, an output below this has not risen yet
 FIRST_EDGE_CYCLES = 6     # the ring starts within a cycle, so the edge comes in 3 to 5
 DIVIDER_SPAN = 2.5        # ring cycles after the second edge's due time
-COLD_STEP = 2e-12         # longest slow divider step below 0 C
+COLD_STEP = 10e-12        # longest table step below 0 C
+SLOW_STEPS = 72           # steps a cycle at the slowest setting, 50 stopped at ss and 125 C
+SLOW_COLD_STEPS = 100     # the same below 0 C, 65 stopped at ff and -40 C
+PART_STEP = 5e-12         # longer steps than this go in parts
+PART_CYCLES = 8           # ring cycles in one part
+START_CYCLES = 2          # ring cycles in the first part
+START_STEP = 4e-12        # the start of the ring stopped on 8.6 ps at ss and 125 C
 
 
 def divider_nodes():
@@ -86,28 +95,36 @@ def divider_state(folder, name, ratio, frequency, vddr):
     lines += [core.static(node, level) for node, level in zip(core.RATIO, core.bits(ratio, 6))]
     lines.append("Xdivider in " + " ".join(core.RATIO) + " div_out vddr vdd 0 feedback_divider")
     lines.append("Cw_div_out div_out 0 {0.15f*wire_scale*cap_scale}")
-    stop = (PRESET_PERIODS * ratio + 1) * period
+    lines.append(".ic " + " ".join(f"v(xdivider.{node})={{vdd}}" for node in nodes))
+    stop = (FIRST_OUTPUT_CYCLES + ratio + 1) * period
+    seconds = 0.0
     for factor in PRESET_RETRIES:
         tmax = min(period / PRESET_STEPS, PRESET_LONGEST_STEP) / factor
         text = "\n".join(lines + [".options method=trap", spice.control(
             f"tran {tmax:.4e} {stop:.6e} 0 {tmax:.4e} uic", vectors, f"{name}_waves.txt"),
             ".end", ""])
         try:
-            spice.run(text, folder, name)
+            seconds += spice.run(text, folder, name)[1]
         except spice.SimulationError as error:
+            seconds += error.seconds
             if factor == PRESET_RETRIES[-1] or "timestep too small" not in str(error).lower():
                 raise
             continue
         break
+    print(f"# {name}: {seconds / 60:.2f} CPU minutes", flush=True)
     waves = measure.read_waves(folder / f"{name}_waves.txt")
     time = waves["time"]
     edges = measure.crossings(time, waves["div_out"], float(np.max(waves["div_out"])) / 2,
                               "rise")
-    if len(edges) < 3:
-        raise measure.MeasurementError(f"{name}: {len(edges)} output edges of the divider alone")
+    edges = edges[edges > period]  # the output also rises from 0 V at the start
+    if len(edges) < 2:
+        raise measure.MeasurementError(
+            f"{name}: {len(edges)} output edges of the divider alone in "
+            f"{FIRST_OUTPUT_CYCLES + ratio + 1} cycles, so its first edge came later than "
+            f"{FIRST_OUTPUT_CYCLES} cycles")
     # The input rises half a period into each cycle, so the low half of the cycle LEAD cycles
-    # before the one whose rise makes the last edge holds the state.
-    cycle = np.floor(edges[-1] / period - 0.5) - DIVIDER_LEAD + 1
+    # before the one whose rise makes the second edge holds the state.
+    cycle = np.floor(edges[1] / period - 0.5) - DIVIDER_LEAD + 1
     at = (cycle + 0.25) * period
     if np.interp(at, time, waves["in"]) > 0.1 * vddr:
         raise measure.MeasurementError(f"{name}: the clock is not low where the state is read")
@@ -117,20 +134,66 @@ def divider_state(folder, name, ratio, frequency, vddr):
     return state
 
 
-def divider_error(folder, name, band, code, ratio, frequency, vddr, longest_step=None):
-    """Ring cycles in the first whole divider period at RATIO less RATIO, and the vddr shift."""
+def divider_error(folder, name, band, code, ratio, frequency, vddr, longest_step=None,
+                  preset=None, state=None):
+    """Ring cycles in the first whole divider period at RATIO less RATIO, and the vddr shift.
+
+    PRESET is the divider's start, by default read from the divider alone at this setting.
+    STATE, the end of a table run at this setting, starts everything else but the ring, which
+    starts from ring0 at 0 V and ring1 at vdd as from a bare start.
+    """
     period = 1 / frequency
-    preset = divider_state(folder, f"{name}_preset", ratio, frequency, vddr)
+    if preset is None:
+        preset = divider_state(folder, f"{name}_preset", ratio, frequency, vddr)
+    start = None
+    if state is not None:
+        start = {node: volts for node, volts in state.items() if node not in ("ring1", "ring2")}
+        start.update({"ring0": 0.0, "ring1": state["vdd"]})
     steps = DIVIDER_STEPS
     if longest_step is not None:
         steps = max(steps, period / longest_step)
     dwell = (FIRST_EDGE_CYCLES + ratio + DIVIDER_SPAN) * period
-    segments = [{"band": band, "code": code, "ratio": ratio, "dwell": dwell}]
-    waves, starts, _ = tuning.run(folder, name, segments, frequency, steps, divider=True,
-                                  vddr_start=vddr, extra=["v(div_out)"], preset=preset)
+
+    # A run on steps longer than PART_STEP goes in parts, each from the end of the one before,
+    # so that a time step too small reruns one part at a shorter step, not the whole run. The
+    # first part holds the start of the ring, where the long steps stopped most often, and it
+    # runs on steps of START_STEP at most. Once the first output edge is in, the parts aim at a
+    # cycle past the second edge's due time and stop when it is in; a late second edge is still
+    # looked for up to the whole dwell.
+    parted = period / steps > PART_STEP
+    waves, seconds, spent, part = None, 0.0, 0.0, 0
+    while spent < dwell * (1 - 1e-9):
+        length = dwell - spent
+        if parted:
+            edges = [] if waves is None else divider_edges(waves)
+            if len(edges) >= 2 and waves["time"][-1] >= edges[1] + period:
+                break
+            if part == 0:
+                length = START_CYCLES * period
+            elif len(edges) >= 2:
+                length = min(length, period)
+            elif len(edges) == 1:
+                due = edges[0] + (ratio + 1) * period - waves["time"][-1]
+                length = min(length, PART_CYCLES * period, max(due, period))
+            else:
+                length = min(length, PART_CYCLES * period)
+        label = f"{name}_part{part}" if parted else name
+        segments = [{"band": band, "code": code, "ratio": ratio, "dwell": length}]
+        found, _, cost = tuning.run(folder, label, segments, frequency, steps, divider=True,
+                                    vddr_start=vddr, extra=["v(div_out)"],
+                                    preset=preset if part == 0 else None, state=start,
+                                    keep_state=parted,
+                                    longest_step=START_STEP if parted and part == 0 else None)
+        seconds += cost
+        spent += length
+        part += 1
+        if parted:
+            start = tuning.read_state(folder / tuning.state_file(label))
+        waves = found if waves is None else joined(waves, found)
+    print(f"# {name}: {seconds / 60:.2f} CPU minutes" + (f" in {part} parts" if parted else ""),
+          flush=True)
     ring = measure.crossings(waves["time"], waves["ring0"], vddr / 2, "rise")
-    divider = measure.crossings(waves["time"], waves["div_out"],
-                                float(np.max(waves["div_out"])) / 2, "rise")
+    divider = divider_edges(waves)
     if len(divider) < 2:
         raise measure.MeasurementError(f"{len(divider)} divider edges at N = {ratio}, band {band}")
     first = int(np.count_nonzero(ring <= divider[0]))
@@ -142,6 +205,21 @@ def divider_error(folder, name, band, code, ratio, frequency, vddr, longest_step
     window = (waves["time"] > divider[0]) & (waves["time"] <= divider[1])
     shift = abs(float(np.mean(waves["vddr"][window])) - vddr)
     return count - ratio, shift
+
+
+def divider_edges(waves):
+    """Rising edges of the divider output at half its largest level, none before it rose."""
+    high = float(np.max(waves["div_out"]))
+    if high < DIVIDER_HIGH:
+        return np.array([])
+    return measure.crossings(waves["time"], waves["div_out"], high / 2, "rise")
+
+
+def joined(waves, more):
+    """WAVES followed by MORE, a run that started where WAVES ended."""
+    offset = waves["time"][-1]
+    return {key: np.concatenate([values, more[key][1:] + (offset if key == "time" else 0.0)])
+            for key, values in waves.items()}
 
 
 # SEGMENT BOUNDARIES
@@ -240,8 +318,17 @@ def main():
     print("# rows served: " + ", ".join(sorted(rows)))
     figures = {}
     bands = range(16) if "table" in rows else [0]
-    table = tuning.ring_table(folder, CODES, bands, details=True)
+
+    # Below 0 C the kit's models stopped table runs with a time step too small on steps of
+    # 20 ps (ss, doubled wire load), so every step there is capped.
+    cold = COLD_STEP if params["temp"] < 0 else None
+    table = tuning.chained_table(folder, CODES, bands, longest_step=cold)
     hz, vddr = table["band_hz"], table["vddr"]
+    band, code = table["settle_worst"]
+    print(f"# settling: vddr moved at most {1e3 * table['vddr_drift']:.3f} mV within a measured "
+          f"window; from the first period after a change to the end of the window it moved at "
+          f"most {1e3 * table['settle_drift']:.3f} mV (band {band}, code {code}) and a band "
+          f"capacitor at most {1e3 * table['slow_drift']:.3f} mV")
 
     if "table" in rows:
         figures.update(table_figures(table, params["vdd"]))
@@ -250,20 +337,27 @@ def main():
         figures["header_drop_code0_mv"] = 1e3 * (params["vdd"] - float(vddr[0, 0]))
 
     if "divider" in rows:
-        # Below 0 C the kit's models stop the slow divider run on steps of 3 ps and more,
-        # late in a long run, so it starts at 2 ps there instead of wasting the retries.
-        # Each ratio at each setting is an independent run; the four go side by side.
-        cold = COLD_STEP if params["temp"] < 0 else None
+        # Each ratio at each setting is an independent run; outside signoff they go side by side.
+        # At the slowest setting, where the header's gate drivers all sit at vdd, the kit's
+        # models stop on a time step too small unless the step is a small share of a cycle.
+        slow = 1 / float(hz[-1, 0]) / (SLOW_STEPS if cold is None else SLOW_COLD_STEPS)
         runs = [(f"divider_{label}_n{ratio}", row, column, ratio, longest)
                 for label, row, column, longest in (("fast", 0, len(CODES) - 1, None),
-                                                    ("slow", -1, 0, cold))
+                                                    ("slow", -1, 0, slow))
                 for ratio in RATIOS]
 
-        def count(name, row, column, ratio, longest):
-            return divider_error(folder, name, table["bands"][row], CODES[column], ratio,
-                                 float(hz[row, column]), float(vddr[row, column]), longest)
+        def preset(ratio):
+            return divider_state(folder, f"divider_preset_n{ratio}", ratio, float(hz[0, -1]),
+                                 float(vddr[0, -1]))
 
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        def count(name, row, column, ratio, longest):
+            setting = (table["bands"][row], CODES[column])
+            return divider_error(folder, name, *setting, ratio, float(hz[row, column]),
+                                 float(vddr[row, column]), longest, presets[ratio],
+                                 table["states"][setting])
+
+        with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers(len(runs))) as pool:
+            presets = dict(zip(RATIOS, pool.map(preset, RATIOS)))
             counted = list(pool.map(lambda run: count(*run), runs))
         errors = [error for error, _ in counted]
         print("# divider count errors (fast N=16, N=32, slow N=16, N=32): "

@@ -3,7 +3,7 @@ Design review
 
 Wenlix multiplies a 250 MHz reference by N = 16 to 32 in a three-stage inverter ring that runs on vddr, the output of a 10-bit PMOS header DAC. At every reference edge a short pulse turns on an NMOS switch between ring1 and ring2, and a StrongARM flop compares the same pair just ahead of the pulse's centre. The flop's null is therefore the injection's zero at every N and corner. A slow integrator of the flop's sign trims the DAC, which keeps the free-running ring at N·fref, and the injection corrects phase only. Calibration runs a band search, a DAC search and a beat search with injection off before acquisition and tracking (Wenlix architecture, Normal operation).
 
-The plan was reviewed twice before design work, by working concrete failing cases through it, and the plan now carries every fix. The first closed loop was then reviewed once more, by rerunning its benches and reading its waveforms. No limit of the Wenlix specification was eased. The first 19 rows come from the first review, the next six from the second and the last seven (L1 to L7) from the review of the first closed loop. Where the part that covers a row is not built yet, the row says "comes with" that part, and the part stays on the pending list.
+The plan was reviewed twice before design work, by working concrete failing cases through it, and the plan now carries every fix. The first closed loop was then reviewed once more, by rerunning its benches and reading its waveforms. No limit of the Wenlix specification was eased. The first 19 rows come from the first review, the next six from the second and the next seven (L1 to L7) from the review of the first closed loop, and the last eight from the review of the corner landing (R2, R4, R5, R6, R9) and its findings on the revised plan (P2, P3, P4). R1, R3, R7, R8, P1 and P5 concern the sense flop, the ring and the header, and are mended with those circuits. Where the part that covers a row is not built yet, the row says "comes with" that part, and the part stays on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -174,3 +174,43 @@ The plan was reviewed twice before design work, by working concrete failing case
      - low
      - None needed for the product. The settling runs use the model in the harness.
      - None.
+   * - R2. The crossing wait carried the phase past its window
+     - The wait's fixed 12-LSB offset moved the phase 13 to 24 ps a cycle, and the first pulse came two cycles after the strobe that saw a window 23 to 33 ps wide, 26 to 45 ps past it at the other crossing.
+     - high
+     - The wait's offset is sized from the beat search's own pair of codes to the smallest whole LSB that moves the phase at least twice the largest accepted beat (3.9 ps a cycle at N = 32, 7.8 ps at N = 16). The offset is dropped on the strobe that sees the window, and injection starts only if the first strobe taken without the offset still sees it; otherwise the wait resumes reversed with half the step.
+     - Logic bench cases crossing_step_4ps to crossing_step_24ps toward a 23 ps window (every first pulse at the wanted crossing, 12 seeds each in the harness), the harness test of the 24 ps case, and the settling runs of the loop points in CI.
+   * - R4. Benches oversubscribed CI's cores
+     - The ring points each started several ngspice runs side by side, the machine ran at a load of 15 to 17, and the typical loop point started 17 minutes into the run.
+     - high
+     - The limits list the loop rows first. Under signoff every bench runs one ngspice at a time (wenlix.spice.workers); make targets outside signoff still use the free cores.
+     - The clean-clone .ci/run's wall time and each bench's CPU minutes in the closing note.
+   * - R5. The loop never ran at the slow and fast corners in CI
+     - The loop bench returned at once at the twelve offset points under signoff, so the spur, hold, count and step rows were judged nowhere in CI, and the buffer bench was out of the configuration.
+     - high
+     - Every loop point, typical included, runs in the two-run form under signoff: the flop's spread at offset points, a two-band scan and one band's table scaled by a free run of the core, the correction curve with aimed rounds, the settling run in the harness and 22 transistor cycles from the settled level. The buffer bench is back in the configuration at 18 CPU minutes for six points.
+     - Every point of reference_spur, lock_hold, lock_count, step_agreement, duty_low and duty_high prints its figure in the sign-off run; the missed ones stand on the pending list.
+   * - R6. A relock after the rail guard missed 5 µs at some N
+     - The band-gap step ran at N = 32 only, and at two other values of N the relock after the guard moved the band took more than 5 µs.
+     - medium
+     - The guard counts 128 cycles, the beat search reuses the DAC search's pair as its first two windows and reads the beat's sign from the order in which the flops change.
+     - Logic bench case band_gap_step at every N from 16 to 32: worst relock 3.92 µs at N = 27 (4.92 µs from the reference step), against 5.62 µs and two failures before.
+   * - R9. Lock time had 8 % to spare
+     - The worst lock from enable was 4.60 µs at ff with doubled wire load, the beat search taking 2.2 µs of it.
+     - low
+     - The beat search's own first two windows are gone, and the crossing wait is shorter.
+     - lock_time with lock_margin_pct at every point of the model bench in CI; lock from enable at N = 32 on the typical plant 2.95 µs (3.91 µs before).
+   * - P2. Dropping the offset on the sighting strobe came two cycles late
+     - The flops are read a cycle after their strobe and the DAC code is registered, so the phase moves about 2s after strobe k, and landing needs a window wider than 2.2s + 4 ps.
+     - high
+     - As R2: a step of 4 to 8.6 ps a cycle, and a confirming strobe taken after the offset has left the DAC.
+     - As R2.
+   * - P3. The CI budget did not hold at the stated unit cost
+     - A loop point's 22 cycles cost 13.6 CPU minutes at 0.62 a cycle before its calibration and curve, 25 to 55 a point in all.
+     - high
+     - Each point measures only what its figures read, the aimed curve edges of a round share one run, and only the typical point may rerun its start. A cycle costs 1.2 CPU minutes with the machine full, not 0.62, so a point costs about 40 (Wenlix design notes, Transistor cycles cost twice the planned time).
+     - The clean-clone run's wall time and each bench's CPU minutes (closing note and the pending list, ci_cpu).
+   * - P4. A relock after the rail guard did not fit 5 µs at the worst corner
+     - A rail-guard relock added the guard's 256 cycles to a 4.60 µs lock.
+     - medium
+     - As R6.
+     - As R6, and lock_time at every point.

@@ -1,4 +1,6 @@
 import importlib.util
+import itertools
+import math
 import pathlib
 
 import numpy as np
@@ -99,6 +101,17 @@ def test_read_settings_sees_vddr_still_moving_after_a_code_change():
     assert 2e-4 < drift < 2e-3
     waves["vddr"] = np.full(time.shape, 0.6)
     assert tuning.read_settings(waves, starts, segments)[(5, 512)]["drift"] < 1e-9
+
+
+def test_read_settings_crossing_level_follows_share():
+    segments = [{"band": 4, "code": 0, "estimate": 6e9, "dwell": tuning.dwell(6e9)}]
+    time, ring = ring_wave([6e9], [segments[0]["dwell"]], swing=0.25)
+    waves = {"time": time, "ring0": ring, "vddr": np.full(time.shape, 0.6),
+             "i(Vdd)": np.full(time.shape, -1e-3)}
+    with pytest.raises(MeasurementError):
+        tuning.read_settings(waves, [tuning.FIRST_SEGMENT], segments)
+    found = tuning.read_settings(waves, [tuning.FIRST_SEGMENT], segments, share=0.3)
+    assert found[(4, 0)]["hz"] == pytest.approx(6e9, rel=1e-3)
 
 
 def test_plan_only_removes_units_within_a_sweep():
@@ -217,19 +230,84 @@ def test_divider_count_errors_keep_their_sign(monkeypatch, ratio, period, expect
         assert bench.divider_error(None, "divider", 0, 1023, ratio, 10.6e9, 0.6)[0] == expected
 
 
-def test_divider_step_capped_in_time(monkeypatch):
-    fake = divider_waves(1.6e9, 3, 16)
-    seen = []
+def continuous_divider(frequency, first_edge, period_cycles, seen):
+    """A fake ring run that goes on where the last one ended, as a run from STATE does."""
+    clock = {"end": 0.0}
 
     def run(folder, name, segments, fastest, steps, **options):
-        seen.append(steps)
-        return fake(folder, name, segments, fastest, steps, **options)
+        seen.append((steps, options["preset"], options["state"], options["longest_step"]))
+        stop = tuning.FIRST_SEGMENT + segments[0]["dwell"]
+        time = np.arange(0, stop, 1 / frequency / 40)
+        cycles = (time + clock["end"]) * frequency
+        clock["end"] += time[-1]
+        high = np.zeros(time.shape, dtype=bool)
+        rise = first_edge + 0.25
+        while rise < cycles[-1]:
+            high |= (cycles >= rise) & (cycles < rise + 4)
+            rise += period_cycles
+        waves = {"time": time, "ring0": 0.3 * (1 + np.sin(2 * np.pi * cycles)),
+                 "div_out": 0.7 * high, "vddr": np.full(time.shape, 0.6)}
+        return waves, np.array([tuning.FIRST_SEGMENT]), 0.0
+    return run
 
-    bench = preset_bench(monkeypatch, run)
-    bench.divider_error(None, "divider", 15, 0, 16, 1.6e9, 0.6)
-    bench.divider_error(None, "divider", 15, 0, 16, 1.6e9, 0.6, longest_step=2e-12)
-    bench.divider_error(None, "divider", 15, 0, 16, 1.6e9, 0.6, longest_step=1e-9)
-    assert seen == [bench.DIVIDER_STEPS, pytest.approx(312.5), bench.DIVIDER_STEPS]
+
+@pytest.mark.parametrize("period, expected", [(16, 0), (17, 1), (8, -8), (20, 4)])
+def test_divider_count_over_parts(monkeypatch, tmp_path, period, expected):
+    seen, spans = [], []
+    run = continuous_divider(1.6e9, 3, period, seen)
+
+    def timed(folder, name, segments, fastest, steps, **options):
+        spans.append(segments[0]["dwell"] * 1.6e9)
+        return run(folder, name, segments, fastest, steps, **options)
+
+    bench = preset_bench(monkeypatch, timed)
+    monkeypatch.setattr(bench.tuning, "read_state", lambda path: {"ring0": 0.1})
+    error, _ = bench.divider_error(tmp_path, "divider", 15, 0, 16, 1.6e9, 0.6,
+                                   state={"vdd": 0.7, "ring1": 0.2, "ring2": 0.3, "vddr": 0.6})
+    assert error == expected
+    _, preset, state, cap = seen[0]
+    assert preset == {"xdivider.q0": 0.7} and cap == bench.START_STEP
+    assert state == {"vdd": 0.7, "vddr": 0.6, "ring0": 0.0, "ring1": 0.7}
+    assert all(preset is None and state == {"ring0": 0.1} and cap is None
+               for _, preset, state, cap in seen[1:])
+    assert spans[0] == pytest.approx(bench.START_CYCLES)
+    assert max(spans) <= bench.PART_CYCLES + 1e-9
+    assert 3.25 + period + 1 <= sum(spans) + len(spans) * tuning.FIRST_SEGMENT * 1.6e9
+    assert sum(spans) <= bench.FIRST_EDGE_CYCLES + 16 + bench.DIVIDER_SPAN + 1e-9
+
+
+def test_divider_looks_for_a_late_edge_over_the_whole_dwell(monkeypatch, tmp_path):
+    seen, spans = [], []
+    run = continuous_divider(1.6e9, 3, 40, seen)
+
+    def timed(folder, name, segments, fastest, steps, **options):
+        spans.append(segments[0]["dwell"] * 1.6e9)
+        return run(folder, name, segments, fastest, steps, **options)
+
+    bench = preset_bench(monkeypatch, timed)
+    monkeypatch.setattr(bench.tuning, "read_state", lambda path: {})
+    with pytest.raises(MeasurementError, match="divider edges"):
+        bench.divider_error(tmp_path, "divider", 15, 0, 16, 1.6e9, 0.6)
+    assert sum(spans) == pytest.approx(bench.FIRST_EDGE_CYCLES + 16 + bench.DIVIDER_SPAN)
+
+
+@pytest.mark.parametrize("frequency, longest, steps, parted", [
+    (10.6e9, None, 25, False), (1.6e9, 2e-12, 312.5, False), (1.6e9, 1e-9, 25, True)])
+def test_divider_step_capped_in_time(monkeypatch, tmp_path, frequency, longest, steps, parted):
+    seen = []
+    bench = preset_bench(monkeypatch, continuous_divider(frequency, 3, 16, seen))
+    monkeypatch.setattr(bench.tuning, "read_state", lambda path: {})
+    bench.divider_error(tmp_path, "divider", 15, 0, 16, frequency, 0.6, longest_step=longest)
+    assert [value for value, _, _, _ in seen] == [pytest.approx(steps)] * len(seen)
+    assert (len(seen) > 1) == parted
+
+
+def test_joined_runs_keep_time_increasing():
+    first = {"time": np.array([0.0, 1.0, 2.0]), "ring0": np.array([0.1, 0.2, 0.3])}
+    second = {"time": np.array([0.0, 0.5, 1.5]), "ring0": np.array([0.3, 0.4, 0.5])}
+    waves = load_bench().joined(first, second)
+    assert list(waves["time"]) == [0.0, 1.0, 2.0, 2.5, 3.5]
+    assert list(waves["ring0"]) == [0.1, 0.2, 0.3, 0.4, 0.5]
 
 
 def test_divider_without_two_edges_fails(monkeypatch):
@@ -274,11 +352,35 @@ def test_divider_state_read_lead_cycles_before_an_edge(monkeypatch, ratio):
     monkeypatch.setattr(bench.spice, "run", lambda *args, **kwargs: ("", 0.0))
     monkeypatch.setattr(bench.measure, "read_waves", lambda path: state_waves(frequency, ratio))
     state = bench.divider_state(pathlib.Path("."), "preset", ratio, frequency, 0.6)
-    last = 16.88 + ratio * np.floor((4 * ratio + 1 - 16.88) / ratio)
+    second = 16.88 + ratio
     read = state["xdivider.q0"] * 1e-9 * frequency
-    rises = np.arange(0.5, last, 1.0)
-    assert np.count_nonzero((rises > read) & (rises < last)) == bench.DIVIDER_LEAD
+    rises = np.arange(0.5, second, 1.0)
+    assert np.count_nonzero((rises > read) & (rises < second)) == bench.DIVIDER_LEAD
     assert read % 1 == pytest.approx(0.25, abs=0.01)
+
+
+def test_divider_state_skips_the_rise_at_the_start(monkeypatch):
+    bench = load_bench()
+    frequency = 2e9
+    waves = state_waves(frequency, 16)
+    waves["div_out"][waves["time"] < 0.3 / frequency] = 0.7  # out rises from 0 V at once
+    monkeypatch.setattr(bench, "divider_nodes", lambda: ["q0"])
+    monkeypatch.setattr(bench.spice, "run", lambda *args, **kwargs: ("", 0.0))
+    monkeypatch.setattr(bench.measure, "read_waves", lambda path: waves)
+    read = bench.divider_state(pathlib.Path("."), "preset", 16, frequency, 0.6)["xdivider.q0"]
+    rises = np.arange(0.5, 16.88 + 16, 1.0)
+    assert np.count_nonzero(rises > read * 1e-9 * frequency) == bench.DIVIDER_LEAD
+
+
+def test_divider_state_needs_two_edges(monkeypatch):
+    bench = load_bench()
+    waves = state_waves(2e9, 16)
+    waves["div_out"][waves["time"] > 20 / 2e9] = 0.0
+    monkeypatch.setattr(bench, "divider_nodes", lambda: ["q0"])
+    monkeypatch.setattr(bench.spice, "run", lambda *args, **kwargs: ("", 0.0))
+    monkeypatch.setattr(bench.measure, "read_waves", lambda path: waves)
+    with pytest.raises(MeasurementError, match="output edges"):
+        bench.divider_state(pathlib.Path("."), "preset", 16, 2e9, 0.6)
 
 
 def test_divider_state_refuses_a_high_clock(monkeypatch):
@@ -374,3 +476,165 @@ def test_interpolate_between_end_bands():
     measured = {0: 12e9, 15: 12e9 / 1.12 ** 15}
     assert tuning.interpolate(measured, 7) == pytest.approx(12e9 / 1.12 ** 7)
     assert tuning.interpolate({4: 8e9}, 4) == 8e9
+
+
+# END STATE OF A RUN
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_read_state_takes_the_last_row_of_node_voltages():
+    state = tuning.read_state(CASES / "ring_state.txt")
+    assert state == {"vdd": 0.665, "vddr": pytest.approx(0.546123), "ring0": 0.12345,
+                     "xdac.gt0": pytest.approx(0.6649999)}
+
+
+@pytest.mark.parametrize("name", ["ring_state_short.txt", "ring_state_nan.txt", "empty.txt",
+                                  "no_such_state.txt"])
+def test_read_state_refuses_a_broken_file(name):
+    with pytest.raises(MeasurementError):
+        tuning.read_state(CASES / name)
+
+
+def test_initial_conditions_leave_sources_and_model_nodes_alone():
+    driven = tuning.driven_nodes(["Vdd vdd 0 {vdd}", "Vband0 band0 0 PWL(0 0)\nNx a b c d n"])
+    assert driven == {"vdd", "band0"}
+    text = tuning.initial_conditions({"vdd": 0.7, "band0": 0.7, "vddr": 0.5461234567,
+                                      "n.xring.nn0#t": 0.2, "ring0": 0.1}, driven)
+    assert text == ".ic v(vddr)=0.546123457 v(ring0)=0.100000000"
+
+
+def test_deck_from_a_state_starts_at_an_operating_point():
+    segments = [{"band": 3, "code": 512, "dwell": 1e-9}]
+    plain = tuning.deck("ring", segments, [0.05e-9], 1.05e-9, 2e-12, ["v(ring0)"])
+    assert "uic" in plain and "linearize" not in plain
+    text = tuning.deck("ring", segments, [0.05e-9], 1.05e-9, 2e-12, ["v(ring0)"],
+                       state={"vdd": 0.7, "vddr": 0.55, "therm0": 0.7}, state_data="end.txt")
+    tran = [line for line in text.splitlines() if line.startswith("tran")]
+    assert tran == ["tran 1.050000e-09 1.050000e-09 0 2.0000e-12 "]
+    assert ".ic v(vddr)=0.550000000" in text and "v(therm0)" not in text
+    assert "wrdata end.txt all" in text and "setplot tran1" in text
+
+
+# CHAINED TABLE
+
+def test_span_mean_is_the_same_over_any_whole_period():
+    time = np.arange(0, 2e-9, 0.37e-12)
+    signal = 0.2 + 0.1 * np.sin(2 * np.pi * 3e9 * time) ** 3
+    for start in (0.1e-9, 0.1234e-9, 0.3e-9):
+        span = (start, start + 1 / 3e9)
+        assert tuning.span_mean(time, signal, span) == pytest.approx(0.2, abs=2e-6)
+
+
+def test_read_settings_slow_nodes_see_a_drift_over_the_window():
+    segments = [{"band": 2, "code": 0, "estimate": 8e9, "dwell": tuning.dwell(8e9)}]
+    time, ring = ring_wave([8e9], [segments[0]["dwell"]])
+    waves = {"time": time, "ring0": ring, "vddr": 0.6 + 1e-3 * time / 1e-9,
+             "i(Vdd)": np.full(time.shape, -1e-3), "cap": np.full(time.shape, 0.2)}
+    found = tuning.read_settings(waves, [tuning.FIRST_SEGMENT], segments, lambda band: ["cap"])
+    setting = found[(2, 0)]
+    assert 0.3 * 1e-3 / 8 < setting["settle_drift"] < 1e-3 * 2 / 8
+    assert setting["slow_drift"] == pytest.approx(0, abs=1e-9)
+    waves["cap"] = 0.2 - waves["vddr"] + 0.6
+    assert tuning.read_settings(waves, [tuning.FIRST_SEGMENT], segments,
+                                lambda band: ["cap"])[(2, 0)]["slow_drift"] == \
+        pytest.approx(setting["settle_drift"], rel=1e-6)
+
+
+def test_partition_known_answer():
+    assert tuning.partition(range(6), lambda group, first: 10 + len(group) ** 2) == \
+        [[5, 4, 3], [2, 1, 0]]
+    assert tuning.partition([7], lambda group, first: 1.0) == [[7]]
+
+
+def test_partition_is_the_cheapest_split():
+    def cost(group, first):
+        return 10 + len(group) ** 2 + (7 * len(group) if first else 0) + 0.1 * group[0]
+
+    order = list(range(6, -1, -1))
+    best = min((sum(cost(order[begin:end], begin == 0) for begin, end in zip(cuts, cuts[1:])),
+                [order[begin:end] for begin, end in zip(cuts, cuts[1:])])
+               for size in range(1, 8) for inner in itertools.combinations(range(1, 7), size - 1)
+               for cuts in [(0,) + inner + (7,)])
+    assert tuning.partition(range(7), cost) == best[1]
+
+
+def test_extrapolate_from_the_nearest_bands():
+    measured = {10: 3e9, 11: 3e9 / 1.12}
+    assert tuning.extrapolate(measured, 8) == pytest.approx(3e9 * 1.12 ** 2)
+    assert tuning.extrapolate(measured, 11) == 3e9 / 1.12
+    single = tuning.extrapolate({15: 2e9}, 0)
+    assert single == pytest.approx(2e9 * 1.118 ** 15)
+
+
+def chain_bench(monkeypatch, drift=None):
+    """chained_table around a fake ring, every setting at its geometric frequency."""
+    drift = drift or {}
+    calls = []
+
+    def frequency(band, code):
+        return geometric(band, code)
+
+    def run(folder, name, segments, fastest, steps, **options):
+        calls.append({"name": name, "segments": segments, "fastest": fastest, "steps": steps,
+                      "options": options})
+        dwells = [segment["dwell"] for segment in segments]
+        time, ring = ring_wave([frequency(s["band"], s["code"]) for s in segments], dwells,
+                               step=0.5e-12)
+        vddr = np.full(time.shape, 0.6)
+        start = tuning.FIRST_SEGMENT
+        for segment, length in zip(segments, dwells):
+            moved = drift.get((segment["band"], segment["code"]))
+            inside = (time >= start) & (time < start + length)
+            if moved and not segment.get("settle"):
+                vddr[inside] += moved * (time[inside] - start) / length
+            start += length
+        waves = {"time": time, "ring0": ring, "vddr": vddr, "i(Vdd)": np.full(time.shape, -1e-3)}
+        waves.update({node: np.full(time.shape, 0.2) for node in tuning.band_capacitors(15)})
+        starts = tuning.FIRST_SEGMENT + np.concatenate([[0], np.cumsum(dwells[:-1])])
+        return waves, starts, 1.0
+
+    def probe(folder, bands, code, steps, **options):
+        assert bands == [15] and options["keep_state"]
+        return {15: frequency(15, code)}, 0.6, 1.0
+
+    monkeypatch.setattr(tuning, "run", run)
+    monkeypatch.setattr(tuning, "probe", probe)
+    monkeypatch.setattr(tuning, "read_state", lambda path: {"vddr": 0.6, "vdd": 0.7})
+    return calls
+
+
+def test_chained_table_measures_every_setting(monkeypatch, tmp_path):
+    calls = chain_bench(monkeypatch)
+    table = tuning.chained_table(tmp_path, [0, 512, 1023], range(16))
+    expected = np.array([[geometric(band, code) for code in (0, 512, 1023)]
+                         for band in range(16)])
+    assert table["band_hz"] == pytest.approx(expected, rel=2e-3)
+    assert table["vddr_drift"] < 1e-6
+    assert set(table["states"]) >= {(15, 0), (0, 1023)}
+    for call in calls:
+        fastest = max(geometric(s["band"], s["code"]) for s in call["segments"])
+        assert fastest <= call["fastest"] <= 1.3 * fastest
+        assert call["options"]["state"] is not None and call["options"]["keep_state"]
+    settles = [call for call in calls if call["segments"][0].get("settle")]
+    assert [call["segments"][0]["code"] for call in settles] == [512, 1023]
+
+
+@pytest.mark.parametrize("larger", [(15, 512), (15, 1023)])
+def test_chained_table_fails_on_the_worst_drift(monkeypatch, tmp_path, larger):
+    smaller = (15, 1023) if larger == (15, 512) else (15, 512)
+    chain_bench(monkeypatch, {larger: 0.6e-3, smaller: 0.2e-3})
+    table = tuning.chained_table(tmp_path, [0, 512, 1023], range(16))
+    assert 0.3e-3 < table["vddr_drift"] <= 0.6e-3
+    chain_bench(monkeypatch, {larger: 2e-3, smaller: 0.2e-3})
+    with pytest.raises(MeasurementError, match=f"band {larger[0]} at code {larger[1]}"):
+        tuning.chained_table(tmp_path, [0, 512, 1023], range(16))
+
+
+@pytest.mark.parametrize("larger", [(3, 512), (9, 0)])
+def test_chained_table_reports_the_slowest_settling(monkeypatch, tmp_path, larger):
+    smaller = (9, 0) if larger == (3, 512) else (3, 512)
+    chain_bench(monkeypatch, {larger: 2e-3, smaller: 0.5e-3})
+    table = tuning.chained_table(tmp_path, [0, 512, 1023], range(16))
+    assert table["settle_worst"] == larger
+    assert 0.5e-3 < table["settle_drift"] < 2e-3

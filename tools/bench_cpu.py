@@ -24,7 +24,7 @@ def main():
                 print(f"  {bench.name:8s} {point.name:45s}   no figure (the run stopped early)")
         print(f"  {bench.name:8s} {'all points':45s} {spent:8.2f}")
         total += spent
-    print(f"  all benches {total:.2f} CPU minutes against a budget of 200")
+    print(f"  all benches {total:.2f} CPU minutes against a budget of 480")
     return 0
 
 

@@ -1,4 +1,6 @@
 import concurrent.futures
+import math
+import pathlib
 
 import numpy as np
 
@@ -14,6 +16,8 @@ FIRST_SEGMENT = 0.05e-9
 PROBE_STEPS = 25
 TOP_CODE_GAIN = 1.25     # the top code runs up to about 20% faster than code 0
 VDDR_TOLERANCE = 1e-3
+ESTIMATE_MARGIN = 1.05   # on a frequency estimate that sets a step cap
+RESTART_STEPS = 40       # the start of one more run, in time steps
 
 # Nets of the bench, each with its wire load. ring0 to ring2, vddr and inject also carry the
 # core's own wire loads.
@@ -61,10 +65,12 @@ def loads(divider=False):
 
 
 def deck(title, segments, starts, stop, tmax, vectors, divider=False, vddr_start=None,
-         preset=None, data="out.txt"):
+         preset=None, data="out.txt", state=None, state_data=None):
     """The ring bench deck stepping through SEGMENTS (band, code and optionally ratio).
 
-    PRESET maps further nodes to their initial voltages; the waves go to DATA.
+    PRESET maps further nodes to their initial voltages; the waves go to DATA. STATE, the node
+    voltages at the end of an earlier run of the same bench, replaces the usual start, and
+    STATE_DATA names a file for this run's own end state.
     """
     body = []
     levels = [core.bits(segment["band"], 4) for segment in segments]
@@ -80,21 +86,73 @@ def deck(title, segments, starts, stop, tmax, vectors, divider=False, vddr_start
         for index, node in enumerate(core.RATIO):
             body.append(core.steps(node, [(start, level[index])
                                           for start, level in zip(starts, levels)]))
-    vddr_start = "{0.82*vdd}" if vddr_start is None else f"{vddr_start:.4f}"
-    initial = f".ic v(ring0)=0 v(ring1)={{vdd}} v(vddr)={vddr_start}"
+    bench = ["Vdd vdd 0 {vdd}", core.static("dac_enable", 1),
+             "Xdac " + " ".join(core.THERM + core.BINARY) + " dac_enable vddr vdd 0 header_dac",
+             "Xring inject " + " ".join(core.BAND) + " ring0 ring1 ring2 vddr 0 ring_oscillator",
+             loads(divider), "\n".join(body)]
+    start = "uic"
+    if state:
+        initial = initial_conditions(state, driven_nodes(bench))
+        start = ""
+    else:
+        vddr_start = "{0.82*vdd}" if vddr_start is None else f"{vddr_start:.4f}"
+        initial = f".ic v(ring0)=0 v(ring1)={{vdd}} v(vddr)={vddr_start}"
     if preset:
         initial += "\n.ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in preset.items())
+
+    # A copy linearized at a time step of the whole run holds just its first and last points.
+    analysis = f"set xtrtol=7\ntran {tmax:.4e} {stop:.6e} 0 {tmax:.4e} {start}"
+    if state_data:
+        analysis = "\n".join([
+            f"set xtrtol=7\ntran {stop:.6e} {stop:.6e} 0 {tmax:.4e} {start}",
+            "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+            "linearize", f"wrdata {state_data} all", "setplot tran1"])
     return "\n".join([
-        f"* {title}", spice.header(), spice.cells_netlist(),
-        "Vdd vdd 0 {vdd}",
-        core.static("dac_enable", 1),
-        "Xdac " + " ".join(core.THERM + core.BINARY) + " dac_enable vddr vdd 0 header_dac",
-        "Xring inject " + " ".join(core.BAND) + " ring0 ring1 ring2 vddr 0 ring_oscillator",
-        loads(divider), "\n".join(body), initial,
-        ".options method=trap",
-        spice.control(f"set xtrtol=7\ntran {tmax:.4e} {stop:.6e} 0 {tmax:.4e} uic", vectors,
-                      data),
-        ".end", ""])
+        f"* {title}", spice.header(), spice.cells_netlist(), *bench, initial,
+        ".options method=trap", spice.control(analysis, vectors, data), ".end", ""])
+
+
+# END STATE OF A RUN
+# A run can go on from where an earlier run of the same bench ended. It starts from an
+# operating point with every node held at its end voltage, not from uic, because the models'
+# internal nodes take no initial condition: from 0 V they pulled vddr down by 16 mV in the
+# first 70 ps. Nodes held by a source are left to it, as its level may have changed since.
+
+def driven_nodes(lines):
+    """Nodes held by a voltage source among the netlist LINES."""
+    return {line.split()[1].lower() for part in lines for line in part.splitlines()
+            if line[:1] in ("V", "v") and len(line.split()) > 2}
+
+
+def initial_conditions(state, driven):
+    nodes = [f"v({node})={volts:.9f}" for node, volts in state.items()
+             if node.lower() not in driven and "#" not in node and node != "0"]
+    return "\n".join(".ic " + " ".join(nodes[index:index + 16])
+                     for index in range(0, len(nodes), 16))
+
+
+def state_file(name):
+    return f"{name}_state.txt"
+
+
+def read_state(path):
+    """Node voltages of the last row of a state file written by a deck with STATE_DATA."""
+    path = pathlib.Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise measure.MeasurementError(f"{path}: cannot read ({error.strerror})") from error
+    if len(lines) < 2 or len(lines[-1]) != len(lines[0]):
+        raise measure.MeasurementError(f"{path}: no complete end state")
+    try:
+        values = [float(value) for value in lines[-1]]
+    except ValueError as error:
+        raise measure.MeasurementError(f"{path}: {error}") from error
+    state = {name: value for name, value in zip(lines[0], values)
+             if name != "time" and "#" not in name}
+    if "vddr" not in state or not np.all(np.isfinite(list(state.values()))):
+        raise measure.MeasurementError(f"{path}: vddr is missing or a value is not finite")
+    return state
 
 
 def waves_file(name):
@@ -103,13 +161,14 @@ def waves_file(name):
 
 
 def run(folder, name, segments, fastest, steps_per_cycle, divider=False, vddr_start=None,
-        extra=(), preset=None):
+        extra=(), preset=None, longest_step=None, state=None, keep_state=False):
     """One transient through SEGMENTS; returns waves, segment starts and CPU seconds.
 
-    The step is capped at a ring period of FASTEST over STEPS_PER_CYCLE. Where the kit's
-    models stop with a step too small, the run is repeated at two, four and eight times the
-    steps; the divider at its slowest setting at ff and -40 C needs a cap near 1.5 ps. Every
-    attempt is counted.
+    The step is capped at a ring period of FASTEST over STEPS_PER_CYCLE, and at LONGEST_STEP
+    where given. Where the kit's models stop with a step too small, the run is repeated at
+    two, four and eight times the steps; the divider at its slowest setting at ff and -40 C
+    needs a cap near 1.5 ps. Every attempt is counted. With KEEP_STATE the run also writes its
+    end state, for a later run's STATE.
     """
     starts = [FIRST_SEGMENT]
     for segment in segments[:-1]:
@@ -119,9 +178,12 @@ def run(folder, name, segments, fastest, steps_per_cycle, divider=False, vddr_st
     attempts = [1, 2, 4, 8]
     seconds = 0.0
     for index, factor in enumerate(attempts):
-        tmax = 1 / fastest / (steps_per_cycle * factor)
+        tmax = 1 / fastest / steps_per_cycle
+        if longest_step is not None:
+            tmax = min(tmax, longest_step)
+        tmax /= factor
         text = deck(name, segments, starts, stop, tmax, vectors, divider, vddr_start, preset,
-                    waves_file(name))
+                    waves_file(name), state, state_file(name) if keep_state else None)
         try:
             seconds += spice.run(text, folder, name)[1]
         except spice.SimulationError as error:
@@ -176,27 +238,36 @@ def cycle_mean(time, signal, ring, level, start, stop, which):
     return float(np.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0]))
 
 
-def read_settings(waves, starts, segments):
+def read_settings(waves, starts, segments, slow=None, share=0.5):
     """Frequency, vddr and supply current of every measured segment, keyed (band, code).
 
-    vddr is averaged over whole ring periods. Its drift is the change between the first and
+    Ring periods run between crossings of SHARE of vddr. vddr is averaged over whole ring
+    periods. Its drift is the change between the first and
     the last period of the measured window, and after a settling segment, which runs the same
     band as the setting after it, also the change from the settling segment's last period.
+    With SLOW(band), the further slow nodes of a setting, every setting also gets settle_drift
+    for vddr and slow_drift for the largest of the others: the change to the latest whole
+    period of either sense in the window from the earliest one in the segment, which may
+    start in the skipped period, and from a settling segment's latest period.
     """
     time = waves["time"]
     ring = waves["ring0"]
     result = {}
     settled = None
+    latest = None
     for start, segment in zip(starts, segments):
         stop = start + segment["dwell"]
+        nodes = ["vddr"] + list(slow(segment["band"])) if slow else []
         if segment.get("settle"):
             window = (time >= start) & (time < stop)
-            level = float(np.mean(waves["vddr"][window])) / 2
+            level = float(np.mean(waves["vddr"][window])) * share
             settled = cycle_mean(time, waves["vddr"], ring, level, start, stop, "last")
+            span = whole_periods(time, ring, level, start, stop)[-1]
+            latest = {node: span_mean(time, waves[node], span) for node in nodes}
             continue
         begin = start + SETTLE_PERIODS / segment["estimate"]
         window = (time >= begin) & (time < stop)
-        level = float(np.mean(waves["vddr"][window])) / 2
+        level = float(np.mean(waves["vddr"][window])) * share
         frequency = setting_frequency(time, ring, level, begin, stop)
         first = cycle_mean(time, waves["vddr"], ring, level, begin, stop, "first")
         last = cycle_mean(time, waves["vddr"], ring, level, begin, stop, "last")
@@ -205,9 +276,43 @@ def read_settings(waves, starts, segments):
         if settled is not None:
             drift = max(drift, abs(last - settled))
             settled = None
-        result[(segment["band"], segment["code"])] = {
-            "hz": frequency, "vddr": last, "drift": drift, "current": current}
+        found = {"hz": frequency, "vddr": last, "drift": drift, "current": current}
+        if slow:
+            spans = whole_periods(time, ring, level, start, stop)
+            moved = {}
+            for node in nodes:
+                end = span_mean(time, waves[node], spans[-1])
+                moved[node] = abs(end - span_mean(time, waves[node], spans[0]))
+                if latest is not None and node in latest:
+                    moved[node] = max(moved[node], abs(end - latest[node]))
+            found["settle_drift"] = moved["vddr"]
+            found["slow_drift"] = max([moved[node] for node in nodes[1:]], default=0.0)
+        latest = None
+        result[(segment["band"], segment["code"])] = found
     return result
+
+
+def whole_periods(time, ring, level, start, stop):
+    """Every whole ring period of either sense in [START, STOP), by the time it starts."""
+    spans = []
+    for edge in ("rise", "fall"):
+        found = crossings_in(time, ring, level, edge, start, stop)
+        spans += list(zip(found[:-1], found[1:]))
+    if not spans:
+        raise measure.MeasurementError("no whole ring period in the window")
+    return sorted(spans)
+
+
+def span_mean(time, signal, span):
+    """Mean of SIGNAL over SPAN, its ends interpolated, so every whole period of a periodic
+    signal gives the same mean."""
+    inside = (time > span[0]) & (time < span[1])
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasurementError("too few time points in one ring period")
+    times = np.concatenate([[span[0]], time[inside], [span[1]]])
+    values = np.concatenate([[np.interp(span[0], time, signal)], signal[inside],
+                             [np.interp(span[1], time, signal)]])
+    return float(np.trapezoid(values, times) / (span[1] - span[0]))
 
 
 # TABLE
@@ -237,12 +342,12 @@ def plan(bands, codes, estimate, first_settle):
     return segments
 
 
-def probe(folder, bands, code, steps_per_cycle):
+def probe(folder, bands, code, steps_per_cycle, keep_state=False, longest_step=None):
     """Frequencies of the end BANDS at CODE and vddr, at a coarse step, to size the table's runs.
 
     Each dwell allows for the slowest corner, at less than half the typical frequency. The
     slow band's figure comes just after its units were switched in, which is close enough for
-    a dwell but not for the table.
+    a dwell but not for the table. The run ends on the slowest band.
     """
     ends = sorted({min(bands), max(bands)})
     slow = {band: 0.45 * core.expected_frequency(band) for band in ends}
@@ -251,7 +356,8 @@ def probe(folder, bands, code, steps_per_cycle):
     segments += [{"band": band, "code": code, "estimate": slow[band],
                   "dwell": dwell(slow[band])} for band in ends]
     waves, starts, seconds = run(folder, "ring_probe", segments, slow[ends[0]] / 0.45,
-                                 steps_per_cycle)
+                                 steps_per_cycle, keep_state=keep_state,
+                                 longest_step=longest_step)
     settings = read_settings(waves, starts, segments)
     return ({band: settings[(band, code)]["hz"] for band in ends},
             settings[(ends[0], code)]["vddr"], seconds)
@@ -267,6 +373,18 @@ def interpolate(measured, band):
     return measured[low] * (measured[high] / measured[low]) ** share
 
 
+def checked_settings(codes, bands):
+    codes = [int(code) for code in codes]
+    bands = sorted(int(band) for band in bands)
+    if not codes or not bands:
+        raise ValueError("a ring table needs at least one code and one band")
+    if any(not 0 <= code <= 1023 for code in codes) or any(not 0 <= b <= 15 for b in bands):
+        raise ValueError("codes run from 0 to 1023 and bands from 0 to 15")
+    if len(set(codes)) != len(codes) or len(set(bands)) != len(bands):
+        raise ValueError("codes and bands must not repeat")
+    return codes, bands
+
+
 def ring_table(folder, codes=(0, 256, 512, 768, 1023), bands=range(16), steps_per_cycle=50,
                groups=3, details=False):
     """Free-running ring frequency at every band and code, injection off.
@@ -278,15 +396,7 @@ def ring_table(folder, codes=(0, 256, 512, 768, 1023), bands=range(16), steps_pe
     window. A setting whose vddr moved more than 1 mV fails.
     """
     folder = spice.run_folder(folder) if isinstance(folder, str) else folder
-    codes = [int(code) for code in codes]
-    bands = sorted(int(band) for band in bands)
-    if not codes or not bands:
-        raise ValueError("ring_table needs at least one code and one band")
-    if any(not 0 <= code <= 1023 for code in codes) or any(not 0 <= b <= 15 for b in bands):
-        raise ValueError("codes run from 0 to 1023 and bands from 0 to 15")
-    if len(set(codes)) != len(codes) or len(set(bands)) != len(bands):
-        raise ValueError("codes and bands must not repeat")
-
+    codes, bands = checked_settings(codes, bands)
     measured, vddr, seconds = probe(folder, bands, min(codes), PROBE_STEPS)
 
     def estimate(band):
@@ -300,11 +410,11 @@ def ring_table(folder, codes=(0, 256, 512, 768, 1023), bands=range(16), steps_pe
                                   fastest, steps_per_cycle, vddr_start=vddr)
         return read_settings(waves, starts, segments), cost
 
-    # The groups are independent runs, so they run side by side: the same decks and figures
-    # as one after another, in a third of the wall time.
+    # The groups are independent runs, so outside signoff they run side by side: the same
+    # decks and figures as one after another, in a third of the wall time.
     settings = {}
     split = np.array_split(np.array(bands), min(groups, len(bands)))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(split)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spice.workers(len(split))) as pool:
         for found, cost in pool.map(measure_group, split):
             settings.update(found)
             seconds += cost
@@ -323,6 +433,169 @@ def ring_table(folder, codes=(0, 256, 512, 768, 1023), bands=range(16), steps_pe
                                      for b in bands])
         table["vddr_drift"] = drift
     return table
+
+
+# CHAINED TABLE
+# Sign-off runs measure one band group at one code a transient, each going on from where the
+# run before it ended. The probe settles the slowest band at the lowest code, every later code
+# settles once on the slowest band, where the step is longest, and every other run goes on to
+# faster bands, which only removes units. Each run's step follows its own fastest setting, so
+# no setting runs at much more than steps_per_cycle. A run is sized from the bands already
+# measured: the nearest two at the lowest code, and the least and largest code gain at its own
+# code.
+
+MEASURED_MARGIN = 0.95   # on a dwell from measured frequencies and gains
+
+# Periods run between crossings of 0.3 vddr, where both edges of ring0 are straight. Near half
+# vddr the band switches turn on and bend the falling edge, and at 50 steps a cycle single
+# falling periods there scattered by 0.15 % at ss and -40 C and by 0.26 % at ss and 125 C,
+# against 0.03 % at 0.3 vddr.
+CROSSING_SHARE = 0.3
+
+
+def partition(bands, cost):
+    """Contiguous groups of BANDS, slowest first, with the least total COST(group, first)."""
+    order = sorted(bands, reverse=True)
+    best = [0.0] + [math.inf] * len(order)
+    cut = [0] * (len(order) + 1)
+    for end in range(1, len(order) + 1):
+        for begin in range(end):
+            total = best[begin] + cost(order[begin:end], begin == 0)
+            if total < best[end]:
+                best[end], cut[end] = total, begin
+    groups = []
+    end = len(order)
+    while end:
+        groups.append(order[cut[end]:end])
+        end = cut[end]
+    return groups[::-1]
+
+
+def extrapolate(measured, band):
+    """Frequency of BAND from the nearest two MEASURED bands, geometric in the band; from one,
+    at the typical band step."""
+    if band in measured:
+        return measured[band]
+    nearest = sorted(measured, key=lambda known: (abs(known - band), known))[:2]
+    if len(nearest) == 1:
+        known = nearest[0]
+        return measured[known] * core.expected_frequency(band) / core.expected_frequency(known)
+    low, high = sorted(nearest)
+    share = (band - low) / (high - low)
+    return measured[low] * (measured[high] / measured[low]) ** share
+
+
+def band_capacitors(band):
+    """The capacitor nodes of the units BAND switches in, on all three ring nodes."""
+    return [f"xring.cb{side}_{unit}" for unit in range(1, band + 1) for side in range(3)]
+
+
+def chained_table(folder, codes, bands, steps_per_cycle=50, longest_step=None):
+    """Free-running ring frequency at every band and code from chained runs, injection off.
+
+    Returns what ring_table returns with DETAILS, and also settle_drift and settle_worst, the
+    largest change of vddr from the first whole period after a change to the end of a window
+    and its setting, slow_drift, the same for the band capacitors, states, the end state of
+    every run keyed by its last setting, and runs, each run's name and CPU seconds.
+    LONGEST_STEP caps every step.
+    """
+    folder = spice.run_folder(folder) if isinstance(folder, str) else folder
+    codes, bands = checked_settings(codes, bands)
+    lowest, slowest = min(codes), max(bands)
+    probed, _, seconds = probe(folder, [slowest], lowest, PROBE_STEPS, keep_state=True,
+                               longest_step=longest_step)
+    runs = [("ring_probe", seconds)]
+    print(f"# ring_probe: {seconds / 60:.2f} CPU minutes", flush=True)
+    last = (slowest, lowest)
+    states = {last: read_state(folder / state_file("ring_probe"))}
+    settings = {}
+
+    def base(band):
+        measured = {known: settings[(known, lowest)]["hz"] for known in bands
+                    if (known, lowest) in settings}
+        return extrapolate(measured or probed, band)
+
+    def gains(code):
+        return [settings[(band, code)]["hz"] / settings[(band, lowest)]["hz"] for band in bands
+                if (band, code) in settings]
+
+    def low(band, code):
+        """A frequency no higher than the setting's, and the margin its dwell still needs."""
+        if code == lowest:
+            measured = sum((known, lowest) in settings for known in bands)
+            return base(band), MEASURED_MARGIN if measured >= 2 else DWELL_MARGIN
+        found = gains(code)
+        if not found:
+            return base(band), DWELL_MARGIN
+        return base(band) * min(found), MEASURED_MARGIN
+
+    def high(band, code):
+        found = [1.0] if code == lowest else gains(code)
+        gain = min(TOP_CODE_GAIN, max(found) * ESTIMATE_MARGIN) if found else TOP_CODE_GAIN
+        return base(band) * gain
+
+    def segments_of(group, code, settle):
+        segments = []
+        if settle:
+            frequency, margin = low(group[0], code)
+            segments.append({"band": group[0], "code": code, "settle": True,
+                             "dwell": max(CODE_SETTLE, SETTLE_CYCLES / (margin * frequency))})
+        # The skip after a band change stays a period at the lowest code's frequency, as in
+        # ring_table, because in band 0 at the top code the first period after the change
+        # still ran 2% slow.
+        for band in group:
+            frequency, margin = low(band, code)
+            segments.append({"band": band, "code": code, "estimate": base(band),
+                             "dwell": (SETTLE_PERIODS / base(band) + MEASURE_PERIODS / frequency)
+                             / margin})
+        return segments
+
+    def steps(group, code, settle):
+        tmax = 1 / (high(group[-1], code) * steps_per_cycle)
+        if longest_step is not None:
+            tmax = min(tmax, longest_step)
+        span = sum(segment["dwell"] for segment in segments_of(group, code, settle))
+        return span / tmax + RESTART_STEPS
+
+    for code in sorted(codes):
+        settle = code != last[1] or slowest > last[0]
+        groups = partition(bands, lambda group, first: steps(group, code, settle and first))
+        for index, group in enumerate(groups):
+            segments = segments_of(group, code, settle and index == 0)
+            name = f"ring_code{code}_bands_{group[-1]}_{group[0]}"
+            waves, starts, cost = run(folder, name, segments, high(group[-1], code),
+                                      steps_per_cycle, longest_step=longest_step,
+                                      state=states[last], keep_state=True,
+                                      extra=[f"v({node})" for node in band_capacitors(group[0])])
+            found = read_settings(waves, starts, segments, band_capacitors, CROSSING_SHARE)
+            settings.update(found)
+            last = (group[-1], code)
+            states[last] = read_state(folder / state_file(name))
+            seconds += cost
+            runs.append((name, cost))
+            print(f"# {name}: {cost / 60:.2f} CPU minutes; vddr moved "
+                  + ", ".join(f"{value['drift'] * 1e3:.3f}" for value in found.values())
+                  + " mV within each window and "
+                  + ", ".join(f"{value['settle_drift'] * 1e3:.3f}" for value in found.values())
+                  + " mV from the first period after the change, a band capacitor "
+                  f"{max(value['slow_drift'] for value in found.values()) * 1e3:.3f} mV at most",
+                  flush=True)
+
+    worst = max(settings, key=lambda key: settings[key]["drift"])
+    drift = settings[worst]["drift"]
+    if drift > VDDR_TOLERANCE:
+        raise measure.MeasurementError(
+            f"vddr moved {drift * 1e3:.2f} mV within the measured window of band {worst[0]} "
+            f"at code {worst[1]}, more than {VDDR_TOLERANCE * 1e3:.0f} mV")
+
+    def grid(key):
+        return np.array([[settings[(band, code)][key] for code in codes] for band in bands])
+
+    unsettled = max(settings, key=lambda key: settings[key]["settle_drift"])
+    return {"codes": codes, "bands": bands, "band_hz": grid("hz"), "cpu": seconds,
+            "vddr": grid("vddr"), "current": grid("current"), "vddr_drift": drift,
+            "settle_drift": settings[unsettled]["settle_drift"], "settle_worst": unsettled,
+            "slow_drift": float(grid("slow_drift").max()), "states": states, "runs": runs}
 
 
 def main(argv):

@@ -256,3 +256,27 @@ At tt with +3 sigma and doubled wire load the null lay 15 ps late of the correct
 ## Offset points that never balanced
 
 At five points the transistor runs bounced between neighbouring start codes (390 and 391 at tt, 408 and 409, 418 and 419, 434 and 436 at ss, 571 and 572 at ff) and read 11 to 16 highs of 16 at the last one. The bench moves the start by whole codes from the walk the signs show, while the integrator's start fraction stays at the settling run's level, so a balance that lies inside one code is never met. At ss the first start from the settling run's code read no high sample at all four points, and the bench moved 16 to 19 codes down, so at ss the model fitted at the corner puts the settled code far from the transistors' balance. The rerun should move the start fraction once the code is bracketed. At ss the hold missed at every point, 1.34 to 1.46 ps, as one header LSB at 8 GHz moves the output further there than at tt and ff.
+
+## Aimed curve edges with a cut reference pulse
+
+The offset points' halving edges reused the name of the reference's high time for the upper end of the bracket they halved, so each halving run drove the reference with a high time equal to that error. That was about 20 ps at tt, and at ss it was negative, where the run gave no strobe at all and the point stopped. The halving points of the earlier offset-point runs came from cut reference pulses. The bracket ends now have their own names, and every aimed edge keeps the reference's high time.
+
+## One run for the aimed edges of a round
+
+Each aimed edge of the correction curve (gap fills, halvings of the null's and the window edge's brackets, the reference steps' landings) was its own run, which repeated the 2.2 ns free run before its one edge. At typical the six such runs cost about 6 of the curve's 11 CPU minutes. The edges of a round now share one run. Only the first edge after the free run meets the ring exactly where it is planned, so each later edge is moved by the corrections measured so far at the errors that the edges before it were aimed at. Brackets are quartered, so a round narrows a bracket four times. At ss a round that put the step landings after the window edge's points landed the -10 ps landing 7.5 ps from its aim, because the corrections near the window's edge are steep and sparsely measured, so the landings now lead each first round and the fills close it.
+
+## Transistor cycles cost twice the planned time
+
+A transistor reference cycle of the whole core costs about 1.2 CPU minutes at 100 steps a ring cycle, not the 0.62 of the plan, with eight runs on the machine's eight cores. ngspice's own count over a 2.3 ns free run of the core gives 1868 time points in 6118 Newton iterations (3.3 a point) and 90 % of the time in device evaluation, about 7.8 ms an iteration for the 589 BSIM-CMG devices. The 22 cycles of a loop point therefore cost 25 to 27 CPU minutes alone, and a whole point about 40.
+
+## Settling run held far from the target
+
+The ring table of a loop point comes from the ring's own deck, which carries stand-in loads and runs 0.25 % fast of the whole core at tt and 0.68 % at ss. The settling run holds the DAC at the operating code through the crossing wait, and at ss that code left the core 38 MHz below 8 GHz, a beat of 19 ps a reference cycle, so the wait never confirmed its window and the run stopped after 1024 cycles. One free run of the whole core at the table's code now scales the table before the operating code is chosen.
+
+## Start level a fraction of an LSB from the balance
+
+At typical the settling run put the integrator's level at 397.6, where the transistor window read 12 of 16 samples high, and a start one code higher read 3 of 16. A level δ below the balance reads high for about 16δ cycles before the integrator, a sixteenth of an LSB a cycle, reaches it, so the window balances only within about a quarter of an LSB of its level, and the model's level was about half an LSB low. The typical point now reruns once when its window does not balance, with the level moved by a sixteenth of an LSB for each high sample over the lows, or by the walk where the window holds one sign. A rerun moved by a quarter of an LSB from the walk read 10 of 16 high, hold 0.856 ps, count 0, spur -44.8 dBc and step agreement 6.6 % (tt, nominal wire, schematic). The offset points keep one start within CI's time.
+
+## Slow corner starts far from the balance
+
+At ss with -3 sigma and nominal wire load the transistor run from the settling run's level (437.7) read no high sample, with a walk of -17.2 ps a cycle: the core ran about 0.4 % faster than the model's table, which had been scaled by a free run of the whole core 2.2 ns after its start. The earlier offset-point runs at ss moved 16 to 19 codes down from the settling run's code for the same reason. vddr had settled within 0.4 mV by Aitken's extrapolation in that free run, so some slower node of the core moves the frequency over tens of nanoseconds at 125 C (the band decoder's floating stacks and the enable synchroniser charge by leakage there, as the buffer bench found). The fix is a free run that reads the core's frequency once every slow node has settled, for example from a saved state after a long coarse run. It is not built, so the ss points do not balance on their one start.
