@@ -322,10 +322,17 @@ def core_scaled(table, band, code, period_ps):
 
 
 def operating_code(table, band, target=TARGET):
+    """The code of BAND nearest TARGET on the table's monotone cubic, as the model reads it.
+
+    Straight lines between codes 256 apart put the code 10 LSB high at typical, because the
+    header's curve is compressive, and the settling run held there never injected.
+    """
     row = np.asarray(table["band_hz"][band], dtype=float)
     if not row[0] <= target <= row[-1]:
         raise measure.MeasurementError(f"band {band} does not reach {target / 1e9:.3f} GHz")
-    return int(round(float(np.interp(target, row, table["codes"]))))
+    codes = np.arange(int(table["codes"][0]), int(table["codes"][-1]) + 1)
+    curve = PchipInterpolator(table["codes"], row)(codes)
+    return int(codes[np.argmin(np.abs(curve - target))])
 
 
 # At tt, +3 sigma with doubled wire load, the null lay 15 ps from the zero, beyond the ramp's

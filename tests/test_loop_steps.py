@@ -459,3 +459,13 @@ def test_settle_fails_away_from_the_wanted_crossing(monkeypatch, tmp_path):
     fake_settle(monkeypatch, PASSED + "failures = 0\n", error_ps=14.0 + 40.0)
     with pytest.raises(MeasurementError):
         loop.settle(tmp_path, SETTLED_PARAMS)
+
+
+def test_operating_code_follows_the_curve_between_table_codes():
+    # The tt table of a loop point: straight lines put 8 GHz at code 409, the curve at 398
+    table = {"codes": [0, 256, 512, 768, 1023],
+             "band_hz": np.array([[7.17125e9, 7.75434e9, 8.16681e9, 8.47192e9, 8.70886e9]])}
+    assert loop.operating_code(table, 0) == 398
+    assert loop.operating_code(table, 0, 7.75434e9) == 256
+    with pytest.raises(MeasurementError):
+        loop.operating_code(table, 0, 9e9)
