@@ -44,13 +44,14 @@ def served_rows():
 # of the bench. So the divider alone is first clocked by an ideal source at the fastest
 # setting's frequency and vddr, from every node at vdd, where its first edge comes sooner
 # than from 0 V, and its node voltages are read DIVIDER_LEAD input cycles before its second
-# output edge, in the low half of the clock, where the ring run starts (ring0 at 0 V). Both
-# settings of a ratio start from that state. The ring run must then give its first output
-# edge within FIRST_EDGE_CYCLES, which shows the preset held.
+# output edge, in the low half of the clock, where the ring run starts (ring0 at 0 V). A run
+# too short for two edges is repeated four times as long. Both settings of a ratio start from
+# that state. The ring run must then give its first output edge within FIRST_EDGE_CYCLES,
+# which shows the preset held.
 
 DIVIDER_STEPS = 25        # a count, not a frequency: the same counts as 50 at ff and -40 C
 RATIOS = (16, 32)
-FIRST_OUTPUT_CYCLES = 16  # from every node at vdd the first edge came in 10 cycles
+FIRST_OUTPUT_CYCLES = 4   # beyond N, from every node at vdd the first edge came by N + 2 cycles
 PRESET_STEPS = 25         # steps a clock period
 PRESET_EDGE = 20e-12      # clock edges, an eighth of the period where that is shorter
 PRESET_LONGEST_STEP = 4e-12  # at ss and 125 C a 17 ps cap stopped on a time step too small
@@ -62,7 +63,6 @@ DIVIDER_SPAN = 2.5        # ring cycles after the second edge's due time
 COLD_STEP = 10e-12        # longest table step below 0 C
 SLOW_STEPS = 72           # steps a cycle at the slowest setting, 50 stopped at ss and 125 C
 SLOW_COLD_STEPS = 100     # the same below 0 C, 65 stopped at ff and -40 C
-PART_STEP = 5e-12         # longer steps than this go in parts
 PART_CYCLES = 8           # ring cycles in one part
 START_CYCLES = 2          # ring cycles in the first part
 START_STEP = 4e-12        # the start of the ring stopped on 8.6 ps at ss and 125 C
@@ -96,32 +96,34 @@ def divider_state(folder, name, ratio, frequency, vddr):
     lines.append("Xdivider in " + " ".join(core.RATIO) + " div_out vddr vdd 0 feedback_divider")
     lines.append("Cw_div_out div_out 0 {0.15f*wire_scale*cap_scale}")
     lines.append(".ic " + " ".join(f"v(xdivider.{node})={{vdd}}" for node in nodes))
-    stop = (FIRST_OUTPUT_CYCLES + ratio + 1) * period
     seconds = 0.0
-    for factor in PRESET_RETRIES:
-        tmax = min(period / PRESET_STEPS, PRESET_LONGEST_STEP) / factor
-        text = "\n".join(lines + [".options method=trap", spice.control(
-            f"tran {tmax:.4e} {stop:.6e} 0 {tmax:.4e} uic", vectors, f"{name}_waves.txt"),
-            ".end", ""])
-        try:
-            seconds += spice.run(text, folder, name)[1]
-        except spice.SimulationError as error:
-            seconds += error.seconds
-            if factor == PRESET_RETRIES[-1] or "timestep too small" not in str(error).lower():
-                raise
-            continue
-        break
+    for first in (ratio + FIRST_OUTPUT_CYCLES, 4 * (ratio + FIRST_OUTPUT_CYCLES)):
+        stop = (first + ratio + 1) * period
+        for factor in PRESET_RETRIES:
+            tmax = min(period / PRESET_STEPS, PRESET_LONGEST_STEP) / factor
+            text = "\n".join(lines + [".options method=trap", spice.control(
+                f"tran {tmax:.4e} {stop:.6e} 0 {tmax:.4e} uic", vectors, f"{name}_waves.txt"),
+                ".end", ""])
+            try:
+                seconds += spice.run(text, folder, name)[1]
+            except spice.SimulationError as error:
+                seconds += error.seconds
+                if factor == PRESET_RETRIES[-1] or "timestep too small" not in str(error).lower():
+                    raise
+                continue
+            break
+        waves = measure.read_waves(folder / f"{name}_waves.txt")
+        time = waves["time"]
+        edges = measure.crossings(time, waves["div_out"], float(np.max(waves["div_out"])) / 2,
+                                  "rise")
+        edges = edges[edges > period]  # the output also rises from 0 V at the start
+        if len(edges) >= 2:
+            break
     print(f"# {name}: {seconds / 60:.2f} CPU minutes", flush=True)
-    waves = measure.read_waves(folder / f"{name}_waves.txt")
-    time = waves["time"]
-    edges = measure.crossings(time, waves["div_out"], float(np.max(waves["div_out"])) / 2,
-                              "rise")
-    edges = edges[edges > period]  # the output also rises from 0 V at the start
     if len(edges) < 2:
         raise measure.MeasurementError(
-            f"{name}: {len(edges)} output edges of the divider alone in "
-            f"{FIRST_OUTPUT_CYCLES + ratio + 1} cycles, so its first edge came later than "
-            f"{FIRST_OUTPUT_CYCLES} cycles")
+            f"{name}: {len(edges)} output edges of the divider alone in {first + ratio + 1} "
+            f"cycles, so its first edge came later than {first} cycles")
     # The input rises half a period into each cycle, so the low half of the cycle LEAD cycles
     # before the one whose rise makes the second edge holds the state.
     cycle = np.floor(edges[1] / period - 0.5) - DIVIDER_LEAD + 1
@@ -154,13 +156,13 @@ def divider_error(folder, name, band, code, ratio, frequency, vddr, longest_step
         steps = max(steps, period / longest_step)
     dwell = (FIRST_EDGE_CYCLES + ratio + DIVIDER_SPAN) * period
 
-    # A run on steps longer than PART_STEP goes in parts, each from the end of the one before,
-    # so that a time step too small reruns one part at a shorter step, not the whole run. The
-    # first part holds the start of the ring, where the long steps stopped most often, and it
-    # runs on steps of START_STEP at most. Once the first output edge is in, the parts aim at a
-    # cycle past the second edge's due time and stop when it is in; a late second edge is still
-    # looked for up to the whole dwell.
-    parted = period / steps > PART_STEP
+    # A run with a step cap goes in parts, each from the end of the one before, so that a time
+    # step too small reruns one part at a shorter step, not the whole run. The first part
+    # holds the start of the ring, where long steps stopped most often, and it runs on steps
+    # of START_STEP at most. Once the first output edge is in, the parts aim at a cycle past
+    # the second edge's due time and stop when it is in; a late second edge is still looked
+    # for up to the whole dwell.
+    parted = longest_step is not None
     waves, seconds, spent, part = None, 0.0, 0.0, 0
     while spent < dwell * (1 - 1e-9):
         length = dwell - spent

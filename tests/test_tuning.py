@@ -262,7 +262,7 @@ def test_divider_count_over_parts(monkeypatch, tmp_path, period, expected):
 
     bench = preset_bench(monkeypatch, timed)
     monkeypatch.setattr(bench.tuning, "read_state", lambda path: {"ring0": 0.1})
-    error, _ = bench.divider_error(tmp_path, "divider", 15, 0, 16, 1.6e9, 0.6,
+    error, _ = bench.divider_error(tmp_path, "divider", 15, 0, 16, 1.6e9, 0.6, 1e-11,
                                    state={"vdd": 0.7, "ring1": 0.2, "ring2": 0.3, "vddr": 0.6})
     assert error == expected
     _, preset, state, cap = seen[0]
@@ -287,12 +287,12 @@ def test_divider_looks_for_a_late_edge_over_the_whole_dwell(monkeypatch, tmp_pat
     bench = preset_bench(monkeypatch, timed)
     monkeypatch.setattr(bench.tuning, "read_state", lambda path: {})
     with pytest.raises(MeasurementError, match="divider edges"):
-        bench.divider_error(tmp_path, "divider", 15, 0, 16, 1.6e9, 0.6)
+        bench.divider_error(tmp_path, "divider", 15, 0, 16, 1.6e9, 0.6, 1e-11)
     assert sum(spans) == pytest.approx(bench.FIRST_EDGE_CYCLES + 16 + bench.DIVIDER_SPAN)
 
 
 @pytest.mark.parametrize("frequency, longest, steps, parted", [
-    (10.6e9, None, 25, False), (1.6e9, 2e-12, 312.5, False), (1.6e9, 1e-9, 25, True)])
+    (10.6e9, None, 25, False), (1.6e9, 2e-12, 312.5, True), (1.6e9, 1e-9, 25, True)])
 def test_divider_step_capped_in_time(monkeypatch, tmp_path, frequency, longest, steps, parted):
     seen = []
     bench = preset_bench(monkeypatch, continuous_divider(frequency, 3, 16, seen))
@@ -391,6 +391,28 @@ def test_divider_state_refuses_a_high_clock(monkeypatch):
                         lambda path: state_waves(2e9, 16, clock_high_first=False))
     with pytest.raises(MeasurementError, match="clock"):
         bench.divider_state(pathlib.Path("."), "preset", 16, 2e9, 0.6)
+
+
+def test_divider_state_runs_longer_for_a_late_edge(monkeypatch):
+    bench = load_bench()
+    stops = []
+
+    def run(text, folder, name):
+        stops.append(float(text.split("tran ")[1].split()[1]))
+        return "", 0.0
+
+    late = state_waves(2e9, 16)
+    late["div_out"][late["time"] < 30 / 2e9] = 0.0  # the first edge at 32.88 cycles
+    answers = [state_waves(2e9, 16), late]
+    answers[0]["div_out"][:] = 0.0
+    monkeypatch.setattr(bench, "divider_nodes", lambda: ["q0"])
+    monkeypatch.setattr(bench.spice, "run", run)
+    monkeypatch.setattr(bench.measure, "read_waves", lambda path: answers[len(stops) - 1])
+    read = bench.divider_state(pathlib.Path("."), "preset", 16, 2e9, 0.6)["xdivider.q0"]
+    first = 16 + bench.FIRST_OUTPUT_CYCLES
+    assert stops == pytest.approx([(first + 17) / 2e9, (4 * first + 17) / 2e9])
+    rises = np.arange(0.5, 48.88, 1.0)
+    assert np.count_nonzero(rises > read * 1e-9 * 2e9) == bench.DIVIDER_LEAD
 
 
 def test_divider_nodes_are_internal():
