@@ -29,26 +29,24 @@ Wenlix is an injection-locked clock multiplier for the port serializers of a net
 
 ## Results
 
-Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 43a7c99 (`make test` on a clean clone), which the run of b489284 repeated to the last digit, and doc/margins.md gives every row at every corner and both wire loads with its margin.
+Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 019dc77 on a clean clone (`make test`), and doc/margins.md gives the rows of earlier runs at every corner and both wire loads with their margins.
 
 | figure | value | limit | source |
 |---|---|---|---|
-| hold error over 16 cycles at balance, N = 32, divide by 1, typical | 0.824 ps | 1.0 ps or less | loop bench, schematic with the integrator in d_cosim |
-| ring cycles over 16 reference cycles, less 16 N, typical | 0 | 0 | loop bench, schematic |
-| reference spur at balance, typical, flop offset untrimmed | -46.1 dBc | -30 dBc at ±3 sigma | loop bench, schematic |
-| walk at balance and the pulse's own displacement, typical | 0.60 ps and 0.21 ps | walk 1.5 ps or less | loop bench, schematic |
-| spur, hold, count and step agreement at ±3 sigma of flop offset | balanced at 3 of 12 points: ff, +3 sigma, nominal wire, -31.4 dBc, 0.627 ps, 0, 3.4 % (all met); tt, -3 sigma, doubled wire, -28.8 dBc, 0.803 ps, 0, 7.6 %; ss, -3 sigma, nominal wire, -27.6 dBc, 1.461 ps, 0, 7.4 %; five more points ran three starts without balancing, and the settling run failed at four | -30 dBc, 1.0 ps, 0, 20 % | loop bench outside sign-off (make loop-points), schematic, commit 3f2c97a; the datasheet's Loop at the offset points has every point |
+| hold error over 16 cycles at balance, N = 32, divide by 1, typical | 0.904 ps, after one rerun of the start (8 of 16 high) | 1.0 ps or less | loop bench outside signoff at commit 6c03a77, schematic with the integrator in d_cosim |
+| ring cycles over 16 reference cycles, less 16 N, typical | 0 | 0 | the same run |
+| reference spur at balance, typical, flop offset untrimmed | -45.5 dBc, walk 0.55 ps | -30 dBc at ±3 sigma | the same run |
+| spur, hold, count and step agreement at ±3 sigma of flop offset | balanced at 5 of 12 points: tt -3 sigma -26.7 and -28.7 dBc; ff -31.6, -31.7 and -29.1 dBc; hold 0.48 to 0.89 ps, count 0, step agreement 1.8 to 8.4 % at those points; ss points started far from the balance and four settling runs stopped at a misread operating code | -30 dBc, 1.0 ps, 0, 20 % | loop bench, schematic; the datasheet's Closed loop has every point |
 | sense flop offset, three sigma at the lock crossing | 2.4 (tt), 1.4 (ss), 2.0 (ff) ps | 1 ps budget | sampler bench, schematic, make sampler runs named in the datasheet |
-| flop null against the injection's zero in steady lock, N = 32, width 11 | -0.66 (ff), +0.68 (tt), -0.47 (ss) ps | 1.5 ps budget | injection measurement, schematic, earlier landing |
 | fastest band at the top code, worst point | 8.65 GHz (ss, 125 °C, doubled wire load) | 8.0 GHz or more | ring bench, schematic |
-| slowest band at code 0, worst point | 3.85 GHz (ff, -40 °C) | 4.0 GHz or less | ring bench, schematic |
-| output duty cycle at 8 GHz, divide by 1, mean less and plus 3 sigma over 30 seeds | 41.2 % (ff) and 56.2 % (ss, doubled wire load) at worst | 45 to 55 % | buffer bench, schematic, sign-off run of 828f7e6; outside CI since |
+| slowest band at code 0, worst point | 3.84 GHz (ff, -40 °C), from a run of commit c3e8731 at that point | 4.0 GHz or less | ring bench, schematic |
+| output duty cycle at 8 GHz, divide by 1, mean less and plus 3 sigma over 30 seeds | 41.3 % (ff) and 56.1 % (ss, doubled wire load) at worst | 45 to 55 % | buffer bench, schematic |
 | supply power at 8 GHz, divide by 1, into 50 fF, typical | 1.204 mW (1.223 mW with doubled wire load) | 12 mW or less | power bench, schematic |
-| integrated jitter, 10 kHz to 125 MHz at 8 GHz, worst point | 0.460 ps rms (ss, doubled wire load), estimate | 4 ps (stretch 3 ps) | model bench, model |
-| lock from enable or a change of N or post-divider, worst point | 4.60 µs (ff, doubled wire load) | 5 µs | model bench, model fitted at each corner with the RTL in the harness |
+| integrated jitter, 10 kHz to 125 MHz at 8 GHz, worst point | 0.459 ps rms (ss, doubled wire load), estimate | 4 ps (stretch 3 ps) | model bench, model |
+| lock from enable or a change of N or post-divider, worst point | 3.80 µs (ss, doubled wire load), 24 % to spare | 5 µs | model bench, model fitted at each corner with the RTL in the harness |
 | header DAC under 10 mV mismatch, vddr held at 0.59 V, typical, 20 seeds | 11 seeds step down by more than 1 LSB, worst -2.30 LSB | monotonic | seeded DNL check in the tests, schematic |
 | tracking bandwidth, widest point | 1.74 MHz (ff), with budget noise values | 2 MHz or less | model bench, model |
-| logic bench cases, failed checks | 33 cases, 0 failures | 0 | logic bench, RTL around the typical model |
+| logic bench cases, failed checks | 55 cases, 0 failures | 0 | logic bench, RTL around the typical model |
 | output bits unknown after reset | 0 | 0 | logic bench, Icarus |
 
 The duty rows, the loop rows at ±3 sigma of flop offset, the DAC's seeded DNL, the bring-up and the flow stand in `signoff/pending` with their figures and causes, together with the parts not built yet.
@@ -59,10 +57,10 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with 
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the typical closed loop at balance on transistors with the tracking integrator in d_cosim, printing its figures |
+| `make loop` | the main job: the typical closed loop at balance in its two runs, the settling run in the harness and the transistor cycles with the tracking integrator in d_cosim, printing its figures |
 | `make test` | the tests (pytest), then `signoff run signoff/wenlix.toml` whole, then the CPU minutes of every bench point |
 
-Other targets run one bench at the corner named by `CORNER` (default `tt_0p70v_25c`): `make ring`, `make ring-points`, `make buffer`, `make power`, `make sampler`, `make dnl` (the header DAC's seeded DNL), `make loop-points` (the loop's offset points, which stop under signoff) and `make loop-values` (their figures as a values.csv for tools/margins.py), `make injection` (every width at N = 16, 24 and 32, single pulse and in steady lock), `make model`, `make plant` (the plant parameters of the corner, written to wenlix/plants/), `make pilot` (the loop's figures at twice the steps), `make checks` (the block decks), `make harness` and `make lock-plot` (the lock-from-enable trace), `make logic-checks` (lint, synthesis, testbenches and the reset test), `make swap` and `make plots`.
+Other targets run one bench at the corner named by `CORNER` (default `tt_0p70v_25c`): `make ring`, `make ring-points`, `make buffer`, `make power`, `make sampler`, `make dnl` (the header DAC's seeded DNL), `make loop-points` (all thirteen loop points, eight side by side) and `make loop-values` (their figures as a values.csv for tools/margins.py), `make injection` (every width at N = 16, 24 and 32, single pulse and in steady lock), `make model`, `make plant` (the plant parameters of the corner, written to wenlix/plants/), `make pilot` (the loop's figures at twice the steps), `make checks` (the block decks), `make harness` and `make lock-plot` (the lock-from-enable trace), `make logic-checks` (lint, synthesis, testbenches and the reset test), `make swap` and `make plots`.
 
 Verilator 5.046, Yosys with read_slang, g++ and the Python headers are part of the machine too. pybind11, which embeds the model in the harness, comes from requirements.txt.
 

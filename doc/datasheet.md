@@ -64,58 +64,69 @@ The null is set by the trim load on inject_b, measured on a settled core: every 
 
 At typical and width 11 the null sits 1.65 ps early of the zero single-pulse at N = 24 (2.61 ps in steady lock) and 1.72 ps at N = 16, because the heavier bands slow the ring's edges against a trim set at N = 32. A strobe delay calibrated by the logic would hold the null at every N, and this stands on the pending list with the narrow widths.
 
-## Loop at balance
+## Closed loop
 
-The loop locks where ring1 falls through ring2. That crossing lies near a quarter of vddr, where the injection switch has the most gate drive, and there a late ring still shows ring1 above ring2 at the strobe, so a high sample raises the code. The loop bench (`make loop`) reads its figures at balance. It calibrates the band and code with injection off, then sweeps the DAC with injection on, one code a reference cycle, coarsely (9 codes 3 LSB apart, run as three sweeps of three codes side by side, each after its own pre-run and lead cycle) and then through the bracket (two sweeps of two codes side by side), and takes the highest code that still reads high as the balance code. The closed loop starts there with the integrator a sixteenth of an LSB under the next code, the boundary its balanced dither straddles, settles for 8 cycles and holds for 16. The bench fails unless vddr has settled within 1 mV and both flop signs appear in the hold window with at most 4 more of one than the other (6 to 10 highs of 16, the lock threshold of 32 over 128 cycles scaled to the window).
+The loop locks where ring1 falls through ring2. That crossing lies near a quarter of vddr, where the injection switch has the most gate drive, and there a late ring still shows ring1 above ring2 at the strobe, so a high sample raises the code. Every point of the loop rows (typical with no offset, and the twelve points of three corners, both wire loads and ±3 sigma of the flop's offset) runs in the two-run form under signoff, one ngspice run at a time.
 
-| figure at typical, N = 32, width 11 | value |
+- At an offset point, the flop's spread at the corner comes from the quick sensitivity of each device, and that many sigma of offset is planted on the phase flop's input devices in a copy of the netlist. The crossing flop keeps its own, nominal offset.
+- Two bands at mid code give the band nearest 8 GHz and the band step. That band is measured at five codes in the ring's own deck, and one free run of the whole core scales the table before the operating code is chosen, because the ring's deck runs 0.25 to 0.7 % fast of the core.
+- The correction curve is measured at the operating code on the settled core: a ramp and a sweep of 24 pulses, then rounds of aimed edges in one run each, which close the flop's null to 0.5 ps and the crossing window's later edge to 2 ps and measure where each reference step lands.
+- The settling run in the harness runs the RTL around the model fitted to these for 2048 cycles, held at the operating code through the crossing wait.
+- 22 transistor cycles of the whole core with the integrator in d_cosim start at the settled code and integrator level: a lead cycle, the 16-cycle hold window, and the +10 ps and -10 ps reference steps with two pulses each.
+
+The bench fails unless vddr has settled within 1 mV and both flop signs appear in the hold window with at most 4 more of one than the other (6 to 10 highs of 16, the lock threshold of 32 over 128 cycles scaled to the window). A level δ below the balance reads high for about 16δ cycles before the integrator reaches it, so the window balances only within about a quarter of an LSB. At typical, where the rows gate every landing, an unbalanced window is rerun once with the level moved by a sixteenth of an LSB for each high sample over the lows. The offset points have one start within CI's time, and a point whose window does not balance prints its figures and fails.
+
+| point | null less zero | settled level | highs of 16 | hold | count | spur | walk | step agreement | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, no offset | +0.8 ps | 397.0 | 13, then 398.1 after one rerun | see below | | | | | |
+| tt, wire 1, -3 sigma | -6.2 ps | 405.8 | 6 | 0.887 ps | 0 | -26.7 dBc | -5.73 ps | 7.3 % | 32.4 |
+| tt, wire 1, +3 sigma | +5.6 ps | settling run did not inject | | | | | | | 10.4 |
+| tt, wire 2, -3 sigma | -4.7 ps | 424.8 | 6 | 0.799 ps | 0 | -28.7 dBc | -4.56 ps | 8.4 % | 31.2 |
+| tt, wire 2, +3 sigma | +7.9 ps | settling run did not inject | | | | | | | 9.8 |
+| ss, wire 1, -3 sigma | -3.8 ps | 437.5 | 0, not balanced | 1.985 ps | 0 | -17.1 dBc | -17.39 ps | 31.2 % | 30.1 |
+| ss, wire 1, +3 sigma | +4.9 ps | 425.6 | 0, not balanced | 0.766 ps | 0 | -23.3 dBc | -8.46 ps | 17.4 % | 29.9 |
+| ss, wire 2, -3 sigma | -3.1 ps | settling run did not inject | | | | | | | 9.0 |
+| ss, wire 2, +3 sigma | +7.2 ps | settling run did not inject | | | | | | | 9.4 |
+| ff, wire 1, -3 sigma | -4.4 ps | 570.8 | 12, not balanced | 0.670 ps | 0 | -30.7 dBc | -3.63 ps | 1.8 % | 34.4 |
+| ff, wire 1, +3 sigma | +3.6 ps | 557.7 | 6 | 0.589 ps | 0 | -31.6 dBc | 3.30 ps | 7.7 % | 34.3 |
+| ff, wire 2, -3 sigma | -3.8 ps | 604.5 | 9 | 0.479 ps | 0 | -31.7 dBc | -3.23 ps | 2.8 % | 33.9 |
+| ff, wire 2, +3 sigma | +4.6 ps | 589.3 | 9 | 0.541 ps | 0 | -29.1 dBc | 4.42 ps | 4.6 % | 34.0 |
+
+The table is from the sign-off run of commit 019dc77 on a clean clone (schematic, the integrator in d_cosim, every point one ngspice run at a time, up to eight points side by side). In that commit the operating code was read by straight lines between table codes 256 apart, which put it 10 LSB above the core's 8 GHz code at tt and about 18 at ss with doubled wire load, and the settling run held there never saw its window, at the typical point and at four offset points (Wenlix design notes, Operating code read by straight lines). Commit 6c03a77 reads it on the table's monotone cubic. Rerun with that commit outside signoff, the typical point settled at 397.0 and read 13 of 16 high from level 397.49, and the rerun from 398.12 gave the figures in the table under Loop at typical. Figures of a point whose signs did not balance are not read at balance and are shown only to give their size.
+
+Where the loop balances, count and step agreement are met, and the walk that the planted offset leaves sets the spur: -26.7 and -28.7 dBc at tt with -3 sigma, -29.1 to -31.7 dBc at ff. At ss every point started far from the balance, with no high sample and a walk of -8 to -17 ps, because the core at ss runs about 0.4 % faster in the transistor run than in the free run that scaled the model's table (Wenlix design notes, Slow corner starts far from the balance).
+
+### Loop at typical
+
+| figure at typical, N = 32, width 3 | value |
 |---|---|
-| balance code | 397 (band 4) |
-| hold error over 16 cycles | 0.824 ps |
+| settled level, then the rerun's start | 397.0, then 398 + 0.117 |
+| hold error over 16 cycles | 0.904 ps |
 | count error | 0 |
-| spur at 250 MHz | -46.1 dBc |
-| high samples in the hold window | 9 of 16 |
+| spur at 250 MHz | -45.5 dBc |
+| high samples in the hold window | 8 of 16 |
 | codes in the hold window | 397 and 398 |
-| walk (folded ramp of the output edges) | 0.60 ps a cycle |
-| the pulse's own displacement | 0.21 ps |
+| walk (folded ramp of the output edges) | 0.55 ps a cycle |
+| the pulse's own displacement | 0.78 ps |
+| step agreement | 6.2 % |
+| CPU minutes, both starts | 51.2 |
 
-The figures are from the typical loop point of the sign-off run of commit 43a7c99 on a clean clone (schematic, integrator in d_cosim). With the integrator started at half an LSB and 14 settling cycles, the run of 828f7e6 read 0.836 ps, -45.5 dBc, a walk of 0.64 ps and a displacement of 0.16 ps from the same balance code and the same share of highs. On the first closed loop's circuits the same bench found balance at code 373 with hold 1.023 ps, a spur of -24.1 dBc and a walk of 7.83 ps, which agrees with the review of that landing.
-
-## Loop at the offset points
-
-At the other twelve points of the loop rows (three corners, both wire loads, ±3 sigma of the flop's offset) the loop runs in two parts. The flop's spread at the corner comes from the quick sensitivity of each device, and that many sigma of offset is planted on the phase flop's input devices in a copy of the netlist (the crossing flop keeps its own, nominal offset). The model is fitted at the corner on the planted circuit: calibration, the operating band at four codes, and the correction curve with extra edges aimed to close the null and the crossing window's edge to 2 ps and to measure where each reference step lands. The settling run in the harness then runs the RTL around that model for 2048 cycles, and 22 transistor cycles of the whole core with the integrator in d_cosim start at its settled code and level: a lead cycle, the 16-cycle hold window, and the +10 ps and -10 ps reference steps with two pulses each. Where the flop's signs do not balance, the start code moves by the walk they show and the transistor run repeats, at most twice. A point that reaches the transistor run costs 55 to 116 CPU minutes (15 to 26 where the settling run fails), so the points run through `make loop-points` and stop under signoff.
-
-| point | null less zero | start code | highs of 16 | hold | count | spur | walk | step agreement |
-|---|---|---|---|---|---|---|---|---|
-| tt, wire 1, -3 sigma | -9.4 ps | settling run failed | | | | | | |
-| tt, wire 1, +3 sigma | +5.4 ps | 390 (runs at 390, 391, 390) | 12, not balanced | 0.968 ps | 0 | -25.9 dBc | 6.36 ps | 4.9 % |
-| tt, wire 2, -3 sigma | -4.3 ps | 425 (424, 425) | 6 | 0.803 ps | 0 | -28.8 dBc | -4.51 ps | 7.6 % |
-| tt, wire 2, +3 sigma | +13.1 ps | settling run failed | | | | | | |
-| ss, wire 1, -3 sigma | -4.7 ps | 420 (438, 419, 420) | 10 | 1.461 ps | 0 | -27.6 dBc | -5.12 ps | 7.4 % |
-| ss, wire 1, +3 sigma | +4.7 ps | 409 (425, 408, 409) | 12, not balanced | 1.344 ps | 0 | -30.5 dBc | 3.82 ps | 5.9 % |
-| ss, wire 2, -3 sigma | -1.8 ps | 436 (455, 434, 436) | 16, not balanced | 1.451 ps | 0 | -33.0 dBc | -2.69 ps | 14.0 % |
-| ss, wire 2, +3 sigma | +9.9 ps | 419 (436, 418, 419) | 16, not balanced | 1.464 ps | 0 | -21.9 dBc | 10.06 ps | 10.4 % |
-| ff, wire 1, -3 sigma | -4.8 ps | 571 (571, 572, 571) | 11, not balanced | 0.681 ps | 0 | -30.7 dBc | -3.63 ps | 2.8 % |
-| ff, wire 1, +3 sigma | +3.7 ps | 557 | 8 | 0.627 ps | 0 | -31.4 dBc | 3.41 ps | 3.4 % |
-| ff, wire 2, -3 sigma | -4.7 ps | settling run failed | | | | | | |
-| ff, wire 2, +3 sigma | +4.8 ps | settling run failed | | | | | | |
-
-The figures are schematic, from `make loop-points` runs of commit 3f2c97a (tt with +3 sigma and doubled wire load of 67760fb, which adds the halving of the null's bracket), with CPU minutes counted while up to twelve points and a sign-off run shared the machine's eight cores. Figures of a point whose signs did not balance are not read at balance and are shown only to give their size. The settling runs at three points failed because the crossing wait's first pulse landed past its window, and at tt with +3 sigma and doubled wire load the settled code never held, with the null 13 ps late of the zero (Wenlix design notes, Crossing wait lands past its window). Where the loop balances, count and step agreement are met everywhere, and the walk that the planted offset leaves sets the spur. At ss the hold misses at every point, 1.34 to 1.46 ps, where one LSB of the header at 8 GHz moves the output further than at tt and ff.
+These figures are from the loop bench run outside signoff at commit 6c03a77 (schematic, integrator in d_cosim), with other runs sharing the machine. The run of the earlier balance search at 43a7c99 read 0.824 ps and -46.1 dBc at the same codes.
 
 ## Output duty cycle
 
-The buffer bench (`make buffer`) finds the lowest and highest DAC codes that put the ring at 8 GHz at the corner and runs the ring with its header and every reader, the post-divider at divide by 1 and the buffer into 50 fF. Each of 30 fixed seeds draws 10 mV sigma of delvtrand for the 65 devices that shape the output edge (the ring's stage devices, the post-divider and the buffer) and runs in its own deck. The duty cycle is read at mid-swing over whole output periods once vddr has settled within 1 mV.
+The buffer bench (`make buffer`) finds the lowest and highest DAC codes that put the ring at 8 GHz at the corner and runs the ring with its header and every reader, the post-divider at divide by 1 and the buffer into 50 fF. Each of 30 fixed seeds draws 10 mV sigma of delvtrand for the 65 devices that shape the output edge (the ring's stage devices, the post-divider and the buffer). The nominal circuit runs from rest and is checked settled (vddr within 1 mV, and the output's duty and period over eight periods moving less than 0.02 % when the window shifts by two periods), and its state is saved. Each seed starts from that state with vddr and the ring frequency predicted from the seeds before it, and the duty cycle is read at mid-swing over two whole output periods after a one-period lead, with vddr checked within 0.25 mV over them. Parallel devices with the same nodes and no mismatch of their own run as one device with a multiplier. The six points cost 18.4 CPU minutes in all, against 64.5 for the earlier bench on the same machine, and at tt the two benches agree within 0.03 % of duty at the same setting.
 
 | corner, wire load | codes (band) | mean | sigma | mean less 3 sigma | mean plus 3 sigma |
 |---|---|---|---|---|---|
-| tt, x1 | 416 (4) | 46.26 % | 1.04 % | 43.16 % | 49.37 % |
-| tt, x2 | 432 (4) | 46.66 % | 1.11 % | 43.33 % | 49.99 % |
-| ss, x1 | 441 (0) | 51.05 % | 1.13 % | 47.67 % | 54.44 % |
-| ss, x2 | 455 (0) | 52.03 % | 1.37 % | 47.91 % | 56.15 % |
-| ff, x1 | 68 (8) and 569 (9) | 44.22 and 44.54 % | 1.01 and 0.92 % | 41.18 % | 47.31 % |
-| ff, x2 | 87 (8) and 608 (9) | 44.51 and 44.94 % | 1.02 and 0.95 % | 41.45 % | 47.78 % |
+| tt, x1 | 411 (4) | 46.26 % | 1.03 % | 43.17 % | 49.35 % |
+| tt, x2 | 430 (4) | 46.66 % | 1.10 % | 43.35 % | 49.97 % |
+| ss, x1 | 423 (0) | 51.02 % | 1.12 % | 47.66 % | 54.38 % |
+| ss, x2 | 441 (0) | 51.98 % | 1.37 % | 47.86 % | 56.10 % |
+| ff, x1 | 67 (8) and 565 (9) | 44.22 and 44.55 % | 0.98 and 0.92 % | 41.28 % | 47.30 % |
+| ff, x2 | 81 (8) and 596 (9) | 44.50 and 44.93 % | 1.02 and 0.95 % | 41.44 % | 47.78 % |
 
-The figures are from the sign-off run of commit 828f7e6 on a clean clone (schematic, 50 steps a ring cycle). At ff 8 GHz lies in two bands, and the bounds take the worse code of the two. The bench is not in the CI configuration, because its six points run ahead of the typical loop point and took the whole run close to CI's time limit; `make buffer-points` runs it.
+The figures are from `make buffer-points` runs of the bench of commit bcdb92b (schematic, 50 steps a ring cycle). At ff 8 GHz lies in two bands, and the bounds take the worse code of the two. At ff the output's sharp edges beat with the 2.5 ps step, so single periods ripple by about 0.12 % and the bounds move by up to 0.1 % with the periods read; 100 steps remove it at about twice the cost there. The bench is in the CI configuration again.
 
 duty_low and duty_high stand on the pending list. The ring node's own duty falls with the band, from 50.2 % in band 0 to 41.2 % in band 9, because the band units' NMOS switches are gated at vddr and follow only the lower part of the swing (design notes).
 

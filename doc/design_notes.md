@@ -280,3 +280,31 @@ At typical the settling run put the integrator's level at 397.6, where the trans
 ## Slow corner starts far from the balance
 
 At ss with -3 sigma and nominal wire load the transistor run from the settling run's level (437.7) read no high sample, with a walk of -17.2 ps a cycle: the core ran about 0.4 % faster than the model's table, which had been scaled by a free run of the whole core 2.2 ns after its start. The earlier offset-point runs at ss moved 16 to 19 codes down from the settling run's code for the same reason. vddr had settled within 0.4 mV by Aitken's extrapolation in that free run, so some slower node of the core moves the frequency over tens of nanoseconds at 125 C (the band decoder's floating stacks and the enable synchroniser charge by leakage there, as the buffer bench found). The fix is a free run that reads the core's frequency once every slow node has settled, for example from a saved state after a long coarse run. It is not built, so the ss points do not balance on their one start.
+
+## Operating code read by straight lines
+
+The first sign-off run with every loop point (commit 019dc77) read the operating code of a loop point by straight lines between table codes 256 apart. The header's curve is compressive, so that put the code 10 LSB above the core's 8 GHz code at typical, and the settling run, which holds the DAC there through the crossing wait, saw a beat of about 8 ps a cycle and never confirmed its window. The typical point and four offset points (tt with +3 sigma at both wire loads, ss with doubled wire load at both offsets) stopped there, and the earlier trial runs had passed only because their table sat 0.25 % higher. The code is now read on the same monotone cubic as the model's table. Rerun at typical, the settling run held 397.0 and the transistor run balanced after its one rerun.
+
+## Beat pair misread as one-sided
+
+At N = 31 a relock after the rail guard moved the band took 5.40 µs. The DAC search's pair read 4 changes at code 256 and 26 at code 288, a difference above the least credible slope, so the search extrapolated below 256 instead of interpolating, and the next pair was misread the same way. Beat counts alone cannot tell a straddle from one side when the smaller beat is a few changes. The beat's sign is now taken from the order in which the two flops change, since they change in quadrature, and the relock fell to 2.95 µs.
+
+## Halved crossing wait stalled on the residual beat
+
+At 16 ps a cycle two overshoots halved the wait's offset to 1 LSB, about 2 ps a cycle, against a residual beat of about 2 ps a cycle, and the phase hovered outside the window for 80 cycles. A halved step now doubles again after 32 cycles without a sighting, up to the beat search's step. A first version that resumed toward the window by the phase flop's sign overshot by 72 ps into the far quadrant at 24 ps a cycle, where the flop read the ring as early, so the wait now reverses and halves on every failed confirmation.
+
+## Band-gap step at every N
+
+At N = 26 and 29 the band-gap case used all 60 of its reference steps without moving the band, because lock started near mid code and 60 steps of 0.2 % move the code about 490 LSB. The old logic did the same. The case now allows 120 steps. Its worst relock is 3.92 µs at N = 27.
+
+## Logic's landing window too loose
+
+The logic bench accepted a first pulse anywhere in the crossing flop's window widened by a twelfth of the period, down to -41 ps at typical, past the unstable zero near -27 ps. It now takes the window from the phase flop's null to the crossing window's later edge, widened by a twelfth of the period. The first pulse still comes three strobes after the one that confirmed the window, so a residual beat can carry it past the window (8.2 ps at 24 ps a cycle with seed 9, lock in 4.57 µs). That is open.
+
+## Buffer bench settling checks
+
+A check that every node's four-period mean had settled failed at ss with doubled wire load, where a post-divider node moved 6.9 mV. Floating stacks in the band decoder and the enable synchroniser charge by leakage for tens of nanoseconds at 125 C, while the duty and period stayed flat within 0.01 % over 8 ns. The check now covers vddr and the output edges themselves. A seed started from the saved state with `uic` dipped vddr 15 mV in its first period, because the device-internal drain nodes cannot take `.ic` values and started at 0 V, so the seeds now start from an operating point that holds every saved node.
+
+## Model bench's curve at ff
+
+At ff the correction curve at 50 steps a ring cycle stopped on a time step too small at the pulse generator's reference input, and at 35 steps at tt the crossing flop read two windows a period. The curve starts at 70 steps at ff, with its rerun at 100 kept, and stays at 50 at tt and ss. Ring kicks at 50 and 70 steps read the diffusion 6 % high at ff with doubled wire load, so ff keeps 100 steps there, and 16 kicks read within 1 % of 24 at every corner.
