@@ -33,9 +33,13 @@ loop: setup logic
 	$(PYTHON) benches/loop.py
 
 # TESTS AND SIGN-OFF
+# The unit tests take a core for about a minute, so they run beside sign-off and print after it.
 test: setup logic harness
-	$(PYTHON) -m pytest -q tests
-	signoff run signoff/wenlix.toml
+	@mkdir -p build
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	signoff run signoff/wenlix.toml; signoff=$$?; \
+	wait $$tests; pytest=$$?; echo "pytest -q tests:"; cat build/pytest.log; \
+	test $$pytest -eq 0 && test $$signoff -eq 0
 	$(PYTHON) tools/bench_cpu.py build/signoff/wenlix
 
 # BENCHES OUTSIDE SIGN-OFF

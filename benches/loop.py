@@ -83,7 +83,7 @@ TABLE_CODES = (0, 256, 512, 768, 1023)
 TABLE_STEPS = 50
 BAND_MOVES = 2
 RAMP_EDGES = 8
-SWEEP_EDGES = 16
+SWEEP_EDGES = 12
 HARNESS = ROOT / "build" / "harness" / "wenlix_harness"
 SETTLE_SEED = 7
 SETTLE_RUN_CYCLES = 2048
@@ -341,8 +341,12 @@ def operating_code(table, band, target=TARGET):
 # The null is closed in on further, because with a slope near 1 each ps of null error moves
 # the settled level by about 1.3 LSB, and the transistor window balances only within a
 # fraction of one.
-NULL_RESOLVE = 0.5e-12
-EDGE_RESOLVE = 2e-12
+# Each aimed round is one more run of the core, so there are at most two. The window's later
+# edge only places the settling run's crossing wait, so one quartering of a bracket wider than
+# 12 ps keeps measured points between it and the null.
+NULL_RESOLVE = 0.6e-12
+EDGE_RESOLVE = 12e-12
+CURVE_ROUNDS = 2
 
 
 def step_landings():
@@ -363,11 +367,14 @@ def operating_table(folder):
     Two end bands at mid code give the band and the band step; the table then measures the
     chosen band, and moves one band at a time while the target lies outside its span.
     """
-    measured, _, cost = tuning.probe(folder, SCAN_BANDS, SCAN_CODE, tuning.PROBE_STEPS)
+    cold = tuning.cold_step(spice.corner_params()["temp"])
+    measured, _, cost = tuning.probe(folder, SCAN_BANDS, SCAN_CODE, tuning.PROBE_STEPS,
+                                     longest_step=cold)
     band = min(range(model.BANDS),
                key=lambda index: abs(math.log(tuning.interpolate(measured, index) / TARGET)))
     for _ in range(BAND_MOVES + 1):
-        table = tuning.ring_table(folder, TABLE_CODES, [band], TABLE_STEPS)
+        table = tuning.chained_table(folder, TABLE_CODES, [band], TABLE_STEPS,
+                                     longest_step=cold)
         cost += table["cpu"]
         row = np.asarray(table["band_hz"][0], dtype=float)
         if row[0] <= TARGET <= row[-1]:
@@ -382,36 +389,24 @@ def operating_table(folder):
     return band, {**table, "cpu": cost}, scan
 
 
-def core_period_ps(folder, band, code):
-    """Free-running period of the whole core at BAND and CODE, injection off, settled."""
-    settle = max(injection.SETTLE, injection.SETTLE_PERIODS / core.expected_frequency(band))
-    waves, _ = injection.simulate(folder, "core_free", band, code, WIDTH, N,
-                                  [injection.TIMING_EDGE], injection.TIMING_HIGH,
-                                  settle + 0.1e-9, OFFSET_STEPS_PER_CYCLE)
-    period = injection.settled_period(waves, settle)[0]
-    vddr_mv, final = injection.vddr_settling(waves["time"], waves["xcore.vddr"], period, settle)
-    injection.report_settling(vddr_mv, final, band, code)
-    return period * 1e12
-
-
 def corner_model(folder, corner):
     """The operating band's ring table, the correction curve and the fit.
 
     The ring table's deck carries stand-in loads and runs 0.25 to 0.7 % fast of the whole
-    core, so one free run of the core scales it before the operating code is chosen. A
-    settling run held at a code 25 LSB off the target (ss) saw a beat of 19 ps a cycle, and
-    its crossing wait never confirmed the window.
+    core, so the curve's free run of the core scales it before the operating code is chosen.
+    A settling run held at a code 25 LSB off the target (ss) saw a beat of 19 ps a cycle, and
+    its crossing wait never confirmed the window. The curve itself is measured at the code
+    the unscaled table gives, as the settled code lies a few LSB from either.
     """
     band, measured, scan = operating_table(folder)
     table = full_table(measured, scan)
     first = operating_code(table, band)
-    code = operating_code(core_scaled(table, band, first, core_period_ps(folder, band, first)),
-                          band)
-    curve = injection.correction_curve(folder, band, code, WIDTH, N, OFFSET_STEPS_PER_CYCLE,
+    curve = injection.correction_curve(folder, band, first, WIDTH, N, OFFSET_STEPS_PER_CYCLE,
                                        ramp_edges=RAMP_EDGES, sweep_edges=SWEEP_EDGES,
                                        aims=step_landings(), resolve=NULL_RESOLVE,
-                                       edge_resolve=EDGE_RESOLVE)
-    table = core_scaled(table, band, code, curve["period_ps"])
+                                       edge_resolve=EDGE_RESOLVE, rounds=CURVE_ROUNDS)
+    table = core_scaled(table, band, first, curve["period_ps"])
+    code = operating_code(table, band)
     source = (f"benches/loop.py at {corner['corner']}, wire load x{corner['wire_scale']:g}, "
               f"flop offset {corner['offset_sigma']:+g} sigma planted, run in {folder}; band "
               f"{band} measured at codes {', '.join(map(str, table['codes']))} and the other "

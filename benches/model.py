@@ -11,7 +11,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from wenlix import cpu, fit, measure, model, noise, ring_noise, sampler, spice  # noqa: E402
+from wenlix import cpu, fit, measure, model, noise, ring_noise, sampler, spice, tuning  # noqa: E402
 
 HARNESS = ROOT / "build" / "harness" / "wenlix_harness"
 CASES = ("lock_from_enable", "ratio_change", "post_change")
@@ -177,8 +177,10 @@ def measure_and_lock(folder, corner, ledger):
     """The bench after its set-up; 0 when every figure was printed, else 1."""
     # MEASURE AND FIT
     try:
-        table = fit.measure_table(folder, CODES, RING_STEPS)
-        record(folder / "ring_table.json", table)
+        table = tuning.chained_table(folder, CODES, range(model.BANDS), RING_STEPS,
+                                     longest_step=tuning.cold_step(corner["temp"]))
+        record(folder / "ring_table.json", {key: value for key, value in table.items()
+                                            if key != "states"})
         ledger.close("ring table")
         try:
             steps = curve_steps(corner["process"])
@@ -208,7 +210,7 @@ def measure_and_lock(folder, corner, ledger):
     params_path = folder / "plant.json"
     params_path.write_text(json.dumps(params, indent=1) + "\n")
     print(f"# ring table at codes {', '.join(map(str, CODES))}, {RING_STEPS} steps a ring cycle, "
-          f"{table['cpu'] / 60:.2f} CPU minutes")
+          f"chained runs, {table['cpu'] / 60:.2f} CPU minutes")
     if "vddr_drift" in table:
         print(f"# ring table: vddr moved {table['vddr_drift'] * 1e3:.3f} mV at most over a "
               "measured window" + (f", a band capacitor {table['slow_drift'] * 1e3:.3f} mV"

@@ -60,7 +60,6 @@ DIVIDER_LEAD = 3          # ring cycles from the preset to the first output edge
 DIVIDER_HIGH = 0.3        # V, an output below this has not risen yet
 FIRST_EDGE_CYCLES = 6     # the ring starts within a cycle, so the edge comes in 3 to 5
 DIVIDER_SPAN = 2.5        # ring cycles after the second edge's due time
-COLD_STEP = 10e-12        # longest table step below 0 C
 SLOW_STEPS = 72           # steps a cycle at the slowest setting, 50 stopped at ss and 125 C
 SLOW_COLD_STEPS = 100     # the same below 0 C, 65 stopped at ff and -40 C
 PART_CYCLES = 8           # ring cycles in one part
@@ -321,9 +320,7 @@ def main():
     figures = {}
     bands = range(16) if "table" in rows else [0]
 
-    # Below 0 C the kit's models stopped table runs with a time step too small on steps of
-    # 20 ps (ss, doubled wire load), so every step there is capped.
-    cold = COLD_STEP if params["temp"] < 0 else None
+    cold = tuning.cold_step(params["temp"])
     table = tuning.chained_table(folder, CODES, bands, longest_step=cold)
     hz, vddr = table["band_hz"], table["vddr"]
     band, code = table["settle_worst"]

@@ -187,7 +187,7 @@ The plan was reviewed twice before design work, by working concrete failing case
    * - R5. The loop never ran at the slow and fast corners in CI
      - The loop bench returned at once at the twelve offset points under signoff, so the spur, hold, count and step rows were judged nowhere in CI, and the buffer bench was out of the configuration.
      - high
-     - Every loop point, typical included, runs in the two-run form under signoff: the flop's spread at offset points, a two-band scan and one band's table scaled by a free run of the core, the correction curve with aimed rounds, the settling run in the harness and 22 transistor cycles from the settled level. The buffer bench is back in the configuration at 18 CPU minutes for six points.
+     - Every loop point, typical included, runs in the two-run form under signoff: the flop's spread at offset points, a two-band scan and one band's table in chained runs scaled by the curve's free run of the core, the correction curve with two aimed rounds that start from the free run's end state, the settling run in the harness and 22 transistor cycles from the settled level. The buffer bench is back in the configuration at 18 CPU minutes for six points.
      - Every point of reference_spur, lock_hold, lock_count, step_agreement, duty_low and duty_high prints its figure in the sign-off run; the missed ones stand on the pending list.
    * - R6. A relock after the rail guard missed 5 µs at some N
      - The band-gap step ran at N = 32 only, and at two other values of N the relock after the guard moved the band took more than 5 µs.
@@ -207,7 +207,7 @@ The plan was reviewed twice before design work, by working concrete failing case
    * - P3. The CI budget did not hold at the stated unit cost
      - A loop point's 22 cycles cost 13.6 CPU minutes at 0.62 a cycle before its calibration and curve, 25 to 55 a point in all.
      - high
-     - Each point measures only what its figures read, the aimed curve edges of a round share one run, and only the typical point may rerun its start. A cycle costs 1.2 CPU minutes with the machine full, not 0.62, so a point costs about 40 (Wenlix design notes, Transistor cycles cost twice the planned time).
+     - Each point measures only what its figures read, the aimed curve edges of a round share one run, every curve run after the free run starts from its end state, and only the typical point may rerun its start. A cycle costs about 1.0 CPU minute with the machine full, not 0.62, so a point costs about 30 (Wenlix design notes, Transistor cycles cost twice the planned time and Whole run over its wall time).
      - The clean-clone run's wall time and each bench's CPU minutes (closing note and the pending list, ci_cpu).
    * - P4. A relock after the rail guard did not fit 5 µs at the worst corner
      - A rail-guard relock added the guard's 256 cycles to a 4.60 µs lock.

@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -296,3 +297,36 @@ def test_aimed_rises_spacing_in_whole_periods():
     period = 100e-12
     rises = injection.aimed_rises(1e-9, [0.0, 0.0, 0.0], period, 350e-12, lambda error: 0.0)
     np.testing.assert_allclose(np.diff(rises), 400e-12)
+
+
+# RESTART FROM THE FREE RUN
+
+def captured_deck(monkeypatch, **options):
+    from wenlix import measure, spice
+
+    decks = []
+    monkeypatch.setattr(spice, "run", lambda text, folder, name: decks.append(text) or ("", 1.0))
+    monkeypatch.setattr(measure, "read_waves", lambda path: {})
+    monkeypatch.setattr(spice, "header", lambda: "* header\n")
+    monkeypatch.setattr(spice, "cells_netlist", lambda: "* cells")
+    injection.simulate(pathlib.Path("folder"), "probe", 4, 409, 3, 32, [1e-9], 0.2e-9, 2e-9, 100,
+                       **options)
+    return decks[0]
+
+
+def test_a_probe_run_starts_from_the_free_runs_state(monkeypatch):
+    state = {"xcore.ring0": 0.1, "xcore.vddr": 0.5921, "ref_source": 0.0, "vdd": 0.7,
+             "therm3": 0.7, "ref": 0.001}
+    text = captured_deck(monkeypatch, state=state)
+    assert "uic" not in text
+    assert ".ic v(xcore.ring0)=0 v(xcore.ring1)" not in text
+    ic = [line for line in text.splitlines() if line.startswith(".ic")]
+    assert ic == [".ic v(xcore.ring0)=0.100000000 v(xcore.vddr)=0.592100000 v(ref)=0.001000000"]
+
+
+def test_the_free_run_starts_from_uic_and_writes_its_state(monkeypatch):
+    text = captured_deck(monkeypatch, state_data=injection.STATE)
+    assert ".ic v(xcore.ring0)=0 v(xcore.ring1)={vdd}" in text
+    tran = [line for line in text.splitlines() if line.startswith("tran")]
+    assert tran == ["tran 2.000000e-09 2.000000e-09 0 1.2500e-12 uic"]
+    assert f"wrdata {injection.STATE} all" in text

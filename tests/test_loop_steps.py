@@ -234,11 +234,11 @@ def fake_rings(monkeypatch, mid_hz):
     """Probe and ring table of a ring whose band B runs at MID_HZ[B] at code 512, +-15 %."""
     tables = []
 
-    def probe(folder, bands, code, steps):
+    def probe(folder, bands, code, steps, longest_step=None):
         assert code == loop.SCAN_CODE
         return {band: mid_hz[band] for band in bands}, 0.59, 1.0
 
-    def ring_table(folder, codes, bands, steps):
+    def chained_table(folder, codes, bands, steps, longest_step=None):
         assert steps == loop.TABLE_STEPS
         tables.append(bands[0])
         row = mid_hz[bands[0]] * (0.85 + 0.3 * np.asarray(codes) / 1023)
@@ -246,7 +246,7 @@ def fake_rings(monkeypatch, mid_hz):
                 "cpu": 2.0}
 
     monkeypatch.setattr(loop.tuning, "probe", probe)
-    monkeypatch.setattr(loop.tuning, "ring_table", ring_table)
+    monkeypatch.setattr(loop.tuning, "chained_table", chained_table)
     return tables
 
 

@@ -1,7 +1,10 @@
+import math
+
 import numpy as np
 import pytest
 
 from wenlix import ring_noise, spice
+from wenlix.measure import MeasurementError
 from wenlix.ring_noise import NoiseError
 
 PERIOD = 125e-12
@@ -227,3 +230,48 @@ def test_settled_ring_without_its_capacitor_waves_fails():
     waves = running_ring({})
     with pytest.raises(NoiseError, match="xring.cb0_1"):
         ring_noise.settled_ring(waves, 1.6e-9, ["xring.cb0_1"])
+
+
+def test_span_movement_of_a_slow_linear_drift():
+    # 3.5 uV a period, read over 49 periods: 0.17 mV, where Aitken's rule divides by nearly 0.
+    # The samples sit off the window edges, so every window holds the same number.
+    time = np.arange(0, 2e-9, 0.5e-12) + 0.125e-12
+    values = 0.243 + 3.5e-6 * time / PERIOD
+    moved = ring_noise.span_movement(time, values, PERIOD, 1.6e-9, 49)
+    assert moved == pytest.approx(49 * 3.5e-6, rel=1e-3)
+    falling = ring_noise.span_movement(time, 0.5 - (values - 0.243), PERIOD, 1.6e-9, 49)
+    assert falling == pytest.approx(moved, rel=1e-6)
+
+
+def test_span_movement_of_an_exponential_stops_at_its_final_value():
+    time = np.arange(0, 2e-9, 0.5e-12) + 0.125e-12
+    tau = 0.3e-9
+    values = 0.3 - 2e-3 * np.exp(-(time - 1.6e-9) / tau)
+    short = ring_noise.span_movement(time, values, PERIOD, 1.6e-9, 1)
+    long = ring_noise.span_movement(time, values, PERIOD, 1.6e-9, 200)
+    ratio = math.exp(-PERIOD / tau)
+    assert long / short == pytest.approx(1 / (1 - ratio), rel=1e-3)
+    # the last period's mean lies this far from the final value, all of it still to move
+    assert long == pytest.approx(2e-3 * tau / PERIOD * (math.exp(PERIOD / tau) - 1), rel=0.01)
+
+
+def test_span_movement_counts_a_turning_node_whole():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    values = 0.3 + 1e-3 * np.sin(2 * np.pi * time / (3 * PERIOD))
+    moved = ring_noise.span_movement(time, values, PERIOD, 1.6e-9, 49)
+    assert 0 < moved < 4e-3
+
+
+def test_span_movement_needs_three_periods_of_points():
+    time = np.arange(0, 0.3e-9, 0.5e-12)
+    with pytest.raises(MeasurementError):
+        ring_noise.span_movement(time, np.full_like(time, 0.3), PERIOD, 0.3e-9, 49)
+
+
+def test_span_movement_of_growing_steps_repeats_the_last():
+    time = np.arange(0, 2e-9, 0.5e-12) + 0.125e-12
+    values = 0.243 + 1e-6 * (time / PERIOD) ** 2
+    end = 1.6e-9
+    last_step = 1e-6 * ((end / PERIOD - 0.5) ** 2 - (end / PERIOD - 1.5) ** 2)
+    moved = ring_noise.span_movement(time, values, PERIOD, end, 49)
+    assert moved == pytest.approx(49 * last_step, rel=0.01)

@@ -98,21 +98,24 @@ def core_netlist():
     return text.replace(PHASE_FLOP + "\n", PHASE_FLOP.rsplit(" ", 1)[0] + f" {name}\n")
 
 
-def deck(title, body, analysis, vectors, steps_per_cycle, fring=8e9, data="out.txt"):
+def deck(title, body, analysis, vectors, steps_per_cycle, fring=8e9, data="out.txt",
+         initial=None, state_data=None):
     """Header, cells, core and BODY, with trap and a step cap of one ring period over STEPS_PER_CYCLE.
 
-    The waves go to DATA in the run folder.
+    The waves go to DATA in the run folder. INITIAL, .ic lines holding every node at an
+    earlier run's end state, replaces the uic start, and STATE_DATA names a file for this
+    run's own end state.
     """
     tmax = 1 / fring / steps_per_cycle
     core = core_netlist()
+    run = spice.transient(tmax, analysis, "uic" if initial is None else "", state_data)
     return "\n".join([
         f"* {title}", spice.header(), spice.cells_netlist(), core,
         "Vdd vdd 0 {vdd}",
         "Xcore " + " ".join(CORE_PORTS) + " wenlix_core",
-        bench_loads(), body,
+        bench_loads(), body, *([] if initial is None else [initial]),
         ".options method=trap",
-        spice.control(f"set xtrtol=7\ntran {tmax:.4e} {analysis:.6e} 0 {tmax:.4e} uic", vectors,
-                      data),
+        spice.control(run, vectors, data),
         ".end", ""])
 
 

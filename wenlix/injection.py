@@ -3,7 +3,7 @@ import time
 
 import numpy as np
 
-from wenlix import core, measure, spice
+from wenlix import core, measure, spice, tuning
 
 SETTLE = 2.2e-9
 SETTLE_PERIODS = 12
@@ -21,6 +21,10 @@ FILL_GAP = 0.16          # under the fit's bound of a fifth of the period
 MAX_FILLS = 2
 MAX_ROUNDS = 3           # runs of aimed edges, each quartering the null's and window edge's brackets
 SLOPE_SPAN = 8e-12
+# A probe run starts from the free run's end state, and its windows before the first edge
+# (vddr's settling and the ring's free phase) need half a nanosecond clear of the restart.
+RESTART_LEAD = 0.7e-9
+STATE = "free_state.txt"
 
 # A ring crossing less than CLEAR_AFTER periods after a strobe, or CLEAR_BEFORE periods before
 # the next, is left out of the phase, because a pulse still moves it.
@@ -33,27 +37,46 @@ VECTORS = ["v(xcore.ring0)", "v(xcore.ring1)", "v(xcore.ring2)", "v(xcore.vddr)"
 
 # DECK
 
-def body(band, code, width, ratio, rises, high, inject=1, first_high=None):
-    """The core with the DAC frozen at CODE and reference edges at RISES."""
+def body(band, code, width, ratio, rises, high, inject=1, first_high=None, kick=True):
+    """The core with the DAC frozen at CODE and reference edges at RISES; KICK starts the ring."""
     lines = [core.reference(rises, high=high, first_high=first_high) if len(rises) else
              "Vref ref_source 0 0\nRref ref_source ref {100*res_scale}",
              core.control_sources(band, ratio, width),
              core.static("inject_en", inject)]
     lines += [core.static(node, level) for node, level in
               zip(core.THERM + core.BINARY, core.code_bits(code))]
-    lines.append(".ic v(xcore.ring0)=0 v(xcore.ring1)={vdd}")
+    if kick:
+        lines.append(".ic v(xcore.ring0)=0 v(xcore.ring1)={vdd}")
     return "\n".join(lines)
 
 
 def simulate(folder, name, band, code, width, ratio, rises, high, stop, steps_per_cycle,
-             first_high=None):
-    text = core.deck(name, body(band, code, width, ratio, rises, high, first_high=first_high),
-                     stop, VECTORS, steps_per_cycle)
-    _, cpu = spice.run(text, folder, name)
+             first_high=None, state=None, state_data=None):
+    """One run of the core; from STATE, an earlier run's end state, where given."""
+    text = body(band, code, width, ratio, rises, high, first_high=first_high, kick=state is None)
+    initial = None
+    if state is not None:
+        initial = tuning.initial_conditions(state, tuning.driven_nodes(["Vdd vdd 0", text]))
+    deck = core.deck(name, text, stop, VECTORS, steps_per_cycle, initial=initial,
+                     state_data=state_data)
+    _, cpu = spice.run(deck, folder, name)
     return measure.read_waves(folder / "out.txt"), cpu
 
 
 # SETTLING
+
+def period_means(time_axis, values, period, stop, count=3):
+    """Means of VALUES over each of the COUNT ring periods ending at STOP, earliest first."""
+    means = []
+    for index in range(count, 0, -1):
+        start = stop - index * period
+        inside = (time_axis >= start) & (time_axis < start + period)
+        if np.count_nonzero(inside) < 8 or start < time_axis[0]:
+            raise measure.MeasurementError("too few points in the periods before the first edge")
+        means.append(float(np.trapezoid(values[inside], time_axis[inside])
+                           / (time_axis[inside][-1] - time_axis[inside][0])))
+    return means
+
 
 def vddr_settling(time_axis, vddr, period, stop):
     """Distance in mV of vddr before STOP from its extrapolated final value, and that value.
@@ -62,16 +85,7 @@ def vddr_settling(time_axis, vddr, period, stop):
     final value is extrapolated by Aitken's rule. Means that do not converge steadily count
     their whole movement as distance.
     """
-    length = period
-    means = []
-    for index in range(3, 0, -1):
-        start = stop - index * length
-        inside = (time_axis >= start) & (time_axis < start + length)
-        if np.count_nonzero(inside) < 8 or start < time_axis[0]:
-            raise measure.MeasurementError("too few vddr points before the first probe edge")
-        means.append(float(np.trapezoid(vddr[inside], time_axis[inside])
-                           / (time_axis[inside][-1] - time_axis[inside][0])))
-    first, second, last = means
+    first, second, last = period_means(time_axis, vddr, period, stop)
     curvature = (last - second) - (second - first)
     steady = (last - second) * (second - first) > 0 and abs(last - second) < abs(second - first)
     if steady:
@@ -80,9 +94,9 @@ def vddr_settling(time_axis, vddr, period, stop):
     return (abs(last - second) + abs(second - first)) * 1e3, last
 
 
-def report_settling(settling_mv, final, band, code):
+def report_settling(settling_mv, final, band, code, where="at the first probe edge"):
     print(f"# band {band} code {code}: vddr {settling_mv:.3f} mV from its final "
-          f"{final * 1e3:.1f} mV at the first probe edge")
+          f"{final * 1e3:.1f} mV {where}")
     if settling_mv > SETTLED_MV:
         raise measure.MeasurementError(f"vddr is {settling_mv:.2f} mV from its final value at "
                                        "the first probe edge")
@@ -316,14 +330,13 @@ def edge_plan(first_crossing, period, strobe_delay, start, ramp_edges=RAMP_EDGES
 
 
 def probe(folder, name, band, code, width, ratio, rises, high, stop, steps_per_cycle, vdd,
-          period):
-    """One probe run after the timing edge and the free run; its points and vddr settling.
+          period, state):
+    """One probe run from the free run's end STATE; its points and vddr settling.
 
     PERIOD is the free run's, for the settling check before the first edge.
     """
-    waves, cpu = simulate(folder, name, band, code, width, ratio,
-                          np.concatenate([[TIMING_EDGE], rises]), high, stop,
-                          steps_per_cycle, first_high=TIMING_HIGH)
+    waves, cpu = simulate(folder, name, band, code, width, ratio, rises, high, stop,
+                          steps_per_cycle, state=state)
     time_axis = waves["time"]
     strobes = measure.crossings(time_axis, waves["xcore.strobe"], vdd / 2, "rise")
     strobes = strobes[strobes > rises[0]]
@@ -383,7 +396,7 @@ def aimed_rises(first, aims, period, spacing, correction):
 
 def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
                      ramp_edges=RAMP_EDGES, sweep_edges=SWEEP_EDGES, ramp_ps=RAMP_PS,
-                     aims=(), resolve=None, edge_resolve=None):
+                     aims=(), resolve=None, edge_resolve=None, rounds=MAX_ROUNDS):
     """Correction c(e) of one pulse and the flops' signs over a ring period, on a settled core.
 
     A free run gives the settled period and the ring's phase. The probe run repeats it exactly
@@ -397,33 +410,43 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
     from the held lock lands, not interpolated across a gap. RESOLVE (s), where given, is the
     widest bracket of measured points left around the flop's null, and EDGE_RESOLVE (RESOLVE
     where not given) around the later edge of the crossing window, each quartered in up to
-    MAX_ROUNDS runs.
+    ROUNDS runs.
     """
     began = time.process_time()
     folder = spice.run_folder(folder) if isinstance(folder, str) else folder
     vdd = spice.corner_params()["vdd"]
 
+    # Free run
+    # One settling run from uic, with the timing edge, ends in the state that every later run
+    # starts from, so each repeats the others exactly up to its first edge. Its time origin is
+    # the free run's end.
     settle = max(SETTLE, SETTLE_PERIODS / core.expected_frequency(band))
+    origin = settle + 0.1e-9
     free, cpu = simulate(folder, "free", band, code, width, ratio, [TIMING_EDGE], TIMING_HIGH,
-                         settle + 0.1e-9, steps_per_cycle)
-    period, crossings = settled_period(free, settle)
+                         origin, steps_per_cycle, state_data=STATE)
+    period, crossings = settled_period(free, origin)
     free_period = period
+    settling_mv, final = vddr_settling(free["time"], free["xcore.vddr"], period, origin)
+    report_settling(settling_mv, final, band, code, "at the free run's end")
+    state = tuning.read_state(folder / STATE, required="xcore.vddr")
     strobes = measure.crossings(free["time"], free["xcore.strobe"], vdd / 2, "rise")
     strobes = strobes[strobes > TIMING_EDGE]
     if len(strobes) != 1:
         raise measure.MeasurementError(f"{len(strobes)} strobes for the timing edge")
     strobe_delay = strobes[0] - TIMING_EDGE
-    rises, spacing = edge_plan(crossings[-1], period, strobe_delay, settle, ramp_edges,
-                               sweep_edges, ramp_ps)
+    rises, spacing = edge_plan(crossings[-1] - origin, period, strobe_delay, RESTART_LEAD,
+                               ramp_edges, sweep_edges, ramp_ps)
     high = min(core.REF_HIGH, spacing / 2)
     stop = rises[-1] + spacing + TAIL_PERIODS * period
 
-    # The timing edge comes first, with its own short high time.
     points, settling_mv, final, spent = probe(folder, "probe", band, code, width, ratio, rises,
-                                              high, stop, steps_per_cycle, vdd, period)
+                                              high, stop, steps_per_cycle, vdd, period, state)
     cpu += spent
     report_settling(settling_mv, final, band, code)
     period = points["period"]
+    # The restart moves the ring's phase a little, so later runs aim from where the first
+    # probe edge met it.
+    first_met = rises[0] + points["errors"][0]
 
     # Aimed edges
     # The edges of a round share one run. The first edge after the free run meets the ring
@@ -441,10 +464,11 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
     def aimed_round(name, plan):
         """One run with an edge aimed at each (kind, label, error) of PLAN; the errors met."""
         nonlocal cpu
-        edges = aimed_rises(rises[0], [aim for _, _, aim in plan], period, spacing, predicted)
+        edges = aimed_rises(first_met, [aim for _, _, aim in plan], period, spacing, predicted)
         found, found_mv, found_final, spent = probe(
             folder, name, band, code, width, ratio, edges, high,
-            edges[-1] + spacing + TAIL_PERIODS * period, steps_per_cycle, vdd, free_period)
+            edges[-1] + spacing + TAIL_PERIODS * period, steps_per_cycle, vdd, free_period,
+            state)
         cpu += spent
         report_settling(found_mv, found_final, band, code)
         for key in ("errors", "corrections", "samples", "crossing"):
@@ -476,7 +500,7 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
     # each is closed in on by quartering its bracket. The aims are read from the null so far
     # and go first, where the ramp's dense points predict the corrections best. At ss a round
     # that put them after the window edge's points landed them 7.5 ps from their aim.
-    for index in range(MAX_ROUNDS):
+    for index in range(rounds):
         plan = []
         if index == 0 and len(aims):
             null = null_now()

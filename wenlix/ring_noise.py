@@ -154,11 +154,30 @@ def impulse_sensitivity(waves, times, period, charge=KICK_CHARGE):
     return np.array(phases)[order], np.array(shifts)[order] / charge
 
 
-def settled_ring(waves, first_kick, slow=()):
+def span_movement(time_axis, values, period, end, periods):
+    """How far VALUES move (V) over PERIODS periods after END.
+
+    The one-period means over the three periods before END give two steps, and the movement
+    is their geometric sequence carried on, or the last step repeated where the steps do not
+    shrink. Aitken's final value divides by the steps' difference, which vanishes on a slow
+    linear drift, so a band capacitor creeping 3.5 uV a period (ff, -40 C) read 2 mV from its
+    final value on one time step and 0.01 mV on another.
+    """
+    means = injection.period_means(time_axis, values, period, end)
+    first_step, last_step = means[1] - means[0], means[2] - means[1]
+    if first_step * last_step <= 0:
+        return abs(first_step) + abs(last_step)
+    ratio = last_step / first_step
+    if ratio >= 1 - 1e-9:
+        return abs(last_step) * periods
+    return abs(last_step) * ratio * (1 - ratio ** periods) / (1 - ratio)
+
+
+def settled_ring(waves, first_kick, slow=(), periods=KICKS * KICK_SPACING + 1):
     """Lock crossing period and vddr's distance (mV) from its final value before the kicks.
 
-    Returns the period, vddr's distance and final value, and the largest distance (mV) of the
-    further SLOW nodes from their own final values, zero without any.
+    Returns the period, vddr's distance and final value, and the largest movement (mV) of the
+    further SLOW nodes over the PERIODS of the kicks, zero without any.
     """
     lock = lock_crossings(waves)
     lock = lock[lock < first_kick - KICK_WIDTH]
@@ -170,8 +189,8 @@ def settled_ring(waves, first_kick, slow=()):
         raise NoiseError("the kicked ring's waves lack " + ", ".join(missing))
     distance, final = injection.vddr_settling(waves["time"], waves["vddr"], period,
                                               first_kick - KICK_WIDTH)
-    moved = [injection.vddr_settling(waves["time"], waves[node], period,
-                                     first_kick - KICK_WIDTH)[0] for node in slow]
+    moved = [span_movement(waves["time"], waves[node], period, first_kick - KICK_WIDTH,
+                           periods) * 1e3 for node in slow]
     return period, distance, final, max(moved, default=0.0)
 
 
@@ -327,16 +346,16 @@ def ring_sources(folder, band, code, frequency_hz, kicks=KICKS, steps=STEPS_PER_
     waves = measure.read_waves(folder / "out.txt")
 
     capacitors = band_capacitors(band)
-    period, settling_mv, final, capacitor_mv = settled_ring(waves, times[0], capacitors)
-    held = (f" and the band capacitors {capacitor_mv:.3f} mV at most from theirs" if capacitors
-            else "")
+    period, settling_mv, final, capacitor_mv = settled_ring(
+        waves, times[0], capacitors, (stop - times[0]) / period_estimate)
+    held = (f", the band capacitors move {capacitor_mv:.3f} mV at most over the kicks"
+            if capacitors else "")
     print(f"# ring noise at band {band}, code {code}: vddr {settling_mv:.3f} mV from its final "
-          f"{final * 1e3:.1f} mV{held} at the first kick, ring at {1e-9 / period:.4f} GHz")
+          f"{final * 1e3:.1f} mV at the first kick{held}, ring at {1e-9 / period:.4f} GHz")
     if settling_mv > SETTLED_MV:
         raise NoiseError(f"vddr is {settling_mv:.2f} mV from its final value at the first kick")
     if capacitor_mv > SETTLED_MV:
-        raise NoiseError(f"a band capacitor is {capacitor_mv:.2f} mV from its final value at the "
-                         "first kick")
+        raise NoiseError(f"a band capacitor moves {capacitor_mv:.2f} mV over the kicks")
     phases, sensitivity = impulse_sensitivity(waves, times, period)
 
     lock = lock_crossings(waves)

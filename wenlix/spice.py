@@ -155,6 +155,20 @@ def reap(process, timeout):
         pause = min(0.2, pause * 2)
 
 
+def transient(tmax, stop, start="uic", state_data=None):
+    """A tran to STOP with its step capped at TMAX; with STATE_DATA it also writes the end state.
+
+    The end state is every node's voltage at STOP. A copy linearized at a time step of the
+    whole run holds just its first and last points.
+    """
+    if not state_data:
+        return f"set xtrtol=7\ntran {tmax:.4e} {stop:.6e} 0 {tmax:.4e} {start}"
+    return "\n".join([
+        f"set xtrtol=7\ntran {stop:.6e} {stop:.6e} 0 {tmax:.4e} {start}",
+        "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+        "linearize", f"wrdata {state_data} all", "setplot tran1"])
+
+
 def control(analysis, vectors, data="out.txt"):
     """A control block that runs ANALYSIS, writes VECTORS at full precision and marks its end."""
     return "\n".join([

@@ -100,13 +100,7 @@ def deck(title, segments, starts, stop, tmax, vectors, divider=False, vddr_start
     if preset:
         initial += "\n.ic " + " ".join(f"v({node})={volts:.4f}" for node, volts in preset.items())
 
-    # A copy linearized at a time step of the whole run holds just its first and last points.
-    analysis = f"set xtrtol=7\ntran {tmax:.4e} {stop:.6e} 0 {tmax:.4e} {start}"
-    if state_data:
-        analysis = "\n".join([
-            f"set xtrtol=7\ntran {stop:.6e} {stop:.6e} 0 {tmax:.4e} {start}",
-            "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-            "linearize", f"wrdata {state_data} all", "setplot tran1"])
+    analysis = spice.transient(tmax, stop, start, state_data)
     return "\n".join([
         f"* {title}", spice.header(), spice.cells_netlist(), *bench, initial,
         ".options method=trap", spice.control(analysis, vectors, data), ".end", ""])
@@ -135,7 +129,7 @@ def state_file(name):
     return f"{name}_state.txt"
 
 
-def read_state(path):
+def read_state(path, required="vddr"):
     """Node voltages of the last row of a state file written by a deck with STATE_DATA."""
     path = pathlib.Path(path)
     try:
@@ -150,8 +144,8 @@ def read_state(path):
         raise measure.MeasurementError(f"{path}: {error}") from error
     state = {name: value for name, value in zip(lines[0], values)
              if name != "time" and "#" not in name}
-    if "vddr" not in state or not np.all(np.isfinite(list(state.values()))):
-        raise measure.MeasurementError(f"{path}: vddr is missing or a value is not finite")
+    if required not in state or not np.all(np.isfinite(list(state.values()))):
+        raise measure.MeasurementError(f"{path}: {required} is missing or a value is not finite")
     return state
 
 
@@ -445,6 +439,9 @@ def ring_table(folder, codes=(0, 256, 512, 768, 1023), bands=range(16), steps_pe
 # code.
 
 MEASURED_MARGIN = 0.95   # on a dwell from measured frequencies and gains
+# Below 0 C the kit's models stopped table runs with a time step too small on steps of 20 ps
+# (ss, doubled wire load), so every step there is capped.
+COLD_STEP = 10e-12
 
 # Periods run between crossings of 0.3 vddr, where both edges of ring0 are straight. Near half
 # vddr the band switches turn on and bend the falling edge, and at 50 steps a cycle single
@@ -483,6 +480,11 @@ def extrapolate(measured, band):
     low, high = sorted(nearest)
     share = (band - low) / (high - low)
     return measured[low] * (measured[high] / measured[low]) ** share
+
+
+def cold_step(temp):
+    """The longest table step at TEMP (C), or None where the bands' own steps serve."""
+    return COLD_STEP if temp < 0 else None
 
 
 def band_capacitors(band):

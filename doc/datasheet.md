@@ -69,8 +69,8 @@ At typical and width 11 the null sits 1.65 ps early of the zero single-pulse at 
 The loop locks where ring1 falls through ring2. That crossing lies near a quarter of vddr, where the injection switch has the most gate drive, and there a late ring still shows ring1 above ring2 at the strobe, so a high sample raises the code. Every point of the loop rows (typical with no offset, and the twelve points of three corners, both wire loads and ±3 sigma of the flop's offset) runs in the two-run form under signoff, one ngspice run at a time.
 
 - At an offset point, the flop's spread at the corner comes from the quick sensitivity of each device, and that many sigma of offset is planted on the phase flop's input devices in a copy of the netlist. The crossing flop keeps its own, nominal offset.
-- Two bands at mid code give the band nearest 8 GHz and the band step. That band is measured at five codes in the ring's own deck, and one free run of the whole core scales the table before the operating code is chosen, because the ring's deck runs 0.25 to 0.7 % fast of the core.
-- The correction curve is measured at the operating code on the settled core: a ramp and a sweep of 24 pulses, then rounds of aimed edges in one run each, which close the flop's null to 0.5 ps and the crossing window's later edge to 2 ps and measure where each reference step lands.
+- Two bands at mid code give the band nearest 8 GHz and the band step. That band is measured at five codes in chained runs of the ring's own deck, and the correction curve's free run of the whole core scales the table before the operating code is chosen, because the ring's deck runs 0.25 to 0.7 % fast of the core.
+- The correction curve is measured on the settled core at the code the unscaled table gives: one free run from uic, then a ramp and a sweep of 20 pulses and two rounds of aimed edges, each in one run that starts from the free run's end state. The rounds close the flop's null to 0.6 ps, quarter the crossing window's later edge where it lies in a gap wider than 12 ps, and measure where each reference step lands.
 - The settling run in the harness runs the RTL around the model fitted to these for 2048 cycles, held at the operating code through the crossing wait.
 - 22 transistor cycles of the whole core with the integrator in d_cosim start at the settled code and integrator level: a lead cycle, the 16-cycle hold window, and the +10 ps and -10 ps reference steps with two pulses each.
 

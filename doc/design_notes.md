@@ -308,3 +308,17 @@ A check that every node's four-period mean had settled failed at ss with doubled
 ## Model bench's curve at ff
 
 At ff the correction curve at 50 steps a ring cycle stopped on a time step too small at the pulse generator's reference input, and at 35 steps at tt the crossing flop read two windows a period. The curve starts at 70 steps at ff, with its rerun at 100 kept, and stays at 50 at tt and ss. Ring kicks at 50 and 70 steps read the diffusion 6 % high at ff with doubled wire load, so ff keeps 100 steps there, and 16 kicks read within 1 % of 24 at every corner.
+
+## Whole run over its wall time
+
+The .ci/run of commit 4c12723 passed CI in 5226 s, 87 minutes against the 75 of the plan. A loop point cost 31 to 34 CPU minutes with eight runs on the machine's eight cores, so the thirteen points took two waves of about 33 minutes, and the faults ran the model bench at six points four at a time for 13.6 minutes after the specification rows. Eight copies of one 2.3 ns free run of the core took 29 to 41 CPU seconds each side by side and 25 s alone, all of it in the BSIM-CMG evaluation (55 % in its own code and most of the rest in the maths library), so the transistor cycles cost what they cost and the savings come from the runs around them.
+
+- Every probe and aimed run of a correction curve repeated the free run's 2.2 ns from uic before its first edge. They now start from the free run's end state, an operating point with every node held at its end voltage, and their first edge comes 0.7 ns later. At typical the curve of a loop point simulates 19.5 ns of the core where it took 32.4, and it reads the null at 13.652 ps and the zero at 12.846 ps against 13.638 and 12.832 ps before, with the settling run at 396.9 both times (tt, nominal wire, schematic).
+- The free run that scaled the loop's ring table is gone. The curve is measured at the code that the unscaled table gives, and its own free run scales the table. The settled code lies 5 to 25 LSB from either code, so the table's shape between them is read the same way as before.
+- The loop's table of one band and the model bench's table of every band come from chained runs, as the ring bench's do, where each run goes on from where the one before it ended. The model bench's table fell from 3.3 to 1.6 CPU minutes.
+- The aimed rounds of a loop point stop after two. The window's later edge only places the settling run's crossing wait, so its bracket is quartered once where it is wider than 12 ps, instead of closed to 2 ps, and the null is closed to 0.6 ps instead of 0.5. At typical the second round had only closed the edge. The sweep has 12 edges instead of 16.
+- The unit tests run beside sign-off.
+
+## Band capacitors read as unsettled from a slow drift
+
+The model bench at ff with nominal wire load stopped in its ring noise with a band capacitor 2.07 mV from its final value, once its chained table moved the operating code from 568 to 572 and the step cap by 0.06 %. The capacitor crept 3.5 µV a ring period, so the two steps between its one-period means were nearly equal, and Aitken's final value divides by their difference. The same run at a step 0.06 % longer read 0.007 mV. The check now reads how far each capacitor moves over the kicks, the steps carried on as a geometric sequence, or the last step repeated where they do not shrink. That run read 0.31 mV.
