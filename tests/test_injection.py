@@ -330,3 +330,16 @@ def test_the_free_run_starts_from_uic_and_writes_its_state(monkeypatch):
     tran = [line for line in text.splitlines() if line.startswith("tran")]
     assert tran == ["tran 2.000000e-09 2.000000e-09 0 1.2500e-12 uic"]
     assert f"wrdata {injection.STATE} all" in text
+
+
+def test_period_means_of_a_large_swing_hold_its_mean():
+    # 350 mV of swing sampled at 1.25 ps against a 124.55 ps period: windows cut at the time
+    # points would move the mean by mV from one period to the next
+    period = 124.55e-12
+    time_axis = np.arange(0, 2e-9, 1.25e-12)
+    values = 0.24 + 0.175 * np.sin(2 * np.pi * time_axis / period) ** 3
+    means = injection.period_means(time_axis, values, period, 1.63e-9, 3)
+    assert means == pytest.approx([0.24] * 3, abs=2e-6)
+    ramp = injection.period_means(time_axis, 0.5 + 1e3 * time_axis, period, 1.63e-9, 2)
+    assert ramp[1] - ramp[0] == pytest.approx(1e3 * period, rel=1e-9)
+    assert ramp[1] == pytest.approx(0.5 + 1e3 * (1.63e-9 - period / 2), rel=1e-9)

@@ -66,15 +66,23 @@ def simulate(folder, name, band, code, width, ratio, rises, high, stop, steps_pe
 # SETTLING
 
 def period_means(time_axis, values, period, stop, count=3):
-    """Means of VALUES over each of the COUNT ring periods ending at STOP, earliest first."""
+    """Means of VALUES over each of the COUNT ring periods ending at STOP, earliest first.
+
+    Each window runs exactly one period, its ends interpolated. A band capacitor swings by
+    about 350 mV a period, so a window cut at the time points, up to a step short, moved its
+    mean by 1.6 mV from one period to the next (ff, doubled wire load).
+    """
     means = []
     for index in range(count, 0, -1):
         start = stop - index * period
-        inside = (time_axis >= start) & (time_axis < start + period)
+        end = start + period
+        inside = (time_axis > start) & (time_axis < end)
         if np.count_nonzero(inside) < 8 or start < time_axis[0]:
             raise measure.MeasurementError("too few points in the periods before the first edge")
-        means.append(float(np.trapezoid(values[inside], time_axis[inside])
-                           / (time_axis[inside][-1] - time_axis[inside][0])))
+        times = np.concatenate([[start], time_axis[inside], [end]])
+        levels = np.concatenate([[np.interp(start, time_axis, values)], values[inside],
+                                 [np.interp(end, time_axis, values)]])
+        means.append(float(np.trapezoid(levels, times) / period))
     return means
 
 

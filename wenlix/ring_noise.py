@@ -159,8 +159,8 @@ def span_movement(time_axis, values, period, end, periods):
 
     The one-period means over the three periods before END give two steps, and the movement
     is their geometric sequence carried on, or the last step repeated where the steps do not
-    shrink. Aitken's final value divides by the steps' difference, which vanishes on a slow
-    linear drift, so a band capacitor creeping 3.5 uV a period (ff, -40 C) read 2 mV from its
+    shrink. Aitken's final value divides by the steps' difference, which is near zero on a
+    slow drift, so a band capacitor creeping a few uV a period (ff, -40 C) read 2 mV from its
     final value on one time step and 0.01 mV on another.
     """
     means = injection.period_means(time_axis, values, period, end)

@@ -29,23 +29,23 @@ Wenlix is an injection-locked clock multiplier for the port serializers of a net
 
 ## Results
 
-Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 019dc77 on a clean clone (`make test`), and doc/margins.md gives the rows of earlier runs at every corner and both wire loads with their margins.
+Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 8969c90 on a clean clone (`make test`), and doc/margins.md gives the rows of earlier runs at every corner and both wire loads with their margins.
 
 | figure | value | limit | source |
 |---|---|---|---|
-| hold error over 16 cycles at balance, N = 32, divide by 1, typical | 0.904 ps, after one rerun of the start (8 of 16 high) | 1.0 ps or less | loop bench outside signoff at commit 6c03a77, schematic with the integrator in d_cosim |
-| ring cycles over 16 reference cycles, less 16 N, typical | 0 | 0 | the same run |
-| reference spur at balance, typical, flop offset untrimmed | -45.5 dBc, walk 0.55 ps | -30 dBc at ±3 sigma | the same run |
-| spur, hold, count and step agreement at ±3 sigma of flop offset | balanced at 5 of 12 points: tt -3 sigma -26.7 and -28.7 dBc; ff -31.6, -31.7 and -29.1 dBc; hold 0.48 to 0.89 ps, count 0, step agreement 1.8 to 8.4 % at those points; ss points started far from the balance and four settling runs stopped at a misread operating code | -30 dBc, 1.0 ps, 0, 20 % | loop bench, schematic; the datasheet's Closed loop has every point |
+| hold error over 16 cycles at balance, N = 32, divide by 1, typical | 0.896 ps, after one rerun of the start (7 of 16 high) | 1.0 ps or less | loop bench, schematic with the integrator in d_cosim |
+| ring cycles over 16 reference cycles, less 16 N, typical | 0 | 0 | loop bench, the same point |
+| reference spur at balance, typical, flop offset untrimmed | -46.2 dBc, walk 0.51 ps | -30 dBc at ±3 sigma | loop bench, the same point |
+| spur, hold, count and step agreement at ±3 sigma of flop offset | balanced at 4 of 12 points: tt -3 sigma -26.7 dBc; ff -29.2 to -31.7 dBc; hold 0.06 to 0.89 ps, count 0, step agreement 0.8 to 6.9 % at those points; seven points started from a level a fraction of an LSB or more from the transistors' balance, and ss with -3 sigma and nominal wire counted 33 ring cycles in one reference cycle | -30 dBc, 1.0 ps, 0, 20 % | loop bench, schematic; the datasheet's Closed loop has every point |
 | sense flop offset, three sigma at the lock crossing | 2.4 (tt), 1.4 (ss), 2.0 (ff) ps | 1 ps budget | sampler bench, schematic, make sampler runs named in the datasheet |
 | fastest band at the top code, worst point | 8.65 GHz (ss, 125 °C, doubled wire load) | 8.0 GHz or more | ring bench, schematic |
-| slowest band at code 0, worst point | 3.84 GHz (ff, -40 °C), from a run of commit c3e8731 at that point | 4.0 GHz or less | ring bench, schematic |
+| slowest band at code 0, worst point | 3.84 GHz (ff, -40 °C) | 4.0 GHz or less | ring bench, schematic |
 | output duty cycle at 8 GHz, divide by 1, mean less and plus 3 sigma over 30 seeds | 41.3 % (ff) and 56.1 % (ss, doubled wire load) at worst | 45 to 55 % | buffer bench, schematic |
 | supply power at 8 GHz, divide by 1, into 50 fF, typical | 1.204 mW (1.223 mW with doubled wire load) | 12 mW or less | power bench, schematic |
-| integrated jitter, 10 kHz to 125 MHz at 8 GHz, worst point | 0.459 ps rms (ss, doubled wire load), estimate | 4 ps (stretch 3 ps) | model bench, model |
-| lock from enable or a change of N or post-divider, worst point | 3.80 µs (ss, doubled wire load), 24 % to spare | 5 µs | model bench, model fitted at each corner with the RTL in the harness |
+| integrated jitter, 10 kHz to 125 MHz at 8 GHz, worst point | 0.458 ps rms (ss, doubled wire load), estimate; ff with doubled wire load stopped on the band capacitors' settling check in that run and read 0.338 ps (lock 3.28 µs) outside signoff once the check was mended | 4 ps (stretch 3 ps) | model bench, model |
+| lock from enable or a change of N or post-divider, worst point | 3.84 µs (tt, doubled wire load), 23 % to spare | 5 µs | model bench, model fitted at each corner with the RTL in the harness |
 | header DAC under 10 mV mismatch, vddr held at 0.59 V, typical, 20 seeds | 11 seeds step down by more than 1 LSB, worst -2.30 LSB | monotonic | seeded DNL check in the tests, schematic |
-| tracking bandwidth, widest point | 1.74 MHz (ff), with budget noise values | 2 MHz or less | model bench, model |
+| tracking bandwidth, widest point | 1.77 MHz (ff), with budget noise values | 2 MHz or less | model bench, model |
 | logic bench cases, failed checks | 55 cases, 0 failures | 0 | logic bench, RTL around the typical model |
 | output bits unknown after reset | 0 | 0 | logic bench, Icarus |
 
@@ -58,7 +58,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with 
 | command | what it does |
 |---|---|
 | `make loop` | the main job: the typical closed loop at balance in its two runs, the settling run in the harness and the transistor cycles with the tracking integrator in d_cosim, printing its figures |
-| `make test` | the tests (pytest), then `signoff run signoff/wenlix.toml` whole, then the CPU minutes of every bench point |
+| `make test` | `signoff run signoff/wenlix.toml` whole with the tests (pytest) beside it, their output printed after it, then the CPU minutes of every bench point |
 
 Other targets run one bench at the corner named by `CORNER` (default `tt_0p70v_25c`): `make ring`, `make ring-points`, `make buffer`, `make power`, `make sampler`, `make dnl` (the header DAC's seeded DNL), `make loop-points` (all thirteen loop points, eight side by side) and `make loop-values` (their figures as a values.csv for tools/margins.py), `make injection` (every width at N = 16, 24 and 32, single pulse and in steady lock), `make model`, `make plant` (the plant parameters of the corner, written to wenlix/plants/), `make pilot` (the loop's figures at twice the steps), `make checks` (the block decks), `make harness` and `make lock-plot` (the lock-from-enable trace), `make logic-checks` (lint, synthesis, testbenches and the reset test), `make swap` and `make plots`.
 

@@ -319,6 +319,8 @@ The .ci/run of commit 4c12723 passed CI in 5226 s, 87 minutes against the 75 of 
 - The aimed rounds of a loop point stop after two. The window's later edge only places the settling run's crossing wait, so its bracket is quartered once where it is wider than 12 ps, instead of closed to 2 ps, and the null is closed to 0.6 ps instead of 0.5. At typical the second round had only closed the edge. The sweep has 12 edges instead of 16.
 - The unit tests run beside sign-off.
 
-## Band capacitors read as unsettled from a slow drift
+The .ci/run of commit 8969c90, which has these changes, took 84 minutes on a clean clone on this machine with nothing else running: 73 minutes of spec checks, 10.5 of faults and about 1 of set-up. Its benches printed 567 CPU minutes (loop 442, ring 67, model 39, buffer 14, power 4, logic 1). A loop point cost 29 to 36 CPU minutes, 23 to 26 of them in its 22 transistor cycles, and the typical point 55.5 with its rerun. The same ring points cost a third more CPU than in the run of 019dc77, so the machine's speed under full load also varies from run to run. Keeping only the written vectors in ngspice's memory left the cost of eight runs side by side unchanged (206 against 208 CPU seconds for 12 ns of the core). The three runs with every point, 019dc77 (93 minutes with other work on the machine), 4c12723 (87 minutes in CI) and 8969c90 (84 minutes), missed the 75 minutes, and ci_cpu stays on the pending list. Most of the time is the transistor cycles themselves, about 340 CPU minutes for the fourteen transistor runs.
 
-The model bench at ff with nominal wire load stopped in its ring noise with a band capacitor 2.07 mV from its final value, once its chained table moved the operating code from 568 to 572 and the step cap by 0.06 %. The capacitor crept 3.5 µV a ring period, so the two steps between its one-period means were nearly equal, and Aitken's final value divides by their difference. The same run at a step 0.06 % longer read 0.007 mV. The check now reads how far each capacitor moves over the kicks, the steps carried on as a geometric sequence, or the last step repeated where they do not shrink. That run read 0.31 mV.
+## Band capacitors read as unsettled
+
+The model bench at ff with nominal wire load stopped in its ring noise with a band capacitor 2.07 mV from its final value, once its chained table moved the operating code from 568 to 572 and the step cap by 0.06 %. The same run at a step 0.06 % longer read 0.007 mV. Two faults of the measurement met there. A band capacitor swings by about 350 mV a ring period, and each one-period mean was taken over the time points inside the window, up to a step short of the period, so the means moved by up to 1.6 mV from one period to the next (ff, doubled wire load). Aitken's final value then divides by the difference of two nearly equal steps. Each window now runs exactly one period with its ends interpolated, and the check reads how far each capacitor moves over the kicks, the steps carried on as a geometric sequence or the last step repeated where they do not shrink. The sign-off run of commit 8969c90 had the movement check without the exact windows, and at ff with doubled wire load the alternating means read 3.88 mV over the kicks and stopped that point. With both, the waves of the two runs read 0.022 and 0.071 mV.
