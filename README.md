@@ -29,7 +29,7 @@ Wenlix is an injection-locked clock multiplier for the port serializers of a net
 
 ## Results
 
-Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 8969c90 on a clean clone (`make test`), and doc/margins.md gives the rows of earlier runs at every corner and both wire loads with their margins.
+Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 7ac8032 on a clean clone (`make test`), and doc/margins.md gives the rows of earlier runs at every corner and both wire loads with their margins.
 
 | figure | value | limit | source |
 |---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below names the bench that made it and whether it comes from the sc
 | slowest band at code 0, worst point | 3.84 GHz (ff, -40 °C) | 4.0 GHz or less | ring bench, schematic |
 | output duty cycle at 8 GHz, divide by 1, mean less and plus 3 sigma over 30 seeds | 41.3 % (ff) and 56.1 % (ss, doubled wire load) at worst | 45 to 55 % | buffer bench, schematic |
 | supply power at 8 GHz, divide by 1, into 50 fF, typical | 1.204 mW (1.223 mW with doubled wire load) | 12 mW or less | power bench, schematic |
-| integrated jitter, 10 kHz to 125 MHz at 8 GHz, worst point | 0.458 ps rms (ss, doubled wire load), estimate; ff with doubled wire load stopped on the band capacitors' settling check in that run and read 0.338 ps (lock 3.28 µs) outside signoff once the check was mended | 4 ps (stretch 3 ps) | model bench, model |
+| integrated jitter, 10 kHz to 125 MHz at 8 GHz, worst point | 0.458 ps rms (ss, doubled wire load), estimate | 4 ps (stretch 3 ps) | model bench, model |
 | lock from enable or a change of N or post-divider, worst point | 3.84 µs (tt, doubled wire load), 23 % to spare | 5 µs | model bench, model fitted at each corner with the RTL in the harness |
 | header DAC under 10 mV mismatch, vddr held at 0.59 V, typical, 20 seeds | 11 seeds step down by more than 1 LSB, worst -2.30 LSB | monotonic | seeded DNL check in the tests, schematic |
 | tracking bandwidth, widest point | 1.77 MHz (ff), with budget noise values | 2 MHz or less | model bench, model |

@@ -78,21 +78,21 @@ The bench fails unless vddr has settled within 1 mV and both flop signs appear i
 
 | point | null less zero | settled level | highs of 16 | hold | count | spur | walk | step agreement | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, no offset | +0.8 ps | 397.0 | 7 after one rerun | 0.896 ps | 0 | -46.2 dBc | 0.51 ps | 5.8 % | 55.5 |
-| tt, wire 1, -3 sigma | -6.2 ps | 405.9 | 6 | 0.887 ps | 0 | -26.7 dBc | -5.73 ps | 6.9 % | 31.2 |
-| tt, wire 1, +3 sigma | +5.7 ps | 389.9 | 13, not balanced | 0.883 ps | 0 | -25.8 dBc | 6.46 ps | 12.9 % | 33.0 |
-| tt, wire 2, -3 sigma | -4.7 ps | 425.1 | 3, not balanced | 0.798 ps | 0 | -28.4 dBc | -4.66 ps | 10.3 % | 31.7 |
-| tt, wire 2, +3 sigma | +7.4 ps | 405.9 | 12, not balanced | 1.082 ps | 0 | -22.3 dBc | 9.57 ps | 138.2 % | 31.1 |
-| ss, wire 1, -3 sigma | -5.4 ps | 422.2 | 33 ring cycles in one reference cycle, no figures | | | | | | 28.6 |
-| ss, wire 1, +3 sigma | +3.9 ps | 409.7 | 5, not balanced | 1.108 ps | 0 | -31.1 dBc | 3.56 ps | 6.2 % | 29.1 |
-| ss, wire 2, -3 sigma | -3.7 ps | 439.0 | 0, not balanced | 0.707 ps | 0 | -28.9 dBc | -4.33 ps | 9.7 % | 30.1 |
-| ss, wire 2, +3 sigma | +7.7 ps | 421.8 | 13, not balanced | 1.284 ps | 0 | -24.1 dBc | 7.90 ps | 19.2 % | 30.9 |
-| ff, wire 1, -3 sigma | -4.5 ps | 571.0 | 12, not balanced | 0.656 ps | 0 | -30.7 dBc | -3.63 ps | 6.6 % | 36.1 |
-| ff, wire 1, +3 sigma | +3.7 ps | 557.7 | 6 | 0.583 ps | 0 | -31.7 dBc | 3.27 ps | 6.4 % | 34.5 |
-| ff, wire 2, -3 sigma | -4.0 ps | 604.9 | 6 | 0.058 ps | 0 | -31.7 dBc | -3.22 ps | 0.8 % | 35.3 |
-| ff, wire 2, +3 sigma | +4.6 ps | 589.7 | 6 | 0.606 ps | 0 | -29.2 dBc | 4.36 ps | 4.6 % | 35.0 |
+| tt, no offset | +0.8 ps | 397.0 | 7 after one rerun | 0.896 ps | 0 | -46.2 dBc | 0.51 ps | 5.8 % | 57.0 |
+| tt, wire 1, -3 sigma | -6.2 ps | 405.9 | 6 | 0.887 ps | 0 | -26.7 dBc | -5.73 ps | 6.9 % | 35.1 |
+| tt, wire 1, +3 sigma | +5.7 ps | 389.9 | 13, not balanced | 0.883 ps | 0 | -25.8 dBc | 6.46 ps | 12.9 % | 33.1 |
+| tt, wire 2, -3 sigma | -4.7 ps | 425.1 | 3, not balanced | 0.798 ps | 0 | -28.4 dBc | -4.66 ps | 10.3 % | 33.6 |
+| tt, wire 2, +3 sigma | +7.4 ps | 405.9 | 12, not balanced | 1.083 ps | 0 | -22.3 dBc | 9.57 ps | 138.2 % | 34.6 |
+| ss, wire 1, -3 sigma | -5.4 ps | 422.2 | 33 ring cycles in one reference cycle, no figures | | | | | | 32.2 |
+| ss, wire 1, +3 sigma | +3.9 ps | 409.7 | 5, not balanced | 1.108 ps | 0 | -31.1 dBc | 3.56 ps | 6.2 % | 33.8 |
+| ss, wire 2, -3 sigma | -3.7 ps | 439.0 | 0, not balanced | 0.700 ps | 0 | -28.9 dBc | -4.33 ps | 9.7 % | 32.4 |
+| ss, wire 2, +3 sigma | +7.7 ps | 421.8 | 13, not balanced | 1.283 ps | 0 | -24.1 dBc | 7.90 ps | 19.2 % | 31.9 |
+| ff, wire 1, -3 sigma | -4.5 ps | 571.0 | 12, not balanced | 0.656 ps | 0 | -30.7 dBc | -3.63 ps | 6.6 % | 36.4 |
+| ff, wire 1, +3 sigma | +3.7 ps | 557.7 | 6 | 0.586 ps | 0 | -31.7 dBc | 3.27 ps | 6.4 % | 35.5 |
+| ff, wire 2, -3 sigma | -4.0 ps | 604.9 | 6 | 0.057 ps | 0 | -31.7 dBc | -3.22 ps | 0.8 % | 36.2 |
+| ff, wire 2, +3 sigma | +4.6 ps | 589.7 | 6 | 0.606 ps | 0 | -29.2 dBc | 4.36 ps | 4.6 % | 36.4 |
 
-The table is from the sign-off run of commit 8969c90 on a clean clone (schematic, the integrator in d_cosim, every point one ngspice run at a time, up to eight points side by side). Figures of a point whose signs did not balance are not read at balance and are shown only to give their size. The typical point read 13 of 16 high from its first start at 397.54 and balanced after its rerun from 398.16.
+The table is from the sign-off run of commit 7ac8032 on a clean clone (schematic, the integrator in d_cosim, every point one ngspice run at a time, up to eight points side by side). Figures of a point whose signs did not balance are not read at balance and are shown only to give their size. The typical point read 13 of 16 high from its first start at 397.54 and balanced after its rerun from 398.16.
 
 Where the loop balances, count and step agreement are met, and the walk that the planted offset leaves sets the spur: -26.7 dBc at tt with -3 sigma and -29.2 to -31.7 dBc at ff. The model's start level lies a fraction of an LSB to about an LSB from the transistors' balance at most offset points, high at -3 sigma and low at +3 sigma at tt, and the integrator's sixteenth of an LSB a cycle makes up only about a quarter of an LSB within the window. At ss with -3 sigma and nominal wire load one reference cycle of the hold window held 33 ring cycles, and the point printed no figure.
 
@@ -109,9 +109,9 @@ Where the loop balances, count and step agreement are met, and the walk that the
 | walk (folded ramp of the output edges) | 0.51 ps a cycle |
 | the pulse's own displacement | 0.74 ps |
 | step agreement | 5.8 % |
-| CPU minutes, both starts | 55.5 |
+| CPU minutes, both starts | 57.0 |
 
-These figures are from the sign-off run of commit 8969c90 on a clean clone (schematic, integrator in d_cosim), with eight points side by side. The loop bench outside signoff at commit 6c03a77 read 0.904 ps and -45.5 dBc from a rerun at 398 + 0.117. The run of the earlier balance search at 43a7c99 read 0.824 ps and -46.1 dBc at the same codes.
+These figures are from the sign-off run of commit 7ac8032 on a clean clone (schematic, integrator in d_cosim), with eight points side by side. The loop bench outside signoff at commit 6c03a77 read 0.904 ps and -45.5 dBc from a rerun at 398 + 0.117. The run of the earlier balance search at 43a7c99 read 0.824 ps and -46.1 dBc at the same codes.
 
 ## Output duty cycle
 
@@ -197,7 +197,7 @@ The figures are schematic, from `make dnl` on this landing's netlists. Eight sin
 
 ## Margins
 
-doc/margins.md gives every row at every point of the limits with its figure, limit, margin and the run that gave it, generated by tools/margins.py from the sign-off run of commit 8969c90 on a clean clone (sign-off 8969c90) and, for the offset points of the loop rows whose bench passed at balance, tools/loop_points.py over the same run's loop logs. A point that no run gave a figure for is listed as not run, and it stands in the pending list. In that run the model bench at ff with doubled wire load stopped in its ring noise on the band capacitors' settling check, which was mended after it (Wenlix design notes, Band capacitors read as unsettled), so its jitter and lock time are listed as not run. The spur plot below is from the typical loop point of the run of 828f7e6, a noiseless transient, whose spur read -45.5 dBc against -46.2 dBc in the run of 8969c90.
+doc/margins.md gives every row at every point of the limits with its figure, limit, margin and the run that gave it, generated by tools/margins.py from the sign-off run of commit 7ac8032 on a clean clone (sign-off 7ac8032) and, for the offset points of the loop rows whose bench passed at balance, tools/loop_points.py over the same run's loop logs. A point that no run gave a figure for is listed as not run, and it stands in the pending list. The spur plot below is from the typical loop point of the run of 828f7e6, a noiseless transient, whose spur read -45.5 dBc against -46.2 dBc in the run of 7ac8032.
 
 ![Reference spur](plots/reference_spur.png)
 

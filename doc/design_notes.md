@@ -319,7 +319,7 @@ The .ci/run of commit 4c12723 passed CI in 5226 s, 87 minutes against the 75 of 
 - The aimed rounds of a loop point stop after two. The window's later edge only places the settling run's crossing wait, so its bracket is quartered once where it is wider than 12 ps, instead of closed to 2 ps, and the null is closed to 0.6 ps instead of 0.5. At typical the second round had only closed the edge. The sweep has 12 edges instead of 16.
 - The unit tests run beside sign-off.
 
-The .ci/run of commit 8969c90, which has these changes, took 84 minutes on a clean clone on this machine with nothing else running: 73 minutes of spec checks, 10.5 of faults and about 1 of set-up. Its benches printed 567 CPU minutes (loop 442, ring 67, model 39, buffer 14, power 4, logic 1). A loop point cost 29 to 36 CPU minutes, 23 to 26 of them in its 22 transistor cycles, and the typical point 55.5 with its rerun. The same ring points cost a third more CPU than in the run of 019dc77, so the machine's speed under full load also varies from run to run. Keeping only the written vectors in ngspice's memory left the cost of eight runs side by side unchanged (206 against 208 CPU seconds for 12 ns of the core). The three runs with every point, 019dc77 (93 minutes with other work on the machine), 4c12723 (87 minutes in CI) and 8969c90 (84 minutes), missed the 75 minutes, and ci_cpu stays on the pending list. Most of the time is the transistor cycles themselves, about 340 CPU minutes for the fourteen transistor runs.
+The .ci/run of commit 8969c90, which has these changes, took 84 minutes on a clean clone on this machine with nothing else running: 73 minutes of spec checks, 10.5 of faults and about 1 of set-up. Its benches printed 567 CPU minutes (loop 442, ring 67, model 39, buffer 14, power 4, logic 1). A loop point cost 29 to 36 CPU minutes, 23 to 26 of them in its 22 transistor cycles, and the typical point 55.5 with its rerun. The same ring points cost a third more CPU than in the run of 019dc77, so the machine's speed under full load also varies from run to run. Keeping only the written vectors in ngspice's memory left the cost of eight runs side by side unchanged (206 against 208 CPU seconds for 12 ns of the core). The runs with every point, 019dc77 (93 minutes with other work on the machine), 4c12723 (87 minutes in CI), 8969c90 (84 minutes) and 7ac8032 (88 minutes, 596 CPU minutes, the same figures), missed the 75 minutes, and ci_cpu stays on the pending list. Most of the time is the transistor cycles themselves, about 340 CPU minutes for the fourteen transistor runs.
 
 ## Band capacitors read as unsettled
 
