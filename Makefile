@@ -33,7 +33,7 @@ loop: setup logic
 	$(PYTHON) benches/loop.py
 
 # TESTS AND SIGN-OFF
-# The unit tests take a core for about a minute, so they run beside sign-off and print after it.
+# The unit tests need about a minute of one core, so they run beside sign-off and print after it.
 test: setup logic harness
 	@mkdir -p build
 	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \

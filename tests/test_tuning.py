@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from wenlix import core, dac, tuning
+from wenlix import core, dac, spice, tuning
 from wenlix.measure import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -519,9 +519,9 @@ def test_read_state_refuses_a_broken_file(name):
 
 
 def test_initial_conditions_leave_sources_and_model_nodes_alone():
-    driven = tuning.driven_nodes(["Vdd vdd 0 {vdd}", "Vband0 band0 0 PWL(0 0)\nNx a b c d n"])
+    driven = spice.driven_nodes(["Vdd vdd 0 {vdd}", "Vband0 band0 0 PWL(0 0)\nNx a b c d n"])
     assert driven == {"vdd", "band0"}
-    text = tuning.initial_conditions({"vdd": 0.7, "band0": 0.7, "vddr": 0.5461234567,
+    text = spice.initial_conditions({"vdd": 0.7, "band0": 0.7, "vddr": 0.5461234567,
                                       "n.xring.nn0#t": 0.2, "ring0": 0.1}, driven)
     assert text == ".ic v(vddr)=0.546123457 v(ring0)=0.100000000"
 

@@ -99,21 +99,21 @@ def core_netlist():
 
 
 def deck(title, body, analysis, vectors, steps_per_cycle, fring=8e9, data="out.txt",
-         initial=None, state_data=None):
+         state=None, state_data=None):
     """Header, cells, core and BODY, with trap and a step cap of one ring period over STEPS_PER_CYCLE.
 
-    The waves go to DATA in the run folder. INITIAL, .ic lines holding every node at an
-    earlier run's end state, replaces the uic start, and STATE_DATA names a file for this
-    run's own end state.
+    The waves go to DATA in the run folder. STATE, an earlier run's end state, replaces the
+    uic start, and STATE_DATA names a file for this run's own end state.
     """
     tmax = 1 / fring / steps_per_cycle
     core = core_netlist()
-    run = spice.transient(tmax, analysis, "uic" if initial is None else "", state_data)
+    bench = ["Vdd vdd 0 {vdd}", "Xcore " + " ".join(CORE_PORTS) + " wenlix_core",
+             bench_loads(), body]
+    initial = [] if state is None else [spice.initial_conditions(state,
+                                                                 spice.driven_nodes(bench))]
+    run = spice.transient(tmax, analysis, "uic" if state is None else "", state_data)
     return "\n".join([
-        f"* {title}", spice.header(), spice.cells_netlist(), core,
-        "Vdd vdd 0 {vdd}",
-        "Xcore " + " ".join(CORE_PORTS) + " wenlix_core",
-        bench_loads(), body, *([] if initial is None else [initial]),
+        f"* {title}", spice.header(), spice.cells_netlist(), core, *bench, *initial,
         ".options method=trap",
         spice.control(run, vectors, data),
         ".end", ""])

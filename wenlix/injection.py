@@ -54,10 +54,7 @@ def simulate(folder, name, band, code, width, ratio, rises, high, stop, steps_pe
              first_high=None, state=None, state_data=None):
     """One run of the core; from STATE, an earlier run's end state, where given."""
     text = body(band, code, width, ratio, rises, high, first_high=first_high, kick=state is None)
-    initial = None
-    if state is not None:
-        initial = tuning.initial_conditions(state, tuning.driven_nodes(["Vdd vdd 0", text]))
-    deck = core.deck(name, text, stop, VECTORS, steps_per_cycle, initial=initial,
+    deck = core.deck(name, text, stop, VECTORS, steps_per_cycle, state=state,
                      state_data=state_data)
     _, cpu = spice.run(deck, folder, name)
     return measure.read_waves(folder / "out.txt"), cpu

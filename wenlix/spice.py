@@ -155,6 +155,25 @@ def reap(process, timeout):
         pause = min(0.2, pause * 2)
 
 
+# END STATE OF A RUN
+# A run can start from an earlier run's end state. It starts from an operating point with
+# every node held at its end voltage, not from uic, because the models' internal nodes take no
+# initial condition: from 0 V they pulled vddr down by 16 mV in the first 70 ps. Nodes held by
+# a source are left to it, as its level may have changed since.
+
+def driven_nodes(lines):
+    """Nodes held by a voltage source among the netlist LINES."""
+    return {line.split()[1].lower() for part in lines for line in part.splitlines()
+            if line[:1] in ("V", "v") and len(line.split()) > 2}
+
+
+def initial_conditions(state, driven):
+    nodes = [f"v({node})={volts:.9f}" for node, volts in state.items()
+             if node.lower() not in driven and "#" not in node and node != "0"]
+    return "\n".join(".ic " + " ".join(nodes[index:index + 16])
+                     for index in range(0, len(nodes), 16))
+
+
 def transient(tmax, stop, start="uic", state_data=None):
     """A tran to STOP with its step capped at TMAX; with STATE_DATA it also writes the end state.
 

@@ -92,7 +92,7 @@ def deck(title, segments, starts, stop, tmax, vectors, divider=False, vddr_start
              loads(divider), "\n".join(body)]
     start = "uic"
     if state:
-        initial = initial_conditions(state, driven_nodes(bench))
+        initial = spice.initial_conditions(state, spice.driven_nodes(bench))
         start = ""
     else:
         vddr_start = "{0.82*vdd}" if vddr_start is None else f"{vddr_start:.4f}"
@@ -107,23 +107,7 @@ def deck(title, segments, starts, stop, tmax, vectors, divider=False, vddr_start
 
 
 # END STATE OF A RUN
-# A run can go on from where an earlier run of the same bench ended. It starts from an
-# operating point with every node held at its end voltage, not from uic, because the models'
-# internal nodes take no initial condition: from 0 V they pulled vddr down by 16 mV in the
-# first 70 ps. Nodes held by a source are left to it, as its level may have changed since.
-
-def driven_nodes(lines):
-    """Nodes held by a voltage source among the netlist LINES."""
-    return {line.split()[1].lower() for part in lines for line in part.splitlines()
-            if line[:1] in ("V", "v") and len(line.split()) > 2}
-
-
-def initial_conditions(state, driven):
-    nodes = [f"v({node})={volts:.9f}" for node, volts in state.items()
-             if node.lower() not in driven and "#" not in node and node != "0"]
-    return "\n".join(".ic " + " ".join(nodes[index:index + 16])
-                     for index in range(0, len(nodes), 16))
-
+# A run can go on from where an earlier run of the same bench ended (spice.initial_conditions).
 
 def state_file(name):
     return f"{name}_state.txt"
