@@ -17,6 +17,7 @@ include mk/power.mk
 include mk/sampler.mk
 include mk/buffer.mk
 include mk/dac.mk
+include mk/flop_lock.mk
 
 # SET-UP
 setup: tools

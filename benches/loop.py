@@ -15,6 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from wenlix import balance, core, cosim, cpu, fit, injection, measure, model, scenarios  # noqa: E402
 from wenlix import spice, tuning  # noqa: E402
+from wenlix.flop_lock import (PLANTED_FLOP, flop_offset, planted_cells,  # noqa: E402,F401
+                              report_flop)
 
 N = 32
 TARGET = N * core.FREF
@@ -72,7 +74,6 @@ STEP_PULSES = 2
 TYPICAL_RERUNS = 1
 INTEGRATOR_STEP_LSB = 1 / 16  # at gain shift 0
 OFFSET_RERUNS = 0
-QUICK_SENSITIVITY = os.environ.get("WENLIX_QUICK_SENSITIVITY", "1") == "1"
 # The band scan reads two bands at mid code, so the table measures one band, moved at most
 # twice where the scan's step estimate picked a band whose span misses the target.
 SCAN_BANDS = (0, 12)
@@ -530,58 +531,6 @@ def closed_loop(folder, steps_per_cycle=STEPS_PER_CYCLE):
 
 
 # OFFSET POINTS: RUN
-
-PLANTED_FLOP = "sense_flop_planted"
-
-
-def planted_cells(cells, shifts):
-    """CELLS and a copy of sense_flop, PLANTED_FLOP, with its devices in SHIFTS given that
-    delvtrand (V)."""
-    from wenlix import sampler
-
-    return cells.rstrip("\n") + "\n" + sampler.renamed_copy(cells, PLANTED_FLOP, shifts) + "\n"
-
-
-def flop_offset(folder, params):
-    """The flop's offset spread at the corner, and its offset planted in a copy of the netlist.
-
-    Every later deck of this process reads the copy, and the core's phase flop takes the
-    planted subcircuit. The crossing flop keeps the nominal one, because its mismatch is its
-    own. The ring table's stand-in loads keep sense_flop for both, since the offset does not
-    change the load.
-    """
-    from wenlix import sampler
-
-    cells = spice.cells_netlist()
-    spread = sampler.sensitivity(folder, cells_text=cells, quick=QUICK_SENSITIVITY)
-    offset_mv = params["offset_sigma"] * spread["sigma_mv"]
-    shifts = sampler.planted(cells, offset_mv, sampler.input_slope(spread))["shifts"]
-    planted = planted_cells(cells, shifts)
-    path = folder / "planted_cells.sp"
-    path.write_text(planted)
-    read_back = sampler.offset_mv(folder, "planted", cells_text=planted, subckt=PLANTED_FLOP,
-                                  finer=(sampler.QUICK_FINER_STEPS if QUICK_SENSITIVITY
-                                         else sampler.FINER_STEPS))
-    os.environ["SIGNOFF_NETLIST"] = str(path)
-    os.environ[core.SAMPLE_FLOP] = PLANTED_FLOP
-    return {"sigma_mv": spread["sigma_mv"], "nominal_mv": spread["nominal_mv"],
-            "offset_mv": offset_mv, "read_back_mv": read_back, "shifts": shifts,
-            "devices": spread["devices"]}
-
-
-def report_flop(name, flop):
-    print(f"# run {name}, sampler: sense flop alone at the corner, +10 mV of delvtrand on "
-          "one device of each parallel set and mirrored pair in turn, and the planted "
-          "copy read back (schematic)")
-    print("# largest offset changes (mV): " + ", ".join(
-        f"{device} {change:+.3f}" for device, change in flop["devices"][:4]))
-    print("# planted delvtrand (mV): " + ", ".join(
-        f"{device} {shift * 1e3:+.3f}" for device, shift in flop["shifts"].items()))
-    print(f"sampler_sigma_mv = {flop['sigma_mv']:.4f}")
-    print(f"sampler_nominal_mv = {flop['nominal_mv']:.4f}")
-    print(f"planted_offset_mv = {flop['offset_mv']:.4f}")
-    print(f"planted_read_back_mv = {flop['read_back_mv']:.4f}", flush=True)
-
 
 def loop_point(params):
     name = (f"loop_{params['corner']}_wire{params['wire_scale']:g}"

@@ -3,7 +3,7 @@ import time
 
 import numpy as np
 
-from wenlix import core, measure, spice, tuning
+from wenlix import core, measure, sampler, spice, tuning
 
 SETTLE = 2.2e-9
 SETTLE_PERIODS = 12
@@ -51,10 +51,10 @@ def body(band, code, width, ratio, rises, high, inject=1, first_high=None, kick=
 
 
 def simulate(folder, name, band, code, width, ratio, rises, high, stop, steps_per_cycle,
-             first_high=None, state=None, state_data=None):
+             first_high=None, state=None, state_data=None, vectors=()):
     """One run of the core; from STATE, an earlier run's end state, where given."""
     text = body(band, code, width, ratio, rises, high, first_high=first_high, kick=state is None)
-    deck = core.deck(name, text, stop, VECTORS, steps_per_cycle, state=state,
+    deck = core.deck(name, text, stop, VECTORS + list(vectors), steps_per_cycle, state=state,
                      state_data=state_data)
     _, cpu = spice.run(deck, folder, name)
     return measure.read_waves(folder / "out.txt"), cpu
@@ -567,14 +567,15 @@ def held_null(errors, samples):
 
 
 def steady_lock(folder, band, code, width=3, ratio=32, walks_ps=STEADY_WALKS_PS,
-                start_error_ps=0.0, steps_per_cycle=100):
+                start_error_ps=0.0, steps_per_cycle=100, vectors=(), keep_waves=False):
     """The ring held by an injection at every reference cycle, with the DAC frozen.
 
     Each reference period is RATIO settled ring periods less the walk of that cycle, so the
     free-running ring would fall WALK behind the reference in it. Once held, the pulse undoes
     the walk, and the static error is where c(e) equals minus the walk. The flop's sign is
     read there at each walk, and its null lies between the errors where it changes. The first
-    edge meets the ring START_ERROR_PS late, near where the walks will hold it.
+    edge meets the ring START_ERROR_PS late, near where the walks will hold it. VECTORS are
+    saved beside the usual ones, and KEEP_WAVES returns the steady run's waves.
     """
     began = time.process_time()
     folder = spice.run_folder(folder) if isinstance(folder, str) else folder
@@ -584,7 +585,7 @@ def steady_lock(folder, band, code, width=3, ratio=32, walks_ps=STEADY_WALKS_PS,
     free, cpu = simulate(folder, "free", band, code, width, ratio, [TIMING_EDGE], TIMING_HIGH,
                          settle + 0.1e-9, steps_per_cycle)
     period, crossings = settled_period(free, settle)
-    free_period = period
+    slew = sampler.slew_mv_per_ps(free, settle)
     strobes = measure.crossings(free["time"], free["xcore.strobe"], vdd / 2, "rise")
     strobes = strobes[strobes > TIMING_EDGE]
     if len(strobes) != 1:
@@ -599,7 +600,7 @@ def steady_lock(folder, band, code, width=3, ratio=32, walks_ps=STEADY_WALKS_PS,
 
     waves, spent = simulate(folder, "steady", band, code, width, ratio,
                             np.concatenate([[TIMING_EDGE], rises]), core.REF_HIGH, stop,
-                            steps_per_cycle, first_high=TIMING_HIGH)
+                            steps_per_cycle, first_high=TIMING_HIGH, vectors=vectors)
     cpu += spent
     time_axis = waves["time"]
     strobes = measure.crossings(time_axis, waves["xcore.strobe"], vdd / 2, "rise")
@@ -625,7 +626,7 @@ def steady_lock(folder, band, code, width=3, ratio=32, walks_ps=STEADY_WALKS_PS,
     held_errors = errors[1:]
     held_samples = samples[1:]
     null, low, high = held_null(held_errors, held_samples)
-    return {
+    result = {
         "walk_ps": list(walks_ps),
         "held_walk_ps": (walks * 1e12).tolist(),
         "held_period_ps": (periods * 1e12).tolist(),
@@ -638,6 +639,11 @@ def steady_lock(folder, band, code, width=3, ratio=32, walks_ps=STEADY_WALKS_PS,
         "null_bracket_ps": [None if low is None else low * 1e12,
                             None if high is None else high * 1e12],
         "period_ps": period * 1e12,
+        "slew_mv_per_ps": slew,
+        "strobes": strobes[1:].tolist(),
         "vddr_settled_mv": settling_mv, "vddr_final_mv": final * 1e3,
         "cpu": cpu + time.process_time() - began,
     }
+    if keep_waves:
+        result["waves"] = waves
+    return result
