@@ -14,10 +14,10 @@ FLOP_LOCK_NAME = $(FLOP_LOCK_LOGS)/$(CORNER)_wire$(FLOP_LOCK_WIRE)
 flop-lock: setup
 	mkdir -p $(FLOP_LOCK_LOGS)
 	@for offset in $(FLOP_LOCK_OFFSETS); do echo $$offset; done | \
-	  xargs -P 5 -I OFFSET sh -c 'log=$(FLOP_LOCK_NAME)_offsetOFFSET.log; \
-	    WENLIX_WIRE_SCALE=$(FLOP_LOCK_WIRE) WENLIX_OFFSET_SIGMA=OFFSET \
+	  xargs -P 5 -L 1 sh -c 'log=$(FLOP_LOCK_NAME)_offset$$0.log; \
+	    WENLIX_WIRE_SCALE=$(FLOP_LOCK_WIRE) WENLIX_OFFSET_SIGMA=$$0 \
 	    WENLIX_FLOP_LOCK_SETTING=$(FLOP_LOCK_SETTING) $(PYTHON) benches/flop_lock.py \
-	    > $$log 2>&1 || echo "offset OFFSET failed: $$log"'
+	    > $$log 2>&1 || echo "offset $$0 failed: $$log"'
 	@$(PYTHON) tools/flop_lock.py \
 	  $(foreach offset,$(FLOP_LOCK_OFFSETS),$(FLOP_LOCK_NAME)_offset$(offset).log) \
 	  > $(FLOP_LOCK_NAME)_summary.log; status=$$?; cat $(FLOP_LOCK_NAME)_summary.log; exit $$status
