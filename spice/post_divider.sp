@@ -1,72 +1,77 @@
 .subckt post_divider in sel0 sel1 enable out vddr vdd vss
+* JUNCTIONS
+* Each side of a device is its own diffusion, its fins at the 27 nm fin pitch by 50 nm to the
+* contact, bounded on the three sides off the gate. No diffusion is taken as shared.
+.func jarea(n) {n*27n*50n}
+.func jperim(n) {n*27n+100n}
 
 * INPUT
 * The second stage on vddr gives the vdd stage sharp edges, because its trip point does not
 * follow vddr, and makes the inversion count of the divide-by-1 path even, so the skew of one
 * stage over the corners is taken back by the next.
-Ni1p ckr in vddr vddr pmos_lvt l=20n nfin=3 $ 3:2 puts the trip point at vddr/2, where the ring node is centred
-Ni1n ckr in vss vss nmos_lvt l=20n nfin=2 $ 3:2 puts the trip point at vddr/2, where the ring node is centred
-Nv2p ckv ckr vddr vddr pmos_lvt l=20n nfin=6 $ 3:2 as the first stage, twice its size for sharp edges
-Nv2n ckv ckr vss vss nmos_lvt l=20n nfin=4 $ 3:2 as the first stage, twice its size for sharp edges
-Ni2p c1 ckv vdd vdd pmos_lvt l=20n nfin=3 $ level restore, drives TG1 and the divide-by-2 clock
-Ni2n c1 ckv vss vss nmos_lvt l=20n nfin=3 $ level restore, gate swing is only vddr
+Ni1p ckr in vddr vddr pmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} $ 3:2 puts the trip point at vddr/2, where the ring node is centred
+Ni1n ckr in vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ 3:2 puts the trip point at vddr/2, where the ring node is centred
+Nv2p ckv ckr vddr vddr pmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} $ 3:2 as the first stage, twice its size for sharp edges
+Nv2n ckv ckr vss vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ 3:2 as the first stage, twice its size for sharp edges
+Ni2p c1 ckv vdd vdd pmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} $ level restore, drives TG1 and the divide-by-2 clock
+Ni2n c1 ckv vss vss nmos_lvt l=20n nfin=3 asej={jarea(3)} adej={jarea(3)} psej={jperim(3)} pdej={jperim(3)} $ level restore, gate swing is only vddr
 
 * DIVIDE BY 2
-Nt2pd t2a d2 vdd vdd pmos_lvt l=20n nfin=1 $ toggle, minimum
-Nt2pk t2x c1 t2a vdd pmos_lvt l=20n nfin=1 $ clock device next to the latch node, minimum
-Nt2nd t2x d2 vss vss nmos_lvt l=20n nfin=1 $ toggle, minimum
-Nt2pk2 t2y c1 vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
-Nt2nx t2y t2x t2e vss nmos_lvt l=20n nfin=1 $ evaluate, minimum
-Nt2nk2 t2e c1 vss vss nmos_lvt l=20n nfin=1 $ evaluate clock, minimum
-Nt2py d2 t2y vdd vdd pmos_lvt l=20n nfin=1 $ drives the divide-by-4 clock and TG2, minimum
-Nt2nk3 d2 c1 t2f vss nmos_lvt l=20n nfin=1 $ output clock, minimum
-Nt2ny t2f t2y vss vss nmos_lvt l=20n nfin=1 $ output pull-down, minimum
+Nt2pd t2a d2 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ toggle, minimum
+Nt2pk t2x c1 t2a vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ clock device next to the latch node, minimum
+Nt2nd t2x d2 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ toggle, minimum
+Nt2pk2 t2y c1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ precharge, minimum
+Nt2nx t2y t2x t2e vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ evaluate, minimum
+Nt2nk2 t2e c1 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ evaluate clock, minimum
+Nt2py d2 t2y vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ drives the divide-by-4 clock and TG2, minimum
+Nt2nk3 d2 c1 t2f vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ output clock, minimum
+Nt2ny t2f t2y vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ output pull-down, minimum
 
 * DIVIDE BY 4
-Nt4pd t4a d4 vdd vdd pmos_lvt l=20n nfin=1 $ toggle, minimum
-Nt4pk t4x d2 t4a vdd pmos_lvt l=20n nfin=1 $ clock device next to the latch node, minimum
-Nt4nd t4x d4 vss vss nmos_lvt l=20n nfin=1 $ toggle, minimum
-Nt4pk2 t4y d2 vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
-Nt4nx t4y t4x t4e vss nmos_lvt l=20n nfin=1 $ evaluate, minimum
-Nt4nk2 t4e d2 vss vss nmos_lvt l=20n nfin=1 $ evaluate clock, minimum
-Nt4py d4 t4y vdd vdd pmos_lvt l=20n nfin=1 $ drives TG4 only, minimum
-Nt4nk3 d4 d2 t4f vss nmos_lvt l=20n nfin=1 $ output clock, minimum
-Nt4ny t4f t4y vss vss nmos_lvt l=20n nfin=1 $ output pull-down, minimum
+Nt4pd t4a d4 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ toggle, minimum
+Nt4pk t4x d2 t4a vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ clock device next to the latch node, minimum
+Nt4nd t4x d4 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ toggle, minimum
+Nt4pk2 t4y d2 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ precharge, minimum
+Nt4nx t4y t4x t4e vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ evaluate, minimum
+Nt4nk2 t4e d2 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ evaluate clock, minimum
+Nt4py d4 t4y vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ drives TG4 only, minimum
+Nt4nk3 d4 d2 t4f vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ output clock, minimum
+Nt4ny t4f t4y vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ output pull-down, minimum
 
 * SELECT
 * sel = 11 selects divide by 4.
-Ns0p sel0b sel0 vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum
-Ns0n sel0b sel0 vss vss nmos_lvt l=20n nfin=1 $ static select, minimum
-Ns1p sel1b sel1 vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum
-Ns1n sel1b sel1 vss vss nmos_lvt l=20n nfin=1 $ static select, minimum
-Ng1n mid sel0b c1 vss nmos_lvt l=20n nfin=2 $ divide-by-1 path, equal n and p keep the edges alike
-Ng1p mid sel0 c1 vdd pmos_lvt l=20n nfin=2 $ divide-by-1 path, equal n and p keep the edges alike
-Ng2n mid sel0 d2 vss nmos_lvt l=20n nfin=1 $ divided clocks need no speed, minimum
-Ng2p mid sel0b d2 vdd pmos_lvt l=20n nfin=1 $ divided clocks need no speed, minimum
-Ng3n clk sel1b mid vss nmos_lvt l=20n nfin=2 $ divide-by-1 path, equal n and p keep the edges alike
-Ng3p clk sel1 mid vdd pmos_lvt l=20n nfin=2 $ divide-by-1 path, equal n and p keep the edges alike
-Ng4n clk sel1 d4 vss nmos_lvt l=20n nfin=1 $ divided clocks need no speed, minimum
-Ng4p clk sel1b d4 vdd pmos_lvt l=20n nfin=1 $ divided clocks need no speed, minimum
+Ns0p sel0b sel0 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ static select, minimum
+Ns0n sel0b sel0 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ static select, minimum
+Ns1p sel1b sel1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ static select, minimum
+Ns1n sel1b sel1 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ static select, minimum
+Ng1n mid sel0b c1 vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ divide-by-1 path, equal n and p keep the edges alike
+Ng1p mid sel0 c1 vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ divide-by-1 path, equal n and p keep the edges alike
+Ng2n mid sel0 d2 vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ divided clocks need no speed, minimum
+Ng2p mid sel0b d2 vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ divided clocks need no speed, minimum
+Ng3n clk sel1b mid vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ divide-by-1 path, equal n and p keep the edges alike
+Ng3p clk sel1 mid vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ divide-by-1 path, equal n and p keep the edges alike
+Ng4n clk sel1 d4 vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ divided clocks need no speed, minimum
+Ng4p clk sel1b d4 vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ divided clocks need no speed, minimum
 
 * ENABLE SYNCHRONISER
 * enable is sampled on the rising edge of clk, so enable_b moves only while out is low. enable_b
 * is held dynamically while clk is low. With the ring stopped and clk stuck low (divide by 2 or 4)
 * it drifts and out is undefined. In divide by 1 a stopped ring leaves clk high, so out stays low.
-Nepd eqa enable vdd vdd pmos_lvt l=20n nfin=1 $ enable changes rarely, minimum
-Nepk eqx clk eqa vdd pmos_lvt l=20n nfin=1 $ clock device next to the latch node, minimum
-Nend eqx enable vss vss nmos_lvt l=20n nfin=1 $ enable changes rarely, minimum
-Nepk2 eqy clk vdd vdd pmos_lvt l=20n nfin=1 $ precharge, minimum
-Nenx eqy eqx eqe vss nmos_lvt l=20n nfin=2 $ evaluate, twice the output stack so the dip on enable_b at each clock edge stays small
-Nenk2 eqe clk vss vss nmos_lvt l=20n nfin=2 $ evaluate clock, as the evaluate device
-Nepy enable_b eqy vdd vdd pmos_lvt l=20n nfin=1 $ settles well inside the low phase at 8 GHz, minimum
-Nenk3 enable_b clk eqf vss nmos_lvt l=20n nfin=1 $ output clock, minimum
-Neny eqf eqy vss vss nmos_lvt l=20n nfin=1 $ output pull-down, minimum
+Nepd eqa enable vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ enable changes rarely, minimum
+Nepk eqx clk eqa vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ clock device next to the latch node, minimum
+Nend eqx enable vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ enable changes rarely, minimum
+Nepk2 eqy clk vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ precharge, minimum
+Nenx eqy eqx eqe vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ evaluate, twice the output stack so the dip on enable_b at each clock edge stays small
+Nenk2 eqe clk vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ evaluate clock, as the evaluate device
+Nepy enable_b eqy vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ settles well inside the low phase at 8 GHz, minimum
+Nenk3 enable_b clk eqf vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ output clock, minimum
+Neny eqf eqy vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ output pull-down, minimum
 
 * OUTPUT GATE
-Nop1 oa enable_b vdd vdd pmos_lvt l=20n nfin=4 $ series pair at twice the nmos fins balances rise and fall
-Nop2 out clk oa vdd pmos_lvt l=20n nfin=4 $ series pair at twice the nmos fins, clock input next to the output
-Non1 out clk vss vss nmos_lvt l=20n nfin=2 $ drives the four-fin buffer input
-Non2 out enable_b vss vss nmos_lvt l=20n nfin=1 $ only holds the output low when disabled, minimum
+Nop1 oa enable_b vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ series pair at twice the nmos fins balances rise and fall
+Nop2 out clk oa vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ series pair at twice the nmos fins, clock input next to the output
+Non1 out clk vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ drives the four-fin buffer input
+Non2 out enable_b vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ only holds the output low when disabled, minimum
 
 * WIRE LOADS
 Cw_ckr ckr vss {0.15f*wire_scale*cap_scale}
