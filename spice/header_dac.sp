@@ -1,205 +1,158 @@
 .subckt header_dac therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 bin0 bin1 bin2 bin3 bin4 bin5 enable vddr vdd vss
 
+* JUNCTIONS
+* Each side of a device is its own diffusion, its fins at the 27 nm fin pitch by 50 nm to the
+* contact, bounded on the three sides off the gate. No diffusion is taken as shared.
+.func jarea(n) {n*27n*50n}
+.func jperim(n) {n*27n+100n}
+
 * GATE DRIVERS
-* One inverter a gate, so a code change reaches each device with its own slow edge.
-Ndp_t0 gt0 therm0 vdd vdd pmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndn_t0 gt0 therm0 vss vss nmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndp_t1 gt1 therm1 vdd vdd pmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndn_t1 gt1 therm1 vss vss nmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndp_t2 gt2 therm2 vdd vdd pmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndn_t2 gt2 therm2 vss vss nmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndp_t3 gt3 therm3 vdd vdd pmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndn_t3 gt3 therm3 vss vss nmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndp_t4 gt4 therm4 vdd vdd pmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndn_t4 gt4 therm4 vss vss nmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndp_t5 gt5 therm5 vdd vdd pmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndn_t5 gt5 therm5 vss vss nmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndp_t6 gt6 therm6 vdd vdd pmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndn_t6 gt6 therm6 vss vss nmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndp_t7 gt7 therm7 vdd vdd pmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndn_t7 gt7 therm7 vss vss nmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndp_t8 gt8 therm8 vdd vdd pmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndn_t8 gt8 therm8 vss vss nmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndp_t9 gt9 therm9 vdd vdd pmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndn_t9 gt9 therm9 vss vss nmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndp_t10 gt10 therm10 vdd vdd pmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndn_t10 gt10 therm10 vss vss nmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndp_t11 gt11 therm11 vdd vdd pmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndn_t11 gt11 therm11 vss vss nmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndp_t12 gt12 therm12 vdd vdd pmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndn_t12 gt12 therm12 vss vss nmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndp_t13 gt13 therm13 vdd vdd pmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndn_t13 gt13 therm13 vss vss nmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndp_t14 gt14 therm14 vdd vdd pmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndn_t14 gt14 therm14 vss vss nmos_lvt l=20n nfin=1 $ drives 8 fins of gate
-Ndp_b0 gb0 bin0 vdd vdd pmos_lvt l=20n nfin=1 $ at most 8 fins of gate
-Ndn_b0 gb0 bin0 vss vss nmos_lvt l=20n nfin=1 $ at most 8 fins of gate
-Ndp_b1 gb1 bin1 vdd vdd pmos_lvt l=20n nfin=1 $ at most 8 fins of gate
-Ndn_b1 gb1 bin1 vss vss nmos_lvt l=20n nfin=1 $ at most 8 fins of gate
-Ndp_b2 gb2 bin2 vdd vdd pmos_lvt l=20n nfin=1 $ at most 8 fins of gate
-Ndn_b2 gb2 bin2 vss vss nmos_lvt l=20n nfin=1 $ at most 8 fins of gate
-Ndp_b3 gb3 bin3 vdd vdd pmos_lvt l=20n nfin=1 $ at most 8 fins of gate
-Ndn_b3 gb3 bin3 vss vss nmos_lvt l=20n nfin=1 $ at most 8 fins of gate
-Ndp_b4 gb4 bin4 vdd vdd pmos_lvt l=20n nfin=1 $ at most 8 fins of gate
-Ndn_b4 gb4 bin4 vss vss nmos_lvt l=20n nfin=1 $ at most 8 fins of gate
-Ndp_b5 gb5 bin5 vdd vdd pmos_lvt l=20n nfin=1 $ at most 8 fins of gate
-Ndn_b5 gb5 bin5 vss vss nmos_lvt l=20n nfin=1 $ at most 8 fins of gate
-Ndp_e gbase enable vdd vdd pmos_lvt l=20n nfin=2 $ base gate is the largest load
-Ndn_e gbase enable vss vss nmos_lvt l=20n nfin=2 $ base gate is the largest load
+* One inverter a gate, with a fin for at most 64 stack devices.
+Ndp_t0 gt0 therm0 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndn_t0 gt0 therm0 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndp_t1 gt1 therm1 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndn_t1 gt1 therm1 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndp_t2 gt2 therm2 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndn_t2 gt2 therm2 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndp_t3 gt3 therm3 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndn_t3 gt3 therm3 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndp_t4 gt4 therm4 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndn_t4 gt4 therm4 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndp_t5 gt5 therm5 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndn_t5 gt5 therm5 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndp_t6 gt6 therm6 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndn_t6 gt6 therm6 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndp_t7 gt7 therm7 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndn_t7 gt7 therm7 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndp_t8 gt8 therm8 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndn_t8 gt8 therm8 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndp_t9 gt9 therm9 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndn_t9 gt9 therm9 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndp_t10 gt10 therm10 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndn_t10 gt10 therm10 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndp_t11 gt11 therm11 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndn_t11 gt11 therm11 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndp_t12 gt12 therm12 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndn_t12 gt12 therm12 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndp_t13 gt13 therm13 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndn_t13 gt13 therm13 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndp_t14 gt14 therm14 vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndn_t14 gt14 therm14 vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)}
+Ndp_b0 gb0 bin0 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ndn_b0 gb0 bin0 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ndp_b1 gb1 bin1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ndn_b1 gb1 bin1 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ndp_b2 gb2 bin2 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ndn_b2 gb2 bin2 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ndp_b3 gb3 bin3 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ndn_b3 gb3 bin3 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ndp_b4 gb4 bin4 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ndn_b4 gb4 bin4 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ndp_b5 gb5 bin5 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ndn_b5 gb5 bin5 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Ndp_e gbase enable vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ base gate is the largest load
+Ndn_e gbase enable vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ base gate is the largest load
 
 * BASE DEVICE
-Nbase vddr gbase vdd vdd pmos_lvt l=60n nfin=106 $ about 7 mS, so code 0 drops near 140 mV at typical; enable low stops the ring
+Nbase vddr gbase vdd vdd pmos_lvt l=60n nfin=106 asej={jarea(106)} adej={jarea(106)} psej={jperim(106)} pdej={jperim(106)} $ about 7 mS, so code 0 drops near 140 mV at typical; enable low stops the ring
 
 * UNARY UNITS
-* Each unit is eight single-fin devices of 64 LSB together (about 0.6 mS in triode), so
-* threshold mismatch averages. The 60 nm length sets the span near 1.8 band steps at typical,
-* which leaves more than 1.5 at ff, where the span is narrowest.
-Nu0_0 vddr gt0 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu0_1 vddr gt0 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu0_2 vddr gt0 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu0_3 vddr gt0 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu0_4 vddr gt0 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu0_5 vddr gt0 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu0_6 vddr gt0 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu0_7 vddr gt0 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu1_0 vddr gt1 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu1_1 vddr gt1 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu1_2 vddr gt1 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu1_3 vddr gt1 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu1_4 vddr gt1 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu1_5 vddr gt1 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu1_6 vddr gt1 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu1_7 vddr gt1 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu2_0 vddr gt2 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu2_1 vddr gt2 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu2_2 vddr gt2 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu2_3 vddr gt2 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu2_4 vddr gt2 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu2_5 vddr gt2 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu2_6 vddr gt2 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu2_7 vddr gt2 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu3_0 vddr gt3 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu3_1 vddr gt3 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu3_2 vddr gt3 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu3_3 vddr gt3 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu3_4 vddr gt3 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu3_5 vddr gt3 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu3_6 vddr gt3 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu3_7 vddr gt3 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu4_0 vddr gt4 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu4_1 vddr gt4 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu4_2 vddr gt4 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu4_3 vddr gt4 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu4_4 vddr gt4 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu4_5 vddr gt4 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu4_6 vddr gt4 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu4_7 vddr gt4 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu5_0 vddr gt5 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu5_1 vddr gt5 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu5_2 vddr gt5 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu5_3 vddr gt5 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu5_4 vddr gt5 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu5_5 vddr gt5 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu5_6 vddr gt5 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu5_7 vddr gt5 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu6_0 vddr gt6 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu6_1 vddr gt6 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu6_2 vddr gt6 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu6_3 vddr gt6 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu6_4 vddr gt6 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu6_5 vddr gt6 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu6_6 vddr gt6 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu6_7 vddr gt6 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu7_0 vddr gt7 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu7_1 vddr gt7 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu7_2 vddr gt7 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu7_3 vddr gt7 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu7_4 vddr gt7 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu7_5 vddr gt7 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu7_6 vddr gt7 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu7_7 vddr gt7 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu8_0 vddr gt8 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu8_1 vddr gt8 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu8_2 vddr gt8 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu8_3 vddr gt8 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu8_4 vddr gt8 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu8_5 vddr gt8 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu8_6 vddr gt8 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu8_7 vddr gt8 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu9_0 vddr gt9 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu9_1 vddr gt9 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu9_2 vddr gt9 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu9_3 vddr gt9 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu9_4 vddr gt9 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu9_5 vddr gt9 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu9_6 vddr gt9 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu9_7 vddr gt9 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu10_0 vddr gt10 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu10_1 vddr gt10 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu10_2 vddr gt10 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu10_3 vddr gt10 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu10_4 vddr gt10 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu10_5 vddr gt10 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu10_6 vddr gt10 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu10_7 vddr gt10 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu11_0 vddr gt11 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu11_1 vddr gt11 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu11_2 vddr gt11 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu11_3 vddr gt11 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu11_4 vddr gt11 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu11_5 vddr gt11 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu11_6 vddr gt11 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu11_7 vddr gt11 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu12_0 vddr gt12 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu12_1 vddr gt12 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu12_2 vddr gt12 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu12_3 vddr gt12 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu12_4 vddr gt12 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu12_5 vddr gt12 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu12_6 vddr gt12 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu12_7 vddr gt12 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu13_0 vddr gt13 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu13_1 vddr gt13 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu13_2 vddr gt13 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu13_3 vddr gt13 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu13_4 vddr gt13 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu13_5 vddr gt13 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu13_6 vddr gt13 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu13_7 vddr gt13 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu14_0 vddr gt14 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu14_1 vddr gt14 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu14_2 vddr gt14 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu14_3 vddr gt14 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu14_4 vddr gt14 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu14_5 vddr gt14 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu14_6 vddr gt14 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
-Nu14_7 vddr gt14 vdd vdd pmos_lvt l=60n nfin=1 $ one eighth of a unit
+* Two LSB is a four-high stack of single-fin 60 nm devices. A unit is 32 stacks and bit k
+* above 0 is 2^(k-1) of them, each level written as one line with m, so the stacks of a group
+* share their middle nodes. Mismatch is 10 mV a device whatever its size, so only the count
+* of devices averages. Stacks keep the base device's length and stay within about 1 % of
+* their ratio to it over corner and temperature, where single long devices lost up to 9 %
+* when hot and would have cut the band overlap there.
+Nu0a vddr gt0 su0_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32 $ unit 0, 64 LSB
+Nu0b su0_1 gt0 su0_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu0c su0_2 gt0 su0_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu0d su0_3 gt0 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu1a vddr gt1 su1_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32 $ unit 1, 64 LSB
+Nu1b su1_1 gt1 su1_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu1c su1_2 gt1 su1_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu1d su1_3 gt1 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu2a vddr gt2 su2_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32 $ unit 2, 64 LSB
+Nu2b su2_1 gt2 su2_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu2c su2_2 gt2 su2_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu2d su2_3 gt2 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu3a vddr gt3 su3_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32 $ unit 3, 64 LSB
+Nu3b su3_1 gt3 su3_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu3c su3_2 gt3 su3_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu3d su3_3 gt3 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu4a vddr gt4 su4_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32 $ unit 4, 64 LSB
+Nu4b su4_1 gt4 su4_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu4c su4_2 gt4 su4_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu4d su4_3 gt4 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu5a vddr gt5 su5_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32 $ unit 5, 64 LSB
+Nu5b su5_1 gt5 su5_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu5c su5_2 gt5 su5_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu5d su5_3 gt5 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu6a vddr gt6 su6_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32 $ unit 6, 64 LSB
+Nu6b su6_1 gt6 su6_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu6c su6_2 gt6 su6_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu6d su6_3 gt6 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu7a vddr gt7 su7_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32 $ unit 7, 64 LSB
+Nu7b su7_1 gt7 su7_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu7c su7_2 gt7 su7_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu7d su7_3 gt7 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu8a vddr gt8 su8_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32 $ unit 8, 64 LSB
+Nu8b su8_1 gt8 su8_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu8c su8_2 gt8 su8_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu8d su8_3 gt8 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu9a vddr gt9 su9_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32 $ unit 9, 64 LSB
+Nu9b su9_1 gt9 su9_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu9c su9_2 gt9 su9_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu9d su9_3 gt9 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu10a vddr gt10 su10_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32 $ unit 10, 64 LSB
+Nu10b su10_1 gt10 su10_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu10c su10_2 gt10 su10_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu10d su10_3 gt10 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu11a vddr gt11 su11_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32 $ unit 11, 64 LSB
+Nu11b su11_1 gt11 su11_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu11c su11_2 gt11 su11_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu11d su11_3 gt11 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu12a vddr gt12 su12_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32 $ unit 12, 64 LSB
+Nu12b su12_1 gt12 su12_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu12c su12_2 gt12 su12_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu12d su12_3 gt12 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu13a vddr gt13 su13_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32 $ unit 13, 64 LSB
+Nu13b su13_1 gt13 su13_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu13c su13_2 gt13 su13_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu13d su13_3 gt13 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu14a vddr gt14 su14_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32 $ unit 14, 64 LSB
+Nu14b su14_1 gt14 su14_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu14c su14_2 gt14 su14_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
+Nu14d su14_3 gt14 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=32
 
 * BINARY BITS
-* Every bit is built from the unit's own device, in parallel for 32 to 8 LSB and in series
-* below, so the bits keep their ratio to a unit at every corner and drop. A series stack
-* conducts a little less than its share, which keeps every segment boundary monotonic.
-Nbin5_0 vddr gb5 vdd vdd pmos_lvt l=60n nfin=1 $ 32 LSB, four unit devices
-Nbin5_1 vddr gb5 vdd vdd pmos_lvt l=60n nfin=1 $ 32 LSB, four unit devices
-Nbin5_2 vddr gb5 vdd vdd pmos_lvt l=60n nfin=1 $ 32 LSB, four unit devices
-Nbin5_3 vddr gb5 vdd vdd pmos_lvt l=60n nfin=1 $ 32 LSB, four unit devices
-Nbin4_0 vddr gb4 vdd vdd pmos_lvt l=60n nfin=1 $ 16 LSB, two unit devices
-Nbin4_1 vddr gb4 vdd vdd pmos_lvt l=60n nfin=1 $ 16 LSB, two unit devices
-Nbin3 vddr gb3 vdd vdd pmos_lvt l=60n nfin=1 $ 8 LSB, one unit device
-Nbin2_s0 vddr gb2 bin2_1 vdd pmos_lvt l=60n nfin=1 $ 4 LSB, 2 unit devices in series
-Nbin2_s1 bin2_1 gb2 vdd vdd pmos_lvt l=60n nfin=1
-Nbin1_s0 vddr gb1 bin1_1 vdd pmos_lvt l=60n nfin=1 $ 2 LSB, 4 unit devices in series
-Nbin1_s1 bin1_1 gb1 bin1_2 vdd pmos_lvt l=60n nfin=1
-Nbin1_s2 bin1_2 gb1 bin1_3 vdd pmos_lvt l=60n nfin=1
-Nbin1_s3 bin1_3 gb1 vdd vdd pmos_lvt l=60n nfin=1
-Nbin0_s0 vddr gb0 bin0_1 vdd pmos_lvt l=60n nfin=1 $ 1 LSB, 8 unit devices in series
-Nbin0_s1 bin0_1 gb0 bin0_2 vdd pmos_lvt l=60n nfin=1
-Nbin0_s2 bin0_2 gb0 bin0_3 vdd pmos_lvt l=60n nfin=1
-Nbin0_s3 bin0_3 gb0 bin0_4 vdd pmos_lvt l=60n nfin=1
-Nbin0_s4 bin0_4 gb0 bin0_5 vdd pmos_lvt l=60n nfin=1
-Nbin0_s5 bin0_5 gb0 bin0_6 vdd pmos_lvt l=60n nfin=1
-Nbin0_s6 bin0_6 gb0 bin0_7 vdd pmos_lvt l=60n nfin=1
-Nbin0_s7 bin0_7 gb0 vdd vdd pmos_lvt l=60n nfin=1
+Nbin5a vddr gb5 sb5_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=16 $ 32 LSB
+Nbin5b sb5_1 gb5 sb5_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=16
+Nbin5c sb5_2 gb5 sb5_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=16
+Nbin5d sb5_3 gb5 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=16
+Nbin4a vddr gb4 sb4_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=8 $ 16 LSB
+Nbin4b sb4_1 gb4 sb4_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=8
+Nbin4c sb4_2 gb4 sb4_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=8
+Nbin4d sb4_3 gb4 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=8
+Nbin3a vddr gb3 sb3_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=4 $ 8 LSB
+Nbin3b sb3_1 gb3 sb3_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=4
+Nbin3c sb3_2 gb3 sb3_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=4
+Nbin3d sb3_3 gb3 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=4
+Nbin2a vddr gb2 sb2_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=2 $ 4 LSB
+Nbin2b sb2_1 gb2 sb2_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=2
+Nbin2c sb2_2 gb2 sb2_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=2
+Nbin2d sb2_3 gb2 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} m=2
+Nbin1a vddr gb1 sb1_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ 2 LSB
+Nbin1b sb1_1 gb1 sb1_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nbin1c sb1_2 gb1 sb1_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nbin1d sb1_3 gb1 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nbin0a vddr gb0 sb0_1 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ 1 LSB, eight high
+Nbin0b sb0_1 gb0 sb0_2 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nbin0c sb0_2 gb0 sb0_3 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nbin0d sb0_3 gb0 sb0_4 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nbin0e sb0_4 gb0 sb0_5 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nbin0f sb0_5 gb0 sb0_6 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nbin0g sb0_6 gb0 sb0_7 vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nbin0h sb0_7 gb0 vdd vdd pmos_lvt l=60n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 
 * DECOUPLING
 Cdecouple vddr vss {2p*cap_scale}
@@ -227,16 +180,72 @@ Cw_gb3 gb3 vss {0.15f*wire_scale*cap_scale}
 Cw_gb4 gb4 vss {0.15f*wire_scale*cap_scale}
 Cw_gb5 gb5 vss {0.15f*wire_scale*cap_scale}
 Cw_gbase gbase vss {0.15f*wire_scale*cap_scale}
-Cw_bin2_1 bin2_1 vss {0.15f*wire_scale*cap_scale}
-Cw_bin1_1 bin1_1 vss {0.15f*wire_scale*cap_scale}
-Cw_bin1_2 bin1_2 vss {0.15f*wire_scale*cap_scale}
-Cw_bin1_3 bin1_3 vss {0.15f*wire_scale*cap_scale}
-Cw_bin0_1 bin0_1 vss {0.15f*wire_scale*cap_scale}
-Cw_bin0_2 bin0_2 vss {0.15f*wire_scale*cap_scale}
-Cw_bin0_3 bin0_3 vss {0.15f*wire_scale*cap_scale}
-Cw_bin0_4 bin0_4 vss {0.15f*wire_scale*cap_scale}
-Cw_bin0_5 bin0_5 vss {0.15f*wire_scale*cap_scale}
-Cw_bin0_6 bin0_6 vss {0.15f*wire_scale*cap_scale}
-Cw_bin0_7 bin0_7 vss {0.15f*wire_scale*cap_scale}
+Cw_su0_1 su0_1 vss {0.15f*wire_scale*cap_scale}
+Cw_su0_2 su0_2 vss {0.15f*wire_scale*cap_scale}
+Cw_su0_3 su0_3 vss {0.15f*wire_scale*cap_scale}
+Cw_su1_1 su1_1 vss {0.15f*wire_scale*cap_scale}
+Cw_su1_2 su1_2 vss {0.15f*wire_scale*cap_scale}
+Cw_su1_3 su1_3 vss {0.15f*wire_scale*cap_scale}
+Cw_su2_1 su2_1 vss {0.15f*wire_scale*cap_scale}
+Cw_su2_2 su2_2 vss {0.15f*wire_scale*cap_scale}
+Cw_su2_3 su2_3 vss {0.15f*wire_scale*cap_scale}
+Cw_su3_1 su3_1 vss {0.15f*wire_scale*cap_scale}
+Cw_su3_2 su3_2 vss {0.15f*wire_scale*cap_scale}
+Cw_su3_3 su3_3 vss {0.15f*wire_scale*cap_scale}
+Cw_su4_1 su4_1 vss {0.15f*wire_scale*cap_scale}
+Cw_su4_2 su4_2 vss {0.15f*wire_scale*cap_scale}
+Cw_su4_3 su4_3 vss {0.15f*wire_scale*cap_scale}
+Cw_su5_1 su5_1 vss {0.15f*wire_scale*cap_scale}
+Cw_su5_2 su5_2 vss {0.15f*wire_scale*cap_scale}
+Cw_su5_3 su5_3 vss {0.15f*wire_scale*cap_scale}
+Cw_su6_1 su6_1 vss {0.15f*wire_scale*cap_scale}
+Cw_su6_2 su6_2 vss {0.15f*wire_scale*cap_scale}
+Cw_su6_3 su6_3 vss {0.15f*wire_scale*cap_scale}
+Cw_su7_1 su7_1 vss {0.15f*wire_scale*cap_scale}
+Cw_su7_2 su7_2 vss {0.15f*wire_scale*cap_scale}
+Cw_su7_3 su7_3 vss {0.15f*wire_scale*cap_scale}
+Cw_su8_1 su8_1 vss {0.15f*wire_scale*cap_scale}
+Cw_su8_2 su8_2 vss {0.15f*wire_scale*cap_scale}
+Cw_su8_3 su8_3 vss {0.15f*wire_scale*cap_scale}
+Cw_su9_1 su9_1 vss {0.15f*wire_scale*cap_scale}
+Cw_su9_2 su9_2 vss {0.15f*wire_scale*cap_scale}
+Cw_su9_3 su9_3 vss {0.15f*wire_scale*cap_scale}
+Cw_su10_1 su10_1 vss {0.15f*wire_scale*cap_scale}
+Cw_su10_2 su10_2 vss {0.15f*wire_scale*cap_scale}
+Cw_su10_3 su10_3 vss {0.15f*wire_scale*cap_scale}
+Cw_su11_1 su11_1 vss {0.15f*wire_scale*cap_scale}
+Cw_su11_2 su11_2 vss {0.15f*wire_scale*cap_scale}
+Cw_su11_3 su11_3 vss {0.15f*wire_scale*cap_scale}
+Cw_su12_1 su12_1 vss {0.15f*wire_scale*cap_scale}
+Cw_su12_2 su12_2 vss {0.15f*wire_scale*cap_scale}
+Cw_su12_3 su12_3 vss {0.15f*wire_scale*cap_scale}
+Cw_su13_1 su13_1 vss {0.15f*wire_scale*cap_scale}
+Cw_su13_2 su13_2 vss {0.15f*wire_scale*cap_scale}
+Cw_su13_3 su13_3 vss {0.15f*wire_scale*cap_scale}
+Cw_su14_1 su14_1 vss {0.15f*wire_scale*cap_scale}
+Cw_su14_2 su14_2 vss {0.15f*wire_scale*cap_scale}
+Cw_su14_3 su14_3 vss {0.15f*wire_scale*cap_scale}
+Cw_sb5_1 sb5_1 vss {0.15f*wire_scale*cap_scale}
+Cw_sb5_2 sb5_2 vss {0.15f*wire_scale*cap_scale}
+Cw_sb5_3 sb5_3 vss {0.15f*wire_scale*cap_scale}
+Cw_sb4_1 sb4_1 vss {0.15f*wire_scale*cap_scale}
+Cw_sb4_2 sb4_2 vss {0.15f*wire_scale*cap_scale}
+Cw_sb4_3 sb4_3 vss {0.15f*wire_scale*cap_scale}
+Cw_sb3_1 sb3_1 vss {0.15f*wire_scale*cap_scale}
+Cw_sb3_2 sb3_2 vss {0.15f*wire_scale*cap_scale}
+Cw_sb3_3 sb3_3 vss {0.15f*wire_scale*cap_scale}
+Cw_sb2_1 sb2_1 vss {0.15f*wire_scale*cap_scale}
+Cw_sb2_2 sb2_2 vss {0.15f*wire_scale*cap_scale}
+Cw_sb2_3 sb2_3 vss {0.15f*wire_scale*cap_scale}
+Cw_sb1_1 sb1_1 vss {0.15f*wire_scale*cap_scale}
+Cw_sb1_2 sb1_2 vss {0.15f*wire_scale*cap_scale}
+Cw_sb1_3 sb1_3 vss {0.15f*wire_scale*cap_scale}
+Cw_sb0_1 sb0_1 vss {0.15f*wire_scale*cap_scale}
+Cw_sb0_2 sb0_2 vss {0.15f*wire_scale*cap_scale}
+Cw_sb0_3 sb0_3 vss {0.15f*wire_scale*cap_scale}
+Cw_sb0_4 sb0_4 vss {0.15f*wire_scale*cap_scale}
+Cw_sb0_5 sb0_5 vss {0.15f*wire_scale*cap_scale}
+Cw_sb0_6 sb0_6 vss {0.15f*wire_scale*cap_scale}
+Cw_sb0_7 sb0_7 vss {0.15f*wire_scale*cap_scale}
 
 .ends header_dac

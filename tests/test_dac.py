@@ -6,14 +6,13 @@ import pytest
 from wenlix import dac, mismatch, spice
 from wenlix.measure import MeasurementError
 
-UNIT = 1e-6 / 8  # one LSB is an eighth of a unit device
+UNIT = 1.1e-6  # one LSB
 
 
 def ideal_devices():
-    """Each unit device 8 LSB, the binary stacks 1, 2 and 4 LSB, the base 100 LSB."""
-    on = {device: 8 * UNIT for group in dac.UNITS for device in group}
-    on.update({"nbin0_s0": UNIT, "nbin1_s0": 2 * UNIT, "nbin2_s0": 4 * UNIT, "nbin3": 8 * UNIT})
-    on.update({device: 8 * UNIT for device in dac.BITS[4] + dac.BITS[5]})
+    """Every four-high stack two LSB, the eight-high stack of bit 0 one LSB, the base 100 LSB."""
+    on = {device: 2 * UNIT for device in dac.DEVICES}
+    on["nbin0a"] = UNIT
     on["nbase"] = 100 * UNIT
     return on
 
@@ -28,16 +27,24 @@ def test_ideal_transfer_is_one_lsb_a_code():
     assert dac.inl(currents) == pytest.approx(np.zeros(1024), abs=1e-9)
 
 
+def test_groups_count_every_stack_once():
+    assert [len(group) for group in dac.UNITS] == [32] * 15
+    assert [len(group) for group in dac.BITS] == [1, 1, 2, 4, 8, 16]
+    assert all(set(group) == {f"nu{unit}a"} for unit, group in enumerate(dac.UNITS))
+    assert all(set(group) == {f"nbin{bit}a"} for bit, group in enumerate(dac.BITS))
+    assert len(dac.DEVICES) == 22 and "nbase" in dac.DEVICES
+
+
 def test_codes_pick_units_and_bits():
     on = {device: 0.0 for device in dac.DEVICES}
-    on["nu0_3"] = 1.0
-    on["nbin0_s0"] = 10.0
+    on["nu0a"] = 1.0
+    on["nbin0a"] = 10.0
     assert dac.code_current(on, 63) == 10.0
-    assert dac.code_current(on, 64) == 1.0
-    assert dac.code_current(on, 65) == 11.0
-    on["nu14_7"] = 100.0
-    assert dac.code_current(on, 959) == 11.0
-    assert dac.code_current(on, 960) == 101.0
+    assert dac.code_current(on, 64) == 32.0
+    assert dac.code_current(on, 65) == 42.0
+    on["nu14a"] = 100.0
+    assert dac.code_current(on, 959) == 42.0
+    assert dac.code_current(on, 960) == 3232.0
     for code in (-1, 1024):
         with pytest.raises(ValueError):
             dac.code_current(on, code)
@@ -45,8 +52,7 @@ def test_codes_pick_units_and_bits():
 
 def test_weak_unit_shows_at_its_boundary():
     on = ideal_devices()
-    for device in dac.UNITS[0]:
-        on[device] -= UNIT / 4  # the unit carries 62 LSB
+    on["nu0a"] = 2 * UNIT * 62 / 64
     steps = dac.dnl(dac.transfer(on))
     lsb = 1021 / 1023
     assert steps[63] == pytest.approx(-1 / lsb - 1)
@@ -75,25 +81,87 @@ def test_dnl_refuses_a_transfer_it_cannot_read(currents):
 
 def test_mismatch_lands_on_the_current_devices_only():
     text, count = mismatch.seeded(spice.cells_netlist(), 1, dac.carries_current)
-    assert count == 142  # 15 units of 8, binary stacks of 8, 4, 2, 1, 2 and 4, the base
+    assert count == 15 * 128 + 4 * 31 + 8 + 1  # four-high stacks, bit 0 eight high, the base
     body = text[text.index(".subckt header_dac"):text.index(".ends header_dac")]
     for line in body.splitlines():
         if line.startswith(("Nu", "Nbin", "Nbase")):
             assert "delvtrand=" in line
+            assert " m=" not in line
         elif line.startswith("N"):
             assert "delvtrand" not in line
     outside = text.replace(body, "")
     assert "delvtrand" not in outside
 
 
-# SEEDED CHECK AT TYPICAL
-# Listed misses, labelled by running this check at typical (schematic, vddr held at 0.59 V):
-# these seeds step down by more than one LSB where a unit takes over from the binary bits or
-# a larger bit from the smaller ones. They stay as expected failures until the DAC is mended.
-MISSES = {3: "-1.880 at 63", 4: "-2.304 at 255", 6: "-1.755 at 895", 8: "-1.281 at 63",
-          11: "-1.024 at 191", 12: "-1.062 at 831", 13: "-1.394 at 703", 14: "-1.474 at 767",
-          17: "-1.228 at 63", 19: "-1.102 at 255", 20: "-1.044 at 255"}
+def test_seeded_groups_name_each_stack():
+    text, _ = mismatch.seeded(spice.cells_netlist(), 1, dac.carries_current)
+    units, bits, names = dac.groups(text)
+    assert [len(set(group)) for group in units] == [32] * 15
+    assert [len(set(group)) for group in bits] == [1, 1, 2, 4, 8, 16]
+    assert units[3][:2] == ["nu3a_0", "nu3a_1"]
+    assert len(names) == 15 * 32 + 32 + 1
 
+
+# MULTIPLIER EXPANSION
+
+CELL = """.subckt cell a b vdd
+Nwide a b vdd vdd pmos_lvt l=60n nfin=1 m=3 $ three devices
+Nlone b a vdd vdd pmos_lvt l=60n nfin=2
+Nleft a a vdd vdd pmos_lvt l=60n nfin=1 M=2
+.ends cell
+"""
+
+
+def every(cell, fields):
+    return True
+
+
+def test_multiplier_is_written_out_as_separate_devices():
+    text, count = mismatch.seeded(CELL, 5, every)
+    assert count == 6
+    lines = [line for line in text.splitlines() if line.startswith("N")]
+    assert [line.split()[0] for line in lines] == ["Nwide_0", "Nwide_1", "Nwide_2", "Nlone",
+                                                   "Nleft_0", "Nleft_1"]
+    for line in lines:
+        assert " m=" not in line.lower()
+    assert lines[1].endswith("$ three devices")
+    assert lines[1].split()[1:8] == ["a", "b", "vdd", "vdd", "pmos_lvt", "l=60n", "nfin=1"]
+    values = [float(line.partition("delvtrand=")[2].split()[0]) for line in lines]
+    assert values == pytest.approx(np.random.default_rng(5).normal(0.0, 0.01, 6), rel=1e-6)
+    assert len(set(values)) == 6
+
+
+def test_multiplier_left_alone_where_not_chosen():
+    text, count = mismatch.seeded(CELL, 5, lambda cell, fields: fields[0] == "Nlone")
+    assert count == 1
+    assert "Nwide a b vdd vdd pmos_lvt l=60n nfin=1 m=3 $ three devices" in text
+    assert "Nleft a a vdd vdd pmos_lvt l=60n nfin=1 M=2" in text
+
+
+def test_netlist_without_multipliers_draws_as_before():
+    plain = CELL.replace(" m=3", "").replace(" M=2", "")
+    text, count = mismatch.seeded(plain, 2, every)
+    assert count == 3
+    values = [float(line.partition("delvtrand=")[2].split()[0])
+              for line in text.splitlines() if line.startswith("N")]
+    assert values == pytest.approx(np.random.default_rng(2).normal(0.0, 0.01, 3), rel=1e-6)
+
+
+@pytest.mark.parametrize("field", ["m=0", "m=2.5", "m={k}", "m=2 m=3"])
+def test_multiplier_must_be_one_whole_count(field):
+    cell = CELL.replace("m=3", field)
+    with pytest.raises(ValueError):
+        mismatch.seeded(cell, 1, every)
+
+
+def test_copy_names_must_be_free():
+    cell = CELL.replace("Nlone", "Nwide_1")
+    with pytest.raises(ValueError):
+        mismatch.seeded(cell, 1, every)
+
+
+# SEEDED CHECK AT TYPICAL
+# Seeds 1 to 20, as `make dnl` runs them (schematic, vddr held at 0.59 V).
 
 @pytest.fixture(scope="module")
 def folder(tmp_path_factory):
@@ -102,17 +170,14 @@ def folder(tmp_path_factory):
     return path
 
 
-@pytest.mark.parametrize("seed", [
-    pytest.param(seed, marks=pytest.mark.xfail(reason=f"listed miss: DNL {MISSES[seed]}",
-                                               strict=False)) if seed in MISSES else seed
-    for seed in range(1, 21)])
+@pytest.mark.parametrize("seed", range(1, 21))
 def test_seeded_dac_is_monotonic_at_typical(folder, seed, monkeypatch):
     for key in [key for key in os.environ if key.startswith(("SIGNOFF_", "WENLIX_"))]:
         monkeypatch.delenv(key)
     monkeypatch.setenv("WENLIX_CORNER", "tt_0p70v_25c")
     result = dac.seeded(folder, seed)
-    assert result["devices"] == 142
-    assert result["lsb_ua"] == pytest.approx(1.06, rel=0.05)
+    assert result["devices"] == 2053
+    assert result["lsb_ua"] == pytest.approx(1.095, rel=0.02)
     assert result["dnl"].min() > -1
 
 
@@ -122,4 +187,26 @@ def test_code_current_leaves_array_inputs_alone():
     again = dac.code_current(on, 1023)
     assert np.all(on["nbase"] == 1.0)
     assert np.all(first == again)
-    assert first[0] == len(dac.DEVICES)
+    assert first[0] == 15 * 32 + 32 + 1
+
+
+# NETLIST
+
+def test_every_header_device_carries_its_junctions():
+    text = (spice.ROOT / "spice" / "header_dac.sp").read_text()
+    devices = [line.partition("$")[0].split() for line in text.splitlines()
+               if line.startswith("N")]
+    assert len(devices) == 133
+    for fields in devices:
+        values = dict(field.split("=", 1) for field in fields[6:])
+        fins = values["nfin"]
+        assert values["asej"] == values["adej"] == f"{{jarea({fins})}}", fields[0]
+        assert values["psej"] == values["pdej"] == f"{{jperim({fins})}}", fields[0]
+
+
+def test_nominal_dac_steps_evenly(tmp_path, monkeypatch):
+    for key in [key for key in os.environ if key.startswith(("SIGNOFF_", "WENLIX_"))]:
+        monkeypatch.delenv(key)
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {spice.OSDI}\n")
+    on = dac.device_currents(tmp_path, "nominal", spice.cells_netlist())
+    assert np.abs(dac.dnl(dac.transfer(on))).max() < 0.02
