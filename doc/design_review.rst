@@ -3,7 +3,7 @@ Design review
 
 Wenlix multiplies a 250 MHz reference by N = 16 to 32 in a three-stage inverter ring that runs on vddr, the output of a 10-bit PMOS header DAC. At every reference edge a short pulse turns on an NMOS switch between ring1 and ring2, and a StrongARM flop compares the same pair just ahead of the pulse's centre. The flop's null is therefore the injection's zero at every N and corner. A slow integrator of the flop's sign trims the DAC, which keeps the free-running ring at N·fref, and the injection corrects phase only. Calibration runs a band search, a DAC search and a beat search with injection off before acquisition and tracking (Wenlix architecture, Normal operation).
 
-The plan was reviewed twice before design work, by working concrete failing cases through it, and the plan now carries every fix. The first closed loop was then reviewed once more, by rerunning its benches and reading its waveforms. No limit of the Wenlix specification was eased. The first 19 rows come from the first review, the next six from the second and the next seven (L1 to L7) from the review of the first closed loop, and the last eight from the review of the corner landing (R2, R4, R5, R6, R9) and its findings on the revised plan (P2, P3, P4). R1, R3, R7, R8, P1 and P5 concern the sense flop, the ring and the header, and are mended with those circuits. Where the part that covers a row is not built yet, the row says "comes with" that part, and the part stays on the pending list.
+The plan was reviewed twice before design work, by working concrete failing cases through it, and the plan now carries every fix. The first closed loop was then reviewed once more, by rerunning its benches and reading its waveforms. No limit of the Wenlix specification was eased. The first 19 rows come from the first review, the next six from the second and the next seven (L1 to L7) from the review of the first closed loop, and the last eight from the review of the corner landing (R2, R4, R5, R6, R9) and its findings on the revised plan (P2, P3, P4). R1 and R8 have rows of their own (R1 measured, R8 mended); R3, R7, P1 and P5 concern the sense flop and the ring, and are mended with those circuits. Where the part that covers a row is not built yet, the row says "comes with" that part, and the part stays on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ The plan was reviewed twice before design work, by working concrete failing case
      - A 64-LSB unary unit built as one device has about 1.4 LSB of mismatch.
      - low
      - Every unit is at least 8 devices, and the header DAC is built with eight.
-     - Seeded DNL check in the tests and `make dnl`, schematic, typical, vddr held at 0.59 V: 11 of 20 seeds step down by more than one LSB, worst -2.30 LSB at code 255 to 256; a unit boundary's DNL has 0.64 LSB sigma. Open (dac_dnl_seeded): eight devices a unit are not enough.
+     - Seeded DNL check in the tests and `make dnl`, schematic, typical, vddr held at 0.59 V: with 128 devices a unit (commit db1852d) no seed of 20 steps down by more than one LSB, worst -0.62 LSB, 0.177 LSB sigma at the unit boundaries. With eight devices a unit 11 of 20 seeds failed (see R8).
    * - Phase between injections
      - A G(z) sampled at the injections leaves out the phase built up between them.
      - low
@@ -199,6 +199,16 @@ The plan was reviewed twice before design work, by working concrete failing case
      - low
      - The beat search's own first two windows are gone, and the crossing wait is shorter.
      - lock_time with lock_margin_pct at every point of the model bench in CI; lock from enable at N = 32 on the typical plant 2.95 µs (3.91 µs before).
+   * - R1. The flop decides inside the injection pulse
+     - With a planted flop offset the locked null moved two to five times what the pair's free-running slew predicts.
+     - high
+     - Comes with the sense flop's short aperture and parallel copies. Measured first, before any change.
+     - `make flop-lock` at typical (band 4, code 397, width 3, N = 32, schematic): inject above half of vdd from 42.9 to 70.6 ps after the reference edge, strobe at 46.9 ps, tail on at 52.4 ps, outputs parting by 100 mV at 74.0 ps; the null moves 0.174 ps a mV, 2.65 times the slew's prediction, -6.97 ps at -3 sigma and +4.69 ps at +3 sigma. Open (sampler_offset, reference_spur).
+   * - R8. The header DAC was not monotonic under mismatch
+     - With eight single-fin devices a unit, 11 of 20 seeds stepped down by more than one LSB.
+     - medium
+     - Two LSB is a stack of four single-fin 60 nm devices, and a unit is 32 stacks, written with m.
+     - Seeded DNL check at 20 seeds (commit db1852d, schematic): none fails, worst -0.62 LSB; the ring's hard points keep their rows (ss 125 C doubled wire 8.658 GHz at the top, ff -40 C doubled wire 3.828 GHz at the bottom).
    * - P2. Dropping the offset on the sighting strobe came two cycles late
      - The flops are read a cycle after their strobe and the DAC code is registered, so the phase moves about 2s after strobe k, and landing needs a window wider than 2.2s + 4 ps.
      - high

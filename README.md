@@ -44,12 +44,12 @@ Every figure below names the bench that made it and whether it comes from the sc
 | supply power at 8 GHz, divide by 1, into 50 fF, typical | 1.204 mW (1.223 mW with doubled wire load) | 12 mW or less | power bench, schematic |
 | integrated jitter, 10 kHz to 125 MHz at 8 GHz, worst point | 0.458 ps rms (ss, doubled wire load), estimate | 4 ps (stretch 3 ps) | model bench, model |
 | lock from enable or a change of N or post-divider, worst point | 3.84 µs (tt, doubled wire load), 23 % to spare | 5 µs | model bench, model fitted at each corner with the RTL in the harness |
-| header DAC under 10 mV mismatch, vddr held at 0.59 V, typical, 20 seeds | 11 seeds step down by more than 1 LSB, worst -2.30 LSB | monotonic | seeded DNL check in the tests, schematic |
+| header DAC under 10 mV mismatch, vddr held at 0.59 V, typical, 20 seeds | no seed steps down by more than 1 LSB, worst -0.62 LSB | monotonic | seeded DNL check in the tests (`make dnl` at db1852d), schematic |
 | tracking bandwidth, widest point | 1.77 MHz (ff), with budget noise values | 2 MHz or less | model bench, model |
 | logic bench cases, failed checks | 55 cases, 0 failures | 0 | logic bench, RTL around the typical model |
 | output bits unknown after reset | 0 | 0 | logic bench, Icarus |
 
-The duty rows, the loop rows at ±3 sigma of flop offset, the DAC's seeded DNL, the bring-up and the flow stand in `signoff/pending` with their figures and causes, together with the parts not built yet.
+The duty rows, the loop rows at ±3 sigma of flop offset, the bring-up and the flow stand in `signoff/pending` with their figures and causes, together with the parts not built yet.
 
 ## Use
 
@@ -60,7 +60,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with 
 | `make loop` | the main job: the typical closed loop at balance in its two runs, the settling run in the harness and the transistor cycles with the tracking integrator in d_cosim, printing its figures |
 | `make test` | `signoff run signoff/wenlix.toml` whole with the tests (pytest) beside it, their output printed after it, then the CPU minutes of every bench point |
 
-Other targets run one bench at the corner named by `CORNER` (default `tt_0p70v_25c`): `make ring`, `make ring-points`, `make buffer`, `make power`, `make sampler`, `make dnl` (the header DAC's seeded DNL), `make loop-points` (all thirteen loop points, eight side by side) and `make loop-values` (their figures as a values.csv for tools/margins.py), `make injection` (every width at N = 16, 24 and 32, single pulse and in steady lock), `make model`, `make plant` (the plant parameters of the corner, written to wenlix/plants/), `make pilot` (the loop's figures at twice the steps), `make checks` (the block decks), `make harness` and `make lock-plot` (the lock-from-enable trace), `make logic-checks` (lint, synthesis, testbenches and the reset test), `make swap` and `make plots`.
+Other targets run one bench at the corner named by `CORNER` (default `tt_0p70v_25c`): `make ring`, `make ring-points`, `make buffer`, `make power`, `make sampler`, `make dnl` (the header DAC's seeded DNL), `make lsb` (the LSB at 8 GHz), `make flop-lock` (the phase flop's decision timing and locked null for planted offsets), `make loop-points` (all thirteen loop points, eight side by side) and `make loop-values` (their figures as a values.csv for tools/margins.py), `make injection` (every width at N = 16, 24 and 32, single pulse and in steady lock), `make model`, `make plant` (the plant parameters of the corner, written to wenlix/plants/), `make pilot` (the loop's figures at twice the steps), `make checks` (the block decks), `make harness` and `make lock-plot` (the lock-from-enable trace), `make logic-checks` (lint, synthesis, testbenches and the reset test), `make swap` and `make plots`.
 
 Verilator 5.046, Yosys with read_slang, g++ and the Python headers are part of the machine too. pybind11, which embeds the model in the harness, comes from requirements.txt.
 

@@ -182,18 +182,28 @@ The figures are schematic, from `make sampler` runs of this landing at nominal w
 
 ## Header DAC linearity
 
-With vdd and vddr held by sources each header device's current is independent of the others, so one operating point with every gate on gives the DAC's current at all 1024 codes. The seeded check draws 10 mV sigma of delvtrand for each of the 142 devices that carry current (the units, the binary bits and the base) and reads the DNL against the average step. The tests run it at typical for seeds 1 to 20; `make dnl` runs it at any corner.
+Two LSB of the header is a stack of four single-fin 60 nm PMOS devices in series. A unary unit is 32 such stacks in parallel (128 devices), bits 5 to 1 are 16, 8, 4, 2 and 1 stacks, and bit 0 is one stack of eight. The stacks of a group share their middle nodes and are written as one line with m for each level. Stacked 60 nm devices keep their ratio to the base device within about 1 % at every corner, where long single devices drifted 6 to 17 %.
+
+With vdd and vddr held by sources each header device's current is independent of the others, so one operating point with every gate on gives the DAC's current at all 1024 codes. The seeded check writes every m out as separate devices, draws 10 mV sigma of delvtrand for each of the 2053 devices that carry current (the units, the binary bits and the base) and reads the DNL against the average step. The tests run it at typical for seeds 1 to 20; `make dnl` runs it at any corner.
 
 | figure, typical, vddr held at 0.59 V | value |
 |---|---|
-| LSB | 1.06 µA |
-| DNL without mismatch, worst | -0.20 LSB, code 127 to 128 |
-| seeds that step down by more than one LSB | 11 of 20 |
-| worst DNL over the seeds | -2.30 LSB, code 255 to 256 (seed 4) |
-| DNL at the unit boundaries over the seeds | 0.64 LSB sigma, -0.19 LSB mean |
-| DNL at the other codes over the seeds | 0.12 LSB sigma |
+| LSB | 1.095 µA |
+| DNL without mismatch, worst | -0.001 LSB |
+| seeds that step down by more than one LSB | 0 of 20 |
+| worst DNL over the seeds | -0.62 LSB, code 127 to 128 (seed 10) |
+| DNL at the unit boundaries over the seeds | 0.177 LSB sigma, -0.039 LSB mean |
+| DNL at the other codes over the seeds | 0.032 LSB sigma |
 
-The figures are schematic, from `make dnl` on this landing's netlists. Eight single-fin devices a unit leave the boundary steps too uncertain for a monotonic DAC; the fix is listed with the open items.
+The figures are schematic, from `make dnl` at commit db1852d. With eight single-fin devices a unit, 11 of 20 seeds stepped down by more than one LSB (worst -2.30 LSB, 0.64 LSB sigma at the unit boundaries).
+
+| LSB at 8 GHz, free-running core, nominal wire | band, code | LSB |
+|---|---|---|
+| tt_0p70v_25c | 4, 386 | 1.587 MHz |
+| ss_0p665v_125c | 0, 405 | 1.503 MHz |
+| ff_0p735v_m40c | 9, 549 | 1.045 MHz |
+
+These come from `make lsb` (the calibration of wenlix/core.py at 100 steps a ring cycle, schematic) at commit db1852d. The old header gave 1.562, 1.502 and 1.036 MHz.
 
 ## Margins
 

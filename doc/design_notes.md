@@ -324,3 +324,24 @@ The .ci/run of commit 8969c90, which has these changes, took 84 minutes on a cle
 ## Band capacitors read as unsettled
 
 The model bench at ff with nominal wire load stopped in its ring noise with a band capacitor 2.07 mV from its final value, once its chained table moved the operating code from 568 to 572 and the step cap by 0.06 %. The same run at a step 0.06 % longer read 0.007 mV. Two faults of the measurement met there. A band capacitor swings by about 350 mV a ring period, and each one-period mean was taken over the time points inside the window, up to a step short of the period, so the means moved by up to 1.6 mV from one period to the next (ff, doubled wire load). Aitken's final value then divides by the difference of two nearly equal steps. Each window now runs exactly one period with its ends interpolated, and the check reads how far each capacitor moves over the kicks, the steps carried on as a geometric sequence or the last step repeated where they do not shrink. The sign-off run of commit 8969c90 had the movement check without the exact windows, and at ff with doubled wire load the alternating means read 3.88 mV over the kicks and stopped that point. With both, the waves of the two runs read 0.022 and 0.071 mV.
+
+## Flop's decision read in steady lock
+
+The steady-lock bench of the phase flop (`make flop-lock`, typical, band 4, code 397, width 3, N = 32, schematic) holds the ring with a ladder of walks and reads the flop's sign at each held error, so the null is read where the loop uses it. Its first run, on the flop and pulse generator of this landing, put inject above half of vdd from 42.9 to 70.6 ps after the reference edge, the strobe at 46.9 ps, the tail on at 52.4 ps and the outputs parting by 100 mV at 74.0 ps near the null. A planted offset moved the null 0.174 ps a mV (-6.97 ps at -3 sigma, +4.69 ps at +3 sigma), 2.65 times what the free-running slew of 15.2 mV/ps predicts. The decision spans the second half of the pulse, while the switch compresses the pair. The fix is the short aperture near the pulse centre and parallel copies, built next.
+
+## Long header devices lost overlap when hot
+
+Units built first from single-fin 710 nm devices of one LSB (64 a unit) gave 0.291 LSB sigma at the unit boundaries, one seed at -1.06 LSB, and two-high 350 nm stacks gave 0.223 LSB with no failing seed. In a DC probe both lost 6 % (tt, 125 C) to 9 % (ss, 125 C) of current against the 60 nm base device and gained 17 % at ff and -40 C, which would have cut the hot band overlap from 37 % to near 30 %. Four-high stacks of 60 nm devices stay within about 1 % of their ratio to the base at every corner, so the header is built of them.
+
+## LSB at 8 GHz is not larger at ss
+
+The calibration of the free-running core reads 1.502 MHz an LSB at ss and 125 C (band 0, code 414) against 1.562 MHz at tt (band 4, code 398), on the header before and after its rebuild. The hold of 1.34 to 1.46 ps at the ss offset points does not come from the header's step, and none of those points balanced on its start. It is read again once they balance; no header change was made for it.
+
+## DNL deck fell back to gmin stepping
+
+With 2053 devices written out, the all-on operating point reported a singular matrix at a header gate and took about 10 s a seed. Nodesets of 0 V on every header gate bring a seed to about 1.5 s.
+
+## Multiplier instances report one device's current
+
+`@n.x.dev[ids]` on an instance with m = 32 gives the current of one of its devices. The DAC's groups list such an instance m times, so that group sums, the ring bench's boundary steps among them, stay right.
+
