@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt_0p70v_25c
 export WENLIX_CORNER := $(CORNER)
 
-.PHONY: all setup tools loop test ring injection pilot checks plots clean
+.PHONY: all setup tools loop test probe ring injection pilot checks plots clean
 
 all: loop
 
@@ -37,13 +37,17 @@ loop: setup logic
 # The unit tests need about a minute of one core, so they run beside sign-off and print after it.
 test: setup logic harness
 	@mkdir -p build
+	$(PYTHON) tools/probe.py > build/probe.log 2>&1; probe=$$?; cat build/probe.log; test $$probe -eq 0
 	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	signoff run signoff/wenlix.toml; signoff=$$?; \
 	wait $$tests; pytest=$$?; echo "pytest -q tests:"; cat build/pytest.log; \
 	test $$pytest -eq 0 && test $$signoff -eq 0
-	$(PYTHON) tools/bench_cpu.py build/signoff/wenlix
+	$(PYTHON) tools/bench_cpu.py build/signoff/wenlix build/probe.log
 
 # BENCHES OUTSIDE SIGN-OFF
+probe: setup
+	$(PYTHON) tools/probe.py
+
 ring: setup
 	$(PYTHON) benches/ring.py
 

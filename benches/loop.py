@@ -60,20 +60,18 @@ SWEEP_RUNS = 4
 CAPTURE_CYCLES = 4
 
 # OFFSET POINTS
-# The transistor run starts in lock at the settled state of the harness run, so one pulse
-# ahead of the hold window is enough. The reference steps follow the window.
+# The transistor run enters at the transistors' own balance: the code nearest the boundary
+# estimate is held with injection on for ENTRY_CYCLES pulses, and the phase flop's last sample
+# picks the side of the start, so the held pulses also serve as the run's lead. The reference
+# steps follow the window.
 # At 50 steps a ring cycle the free-running ring is slow enough to move the balance by about
 # five codes (pilot, typical), so the transistor cycles and every measurement of the model that
 # sets the ring's frequency run at 100, where the typical point was balanced.
 OFFSET_STEPS_PER_CYCLE = 100
 LEAD_CYCLES = 1
+ENTRY_CYCLES = 3
 STEP_PS = (10.0, -10.0)
 STEP_PULSES = 2
-# A rerun costs the 22 transistor cycles again, about 28 CPU minutes, so within CI's time
-# only the typical point, whose rows gate every landing, may move its start once.
-TYPICAL_RERUNS = 1
-INTEGRATOR_STEP_LSB = 1 / 16  # at gain shift 0
-OFFSET_RERUNS = 0
 # The band scan reads two bands at mid code, so the table measures one band, moved at most
 # twice where the scan's step estimate picked a band whose span misses the target.
 SCAN_BANDS = (0, 12)
@@ -340,12 +338,12 @@ def operating_code(table, band, target=TARGET):
 # dense points, and it shared one 18.5 ps gap with the crossing window's later edge, so the
 # fitted window between them was empty and the settling run's crossing wait never ended.
 # The null is closed in on further, because with a slope near 1 each ps of null error moves
-# the settled level by about 1.3 LSB, and the transistor window balances only within a
-# fraction of one.
+# the entry's boundary by about 1.3 LSB, and the held code decides the side only where the
+# boundary lies within half an LSB of it.
 # Each aimed round is one more run of the core, so there are at most two. The window's later
 # edge only places the settling run's crossing wait, so one quartering of a bracket wider than
 # 12 ps keeps measured points between it and the null.
-NULL_RESOLVE = 0.6e-12
+NULL_RESOLVE = 0.3e-12
 EDGE_RESOLVE = 12e-12
 CURVE_ROUNDS = 2
 
@@ -471,9 +469,9 @@ def settle(folder, params):
 
 # OFFSET POINTS: TRANSISTOR CYCLES
 
-def stepped_edges(first):
-    """Reference edges: the lead, the hold window, then each step held for STEP_PULSES."""
-    window_end = LEAD_CYCLES + HOLD_CYCLES
+def stepped_edges(first, lead=LEAD_CYCLES):
+    """Reference edges: the LEAD, the hold window, then each step held for STEP_PULSES."""
+    window_end = lead + HOLD_CYCLES
     edges = first + np.arange(window_end + 1 + len(STEP_PS) * STEP_PULSES) * core.TREF
     starts = []
     for index, step in enumerate(STEP_PS):
@@ -483,17 +481,23 @@ def stepped_edges(first):
 
 
 def stepped(folder, band, code, strobe_delay, error, steps_per_cycle, gain_shift, vddr,
-            fraction, name="loop"):
-    """The transistor run from a settled state, with the reference steps after the window."""
+            fraction, name="loop", entry_cycles=0, vectors=()):
+    """The transistor run from a settled state, with the reference steps after the window.
+
+    With ENTRY_CYCLES the logic holds CODE for that many pulses and its last sample picks the
+    start, and the window follows them.
+    """
+    lead = entry_cycles or LEAD_CYCLES
     logic = {"acquire_cycles": 0, "gain_shift": gain_shift, "vddr": vddr,
-             "preset_fraction": fraction}
+             "preset_fraction": fraction, "entry_cycles": entry_cycles}
     first, _, cpu_pre = core.first_edge(folder, band, code, strobe_delay, error,
                                         steps_per_cycle, SAMPLE_RAISES_CODE, WIDTH, **logic)
-    edges, window_end, starts = stepped_edges(first)
+    edges, window_end, starts = stepped_edges(first, lead)
     stop = edges[-1] + STEP_TAIL
     waves, cost = core.run_loop(folder, band, code, edges, stop, steps_per_cycle,
                                 SAMPLE_RAISES_CODE, name=name, width=WIDTH,
-                                enable_at=edges[1] - core.TREF / 2, **logic)
+                                enable_at=edges[lead] - core.TREF / 2, vectors=vectors,
+                                **logic)
     return waves, edges, window_end, starts, cpu_pre + cost
 
 
@@ -530,6 +534,49 @@ def closed_loop(folder, steps_per_cycle=STEPS_PER_CYCLE):
     return calibration, result, (cpu.spent_minutes() - began) * 60
 
 
+# OFFSET POINTS: ENTRY
+
+def entry_start(folder, band, table, curve, null_correction_ps, steps_per_cycle):
+    """The code held for the entry, from the whole core's periods at two codes.
+
+    The boundary lies where the walk equals what a pulse at the flop's null takes back. The
+    curve's code and the code nearest that boundary on the scaled table are read in one free
+    run of the core, so the boundary comes from the core's own periods, not the table's shape.
+    """
+    reference_ps = core.TREF * 1e12
+    target = N * 1e12 / (reference_ps - null_correction_ps)
+    first = int(curve["code"])
+    second = operating_code(table, band, target)
+    if second == first:
+        second = first + 1 if 1e12 / curve["period_ps"] < target else first - 1
+    second = min(max(second, 0), 1023)
+    run = injection.two_codes(folder, band, first, second, curve["period_ps"] * 1e-12, WIDTH, N,
+                              steps_per_cycle)
+    found = run["codes"]
+    level = balance.boundary([first, second], [found[first]["period"] * 1e12,
+                                               found[second]["period"] * 1e12],
+                             null_correction_ps, N, reference_ps)
+    code = balance.entry_code(level)
+    share = (code - first) / (second - first)
+    vddr = found[first]["vddr"] + share * (found[second]["vddr"] - found[first]["vddr"])
+    return {"code": code, "level": level, "codes": (first, second), "found": found,
+            "vddr": vddr, "null_correction_ps": null_correction_ps,
+            "plates_mv": run["plates_mv"], "from_uic_ns": run["from_uic_ns"], "cpu": run["cpu"]}
+
+
+def entry_check(waves, edges, code):
+    """The entry's samples and the side they pick, checked against the code the logic drove."""
+    samples = levels_at(waves, "sample", edges[:ENTRY_CYCLES] + core.SAMPLE_READ)
+    side = balance.entry_side(samples, ENTRY_CYCLES)
+    driven = np.round(np.interp(edges[:ENTRY_CYCLES + 1] + core.TREF / 2, waves["time"],
+                                waves["code"])).astype(int)
+    if np.any(driven[:ENTRY_CYCLES] != code) or driven[ENTRY_CYCLES] != code + side:
+        raise measure.MeasurementError(f"the logic drove codes {' '.join(map(str, driven))} "
+                                       f"where the entry holds {code} and its samples "
+                                       f"{''.join(map(str, samples))} pick {code + side}")
+    return {"samples": samples, "side": side}
+
+
 # OFFSET POINTS: RUN
 
 def loop_point(params):
@@ -557,36 +604,22 @@ def loop_point(params):
         spent = cpu.spent_minutes()
 
         plant_model = model.Plant(plant, SETTLE_SEED)
-        frequencies = np.asarray(model.frequency_table(plant)[band])
-        period_ps = 1e12 / frequencies[settled["code"]]
+        period_ps = curve["period_ps"]
 
         def correction(error_ps):
             return plant_model.correction_ps(error_ps, period_ps)
 
-        lsb_ps = core.TREF * float(np.gradient(frequencies)[settled["code"]]) \
-            / frequencies[settled["code"]] * 1e12
-        level = settled["mean_code"]
-        reruns = OFFSET_RERUNS if params["offset_sigma"] else TYPICAL_RERUNS
-        vddr = curve["vddr_final_mv"] * 1e-3
-        strobe_delay = curve["strobe_delay_ps"] * 1e-12
-        starts_tried = []
-        while True:
-            code, fraction = balance.integrator_start(level)
-            starts_tried.append(f"{code} + {fraction / 4096:.3f}")
-            waves, edges, window_end, starts, _ = stepped(
-                folder, band, code, strobe_delay, settled["error_ps"] * 1e-12, steps, shift,
-                vddr, fraction, name=f"loop_{len(starts_tried)}")
-            result = figures(waves, edges, window_end)
-            recovery = transistor_steps(result, window_end, starts, waves["time"][-1])
-            if result["balanced"] or len(starts_tried) > reruns:
-                break
-            move = balance.level_shift(recovery["held_correction_ps"],
-                                       correction(plant["null_ps"]), lsb_ps, result["samples"],
-                                       INTEGRATOR_STEP_LSB / 2 ** shift)
-            level += move
-            print(f"# start {starts_tried[-1]}: {int(result['samples'].sum())} of "
-                  f"{HOLD_CYCLES} samples high, so the run is repeated with the level moved "
-                  f"{move:+.3f} LSB")
+        entry = entry_start(folder, band, table, curve, correction(plant["null_ps"]), steps)
+        report_entry(name, entry, settled)
+        plates = [f"v(xcore.{node})" for node in injection.off_plates(band)]
+        waves, edges, window_end, starts, loop_cpu = stepped(
+            folder, band, entry["code"], curve["strobe_delay_ps"] * 1e-12,
+            settled["error_ps"] * 1e-12, steps, shift, entry["vddr"], START_FRACTION,
+            entry_cycles=ENTRY_CYCLES, vectors=plates)
+        side = entry_check(waves, edges, entry["code"])
+        entry_cpu = entry["cpu"] + loop_cpu * (ENTRY_CYCLES - LEAD_CYCLES) / len(edges)
+        result = figures(waves, edges, window_end)
+        recovery = transistor_steps(result, window_end, starts, waves["time"][-1])
         modelled = balance.model_recovery(correction, settled["error_ps"], STEP_PS, STEP_PULSES)
         agreement = balance.step_agreement(recovery["corrections"], modelled)
     except (measure.MeasurementError, spice.SimulationError, cosim.CompileError, fit.FitError,
@@ -594,13 +627,17 @@ def loop_point(params):
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
-    run = f"{name}/loop_{len(starts_tried)}"
+    run = f"{name}/loop"
     print(f"# run {run}: {len(edges)} reference cycles of the whole core at {steps} steps a "
-          f"ring cycle, integrator in d_cosim (schematic), {cpu.spent_minutes() - spent:.2f} "
-          "CPU minutes")
-    print(f"start_code = {code}")
-    print(f"start_fraction_lsb = {fraction / 4096:.4f}")
-    print(f"start_reruns = {len(starts_tried) - 1}")
+          f"ring cycle, the first {ENTRY_CYCLES} at the held entry code, integrator in d_cosim "
+          f"(schematic), {cpu.spent_minutes() - spent:.2f} CPU minutes")
+    print(f"entry_samples = {''.join(map(str, side['samples']))}")
+    print(f"start_code = {entry['code'] + side['side']}")
+    print(f"start_fraction_lsb = {START_FRACTION / 4096:.4f}")
+    print(f"# the entry: the run at two codes and the {ENTRY_CYCLES - LEAD_CYCLES} held pulses "
+          "beyond the lead, as their share of the transistor run")
+    print(f"entry_cpu_minutes = {entry_cpu / 60:.2f}")
+    report_plates(waves, result, edges, window_end)
     report_loop(result, folder)
     report_steps(run, recovery, modelled, agreement)
 
@@ -609,8 +646,8 @@ def loop_point(params):
         failed.append(f"vddr was not within {VDDR_SETTLED_MV} mV of its final value before "
                       "the first probed edge")
     if not result["balanced"]:
-        failed.append("the flop's signs do not balance over the hold window from start levels "
-                      + ", ".join(starts_tried))
+        failed.append(f"the flop's signs do not balance over the hold window from the start at "
+                      f"code {entry['code'] + side['side']}")
     for message in failed:
         print(f"loop: {message}", file=sys.stderr)
     return 1 if failed else 0
@@ -634,6 +671,39 @@ def report_model(name, lsb_hz, table, curve, plant):
     print(f"model_zero_ps = {curve['zero_ps']:.3f}")
     print(f"model_beta = {fit.injection_slope(plant):.3f}")
     print(f"model_gain_shift = {plant['preset']['gain_shift']}", flush=True)
+
+
+def report_entry(name, entry, settled):
+    first, second = entry["codes"]
+    found = entry["found"]
+    print(f"# run {name}/free_codes: the whole core free-running at codes {first} and {second} "
+          f"from the curve's free run, each read over {injection.READ_PERIODS} periods with vddr "
+          f"within {max(found[code]['vddr_settled_mv'] for code in found):.3f} mV of its final "
+          f"value (schematic), {entry['cpu'] / 60:.2f} CPU minutes")
+    for code in (first, second):
+        print(f"# code {code}: period {found[code]['period'] * 1e12:.4f} ps, walk "
+              f"{(N * found[code]['period'] - core.TREF) * 1e12:+.3f} ps a reference cycle, "
+              f"vddr {found[code]['vddr'] * 1e3:.2f} mV")
+    begin, end = entry["from_uic_ns"]
+    for node, (low, high) in entry["plates_mv"].items():
+        print(f"# off band plate {node}: {low:.2f} mV at {begin:.1f} ns from the uic start, "
+              f"{high:.2f} mV at {end:.1f} ns")
+    print(f"entry_null_correction_ps = {entry['null_correction_ps']:.3f}")
+    print(f"entry_boundary_code = {entry['level']:.3f}")
+    print(f"entry_code = {entry['code']}")
+    print(f"# the settling run's level, half an LSB over its mean code, lies "
+          f"{settled['mean_code'] + 0.5 - entry['level']:+.3f} LSB from the boundary", flush=True)
+
+
+def report_plates(waves, result, edges, window_end):
+    """Movement of the off band plates over the hold window, which a uic start leaves charging."""
+    period = result["period"]
+    start, stop = edges[window_end - HOLD_CYCLES], edges[window_end]
+    for name in sorted(key for key in waves if key.startswith("xcore.xring.cb")):
+        low = window_mean(waves["time"], waves[name], start, start + period)
+        high = window_mean(waves["time"], waves[name], stop - period, stop)
+        print(f"# off band plate {name[len('xcore.'):]}: {low * 1e3:.2f} mV at the hold window's "
+              f"start ({start * 1e9:.1f} ns from the uic start), {high * 1e3:.2f} mV at its end")
 
 
 def report_settle(name, settled):

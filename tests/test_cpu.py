@@ -1,3 +1,4 @@
+import pathlib
 import subprocess
 import sys
 
@@ -43,3 +44,20 @@ def test_reap_counts_a_run_it_had_to_stop():
     seconds, finished = spice.reap(quick, 60.0)
     assert finished
     assert seconds > 0.05
+
+
+def test_probe_seconds_read_from_the_probe_log(tmp_path):
+    import pytest
+
+    sys.path.insert(0, str(pathlib.Path(cpu.__file__).resolve().parent.parent / "tools"))
+    import bench_cpu
+
+    log = tmp_path / "probe.log"
+    log.write_text("# probe: one 2.3 ns free run\nprobe_cpu_seconds = 25.4\n"
+                   "probe_wall_seconds = 26.0\n")
+    assert bench_cpu.probe_seconds(log) == 25.4
+    log.write_text("probe_cpu_seconds = fast\n")
+    with pytest.raises(SystemExit):
+        bench_cpu.probe_seconds(log)
+    with pytest.raises(SystemExit):
+        bench_cpu.probe_seconds(tmp_path / "missing.log")

@@ -190,16 +190,57 @@ def test_bracket_rejects_a_rising_share():
         balance.bracket(shares_of({350: 0, 353: 1, 356: 1}))
 
 
-# INTEGRATOR START
+# ENTRY
 
-@pytest.mark.parametrize("mean_code, expected", [
-    (397.5, (398, 0)), (397.2, (397, 2867)), (397.9, (398, 1638)), (0.0, (0, 2048)),
-    (1023.0, (1023, 2048)), (511.499, (511, 4092)), (1022.9, (1023, 1638))])
-def test_integrator_starts_half_an_lsb_over_the_mean_code(mean_code, expected):
-    assert balance.integrator_start(mean_code) == expected
+# A ring of 125 ps at code 400 that speeds up 0.025 ps a code: a walk of 0.8 ps a code at N = 32
+PERIODS = {400: 125.0, 404: 124.9}
 
 
-@pytest.mark.parametrize("mean_code", [-0.1, 1023.5, float("nan"), float("inf")])
-def test_integrator_start_refuses_a_code_outside_the_dac(mean_code):
+def test_boundary_where_the_walk_meets_the_null_correction():
+    codes, periods = list(PERIODS), list(PERIODS.values())
+    # No correction at the null: the walk is zero at 125 ps, code 400
+    assert balance.boundary(codes, periods, 0.0, 32, 4000.0) == pytest.approx(400.0)
+    # A pulse at the null that pulls 1.6 ps earlier holds a walk of +1.6 ps, 2 codes slower
+    assert balance.boundary(codes, periods, -1.6, 32, 4000.0) == pytest.approx(398.0)
+    # and one that pushes 2.4 ps later holds a walk of -2.4 ps, 3 codes faster
+    assert balance.boundary(codes, periods, 2.4, 32, 4000.0) == pytest.approx(403.0)
+    # The codes in either order
+    assert balance.boundary(codes[::-1], periods[::-1], 2.4, 32, 4000.0) == pytest.approx(403.0)
+    # Half the ratio halves the walk a code, so the same correction lies twice as far
+    assert balance.boundary(codes, periods, 2.4, 16, 2000.0) == pytest.approx(406.0)
+
+
+@pytest.mark.parametrize("codes, periods, correction", [
+    ([400, 400], [125.0, 124.9], 0.0),
+    ([400], [125.0], 0.0),
+    ([400, 404], [125.0, 125.1], 0.0),
+    ([400, 404], [125.0, float("nan")], 0.0),
+    ([400, 404], [125.0, 124.9], float("inf")),
+    ([400, 404], [0.0, -1.0], 0.0)])
+def test_boundary_refuses_bad_periods(codes, periods, correction):
     with pytest.raises(MeasurementError):
-        balance.integrator_start(mean_code)
+        balance.boundary(codes, periods, correction, 32, 4000.0)
+
+
+@pytest.mark.parametrize("level, code", [(397.2, 397), (397.5, 398), (397.8, 398), (0.6, 1),
+                                         (1023.4, 1023)])
+def test_entry_code_is_the_nearest_whole_code(level, code):
+    assert balance.entry_code(level) == code
+
+
+@pytest.mark.parametrize("level", [0.2, 1024.0, float("nan")])
+def test_entry_code_refuses_a_boundary_outside_the_dac(level):
+    with pytest.raises(MeasurementError):
+        balance.entry_code(level)
+
+
+def test_entry_side_follows_the_last_held_sample():
+    assert balance.entry_side([0, 0, 1, 0, 0], 3) == 0
+    assert balance.entry_side([1, 1, 0, 1, 1], 3) == -1
+    assert balance.entry_side([1, 0], 2) == -1
+
+
+@pytest.mark.parametrize("samples, cycles", [([1, 0], 3), ([1, 2, 0], 3), ([], 1), ([1], 0)])
+def test_entry_side_refuses_short_or_garbled_samples(samples, cycles):
+    with pytest.raises(MeasurementError):
+        balance.entry_side(samples, cycles)

@@ -164,43 +164,6 @@ def test_read_trace_missing(tmp_path):
         balance.read_trace(tmp_path / "none.csv")
 
 
-# START CODE
-
-STEP = 1 / 16
-
-
-def test_level_shift_from_a_window_of_both_signs():
-    # 12 highs and 4 lows: the level sat 8 steps of 1/16 LSB below the balance
-    assert balance.level_shift(-6.6, -6.0, 0.8, [1] * 12 + [0] * 4, STEP) == pytest.approx(0.5)
-    assert balance.level_shift(-6.6, -6.0, 0.8, [0] * 13 + [1] * 3, STEP) \
-        == pytest.approx(-0.625)
-    # The step scales it: a gain shift of one halves the step
-    assert balance.level_shift(-6.6, -6.0, 0.8, [1] * 12 + [0] * 4, STEP / 2) \
-        == pytest.approx(0.25)
-    assert balance.level_shift(-9.0, -6.0, 0.8, [1, 0] * 8, STEP) == 0.0
-
-
-def test_level_shift_from_the_walk_when_one_sign_fills_the_window():
-    # Held with 15 ps of walk where the null holds 6 ps, at 1.2 ps a code: up by 7.5
-    assert balance.level_shift(-15.0, -6.0, 1.2, [1] * 16, STEP) == pytest.approx(7.5)
-    # Held early: down by 8
-    assert balance.level_shift(2.0, -6.0, 1.0, [0] * 16, STEP) == pytest.approx(-8.0)
-    assert balance.level_shift(-6.1, -6.0, 0.8, [1] * 16, STEP) == balance.LEAST_SHIFT
-    assert balance.level_shift(-5.9, -6.0, 0.8, [0] * 16, STEP) == -balance.LEAST_SHIFT
-    # The walk says down while the signs say up: half a code up
-    assert balance.level_shift(-3.0, -6.0, 0.8, [1] * 16, STEP) == balance.DISAGREED_SHIFT
-
-
-@pytest.mark.parametrize("samples, lsb, held, step", [([], 0.8, 1.0, STEP),
-                                                      ([1, 2], 0.8, 1.0, STEP),
-                                                      ([1, 0], 0.0, 1.0, STEP),
-                                                      ([1, 1], 0.8, np.nan, STEP),
-                                                      ([1, 0], 0.8, 1.0, 0.0)])
-def test_level_shift_rejects_bad_input(samples, lsb, held, step):
-    with pytest.raises(MeasurementError):
-        balance.level_shift(held, -6.0, lsb, samples, step)
-
-
 # REFERENCE EDGES
 
 def test_stepped_edges():
@@ -216,6 +179,69 @@ def test_stepped_edges():
     assert period[starts[1] - 1] == pytest.approx(3.99e-9, abs=1e-18)
     np.testing.assert_allclose(np.delete(period, [starts[0] - 1, starts[1] - 1]), 4e-9,
                                rtol=0, atol=1e-18)
+
+
+def test_stepped_edges_after_the_entry():
+    edges, window_end, starts = loop.stepped_edges(1e-9, loop.ENTRY_CYCLES)
+    assert window_end == loop.ENTRY_CYCLES + loop.HOLD_CYCLES
+    assert starts == [window_end + 1, window_end + 1 + loop.STEP_PULSES]
+    assert len(edges) == starts[-1] + loop.STEP_PULSES
+
+
+# ENTRY
+
+def entry_waves(samples, codes):
+    """Waves with one SAMPLES level and one driven code a reference cycle from 1 ns."""
+    edges = 1e-9 + np.arange(len(codes)) * core.TREF
+    time_axis = np.linspace(0.0, edges[-1] + core.TREF, 20000)
+    cycle = np.clip(np.searchsorted(edges, time_axis, side="right") - 1, 0, len(codes) - 1)
+    vdd = spice.corner_params()["vdd"]
+    return {"time": time_axis, "sample": np.asarray(samples)[cycle] * vdd,
+            "code": np.asarray(codes, dtype=float)[cycle]}, edges
+
+
+def test_entry_check_reads_the_side_the_logic_took():
+    waves, edges = entry_waves([0, 0, 1, 1, 0], [387, 387, 387, 387, 388])
+    found = loop.entry_check(waves, edges, 387)
+    assert list(found["samples"]) == [0, 0, 1] and found["side"] == 0
+    waves, edges = entry_waves([1, 1, 0, 0, 1], [387, 387, 387, 386, 386])
+    assert loop.entry_check(waves, edges, 387)["side"] == -1
+
+
+@pytest.mark.parametrize("samples, codes", [
+    ([0, 0, 1, 1, 0], [387, 387, 387, 386, 386]),   # high sample, lower start
+    ([1, 1, 0, 0, 1], [387, 387, 387, 387, 387]),   # low sample, held start
+    ([0, 0, 1, 1, 0], [387, 388, 387, 387, 387])])  # code moved while held
+def test_entry_check_fails_where_the_logic_and_its_samples_disagree(samples, codes):
+    waves, edges = entry_waves(samples, codes)
+    with pytest.raises(MeasurementError):
+        loop.entry_check(waves, edges, 387)
+
+
+def test_entry_start_holds_the_code_nearest_the_boundary(monkeypatch):
+    table = {"codes": [0, 256, 512, 768, 1023],
+             "band_hz": np.array([[7.0e9, 7.6e9, 8.0e9, 8.3e9, 8.6e9]] * 16)}
+    seen = {}
+
+    def two_codes(folder, band, first, second, period, width, ratio, steps):
+        seen["codes"] = (first, second)
+        # 0.8 ps of walk a code at N = 32, the walk zero at code 514.4
+        periods = {code: (125.0 - 0.025 * (code - 514.4)) * 1e-12 for code in (first, second)}
+        return {"codes": {code: {"period": periods[code], "vddr": 0.59 + 1e-4 * code,
+                                 "vddr_settled_mv": 0.001} for code in (first, second)},
+                "plates_mv": {}, "from_uic_ns": (2.3, 6.4), "cpu": 30.0}
+
+    monkeypatch.setattr(loop.injection, "two_codes", two_codes)
+    curve = {"code": 500, "period_ps": 125.0 + 0.025 * 14.4}
+    entry = loop.entry_start(None, 4, table, curve, 0.0, 100)
+    assert seen["codes"][0] == 500
+    assert entry["level"] == pytest.approx(514.4)
+    assert entry["code"] == 514
+    # A pulse at the null that pulls 2 ps earlier holds 2.5 codes slower, at 511.9
+    entry = loop.entry_start(None, 4, table, curve, -2.0, 100)
+    assert entry["level"] == pytest.approx(511.9)
+    assert entry["code"] == 512
+    assert entry["vddr"] == pytest.approx(0.59 + 1e-4 * 512)
 
 
 def test_full_table_scales_the_other_bands():

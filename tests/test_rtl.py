@@ -150,3 +150,19 @@ def test_reset_bench_prints_its_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     assert re.search(r"^reset_unknowns = 0$", result.stdout, re.MULTILINE), result.stdout
     assert re.search(r"^cpu_minutes = \d+\.\d+$", result.stdout, re.MULTILINE), result.stdout
+
+
+# CO-SIMULATED LOOP LOGIC
+
+def test_loop_logic_entry_holds_the_code_and_picks_the_side(tmp_path):
+    binary = tmp_path / "entry.vvp"
+    sources = [ROOT / "tests" / "cases" / "loop_logic_entry_tb.sv",
+               ROOT / "rtl" / "cosim" / "loop_logic.sv", ROOT / "rtl" / "tracking_integrator.sv"]
+    build = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-o",
+                            str(binary)] + [str(source) for source in sources],
+                           capture_output=True, text=True, check=False)
+    assert build.returncode == 0 and not build.stderr.strip(), build.stderr
+    result = subprocess.run([tool("vvp"), "-n", str(binary)], capture_output=True, text=True,
+                            check=False, timeout=60, stdin=subprocess.DEVNULL)
+    assert "entry checks done, 0 failures" in result.stdout, result.stdout
+    assert "FAIL" not in result.stdout

@@ -168,23 +168,6 @@ def code_drift(codes, tail=256):
     return float(last[tail // 2:].mean() - last[:tail // 2].mean())
 
 
-def integrator_start(mean_code, fraction_bits=12):
-    """Code and fraction (in 2**-FRACTION_BITS LSB) that start the integrator at its settled level.
-
-    A settled loop dithers its code across one boundary, where its integrator level sits, and
-    the code read each cycle is that level rounded down, so over a symmetric dither the mean
-    code lies half an LSB under the level.
-    """
-    if not math.isfinite(mean_code) or not 0 <= mean_code <= 1023:
-        raise MeasurementError(f"a settled mean code of {mean_code} is outside the DAC")
-    level = min(mean_code + 0.5, 1023 + 1 - 2.0 ** -fraction_bits)
-    code = int(math.floor(level))
-    fraction = int(round((level - code) * 2 ** fraction_bits))
-    if fraction == 2 ** fraction_bits:
-        code, fraction = code + 1, 0
-    return code, fraction
-
-
 def read_trace(path):
     """Cycle, code and phase error (ps) columns of a harness trace."""
     try:
@@ -273,40 +256,57 @@ def step_agreement(transistor, model):
 
 
 # START CODE
+# A sign integrator with about two cycles of delay dithers around the whole-code boundary
+# where the walk meets the correction at the flop's null, so the transistor run starts just
+# under that boundary, not at a model's mean level.
 
-# A start whose window does not balance is moved by at least a quarter of an LSB, and by half
-# of one where the walk's change and the signs disagree.
-LEAST_SHIFT = 0.25
-DISAGREED_SHIFT = 0.5
+def boundary(codes, periods_ps, null_correction_ps, ratio, reference_ps):
+    """Fractional code at which the walk equals what a pulse at the flop's null takes back.
+
+    PERIODS_PS are free-running ring periods of the whole core at two CODES, taken as a line
+    in code. The walk over a reference cycle is RATIO periods less REFERENCE_PS, positive when
+    the ring runs slow, and the pulse at the null corrects NULL_CORRECTION_PS, so codes below
+    the boundary hold the error late of the null and read high.
+    """
+    if len(codes) != 2 or len(periods_ps) != 2 or codes[0] == codes[1]:
+        raise MeasurementError("the boundary needs periods at two different codes")
+    values = [float(value) for value in (*periods_ps, null_correction_ps, reference_ps)]
+    if not all(math.isfinite(value) for value in values) or min(periods_ps) <= 0:
+        raise MeasurementError(f"periods {periods_ps} ps and a correction of "
+                               f"{null_correction_ps} ps must be finite and the periods positive")
+    if ratio < 1 or reference_ps <= 0:
+        raise MeasurementError(f"ratio {ratio} and reference period {reference_ps} ps")
+    (low, high), (period_low, period_high) = codes, periods_ps
+    slope = (period_high - period_low) / (high - low)
+    if slope >= 0:
+        raise MeasurementError(f"the ring does not speed up from code {low} to {high}: "
+                               f"{period_low:.4f} and {period_high:.4f} ps")
+    period = (reference_ps - null_correction_ps) / ratio
+    return low + (period - period_low) / slope
 
 
-def level_shift(held_correction_ps, null_correction_ps, ps_per_lsb, samples, step_lsb):
-    """LSBs to move the integrator's start level by when the hold window's signs do not balance.
+def entry_code(level, top=1023):
+    """The code held for the entry: the whole code nearest the boundary LEVEL.
 
-    A level DELTA below the balance reads high until the integrator, STEP_LSB a cycle, has
-    climbed to it, and then dithers evenly, so a window that holds both signs gives DELTA as
-    STEP_LSB times highs less lows. A window of one sign only bounds it, and then the walk
-    does: the pulse cancels the walk, so the walk held in the window is -HELD_CORRECTION_PS,
-    and at the flop's null it would be -NULL_CORRECTION_PS. The level moves by their
-    difference over PS_PER_LSB (the walk of one code) the way the signs ask (more highs raise
-    the code).
+    The phase flop then reads high where the boundary lies above the held code and low where it
+    lies at or below it, which is right wherever LEVEL lies within half an LSB of the true
+    boundary.
+    """
+    if not math.isfinite(level) or not 0.5 <= level <= top + 0.5:
+        raise MeasurementError(f"a boundary at code {level} is outside the DAC")
+    return min(max(int(math.floor(level + 0.5)), 1), top)
+
+
+def entry_side(samples, cycles):
+    """Start code picked by the entry's last held sample, as the logic picks it.
+
+    SAMPLES are the phase flop's samples from the first strobe of the run; the last of the
+    CYCLES held pulses decides: a high sample keeps the held code, a low one takes the code
+    under it. Returns +0 or -1.
     """
     samples = np.asarray(samples)
-    if samples.ndim != 1 or samples.size == 0 or not np.all(np.isin(samples, (0, 1))):
-        raise MeasurementError("samples must be a non-empty 1-D array of 0 and 1")
-    if not ps_per_lsb > 0 or not step_lsb > 0:
-        raise MeasurementError(f"walk a code of {ps_per_lsb} ps and an integrator step of "
-                               f"{step_lsb} LSB must be positive")
-    if not (math.isfinite(held_correction_ps) and math.isfinite(null_correction_ps)):
-        raise MeasurementError("corrections must be finite")
-    highs = int(samples.sum())
-    lows = samples.size - highs
-    if highs == lows:
-        return 0.0
-    if highs and lows:
-        return step_lsb * (highs - lows)
-    direction = 1 if highs > lows else -1
-    shift = (null_correction_ps - held_correction_ps) / ps_per_lsb
-    if direction * shift <= 0:
-        return direction * DISAGREED_SHIFT
-    return direction * max(LEAST_SHIFT, direction * shift)
+    if samples.ndim != 1 or cycles < 1 or samples.size < cycles:
+        raise MeasurementError(f"need {cycles} entry samples, found {samples.size}")
+    if not np.all(np.isin(samples[:cycles], (0, 1))):
+        raise MeasurementError("samples must be 0 or 1")
+    return 0 if samples[cycles - 1] else -1

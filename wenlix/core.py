@@ -323,12 +323,12 @@ LOOP_VECTORS = ["v(ref)", "v(xcore.ring1)", "v(xcore.ring2)", "v(xcore.strobe)",
 
 def run_loop(folder, band, code, timed_edges, stop, steps_per_cycle, sample_raises_code,
              name="loop", gain_shift=0, width=1, acquire_cycles=8, enable_at=None, vddr=None,
-             preset_fraction=cosim.HALF_LSB):
+             preset_fraction=cosim.HALF_LSB, entry_cycles=0, vectors=()):
     cosim.compile(folder, preset_code=code, gain_shift=gain_shift,
                   sample_raises_code=sample_raises_code, acquire_cycles=acquire_cycles,
-                  preset_fraction=preset_fraction)
+                  preset_fraction=preset_fraction, entry_cycles=entry_cycles)
     text = deck(name, loop_body(band, timed_edges, width=width, enable_at=enable_at, vddr=vddr),
-                stop, LOOP_VECTORS, steps_per_cycle)
+                stop, LOOP_VECTORS + list(vectors), steps_per_cycle)
     log, cpu = spice.run(text, folder, name, timeout=3 * 3600)
     cosim.check_log(log)
     return measure.read_waves(folder / "out.txt"), cpu

@@ -24,13 +24,15 @@ HALF_LSB = 2048  # the integrator's fraction is 12 bits
 
 
 def compile(folder, preset_code=512, gain_shift=0, sample_raises_code=1, acquire_cycles=8,
-            preset_fraction=HALF_LSB):
+            preset_fraction=HALF_LSB, entry_cycles=0):
     """Build FOLDER/loop_logic.vvp with the given parameters; raise on any compiler message."""
     if (not 0 <= preset_code <= 1023 or not 0 <= gain_shift <= 7
             or sample_raises_code not in (0, 1) or not 0 <= acquire_cycles <= 255
-            or not 0 <= preset_fraction <= 4095):
+            or not 0 <= preset_fraction <= 4095 or not 0 <= entry_cycles <= 255
+            or (entry_cycles and preset_code < 1)):
         raise ValueError(f"loop_logic parameters out of range: {preset_code}, {gain_shift}, "
-                         f"{sample_raises_code}, {acquire_cycles}, {preset_fraction}")
+                         f"{sample_raises_code}, {acquire_cycles}, {preset_fraction}, "
+                         f"{entry_cycles}")
     target = pathlib.Path(folder) / VVP
     target.unlink(missing_ok=True)
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "loop_logic",
@@ -39,6 +41,7 @@ def compile(folder, preset_code=512, gain_shift=0, sample_raises_code=1, acquire
                f"-Ploop_logic.SAMPLE_RAISES_CODE={sample_raises_code}",
                f"-Ploop_logic.ACQUIRE_CYCLES={acquire_cycles}",
                f"-Ploop_logic.PRESET_FRACTION={preset_fraction}",
+               f"-Ploop_logic.ENTRY_CYCLES={entry_cycles}",
                "-o", str(target)] + [str(source) for source in SOURCES]
     result = subprocess.run(command, capture_output=True, text=True, check=False,
                             stdin=subprocess.DEVNULL)

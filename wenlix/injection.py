@@ -120,6 +120,80 @@ def settled_period(waves, stop, count=4):
     return period, crossings
 
 
+# FREE RUN AT TWO CODES
+# The loop's entry reads the whole core's period at the curve's code and at a second code, in
+# one run from the free run's end state, each over the same number of periods. The first code
+# continues the settled state, so its read starts soon after the restart. vddr must settle to
+# well under the change one LSB makes before the second code is read.
+FIRST_READ_LEAD = 0.3e-9
+SECOND_SETTLE = 1.5e-9
+READ_PERIODS = 8
+SECOND_SETTLED_MV = 0.05
+
+
+def free_origin(band):
+    """Length of the curve's free run from uic, where every later run of the curve starts."""
+    return max(SETTLE, SETTLE_PERIODS / core.expected_frequency(band)) + 0.1e-9
+
+
+def off_plates(band):
+    """The ring0 capacitor nodes of the first and last units BAND leaves off."""
+    return [f"xring.cb0_{unit}" for unit in sorted({band + 1, 15})] if band < 15 else []
+
+
+def plate_levels(waves, nodes, period, stop):
+    """Each plate's mean over the first and the last ring period before STOP, in mV."""
+    time_axis = waves["time"]
+    levels = {}
+    for node in nodes:
+        values = waves[f"xcore.{node}"]
+        first = period_means(time_axis, values, period, time_axis[0] + period, count=1)[0]
+        last = period_means(time_axis, values, period, stop, count=1)[0]
+        levels[node] = (first * 1e3, last * 1e3)
+    return levels
+
+
+def two_codes(folder, band, first, second, period, width=3, ratio=32, steps_per_cycle=100,
+              settle=SECOND_SETTLE, periods=READ_PERIODS, name="free_codes"):
+    """Settled free-running periods and vddr of the whole core at FIRST and SECOND.
+
+    The run starts from the free run's end state at FIRST, whose PERIOD (s) sizes it. Returns
+    each code's period (s), vddr (V) and vddr's distance from its final value (mV), the off
+    band plates' levels (mV) at the run's start and end, and the CPU seconds.
+    """
+    began = time.process_time()
+    state = tuning.read_state(folder / STATE, required="xcore.vddr")
+    plates = off_plates(band)
+    switch = FIRST_READ_LEAD + (periods + 1) * period
+    stop = switch + settle + (periods + 1) * period
+    lines = ["Vref ref_source 0 0\nRref ref_source ref {100*res_scale}",
+             core.control_sources(band, ratio, width), core.static("inject_en", 1)]
+    levels = [core.code_bits(code) for code in (first, second)]
+    for index, node in enumerate(core.THERM + core.BINARY):
+        lines.append(core.steps(node, [(0.0, levels[0][index]), (switch, levels[1][index])]))
+    text = core.deck(name, "\n".join(lines), stop,
+                     VECTORS + [f"v(xcore.{node})" for node in plates], steps_per_cycle,
+                     state=state)
+    _, cpu = spice.run(text, folder, name)
+    waves = measure.read_waves(folder / "out.txt")
+
+    found = {}
+    for code, end, earliest in ((first, switch, FIRST_READ_LEAD),
+                                (second, stop, switch + settle)):
+        measured, crossings = settled_period(waves, end, count=periods)
+        if crossings[0] < earliest:
+            raise measure.MeasurementError(f"fewer than {periods} periods at code {code} after "
+                                           f"{earliest * 1e9:.1f} ns")
+        settling_mv, final = vddr_settling(waves["time"], waves["xcore.vddr"], measured, end)
+        if settling_mv > SECOND_SETTLED_MV:
+            raise measure.MeasurementError(f"vddr is {settling_mv:.3f} mV from its final value "
+                                           f"at code {code}")
+        found[code] = {"period": measured, "vddr": final, "vddr_settled_mv": settling_mv}
+    return {"codes": found, "plates_mv": plate_levels(waves, plates, period, stop),
+            "from_uic_ns": (free_origin(band) * 1e9, (free_origin(band) + stop) * 1e9),
+            "cpu": cpu + time.process_time() - began}
+
+
 # CURVE EXTRACTION
 
 def wrap(values, period):
@@ -425,8 +499,7 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
     # One settling run from uic, with the timing edge, ends in the state that every later run
     # starts from, so each repeats the others exactly up to its first edge. Its time origin is
     # the free run's end.
-    settle = max(SETTLE, SETTLE_PERIODS / core.expected_frequency(band))
-    origin = settle + 0.1e-9
+    origin = free_origin(band)
     free, cpu = simulate(folder, "free", band, code, width, ratio, [TIMING_EDGE], TIMING_HIGH,
                          origin, steps_per_cycle, state_data=STATE)
     period, crossings = settled_period(free, origin)
