@@ -70,11 +70,12 @@ The loop locks where ring1 falls through ring2. That crossing lies near a quarte
 
 - At an offset point, the flop's spread at the corner comes from the quick sensitivity of each device, and that many sigma of offset is planted on the phase flop's input devices in a copy of the netlist. The crossing flop keeps its own, nominal offset.
 - Two bands at mid code give the band nearest 8 GHz and the band step. That band is measured at five codes in chained runs of the ring's own deck, and the correction curve's free run of the whole core scales the table before the operating code is chosen, because the ring's deck runs 0.25 to 0.7 % fast of the core.
-- The correction curve is measured on the settled core at the code the unscaled table gives: one free run from uic, then a ramp and a sweep of 20 pulses and two rounds of aimed edges, each in one run that starts from the free run's end state. The rounds close the flop's null to 0.6 ps, quarter the crossing window's later edge where it lies in a gap wider than 12 ps, and measure where each reference step lands.
-- The settling run in the harness runs the RTL around the model fitted to these for 2048 cycles, held at the operating code through the crossing wait.
-- 22 transistor cycles of the whole core with the integrator in d_cosim start at the settled code and integrator level: a lead cycle, the 16-cycle hold window, and the +10 ps and -10 ps reference steps with two pulses each.
+- The correction curve is measured on the settled core at the code the unscaled table gives: one free run from uic, then a ramp and a sweep of 20 pulses and two rounds of aimed edges, each in one run that starts from the free run's end state. The rounds close the flop's null to 0.3 ps, quarter the crossing window's later edge where it lies in a gap wider than 12 ps, and measure where each reference step lands.
+- The settling run in the harness runs the RTL around the model fitted to these for 2048 cycles, held at the operating code through the crossing wait. It gives the start's phase error and shows that the logic settles at the wanted crossing.
+- The entry places the start on the transistors' own balance. One run from the free run's end state reads the whole core's period at the curve's code and at the code nearest the estimate, each over 8 periods with vddr settled within 0.05 mV. The boundary is where the walk equals the correction at the flop's null, and the nearest whole code is held with injection on for three pulses. The phase flop's third sample picks the side: a high sample starts the integrator a sixteenth of an LSB under the boundary above the held code, a low one a sixteenth under the held code.
+- 24 transistor cycles of the whole core with the integrator in d_cosim follow: the three held pulses, the 16-cycle hold window, and the +10 ps and -10 ps reference steps with two pulses each.
 
-The bench fails unless vddr has settled within 1 mV and both flop signs appear in the hold window with at most 4 more of one than the other (6 to 10 highs of 16, the lock threshold of 32 over 128 cycles scaled to the window). A level δ below the balance reads high for about 16δ cycles before the integrator reaches it, so the window balances only within about a quarter of an LSB. At typical, where the rows gate every landing, an unbalanced window is rerun once with the level moved by a sixteenth of an LSB for each high sample over the lows. The offset points have one start within CI's time, and a point whose window does not balance prints its figures and fails.
+A sign integrator with two cycles of delay dithers about ±3/16 LSB around the boundary, so a start balances only near the right one, and a start a whole LSB off reads one sign for 16 cycles. The held code decides correctly wherever the estimate lies within half an LSB of the true boundary, and the estimate's own error is about 0.2 LSB (0.15 ps of null at a slope near 1, and the two periods' read). The entry costs 1.3 CPU minutes a point (the run at two codes and the two held pulses beyond a lead cycle), and no point reruns. The bench fails unless vddr has settled within 1 mV, the logic drove the side its samples picked, and both flop signs appear in the hold window with at most 4 more of one than the other (6 to 10 highs of 16, the lock threshold of 32 over 128 cycles scaled to the window).
 
 | point | null less zero | settled level | highs of 16 | hold | count | spur | walk | step agreement | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|
