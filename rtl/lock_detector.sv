@@ -12,6 +12,8 @@ module lock_detector #(
     input  logic       sample,
     input  logic       crossing,
     input  logic [7:0] threshold,
+    input  logic       holding,      // lock flagged
+    input  logic       tracking,     // integrator stepping and off both rails
     output logic       window_done,  // one cycle, with the three results below
     output logic       count_ok,
     output logic       sum_ok,
@@ -43,10 +45,28 @@ module lock_detector #(
   logic signed [8:0] sign_sum_next;
   logic [8:0]        sign_magnitude;
   logic              missed;        // a strobe of this window saw the other crossing
+  logic              untracked;     // the integrator stood still or sat at a rail in this window
+  logic              slewing;       // the last window's sum was over the threshold
+  logic              slew_sign;
+  logic              count_good;
+  logic              sum_within;
+  logic              slew;
 
   assign edge_sum_next = (edge_sum > 9'd500) ? edge_sum : edge_sum + 9'(edges);
   assign sign_sum_next = sample ? sign_sum + 9'sd1 : sign_sum - 9'sd1;
   assign sign_magnitude = sign_sum_next[8] ? 9'(-sign_sum_next) : 9'(sign_sum_next);
+  assign count_good = (edge_sum_next >= TARGET - 9'd1) && (edge_sum_next <= TARGET + 9'd1);
+  assign sum_within = (sign_magnitude <= {1'b0, threshold});
+
+  // SLEW
+  // After a small reference step the injection holds the phase while the integrator walks the
+  // code to the new balance, so the signs run one way for a window or more. Once lock is
+  // flagged, such a window passes the sum if the integrator stepped off the rails throughout,
+  // the count and crossing passed and the sum kept the sign of the window before. A run of
+  // one sign moves the code one way, so it ends at balance or at a rail, where the rail guard
+  // takes over. Sums that change sign over the threshold still fail.
+  assign slew = holding && !untracked && tracking && count_good && !missed && crossing
+                && (!slewing || sign_sum_next[8] == slew_sign);
 
   // The first divider period after a ratio change mixes both ratios, so the window
   // starts at the first edge that the synchroniser can no longer hold from before it.
@@ -63,6 +83,9 @@ module lock_detector #(
       crossing_ok <= 1'b0;
       count       <= '0;
       missed      <= 1'b0;
+      untracked   <= 1'b0;
+      slewing     <= 1'b0;
+      slew_sign   <= 1'b0;
     end else begin
       ratio_last  <= ratio;
       window_done <= 1'b0;
@@ -84,6 +107,7 @@ module lock_detector #(
             edge_sum <= '0;
             sign_sum <= '0;
             missed   <= 1'b0;
+            untracked <= 1'b0;
             if (edges != '0)
               phase <= COUNTING;
           end
@@ -92,16 +116,20 @@ module lock_detector #(
             edge_sum <= edge_sum_next;
             sign_sum <= sign_sum_next;
             missed   <= missed || !crossing;
+            untracked <= untracked || !tracking;
             if (cycles == 8'(WINDOW - 1)) begin
               cycles      <= '0;
               edge_sum    <= '0;
               sign_sum    <= '0;
               missed      <= 1'b0;
+              untracked   <= 1'b0;
               window_done <= 1'b1;
               count       <= edge_sum_next;
-              count_ok    <= (edge_sum_next >= TARGET - 9'd1) && (edge_sum_next <= TARGET + 9'd1);
-              sum_ok      <= (sign_magnitude <= {1'b0, threshold});
+              count_ok    <= count_good;
+              sum_ok      <= sum_within || slew;
               crossing_ok <= !missed && crossing;
+              slewing     <= holding && !sum_within;
+              slew_sign   <= sign_sum_next[8];
             end
           end
           default: phase <= IDLE;

@@ -164,6 +164,7 @@ module wenlix_control (
       .clk, .rst_n, .div_clk,
       .active(lock_active), .ratio, .edges(divider_edges), .sample(sample_registered),
       .crossing(crossing_registered), .threshold(lock_threshold),
+      .holding(locked_registered), .tracking(integrate && !at_top && !at_bottom),
       .window_done, .count_ok, .sum_ok, .crossing_ok, .count, .stopped, .stopped_seen
   );
 
