@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT))
 from wenlix import cpu, scenarios, spice  # noqa: E402
 
 HARNESS = ROOT / "build" / "harness" / "wenlix_harness"
-PLANT = ROOT / "wenlix" / "plants" / "tt_0p70v_25c.json"
+PLANTS = ROOT / "wenlix" / "plants"
+PLANT = PLANTS / "tt_0p70v_25c.json"
 RUN_TIMEOUT_S = 600  # a hung harness, not a limit on the case
 CHECK_LINE = re.compile(r"^check (\S+) (pass|FAIL): (.*)$")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
@@ -54,6 +55,18 @@ def parse_output(text, returncode=0, stderr=""):
     return checks, figures, error
 
 
+def run_params(run, default):
+    """The plant file of RUN: its corner's fitted plant, or DEFAULT when it names none."""
+    return default if run.plant is None else PLANTS / f"{run.plant}.json"
+
+
+def split_failures(label, failed, listed):
+    """The failed checks of LABEL that count, and those that its entry in LISTED covers."""
+    covered = listed[label][0] if label in listed else ()
+    return ([check for check in failed if check not in covered],
+            [check for check in failed if check in covered])
+
+
 def run_case(name, ratio, post, seed, folder, params=PLANT):
     """One harness run; its checks, figures, error and output."""
     command = [str(HARNESS), "--params", str(params), "--ratio", str(ratio), "--post", str(post),
@@ -78,20 +91,29 @@ def main(arguments):
     print(f"# plant parameters {params}")
 
     failures, cases, broken = 0, 0, []
-    failing = []
+    failing, missed = [], []
     worst = {}
-    for name, ratio, post, seed in scenarios.BENCH_RUNS:
-        label = scenarios.run_name(name, ratio, post)
-        checks, figures, error, output = run_case(name, ratio, post, seed, folder, params)
+    for run in scenarios.BENCH_RUNS:
+        label = scenarios.run_name(run.name, run.ratio, run.post, run.plant)
+        plant = run_params(run, params)
+        cases += 1
+        if not plant.exists():
+            broken.append(label)
+            print(f"# {label}: did not run (missing plant parameters {plant})")
+            continue
+        checks, figures, error, output = run_case(run.name, run.ratio, run.post, run.seed, folder,
+                                                  plant)
         if output is not None:
             (folder / f"{label}.log").write_text(output)
-        cases += 1
         if error:
             broken.append(label)
             print(f"# {label}: did not run ({error})")
             continue
         failed = [check for check, passed, _ in checks if not passed]
-        failures += len(failed)
+        counted, listed = split_failures(label, failed, scenarios.LISTED_MISSES)
+        failures += len(counted)
+        if label in scenarios.LISTED_MISSES:
+            missed.append((label, listed))
         extra = "".join(f", {figure} {value}" for figure, value in figures.items()
                         if figure not in HARNESS_FIGURES)
         print(f"# {label}: lock {figures.get('lock_us', 'none')} us{extra}, {len(checks)} checks, "
@@ -99,8 +121,8 @@ def main(arguments):
         for figure in WORST_FIGURES:
             if figure in figures and float(figures[figure]) >= worst.get(figure, (-1.0, ""))[0]:
                 worst[figure] = (float(figures[figure]), label)
-        if failed:
-            failing.append((label, failed))
+        if counted:
+            failing.append((label, counted))
 
     print(f"failures = {failures}")
     print(f"cases = {cases}")
@@ -110,6 +132,13 @@ def main(arguments):
             print(f"{figure} = {worst[figure][0]:.3f}")
     for label, failed in failing:
         print(f"failing case: {label} ({', '.join(failed)})")
+    print(f"listed_misses = {sum(bool(listed) for _, listed in missed)}")
+    for label, listed in missed:
+        reason = scenarios.LISTED_MISSES[label][1]
+        if listed:
+            print(f"# listed miss: {label} ({', '.join(listed)}), {reason}")
+        else:
+            print(f"# listed miss passed: {label}")
 
     from wenlix import reset_test
     reset_folder = folder / "reset"

@@ -3,6 +3,7 @@ import json
 import os
 import subprocess
 import sys
+import types
 
 import pytest
 
@@ -161,16 +162,55 @@ def test_load_params_rejects_garbled(tmp_path):
 
 
 def test_case_table():
-    names = {name for name, _, _, _ in scenarios.BENCH_RUNS}
+    names = {run.name for run in scenarios.BENCH_RUNS}
     assert names <= set(scenarios.CASES)
     assert len(scenarios.BENCH_RUNS) >= 6
     with pytest.raises(KeyError):
         scenarios.case("no_such_case", 32, 1, 1)
     assert scenarios.case("lock_from_enable", 16, 4, 1).post == 2
-    band_gap = {ratio for name, ratio, _, _ in scenarios.BENCH_RUNS if name == "band_gap_step"}
-    assert band_gap == set(range(16, 33))
-    steps = {name for name, _, _, _ in scenarios.BENCH_RUNS if name.startswith("crossing_step_")}
+    for plant in (None, "ss_0p665v_125c", "ff_0p735v_m40c"):
+        band_gap = {run.ratio for run in scenarios.BENCH_RUNS
+                    if run.name == "band_gap_step" and run.plant == plant}
+        assert band_gap == set(range(16, 33))
+    steps = {run.name for run in scenarios.BENCH_RUNS if run.name.startswith("crossing_step_")}
     assert steps == {f"crossing_step_{step}ps" for step in (4, 8, 12, 16, 20, 24)}
+
+
+def test_run_names_and_plants():
+    labels = [scenarios.run_name(run.name, run.ratio, run.post, run.plant)
+              for run in scenarios.BENCH_RUNS]
+    assert len(labels) == len(set(labels))
+    assert scenarios.run_name("band_gap_step", 31, 1) == "band_gap_step_n31"
+    assert scenarios.run_name("band_gap_step", 31, 2, "ss_0p665v_125c") == \
+        "band_gap_step_n31_post2_ss_0p665v_125c"
+    default = ROOT / "elsewhere.json"
+    assert logic.run_params(scenarios.Run("settle", 32, 1, 1), default) == default
+    corner = logic.run_params(scenarios.Run("band_gap_step", 20, 1, 12, "ff_0p735v_m40c"), default)
+    assert corner == ROOT / "wenlix" / "plants" / "ff_0p735v_m40c.json"
+    for plant in scenarios.CORNER_PLANTS:
+        params = scenarios.load_params(ROOT / "wenlix" / "plants" / f"{plant}.json")
+        assert params["corner"] == plant
+
+
+def test_listed_misses_name_runs_and_checks():
+    labels = {scenarios.run_name(run.name, run.ratio, run.post, run.plant)
+              for run in scenarios.BENCH_RUNS}
+    for label, (checks, reason) in scenarios.LISTED_MISSES.items():
+        assert label in labels
+        assert checks and all(isinstance(check, str) for check in checks)
+        assert len(reason) > 40
+
+
+def test_split_failures():
+    listed = {"case_a": (("first_lock",), "slow start"),
+              "case_b": (("band_moved", "ring_at_n"), "no band to move to")}
+    assert logic.split_failures("case_a", ["first_lock"], listed) == ([], ["first_lock"])
+    assert logic.split_failures("case_a", ["flag_held", "first_lock"], listed) == \
+        (["flag_held"], ["first_lock"])
+    assert logic.split_failures("case_b", ["ring_at_n", "band_moved"], listed) == \
+        ([], ["ring_at_n", "band_moved"])
+    assert logic.split_failures("case_c", ["first_lock"], listed) == (["first_lock"], [])
+    assert logic.split_failures("case_b", [], listed) == ([], [])
 
 
 def test_crossing_step_respaces_the_wait_codes():
@@ -227,3 +267,71 @@ def test_correction_slope():
     flat = dict(injection, correction_ps=[1.0] * len(errors))
     with pytest.raises(ValueError):
         scenarios.correction_slope(flat, 18.0)
+
+
+class SteppedBench:
+    """A stand-in bench for the band-gap step: each reference step drops locked for DROP_CYCLES
+    cycles while the band stays, and the band moves at step MOVE_AT."""
+
+    def __init__(self, drop_cycles, move_at):
+        self.drop_cycles = drop_cycles
+        self.move_at = move_at
+        self.cycle = 0
+        self.reference_hz = 250e6
+        self.band = 4
+        self.code = 600
+        self.steps = 0
+        self.unlocked_until = 0
+        self.plant = types.SimpleNamespace(ring_cycles=0, phase_error_s=0.0, frequency_hz=8e9)
+
+    @property
+    def time_s(self):
+        return self.cycle / 250e6
+
+    @property
+    def locked(self):
+        return self.cycle >= self.unlocked_until
+
+    @property
+    def state(self):
+        return scenarios.STATE["locked"] if self.locked else scenarios.STATE["track"]
+
+    @property
+    def status(self):
+        return 0
+
+    def write(self, address, value):
+        pass
+
+    def step(self, count=1):
+        self.cycle += count
+        self.plant.ring_cycles += 31 * count
+
+    def set_reference_hz(self, frequency):
+        self.reference_hz = frequency
+        self.steps += 1
+        if self.steps == self.move_at:
+            self.band -= 1
+            self.unlocked_until = self.cycle + 500
+        elif self.drop_cycles:
+            self.unlocked_until = self.cycle + 10 + self.drop_cycles
+
+
+def band_gap_step(drop_cycles):
+    case = scenarios.BandGapStep(31, 0, 12)
+    case.params = {"width": 3}
+    case.bench = SteppedBench(drop_cycles, move_at=5)
+    case.body()
+    return {check.name: check for check in case.checks}, case.figures
+
+
+def test_band_gap_step_counts_flag_drops():
+    checks, figures = band_gap_step(drop_cycles=130)
+    assert not checks["flag_held"].passed
+    assert "at 6 steps" in checks["flag_held"].detail and "first at step 1" in checks["flag_held"].detail
+    assert figures["flag_drops"] == 6 and figures["steps"] == 7
+    assert checks["band_moved"].passed and checks["each_step_locks"].passed
+
+    checks, figures = band_gap_step(drop_cycles=0)
+    assert checks["flag_held"].passed and figures["flag_drops"] == 0
+    assert figures["band_move_relock_us"] == pytest.approx(2.0)
