@@ -217,7 +217,7 @@ The loop runs at 100 steps a ring cycle. The rule is that the loop's figures at 
 
 ## Control logic
 
-The logic is synthesisable SystemVerilog clocked by the reference (rtl/). wenlix_control holds the register block, the start-up sequencer, the band, DAC and beat searches, the tracking integrator and the lock detector. The feedback divider's edges are counted by an 8-bit Gray counter in the divider's own clock domain, reset asynchronously, and a two-flop synchroniser brings the count into the reference domain. Verilator's lint (`-Wall`, one waiver on the reserved bits of reg_wdata) and Yosys (`read_slang`, `synth`: 3687 cells, 481 flops, no latch, read from `make logic-synth` on this landing) take it without warnings (`make logic-lint logic-synth`).
+The logic is synthesisable SystemVerilog clocked by the reference (rtl/). wenlix_control holds the register block, the start-up sequencer, the band, DAC and beat searches, the tracking integrator and the lock detector. The feedback divider's edges are counted by an 8-bit Gray counter in the divider's own clock domain, reset asynchronously, and a two-flop synchroniser brings the count into the reference domain. Verilator's lint (`-Wall`, one waiver on the reserved bits of reg_wdata) and Yosys (`read_slang`, `synth`: 4380 cells, 562 flops, no latch, read from `make logic-synth` on this landing) take it without warnings (`make logic-lint logic-synth`).
 
 | port | direction | function |
 |---|---|---|
@@ -268,6 +268,7 @@ Values 8 to 14 are not used.
 
 - Lock is flagged when the 128-cycle divider count is 127 to 129, the sign sum stays within the TRACK threshold, and the crossing flop reads high at every strobe of the window. One divider period after a ratio change is discarded.
 - One window with the crossing flop low clears `locked`, and two in a row start a relock. A wrong count starts a relock. Once locked, only a second sign-sum miss in a row clears `locked`.
+- A window whose sign sum is over the threshold is not a miss once lock is flagged, as long as the integrator stepped throughout without touching a rail, the count and crossing passed and the sum kept the sign of the window before. A small reference step (0.2 %, 8 to 16 MHz of the ring) is a frequency offset that injection holds in phase while the integrator walks the code to the new balance, which can take several windows, and `locked` stays high through it. A one-way run moves the code one way, so it ends at balance or at a rail, where the rail guard takes over. With tracking held or the DAC overridden the sum counts as before.
 - The first relock goes through a beat check at the stored code and the crossing wait. A second relock before any lock repeats the DAC search, because the flop alone cannot tell N from N ± 1, and a third sets fail cause timeout.
 - Beat changes that reverse within a few cycles are ignored only when the raw count is 8 or fewer, and the beat count is the smaller of the two flops' counts. Injection is turned on only at |Δf| of 4 MHz or less (2 changes).
 - Coverage is tested at codes 0 and 1023 of the end bands with no margin. Fail cause range is set only when no usable code is found in an end band.

@@ -345,3 +345,11 @@ With 2053 devices written out, the all-on operating point reported a singular ma
 
 `@n.x.dev[ids]` on an instance with m = 32 gives the current of one of its devices. The DAC's groups list such an instance m times, so that group sums, the ring bench's boundary steps among them, stay right.
 
+
+## Lock flag dropped on small reference steps
+
+Once locked, a second lock window in a row with the sign sum over the threshold cleared `locked`. A 0.2 % reference step moves N fref by 7 to 27 LSB, and the integrator's sixteenth of an LSB a cycle takes 110 to 430 cycles to walk the code over while injection holds the phase, so the signs ran one way across two windows at about half of the steps. In the band-gap case before the change, the flag dropped at 25 of 56 steps at N = 32 on the typical plant, 10 of 43 at N = 31 on the ss plant and 21 of 45 at N = 31 on the ff plant, each time for one window (about 0.5 µs), with no slip and no count error. Where a step's slew ran into a rail, the sum dropped the flag, lock was flagged again at the rail, and the rail guard's band move dropped it a second time. Once lock is flagged, a window over the threshold now passes as long as the integrator stepped off both rails throughout, the count and crossing passed and the sum kept its sign. A first version that allowed four such windows (32 LSB of travel) still dropped the flag at ff, where the case's steps, 556 cycles apart, chain into a ramp that keeps the sum over the threshold for eight windows and more. No window limit is kept, because a run of one sign ends at balance or at a rail. The case now counts the steps that drop the flag without moving the band (flag_held), and it waits the whole step interval for a loss, so a band move that starts after 300 cycles is timed as a relock instead of read as a second loss. In the logic bench run of 5e06511 (RTL around the fitted models) no step dropped the flag at any N on the typical, ss or ff plant, except at N = 27 on the ff plant, where the case never reaches its steps (below).
+
+## Band-gap step on the ff plant
+
+Four ff runs of the band-gap case fail for reasons outside the lock flag, and the bench lists them. At N = 16 and 17 the target starts in band 15, the slowest, and the steps take it below that band's 3.84 GHz at code 0, so the loop stops with fail cause range and no band is left to move to. At N = 20 lock from enable takes 5.34 µs, because the band search keeps band 14, whose code 1023 falls short of N fref, and the beat search then moves to band 13 and repeats the DAC search. At N = 27 the beat search at code 992 of band 11 runs out its time and sets fail cause timeout. The last two are open.
