@@ -23,7 +23,7 @@ The plan was reviewed twice before design work, by working concrete failing case
      - The band search kept the band just below the target, which can sit one band step and one count above it, while mid code reached only 0.8 step up. At N = 25 the top code stopped 44 MHz short, the DAC sat at the rail and the search repeated for ever.
      - high
      - The search keeps the nearer of the two bracketing bands, and the DAC spans at least 1.8 band steps. A rail loss moves one band instead of repeating the search.
-     - Logic bench case band_gap_step, which steps the target by 0.2% across a band gap in the typical plant table, each target locking and holding. The same case at each corner's fitted table comes with the model bench's lock runs.
+     - Logic bench case band_gap_step, which steps the target by 0.2% across a band gap in the typical plant table, each target locking and holding. The same case runs at every N on the ss and ff fitted tables, where four ff runs are listed misses of the bench.
    * - Injection outside its hold range
      - The search could end 126 MHz off, past fref/2, while injection holds only about β·fref/4 (19 MHz at β = 0.3). The flop's sign then beat with a mean near zero, the fine steps had no direction and lock_time failed.
      - high
