@@ -3,7 +3,7 @@ Design review
 
 Wenlix multiplies a 250 MHz reference by N = 16 to 32 in a three-stage inverter ring that runs on vddr, the output of a 10-bit PMOS header DAC. At every reference edge a short pulse turns on an NMOS switch between ring1 and ring2, and a StrongARM flop compares the same pair just ahead of the pulse's centre. The flop's null is therefore the injection's zero at every N and corner. A slow integrator of the flop's sign trims the DAC, which keeps the free-running ring at N·fref, and the injection corrects phase only. Calibration runs a band search, a DAC search and a beat search with injection off before acquisition and tracking (Wenlix architecture, Normal operation).
 
-The plan was reviewed twice before design work, by working concrete failing cases through it, and the plan now carries every fix. The first closed loop was then reviewed once more, by rerunning its benches and reading its waveforms. No limit of the Wenlix specification was eased. The first 19 rows come from the first review, the next six from the second and the next seven (L1 to L7) from the review of the first closed loop, and the last eight from the review of the corner landing (R2, R4, R5, R6, R9) and its findings on the revised plan (P2, P3, P4). R1 and R8 have rows of their own (R1 measured, R8 mended); R3, R7, P1 and P5 concern the sense flop and the ring, and are mended with those circuits. Where the part that covers a row is not built yet, the row says "comes with" that part, and the part stays on the pending list.
+The plan was reviewed twice before design work, by working concrete failing cases through it, and the plan now carries every fix. The first closed loop was then reviewed once more, by rerunning its benches and reading its waveforms. No limit of the Wenlix specification was eased. The first 19 rows come from the first review, the next six from the second and the next seven (L1 to L7) from the review of the first closed loop, and the last eight from the review of the corner landing (R2, R4, R5, R6, R9) and its findings on the revised plan (P2, P3, P4). R1 and R8 have rows of their own (R1 measured, R8 mended); R3, R7, P1 and P5 concern the sense flop and the ring, and are mended with those circuits. The review of the third landing and its findings add S1, S2, S5, S6, S8 and Q1, Q3, Q4; S3, S4 and Q2 go with the sense path and the band units, and S7 needs no fix. Where the part that covers a row is not built yet, the row says "comes with" that part, and the part stays on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -224,3 +224,33 @@ The plan was reviewed twice before design work, by working concrete failing case
      - medium
      - As R6.
      - As R6, and lock_time at every point.
+   * - S1. Nine of twelve offset points never entered at balance
+     - The transistor run started from the model's mean level, which missed the transistors' boundary by half an LSB to several, so the hold window read one sign for 12 to 16 of its 16 samples and the point gave signoff no value.
+     - high
+     - The start is placed on the transistors' own boundary. One run from the curve's free-run state reads the whole core's period at the curve's code and at the code nearest the estimate, the null is closed to 0.3 ps by the aimed edges the curve already runs, the nearest whole code is held with injection on for three pulses, and the phase flop's last sample picks the side. No point reruns.
+     - RESULT_S1
+   * - Q3. A free run alone picks the wrong whole code at about one point in eleven
+     - A null closed to 0.15 ps still leaves an error as large as the integrator's ±3/16 LSB limit cycle, and where the estimate and the true boundary straddle a code the start is a whole LSB off.
+     - high
+     - As S1: the phase flop decides at every point, since the held pulses also serve as the run's lead. The held code is right wherever the estimate lies within half an LSB of the true boundary.
+     - Logic testbench of the co-simulated entry (held code, start picked by the last sample, both signs); the loop bench checks that the logic drove the side its samples picked, and prints entry_samples and start_code at every point.
+   * - Q4. A halving acquisition as the entry breaks CI's time
+     - With two cycles of delay a halving acquisition needs 30 to 35 cycles, 30 to 39 CPU minutes a point on the slower machine.
+     - high
+     - No halving acquisition in CI. The entry costs two reference cycles beyond the lead and one short free run, and prints its own CPU time.
+     - entry_cpu_minutes at every loop point: RESULT_Q4
+   * - S5. CI's wall time depended on the machine by a factor of two
+     - The same content took 39.7 minutes on one 8-core machine and 84 to 88 on another, and CI runs on the slower one.
+     - medium
+     - The budget holds on the slower machine, 90 minutes of wall time. A fixed probe (one 2.3 ns free run of the core alone at typical) runs first in `make test` and is printed again beside every bench's CPU minutes. The typical point's rerun is gone.
+     - RESULT_S5
+   * - S6. Records lagged the landing they described
+     - The README gave a lock time and a duty figure from a run before the header rebuild.
+     - low
+     - README, datasheet, margins and pending reasons name the clean-clone run of the commit they describe, or the older run with the change since.
+     - Read at every review; RESULT_S6
+   * - S8. The lock flag dropped for a small reference step
+     - On the ss plant at N = 31, each 0.2 % step dropped `locked` while the integrator slewed about 10 LSB, and one step dropped it twice, although the injection held the phase with no slip and no count error.
+     - low
+     - Once lock is flagged, a window whose sign sum is over the threshold still passes while the integrator steps off both rails, the count and crossing checks pass and the sum keeps its sign. A wrong count, a slip, a rail, a held integrator or an override still clears the flag at once.
+     - Logic bench case band_gap_step at every N on the typical, ss and ff plants with a flag_held check: no step drops the flag without a band move. Four ff runs are listed misses (N = 16 and 17 run out of bands at the slow end, N = 20 and 27 fail their first lock). RESULT_S8
