@@ -16,7 +16,7 @@ CHECK_LINE = re.compile(r"^check (\S+) (pass|FAIL): (.*)$")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 HARNESS_FIGURES = {"lock_us", "status", "band", "code", "cycles", "failures"}
 # Case figures whose worst value over the bench is printed as a figure of its own
-WORST_FIGURES = ("band_move_relock_us", "landing_outside_ps")
+WORST_FIGURES = ("band_move_relock_us", "landing_outside_ps", "band_edge_lock_us")
 
 
 def single_thread():

@@ -15,6 +15,8 @@ module band_search #(
     input  logic       start_dac,
     input  logic       start_beat,   // from the DAC search's result
     input  logic       start_check,  // beat check at check_code
+    input  logic       start_move,   // one DAC window after a band move
+    input  logic       move_faster,
     input  logic [9:0] check_code,
     input  logic       abort,
     input  logic       band_load,
@@ -42,12 +44,18 @@ module band_search #(
   localparam logic [9:0] DIRECTION_SPAN = 10'd16;
   localparam logic [9:0] DAC_SPAN = 10'd32;         // 31 from code 992 to the top rail
   localparam logic [4:0] WAIT_STEP_DEFAULT = 5'd4;  // no beat search yet, as under a DAC override
+  localparam logic signed [11:0] RECOUNT_SPAN = 12'sd4;  // one count of a 16-cycle window
+  localparam logic [9:0] FASTER_CODE = 10'd232;     // where a faster band meets the top code of the last
+  localparam logic [9:0] SLOWER_CODE = 10'd456;     // and a slower band its code 0
+  localparam logic [6:0] MOVE_BEAT = 7'd24;         // 47 MHz, where the move window may start a pair
 
   typedef enum logic [3:0] {
     IDLE,
     BAND_STEP,
     BAND_EXTRA,
+    BAND_RECOUNT,
     DAC_STEP,
+    DAC_MOVE,
     COVERAGE,
     BEAT_FIRST,
     BEAT_SECOND,
@@ -182,6 +190,8 @@ module band_search #(
   logic [9:0]  count_dropped;
   logic        have_kept;
   logic        have_dropped;
+  logic        recount_kept;   // the recount is of the faster band of the pair
+  logic        move_ready;     // the move window serves as the beat search's first
   logic [4:0]  dac_kept;
   logic [2:0]  dac_bit;
   logic [9:0]  beat_start;
@@ -232,6 +242,21 @@ module band_search #(
   logic [9:0]  kept_next;
   logic [9:0]  dropped_next;
   logic [9:0]  target_64;
+  logic [9:0]  pair_kept;
+  logic [9:0]  pair_dropped;
+  logic signed [11:0] pair_excess;  // sum of the pair's counts less twice the target
+  logic        pair_close;
+  logic signed [10:0] count_excess; // this window's count less the target
+  logic [9:0]  recount_kept_next;
+  logic [9:0]  recount_dropped_next;
+  logic        move_near;
+  logic        move_pair;
+  logic        move_down;
+  logic [3:0]  move_counts;
+  logic [3:0]  eighths_per_count;
+  logic [8:0]  move_units;
+  logic [12:0] move_shift;
+  logic signed [13:0] move_start;
 
   assign band_trial = band_kept | trial_bit;
   assign beat_small = (beat_upper < beat_lower) ? beat_upper : beat_lower;
@@ -253,6 +278,38 @@ module band_search #(
   assign band_final = band_keep ? band_trial : band_kept;
   assign kept_next = band_keep ? count_64 : count_kept;
   assign dropped_next = band_keep ? count_dropped : count_64;
+
+  // The pair is compared by the sum of its counts, so a recount that lands on the other side
+  // of the target still orders correctly. On the 64-cycle scale a 16-cycle count is off by
+  // less than 4 and a 64-cycle count by less than 1, so only a sum within 4 of the limit can
+  // order the pair wrongly, and its 16-cycle band is counted again in 64 cycles.
+  assign recount_kept_next = recount_kept ? edge_next : count_kept;
+  assign recount_dropped_next = recount_kept ? count_dropped : edge_next;
+  assign pair_kept = (step == BAND_RECOUNT) ? recount_kept_next : kept_next;
+  assign pair_dropped = (step == BAND_RECOUNT) ? recount_dropped_next : dropped_next;
+  assign pair_excess = 12'(pair_kept) + 12'(pair_dropped) - {1'b0, target_64, 1'b0};
+  assign pair_close = (pair_excess >= -RECOUNT_SPAN) && (pair_excess <= RECOUNT_SPAN);
+
+  // MOVE WINDOW
+  // A count of the target leaves the ring within 62.5 MHz, and one count off within 125 MHz,
+  // where the beat is not aliased and gives the distance. Either way within 47 MHz, the
+  // window serves as the first of the beat search's pair, whose second code is taken towards
+  // the target.
+  assign count_excess = 11'(edge_next) - 11'(target_64);
+  assign move_near = (count_excess >= -11'sd1) && (count_excess <= 11'sd1);
+  assign move_pair = move_near && (count_excess == 0 || beat_next <= MOVE_BEAT);
+  assign move_down = (count_excess > 0) || (count_excess == 0 && !(known_next && slow_next));
+
+  // Otherwise the beat search starts afresh, moved by the beat or, further off, by the
+  // count's distance from the target. A 64-cycle count is 1/4N of the target and an LSB
+  // near the lower middle of a band about 2.4e-4 of it, so one count is close to 96 - 2N LSB,
+  // taken in eighths as 12 - (N + 2) / 4, and one beat change, 1.95 MHz, is a 32nd of a count.
+  assign move_counts = (count_excess > 11'sd15 || count_excess < -11'sd15) ? 4'd15
+                       : (count_excess > 0) ? count_excess[3:0] : 4'(-count_excess);
+  assign eighths_per_count = 4'd12 - 4'((ratio_n + 6'd2) >> 2);
+  assign move_units = move_near ? {2'b00, beat_next} : {move_counts, 5'd0};
+  assign move_shift = (13'(move_units) * 13'(eighths_per_count)) >> 2;
+  assign move_start = (count_excess > 0) ? 14'(code) - 14'(move_shift) : 14'(code) + 14'(move_shift);
 
   // Pair of codes in order, lower first
   always_comb begin
@@ -286,6 +343,8 @@ module band_search #(
       count_dropped  <= '0;
       have_kept      <= 1'b0;
       have_dropped   <= 1'b0;
+      recount_kept   <= 1'b0;
+      move_ready     <= 1'b0;
       dac_kept       <= '0;
       dac_bit        <= '0;
       beat_start     <= MID_CODE;
@@ -353,6 +412,24 @@ module band_search #(
         dac_bit        <= 3'd4;
         code           <= MID_CODE;
         pair_ready     <= 1'b0;
+        move_ready     <= 1'b0;
+      end else if (start_move) begin
+        step           <= DAC_MOVE;
+        window         <= 7'd64;
+        restart_window <= 1'b1;
+        code           <= move_faster ? FASTER_CODE : SLOWER_CODE;
+        pair_ready     <= 1'b0;
+        move_ready     <= 1'b0;
+
+      // After a band move the second code of the pair is taken straight away.
+      end else if (start_beat && move_ready) begin
+        step           <= BEAT_SECOND;
+        window         <= 7'd64;
+        restart_window <= 1'b1;
+        wide           <= 1'b0;
+        code           <= code_second;
+        repeats        <= '0;
+        railed         <= 1'b0;
 
       // The DAC search's windows counted the beat too. Its last kept code and the code above
       // it, 31 or 32 LSB higher, bracket the target, so they serve as the first pair.
@@ -404,15 +481,32 @@ module band_search #(
             end else if (!(have_kept || band_keep)) begin
               step <= BAND_EXTRA;
               band <= 4'd0;
+            end else if ((have_dropped || !band_keep) && pair_close) begin
+              step         <= BAND_RECOUNT;
+              recount_kept <= !band_keep;
+              band         <= band_keep ? band_final + 4'd1 : band_final;
             end else begin
               step   <= IDLE;
               done   <= 1'b1;
               result <= PASS;
               if (have_dropped || !band_keep)
-                band <= (kept_next - target_64 <= target_64 - dropped_next) ? band_final : band_final + 4'd1;
+                band <= (pair_excess <= 0) ? band_final : band_final + 4'd1;
               else
                 band <= band_final;
             end
+          end
+
+          // The earlier band of the pair was counted in 16 cycles only.
+          BAND_RECOUNT: if (window_end) begin
+            step          <= IDLE;
+            done          <= 1'b1;
+            result        <= PASS;
+            count_kept    <= recount_kept_next;
+            count_dropped <= recount_dropped_next;
+            if (pair_excess <= 0)
+              band <= band_kept;
+            else
+              band <= band_kept + 4'd1;
           end
 
           // Band 0 is the only band that the four trials never measure.
@@ -436,8 +530,18 @@ module band_search #(
               beat_dropped  <= beat_next;
               sense_dropped <= {known_next, slow_next};
             end
+            // A search that ends within 32 LSB of a rail moves the band, because the next
+            // band overlaps this one by far more. Only the end bands test the rail code.
             if (dac_bit == 3'd0) begin
-              if ((dac_kept | 5'd1) == 5'h1f && edge_next <= target) begin
+              if ((dac_kept | 5'd1) == 5'h1f && edge_next <= target && band != 4'd0) begin
+                step   <= IDLE;
+                done   <= 1'b1;
+                result <= FASTER;
+              end else if (dac_kept == 5'h00 && edge_next > target && band != 4'd15) begin
+                step   <= IDLE;
+                done   <= 1'b1;
+                result <= SLOWER;
+              end else if ((dac_kept | 5'd1) == 5'h1f && edge_next <= target) begin
                 step <= COVERAGE;
                 code <= 10'd1023;
               end else if (dac_kept == 5'h00 && edge_next > target) begin
@@ -453,6 +557,30 @@ module band_search #(
             end else begin
               dac_bit <= dac_bit - 3'd1;
               code    <= {dac_kept | 5'(edge_next <= target) << dac_bit | 5'd1 << (dac_bit - 3'd1), 5'd0};
+            end
+          end
+
+          // One window at the code that the band step predicts
+          DAC_MOVE: if (window_end) begin
+            if (move_pair) begin
+              step        <= IDLE;
+              done        <= 1'b1;
+              result      <= PASS;
+              move_ready  <= 1'b1;
+              code_first  <= code;
+              beat_first  <= beat_next;
+              sense_first <= {known_next, slow_next};
+              code_second <= move_down ? code - DIRECTION_SPAN : code + DIRECTION_SPAN;
+            end else begin
+              step       <= IDLE;
+              done       <= 1'b1;
+              result     <= PASS;
+              if (move_start < 0)
+                beat_start <= 10'd0;
+              else if (move_start > 14'sd1023)
+                beat_start <= 10'd1023;
+              else
+                beat_start <= move_start[9:0];
             end
           end
 
@@ -551,6 +679,17 @@ module band_search #(
               step_sum       <= '0;
               step_count     <= '0;
               railed         <= chosen < 0 || chosen > 14'sd1023;
+              if (chosen > 14'sd1023 && band != 4'd0) begin
+                step   <= IDLE;
+                done   <= 1'b1;
+                result <= FASTER;
+                sizing <= 1'b0;
+              end else if (chosen < 0 && band != 4'd15) begin
+                step   <= IDLE;
+                done   <= 1'b1;
+                result <= SLOWER;
+                sizing <= 1'b0;
+              end
               if (chosen < 0)
                 code <= 10'd0;
               else if (chosen > 14'sd1023)

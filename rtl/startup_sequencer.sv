@@ -3,7 +3,8 @@ module startup_sequencer #(
     parameter int CROSSING_TIMEOUT = 512,
     parameter int ACQUIRE_TIMEOUT = 128,
     parameter int LOCK_TIMEOUT = 2048,
-    parameter int RAIL_CYCLES = 128
+    parameter int RAIL_CYCLES = 128,
+    parameter int ACQUIRE_RAIL_CYCLES = 16
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -37,6 +38,8 @@ module startup_sequencer #(
     output logic              start_dac,
     output logic              start_beat,
     output logic              start_check,
+    output logic              start_move,
+    output logic              moving_faster,
     output logic              search_abort,
     output logic              band_load,
     output logic [3:0]        band_value,
@@ -112,7 +115,9 @@ module startup_sequencer #(
   logic        stop_event;
   logic        start_event;
   logic        tracking;
+  logic        guarded;       // states in which the rail guard counts
   logic        rail_push;
+  logic        rail_full;
   logic        move_faster;
   logic        move_blocked;
   logic [4:0]  wait_half;
@@ -120,7 +125,9 @@ module startup_sequencer #(
   assign stop_event = stopped_seen && !stopped_last;
   assign start_event = enable && (state == IDLE || restart || ratio_n_changed);
   assign tracking = (state == TRACK || state == LOCKED);
+  assign guarded = tracking || state == ACQUIRE;
   assign rail_push = (saturated_high && sample) || (saturated_low && !sample);
+  assign rail_full = (rail_cycles == RAIL_BITS'(RAIL_CYCLES - 1));
   assign wait_half = (wait_size > 5'd1) ? wait_size >> 1 : 5'd1;
 
   // BAND MOVES
@@ -131,7 +138,7 @@ module startup_sequencer #(
     move_faster = 1'b0;
     if (state == DAC || state == BEAT)
       move_faster = (search_result == FASTER);
-    else if (tracking)
+    else if (guarded)
       move_faster = saturated_high;
   end
 
@@ -155,6 +162,8 @@ module startup_sequencer #(
       start_dac     <= 1'b0;
       start_beat    <= 1'b0;
       start_check   <= 1'b0;
+      start_move    <= 1'b0;
+      moving_faster <= 1'b0;
       search_abort  <= 1'b0;
       band_load     <= 1'b0;
       band_value    <= '0;
@@ -189,6 +198,7 @@ module startup_sequencer #(
       start_dac     <= 1'b0;
       start_beat    <= 1'b0;
       start_check   <= 1'b0;
+      start_move    <= 1'b0;
       search_abort  <= 1'b0;
       band_load     <= 1'b0;
       stopped_last  <= stopped_seen;
@@ -308,13 +318,14 @@ module startup_sequencer #(
               fault      <= 1'b1;
               fail_cause <= CAUSE_RANGE;
             end else if (search_result == FASTER || search_result == SLOWER) begin
-              state        <= DAC;
-              start_dac    <= 1'b1;
-              divide_by_16 <= 1'b1;
-              band_load    <= 1'b1;
-              band_value   <= move_faster ? band - 4'd1 : band + 4'd1;
-              moved_faster <= moved_faster || move_faster;
-              moved_slower <= moved_slower || !move_faster;
+              state         <= DAC;
+              start_move    <= 1'b1;
+              moving_faster <= move_faster;
+              divide_by_16  <= 1'b1;
+              band_load     <= 1'b1;
+              band_value    <= move_faster ? band - 4'd1 : band + 4'd1;
+              moved_faster  <= moved_faster || move_faster;
+              moved_slower  <= moved_slower || !move_faster;
             end else begin
               state      <= FAILED;
               fault      <= 1'b1;
@@ -366,10 +377,24 @@ module startup_sequencer #(
             end
           end
 
+          // A ring that cannot reach the target pushes the code into a rail and the sign never
+          // reverses, so the band moves as under the rail guard. An end band keeps acquiring.
           ACQUIRE: begin
             if (timer > CAPTURE_CYCLES && sample != sample_last) begin
               state <= TRACK;
               timer <= '0;
+            end else if (rail_cycles == RAIL_BITS'(ACQUIRE_RAIL_CYCLES - 1) && rail_push
+                         && !move_blocked) begin
+              timer         <= '0;
+              inject_en     <= 1'b0;
+              state         <= DAC;
+              start_move    <= 1'b1;
+              moving_faster <= move_faster;
+              divide_by_16  <= 1'b1;
+              band_load     <= 1'b1;
+              band_value    <= move_faster ? band - 4'd1 : band + 4'd1;
+              moved_faster  <= moved_faster || move_faster;
+              moved_slower  <= moved_slower || !move_faster;
             end else if (timer == 12'(ACQUIRE_TIMEOUT - 1)) begin
               state      <= FAILED;
               fault      <= 1'b1;
@@ -379,7 +404,7 @@ module startup_sequencer #(
           end
 
           TRACK, LOCKED: begin
-            if (rail_cycles == RAIL_BITS'(RAIL_CYCLES - 1)) begin
+            if (rail_full) begin
               timer     <= '0;
               lost_set  <= locked;
               locked    <= 1'b0;
@@ -390,13 +415,14 @@ module startup_sequencer #(
                 fault      <= 1'b1;
                 fail_cause <= CAUSE_RANGE;
               end else begin
-                state        <= DAC;
-                start_dac    <= 1'b1;
-                divide_by_16 <= 1'b1;
-                band_load    <= 1'b1;
-                band_value   <= move_faster ? band - 4'd1 : band + 4'd1;
-                moved_faster <= moved_faster || move_faster;
-                moved_slower <= moved_slower || !move_faster;
+                state         <= DAC;
+                start_move    <= 1'b1;
+                moving_faster <= move_faster;
+                divide_by_16  <= 1'b1;
+                band_load     <= 1'b1;
+                band_value    <= move_faster ? band - 4'd1 : band + 4'd1;
+                moved_faster  <= moved_faster || move_faster;
+                moved_slower  <= moved_slower || !move_faster;
               end
             end else if (window_done && count_ok && sum_ok && crossing_ok) begin
               sum_missed   <= 1'b0;
@@ -479,12 +505,13 @@ module startup_sequencer #(
       // ---------------------------------------------------------------------
       // RAIL GUARD
       // Ring noise flips a few signs even when the rail cannot reach balance, so the guard
-      // counts the net push at the rail rather than a run of pushes.
-      if (tracking && integrate && rail_push)
-        rail_cycles <= (rail_cycles == RAIL_BITS'(RAIL_CYCLES - 1)) ? '0 : rail_cycles + 1'b1;
-      else if (tracking && integrate && (saturated_high || saturated_low) && rail_cycles != '0)
+      // counts the net push at the rail rather than a run of pushes. Acquisition counts the
+      // same way against a shorter limit.
+      if (guarded && integrate && rail_push)
+        rail_cycles <= rail_full ? '0 : rail_cycles + 1'b1;
+      else if (guarded && integrate && (saturated_high || saturated_low) && rail_cycles != '0)
         rail_cycles <= rail_cycles - 1'b1;
-      else if (!(tracking && integrate && (saturated_high || saturated_low)))
+      else if (!(guarded && integrate && (saturated_high || saturated_low)))
         rail_cycles <= '0;
 
       // ---------------------------------------------------------------------

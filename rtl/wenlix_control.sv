@@ -45,6 +45,8 @@ module wenlix_control (
   logic        start_dac;
   logic        start_beat;
   logic        start_check;
+  logic        start_move;
+  logic        moving_faster;
   logic        search_abort;
   logic        band_load;
   logic [3:0]  band_value;
@@ -112,7 +114,8 @@ module wenlix_control (
       .state, .fail_cause, .lost_set,
       .sample(sample_registered), .crossing(crossing_registered),
       .search_done, .search_result, .band, .wait_step, .wait_rise,
-      .start_band, .start_dac, .start_beat, .start_check, .search_abort, .band_load, .band_value,
+      .start_band, .start_dac, .start_beat, .start_check, .start_move, .moving_faster,
+      .search_abort, .band_load, .band_value,
       .saturated_high(at_top), .saturated_low(at_bottom), .integrate, .acquire, .offset,
       .window_done, .count_ok, .sum_ok, .crossing_ok, .stopped_seen, .lock_active,
       .dac_enable, .inject_en(inject_registered), .ratio, .post_sel,
@@ -123,6 +126,7 @@ module wenlix_control (
       .clk, .rst_n, .ratio_n, .edges(divider_edges), .sample(sample_registered),
       .crossing(crossing_registered),
       .start_band, .start_dac, .start_beat, .start_check, .check_code(code),
+      .start_move, .move_faster(moving_faster),
       .abort(search_abort), .band_load, .band_value,
       .band, .code(search_code), .busy(search_busy), .done(search_done), .result(search_result),
       .wait_step, .wait_rise

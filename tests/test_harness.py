@@ -227,3 +227,97 @@ def test_correction_slope():
     flat = dict(injection, correction_ps=[1.0] * len(errors))
     with pytest.raises(ValueError):
         scenarios.correction_slope(flat, 18.0)
+
+
+# BAND CHOICE AND RAIL MOVES
+
+def test_band_edge_scaling_top():
+    case = scenarios.case("band_top_edge", 20, 1, 1)
+    params = case.plant_params(None)
+    target = 20 * params["fref_hz"]
+    assert (case.band, case.neighbour) == (4, 3)
+    assert params["band_hz"][4][-1] == pytest.approx(0.999 * target)
+    assert params["band_hz"][3][0] < target < params["band_hz"][3][-1]
+    # the steered band's mid code lands on the target during the band search
+    assert case.steer * scenarios.table_frequency(params, 4, 512) == pytest.approx(target)
+    assert case.steer > 1
+
+
+def test_band_edge_scaling_bottom():
+    case = scenarios.case("band_bottom_edge", 20, 1, 1)
+    params = case.plant_params(None)
+    target = 20 * params["fref_hz"]
+    assert case.neighbour == case.band + 1
+    assert params["band_hz"][case.band][0] == pytest.approx(1.001 * target)
+    assert params["band_hz"][case.neighbour][0] < target < params["band_hz"][case.neighbour][-1]
+    assert case.steer < 1
+
+
+def test_band_edge_rejects_a_plant_without_cover(tmp_path, monkeypatch):
+    params = scenarios.load_params(PLANT)
+    # bands a factor of 2 apart leave gaps that no neighbour covers
+    params["band_hz"] = [[2.0 ** (8 - band) * 1e9 * (1 + 0.1 * k) for k in range(5)]
+                         for band in range(16)]
+    (tmp_path / "gapped.json").write_text(json.dumps(params))
+    monkeypatch.setattr(scenarios, "PLANTS", tmp_path)
+    case = scenarios.case("band_top_edge", 20, 1, 1)
+    case.corner = "gapped"
+    with pytest.raises(ValueError):
+        case.plant_params(None)
+    case.corner = "missing"
+    with pytest.raises(FileNotFoundError):
+        case.plant_params(None)
+    with pytest.raises(ValueError):
+        scenarios.BandEdge("middle", 20, 0, 1)
+
+
+def test_band_edge_beat_start_offset():
+    case = scenarios.case("band_top_edge", 20, 1, 1)
+    case.neighbour = 3
+
+    class Plant:
+        table = {3: [5.0e9 + 1e6 * code for code in range(1024)]}
+
+    class Bench:
+        plant = Plant()
+        reference_hz = 250e6
+
+    case.bench = Bench()
+    # a move window near the target starts the pair, and its next code lies 16 LSB away
+    case.move_code, case.beat_code = 240, 224
+    assert case.beat_start_offset_hz() == pytest.approx(240e6)
+    case.move_code, case.beat_code = 240, 256
+    assert case.beat_start_offset_hz() == pytest.approx(240e6)
+    # a fresh start at a shifted code
+    case.move_code, case.beat_code = 240, 100
+    assert case.beat_start_offset_hz() == pytest.approx(100e6)
+    Bench.reference_hz = 255e6
+    assert case.beat_start_offset_hz() == pytest.approx(0.0)
+    case.move_code, case.beat_code = 240, 400
+    assert case.beat_start_offset_hz() == pytest.approx(300e6)
+
+
+def test_wrong_band_plant_tops_out_at_7960():
+    case = scenarios.case("wrong_band_ss_7960", 20, 1, 6)
+    params = case.plant_params(None)
+    assert max(row[-1] for row in params["band_hz"]) == pytest.approx(7.96e9)
+    assert params["band_hz"][4][-1] < 5e9 < params["band_hz"][3][-1]
+    assert params["corner"] == "ss_0p665v_125c"
+
+
+def test_band_edge_runs_cover_every_n():
+    for side in ("top", "bottom"):
+        ratios = {ratio for name, ratio, _, _ in scenarios.BENCH_RUNS if name == f"band_{side}_edge"}
+        assert ratios == set(range(16, 33))
+    assert ("wrong_band_ss_7960", 20, 1, 6) in scenarios.BENCH_RUNS
+
+
+def test_wrong_band_reproduction_locks(harness, tmp_path):
+    result = run(harness, "--params", PLANT, "--ratio", 20, "--seed", 6,
+                 "--case", "wrong_band_ss_7960", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    checks, figures, error = logic.parse_output(result.stdout)
+    assert error is None
+    assert all(passed for _, passed, _ in checks), checks
+    assert float(figures["chosen_band"]) == 3
+    assert float(figures["lock_us"]) < 5.0

@@ -14,6 +14,7 @@ BEAT_CODE_CYCLES = 16  # the beat search sets the code of its first window withi
 CROSSING_WAIT = 1024  # cycles for the wanted crossing with the DAC held
 SETTLE_TAIL = 256  # cycles over which a settled code must not move
 SETTLED_LSB = 0.5
+BEAT_START_LIMIT_HZ = 95e6  # the largest offset that the beat-offset cases lock from
 
 # REGISTERS
 CONTROL, RATIO, BAND_OVERRIDE, DAC_OVERRIDE, TRACK, STATUS, BAND, DAC, COUNT = range(9)
@@ -23,6 +24,7 @@ HOLD_TRACKING = 16
 BAND_HELD = 4
 DAC_HELD = 8
 LOCK_THRESHOLD = 32  # TRACK at reset
+PLANTS = pathlib.Path(__file__).resolve().parent / "plants"
 CAUSES = {0: "none", 1: "range", 2: "timeout", 3: "reference"}
 
 # STATUS.state values of the start-up sequencer
@@ -393,6 +395,143 @@ class RailGuard(Case):
             self.wait_cause(start, 1)
             self.check("never_locked", not any(locked), f"locked in {sum(locked)} cycles")
             self.relock_elsewhere(16)
+
+
+# BAND CHOICE AND RAIL MOVES
+
+class WrongBand(Case):
+    """The ss plant with its fastest setting at TOP_HZ, run on whatever band the search picks.
+
+    At N = 20 and a top of 7.96 GHz band 4 tops out 0.1 % under the target and band 3 covers
+    it near code 240. The plant file named by CORNER replaces the bench's plant.
+    """
+
+    corner = "ss_0p665v_125c"
+
+    def __init__(self, top_hz, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.top_hz = top_hz
+        self.chosen_band = None
+
+    def plant_params(self, params):
+        params = load_params(PLANTS / f"{self.corner}.json")
+        fastest = max(row[-1] for row in params["band_hz"])
+        self.params = scaled(params, self.top_hz / fastest)
+        return self.params
+
+    def watch_choice(self):
+        bench = self.bench
+        if self.chosen_band is None and bench.state == STATE["dac_search"]:
+            self.chosen_band = bench.band
+
+    def body(self):
+        bench = self.bench
+        bench.add_watch(self.watch_choice)
+        self.lock_s = self.wait_lock(self.enable())
+        if self.chosen_band is not None:
+            self.figures["chosen_band"] = self.chosen_band
+        if self.lock_s is None:
+            return
+        self.figures["margin_us"] = (LOCK_LIMIT_S - self.lock_s) * 1e6
+        self.check_harmonic(self.ratio)
+        self.hold(500)
+        self.check("no_fail_cause", fail_cause(bench.status) == 0,
+                   f"cause {CAUSES[fail_cause(bench.status)]}")
+
+
+class BandEdge(Case):
+    """The band that the search picks ends just short of N fref, and its neighbour covers it.
+
+    SIDE "top": the ss plant is scaled so that a band's top code runs EDGE (0.1 %) under N fref
+    and the next faster band covers the target. SIDE "bottom": a band's code 0 runs EDGE over
+    N fref and the next slower band covers it. The band is the one whose end lies nearest the
+    target before scaling. While the band search runs, every band is made faster or slower by
+    the factor that puts that band's mid code on the target, so the search picks it, as a
+    count error or a drift between the searches would. The plant is restored when the DAC
+    search starts, and the logic must then move one band and lock within 5 us of enable.
+    """
+
+    corner = "ss_0p665v_125c"
+    edge = 0.001
+
+    def __init__(self, side, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        if side not in ("top", "bottom"):
+            raise ValueError(f"side {side!r} is not top or bottom")
+        self.side = side
+        self.chosen_band = None
+        self.steered = None
+        self.move_code = None
+        self.beat_code = None
+
+    def plant_params(self, params):
+        params = load_params(PLANTS / f"{self.corner}.json")
+        target = self.ratio * params["fref_hz"]
+        rows = params["band_hz"]
+        if self.side == "top":
+            bands = range(1, len(rows))
+            self.band = min(bands, key=lambda band: abs(math.log(rows[band][-1] / target)))
+            self.neighbour = self.band - 1
+            factor = (1 - self.edge) * target / rows[self.band][-1]
+        else:
+            bands = range(len(rows) - 1)
+            self.band = min(bands, key=lambda band: abs(math.log(rows[band][0] / target)))
+            self.neighbour = self.band + 1
+            factor = (1 + self.edge) * target / rows[self.band][0]
+        self.params = scaled(params, factor)
+        covering = self.params["band_hz"][self.neighbour]
+        if not covering[0] < target < covering[-1]:
+            raise ValueError(f"band {self.neighbour} does not cover {target / 1e9:.3f} GHz")
+        self.steer = target / table_frequency(self.params, self.band, 512)
+        return self.params
+
+    def watch_steer(self):
+        bench = self.bench
+        if self.steered is not None and bench.state != STATE["band_search"] and bench.state != 0:
+            bench.plant.table[:] = self.steered
+            self.steered = None
+            self.chosen_band = bench.band
+        elif bench.state == STATE["dac_search"] and bench.band == self.neighbour:
+            self.move_code = bench.code
+        elif (self.beat_code is None and self.move_code is not None
+              and bench.state == STATE["beat_search"] and bench.code != self.move_code):
+            self.beat_code = bench.code
+
+    def beat_start_offset_hz(self):
+        """The free-running ring less N fref at the beat search's first window after the move.
+
+        A move window that counted near the target serves as that first window, and the next
+        code lies 16 LSB from it. Otherwise the beat search starts afresh at its own code.
+        """
+        code = self.move_code if abs(self.beat_code - self.move_code) == 16 else self.beat_code
+        target = self.ratio * self.bench.reference_hz
+        return self.bench.plant.table[self.neighbour][code] - target
+
+    def body(self):
+        bench = self.bench
+        table = bench.plant.table
+        self.steered = [list(row) for row in table]
+        table[:] = [[frequency * self.steer for frequency in row] for row in table]
+        bench.add_watch(self.watch_steer)
+        self.lock_s = self.wait_lock(self.enable())
+        self.check("search_chose_edge_band", self.chosen_band == self.band,
+                   f"the band search chose band {self.chosen_band}, band {self.band} wanted")
+        self.check("band_moved", bench.band == self.neighbour,
+                   f"band {bench.band} at the end, band {self.neighbour} covers the target")
+        if self.beat_code is None:
+            self.check("beat_start_near", False, "no beat search in the new band")
+        else:
+            offset = self.beat_start_offset_hz()
+            self.figures["beat_start_mhz"] = offset / 1e6
+            self.check("beat_start_near", abs(offset) <= BEAT_START_LIMIT_HZ,
+                       f"the beat search started {offset / 1e6:+.1f} MHz from N fref, "
+                       f"{BEAT_START_LIMIT_HZ / 1e6:.0f} MHz allowed")
+        if self.lock_s is None:
+            return
+        self.figures["band_edge_lock_us"] = self.lock_s * 1e6
+        self.figures["margin_us"] = (LOCK_LIMIT_S - self.lock_s) * 1e6
+        self.check_harmonic(self.ratio)
+        self.hold(500)
 
 
 # REFERENCE STOP
@@ -866,6 +1005,9 @@ CASES = {
     "half_harmonic": lambda *args: FalseLock(0.5, 0.0, *args),
     "rail_guard_8005": lambda *args: RailGuard(8.005e9, *args),
     "rail_guard_7960": lambda *args: RailGuard(7.96e9, *args),
+    "wrong_band_ss_7960": lambda *args: WrongBand(7.96e9, *args),
+    "band_top_edge": lambda *args: BandEdge("top", *args),
+    "band_bottom_edge": lambda *args: BandEdge("bottom", *args),
     "settle": Settle,
     **_beat_cases(),
     **{f"crossing_step_{step}ps": (lambda step: lambda *args: CrossingStep(step, *args))(step)
@@ -884,7 +1026,9 @@ BENCH_RUNS = (
        ("beat_50mhz", 32, 1, 13), ("half_harmonic", 32, 1, 14),
        ("rail_guard_8005", 32, 1, 15), ("rail_guard_7960", 32, 1, 16)]
     + [("band_gap_step", n, 1, 12) for n in range(16, 33)]
-    + [(f"crossing_step_{step}ps", 32, 1, 17) for step in CROSSING_STEPS_PS])
+    + [(f"crossing_step_{step}ps", 32, 1, 17) for step in CROSSING_STEPS_PS]
+    + [("wrong_band_ss_7960", 20, 1, 6)]
+    + [(f"band_{side}_edge", n, 1, 18) for side in ("top", "bottom") for n in range(16, 33)])
 
 
 def case(name, ratio, post, seed, cycles=0):
