@@ -46,7 +46,7 @@ Every figure below names the bench that made it and whether it comes from the sc
 | lock from enable or a change of N or post-divider, worst point | 3.84 µs (tt, doubled wire load), 23 % to spare | 5 µs | model bench, model fitted at each corner with the RTL in the harness |
 | header DAC under 10 mV mismatch, vddr held at 0.59 V, typical, 20 seeds | no seed steps down by more than 1 LSB, worst -0.62 LSB | monotonic | seeded DNL check in the tests (`make dnl` at db1852d), schematic |
 | tracking bandwidth, widest point | 1.77 MHz (ff), with budget noise values | 2 MHz or less | model bench, model |
-| logic bench cases, failed checks | 55 cases, 0 failures | 0 | logic bench, RTL around the typical model |
+| logic bench cases, failed checks | 90 cases, 0 failures | 0 | logic bench, RTL around the typical model and, for the wrong-band and band-edge cases, the ss model; run with the band search's recount and rail moves, not yet in a sign-off run |
 | output bits unknown after reset | 0 | 0 | logic bench, Icarus |
 
 The duty rows, the loop rows at ±3 sigma of flop offset, the bring-up and the flow stand in `signoff/pending` with their figures and causes, together with the parts not built yet.

@@ -345,3 +345,17 @@ With 2053 devices written out, the all-on operating point reported a singular ma
 
 `@n.x.dev[ids]` on an instance with m = 32 gives the current of one of its devices. The DAC's groups list such an instance m times, so that group sums, the ring bench's boundary steps among them, stay right.
 
+
+## Band search kept a band that could not reach the target
+
+On the ss plant scaled so that the fastest setting is 7.96 GHz, at N = 20 and seed 6 of the logic bench, the band search kept band 4, whose top code runs 0.1 % under 5.000 GHz, while band 3 covers the target near code 240. Band 3 had been counted in a 64-cycle window and band 4 in a 16-cycle one, where one count is 250 MHz, so the coarse count tipped the comparison. The DAC search then ended at 1023, coverage passed within the count's resolution, injection started with a beat of about 5 MHz, the sign never reversed, and acquisition timed out 3.08 µs after enable. The rail guard acts only in tracking, so nothing moved the band.
+
+The comparison now uses the sum of the two counts, and when that sum lies within 4 of twice the target on the 64-cycle scale, the band counted in 16 cycles is counted again in 64, which adds 0.27 µs in those cases only. As a backstop, a DAC search that ends within 32 LSB of a rail, a beat search whose code falls beyond one, and an acquisition that pushes at a rail for a net 16 cycles all move the band as the rail guard does. Every band move, the rail guard's included, is followed by one DAC window at a predicted code instead of the five-window search. Only the end bands still test a rail code for a range failure. The same case now locks in band 3 at 3.01 µs (logic bench, RTL around the model).
+
+## Recount never ran in synthesis
+
+A first version compared the pair's signed excess with `-12'(RECOUNT_SPAN)`, an unsigned cast, so the comparison was unsigned and could never hold. Yosys found the recount flag's enable constant and reported a latch while removing it, which stopped `make logic-synth`. The span is now a signed parameter.
+
+## Beat check passed a 6.1 MHz beat
+
+A version that recounted whenever the pair summed within 8 of the limit recounted in beat_offset_-45 at N = 16, where the case puts the target at a band's mid code. The shifted ring noise then let the beat check pass a code 6.1 MHz from N·fref against the case's 6 MHz limit. The recount span is now 4, the bound set by the two counts' resolution, and the case passes again. The beat check's margin against ring noise is no wider than before.
