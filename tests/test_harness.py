@@ -235,11 +235,12 @@ def test_band_edge_scaling_top():
     case = scenarios.case("band_top_edge", 20, 1, 1)
     params = case.plant_params(None)
     target = 20 * params["fref_hz"]
-    assert (case.band, case.neighbour) == (4, 3)
-    assert params["band_hz"][4][-1] == pytest.approx(0.999 * target)
-    assert params["band_hz"][3][0] < target < params["band_hz"][3][-1]
+    # band 5 tops out at 4.80 GHz before scaling, nearer 5 GHz than band 4's 5.45 GHz
+    assert (case.band, case.neighbour) == (5, 4)
+    assert params["band_hz"][5][-1] == pytest.approx(0.999 * target)
+    assert params["band_hz"][4][0] < target < params["band_hz"][4][-1]
     # the steered band's mid code lands on the target during the band search
-    assert case.steer * scenarios.table_frequency(params, 4, 512) == pytest.approx(target)
+    assert case.steer * scenarios.table_frequency(params, 5, 512) == pytest.approx(target)
     assert case.steer > 1
 
 
