@@ -426,6 +426,7 @@ module band_search #(
         step           <= BEAT_SECOND;
         window         <= 7'd64;
         restart_window <= 1'b1;
+        move_ready     <= 1'b0;
         wide           <= 1'b0;
         code           <= code_second;
         repeats        <= '0;

@@ -217,7 +217,7 @@ The loop runs at 100 steps a ring cycle. The rule is that the loop's figures at 
 
 ## Control logic
 
-The logic is synthesisable SystemVerilog clocked by the reference (rtl/). wenlix_control holds the register block, the start-up sequencer, the band, DAC and beat searches, the tracking integrator and the lock detector. The feedback divider's edges are counted by an 8-bit Gray counter in the divider's own clock domain, reset asynchronously, and a two-flop synchroniser brings the count into the reference domain. Verilator's lint (`-Wall`, one waiver on the reserved bits of reg_wdata) and Yosys (`read_slang`, `synth`: 5057 cells, 567 flops, no latch, read from `make logic-synth` on this landing) take it without warnings (`make logic-lint logic-synth`).
+The logic is synthesisable SystemVerilog clocked by the reference (rtl/). wenlix_control holds the register block, the start-up sequencer, the band, DAC and beat searches, the tracking integrator and the lock detector. The feedback divider's edges are counted by an 8-bit Gray counter in the divider's own clock domain, reset asynchronously, and a two-flop synchroniser brings the count into the reference domain. Verilator's lint (`-Wall`, one waiver on the reserved bits of reg_wdata) and Yosys (`read_slang`, `synth`: 5036 cells, 567 flops, no latch, read from `make logic-synth` on this landing) take it without warnings (`make logic-lint logic-synth`).
 
 | port | direction | function |
 |---|---|---|
@@ -256,7 +256,7 @@ Reset holds dac_enable low, so the header is off and the ring stopped, and out_e
 |---|---|---|---|
 | 0 | idle | header off, injection off, output gated | |
 | 1 | band search | injection off, mid code, divider at 16, three 16-cycle windows and one of 64, each after 4 cycles of settling, keeping the nearer of the two bands that bracket the target | 131, or 199 with a recount |
-| 2 | DAC search | the top five DAC bits, each in a 64-cycle window after 4 cycles of settling; after a band move, one 64-cycle window at the code the band step predicts | 343, or 69 after a move |
+| 2 | DAC search | the top five DAC bits, each in a 64-cycle window after 4 cycles of settling; after a band move, one 64-cycle window at the code the band step predicts | 343, or 70 after a move |
 | 3 | beat search | flop sign changes over 64 cycles at 32 LSB above the DAC result and 16 LSB below it, then a check window; a failed check repeats it (about 150 cycles) | 222 |
 | 4 | crossing wait | DAC offset by 12 LSB, its sign turned every 128 cycles; injection starts on a strobe with crossing and sample both high | up to 512 |
 | 5 | acquisition | divider at N, four capture pulses, then whole-LSB steps until the sign first reverses | up to 128 |
@@ -270,7 +270,8 @@ Values 8 to 14 are not used.
 - One window with the crossing flop low clears `locked`, and two in a row start a relock. A wrong count starts a relock. Once locked, only a second sign-sum miss in a row clears `locked`.
 - The first relock goes through a beat check at the stored code and the crossing wait. A second relock before any lock repeats the DAC search, because the flop alone cannot tell N from N ± 1, and a third sets fail cause timeout.
 - Beat changes that reverse within a few cycles are ignored only when the raw count is 8 or fewer, and the beat count is the smaller of the two flops' counts. Injection is turned on only at |Δf| of 4 MHz or less (2 changes).
-- The two bands that bracket the target are compared by their counts at mid code. Every band but the last one tried is counted in 16 cycles, where one count is 250 MHz, so when the two counts sum to within 4 of twice the target on the 64-cycle scale (62.5 MHz a count), the band counted in 16 cycles is counted again in 64 before the nearer one is kept.
-- The band moves one step towards the rail when the DAC search ends within 32 LSB of code 0 or 1023, when the beat search's code falls beyond a rail, when acquisition pushes at a rail for a net 16 cycles, and when tracking does so for a net 128 cycles. The new band's DAC search is one window at code 232 for a faster band or 456 for a slower one. A count within one of the target and a beat of 24 changes or fewer (47 MHz) makes that window the first of the beat search's pair. Otherwise the beat search starts afresh from a code moved by the beat, or by the count's distance from the target at 96 - 2N LSB a count.
-- Only the end bands test a rail code, band 0 at 1023 and band 15 at 0, with no margin beyond the count's resolution. Fail cause range is set only when no usable code is found there, or when a move would go back towards a band already left. That record is cleared at each lock.
+- The two bands that bracket the target are compared by their counts at mid code. Only the last band tried is counted in 64 cycles (62.5 MHz a count), the others in 16 (250 MHz a count). When the two counts sum to within 4 of twice the target on the 64-cycle scale, the band counted in 16 cycles is counted again in 64 before the nearer one is kept.
+- The band moves one step towards a rail when the DAC search ends within 32 LSB of it, when the beat search's code falls beyond it, when acquisition pushes at it for a net 16 cycles, and when tracking does so for a net 128 cycles.
+- After a move the DAC search is one window, at code 232 in a faster band or 456 in a slower one. If it counts within one of the target with a beat of 24 changes or fewer (47 MHz), it serves as the first window of the beat search. Otherwise the beat search starts afresh from a code moved by the beat, or by the count's distance from the target at 96 - 2N LSB a count.
+- Only the end bands test a rail code (band 0 at 1023, band 15 at 0), with no margin beyond the count's resolution. Fail cause range is set only when no usable code is found there, or when a move would go back towards a band already left. That record is cleared at each lock.
 - The divider-clocked watchdog trips after 16 divider edges without a reference edge. It clears locked and inject_en, sets fault and gates the output asynchronously. When the reference returns, relock goes through the beat check and the crossing wait, and the outputs are released synchronously once lock is flagged again.
