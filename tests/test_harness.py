@@ -415,9 +415,9 @@ def test_wrong_band_plant_tops_out_at_7960():
 
 def test_band_edge_runs_cover_every_n():
     for side in ("top", "bottom"):
-        ratios = {ratio for name, ratio, _, _ in scenarios.BENCH_RUNS if name == f"band_{side}_edge"}
+        ratios = {run.ratio for run in scenarios.BENCH_RUNS if run.name == f"band_{side}_edge"}
         assert ratios == set(range(16, 33))
-    assert ("wrong_band_ss_7960", 20, 1, 6) in scenarios.BENCH_RUNS
+    assert scenarios.Run("wrong_band_ss_7960", 20, 1, 6) in scenarios.BENCH_RUNS
 
 
 def test_wrong_band_reproduction_locks(harness, tmp_path):

@@ -1060,15 +1060,6 @@ LISTED_MISSES = {
         ("band_moved", "each_step_locks"),
         "N fref starts in band 15, the slowest, and 50 steps take it below the 3.84 GHz of that "
         "band at code 0, so the loop stops with fail cause range and there is no band to move to"),
-    "band_gap_step_n20_ff_0p735v_m40c": (
-        ("first_lock",),
-        "lock from enable takes 5.34 us, because the band search keeps band 14, whose code 1023 "
-        "falls short of N fref, and the beat search then moves to band 13 and repeats the DAC "
-        "search"),
-    "band_gap_step_n27_ff_0p735v_m40c": (
-        ("first_lock",),
-        "the beat search at code 992 of band 11 runs out its time and sets fail cause timeout, "
-        "so the steps never start"),
 }
 
 
