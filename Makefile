@@ -37,7 +37,7 @@ loop: setup logic
 # The unit tests need about a minute of one core, so they run beside sign-off and print after it.
 test: setup logic harness
 	@mkdir -p build
-	$(PYTHON) tools/probe.py > build/probe.log 2>&1; probe=$$?; cat build/probe.log; test $$probe -eq 0
+	WENLIX_CORNER=tt_0p70v_25c $(PYTHON) tools/probe.py > build/probe.log 2>&1; probe=$$?; cat build/probe.log; test $$probe -eq 0
 	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	signoff run signoff/wenlix.toml; signoff=$$?; \
 	wait $$tests; pytest=$$?; echo "pytest -q tests:"; cat build/pytest.log; \
@@ -46,7 +46,7 @@ test: setup logic harness
 
 # BENCHES OUTSIDE SIGN-OFF
 probe: setup
-	$(PYTHON) tools/probe.py
+	WENLIX_CORNER=tt_0p70v_25c $(PYTHON) tools/probe.py
 
 ring: setup
 	$(PYTHON) benches/ring.py

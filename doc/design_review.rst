@@ -239,6 +239,16 @@ The plan was reviewed twice before design work, by working concrete failing case
      - high
      - No halving acquisition in CI. The entry costs two reference cycles beyond the lead and one short free run, and prints its own CPU time.
      - entry_cpu_minutes at every loop point: RESULT_Q4
+   * - S2. An acquisition pushed into a DAC rail failed instead of moving the band
+     - On the ss plant scaled so that the fastest setting is 7.96 GHz, at N = 20, the band search kept band 4, whose top code runs 0.1 % under the target, because band 3 had been counted in a 64-cycle window and band 4 only in a 16-cycle one. The DAC search ended at 1023, acquisition found no reversal, and the sequencer stopped with cause timeout 3.08 µs after enable.
+     - high
+     - Where the two bracketing bands' counts lie within 4 of twice the target on the 64-cycle scale, the band counted in 16 cycles is counted again in 64 (0.27 µs more, only in those cases). As a backstop, a DAC search that ends within 32 LSB of a rail, a beat search whose code falls beyond a rail, or an acquisition that pushes at a rail for a net 16 cycles moves the band as the rail guard does. Only the end bands report a range failure.
+     - Logic bench cases wrong_band_ss_7960 (the failing case, now locked at 3.01 µs) and band_top_edge and band_bottom_edge at every N from 16 to 32 on the ss plant, each scaled so that the band the search keeps falls 0.1 % short and its neighbour covers the target: RESULT_S2
+   * - Q1. A band move after the DAC search missed 5 µs
+     - A rail move that repeats the five-window DAC search adds 1.28 µs, which takes the worst lock from 4.61 to 5.89 µs.
+     - high
+     - After every band move, the rail guard's included, the DAC search is one 64-cycle window at the code the band step predicts, and it becomes the beat search's first window where it counts within one of the target. The five-window search never repeats.
+     - As S2, and band_gap_step at every N: the worst band-move relock RESULT_Q1
    * - S5. CI's wall time depended on the machine by a factor of two
      - The same content took 39.7 minutes on one 8-core machine and 84 to 88 on another, and CI runs on the slower one.
      - medium

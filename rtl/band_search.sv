@@ -40,6 +40,7 @@ module band_search #(
 
   localparam logic [9:0] MID_CODE = 10'd512;
   localparam logic [6:0] USABLE_BEAT = 7'd2;     // 2 changes in 64 cycles, about 4 MHz
+  localparam logic [6:0] UNALIASED_BEAT = 7'd40;  // 78 MHz, far from an alias of fref / 2
   localparam logic [6:0] FILTER_LIMIT = 7'd8;
   localparam logic [9:0] DIRECTION_SPAN = 10'd16;
   localparam logic [9:0] DAC_SPAN = 10'd32;         // 31 from code 992 to the top rail
@@ -237,6 +238,8 @@ module band_search #(
   logic [9:0]  step_goal;
   logic        nearer_known;
   logic        straddle_sensed;
+  logic        toward_upper;     // the target lies beyond the upper code of a pair that misses it
+  logic [7:0]  beyond_slope;     // beat change over the span, never below the least credible
   logic        band_keep;
   logic [3:0]  band_final;
   logic [9:0]  kept_next;
@@ -271,6 +274,14 @@ module band_search #(
   // The target lies above a slow code and below a fast one.
   assign nearer_known = (beat_upper < beat_lower) ? sense_upper[1] : sense_lower[1];
   assign straddle_sensed = (beat_upper < beat_lower) ? !sense_upper[0] : sense_lower[0];
+
+  // Near the top of a band at ff the header's curve is flat enough that the beat changes less
+  // than the least credible slope over the span, while both codes miss the target on one side.
+  // Where the nearer code's sign is known it decides, and the slope is floored, so the step
+  // is short rather than aimed at the wrong side.
+  assign toward_upper = nearer_known ? ((beat_upper < beat_lower) ? sense_upper[0] : sense_lower[0])
+                                     : (beat_upper < beat_lower);
+  assign beyond_slope = (8'(beat_difference) < floor_span) ? floor_span : 8'(beat_difference);
 
   // Final band from this window's decision
   assign target_64 = {2'b00, ratio_n, 2'b00};
@@ -625,16 +636,20 @@ module band_search #(
           end
 
           // Beats on one side of the target differ by the slope over the span, and beats
-          // that straddle it add up to that slope, so a difference below the least credible
-          // slope is a straddle. Otherwise the smaller beat's sign, where it is known, tells
-          // on which side of its code the target lies. Without it a usable beat keeps its
-          // code and a larger one is extrapolated.
+          // that straddle it add up to that slope. The smaller beat's sign, where it is known,
+          // tells on which side of its code the target lies. Without it a difference below the
+          // least credible slope is a straddle, unless both beats are clear of an alias and add
+          // up to more than four times that slope, steeper than any band's header curve. A
+          // usable beat keeps its code and a larger one is extrapolated.
           DIRECTION: begin
             step         <= DIVIDE;
             divide_count <= '0;
             quotient     <= '0;
             remainder    <= '0;
-            if (8'(beat_difference) < floor_span || (nearer_known && straddle_sensed)) begin
+            if (nearer_known ? straddle_sensed
+                             : (8'(beat_difference) < floor_span
+                                && (beat_total <= floor_span << 2 || beat_lower > UNALIASED_BEAT
+                                    || beat_upper > UNALIASED_BEAT))) begin
               slope       <= beat_total;
               base        <= 11'(code_lower);
               numerator   <= (wide ? 13'(beat_lower) << 5 : 13'(beat_lower) << 4) + 13'(beat_total >> 1);
@@ -646,17 +661,17 @@ module band_search #(
               numerator   <= '0;
               denominator <= 8'd1;
               downward    <= 1'b0;
-            end else if (beat_upper < beat_lower) begin
-              slope       <= 8'(beat_difference);
+            end else if (toward_upper) begin
+              slope       <= beyond_slope;
               base        <= 11'(code_lower + span);
-              numerator   <= (wide ? 13'(beat_upper) << 5 : 13'(beat_upper) << 4) + 13'(beat_difference >> 1);
-              denominator <= (beat_difference == 7'd0) ? 8'd1 : 8'(beat_difference);
+              numerator   <= (wide ? 13'(beat_upper) << 5 : 13'(beat_upper) << 4) + 13'(beyond_slope >> 1);
+              denominator <= (beyond_slope == 8'd0) ? 8'd1 : beyond_slope;
               downward    <= 1'b0;
             end else begin
-              slope       <= 8'(beat_difference);
+              slope       <= beyond_slope;
               base        <= 11'(code_lower);
-              numerator   <= (wide ? 13'(beat_lower) << 5 : 13'(beat_lower) << 4) + 13'(beat_difference >> 1);
-              denominator <= (beat_difference == 7'd0) ? 8'd1 : 8'(beat_difference);
+              numerator   <= (wide ? 13'(beat_lower) << 5 : 13'(beat_lower) << 4) + 13'(beyond_slope >> 1);
+              denominator <= (beyond_slope == 8'd0) ? 8'd1 : beyond_slope;
               downward    <= 1'b1;
             end
           end

@@ -429,3 +429,17 @@ def test_wrong_band_reproduction_locks(harness, tmp_path):
     assert all(passed for _, passed, _ in checks), checks
     assert float(figures["chosen_band"]) == 3
     assert float(figures["lock_us"]) < 5.0
+
+
+def test_beat_search_leaves_a_flat_band_top(harness, tmp_path):
+    # Band 12 at ff with doubled wire load tops out at 6.09 GHz, and the DAC search for
+    # N = 24 ended at code 928, 61 MHz fast, where 32 LSB move the ring only 10 MHz. The beat
+    # search once read that pair as a straddle and wandered until its time-out.
+    plant = ROOT / "tests" / "cases" / "plant_ff_doubled_wire.json"
+    result = run(harness, "--params", plant, "--ratio", 24, "--seed", 105, "--case",
+                 "ratio_change", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    checks, figures, error = logic.parse_output(result.stdout)
+    assert error is None
+    assert all(passed for _, passed, _ in checks), checks
+    assert float(figures["lock_us"]) < 5.0

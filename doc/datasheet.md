@@ -218,7 +218,7 @@ The loop runs at 100 steps a ring cycle. The rule is that the loop's figures at 
 
 ## Control logic
 
-The logic is synthesisable SystemVerilog clocked by the reference (rtl/). wenlix_control holds the register block, the start-up sequencer, the band, DAC and beat searches, the tracking integrator and the lock detector. The feedback divider's edges are counted by an 8-bit Gray counter in the divider's own clock domain, reset asynchronously, and a two-flop synchroniser brings the count into the reference domain. Verilator's lint (`-Wall`, one waiver on the reserved bits of reg_wdata) and Yosys (`read_slang`, `synth`: 5035 cells, 570 flops, no latch, read from `make logic-synth` on this landing) take it without warnings (`make logic-lint logic-synth`).
+The logic is synthesisable SystemVerilog clocked by the reference (rtl/). wenlix_control holds the register block, the start-up sequencer, the band, DAC and beat searches, the tracking integrator and the lock detector. The feedback divider's edges are counted by an 8-bit Gray counter in the divider's own clock domain, reset asynchronously, and a two-flop synchroniser brings the count into the reference domain. Verilator's lint (`-Wall`, one waiver on the reserved bits of reg_wdata) and Yosys (`read_slang`, `synth`: 5110 cells, 570 flops, no latch, read from `make logic-synth` on this landing) take it without warnings (`make logic-lint logic-synth`).
 
 | port | direction | function |
 |---|---|---|

@@ -367,3 +367,15 @@ A first version compared the pair's signed excess with `-12'(RECOUNT_SPAN)`, an 
 ## Beat check passed a 6.1 MHz beat
 
 A version that recounted whenever the pair summed within 8 of the limit recounted in beat_offset_-45 at N = 16, where the case puts the target at a band's mid code. The shifted ring noise then let the beat check pass a code 6.1 MHz from N·fref against the case's 6 MHz limit. The recount span is now 4, the bound set by the two counts' resolution, and the case passes again. The beat check's margin against ring noise is no wider than before.
+
+## Offset points entered away from their balance
+
+In the sign-off runs of 8969c90, 7ac8032 and 06c7cb7 the transistor run of a loop point started from the settling run's mean level, and the hold window then read one sign for 12 to 16 of its 16 samples at most offset points. The model's level misses the transistors' boundary by half an LSB to more than one: the null was closed to 0.6 ps, the table between its codes was read from its shape, and the settling run's own dither and noise move its mean. With two cycles of delay the sign integrator dithers about ±3/16 LSB around one whole-code boundary, so a start a whole LSB off reads one sign for 16 cycles. The entry now reads the whole core's period at the curve's code and at the code nearest the estimate in one run from the curve's free-run state, puts the boundary where the walk equals the correction at the flop's null (closed to 0.3 ps), holds the nearest whole code with injection on for three pulses, and lets the phase flop's third sample pick the side in the co-simulated logic. The typical point's rerun is gone. In the first runs of the entry outside signoff (commit 1f58d1e, schematic) the settling run's level lay +0.28 LSB from the boundary at typical, +0.12 LSB at tt with +3 sigma and +1.29 LSB at ss with -3 sigma, where the old start would have been a whole code off. Typical balanced with 8 of 16 high (hold 0.818 ps, spur -47.1 dBc), tt with +3 sigma with 8 of 16, and ff with +3 sigma and doubled wire load with 8 of 16. The entry cost 1.3 to 1.6 CPU minutes a point.
+
+## Slow corner drifts through the hold window
+
+At ss with -3 sigma and nominal wire load the entry held code 415, read 0, 1, 1 and started the level just under 416, where the boundary estimate (415.34) put it. The window then read 2 of 16 high: after one dither to 416 the level fell a sixteenth of an LSB a cycle for 13 cycles without reaching the next boundary down, because code 415 had moved from the late side to the early side of the null within the run. The off band plates charge by leakage from the uic start, from 17.3 to 44.9 mV (cb0_15) and 30.9 to 48.5 mV (cb0_1) over the hold window, 14 to 78 ns after the start, and the ring speeds up by about an LSB over that time, faster than the integrator's sixteenth of an LSB a cycle can follow. This is the floating-plate drift of the band units, whose fix is a defined level on every off plate with the whole-swing band units. Until then the ss points do not balance on their one start, and the loop bench prints the plates' levels at the free run and over the hold window.
+
+## Beat search read a flat band top as a straddle
+
+With the band search's recount the model bench at ff with doubled wire load (circuits of 06c7cb7, outside signoff) found no lock within 10 µs for N = 24 in ratio_change, seed 105, where the first lock failed with cause timeout. The recount moved the DAC search by 68 cycles, so the ring's random walk gave other counts, and the search ended at code 928 of band 12, 61 MHz fast, where the header's curve is flat (32 LSB move the ring about 10 MHz against a least credible slope of 8.8 MHz over 16 LSB at N = 24). The beat search read the pair 896 and 928, both fast, as a straddle because their beats (about 26 and 31 changes) differed by less than that slope, and its checks wandered between 910 and 942 until the time-out. The earlier logic's counts had ended the DAC search at 864 and locked. A pair is now read as a straddle only where the nearer code's sign says so, or, with no sign, where the beats differ by less than the least credible slope and either add up to no more than four times it or one of them is over 40 changes (78 MHz), where an alias of fref/2 can order the beats wrongly; beyond a pair the slope is floored at the least credible one. The case locked at 2.74 µs (3.04 µs for its first lock), and the 124 runs of the logic bench kept every lock time they had. A first version without the alias bound sent beat_offset_-95 at N = 32 171 codes the wrong way and locked after 6.96 µs. The test case keeps the plant of that model bench run.
