@@ -23,7 +23,7 @@ The plan was reviewed twice before design work, by working concrete failing case
      - The band search kept the band just below the target, which can sit one band step and one count above it, while mid code reached only 0.8 step up. At N = 25 the top code stopped 44 MHz short, the DAC sat at the rail and the search repeated for ever.
      - high
      - The search keeps the nearer of the two bracketing bands, and the DAC spans at least 1.8 band steps. A rail loss moves one band instead of repeating the search.
-     - Logic bench case band_gap_step, which steps the target by 0.2% across a band gap in the typical plant table, each target locking and holding. The same case runs at every N on the ss and ff fitted tables, where four ff runs are listed misses of the bench.
+     - Logic bench case band_gap_step, which steps the target by 0.2% across a band gap in the typical plant table, each target locking and holding. The same case runs at every N on the ss and ff fitted tables, where two ff runs are listed misses of the bench.
    * - Injection outside its hold range
      - The search could end 126 MHz off, past fref/2, while injection holds only about β·fref/4 (19 MHz at β = 0.3). The flop's sign then beat with a mean near zero, the fine steps had no direction and lock_time failed.
      - high
@@ -228,7 +228,7 @@ The plan was reviewed twice before design work, by working concrete failing case
      - The transistor run started from the model's mean level, which missed the transistors' boundary by half an LSB to several, so the hold window read one sign for 12 to 16 of its 16 samples and the point gave signoff no value.
      - high
      - The start is placed on the transistors' own boundary. One run from the curve's free-run state reads the whole core's period at the curve's code and at the code nearest the estimate, the null is closed to 0.3 ps by the aimed edges the curve already runs, the nearest whole code is held with injection on for three pulses, and the phase flop's last sample picks the side. No point reruns.
-     - RESULT_S1
+     - Sign-off run of 6de9a83 (schematic): every one of the thirteen points entered on its one start, and eleven balanced with 8 or 9 of 16 high. The two ss points with nominal wire load read 2 and 4 of 16, because the off band plates drift through the window (S3, which comes with the band units). Every point's figures are in the datasheet's Closed loop, and the missed rows stand on the pending list.
    * - Q3. A free run alone picks the wrong whole code at about one point in eleven
      - A null closed to 0.15 ps still leaves an error as large as the integrator's ±3/16 LSB limit cycle, and where the estimate and the true boundary straddle a code the start is a whole LSB off.
      - high
@@ -238,29 +238,29 @@ The plan was reviewed twice before design work, by working concrete failing case
      - With two cycles of delay a halving acquisition needs 30 to 35 cycles, 30 to 39 CPU minutes a point on the slower machine.
      - high
      - No halving acquisition in CI. The entry costs two reference cycles beyond the lead and one short free run, and prints its own CPU time.
-     - entry_cpu_minutes at every loop point: RESULT_Q4
+     - entry_cpu_minutes at every loop point: 1.4 to 1.7 CPU minutes a point in the sign-off run of 6de9a83, and 15.2 to 18.0 for a whole point.
    * - S2. An acquisition pushed into a DAC rail failed instead of moving the band
      - On the ss plant scaled so that the fastest setting is 7.96 GHz, at N = 20, the band search kept band 4, whose top code runs 0.1 % under the target, because band 3 had been counted in a 64-cycle window and band 4 only in a 16-cycle one. The DAC search ended at 1023, acquisition found no reversal, and the sequencer stopped with cause timeout 3.08 µs after enable.
      - high
      - Where the two bracketing bands' counts lie within 4 of twice the target on the 64-cycle scale, the band counted in 16 cycles is counted again in 64 (0.27 µs more, only in those cases). As a backstop, a DAC search that ends within 32 LSB of a rail, a beat search whose code falls beyond a rail, or an acquisition that pushes at a rail for a net 16 cycles moves the band as the rail guard does. Only the end bands report a range failure.
-     - Logic bench cases wrong_band_ss_7960 (the failing case, now locked at 3.01 µs) and band_top_edge and band_bottom_edge at every N from 16 to 32 on the ss plant, each scaled so that the band the search keeps falls 0.1 % short and its neighbour covers the target: RESULT_S2
+     - Logic bench cases wrong_band_ss_7960 (the failing case, now locked at 3.01 µs) and band_top_edge and band_bottom_edge at every N from 16 to 32 on the ss plant, each scaled so that the band the search keeps falls 0.1 % short and its neighbour covers the target: each locks within 4.12 µs (band_top_edge at N = 29) in the sign-off run of 6de9a83, with the beat search started within 52 MHz. No case reaches the acquisition's or the beat search's rail move.
    * - Q1. A band move after the DAC search missed 5 µs
      - A rail move that repeats the five-window DAC search adds 1.28 µs, which takes the worst lock from 4.61 to 5.89 µs.
      - high
      - After every band move, the rail guard's included, the DAC search is one 64-cycle window at the code the band step predicts, and it becomes the beat search's first window where it counts within one of the target. The five-window search never repeats.
-     - As S2, and band_gap_step at every N: the worst band-move relock RESULT_Q1
+     - As S2, and band_gap_step at every N: the worst band-move relock 2.62 µs (N = 31 on the ss plant) in the sign-off run of 6de9a83, against 3.92 µs before.
    * - S5. CI's wall time depended on the machine by a factor of two
      - The same content took 39.7 minutes on one 8-core machine and 84 to 88 on another, and CI runs on the slower one.
      - medium
      - The budget holds on the slower machine, 90 minutes of wall time. A fixed probe (one 2.3 ns free run of the core alone at typical) runs first in `make test` and is printed again beside every bench's CPU minutes. The typical point's rerun is gone.
-     - RESULT_S5
+     - The clean-clone .ci/run of 6de9a83 with an empty HOME took 2503 s (42 minutes) on the 8-core developers' machine, with a probe of 17.8 CPU seconds and 268 printed CPU minutes (loop 210, ring 29, model 18, buffer 7, power 2, logic 1).
    * - S6. Records lagged the landing they described
      - The README gave a lock time and a duty figure from a run before the header rebuild.
      - low
      - README, datasheet, margins and pending reasons name the clean-clone run of the commit they describe, or the older run with the change since.
-     - Read at every review; RESULT_S6
+     - Read at every review; this landing's README, datasheet, margins and pending reasons name the sign-off run of 6de9a83, and the sections it did not rerun name their own runs.
    * - S8. The lock flag dropped for a small reference step
      - On the ss plant at N = 31, each 0.2 % step dropped `locked` while the integrator slewed about 10 LSB, and one step dropped it twice, although the injection held the phase with no slip and no count error.
      - low
      - Once lock is flagged, a window whose sign sum is over the threshold still passes while the integrator steps off both rails, the count and crossing checks pass and the sum keeps its sign. A wrong count, a slip, a rail, a held integrator or an override still clears the flag at once.
-     - Logic bench case band_gap_step at every N on the typical, ss and ff plants with a flag_held check: no step drops the flag without a band move. Four ff runs are listed misses (N = 16 and 17 run out of bands at the slow end, N = 20 and 27 fail their first lock). RESULT_S8
+     - Logic bench case band_gap_step at every N on the typical, ss and ff plants with a flag_held check: no step drops the flag without a band move. Two ff runs are listed misses (N = 16 and 17 run out of bands at the slow end); N = 20 and 27, which failed their first lock, lock since the band search's recount (S2). Sign-off run of 6de9a83: 124 cases, 0 failures.

@@ -29,24 +29,24 @@ Wenlix is an injection-locked clock multiplier for the port serializers of a net
 
 ## Results
 
-Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 7ac8032 on a clean clone (`make test`), and doc/margins.md gives the rows of earlier runs at every corner and both wire loads with their margins.
+Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 6de9a83 on a clean clone (`make test`, 42 minutes of wall time on 8 cores, fixed probe 17.8 CPU seconds), and doc/margins.md gives every row at every corner and both wire loads with its margin.
 
 | figure | value | limit | source |
 |---|---|---|---|
-| hold error over 16 cycles at balance, N = 32, divide by 1, typical | 0.896 ps, after one rerun of the start (7 of 16 high) | 1.0 ps or less | loop bench, schematic with the integrator in d_cosim |
+| hold error over 16 cycles at balance, N = 32, divide by 1, typical | 0.818 ps (8 of 16 high, entered at the transistors' own balance with no rerun) | 1.0 ps or less | loop bench, schematic with the integrator in d_cosim |
 | ring cycles over 16 reference cycles, less 16 N, typical | 0 | 0 | loop bench, the same point |
-| reference spur at balance, typical, flop offset untrimmed | -46.2 dBc, walk 0.51 ps | -30 dBc at ±3 sigma | loop bench, the same point |
-| spur, hold, count and step agreement at ±3 sigma of flop offset | balanced at 4 of 12 points: tt -3 sigma -26.7 dBc; ff -29.2 to -31.7 dBc; hold 0.06 to 0.89 ps, count 0, step agreement 0.8 to 6.9 % at those points; seven points started from a level a fraction of an LSB or more from the transistors' balance, and ss with -3 sigma and nominal wire counted 33 ring cycles in one reference cycle | -30 dBc, 1.0 ps, 0, 20 % | loop bench, schematic; the datasheet's Closed loop has every point |
+| reference spur at balance, typical, flop offset untrimmed | -47.1 dBc, walk 0.48 ps | -30 dBc at ±3 sigma | loop bench, the same point |
+| spur, hold, count and step agreement at ±3 sigma of flop offset | every point entered on its one start and ten of twelve balanced; spur -22.2 to -31.7 dBc (met at three ff points), hold 0.56 to 1.56 ps (missed at tt with +3 sigma and ss with -3 sigma and doubled wire), count 0 everywhere, step agreement 1.7 to 9.3 % and 136 % at tt with +3 sigma and doubled wire; ss with nominal wire did not balance, because the floating band plates drift through the window | -30 dBc, 1.0 ps, 0, 20 % | loop bench, schematic; the datasheet's Closed loop has every point |
 | sense flop offset, three sigma at the lock crossing | 2.4 (tt), 1.4 (ss), 2.0 (ff) ps | 1 ps budget | sampler bench, schematic, make sampler runs named in the datasheet |
-| fastest band at the top code, worst point | 8.65 GHz (ss, 125 °C, doubled wire load) | 8.0 GHz or more | ring bench, schematic |
+| fastest band at the top code, worst point | 8.66 GHz (ss, 125 °C, doubled wire load) | 8.0 GHz or more | ring bench, schematic |
 | slowest band at code 0, worst point | 3.84 GHz (ff, -40 °C) | 4.0 GHz or less | ring bench, schematic |
-| output duty cycle at 8 GHz, divide by 1, mean less and plus 3 sigma over 30 seeds | 41.3 % (ff) and 56.1 % (ss, doubled wire load) at worst | 45 to 55 % | buffer bench, schematic |
-| supply power at 8 GHz, divide by 1, into 50 fF, typical | 1.204 mW (1.223 mW with doubled wire load) | 12 mW or less | power bench, schematic |
+| output duty cycle at 8 GHz, divide by 1, mean less and plus 3 sigma over 30 seeds | 41.3 % (ff) and 59.5 % (ss, doubled wire load) at worst | 45 to 55 % | buffer bench, schematic |
+| supply power at 8 GHz, divide by 1, into 50 fF, typical | 1.228 mW (1.246 mW with doubled wire load) | 12 mW or less | power bench, schematic |
 | integrated jitter, 10 kHz to 125 MHz at 8 GHz, worst point | 0.458 ps rms (ss, doubled wire load), estimate | 4 ps (stretch 3 ps) | model bench, model |
-| lock from enable or a change of N or post-divider, worst point | 3.84 µs (tt, doubled wire load), 23 % to spare | 5 µs | model bench, model fitted at each corner with the RTL in the harness |
+| lock from enable or a change of N or post-divider, worst point | 3.80 µs (ss, doubled wire load), 24 % to spare | 5 µs | model bench, model fitted at each corner with the RTL in the harness |
 | header DAC under 10 mV mismatch, vddr held at 0.59 V, typical, 20 seeds | no seed steps down by more than 1 LSB, worst -0.62 LSB | monotonic | seeded DNL check in the tests (`make dnl` at db1852d), schematic |
-| tracking bandwidth, widest point | 1.77 MHz (ff), with budget noise values | 2 MHz or less | model bench, model |
-| logic bench cases, failed checks | 90 cases, 0 failures | 0 | logic bench, RTL around the typical model and, for the wrong-band and band-edge cases, the ss model; run with the band search's recount and rail moves, not yet in a sign-off run |
+| tracking bandwidth, widest point | 1.81 MHz (ff), with budget noise values | 2 MHz or less | model bench, model |
+| logic bench cases, failed checks | 124 cases, 0 failures, 2 listed misses (the band-gap step at N = 16 and 17 on the ff plant runs out of bands) | 0 | logic bench, RTL around the typical model, and around the ss and ff models for the band-gap, wrong-band and band-edge cases |
 | output bits unknown after reset | 0 | 0 | logic bench, Icarus |
 
 The duty rows, the loop rows at ±3 sigma of flop offset, the bring-up and the flow stand in `signoff/pending` with their figures and causes, together with the parts not built yet.

@@ -75,59 +75,58 @@ The loop locks where ring1 falls through ring2. That crossing lies near a quarte
 - The entry places the start on the transistors' own balance. One run from the free run's end state reads the whole core's period at the curve's code and at the code nearest the estimate, each over 8 periods with vddr settled within 0.05 mV. The boundary is where the walk equals the correction at the flop's null, and the nearest whole code is held with injection on for three pulses. The phase flop's third sample picks the side: a high sample starts the integrator a sixteenth of an LSB under the boundary above the held code, a low one a sixteenth under the held code.
 - 24 transistor cycles of the whole core with the integrator in d_cosim follow: the three held pulses, the 16-cycle hold window, and the +10 ps and -10 ps reference steps with two pulses each.
 
-A sign integrator with two cycles of delay dithers about ±3/16 LSB around the boundary, so a start balances only near the right one, and a start a whole LSB off reads one sign for 16 cycles. The held code decides correctly wherever the estimate lies within half an LSB of the true boundary, and the estimate's own error is about 0.2 LSB (0.15 ps of null at a slope near 1, and the two periods' read). The entry costs 1.3 CPU minutes a point (the run at two codes and the two held pulses beyond a lead cycle), and no point reruns. The bench fails unless vddr has settled within 1 mV, the logic drove the side its samples picked, and both flop signs appear in the hold window with at most 4 more of one than the other (6 to 10 highs of 16, the lock threshold of 32 over 128 cycles scaled to the window).
+A sign integrator with two cycles of delay dithers about ±3/16 LSB around the boundary, so a start balances only near the right one, and a start a whole LSB off reads one sign for 16 cycles. The held code decides correctly wherever the estimate lies within half an LSB of the true boundary, and the estimate's own error is about 0.2 LSB (0.15 ps of null at a slope near 1, and the two periods' read). The entry costs 1.4 to 1.7 CPU minutes a point in the sign-off run of 6de9a83 (the run at two codes and the two held pulses beyond a lead cycle), and no point reruns. The bench fails unless vddr has settled within 1 mV, the logic drove the side its samples picked, and both flop signs appear in the hold window with at most 4 more of one than the other (6 to 10 highs of 16, the lock threshold of 32 over 128 cycles scaled to the window).
 
-| point | null less zero | settled level | highs of 16 | hold | count | spur | walk | step agreement | CPU minutes |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, no offset | +0.8 ps | 397.0 | 7 after one rerun | 0.896 ps | 0 | -46.2 dBc | 0.51 ps | 5.8 % | 57.0 |
-| tt, wire 1, -3 sigma | -6.2 ps | 405.9 | 6 | 0.887 ps | 0 | -26.7 dBc | -5.73 ps | 6.9 % | 35.1 |
-| tt, wire 1, +3 sigma | +5.7 ps | 389.9 | 13, not balanced | 0.883 ps | 0 | -25.8 dBc | 6.46 ps | 12.9 % | 33.1 |
-| tt, wire 2, -3 sigma | -4.7 ps | 425.1 | 3, not balanced | 0.798 ps | 0 | -28.4 dBc | -4.66 ps | 10.3 % | 33.6 |
-| tt, wire 2, +3 sigma | +7.4 ps | 405.9 | 12, not balanced | 1.083 ps | 0 | -22.3 dBc | 9.57 ps | 138.2 % | 34.6 |
-| ss, wire 1, -3 sigma | -5.4 ps | 422.2 | 33 ring cycles in one reference cycle, no figures | | | | | | 32.2 |
-| ss, wire 1, +3 sigma | +3.9 ps | 409.7 | 5, not balanced | 1.108 ps | 0 | -31.1 dBc | 3.56 ps | 6.2 % | 33.8 |
-| ss, wire 2, -3 sigma | -3.7 ps | 439.0 | 0, not balanced | 0.700 ps | 0 | -28.9 dBc | -4.33 ps | 9.7 % | 32.4 |
-| ss, wire 2, +3 sigma | +7.7 ps | 421.8 | 13, not balanced | 1.283 ps | 0 | -24.1 dBc | 7.90 ps | 19.2 % | 31.9 |
-| ff, wire 1, -3 sigma | -4.5 ps | 571.0 | 12, not balanced | 0.656 ps | 0 | -30.7 dBc | -3.63 ps | 6.6 % | 36.4 |
-| ff, wire 1, +3 sigma | +3.7 ps | 557.7 | 6 | 0.586 ps | 0 | -31.7 dBc | 3.27 ps | 6.4 % | 35.5 |
-| ff, wire 2, -3 sigma | -4.0 ps | 604.9 | 6 | 0.057 ps | 0 | -31.7 dBc | -3.22 ps | 0.8 % | 36.2 |
-| ff, wire 2, +3 sigma | +4.6 ps | 589.7 | 6 | 0.606 ps | 0 | -29.2 dBc | 4.36 ps | 4.6 % | 36.4 |
+| point | null less zero | boundary | entry samples, start | highs of 16 | hold | count | spur | walk | step agreement | entry CPU | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, no offset | +0.8 ps | 387.19 | 011, 387 | 8 | 0.818 ps | 0 | -47.1 dBc | 0.48 ps | 5.5 % | 1.44 | 15.17 |
+| tt, wire 1, -3 sigma | -6.2 ps | 395.86 | 000, 395 | 9 | 0.894 ps | 0 | -26.8 dBc | -5.70 ps | 6.4 % | 1.44 | 15.90 |
+| tt, wire 1, +3 sigma | +5.7 ps | 380.31 | 111, 380 | 8 | 1.015 ps | 0 | -26.1 dBc | 6.24 ps | 9.3 % | 1.42 | 15.61 |
+| tt, wire 2, -3 sigma | -4.7 ps | 414.65 | 000, 414 | 9 | 0.809 ps | 0 | -28.1 dBc | -4.89 ps | 6.2 % | 1.50 | 16.30 |
+| tt, wire 2, +3 sigma | +7.3 ps | 396.34 | 010, 395 | 8 | 1.554 ps | 0 | -22.2 dBc | 9.66 ps | 136.3 % | 1.47 | 16.22 |
+| ss, wire 1, -3 sigma | -5.2 ps | 415.34 | 011, 415 | 2, not balanced | 1.087 ps | 0 | -26.6 dBc | -5.70 ps | 5.0 % | 1.41 | 15.21 |
+| ss, wire 1, +3 sigma | +4.4 ps | 402.52 | 111, 403 | 4, not balanced | 1.000 ps | 0 | -31.1 dBc | 3.58 ps | 3.1 % | 1.42 | 15.55 |
+| ss, wire 2, -3 sigma | -3.7 ps | 431.99 | 010, 431 | 8 | 1.565 ps | 0 | -30.0 dBc | -3.85 ps | 7.7 % | 1.47 | 15.80 |
+| ss, wire 2, +3 sigma | +7.6 ps | 415.24 | 011, 415 | 9 | 0.970 ps | 0 | -24.1 dBc | 7.84 ps | 8.7 % | 1.53 | 15.68 |
+| ff, wire 1, -3 sigma | -4.5 ps | 557.58 | 100, 557 | 9 | 0.654 ps | 0 | -30.9 dBc | -3.52 ps | 4.3 % | 1.74 | 18.03 |
+| ff, wire 1, +3 sigma | +3.7 ps | 544.53 | 100, 544 | 9 | 0.614 ps | 0 | -31.7 dBc | 3.28 ps | 4.0 % | 1.71 | 16.99 |
+| ff, wire 2, -3 sigma | -4.0 ps | 591.40 | 011, 591 | 8 | 0.613 ps | 0 | -31.4 dBc | -3.34 ps | 1.7 % | 1.62 | 16.90 |
+| ff, wire 2, +3 sigma | +4.7 ps | 576.15 | 111, 576 | 8 | 0.561 ps | 0 | -29.7 dBc | 4.12 ps | 3.7 % | 1.65 | 17.07 |
 
-The table is from the sign-off run of commit 7ac8032 on a clean clone (schematic, the integrator in d_cosim, every point one ngspice run at a time, up to eight points side by side). Figures of a point whose signs did not balance are not read at balance and are shown only to give their size. The typical point read 13 of 16 high from its first start at 397.54 and balanced after its rerun from 398.16.
+The table is from the sign-off run of 6de9a83 on a clean clone (schematic, the integrator in d_cosim, every point one ngspice run at a time, up to eight points side by side). The boundary is the entry's estimate, the entry samples are the phase flop's three samples at the held code, and the start is the code under the boundary that the last one picked. Figures of a point whose signs did not balance are not read at balance and are shown only to give their size. The entry CPU column counts the run at two codes and the two held pulses beyond a lead cycle, as their share of the transistor run.
 
-Where the loop balances, count and step agreement are met, and the walk that the planted offset leaves sets the spur: -26.7 dBc at tt with -3 sigma and -29.2 to -31.7 dBc at ff. The model's start level lies a fraction of an LSB to about an LSB from the transistors' balance at most offset points, high at -3 sigma and low at +3 sigma at tt, and the integrator's sixteenth of an LSB a cycle makes up only about a quarter of an LSB within the window. At ss with -3 sigma and nominal wire load one reference cycle of the hold window held 33 ring cycles, and the point printed no figure.
+Every point entered on its one start, and eleven balanced. At ss with nominal wire load the off band plates charge by leakage from the uic start, from 17 to 45 mV over the hold window, and the ring speeds up by about an LSB over it, faster than the integrator's sixteenth of an LSB a cycle follows, so the window reads one sign after its first dither (design notes, Slow corner drifts through the hold window). The count error is 0 at every point. The walk that the planted offset leaves sets the spur: -26.1 to -28.1 dBc at tt, -24.1 and -30.0 dBc at ss with doubled wire load, and -29.7 to -31.7 dBc at ff. At tt with +3 sigma and doubled wire load the null lies 7.3 ps late of the zero, the held error alternates from cycle to cycle, and the hold (1.55 ps) and step agreement (136 %) miss. At ss with -3 sigma and doubled wire load the hold reads 1.56 ps, because one header LSB at 8 GHz moves the output further there.
 
 ### Loop at typical
 
 | figure at typical, N = 32, width 3 | value |
 |---|---|
-| settled level, then the rerun's start | 397.0, then 398 + 0.164 |
-| hold error over 16 cycles | 0.896 ps |
+| boundary estimate, entry samples, start | 387.19, 011, level just under 388 |
+| hold error over 16 cycles | 0.818 ps |
 | count error | 0 |
-| spur at 250 MHz | -46.2 dBc |
-| high samples in the hold window | 7 of 16 |
-| codes in the hold window | 397 and 398 |
-| walk (folded ramp of the output edges) | 0.51 ps a cycle |
-| the pulse's own displacement | 0.74 ps |
-| step agreement | 5.8 % |
-| CPU minutes, both starts | 57.0 |
+| spur at 250 MHz | -47.1 dBc |
+| high samples in the hold window | 8 of 16 |
+| codes in the hold window | 387 and 388 |
+| walk (folded ramp of the output edges) | 0.48 ps a cycle |
+| step agreement | 5.5 % |
+| CPU minutes, entry included | 15.2 (entry 1.4) |
 
-These figures are from the sign-off run of commit 7ac8032 on a clean clone (schematic, integrator in d_cosim), with eight points side by side. The loop bench outside signoff at commit 6c03a77 read 0.904 ps and -45.5 dBc from a rerun at 398 + 0.117. The run of the earlier balance search at 43a7c99 read 0.824 ps and -46.1 dBc at the same codes.
+These figures are from the sign-off run of 6de9a83 on a clean clone (schematic, integrator in d_cosim), with eight points side by side. The sign-off run of 7ac8032 read 0.896 ps and -46.2 dBc after a rerun of its start, on the header before its rebuild.
 
 ## Output duty cycle
 
-The buffer bench (`make buffer`) finds the lowest and highest DAC codes that put the ring at 8 GHz at the corner and runs the ring with its header and every reader, the post-divider at divide by 1 and the buffer into 50 fF. Each of 30 fixed seeds draws 10 mV sigma of delvtrand for the 65 devices that shape the output edge (the ring's stage devices, the post-divider and the buffer). The nominal circuit runs from rest and is checked settled (vddr within 1 mV, and the output's duty and period over eight periods moving less than 0.02 % when the window shifts by two periods), and its state is saved. Each seed starts from that state with vddr and the ring frequency predicted from the seeds before it, and the duty cycle is read at mid-swing over two whole output periods after a one-period lead, with vddr checked within 0.25 mV over them. Parallel devices with the same nodes and no mismatch of their own run as one device with a multiplier. The six points cost 18.4 CPU minutes in all, against 64.5 for the earlier bench on the same machine, and at tt the two benches agree within 0.03 % of duty at the same setting.
+The buffer bench (`make buffer`) finds the lowest and highest DAC codes that put the ring at 8 GHz at the corner and runs the ring with its header and every reader, the post-divider at divide by 1 and the buffer into 50 fF. Each of 30 fixed seeds draws 10 mV sigma of delvtrand for the 65 devices that shape the output edge (the ring's stage devices, the post-divider and the buffer). The nominal circuit runs from rest and is checked settled (vddr within 1 mV, and the output's duty and period over eight periods moving less than 0.02 % when the window shifts by two periods), and its state is saved. Each seed starts from that state with vddr and the ring frequency predicted from the seeds before it, and the duty cycle is read at mid-swing over two whole output periods after a one-period lead, with vddr checked within 0.25 mV over them. Parallel devices with the same nodes and no mismatch of their own run as one device with a multiplier. The six points cost 7.3 CPU minutes in all in the sign-off run of 6de9a83.
 
 | corner, wire load | codes (band) | mean | sigma | mean less 3 sigma | mean plus 3 sigma |
 |---|---|---|---|---|---|
-| tt, x1 | 411 (4) | 46.26 % | 1.03 % | 43.17 % | 49.35 % |
-| tt, x2 | 430 (4) | 46.66 % | 1.10 % | 43.35 % | 49.97 % |
-| ss, x1 | 423 (0) | 51.02 % | 1.12 % | 47.66 % | 54.38 % |
-| ss, x2 | 441 (0) | 51.98 % | 1.37 % | 47.86 % | 56.10 % |
-| ff, x1 | 67 (8) and 565 (9) | 44.22 and 44.55 % | 0.98 and 0.92 % | 41.28 % | 47.30 % |
-| ff, x2 | 81 (8) and 596 (9) | 44.50 and 44.93 % | 1.02 and 0.95 % | 41.44 % | 47.78 % |
+| tt, x1 | 402 (4) | 46.78 % | 1.20 % | 43.18 % | 50.38 % |
+| tt, x2 | 421 (4) | 47.17 % | 1.31 % | 43.23 % | 51.12 % |
+| ss, x1 | 417 (0) | 52.68 % | 1.57 % | 47.97 % | 57.38 % |
+| ss, x2 | 435 (0) | 53.85 % | 1.90 % | 48.15 % | 59.54 % |
+| ff, x1 | 66 (8) and 552 (9) | 44.46 and 45.03 % | 1.06 and 0.97 % | 41.29 % | 47.95 % |
+| ff, x2 | 80 (8) and 582 (9) | 44.71 and 45.38 % | 1.11 and 1.02 % | 41.39 % | 48.43 % |
 
-The figures are from `make buffer-points` runs of the bench of commit bcdb92b (schematic, 50 steps a ring cycle). At ff 8 GHz lies in two bands, and the bounds take the worse code of the two. At ff the output's sharp edges beat with the 2.5 ps step, so single periods ripple by about 0.12 % and the bounds move by up to 0.1 % with the periods read; 100 steps remove it at about twice the cost there. The bench is in the CI configuration again.
+The figures are from the sign-off run of commit 6de9a83 on a clean clone (schematic, 50 steps a ring cycle), on the rebuilt header DAC. At ff 8 GHz lies in two bands, and the bounds take the worse code of the two. At ff the output's sharp edges beat with the 2.5 ps step, so single periods ripple by about 0.12 % and the bounds move by up to 0.1 % with the periods read; 100 steps remove it at about twice the cost there. The bench is in the CI configuration again.
 
 duty_low and duty_high stand on the pending list. The ring node's own duty falls with the band, from 50.2 % in band 0 to 41.2 % in band 9, because the band units' NMOS switches are gated at vddr and follow only the lower part of the swing (design notes).
 
@@ -138,13 +137,13 @@ The power bench (`make power`) runs the whole core locked at 8 GHz (N = 32, divi
 | block, typical corner | wire load x1 (mW) | wire load x2 (mW) | budget (mW) |
 |---|---|---|---|
 | ring and header | 0.905 | 0.910 | 4.0 |
-| output buffer into 50 fF | 0.262 | 0.264 | 2.0 |
-| feedback divider | 0.014 | 0.019 | 1.0 |
-| post-divider | 0.018 | 0.024 | 0.3 |
+| output buffer into 50 fF | 0.273 | 0.276 | 2.0 |
+| feedback divider | 0.019 | 0.024 | 1.0 |
+| post-divider | 0.026 | 0.031 | 0.3 |
 | pulse generator and sense flops | 0.005 | 0.006 | 0.5 |
-| total, against 12 mW | 1.204 | 1.223 | 7.8 |
+| total, against 12 mW | 1.228 | 1.246 | 7.8 |
 
-The figures are from the sign-off run of commit 828f7e6 (schematic, band 4 at codes 393 and 413, 50 steps a ring cycle, 0.15 % above a run at 100 steps).
+The figures are from the sign-off run of commit 6de9a83 (schematic, band 4 at codes 382 and 401, 50 steps a ring cycle), on the rebuilt header DAC.
 
 The kit's cards carry no junction capacitance and no layout is drawn, so these schematic figures read low.
 
@@ -152,20 +151,20 @@ The kit's cards carry no junction capacitance and no layout is drawn, so these s
 
 The model bench gives the integrated jitter from 10 kHz to 125 MHz at 8 GHz at every corner and both wire loads. These are estimates. The ring's L(f) comes from 24 charge kicks in one settled transient (impulse sensitivity) and .noise of the stage devices at 32 bias points of one cycle. The sampler's input noise comes from .noise over its measured integration window. The reference is taken as -150 dBc/Hz at 250 MHz with a flicker rise below 30 kHz, and the pulse generator's noise is scaled from the ring's, not measured. The per-cycle correction sets G(z) = beta/(z - (1 - beta)), reference and pulse generator noise reach the output through N squared times the continuous-time path, ring noise through its complement, and the sampler and DAC through the tracking loop.
 
-| corner, wire load | total | reference | pulse generator | ring | sampler and DAC | slope at width 11 | slope where the sides cross |
+| corner, wire load | total | reference | pulse generator | ring | sampler and DAC | slope at width 3 | slope where the sides cross |
 |---|---|---|---|---|---|---|---|
-| tt, x1 | 0.440 ps | 0.293 | 0.206 | 0.232 | 0.109 | 1.05 | 0.77 |
-| tt, x2 | 0.457 ps | 0.315 | 0.222 | 0.227 | 0.097 | 1.14 | 0.77 |
-| ss, x1 | 0.449 ps | 0.285 | 0.214 | 0.250 | 0.110 | 1.02 | 0.79 |
-| ss, x2 | 0.460 ps | 0.302 | 0.226 | 0.244 | 0.099 | 1.09 | 0.79 |
-| ff, x1 | 0.334 ps | 0.245 | 0.114 | 0.175 | 0.092 | 0.84 | 0.62 |
-| ff, x2 | 0.337 ps | 0.253 | 0.117 | 0.168 | 0.085 | 0.88 | 0.62 |
+| tt, x1 | 0.439 ps | 0.292 | 0.204 | 0.231 | 0.111 | 1.05 | 0.76 |
+| tt, x2 | 0.456 ps | 0.315 | 0.220 | 0.225 | 0.098 | 1.14 | 0.76 |
+| ss, x1 | 0.446 ps | 0.287 | 0.211 | 0.245 | 0.109 | 1.03 | 0.78 |
+| ss, x2 | 0.458 ps | 0.304 | 0.224 | 0.239 | 0.099 | 1.10 | 0.78 |
+| ff, x1 | 0.333 ps | 0.245 | 0.112 | 0.172 | 0.093 | 0.84 | 0.61 |
+| ff, x2 | 0.336 ps | 0.254 | 0.115 | 0.165 | 0.085 | 0.89 | 0.61 |
 
-The figures (rms, ps) are estimates from the sign-off run of commit 828f7e6. The worst, 0.460 ps at ss with doubled wire load, leaves 3.5 ps to the 4 ps row and 2.5 ps to the 3 ps stretch. The free-running ring reads about -84 dBc/Hz at 1 MHz from 8 GHz at tt and ss and -87 dBc/Hz at ff.
+The figures (rms, ps) are estimates from the sign-off run of commit 6de9a83. The worst, 0.458 ps at ss with doubled wire load, leaves 3.5 ps to the 4 ps row and 2.5 ps to the 3 ps stretch. The free-running ring reads about -84 dBc/Hz at 1 MHz from 8 GHz at tt and ss and -87 dBc/Hz at ff.
 
 ![Phase noise by source](plots/phase_noise_by_source.png)
 
-Width 11 is the only width whose correction curve is measured in the model bench, and its slope lies above the one where the reference and ring sides cross (0.62 to 0.79), where the total would be at most 0.03 ps lower.
+Width 3 is the only width whose correction curve is measured in the model bench, and its slope lies above the one where the reference and ring sides cross (0.61 to 0.78), where the total would be at most 0.03 ps lower.
 
 ## Sense flop offset
 
@@ -208,7 +207,7 @@ These come from `make lsb` (the calibration of wenlix/core.py at 100 steps a rin
 
 ## Margins
 
-doc/margins.md gives every row at every point of the limits with its figure, limit, margin and the run that gave it, generated by tools/margins.py from the sign-off run of commit 7ac8032 on a clean clone (sign-off 7ac8032) and, for the offset points of the loop rows whose bench passed at balance, tools/loop_points.py over the same run's loop logs. A point that no run gave a figure for is listed as not run, and it stands in the pending list. The spur plot below is from the typical loop point of the run of 828f7e6, a noiseless transient, whose spur read -45.5 dBc against -46.2 dBc in the run of 7ac8032.
+doc/margins.md gives every row at every point of the limits with its figure, limit, margin and the run that gave it, generated by tools/margins.py from the sign-off run of commit 6de9a83 on a clean clone (sign-off 6de9a83) and, for the offset points of the loop rows whose bench passed at balance, tools/loop_points.py over the same run's loop logs. A point that no run gave a figure for is listed as not run, and it stands in the pending list. The spur plot below is from the typical loop point of the run of 828f7e6, a noiseless transient, whose spur read -45.5 dBc against -46.2 dBc in the run of 7ac8032.
 
 ![Reference spur](plots/reference_spur.png)
 
@@ -272,6 +271,7 @@ Values 8 to 14 are not used.
 - A window whose sign sum is over the threshold is not a miss once lock is flagged, as long as the integrator stepped throughout without touching a rail, the count and crossing passed and the sum kept the sign of the window before. A small reference step (0.2 %, 8 to 16 MHz of the ring) is a frequency offset that injection holds in phase while the integrator walks the code to the new balance, which can take several windows, and `locked` stays high through it. A one-way run moves the code one way, so it ends at balance or at a rail, where the rail guard takes over. With tracking held or the DAC overridden the sum counts as before.
 - The first relock goes through a beat check at the stored code and the crossing wait. A second relock before any lock repeats the DAC search, because the flop alone cannot tell N from N ± 1, and a third sets fail cause timeout.
 - Beat changes that reverse within a few cycles are ignored only when the raw count is 8 or fewer, and the beat count is the smaller of the two flops' counts. Injection is turned on only at |Δf| of 4 MHz or less (2 changes).
+- A pair of beat windows is read as straddling the target where the nearer code's beat sign says so, or, with no sign, where the beats differ by less than the least credible slope (3N/16 changes over 16 LSB) and either add up to no more than four times it or one is over 40 changes, near an alias. Otherwise the search extrapolates beyond the pair with the slope floored at the least credible one, so a flat band top at ff is left in one step.
 - The two bands that bracket the target are compared by their counts at mid code. Only the last band tried is counted in 64 cycles (62.5 MHz a count), the others in 16 (250 MHz a count). When the two counts sum to within 4 of twice the target on the 64-cycle scale, the band counted in 16 cycles is counted again in 64 before the nearer one is kept.
 - The band moves one step towards a rail when the DAC search ends within 32 LSB of it, when the beat search's code falls beyond it, when acquisition pushes at it for a net 16 cycles, and when tracking does so for a net 128 cycles.
 - After a move the DAC search is one window, at code 232 in a faster band or 456 in a slower one. If it counts within one of the target with a beat of 24 changes or fewer (47 MHz), it serves as the first window of the beat search. Otherwise the beat search starts afresh from a code moved by the beat, or by the count's distance from the target at 96 - 2N LSB a count.

@@ -352,7 +352,7 @@ Once locked, a second lock window in a row with the sign sum over the threshold 
 
 ## Band-gap step on the ff plant
 
-Four ff runs of the band-gap case fail for reasons outside the lock flag, and the bench lists them. At N = 16 and 17 the target starts in band 15, the slowest, and the steps take it below that band's 3.84 GHz at code 0, so the loop stops with fail cause range and no band is left to move to. At N = 20 lock from enable takes 5.34 µs, because the band search keeps band 14, whose code 1023 falls short of N fref, and the beat search then moves to band 13 and repeats the DAC search. At N = 27 the beat search at code 992 of band 11 runs out its time and sets fail cause timeout. The last two are open.
+Four ff runs of the band-gap case failed for reasons outside the lock flag, and the bench listed them. At N = 16 and 17 the target starts in band 15, the slowest, and the steps take it below that band's 3.84 GHz at code 0, so the loop stops with fail cause range and no band is left to move to. At N = 20 lock from enable takes 5.34 µs, because the band search keeps band 14, whose code 1023 falls short of N fref, and the beat search then moves to band 13 and repeats the DAC search. At N = 27 the beat search at code 992 of band 11 runs out its time and sets fail cause timeout. The last two lock since the band search counts both bracketing bands at the same resolution (Band search kept a band that could not reach the target), so only the first two stay listed.
 
 ## Band search kept a band that could not reach the target
 
