@@ -146,6 +146,18 @@ module startup_sequencer #(
                         || (move_faster && (moved_slower || band == 4'd0))
                         || (!move_faster && (moved_faster || band == 4'd15));
 
+  // One band the way move_faster says, then one DAC window at the predicted code
+  task automatic move_band();
+    state         <= DAC;
+    start_move    <= 1'b1;
+    moving_faster <= move_faster;
+    divide_by_16  <= 1'b1;
+    band_load     <= 1'b1;
+    band_value    <= move_faster ? band - 4'd1 : band + 4'd1;
+    moved_faster  <= moved_faster || move_faster;
+    moved_slower  <= moved_slower || !move_faster;
+  endtask
+
   // INTEGRATOR CONTROL
   // The first pulses capture the phase, and the signs they give are not yet a frequency error.
   assign integrate = ((state == ACQUIRE && timer >= CAPTURE_CYCLES) || tracking)
@@ -318,14 +330,7 @@ module startup_sequencer #(
               fault      <= 1'b1;
               fail_cause <= CAUSE_RANGE;
             end else if (search_result == FASTER || search_result == SLOWER) begin
-              state         <= DAC;
-              start_move    <= 1'b1;
-              moving_faster <= move_faster;
-              divide_by_16  <= 1'b1;
-              band_load     <= 1'b1;
-              band_value    <= move_faster ? band - 4'd1 : band + 4'd1;
-              moved_faster  <= moved_faster || move_faster;
-              moved_slower  <= moved_slower || !move_faster;
+              move_band();
             end else begin
               state      <= FAILED;
               fault      <= 1'b1;
@@ -387,14 +392,7 @@ module startup_sequencer #(
                          && !move_blocked) begin
               timer         <= '0;
               inject_en     <= 1'b0;
-              state         <= DAC;
-              start_move    <= 1'b1;
-              moving_faster <= move_faster;
-              divide_by_16  <= 1'b1;
-              band_load     <= 1'b1;
-              band_value    <= move_faster ? band - 4'd1 : band + 4'd1;
-              moved_faster  <= moved_faster || move_faster;
-              moved_slower  <= moved_slower || !move_faster;
+              move_band();
             end else if (timer == 12'(ACQUIRE_TIMEOUT - 1)) begin
               state      <= FAILED;
               fault      <= 1'b1;
@@ -415,14 +413,7 @@ module startup_sequencer #(
                 fault      <= 1'b1;
                 fail_cause <= CAUSE_RANGE;
               end else begin
-                state         <= DAC;
-                start_move    <= 1'b1;
-                moving_faster <= move_faster;
-                divide_by_16  <= 1'b1;
-                band_load     <= 1'b1;
-                band_value    <= move_faster ? band - 4'd1 : band + 4'd1;
-                moved_faster  <= moved_faster || move_faster;
-                moved_slower  <= moved_slower || !move_faster;
+                move_band();
               end
             end else if (window_done && count_ok && sum_ok && crossing_ok) begin
               sum_missed   <= 1'b0;
