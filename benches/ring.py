@@ -278,7 +278,59 @@ def boundary_steps(frequency, vddr, current, sweep, device):
     return np.array(steps)
 
 
+# PLATE DRIFT
+# A free run of the ring and its header from a bare start in band 0, where every unit is off,
+# at the slow corner hot. The off plates are held by their tie-offs, so the ring must not move
+# by more than PLATE_LIMIT of the band's average LSB between PLATE_EARLY and the end of the run.
+# Each end is read over PLATE_SPAN.
+
+PLATE_CODE = 512
+PLATE_RUN = 40e-9
+PLATE_EARLY = 4e-9
+PLATE_SPAN = 1e-9
+PLATE_STEPS = 50          # a ring cycle
+PLATE_LIMIT = 0.1         # LSB
+PLATE_NODES = ("cb0_1", "cp0_1", "cb0_8", "cp0_8", "cb0_15", "cp0_15")
+
+
+def frequency_change(time, ring, level, early, late, span):
+    """Ring frequencies over [EARLY, EARLY + SPAN) and [LATE - SPAN, LATE), and the change."""
+    if not time[0] <= early < early + span <= late - span < late <= time[-1] * (1 + 1e-12):
+        raise measure.MeasurementError(
+            f"windows of {span:.3g} s at {early:.3g} and {late:.3g} s do not fit the run")
+    first = tuning.setting_frequency(time, ring, level, early, early + span)
+    last = tuning.setting_frequency(time, ring, level, late - span, late)
+    return first, last, last - first
+
+
+def plate_drift(folder, frequency, lsb):
+    """Frequency change of a free run in band 0 in LSB, after printing the run's figures."""
+    segments = [{"band": 0, "code": PLATE_CODE, "dwell": PLATE_RUN}]
+    extra = [f"v(xring.{node})" for node in PLATE_NODES]
+    waves, starts, seconds = tuning.run(folder, "plate_drift", segments, frequency,
+                                        PLATE_STEPS, extra=extra)
+    time = waves["time"]
+    early, late = starts[0] + PLATE_EARLY, starts[0] + PLATE_RUN
+    level = tuning.CROSSING_SHARE * float(np.mean(waves["vddr"][time >= early]))
+    first, last, change = frequency_change(time, waves["ring0"], level, early, late, PLATE_SPAN)
+    plates = ", ".join(f"{node} {1e3 * np.interp(early, time, waves['xring.' + node]):.1f} to "
+                       f"{1e3 * np.interp(late, time, waves['xring.' + node]):.1f}"
+                       for node in PLATE_NODES)
+    print(f"# plate drift: band 0, code {PLATE_CODE}, from a bare start, "
+          f"{first / 1e9:.5f} GHz at {1e9 * early:.0f} ns and {last / 1e9:.5f} GHz at "
+          f"{1e9 * late:.0f} ns, {change / 1e6:+.4f} MHz ({1e6 * change / first:+.1f} ppm, "
+          f"{change / lsb:+.3f} LSB of {lsb / 1e6:.3f} MHz); off plates (mV) {plates}; "
+          f"{seconds / 60:.2f} CPU minutes", flush=True)
+    return change / lsb
+
+
 # FIGURES
+
+def duty_lines(table):
+    print("# band  ring0 duty at mid-swing (%) at each code of the table")
+    for row, band in enumerate(table["bands"]):
+        print(f"# duty {band:4d} " + " ".join(f"{value:7.2f}" for value in table["duty"][row]))
+
 
 def table_figures(table, vdd):
     frequency = {(band, code): table["band_hz"][row, column]
@@ -329,6 +381,7 @@ def main():
           f"most {1e3 * table['settle_drift']:.3f} mV (band {band}, code {code}) and a band "
           f"capacitor at most {1e3 * table['slow_drift']:.3f} mV")
 
+    duty_lines(table)
     if "table" in rows:
         figures.update(table_figures(table, params["vdd"]))
     else:
@@ -372,6 +425,11 @@ def main():
         average = (hz[0, -1] - hz[0, 0]) / 1023
         figures["dac_step_min_mhz"] = steps.min() / 1e6
         figures["lsb_average_fast_band_mhz"] = average / 1e6
+        if params["process"] == "ss" and params["temp"] >= 125:
+            drift = plate_drift(folder, float(hz[0, CODES.index(PLATE_CODE)]), average)
+            if abs(drift) > PLATE_LIMIT:
+                raise measure.MeasurementError(
+                    f"the free run in band 0 moved {drift:+.3f} LSB, more than {PLATE_LIMIT}")
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

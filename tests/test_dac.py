@@ -192,11 +192,18 @@ def test_code_current_leaves_array_inputs_alone():
 
 # NETLIST
 
-def test_every_header_device_carries_its_junctions():
-    text = (spice.ROOT / "spice" / "header_dac.sp").read_text()
+def functions(cell):
+    text = (spice.ROOT / "spice" / f"{cell}.sp").read_text()
+    return [line for line in text.splitlines() if line.startswith(".func")]
+
+
+@pytest.mark.parametrize("cell, count", [("header_dac", 133), ("ring_oscillator", 304)])
+def test_every_device_carries_its_junctions(cell, count):
+    assert functions(cell) == functions("post_divider")
+    text = (spice.ROOT / "spice" / f"{cell}.sp").read_text()
     devices = [line.partition("$")[0].split() for line in text.splitlines()
                if line.startswith("N")]
-    assert len(devices) == 133
+    assert len(devices) == count
     for fields in devices:
         values = dict(field.split("=", 1) for field in fields[6:])
         fins = values["nfin"]

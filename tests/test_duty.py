@@ -433,3 +433,54 @@ def test_deck_from_a_state_has_no_uic():
     stepped = buffer.deck("run", "cells.sp", setting + [{"band": 5, "code": 0, "dwell": 1e-9}],
                           2.5e-12, 0.59)
     assert "Vband0 band0 0 PWL(" in stepped and "tran 2.5000e-12 2.000000e-09" in stepped
+
+
+# RING NODE DUTY
+
+def test_node_duty_known_answer():
+    time, signal = square(0.47)
+    assert duty.node_duty(time, signal, 0.1e-9, 0.1e-9 + 1.5 * PERIOD, VDD) == pytest.approx(
+        47.0, abs=0.1)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.5])
+def test_node_duty_from_either_edge(offset):
+    # A window that opens on a fall reads the same period from its low half.
+    time, signal = square(0.42)
+    start = 0.1e-9 + offset * PERIOD
+    assert duty.node_duty(time, signal, start, start + 1.5 * PERIOD, VDD) == pytest.approx(
+        42.0, abs=0.1)
+
+
+def test_node_duty_swapped_edges_read_the_complement():
+    time, signal = square(0.42)
+    assert duty.node_duty(time, VDD - signal, 0.1e-9, 0.5e-9, VDD) == pytest.approx(58.0,
+                                                                                   abs=0.1)
+
+
+def test_node_duty_follows_a_low_swing():
+    time, signal = square(0.45, low=0.0, high=0.45)
+    assert duty.node_duty(time, signal, 0.1e-9, 0.5e-9, 0.5) == pytest.approx(45.0, abs=0.1)
+
+
+def test_node_duty_needs_a_whole_period():
+    time, signal = square(0.5)
+    with pytest.raises(MeasurementError, match="whole period"):
+        duty.node_duty(time, signal, 0.1e-9, 0.1e-9 + 0.6 * PERIOD, VDD)
+
+
+def test_node_duty_flat_node_fails():
+    time = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(MeasurementError, match="swings"):
+        duty.node_duty(time, np.full(time.size, 0.3), 0.1e-9, 0.9e-9, VDD)
+
+
+def test_node_duty_garbled_input_fails():
+    time, signal = square(0.5)
+    with pytest.raises(MeasurementError):
+        duty.node_duty(time, signal[:-1], 0.1e-9, 0.5e-9, VDD)
+    garbled = signal.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasurementError):
+        duty.node_duty(time, garbled, 0.0, 0.5e-9, VDD)
+

@@ -184,13 +184,14 @@ def test_lock_slew_of_known_waves():
 
 def test_band_capacitors_of_the_units_switched_in():
     assert ring_noise.band_capacitors(0) == []
-    assert ring_noise.band_capacitors(2) == ["xring.cb0_1", "xring.cb1_1", "xring.cb2_1",
-                                             "xring.cb0_2", "xring.cb1_2", "xring.cb2_2"]
+    assert ring_noise.band_capacitors(2) == [
+        "xring.cb0_1", "xring.cb1_1", "xring.cb2_1", "xring.cp0_1", "xring.cp1_1", "xring.cp2_1",
+        "xring.cb0_2", "xring.cb1_2", "xring.cb2_2", "xring.cp0_2", "xring.cp1_2", "xring.cp2_2"]
 
 
 def test_kick_deck_records_the_band_capacitors():
     text = ring_noise.kick_deck(2, 300, [1e-9], 1.5e-9, PERIOD, 50)
-    assert "v(xring.cb0_2)" in text and "v(xring.cb2_1)" in text
+    assert "v(xring.cb0_2)" in text and "v(xring.cb2_1)" in text and "v(xring.cp1_2)" in text
     assert "v(xring.cb0_3)" not in text
     assert "v(xring.cb" not in ring_noise.kick_deck(0, 300, [1e-9], 1.5e-9, PERIOD, 50)
 

@@ -660,3 +660,36 @@ def test_chained_table_reports_the_slowest_settling(monkeypatch, tmp_path, large
     table = tuning.chained_table(tmp_path, [0, 512, 1023], range(16))
     assert table["settle_worst"] == larger
     assert 0.5e-3 < table["settle_drift"] < 2e-3
+
+
+# PLATE DRIFT
+
+def test_frequency_change_known_answer():
+    time, ring = ring_wave([8e9, 8.02e9], [5e-9, 5e-9], start=0.0)
+    first, last, change = load_bench().frequency_change(time, ring, 0.3, 1e-9, 9.5e-9, 1e-9)
+    assert first == pytest.approx(8e9, rel=1e-5)
+    assert last == pytest.approx(8.02e9, rel=1e-5)
+    assert change == pytest.approx(20e6, rel=0.02)
+
+
+def test_frequency_change_keeps_its_sign():
+    time, ring = ring_wave([8.02e9, 8e9], [5e-9, 5e-9], start=0.0)
+    change = load_bench().frequency_change(time, ring, 0.3, 1e-9, 9.5e-9, 1e-9)[2]
+    assert change == pytest.approx(-20e6, rel=0.02)
+
+
+@pytest.mark.parametrize("early, late, span", [(1e-9, 11e-9, 1e-9), (1e-9, 2.5e-9, 1e-9),
+                                               (-1e-9, 9e-9, 1e-9)])
+def test_frequency_change_windows_must_fit_the_run(early, late, span):
+    time, ring = ring_wave([8e9], [10e-9], start=0.0)
+    with pytest.raises(MeasurementError):
+        load_bench().frequency_change(time, ring, 0.3, early, late, span)
+
+
+def test_frequency_change_garbled_wave_fails():
+    time, ring = ring_wave([8e9], [10e-9], start=0.0)
+    ring[1000] = np.nan
+    with pytest.raises(MeasurementError):
+        load_bench().frequency_change(time, ring, 0.3, 1e-9, 9e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        load_bench().frequency_change(time, np.full(time.shape, 0.1), 0.3, 1e-9, 9e-9, 1e-9)

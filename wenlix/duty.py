@@ -51,6 +51,38 @@ def duty_pct(time, signal, start, stop, supply, periods=None):
                               level, rises[0], rises[-1] + 1e-15)
 
 
+def node_duty(time, signal, start, stop, supply):
+    """High time over period in percent at mid-swing, over the first whole period in
+    [START, STOP) of either sense.
+
+    A period may run from a rise or from a fall, so one and a half periods of window always
+    give a figure.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape:
+        raise MeasurementError("signal must match the time axis")
+    window = (time >= start) & (time < stop)
+    if np.count_nonzero(window) < 3:
+        raise MeasurementError(f"too few time points in [{start:.4g}, {stop:.4g})")
+    low, high = float(signal[window].min()), float(signal[window].max())
+    if high - low < LEAST_SWING * supply:
+        raise MeasurementError(f"node swings {1e3 * (high - low):.0f} mV, "
+                               f"less than {LEAST_SWING:g} of the supply")
+    level = (low + high) / 2
+    found = []
+    for edge in ("rise", "fall"):
+        times = measure.crossings(time, signal, level, edge)
+        found += [(moment, edge) for moment in times[(times >= start) & (times < stop)]]
+    found.sort()
+    if len(found) < 3:
+        raise MeasurementError(f"no whole period at mid-swing in [{start:.4g}, {stop:.4g})")
+    (first, sense), (middle, _), (last, _) = found[:3]
+    period = last - first
+    high_time = middle - first if sense == "rise" else period - (middle - first)
+    return 100.0 * high_time / period
+
+
 def read_duty(path, node, start, stop, supply, periods=None):
     """Duty of NODE in an ngspice wrdata file, over whole periods in [START, STOP)."""
     waves = measure.read_waves(path)

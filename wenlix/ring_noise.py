@@ -66,8 +66,8 @@ def kick_source(times, charge=KICK_CHARGE, width=KICK_WIDTH):
 
 
 def band_capacitors(band):
-    """The capacitor nodes of the units BAND switches in, on all three ring nodes."""
-    return [f"xring.cb{side}_{unit}" for unit in range(1, band + 1) for side in range(3)]
+    """The capacitor nodes of the units BAND switches in, both halves on all three ring nodes."""
+    return tuning.band_capacitors(band)
 
 
 def kick_deck(band, code, times, stop, period, steps=STEPS_PER_CYCLE):

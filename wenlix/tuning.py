@@ -4,10 +4,10 @@ import pathlib
 
 import numpy as np
 
-from wenlix import core, measure, spice
+from wenlix import core, duty, measure, spice
 
 SETTLE_PERIODS = 1.0
-MEASURE_PERIODS = 1.5
+MEASURE_PERIODS = 2.0    # a whole period of one sense, with the node high for up to 67% of it
 DWELL_MARGIN = 0.85
 CODE_SETTLE = 1.6e-9     # five header time constants at ss and 125 C, where it is 0.3 ns
 FIRST_SETTLE = 2.4e-9    # the units' capacitors charge from 0 V at the start and dip vddr
@@ -183,7 +183,8 @@ def setting_frequency(time, ring, level, start, stop):
     """Ring frequency from the crossings in [START, STOP), of either sense.
 
     Each sense with two crossings or more gives its own mean period, and the senses found are
-    averaged, so one and a half periods of window always give a figure.
+    averaged. A window of one period and the longer of the node's high and low times at LEVEL
+    always gives a figure.
     """
     periods = []
     for edge in ("rise", "fall"):
@@ -216,7 +217,7 @@ def cycle_mean(time, signal, ring, level, start, stop, which):
     return float(np.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0]))
 
 
-def read_settings(waves, starts, segments, slow=None, share=0.5):
+def read_settings(waves, starts, segments, slow=None, share=0.5, with_duty=False):
     """Frequency, vddr and supply current of every measured segment, keyed (band, code).
 
     Ring periods run between crossings of SHARE of vddr. vddr is averaged over whole ring
@@ -227,6 +228,8 @@ def read_settings(waves, starts, segments, slow=None, share=0.5):
     for vddr and slow_drift for the largest of the others: the change to the latest whole
     period of either sense in the window from the earliest one in the segment, which may
     start in the skipped period, and from a settling segment's latest period.
+    With WITH_DUTY every setting also gets
+    duty, ring0's mid-swing duty in percent over its first whole period in the window.
     """
     time = waves["time"]
     ring = waves["ring0"]
@@ -255,6 +258,8 @@ def read_settings(waves, starts, segments, slow=None, share=0.5):
             drift = max(drift, abs(last - settled))
             settled = None
         found = {"hz": frequency, "vddr": last, "drift": drift, "current": current}
+        if with_duty:
+            found["duty"] = duty.node_duty(time, ring, begin, stop, last)
         if slow:
             spans = whole_periods(time, ring, level, start, stop)
             moved = {}
@@ -427,6 +432,12 @@ MEASURED_MARGIN = 0.95   # on a dwell from measured frequencies and gains
 # (ss, doubled wire load), so every step there is capped.
 COLD_STEP = 10e-12
 
+# A sweep that starts again on the slowest band switches every unit in at once, and their
+# plates, held at vss while off, charge from the ring. At ss and -40 C the ring stopped for 2.3 ns,
+# vddr overshot its new level by 58 mV, and 5.4 ns after the change it still moved 1.4 mV a ns,
+# so that settling runs longer.
+RETURN_SETTLE = 8e-9
+
 # Periods run between crossings of 0.3 vddr, where both edges of ring0 are straight. Near half
 # vddr the band switches turn on and bend the falling edge, and at 50 steps a cycle single
 # falling periods there scattered by 0.15 % at ss and -40 C and by 0.26 % at ss and 125 C,
@@ -472,8 +483,9 @@ def cold_step(temp):
 
 
 def band_capacitors(band):
-    """The capacitor nodes of the units BAND switches in, on all three ring nodes."""
-    return [f"xring.cb{side}_{unit}" for unit in range(1, band + 1) for side in range(3)]
+    """The capacitor nodes of the units BAND switches in, both halves on all three ring nodes."""
+    return [f"xring.{half}{side}_{unit}" for unit in range(1, band + 1) for half in ("cb", "cp")
+            for side in range(3)]
 
 
 def chained_table(folder, codes, bands, steps_per_cycle=50, longest_step=None):
@@ -481,8 +493,9 @@ def chained_table(folder, codes, bands, steps_per_cycle=50, longest_step=None):
 
     Returns what ring_table returns with DETAILS, and also settle_drift and settle_worst, the
     largest change of vddr from the first whole period after a change to the end of a window
-    and its setting, slow_drift, the same for the band capacitors, states, the end state of
-    every run keyed by its last setting, and runs, each run's name and CPU seconds.
+    and its setting, slow_drift, the same for the band capacitors, duty, ring0's mid-swing duty
+    at every setting, states, the end state of every run keyed by its last setting, and runs,
+    each run's name and CPU seconds.
     LONGEST_STEP caps every step.
     """
     folder = spice.run_folder(folder) if isinstance(folder, str) else folder
@@ -524,8 +537,9 @@ def chained_table(folder, codes, bands, steps_per_cycle=50, longest_step=None):
         segments = []
         if settle:
             frequency, margin = low(group[0], code)
+            floor = RETURN_SETTLE if group[0] > last[0] else CODE_SETTLE
             segments.append({"band": group[0], "code": code, "settle": True,
-                             "dwell": max(CODE_SETTLE, SETTLE_CYCLES / (margin * frequency))})
+                             "dwell": max(floor, SETTLE_CYCLES / (margin * frequency))})
         # The skip after a band change stays a period at the lowest code's frequency, as in
         # ring_table, because in band 0 at the top code the first period after the change
         # still ran 2% slow.
@@ -553,7 +567,8 @@ def chained_table(folder, codes, bands, steps_per_cycle=50, longest_step=None):
                                       steps_per_cycle, longest_step=longest_step,
                                       state=states[last], keep_state=True,
                                       extra=[f"v({node})" for node in band_capacitors(group[0])])
-            found = read_settings(waves, starts, segments, band_capacitors, CROSSING_SHARE)
+            found = read_settings(waves, starts, segments, band_capacitors, CROSSING_SHARE,
+                                  with_duty=True)
             settings.update(found)
             last = (group[-1], code)
             states[last] = read_state(folder / state_file(name))
@@ -579,7 +594,8 @@ def chained_table(folder, codes, bands, steps_per_cycle=50, longest_step=None):
 
     unsettled = max(settings, key=lambda key: settings[key]["settle_drift"])
     return {"codes": codes, "bands": bands, "band_hz": grid("hz"), "cpu": seconds,
-            "vddr": grid("vddr"), "current": grid("current"), "vddr_drift": drift,
+            "vddr": grid("vddr"), "current": grid("current"), "duty": grid("duty"),
+            "vddr_drift": drift,
             "settle_drift": settings[unsettled]["settle_drift"], "settle_worst": unsettled,
             "slow_drift": float(grid("slow_drift").max()), "states": states, "runs": runs}
 
