@@ -27,7 +27,7 @@ TABLE_CODES = (512, 1023, 0)
 TABLE_SETTLES = (0.8e-9, 1.6e-9, 2.0e-9)
 TABLE_STEPS = 50
 
-NOMINAL_SETTLE = 1.2e-9   # from rest vddr lies within 0.2 mV by then at ss, 125 C and wire 2
+NOMINAL_SETTLE = 2.4e-9   # from rest vddr dips 34 mV and is back within 0.02 mV at ss, 125 C, wire 2
 NOMINAL_PERIODS = 8       # the output's duty repeats every 8 periods at typical
 NOMINAL_SHIFT = 2
 VDDR_TOLERANCE = 1e-3

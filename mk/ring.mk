@@ -5,7 +5,7 @@
 RING_LOGS := build/ring
 RING_HARD := ss_0p665v_125c:125 ff_0p735v_m40c:-40
 
-.PHONY: ring-points ring-table
+.PHONY: ring-points ring-plates ring-table
 
 ring-points: setup
 	mkdir -p $(RING_LOGS)
@@ -17,6 +17,14 @@ ring-points: setup
 	    $(PYTHON) benches/ring.py > $$log; status=$$?; cat $$log; \
 	  test $$status -eq 0 || exit $$status; \
 	done
+
+# The slow corner hot with nominal wire load, the point where the bench also checks the free run
+# in band 0 against the off plates' drift.
+ring-plates: setup
+	mkdir -p $(RING_LOGS)
+	WENLIX_CORNER=ss_0p665v_125c WENLIX_RING_ROWS=nominal $(PYTHON) benches/ring.py \
+	  > $(RING_LOGS)/ss_0p665v_125c_plates.log; \
+	  status=$$?; cat $(RING_LOGS)/ss_0p665v_125c_plates.log; exit $$status
 
 # The whole band table at five codes, as the model takes it.
 ring-table: setup

@@ -55,8 +55,8 @@ def node_duty(time, signal, start, stop, supply):
     """High time over period in percent at mid-swing, over the first whole period in
     [START, STOP) of either sense.
 
-    A period may run from a rise or from a fall, so one and a half periods of window always
-    give a figure.
+    A period may run from a rise or from a fall, so a window of one period and the longer of the
+    high and low times always gives a figure.
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)

@@ -7,7 +7,7 @@ import numpy as np
 from wenlix import core, duty, measure, spice
 
 SETTLE_PERIODS = 1.0
-MEASURE_PERIODS = 2.0    # a whole period of one sense, with the node high for up to 67% of it
+MEASURE_PERIODS = 2.0    # ring0 is high for up to 67% of a period at 0.3 of vddr
 DWELL_MARGIN = 0.85
 CODE_SETTLE = 1.6e-9     # five header time constants at ss and 125 C, where it is 0.3 ns
 FIRST_SETTLE = 2.4e-9    # the units' capacitors charge from 0 V at the start and dip vddr
@@ -227,9 +227,9 @@ def read_settings(waves, starts, segments, slow=None, share=0.5, with_duty=False
     With SLOW(band), the further slow nodes of a setting, every setting also gets settle_drift
     for vddr and slow_drift for the largest of the others: the change to the latest whole
     period of either sense in the window from the earliest one in the segment, which may
-    start in the skipped period, and from a settling segment's latest period.
-    With WITH_DUTY every setting also gets
-    duty, ring0's mid-swing duty in percent over its first whole period in the window.
+    start in the skipped period, and from a settling segment's latest period. With WITH_DUTY
+    every setting also gets duty, ring0's mid-swing duty in percent over its first whole period
+    in the window.
     """
     time = waves["time"]
     ring = waves["ring0"]

@@ -27,7 +27,7 @@ The transistor figures below are from schematic simulations in ngspice 45 with t
 
 | block | devices | design |
 |---|---|---|
-| ring_oscillator | 139 | 144/96-fin stages at twice minimum length on vddr, 27.4 fF per node, 15 graded units of 20.1 to 46.6 fF on each node behind NMOS switches of 1.2 fins a fF, a static thermometer decoder of band[3:0] on vddr, the 48-fin injection switch between ring1 and ring2 and an off copy on ring0 |
+| ring_oscillator | 304 | 144/96-fin stages at twice minimum length on vddr, 14.3 fF per node, 15 units of 18.3 to 41.5 fF on each node, each split into an NMOS half on its enable and a PMOS half on the enable's complement (about 1.2 fins a fF, the PMOS at 1.2 times the NMOS fins), one-fin tie-offs holding every off plate at vss, a static thermometer decoder of band[3:0] on vddr with an inverter a unit, the 48-fin injection switch between ring1 and ring2 and an off copy on ring0, junction areas on every device |
 | header_dac | 186 | 106-fin base device and 15 units of eight single-fin devices at 60 nm, bits 5 to 3 from the unit's devices, bits 2 to 0 from 2, 4 and 8 unit devices in series, one inverter a gate, 2 pF on vddr |
 | pulse_generator | 43 | NAND of the buffered reference and its delayed inverse, four widths from switched gate loads, inject and strobe branches from the same NAND with a 147-fin trim on inject_b set against the settled null, stretched strobe for both flops |
 | sense_flop | 30 | StrongARM on vddr with a PMOS input pair of three 2-fin devices a side, tail and input sides cleared between decisions, inverter buffers, NAND latch on vdd; two instances, sample and crossing |
@@ -128,7 +128,7 @@ The buffer bench (`make buffer`) finds the lowest and highest DAC codes that put
 
 The figures are from the sign-off run of commit 6de9a83 on a clean clone (schematic, 50 steps a ring cycle), on the rebuilt header DAC. At ff 8 GHz lies in two bands, and the bounds take the worse code of the two. At ff the output's sharp edges beat with the 2.5 ps step, so single periods ripple by about 0.12 % and the bounds move by up to 0.1 % with the periods read; 100 steps remove it at about twice the cost there. The bench is in the CI configuration again.
 
-duty_low and duty_high stand on the pending list. The ring node's own duty falls with the band, from 50.2 % in band 0 to 41.2 % in band 9, because the band units' NMOS switches are gated at vddr and follow only the lower part of the swing (design notes).
+duty_low and duty_high stand on the pending list. In that run the ring node's own duty fell with the band, from 50.2 % in band 0 to 41.2 % in band 9, because the band units' NMOS switches were gated at vddr and followed only the lower part of the swing. The ring's units now follow the whole swing (design notes), and the figures above predate them.
 
 ## Power
 
