@@ -384,17 +384,17 @@ With the band search's recount the model bench at ff with doubled wire load (cir
 
 Each band unit is now two halves of equal capacitance, an NMOS switch gated by unitN that follows the lower part of the swing and a PMOS switch gated by unitN_b, from an inverter on vddr, that follows the upper part. We chose the halves over one transmission gate a unit because a gate's PMOS must be as strong as its NMOS on the whole capacitor, which about doubles the off devices on every node, and band 0 at ss pays for every one of them. The two halves together carry 510 fins a node against 503 in the NMOS-only units. While a unit is off, a one-fin NMOS on unitN_b holds each of its plates at vss. Every device of the ring now carries its junction areas and perimeters, as the other blocks do.
 
-The added load came out of the fixed capacitance, which is now 14.3 fF a node against 27.4 fF, set so that band 0 at typical runs as it did. The units were then sized from the ring table at tt, at ss (125 °C, doubled wire load) and at ff (-40 °C). A ramp of one ring node from 0 to 0.55 V in 0.2 ns, with every unit off at ss and 125 °C, gives the share of each cause (schematic, devices on ring0 alone):
+The added load came out of the fixed capacitance, which is now 14.3 fF a node against 27.4 fF, set so that band 0 at typical runs as it did. The units were then sized from the ring table at tt, at ss (125 °C, doubled wire load) and at ff (-40 °C). Ramps of ring0 alone between 0 and 0.55 V in 0.2 ns, with every unit off at ss and 125 °C, give the share of each cause (schematic, the mean of the rising and falling ramps, which cancels the off devices' leakage):
 
 | cause | load on ring0 |
 |---|---|
-| junctions of the stage devices | JSTAGE |
-| junctions of the injection switch and its off copy (half of it on ring1 and ring2) | JINJ |
-| NMOS halves against the old NMOS switches, junctions included | JN |
-| PMOS halves, junctions included | JP |
+| junctions of the stage devices | 3.2 fF |
+| junctions of the injection switch and its off copy | 1.4 fF (0.7 fF on ring1 and ring2) |
+| NMOS halves against the old NMOS switches | 0.1 fF: 3.7 fF of junctions, less 3.6 fF of overlap on fewer fins |
+| PMOS halves | 9.1 fF: 4.7 fF off load and 4.4 fF of junctions |
 | plate tie-offs | none, they hang on the plates only |
 
-The ramp's sum, SUM fF, is less than the 13.1 fF cut, because the ramp is slower than the ring's edges and the cut was set from frequencies at typical.
+The sum is 13.8 fF on ring0 and 13.1 fF on ring1 and ring2, against the 13.1 fF cut. Band 0 at ss, 125 °C and doubled wire load now has 13.5 % to spare, so the sense flop's added copies can take their own cut of the fixed capacitance.
 
 In the ring bench at all 18 points (commit 65f3bc0, schematic) ring0's own mid-swing duty reads 48.2 to 50.6 % in every band and code, and every ring row is met: the band-0 top at ss, 125 °C and doubled wire load is 9.082 GHz, the slowest bottom 3.836 GHz (ff, -40 °C, nominal wire), the least overlap 36.9 % (the same point) and the least DAC step 0.917 MHz (ss, doubled wire). The free run at ss and 125 °C in band 0, code 512, moved -0.022 LSB (nominal wire) and +0.027 LSB (doubled wire) between 4 and 40 ns, with the off plates within 0.5 mV of vss. The ring bench runs it at those two points, at about 2.1 CPU minutes each.
 
@@ -412,11 +412,11 @@ A first tie-off held the PMOS half's plate at vddr through a PMOS. A unit switch
 
 ## Every unit switched in at once stopped the ring
 
-With the plates at vss, a sweep that starts again on band 15 from band 0 switches all 45 halves in at once. At ss and -40 °C the ring stopped for 2.3 ns while the plates charged, vddr overshot its new level by 58 mV, and the chained table stopped with vddr moving 40 mV (nominal wire) and 1.2 mV (doubled wire) within the measured window of band 15 at code 512. Such a sweep now settles 8 ns, and the worst window reads 0.005 mV there.
+With the plates at vss, a sweep that starts again on band 15 from band 0 switches all 45 halves in at once. At ss and -40 °C the ring stopped for 2.3 ns while the plates charged, vddr overshot its new level by 58 mV, and the chained table stopped with vddr moving 40 mV within the measured window of band 15 at code 512 after the usual 1.6 ns of settling (nominal wire), and 1.2 mV after 3.2 ns (doubled wire). Such a sweep now settles 8 ns, and the same window reads 0.005 mV.
 
 ## Ring table missed a whole period at ss
 
-The chained table measured one and a half periods after a skipped one. At 0.3 of vddr ring0 is high for up to 67 % of its period with the whole-swing units (ss, 125 °C, band 10, code 1023), so a window of 1.66 periods held one rise and one fall and no whole period. The window is now two periods. The within-window drift check used to compare a period with itself in many settings, and now reads up to 0.90 mV against its 1 mV limit (ss, 125 °C, nominal wire, band 0 at code 1023, where unit 1 has just switched out).
+The chained table measured one and a half periods after a skipped one. At 0.3 of vddr ring0 is high for up to 67 % of its period with the whole-swing units (ss, 125 °C, band 10, code 1023), so a window of 1.66 periods held one rise and one fall and no whole period. The window is now two periods. The within-window drift check used to compare a period with itself in many settings, and now reads up to 0.90 mV against its 1 mV limit at ss and ff at 125 °C with nominal wire (at ss in band 0 at code 1023, just after unit 1 switched out).
 
 ## Buffer bench's nominal run still settling at ss
 
