@@ -424,4 +424,4 @@ With the whole-swing units the buffer bench at ss, 125 °C and doubled wire load
 
 ## Output duty still outside 45 to 55 % at ss and tt
 
-With the whole-swing units the buffer bench (schematic, 30 seeds) reads, as mean less and plus three sigma, 46.67 and 53.77 % at ff with nominal wire and 46.62 and 54.02 % with doubled wire (commit 65f3bc0), 45.33 and 54.35 % at tt with nominal wire, 45.02 and 55.15 % at tt with doubled wire, 46.96 and 57.95 % at ss with nominal wire and 46.84 and 60.30 % at ss with doubled wire (commit d7241eb). duty_low is met everywhere, with 0.02 % to spare at tt with doubled wire, and duty_high misses at tt with doubled wire and at both ss points. The ring node is not the cause there: ring0 reads 48.9 to 50.3 % at tt and 49.9 to 50.6 % at ss and 125 °C in every band. 8 GHz lies in two bands at each corner, at a low code in one and a high code in the other, and the output's nominal duty differs between the two by 1.2 to 1.8 % (48.9 and 50.4 % at tt with doubled wire, 52.0 and 53.8 % at ss with doubled wire), which follows vddr through the post-divider as the note on its duty describes. The seeds' sigma is 1.25 to 1.5 % at tt and 1.6 to 2.0 % at ss, so three sigma alone is 3.8 to 6.0 % of the 5 % on each side. The fix lies in the output path (its dependence on vddr at the two codes and its spread), not in the ring, and is not made.
+With the whole-swing units the buffer bench (schematic, 30 seeds) reads, as mean less and plus three sigma, 46.67 and 53.77 % at ff with nominal wire and 46.62 and 54.02 % with doubled wire (commit 65f3bc0), 45.33 and 54.35 % at tt with nominal wire, 45.02 and 55.15 % at tt with doubled wire, 46.96 and 57.95 % at ss with nominal wire and 46.84 and 60.30 % at ss with doubled wire (commit d7241eb). duty_low is met everywhere, with 0.02 % to spare at tt with doubled wire, and duty_high misses at tt with doubled wire and at both ss points. The ring node is not the cause there: ring0 reads 48.5 to 50.3 % at tt (-40 and 125 °C) and 49.9 to 50.6 % at ss and 125 °C in every band. 8 GHz lies in two bands at each corner, at a low code in one and a high code in the other, and the output's nominal duty differs between the two by 0.9 to 1.8 % (48.9 and 50.4 % at tt with doubled wire, 52.0 and 53.8 % at ss with doubled wire), which follows vddr through the post-divider as the note on its duty describes. The seeds' sigma is 1.25 to 1.5 % at tt and 1.6 to 2.0 % at ss, so three sigma alone is 3.8 to 6.0 % of the 5 % on each side. The fix lies in the output path (its dependence on vddr at the two codes and its spread), not in the ring, and is not made.
