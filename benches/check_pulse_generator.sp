@@ -26,7 +26,7 @@ Xpulse ref inject_en width0 width1 inject strobe vdd vss pulse_generator
 * LOADS
 * inject drives the 48-fin injection switch between two ring-like nodes at the quarter-vddr
 * crossing, and strobe drives both sense flops, the sample flop on the same nodes and the
-* crossing flop on ring0 against ring1.
+* crossing flop on ring0 against ring1, and the first inverter of the core's dummy clock chain.
 Vring1 ring1_src 0 0.16
 Vring2 ring2_src 0 0.15
 Rring1 ring1_src ring1 {5k*res_scale}
@@ -37,6 +37,8 @@ Nswitch ring1 inject ring2 vss nmos_lvt l=20n nfin=48
 Xflop strobe ring1 ring2 sample sample_b vddr vdd vss sense_flop
 Vring0 ring0 0 0.45
 Xcrossing strobe ring0 ring1 crossing crossing_b vddr vdd vss sense_flop
+Nn_dummy_clock dummy_strobe_b strobe vss vss nmos_lvt l=20n nfin=12
+Np_dummy_clock dummy_strobe_b strobe vdd vdd pmos_lvt l=20n nfin=6
 Nn_sample sample_in sample vss vss nmos_lvt l=20n nfin=2
 Np_sample sample_in sample vdd vdd pmos_lvt l=20n nfin=2
 Nn_sample_b sample_b_in sample_b vss vss nmos_lvt l=20n nfin=2

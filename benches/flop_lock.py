@@ -55,8 +55,8 @@ def main():
     timing = result["timing"]
     print("# times after the reference edge, median over the held cycles of the fine ladder, "
           "near the null")
-    for key in ("inject_on_ps", "inject_off_ps", "pulse_mid_ps", "strobe_ps", "tail_on_ps",
-                "part_ps"):
+    for key in ("inject_on_ps", "inject_off_ps", "pulse_mid_ps", "strobe_ps", "hold_ps",
+                "hold_less_mid_ps", "tail_on_ps", "part_ps"):
         say(f"{key}", timing[key], 2)
     say("offset_mv", offset_mv)
     say("null_ps", result["null_ps"])
@@ -64,6 +64,7 @@ def main():
     say("zero_ps", result["zero_ps"])
     say("null_less_zero_ps", result["null_ps"] - result["zero_ps"])
     say("slew_mv_per_ps", result["slew_mv_per_ps"])
+    say("free_period_ps", result["period_ps"], 4)
 
 
 if __name__ == "__main__":

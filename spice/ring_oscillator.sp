@@ -7,9 +7,9 @@ Np1 ring2 ring1 vddr vddr pmos_lvt l=40n nfin=144 $ same as stage 0
 Nn1 ring2 ring1 vss vss nmos_lvt l=40n nfin=96 $ same as stage 0
 Np2 ring0 ring2 vddr vddr pmos_lvt l=40n nfin=144 $ same as stage 0
 Nn2 ring0 ring2 vss vss nmos_lvt l=40n nfin=96 $ same as stage 0
-Cfix0 ring0 vss {27.4f*cap_scale}
-Cfix1 ring1 vss {27.4f*cap_scale}
-Cfix2 ring2 vss {27.4f*cap_scale}
+Cfix0 ring0 vss {25.4f*cap_scale}
+Cfix1 ring1 vss {25.4f*cap_scale}
+Cfix2 ring2 vss {25.4f*cap_scale}
 
 * INJECTION SWITCH
 Ninj ring1 inject ring2 vss nmos_lvt l=20n nfin=48 $ about 2 mS at the quarter-vddr crossing, enough for a slope near 0.7 in a 20 ps pulse

@@ -27,7 +27,8 @@ def pulse(time_axis, start, stop, high, edge=2e-12):
     return high * np.minimum(rise, fall)
 
 
-def flop_waves(references, inject=(42e-12, 69e-12), strobe=47e-12, tail=52e-12, part=73e-12):
+def flop_waves(references, inject=(42e-12, 69e-12), strobe=47e-12, hold=50e-12, tail=52e-12,
+               part=73e-12):
     """Waves of a flop whose events fall at the given delays after every reference edge."""
     time_axis = np.arange(0.0, references[-1] + 0.4e-9, STEP)
     waves = {"time": time_axis, "xcore.vddr": np.full(time_axis.size, VDDR)}
@@ -35,6 +36,8 @@ def flop_waves(references, inject=(42e-12, 69e-12), strobe=47e-12, tail=52e-12, 
                                 for edge in references)
     waves["xcore.strobe"] = sum(pulse(time_axis, edge + strobe, edge + 0.2e-9, VDD)
                                 for edge in references)
+    waves["xcore.xflop.track"] = VDD - sum(pulse(time_axis, edge + hold, edge + 0.21e-9, VDD)
+                                              for edge in references)
     waves["xcore.xflop.tail"] = sum(pulse(time_axis, edge + tail, edge + 0.2e-9, VDDR)
                                     for edge in references)
     # Both outputs rise together, and out_l runs on to vddr while out_r falls back, so they
@@ -60,8 +63,18 @@ def test_decision_timing_reads_each_event_after_the_reference():
     assert timing["inject_off_ps"] == pytest.approx(69.0, abs=0.2)
     assert timing["pulse_mid_ps"] == pytest.approx(55.5, abs=0.2)
     assert timing["strobe_ps"] == pytest.approx(47.0, abs=0.2)
+    assert timing["hold_ps"] == pytest.approx(50.0, abs=0.2)
+    assert timing["hold_less_mid_ps"] == pytest.approx(-5.5, abs=0.3)
     assert timing["tail_on_ps"] == pytest.approx(52.0, abs=0.2)
     assert timing["part_ps"] == pytest.approx(73.0, abs=0.5)
+
+
+def test_decision_timing_gives_a_late_hold_a_positive_lead_on_the_centre():
+    references = np.array([0.1e-9, 0.5e-9])
+    timing = flop_lock.decision_timing(flop_waves(references, hold=60e-12, tail=63e-12),
+                                       references, VDD)
+    assert timing["hold_ps"] == pytest.approx(60.0, abs=0.2)
+    assert timing["hold_less_mid_ps"] == pytest.approx(4.5, abs=0.3)
 
 
 def test_decision_timing_tells_an_early_strobe_from_a_late_tail():
@@ -77,6 +90,18 @@ def test_decision_timing_fails_without_the_flop_nodes():
     references = np.array([0.1e-9])
     waves = flop_waves(references)
     del waves["xcore.xflop.tail"]
+    with pytest.raises(MeasurementError):
+        flop_lock.decision_timing(waves, references, VDD)
+    waves = flop_waves(references)
+    del waves["xcore.xflop.track"]
+    with pytest.raises(MeasurementError):
+        flop_lock.decision_timing(waves, references, VDD)
+
+
+def test_decision_timing_fails_when_the_switches_never_hold():
+    references = np.array([0.1e-9, 0.5e-9])
+    waves = flop_waves(references)
+    waves["xcore.xflop.track"] = np.full(waves["time"].size, VDD)
     with pytest.raises(MeasurementError):
         flop_lock.decision_timing(waves, references, VDD)
 
@@ -159,3 +184,16 @@ def test_summary_fails_on_a_garbled_or_missing_log(tmp_path):
         tool.summary([good, cut])
     with pytest.raises(FileNotFoundError):
         tool.summary([good, tmp_path / "none.log"])
+
+
+def test_summary_prints_the_nominal_timing_and_the_compression(tmp_path, capsys):
+    tool = load_tool()
+    nominal = write_log(tmp_path / "a.log", 0.0, 10.0)
+    nominal.write_text(nominal.read_text() + "flop_lock.hold_less_mid_ps = -1.250\n")
+    paths = [nominal, write_log(tmp_path / "b.log", 16.0, 11.0),
+             write_log(tmp_path / "c.log", -16.0, 9.0)]
+    tool.main(paths)
+    printed = capsys.readouterr().out
+    assert "hold_less_mid_ps -1.25" in printed
+    assert "flop_lock.compression = 1.000" in printed
+    assert "flop_lock.worst_move_ps = 1.000" in printed

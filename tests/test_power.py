@@ -103,9 +103,14 @@ def test_every_block_gets_its_own_supply():
 
 def test_ring_node_dummies_are_charged_to_the_ring():
     deck, blocks = core_top()
-    dummies = [line for line in deck if line.startswith("Ndummy")]
-    assert dummies and all("vddr_core_devices" in line for line in dummies)
+    dummies = [line.split() for line in deck if line.startswith("Ndummy")]
+    gates = [words for words in dummies if words[0].startswith(("Ndummy_in", "Ndummy_pair"))]
+    assert gates and all("vddr_core_devices" in words for words in gates)
+    assert all("vdd" not in words and "vddr" not in words for words in dummies)
+    assert any("vdd_core_devices" in words for words in dummies)
     assert blocks[-1]["group"] == "ring_header"
+    assert blocks[-1]["supply"] == "Vdd_core_devices"
+    assert blocks[-1]["branch"] == "Vr_core_devices"
 
 
 def test_core_without_its_subcircuit_fails():
@@ -135,7 +140,7 @@ def test_core_device_on_vdd_outside_a_block_fails():
 
 # Mean currents in mA: each block's vdd supply and vddr branch.
 SUPPLY_MA = {"pulse": 0.3, "dac": 5.2, "flop": 0.05, "crossing": 0.07, "divider": 1.1,
-             "post": 0.25, "buffer": 2.9}
+             "post": 0.25, "buffer": 2.9, "core_devices": 0.02}
 BRANCH_MA = {"ring": 4.1, "flop": 0.11, "crossing": 0.13, "divider": 0.2, "post": 0.15,
              "core_devices": 0.01}
 
@@ -159,11 +164,11 @@ def test_shares_known_currents():
     _, blocks = core_top()
     groups, total, added = power.shares(share_waves(blocks), blocks, 0.7, 0.0, 3 * PERIOD,
                                         PERIOD)
-    expected = {"ring_header": 0.7 * (5.2 - 4.7 + 4.1 + 0.01), "sense_flops": 0.7 * 0.36,
+    expected = {"ring_header": 0.7 * (5.2 - 4.7 + 4.1 + 0.01 + 0.02), "sense_flops": 0.7 * 0.36,
                 "feedback_divider": 0.7 * 1.3, "post_divider": 0.7 * 0.4,
                 "pulse_generator": 0.7 * 0.3, "output_buffer": 0.7 * 2.9}
     assert groups == pytest.approx(expected, rel=1e-3)
-    assert total == pytest.approx(0.7 * 9.87, rel=1e-3)
+    assert total == pytest.approx(0.7 * 9.89, rel=1e-3)
     assert added == pytest.approx(total, rel=1e-6)
 
 

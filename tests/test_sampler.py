@@ -9,8 +9,10 @@ from wenlix.measure import MeasurementError
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 VDD = 0.7
 
-# Offset of the typical flop for 10 mV on one inp device (sensitivity run sens_tt, schematic)
-SLOPE_TT = 1.02
+# Offset of the typical flop for 1 mV split over its input copies, read back from the planted
+# copy of the steady-lock bench at tt (-15.9 mV for 9.975 mV on each device, schematic). The
+# quick sensitivity's own slope, 0.675, plants about 18 % short.
+SLOPE_TT = 0.796
 
 
 def synthetic_waves(plans, offsets_v, swapped=False, level=None):
@@ -179,7 +181,9 @@ def test_movable_devices_of_the_committed_flop():
     cells = spice.cells_netlist()
     front = sampler.movable(cells)
     assert "Np_tail" not in front and "Nn_clock" not in front and "Np_set" not in front
-    assert {"Np_inp1", "Np_inn3", "Np_latch_l", "Nn_latch_r", "Nn_buf_l"} <= set(front)
+    assert "Nn_delay" not in front and "Np_hold" not in front
+    assert {"Np_inp1", "Np_inn18", "Np_latch1_l", "Nn_latch6_r", "Nn_buf_l",
+            "Nn_track_l", "Nn_track_r"} <= set(front)
     assert len(sampler.movable(cells, with_latch=True)) == len(front) + 8
 
 
@@ -197,6 +201,23 @@ def test_summary_sorts_by_size_and_sums_squares():
 def sensitivity_of(inp, inn):
     devices = [(f"Np_inp{k}", inp) for k in (1, 2, 3)] + [(f"Np_inn{k}", inn) for k in (1, 2, 3)]
     return {"devices": devices + [("Np_latch_l", 5.0)]}
+
+
+def test_input_devices_pair_the_copies():
+    plus, minus = sampler.input_devices(["Np_inp1", "Np_inn1", "Np_inp2", "Np_inn2",
+                                         "Np_inputs", "Np_latch1_l"])
+    assert plus == ["Np_inp1", "Np_inp2"] and minus == ["Np_inn1", "Np_inn2"]
+    with pytest.raises(ValueError):
+        sampler.input_devices(["Np_inp1", "Np_inp2", "Np_inn1"])
+    with pytest.raises(ValueError):
+        sampler.input_devices(["Np_latch1_l"])
+
+
+def test_noise_copy_turns_the_track_switches_on():
+    line = "Nn_track_l hold_l strobe_b inp vss nmos_lvt l=20n nfin=4"
+    assert sampler.tracking(line).split()[2] == "vdd"
+    other = "Nn_clear_l left strobe_b vss vss nmos_lvt l=20n nfin=2"
+    assert sampler.tracking(other) == other
 
 
 def test_input_slope_known_answer():
@@ -219,6 +240,8 @@ def test_planted_shifts_on_the_committed_flop():
     assert double["Np_inp1"] == pytest.approx(2 * plus["Np_inp1"])
     assert minus["Np_inp3"] == pytest.approx(-plus["Np_inp3"])
     assert sampler.planted(cells, 20.0, -2.0)["shifts"]["Np_inp1"] == pytest.approx(-0.005)
+    assert sorted(plus) == sorted([f"Np_inp{k}" for k in range(1, 19)]
+                                  + [f"Np_inn{k}" for k in range(1, 19)])
     with pytest.raises(ValueError):
         sampler.planted(cells, 20.0, 0.0)
 
@@ -342,10 +365,13 @@ def test_mirror_names():
 def test_representatives_of_the_committed_flop():
     cells = spice.cells_netlist()
     runs = sampler.representatives(cells, sampler.movable(cells))
-    assert len({device for device, _ in runs.values()}) == 7
-    assert runs["Np_inp3"] == ("Np_inp1", 1)
+    assert len({device for device, _ in runs.values()}) == 8
+    assert runs["Np_inp18"] == ("Np_inp1", 1)
     assert runs["Np_inn2"] == ("Np_inp1", -1)
-    assert runs["Np_latch_r"] == ("Np_latch_l", -1)
+    assert runs["Np_latch6_l"] == ("Np_latch1_l", 1)
+    assert runs["Np_latch1_r"] == ("Np_latch1_l", -1)
+    assert runs["Nn_latch4_r"] == ("Nn_latch1_l", -1)
+    assert runs["Nn_track_r"] == ("Nn_track_l", -1)
     assert runs["Nn_buf_l"] == ("Nn_buf_r", -1)
 
 

@@ -42,8 +42,17 @@ def summary(paths):
             "moves": moves}
 
 
+TIMING = ("inject_on_ps", "inject_off_ps", "pulse_mid_ps", "strobe_ps", "hold_ps",
+          "hold_less_mid_ps", "tail_on_ps", "part_ps")
+
+
 def main(paths):
     result = summary(paths)
+    nominal = [run for run in map(figures, paths) if run["offset_mv"] == 0][0]
+    timing = [f"{key} {nominal[key]:.2f}" for key in TIMING if key in nominal]
+    if timing:
+        print("# decision timing with no offset planted (ps after the reference edge): "
+              + ", ".join(timing))
     for offset, move in sorted(result["moves"].items()):
         print(f"# planted {offset:+.3f} mV: null moved {move:+.3f} ps")
     print(f"flop_lock.ps_per_mv = {result['ps_per_mv']:.4f}")

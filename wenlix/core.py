@@ -88,6 +88,22 @@ SAMPLE_FLOP = "WENLIX_SAMPLE_FLOP"
 PHASE_FLOP = "Xflop strobe ring1 ring2 sample sample_b vddr vdd vss sense_flop"
 
 
+def node_dummies():
+    """The core's ring-node dummies for a bench that places the ring's readers itself.
+
+    The lines come from wenlix_core with vss as 0, their wire loads and the junction functions
+    they use.
+    """
+    text = (spice.ROOT / "spice" / "wenlix_core.sp").read_text()
+    lines = [line for line in text.splitlines()
+             if line.startswith(".func") or line.startswith("Ndummy")
+             or line.startswith("Cw_dummy")]
+    if not any(line.startswith("Ndummy") for line in lines):
+        raise ValueError("wenlix_core holds no ring-node dummies")
+    return [" ".join("0" if word == "vss" else word for word in line.split("$")[0].split())
+            for line in lines]
+
+
 def core_netlist():
     text = (spice.ROOT / "spice" / "wenlix_core.sp").read_text()
     name = os.environ.get(SAMPLE_FLOP)

@@ -11,7 +11,8 @@ QUICK_SENSITIVITY = os.environ.get("WENLIX_QUICK_SENSITIVITY", "1") == "1"
 
 # The flop's own nodes, saved in the steady run for its decision timing.
 FLOP = "xcore.xflop"
-FLOP_VECTORS = [f"v({FLOP}.tail)", f"v({FLOP}.out_l)", f"v({FLOP}.out_r)", "v(xcore.inject)"]
+FLOP_VECTORS = [f"v({FLOP}.track)", f"v({FLOP}.tail)", f"v({FLOP}.out_l)", f"v({FLOP}.out_r)",
+                "v(xcore.inject)"]
 PART_MV = 100.0
 
 # NULL SEARCH
@@ -94,13 +95,15 @@ def decision_timing(waves, references, vdd, part_mv=PART_MV):
     """Median times (ps) after each reference rise in REFERENCES of the flop's events.
 
     inject above half of vdd (on, off, and the mid-point of that window), the strobe's
-    half-vdd rise, the tail rising through half of vddr, and the outputs parting by PART_MV.
-    A reference edge with an event missing before the next edge fails.
+    half-vdd rise, the hold (the flop's track falling through half of vdd, which turns its
+    switches off), the tail rising through half of vddr, and the outputs parting by
+    PART_MV. A reference edge with an event missing before the next edge fails.
     """
     time_axis = waves["time"]
     try:
         inject = waves["xcore.inject"]
         strobe = waves["xcore.strobe"]
+        inner = waves[f"{FLOP}.track"]
         tail = waves[f"{FLOP}.tail"]
         left, right = waves[f"{FLOP}.out_l"], waves[f"{FLOP}.out_r"]
         vddr = waves["xcore.vddr"]
@@ -112,6 +115,7 @@ def decision_timing(waves, references, vdd, part_mv=PART_MV):
     rises = measure.crossings(time_axis, inject, vdd / 2, "rise")
     falls = measure.crossings(time_axis, inject, vdd / 2, "fall")
     strobes = measure.crossings(time_axis, strobe, vdd / 2, "rise")
+    holds = measure.crossings(time_axis, inner, vdd / 2, "fall")
     tail_level = float(np.median(vddr)) / 2
     tails = measure.crossings(time_axis, tail, tail_level, "rise")
     ends = np.concatenate([references[1:], [time_axis[-1]]])
@@ -120,18 +124,20 @@ def decision_timing(waves, references, vdd, part_mv=PART_MV):
         on = first_after(rises, edge)
         off = None if on is None else first_after(falls, on)
         at_strobe = first_after(strobes, edge)
+        hold = None if at_strobe is None else first_after(holds, at_strobe)
         tail_on = first_after(tails, edge)
         part = None if at_strobe is None else parting(time_axis, left, right, at_strobe,
                                                       part_mv * 1e-3)
-        events = (on, off, at_strobe, tail_on, part)
+        events = (on, off, at_strobe, hold, tail_on, part)
         if any(event is None or event >= end for event in events):
             raise measure.MeasurementError(f"an event of the flop is missing after the "
                                            f"reference edge at {edge * 1e9:.3f} ns")
         rows.append([(event - edge) * 1e12 for event in events])
     rows = np.median(np.array(rows), axis=0)
-    on, off, at_strobe, tail_on, part = (float(value) for value in rows)
+    on, off, at_strobe, hold, tail_on, part = (float(value) for value in rows)
     return {"inject_on_ps": on, "inject_off_ps": off, "pulse_mid_ps": (on + off) / 2,
-            "strobe_ps": at_strobe, "tail_on_ps": tail_on, "part_ps": part}
+            "strobe_ps": at_strobe, "hold_ps": hold, "tail_on_ps": tail_on, "part_ps": part,
+            "hold_less_mid_ps": hold - (on + off) / 2}
 
 
 # NULL IN STEADY LOCK

@@ -9,7 +9,9 @@ from wenlix import measure, spice
 # vddr in steady lock at N = 32 (8 GHz), injection measurement, schematic, settled
 VDDR_8GHZ = {"tt": 0.6136, "ss": 0.5891, "ff": 0.6492}
 
-PERIOD = 200e-12
+# At 200 ps the hold nodes' charge, returned to the source when the switches close after a
+# decision, still sat 86 uV off the staircase at the next strobe (tt). The core strobes every 4 ns.
+PERIOD = 300e-12
 STROBE_HIGH = 90e-12      # the pulse generator's evaluate phase at tt
 EDGE = 10e-12
 FIRST_STROBE = 200e-12
@@ -355,7 +357,8 @@ def offset_mv(folder, name, shifts=None, common_mode=None, vddr=None, cells_text
 # The clock inverter, the tail and the tail clear sit on nodes both sides share, so they move
 # no offset. The SR latch hangs behind the output buffers and is measured only on request.
 
-SHARED = ("Nn_clock", "Np_clock", "Np_tail", "Nn_clear_t")
+SHARED = ("Nn_clock", "Np_clock", "Nn_delay", "Np_delay", "Nn_hold", "Np_hold", "Np_tail",
+          "Nn_clear_t")
 LATCH_SR = ("Np_set", "Np_keep_s", "Nn_set", "Nn_keep_s", "Np_reset", "Np_keep_r", "Nn_reset",
             "Nn_keep_r")
 
@@ -452,19 +455,25 @@ def summary(names, found_mv):
 
 # PLANTED OFFSET
 
-INPUTS_P = ("Np_inp1", "Np_inp2", "Np_inp3")
-INPUTS_N = ("Np_inn1", "Np_inn2", "Np_inn3")
+INPUT_P = re.compile(r"Np_inp\d+$")
+INPUT_N = re.compile(r"Np_inn\d+$")
 PLANTED = "sense_flop_planted"
+
+
+def input_devices(names):
+    """The inp and inn copies of the input pair among NAMES, which must match in number."""
+    plus = [name for name in names if INPUT_P.match(name)]
+    minus = [name for name in names if INPUT_N.match(name)]
+    if not plus or len(plus) != len(minus):
+        raise ValueError(f"the flop holds {len(plus)} inp and {len(minus)} inn input devices")
+    return plus, minus
 
 
 def input_slope(sensitivity_result):
     """Offset (mV) for 1 mV of delvtrand split as +0.5 mV on inp and -0.5 mV on inn devices."""
     changes = dict(sensitivity_result["devices"])
-    missing = [device for device in INPUTS_P + INPUTS_N if device not in changes]
-    if missing:
-        raise ValueError("the sensitivity holds no " + ", ".join(missing))
-    total = sum(changes[device] for device in INPUTS_P) - sum(changes[device]
-                                                             for device in INPUTS_N)
+    plus, minus = input_devices(changes)
+    total = sum(changes[device] for device in plus) - sum(changes[device] for device in minus)
     slope = total / 2 / (DELVTRAND_V * 1e3)
     if abs(slope) < 0.1:
         raise ValueError(f"the input devices move the offset by only {slope:.3f} mV a mV")
@@ -484,8 +493,9 @@ def planted(cells_text, offset_mv, slope, name=PLANTED):
     if not math.isfinite(offset_mv) or not math.isfinite(slope) or slope == 0:
         raise ValueError("planted needs a finite offset and a non-zero slope")
     shift = offset_mv / slope * 1e-3
-    shifts = {device: shift / 2 for device in INPUTS_P}
-    shifts.update({device: -shift / 2 for device in INPUTS_N})
+    plus, minus = input_devices(devices(cells_text))
+    shifts = {device: shift / 2 for device in plus}
+    shifts.update({device: -shift / 2 for device in minus})
     copy = renamed_copy(cells_text, name, shifts)
     return {"netlist": cells_text.rstrip("\n") + "\n" + copy + "\n", "subckt": name,
             "shifts": shifts}
@@ -542,10 +552,13 @@ def seeded(folder, seeds=SEEDS, cells_text=None, bench=None, name="seeded"):
 # difference between the two sides of the current into the holds, so the latch pmos, which
 # only moves current between holds of one side, drop out. The input-referred density is
 # weighted by the integrate-and-dump response of the window, |sinc(pi f T)|^2, whose noise
-# bandwidth is 1/(2T).
+# bandwidth is 1/(2T). The track switches are off while the strobe is high, so the noise copy
+# ties their gates to vdd and the input reaches the held gates. The hold capacitors' sampled
+# kT/C is not in this estimate.
 
 LATCH_THRESHOLD = 0.25    # V, about where the latch nmos turn on and regeneration takes over
 HELD = ("left", "right", "out_l", "out_r")
+TRACK = ("Nn_track_l", "Nn_track_r")
 
 
 def integration_window(time, strobe, nodes, vdd, start):
@@ -600,13 +613,22 @@ def window_deck(bench, cells_text, source="sense_flop"):
         ".end", ""])
 
 
+def tracking(line):
+    """A device line of the flop with a track switch's gate tied to vdd."""
+    words = line.split()
+    if words and words[0] in TRACK:
+        words[2] = "vdd"
+        return " ".join(words)
+    return line
+
+
 def noise_deck(bench, cells_text, levels, source="sense_flop"):
     lines = subcircuit(cells_text, source)
     copy = [lines[0].replace(source, "sense_flop_noise", 1) + " " + " ".join(HELD)]
     holds = [f"Vhold_{node} held_{node} 0 {levels[node]:.6f}" for node in HELD]
     return "\n".join([
         "* sense_flop noise at the integration bias", spice.header(),
-        "\n".join(copy + lines[1:-1]), ".ends sense_flop_noise",
+        "\n".join(copy + [tracking(line) for line in lines[1:-1]]), ".ends sense_flop_noise",
         "Vdd vdd 0 {vdd}", f"Vddr vddr 0 {bench.vddr:.6f}",
         "Vstrobe strobe 0 {vdd}",
         f"Vinp inp 0 dc {bench.common_mode:.6f} ac 1",

@@ -27,8 +27,8 @@ NETS = ["inject", "strobe", "ring0", "ring1", "ring2", "vddr", "sample", "sample
 
 # BENCH DECK
 # The ring and the header run with every reader of the ring nodes: both sense flops as they
-# are, and the first stages of the feedback divider and the post-divider, which are their
-# only devices on a ring node. inject and strobe come from copies of the pulse generator's
+# are, the core's node dummies, and the first stages of the feedback divider and the
+# post-divider, which are their only devices on a ring node. inject and strobe come from copies of the pulse generator's
 # output drivers, held low, because the pulse generator itself is the block that stops the
 # solver at cold corners and is not measured here.
 
@@ -36,6 +36,7 @@ def loads(divider=False):
     lines = [
         "Xsample strobe ring1 ring2 sample sample_b vddr vdd 0 sense_flop",
         "Xcrossing strobe ring0 ring1 crossing crossing_b vddr vdd 0 sense_flop",
+        *core.node_dummies(),
         "Npost_in_p post_in ring0 vddr vddr pmos_lvt l=20n nfin=3 $ post-divider input stage",
         "Npost_in_n post_in ring0 0 0 nmos_lvt l=20n nfin=2 $ post-divider input stage",
         "Ninject_n inject inject_b 0 0 nmos_lvt l=20n nfin=12 $ pulse generator inject driver",

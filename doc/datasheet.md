@@ -1,6 +1,6 @@
 # Wenlix datasheet
 
-Wenlix multiplies a 250 MHz reference by N = 16 to 32 into a three-stage inverter ring and realigns the ring at every reference edge through an NMOS switch between ring1 and ring2. A StrongARM flop compares the same pair just ahead of the injection, and the tracking integrator turns its sign into the code of a 10-bit PMOS header DAC, so that the free-running ring sits at N·fref and the injection only corrects phase. A second flop compares ring0 with ring1 on the same strobe and tells the logic which of the two ring1-ring2 crossings the strobe sees. The control logic brings the ring up from enable, with the band, DAC and beat searches run with injection off, and turns injection on only at the wanted crossing.
+Wenlix multiplies a 250 MHz reference by N = 16 to 32 into a three-stage inverter ring and realigns the ring at every reference edge through an NMOS switch between ring1 and ring2. A sense flop tracks the same pair and holds it near the centre of the injection pulse, and the tracking integrator turns its sign into the code of a 10-bit PMOS header DAC, so that the free-running ring sits at N·fref and the injection only corrects phase. A second flop compares ring0 with ring1 on the same strobe and tells the logic which of the two ring1-ring2 crossings the strobe sees. The control logic brings the ring up from enable, with the band, DAC and beat searches run with injection off, and turns injection on only at the wanted crossing.
 
 The transistor figures below are from schematic simulations in ngspice 45 with the ASAP7 BSIM-CMG cards (LVT devices), noiseless. Lock times come from the phase-domain model fitted at each corner, closed around the RTL in the Verilator harness. Jitter and phase noise are estimates from the model, with the ring's noise sources and impulse sensitivity taken from transistor runs at each corner, because ngspice's devices are silent in a transient and the model cards carry no noise section.
 
@@ -27,10 +27,10 @@ The transistor figures below are from schematic simulations in ngspice 45 with t
 
 | block | devices | design |
 |---|---|---|
-| ring_oscillator | 139 | 144/96-fin stages at twice minimum length on vddr, 27.4 fF per node, 15 graded units of 20.1 to 46.6 fF on each node behind NMOS switches of 1.2 fins a fF, a static thermometer decoder of band[3:0] on vddr, the 48-fin injection switch between ring1 and ring2 and an off copy on ring0 |
+| ring_oscillator | 139 | 144/96-fin stages at twice minimum length on vddr, 25.4 fF per node, 15 graded units of 20.1 to 46.6 fF on each node behind NMOS switches of 1.2 fins a fF, a static thermometer decoder of band[3:0] on vddr, the 48-fin injection switch between ring1 and ring2 and an off copy on ring0 |
 | header_dac | 186 | 106-fin base device and 15 units of eight single-fin devices at 60 nm, bits 5 to 3 from the unit's devices, bits 2 to 0 from 2, 4 and 8 unit devices in series, one inverter a gate, 2 pF on vddr |
-| pulse_generator | 43 | NAND of the buffered reference and its delayed inverse, four widths from switched gate loads, inject and strobe branches from the same NAND with a 147-fin trim on inject_b set against the settled null, stretched strobe for both flops |
-| sense_flop | 30 | StrongARM on vddr with a PMOS input pair of three 2-fin devices a side, tail and input sides cleared between decisions, inverter buffers, NAND latch on vdd; two instances, sample and crossing |
+| pulse_generator | 42 | NAND of the buffered reference and its delayed inverse, four widths from switched gate loads, inject and strobe branches from the same NAND with a 187-fin trim on inject_b set against the null in steady lock, stretched strobe for both flops and the core's dummy clock chain |
+| sense_flop | 86 | 4-fin NMOS track switches onto the gates of a PMOS input pair of eighteen 2-fin devices a side, opened two gates after the tail turns on, a StrongARM latch on vddr with six copies of each latch device, tail and input sides cleared between decisions, inverter buffers, NAND latch on vdd; two instances, sample and crossing |
 | feedback_divider | 127 | vddr input inverter, four TSPC 2/3 cells and a fifth enabled for N = 32 |
 | post_divider | 49 | two vddr input inverters, TSPC divide by 2 and 4, mux, enable flip-flop clocked by the selected clock, NOR output gate |
 | output_buffer | 10 | four tapered inverters into 50 fF |

@@ -379,3 +379,40 @@ At ss with -3 sigma and nominal wire load the entry held code 415, read 0, 1, 1 
 ## Beat search read a flat band top as a straddle
 
 With the band search's recount the model bench at ff with doubled wire load (circuits of 06c7cb7, outside signoff) found no lock within 10 µs for N = 24 in ratio_change, seed 105, where the first lock failed with cause timeout. The recount moved the DAC search by 68 cycles, so the ring's random walk gave other counts, and the search ended at code 928 of band 12, 61 MHz fast, where the header's curve is flat (32 LSB move the ring about 10 MHz against a least credible slope of 8.8 MHz over 16 LSB at N = 24). The beat search read the pair 896 and 928, both fast, as a straddle because their beats (about 26 and 31 changes) differed by less than that slope, and its checks wandered between 910 and 942 until the time-out. The earlier logic's counts had ended the DAC search at 864 and locked. A pair is now read as a straddle only where the nearer code's sign says so, or, with no sign, where the beats differ by less than the least credible slope and either add up to no more than four times it or one of them is over 40 changes (78 MHz), where an alias of fref/2 can order the beats wrongly; beyond a pair the slope is floored at the least credible one. The case locked at 2.74 µs (3.04 µs for its first lock), and the 124 runs of the logic bench kept every lock time they had. A first version without the alias bound sent beat_offset_-95 at N = 32 171 codes the wrong way and locked after 6.96 µs. The test case keeps the plant of that model bench run.
+
+## Floating hold gates lifted by the tail
+
+In the first version of the held-level flop the track switches opened at the strobe and the tail turned on two gates later, so the input pair's channels formed under floating gates. The rising tail lifted both held gates by about 0.3 V (0.09 to 0.43 V, flop alone in the sampler deck, tt), which left the pair about 0.18 V of gate drive, and with 10 mV at the inputs the latch outputs were still within 20 mV of each other 85 ps after the strobe. The quick sensitivity then found no flip within ±12 mV. The tail now turns on at the strobe and the switches open two gates later, so the ring nodes supply that charge, and a 10 mV input decides within about 60 ps.
+
+## Sampler bench pins unsettled after a decision
+
+With the track switches, the charge on the hold gates goes back into the sampler bench's 5 kΩ source when the switches close after a decision. At the bench's 200 ps strobe period the pins then sat 86 µV from the staircase and stepped 132 µV off it at the next strobe (tt), against 25 µV at the 0.25 mV stage. The bench now strobes every 300 ps. In the core the strobes are 4 ns apart and the ring node is far stiffer than the bench's source.
+
+## Junctions widened the pulse and the hold came late
+
+With junctions on every device of the pulse generator, width 3 in its block check went from 27.11 to 29.81 ps (tt). The first steady-lock runs of the held-level flop (trim of 147 fins, 2-fin delay inverter) put inject above half of vdd from 49.0 to 79.8 ps, the hold 4.4 ps after the pulse centre and the null 4.09 ps late of the injection's zero. At -3 sigma (planted -14.1 mV, read back) the null moved -2.24 ps, 0.159 ps a mV, a compression of 2.42. The trim went to 187 fins, which brought width 3 back to 27.18 ps in the block check and moved the pulse centre 1.34 ps later against the strobe. The flop's delay and hold inverters went to 4/4 and 8/6 fins, which brought the hold 2.9 ps closer to the strobe (13.6 to 10.7 ps, flop alone) with the tail at 0.565 V when the switches open. In steady lock the pulse is then 28.0 ps wide and the hold sits 1.2 ps after its centre.
+
+## Calibration at ss stopped on a code window
+
+The steady-lock bench's own calibration at ss_0p665v_125c stopped in its code runs with two rising crossings in a window that needs three (2.6 CPU minutes). The cause was not looked into. The ss runs take band 0, code 392 and the ff runs band 9, code 544, the settings of the loop's offset points at those corners with nominal wire load. The bench sets its reference period from the ring's measured period, so a setting near 8 GHz is enough.
+
+## Phase flop decides on held levels at the pulse centre
+
+The sense flop now tracks ring1 and ring2 through two 4-fin nmos switches onto the gates of its input pair and holds them when its inner track node falls, so the aperture ends at the switches' turn-off and the latch decides on held levels. The input pair is eighteen 2-fin pmos copies a side and the latch six copies of each device, because the mismatch rule is per device. The core's dummies were rebuilt so that every ring node carries two flop inputs and one load like the dividers' input stages: a dummy flop input (the flop's clock chain and tail, a track switch and 36 fins of input gates) on ring0 and ring2, and three pmos gates on ring1 and ring2. The ring table's and buffer bench's stand-in loads take the same dummies from the core netlist. Every device of the flop, the pulse generator and the dummies carries its junction areas and perimeters.
+
+The steady-lock bench (`make flop-lock`, band 4, code 397, width 3, N = 32, schematic) read the following at tt with nominal wire load. The planted offsets read back about 18 % above three sigma, because the quick sensitivity's input slope is low for the new cell, and the null is read within a bracket of 0.27 to 1.10 ps.
+
+| figure | StrongARM (dea4c8d) | held levels |
+|---|---|---|
+| inject above half of vdd | 42.9 to 70.6 ps | 52.1 to 80.0 ps |
+| strobe, tail on | 46.9 ps, 52.4 ps | 54.2 ps, 63.8 ps |
+| hold (track at half of vdd) | | 67.3 ps, 1.2 ps after the pulse centre |
+| outputs 100 mV apart | 73.9 ps | 107.9 ps |
+| flop spread, quick sensitivity | 11.3 mV | 4.49 mV |
+| null moved for the planted offset | -6.59 ps (-33.4 mV), +4.68 ps (+33.4 mV) | -2.04 ps (-15.9 mV), +2.70 ps (+15.9 mV) |
+| slope and compression against the slew of 15.2 mV/ps | 0.169 ps a mV, 2.58 | 0.149 ps a mV, 2.28 |
+| null less the injection's zero, no offset | +0.75 ps | -0.98 ps |
+
+At three sigma (13.5 mV) the slope gives 2.0 ps, so the 2 ps target is only just met on the line and missed on the late side (+2.70 ps at 3.5 sigma, +2.3 ps scaled to three). The compression stays near 2.3 because the aperture, from the tail's turn-on at 63.8 ps to the hold at 67.3 ps, still lies inside the conduction window where the switch pulls the pair together, as the injection's zero requires. SS_FF_RESULTS
+
+The flop and the dummies slowed the whole core's free-running ring at band 4, code 397 (tt, injection off, schematic) from 124.78 to 128.31 ps, 2.8 %. The three Cfix capacitors went from 27.4 to 25.4 fF, read from runs at 23.4 and 22.4 fF (1.8 ps a fF), which brought the period to 124.71 ps. The same 3 ns free run costs 23.3 CPU seconds against 17.7 before (the flop has 86 devices against 30, and the dummies 18 against 3), and a steady-lock run costs 9.6 to 12.0 CPU minutes against 7.4 to 8.4.
