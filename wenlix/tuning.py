@@ -28,9 +28,9 @@ NETS = ["inject", "strobe", "ring0", "ring1", "ring2", "vddr", "sample", "sample
 # BENCH DECK
 # The ring and the header run with every reader of the ring nodes: both sense flops as they
 # are, the core's node dummies, and the first stages of the feedback divider and the
-# post-divider, which are their only devices on a ring node. inject and strobe come from copies of the pulse generator's
-# output drivers, held low, because the pulse generator itself is the block that stops the
-# solver at cold corners and is not measured here.
+# post-divider, which are their only devices on a ring node. inject and strobe come from
+# copies of the pulse generator's output drivers, held low, because the pulse generator itself
+# is the block that stops the solver at cold corners and is not measured here.
 
 def loads(divider=False):
     lines = [

@@ -1,6 +1,6 @@
 # Wenlix
 
-Wenlix is an injection-locked clock multiplier for the port serializers of a network-switch die, designed at transistor level on the ASAP7 predictive kit with LVT FinFETs (0.7 V ±5 %, -40 to 125 °C). A 250 MHz reference is multiplied by N = 16 to 32 into a three-stage inverter ring running at 4 to 8 GHz. At every reference edge a short pulse closes an NMOS switch between ring1 and ring2, which realigns the ring's phase in both directions. A StrongARM flop compares the same pair just ahead of the pulse, and a slow digital integrator turns its sign into a 10-bit PMOS header DAC code, so the free-running ring stays at N·fref and the injection corrects phase, never frequency. A second flop compares ring0 with ring1 on the same strobe, so that injection is only turned on at the wanted crossing. A post-divider of 1, 2 or 4 and a CMOS buffer drive the port clock. The control logic calibrates the ring from enable (band, DAC and beat searches with injection off), waits for the wanted crossing, acquires, tracks and flags lock.
+Wenlix is an injection-locked clock multiplier for the port serializers of a network-switch die, designed at transistor level on the ASAP7 predictive kit with LVT FinFETs (0.7 V ±5 %, -40 to 125 °C). A 250 MHz reference is multiplied by N = 16 to 32 into a three-stage inverter ring running at 4 to 8 GHz. At every reference edge a short pulse closes an NMOS switch between ring1 and ring2, which realigns the ring's phase in both directions. A sense flop tracks the same pair and holds it near the centre of the pulse, and a slow digital integrator turns its sign into a 10-bit PMOS header DAC code, so the free-running ring stays at N·fref and the injection corrects phase, never frequency. A second flop compares ring0 with ring1 on the same strobe, so that injection is only turned on at the wanted crossing. A post-divider of 1, 2 or 4 and a CMOS buffer drive the port clock. The control logic calibrates the ring from enable (band, DAC and beat searches with injection off), waits for the wanted crossing, acquires, tracks and flags lock.
 
 ```
                   ref (250 MHz)
@@ -37,7 +37,7 @@ Every figure below names the bench that made it and whether it comes from the sc
 | ring cycles over 16 reference cycles, less 16 N, typical | 0 | 0 | loop bench, the same point |
 | reference spur at balance, typical, flop offset untrimmed | -47.1 dBc, walk 0.48 ps | -30 dBc at ±3 sigma | loop bench, the same point |
 | spur, hold, count and step agreement at ±3 sigma of flop offset | every point entered on its one start and ten of twelve balanced; spur -22.2 to -31.7 dBc (met at three ff points), hold 0.56 to 1.56 ps (missed at tt with +3 sigma and ss with -3 sigma and doubled wire), count 0 everywhere, step agreement 1.7 to 9.3 % and 136 % at tt with +3 sigma and doubled wire; ss with nominal wire did not balance, because the floating band plates drift through the window | -30 dBc, 1.0 ps, 0, 20 % | loop bench, schematic; the datasheet's Closed loop has every point |
-| sense flop offset, three sigma at the lock crossing | 2.4 (tt), 1.4 (ss), 2.0 (ff) ps | 1 ps budget | sampler bench, schematic, make sampler runs named in the datasheet |
+| sense flop offset, three sigma at the lock crossing | 0.88 ps (tt), ss and ff not measured | 1 ps budget | quick sensitivity of the steady-lock bench (make flop-lock), schematic |
 | fastest band at the top code, worst point | 8.66 GHz (ss, 125 °C, doubled wire load) | 8.0 GHz or more | ring bench, schematic |
 | slowest band at code 0, worst point | 3.84 GHz (ff, -40 °C) | 4.0 GHz or less | ring bench, schematic |
 | output duty cycle at 8 GHz, divide by 1, mean less and plus 3 sigma over 30 seeds | 41.3 % (ff) and 59.5 % (ss, doubled wire load) at worst | 45 to 55 % | buffer bench, schematic |
@@ -60,7 +60,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with 
 | `make loop` | the main job: the typical closed loop at balance in its two runs, the settling run in the harness and the transistor cycles with the tracking integrator in d_cosim, entered at the transistors' own balance, printing its figures |
 | `make test` | a fixed probe run first (one 2.3 ns free run of the whole core alone at typical, whose CPU seconds let runs on different machines compare), then `signoff run signoff/wenlix.toml` whole with the tests (pytest) beside it, their output printed after it, then the probe and the CPU minutes of every bench point |
 
-Other targets run one bench at the corner named by `CORNER` (default `tt_0p70v_25c`): `make probe` (the fixed probe run alone, always at typical), `make ring`, `make ring-points`, `make buffer`, `make power`, `make sampler`, `make dnl` (the header DAC's seeded DNL), `make lsb` (the LSB at 8 GHz), `make flop-lock` (the phase flop's decision timing and locked null for planted offsets), `make loop-points` (all thirteen loop points, eight side by side) and `make loop-values` (their figures as a values.csv for tools/margins.py), `make injection` (every width at N = 16, 24 and 32, single pulse and in steady lock), `make model`, `make plant` (the plant parameters of the corner, written to wenlix/plants/), `make pilot` (the loop's figures at twice the steps), `make checks` (the block decks), `make harness` and `make lock-plot` (the lock-from-enable trace), `make logic-checks` (lint, synthesis, testbenches and the reset test), `make swap` and `make plots`.
+Other targets run one bench at the corner named by `CORNER` (default `tt_0p70v_25c`): `make probe` (the fixed probe run alone, always at typical), `make ring`, `make ring-points`, `make buffer`, `make power`, `make sampler`, `make dnl` (the header DAC's seeded DNL), `make lsb` (the LSB at 8 GHz), `make flop-lock` (the phase flop's decision timing and locked null for planted offsets), `make loop-points` (all thirteen loop points, eight side by side) and `make loop-values` (their figures as a values.csv for tools/margins.py), `make injection` (every width at N = 16, 24 and 32, single pulse and in steady lock), `make inject-trim` (the flop's null less the injection's zero in steady lock at N = 16, 24 and 32 for two values of the inject trim, and the trim that brings the worst nearest zero), `make model`, `make plant` (the plant parameters of the corner, written to wenlix/plants/), `make pilot` (the loop's figures at twice the steps), `make checks` (the block decks), `make harness` and `make lock-plot` (the lock-from-enable trace), `make logic-checks` (lint, synthesis, testbenches and the reset test), `make swap` and `make plots`.
 
 Verilator 5.046, Yosys with read_slang, g++ and the Python headers are part of the machine too. pybind11, which embeds the model in the harness, comes from requirements.txt.
 

@@ -168,17 +168,16 @@ Width 3 is the only width whose correction curve is measured in the model bench,
 
 ## Sense flop offset
 
-The sampler bench (`make sampler`, outside CI) runs the flop alone with a real strobe driver and source impedance and reads its offset by staircases of the differential input (0.05 mV resolution). Its sigma at the lock crossing sets the unit of the loop rows' offset points.
+The sampler bench (`make sampler`, outside CI) runs the flop alone with a real strobe driver and source impedance and reads its offset by staircases of the differential input (0.05 mV resolution, a strobe every 300 ps). Its sigma at the lock crossing sets the unit of the loop rows' offset points. The steady-lock bench (`make flop-lock`) runs the quick form of the same sensitivity (one device of each parallel set and mirrored pair, 0.25 mV resolution) before it plants an offset on the phase flop, and so far the held-level flop has been measured only there.
 
-| figure, nominal wire load | tt | ss | ff |
-|---|---|---|---|
-| offset sigma over 30 seeds | 12.7 mV | not run | 11.7 mV |
-| offset sigma from each device's sensitivity | 11.0 mV | 13.0 mV | 10.3 mV |
-| slew of ring1 less ring2 at the lock crossing | 15.8 mV/ps | 28.2 mV/ps | 17.1 mV/ps |
-| three sigma in time | 2.4 ps | 1.4 ps (from the sensitivity) | 2.0 ps |
-| input noise, estimate | 1.39 mV | 1.89 mV | 1.15 mV |
+| figure, tt, band 4, code 397, width 3, N = 32 | nominal wire load | doubled wire load |
+|---|---|---|
+| offset sigma from the quick sensitivity | 4.49 mV | 4.57 mV |
+| slew of ring1 less ring2 at the lock crossing | 15.2 mV/ps | 15.1 mV/ps |
+| three sigma over the slew | 0.88 ps | 0.91 ps |
+| null moved in steady lock for the planted offset | -2.04 ps at -15.9 mV, +2.70 ps at +15.9 mV | -2.00 ps at -12.4 mV, +1.90 ps at +12.4 mV |
 
-The figures are schematic, from `make sampler` runs of this landing at nominal wire load: tt at commit 2fae842, ff at c2b402f, and ss from a first run at 2fae842 that stopped before its seeds on a measurement fault since mended. Three sigma is over the 1 ps that the spur budget allows, and it stands on the pending list with the offset points of the loop rows.
+The figures are schematic, from the steady-lock runs of the held-level flop. At ff and -40 °C the quick sensitivity read 4.35 mV with nominal wire load, in a run stopped after its planted read-back. The steady-lock bench gave no null at ss and 125 °C or at ff and -40 °C, so the null's movement there is not measured, and neither is the spread at ss. The 30-seed spread and the noise estimate of the sampler bench have not been run on this cell, and the noise estimate leaves out the hold gates' sampled kT/C. The StrongARM that the held-level flop replaced read 12.7 mV over 30 seeds at tt and 11.7 mV at ff.
 
 ## Header DAC linearity
 

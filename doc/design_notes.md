@@ -392,15 +392,19 @@ With the track switches, the charge on the hold gates goes back into the sampler
 
 With junctions on every device of the pulse generator, width 3 in its block check went from 27.11 to 29.81 ps (tt). The first steady-lock runs of the held-level flop (trim of 147 fins, 2-fin delay inverter) put inject above half of vdd from 49.0 to 79.8 ps, the hold 4.4 ps after the pulse centre and the null 4.09 ps late of the injection's zero. At -3 sigma (planted -14.1 mV, read back) the null moved -2.24 ps, 0.159 ps a mV, a compression of 2.42. The trim went to 187 fins, which brought width 3 back to 27.18 ps in the block check and moved the pulse centre 1.34 ps later against the strobe. The flop's delay and hold inverters went to 4/4 and 8/6 fins, which brought the hold 2.9 ps closer to the strobe (13.6 to 10.7 ps, flop alone) with the tail at 0.565 V when the switches open. In steady lock the pulse is then 28.0 ps wide and the hold sits 1.2 ps after its centre.
 
-## Calibration at ss stopped on a code window
+## Planted read-back lost its flip at 30 mV
 
-The steady-lock bench's own calibration at ss_0p665v_125c stopped in its code runs with two rising crossings in a window that needs three (2.6 CPU minutes). The cause was not looked into. The ss runs take band 0, code 392 and the ff runs band 9, code 544, the settings of the loop's offset points at those corners with nominal wire load. The bench sets its reference period from the ring's measured period, so a setting near 8 GHz is enough.
+The unit test that plants 30 mV on the typical flop (full stages, 2 mV then 0.25 mV and 0.05 mV) failed on the held-level flop: the 0.25 mV stage found no flip between 30.05 and 30.60 mV although the 2 mV stage had bracketed it, so the threshold moved by more than half a millivolt between stages. The quick read-backs of the steady-lock bench (13 to 16 mV, stages of 2 and 0.25 mV) did not stop. The charge the hold gates carry from one decision to the next is a likely cause, but it was not measured. The test stays in as a listed miss.
+
+## Steady-lock bench gave no null at ss and ff
+
+The steady-lock bench had only run at typical. At ss_0p665v_125c with nominal wire load its own calibration stopped in its code runs with two rising crossings in a window that needs three (2.6 CPU minutes). Given the settings of the loop's offset points instead (band 0, code 392 at ss and band 9, code 544 at ff), the runs with no offset planted stopped after the coarse ladder at both corners because the held walk was not monotonic in the held error (11.5 and 6.9 CPU minutes), so the fine ladder could not be aimed. At ss vddr sat 0.62 mV from its final value at the first probed edge. The unchanged circuits of dea4c8d stopped the same way at ff (5.1 CPU minutes), so the fault lies in the bench's coarse ladder away from typical rather than in the new flop. The cause was not found, and the flop's null at ss and ff is not measured.
 
 ## Phase flop decides on held levels at the pulse centre
 
 The sense flop now tracks ring1 and ring2 through two 4-fin nmos switches onto the gates of its input pair and holds them when its inner track node falls, so the aperture ends at the switches' turn-off and the latch decides on held levels. The input pair is eighteen 2-fin pmos copies a side and the latch six copies of each device, because the mismatch rule is per device. The core's dummies were rebuilt so that every ring node carries two flop inputs and one load like the dividers' input stages: a dummy flop input (the flop's clock chain and tail, a track switch and 36 fins of input gates) on ring0 and ring2, and three pmos gates on ring1 and ring2. The ring table's and buffer bench's stand-in loads take the same dummies from the core netlist. Every device of the flop, the pulse generator and the dummies carries its junction areas and perimeters.
 
-The steady-lock bench (`make flop-lock`, band 4, code 397, width 3, N = 32, schematic) read the following at tt with nominal wire load. The planted offsets read back about 18 % above three sigma, because the quick sensitivity's input slope is low for the new cell, and the null is read within a bracket of 0.27 to 1.10 ps.
+The steady-lock bench (`make flop-lock`, band 4, code 397, width 3, N = 32, schematic) read the following at tt with nominal wire load. The planted offsets read back about 18 % above three sigma, because the quick sensitivity's input slope is low for the new cell, and the null is read within a bracket of 0.27 to 1.10 ps. β is the slope of the held correction against the held error over the five rungs of the fine ladder with no offset planted, all within 3.5 ps of the zero, so it is a rough figure.
 
 | figure | StrongARM (dea4c8d) | held levels |
 |---|---|---|
@@ -412,7 +416,10 @@ The steady-lock bench (`make flop-lock`, band 4, code 397, width 3, N = 32, sche
 | null moved for the planted offset | -6.59 ps (-33.4 mV), +4.68 ps (+33.4 mV) | -2.04 ps (-15.9 mV), +2.70 ps (+15.9 mV) |
 | slope and compression against the slew of 15.2 mV/ps | 0.169 ps a mV, 2.58 | 0.149 ps a mV, 2.28 |
 | null less the injection's zero, no offset | +0.75 ps | -0.98 ps |
+| inject width in steady lock, β | 27.7 ps, about 1.06 | 28.0 ps, about 1.18 |
 
-At three sigma (13.5 mV) the slope gives 2.0 ps, so the 2 ps target is only just met on the line and missed on the late side (+2.70 ps at 3.5 sigma, +2.3 ps scaled to three). The compression stays near 2.3 because the aperture, from the tail's turn-on at 63.8 ps to the hold at 67.3 ps, still lies inside the conduction window where the switch pulls the pair together, as the injection's zero requires. SS_FF_RESULTS
+At three sigma (13.5 mV) the slope gives 2.0 ps, so the 2 ps target is only just met on the line and missed on the late side (+2.70 ps at 3.5 sigma, +2.3 ps scaled to three). Most of the gain came from the spread (11.3 to 4.49 mV), and the compression fell only from 2.58 to 2.28. The aperture, from the tail's turn-on at 63.8 ps to the hold at 67.3 ps, lies inside the conduction window, as the injection's zero requires, and with β near 1.2 the pulse compresses the pair's difference by about two there. A narrower pulse or a lower β would cut the compression, which S4 and Q2 of the design review hold back until the hold has room.
 
-The flop and the dummies slowed the whole core's free-running ring at band 4, code 397 (tt, injection off, schematic) from 124.78 to 128.31 ps, 2.8 %. The three Cfix capacitors went from 27.4 to 25.4 fF, read from runs at 23.4 and 22.4 fF (1.8 ps a fF), which brought the period to 124.71 ps. The same 3 ns free run costs 23.3 CPU seconds against 17.7 before (the flop has 86 devices against 30, and the dummies 18 against 3), and a steady-lock run costs 9.6 to 12.0 CPU minutes against 7.4 to 8.4.
+With doubled wire load at the same setting the quick sensitivity read 4.57 mV and the planted offsets read back at ±12.4 mV (2.7 sigma). The null moved -2.00 and +1.90 ps, 0.157 ps a mV and a compression of 2.38, about 2.2 ps at three sigma on the line. The pulse was 32.1 ps wide, the hold sat 0.3 ps after its centre, and with no offset the null lay 1.69 ps early of the zero. The ss and ff points are not measured (see the note above).
+
+The flop and the dummies (with the first, 2-fin delay inverter) slowed the whole core's free-running ring at band 4, code 397 (tt, injection off, schematic) from 124.78 to 128.31 ps, 2.8 %. The three Cfix capacitors went from 27.4 to 25.4 fF, read from runs at 23.4 and 22.4 fF (1.8 ps a fF), which brought the period to 124.71 ps, and the steady-lock runs of the final flop read 124.71 ps there too. The same 3 ns free run costs 23.3 CPU seconds against 17.7 before (the flop has 86 devices against 30, and the dummies 18 against 3), and a steady-lock run costs 9.6 to 12.0 CPU minutes against 7.4 to 8.4.
