@@ -400,6 +400,10 @@ The unit test that plants 30 mV on the typical flop (full stages, 2 mV then 0.25
 
 The steady-lock bench had only run at typical. At ss_0p665v_125c with nominal wire load its own calibration stopped in its code runs with two rising crossings in a window that needs three (2.6 CPU minutes). Given the settings of the loop's offset points instead (band 0, code 392 at ss and band 9, code 544 at ff), the runs with no offset planted stopped after the coarse ladder at both corners because the held walk was not monotonic in the held error (11.5 and 6.9 CPU minutes), so the fine ladder could not be aimed. At ss vddr sat 0.62 mV from its final value at the first probed edge. The unchanged circuits of dea4c8d stopped the same way at ff (5.1 CPU minutes), so the fault lies in the bench's coarse ladder away from typical rather than in the new flop. The cause was not found, and the flop's null at ss and ff is not measured.
 
+## Inject trim at low N stopped in the free run
+
+`make inject-trim` at typical with the trim at 187 fins and N = 16 and 24 stopped in both steady-lock runs with no fall of ring1 through ring2 after the free run's settling time (2.5 CPU minutes in all, presets included). The free run ends 0.1 ns after that time, which is shorter than a ring period at 4 to 6 GHz, so the slew is likely read from a window with no crossing in it. The free run was not lengthened, because the same run sets the N = 32 figures above, and the null against the zero at N = 16 and 24 is not measured with the new flop.
+
 ## Phase flop decides on held levels at the pulse centre
 
 The sense flop now tracks ring1 and ring2 through two 4-fin nmos switches onto the gates of its input pair and holds them when its inner track node falls, so the aperture ends at the switches' turn-off and the latch decides on held levels. The input pair is eighteen 2-fin pmos copies a side and the latch six copies of each device, because the mismatch rule is per device. The core's dummies were rebuilt so that every ring node carries two flop inputs and one load like the dividers' input stages: a dummy flop input (the flop's clock chain and tail, a track switch and 36 fins of input gates) on ring0 and ring2, and three pmos gates on ring1 and ring2. The ring table's and buffer bench's stand-in loads take the same dummies from the core netlist. Every device of the flop, the pulse generator and the dummies carries its junction areas and perimeters.
