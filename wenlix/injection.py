@@ -655,8 +655,10 @@ def steady_lock(folder, band, code, width=3, ratio=32, walks_ps=STEADY_WALKS_PS,
     vdd = spice.corner_params()["vdd"]
 
     settle = max(SETTLE, SETTLE_PERIODS / core.expected_frequency(band))
+    # The slew is read after the settling time, so the run goes on for a ring period and a half.
     free, cpu = simulate(folder, "free", band, code, width, ratio, [TIMING_EDGE], TIMING_HIGH,
-                         settle + 0.1e-9, steps_per_cycle)
+                         settle + max(0.1e-9, 1.5 / core.expected_frequency(band)),
+                         steps_per_cycle)
     period, crossings = settled_period(free, settle)
     slew = sampler.slew_mv_per_ps(free, settle)
     strobes = measure.crossings(free["time"], free["xcore.strobe"], vdd / 2, "rise")

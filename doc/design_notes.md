@@ -402,7 +402,7 @@ The steady-lock bench had only run at typical. At ss_0p665v_125c with nominal wi
 
 ## Inject trim at low N stopped in the free run
 
-`make inject-trim` at typical with the trim at 187 fins and N = 16 and 24 stopped in both steady-lock runs with no fall of ring1 through ring2 after the free run's settling time (2.5 CPU minutes in all, presets included). The free run ends 0.1 ns after that time, which is shorter than a ring period at 4 to 6 GHz, so the slew is likely read from a window with no crossing in it. The free run was not lengthened, because the same run sets the N = 32 figures above, and the null against the zero at N = 16 and 24 is not measured with the new flop.
+`make inject-trim` at typical with the trim at 187 fins and N = 16 and 24 stopped in both steady-lock runs with no fall of ring1 through ring2 after the free run's settling time (2.5 CPU minutes in all, presets included). The free run ended 0.1 ns after that time, shorter than a ring period at 4 to 6 GHz, so the window held no crossing. The free run now goes on for a ring period and a half (at least 0.1 ns). With that change both runs passed the free run and then stopped after the coarse ladder because the held walk was not monotonic in the held error (13.2 CPU minutes), as at ss and ff, so the coarse ladder of the steady-lock null has so far worked only at typical with N = 32. The null against the zero at N = 16 and 24 is not measured with the new flop. The N = 32 runs above used the shorter free run.
 
 ## Phase flop decides on held levels at the pulse centre
 
