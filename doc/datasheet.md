@@ -1,6 +1,6 @@
 # Wenlix datasheet
 
-Wenlix multiplies a 250 MHz reference by N = 16 to 32 into a three-stage inverter ring and realigns the ring at every reference edge through an NMOS switch between ring1 and ring2. A StrongARM flop compares the same pair just ahead of the injection, and the tracking integrator turns its sign into the code of a 10-bit PMOS header DAC, so that the free-running ring sits at N·fref and the injection only corrects phase. A second flop compares ring0 with ring1 on the same strobe and tells the logic which of the two ring1-ring2 crossings the strobe sees. The control logic brings the ring up from enable, with the band, DAC and beat searches run with injection off, and turns injection on only at the wanted crossing.
+Wenlix multiplies a 250 MHz reference by N = 16 to 32 into a three-stage inverter ring and realigns the ring at every reference edge through an NMOS switch between ring1 and ring2. A sense flop tracks the same pair and holds it near the centre of the injection pulse, and the tracking integrator turns its sign into the code of a 10-bit PMOS header DAC, so that the free-running ring sits at N·fref and the injection only corrects phase. A second flop compares ring0 with ring1 on the same strobe and tells the logic which of the two ring1-ring2 crossings the strobe sees. The control logic brings the ring up from enable, with the band, DAC and beat searches run with injection off, and turns injection on only at the wanted crossing.
 
 The transistor figures below are from schematic simulations in ngspice 45 with the ASAP7 BSIM-CMG cards (LVT devices), noiseless. Lock times come from the phase-domain model fitted at each corner, closed around the RTL in the Verilator harness. Jitter and phase noise are estimates from the model, with the ring's noise sources and impulse sensitivity taken from transistor runs at each corner, because ngspice's devices are silent in a transient and the model cards carry no noise section.
 
@@ -27,10 +27,10 @@ The transistor figures below are from schematic simulations in ngspice 45 with t
 
 | block | devices | design |
 |---|---|---|
-| ring_oscillator | 304 | 144/96-fin stages at twice minimum length on vddr, 14.3 fF per node, 15 units of 18.3 to 41.5 fF on each node, each split into an NMOS half on its enable and a PMOS half on the enable's complement (about 1.2 fins a fF, the PMOS at 1.2 times the NMOS fins), one-fin tie-offs holding every off plate at vss, a static thermometer decoder of band[3:0] on vddr with an inverter a unit, the 48-fin injection switch between ring1 and ring2 and an off copy on ring0, junction areas on every device |
+| ring_oscillator | 304 | 144/96-fin stages at twice minimum length on vddr, 12.3 fF per node, 15 units of 18.3 to 41.5 fF on each node, each split into an NMOS half on its enable and a PMOS half on the enable's complement (about 1.2 fins a fF, the PMOS at 1.2 times the NMOS fins), one-fin tie-offs holding every off plate at vss, a static thermometer decoder of band[3:0] on vddr with an inverter a unit, the 48-fin injection switch between ring1 and ring2 and an off copy on ring0, junction areas on every device |
 | header_dac | 186 | 106-fin base device and 15 units of eight single-fin devices at 60 nm, bits 5 to 3 from the unit's devices, bits 2 to 0 from 2, 4 and 8 unit devices in series, one inverter a gate, 2 pF on vddr |
-| pulse_generator | 43 | NAND of the buffered reference and its delayed inverse, four widths from switched gate loads, inject and strobe branches from the same NAND with a 147-fin trim on inject_b set against the settled null, stretched strobe for both flops |
-| sense_flop | 30 | StrongARM on vddr with a PMOS input pair of three 2-fin devices a side, tail and input sides cleared between decisions, inverter buffers, NAND latch on vdd; two instances, sample and crossing |
+| pulse_generator | 42 | NAND of the buffered reference and its delayed inverse, four widths from switched gate loads, inject and strobe branches from the same NAND with a 187-fin trim on inject_b set against the null in steady lock, stretched strobe for both flops and the core's dummy clock chain |
+| sense_flop | 86 | 4-fin NMOS track switches onto the gates of a PMOS input pair of eighteen 2-fin devices a side, opened two gates after the tail turns on, a StrongARM latch on vddr with six copies of each latch device, tail and input sides cleared between decisions, inverter buffers, NAND latch on vdd; two instances, sample and crossing |
 | feedback_divider | 127 | vddr input inverter, four TSPC 2/3 cells and a fifth enabled for N = 32 |
 | post_divider | 49 | two vddr input inverters, TSPC divide by 2 and 4, mux, enable flip-flop clocked by the selected clock, NOR output gate |
 | output_buffer | 10 | four tapered inverters into 50 fF |
@@ -168,17 +168,16 @@ Width 3 is the only width whose correction curve is measured in the model bench,
 
 ## Sense flop offset
 
-The sampler bench (`make sampler`, outside CI) runs the flop alone with a real strobe driver and source impedance and reads its offset by staircases of the differential input (0.05 mV resolution). Its sigma at the lock crossing sets the unit of the loop rows' offset points.
+The sampler bench (`make sampler`, outside CI) runs the flop alone with a real strobe driver and source impedance and reads its offset by staircases of the differential input (0.05 mV resolution, a strobe every 300 ps). Its sigma at the lock crossing sets the unit of the loop rows' offset points. The steady-lock bench (`make flop-lock`) runs the quick form of the same sensitivity (one device of each parallel set and mirrored pair, 0.25 mV resolution) before it plants an offset on the phase flop, and so far the held-level flop has been measured only there.
 
-| figure, nominal wire load | tt | ss | ff |
-|---|---|---|---|
-| offset sigma over 30 seeds | 12.7 mV | not run | 11.7 mV |
-| offset sigma from each device's sensitivity | 11.0 mV | 13.0 mV | 10.3 mV |
-| slew of ring1 less ring2 at the lock crossing | 15.8 mV/ps | 28.2 mV/ps | 17.1 mV/ps |
-| three sigma in time | 2.4 ps | 1.4 ps (from the sensitivity) | 2.0 ps |
-| input noise, estimate | 1.39 mV | 1.89 mV | 1.15 mV |
+| figure, tt, band 4, code 397, width 3, N = 32 | nominal wire load | doubled wire load |
+|---|---|---|
+| offset sigma from the quick sensitivity | 4.49 mV | 4.57 mV |
+| slew of ring1 less ring2 at the lock crossing | 15.2 mV/ps | 15.1 mV/ps |
+| three sigma over the slew | 0.88 ps | 0.91 ps |
+| null moved in steady lock for the planted offset | -2.04 ps at -15.9 mV, +2.70 ps at +15.9 mV | -2.00 ps at -12.4 mV, +1.90 ps at +12.4 mV |
 
-The figures are schematic, from `make sampler` runs of this landing at nominal wire load: tt at commit 2fae842, ff at c2b402f, and ss from a first run at 2fae842 that stopped before its seeds on a measurement fault since mended. Three sigma is over the 1 ps that the spur budget allows, and it stands on the pending list with the offset points of the loop rows.
+The figures are schematic, from the steady-lock runs of the held-level flop. At ff and -40 °C the quick sensitivity read 4.35 mV with nominal wire load, in a run stopped after its planted read-back. The steady-lock bench gave no null at ss and 125 °C or at ff and -40 °C, so the null's movement there is not measured, and neither is the spread at ss. The 30-seed spread and the noise estimate of the sampler bench have not been run on this cell, and the noise estimate leaves out the hold gates' sampled kT/C. The StrongARM that the held-level flop replaced read 12.7 mV over 30 seeds at tt and 11.7 mV at ff.
 
 ## Header DAC linearity
 
