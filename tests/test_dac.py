@@ -190,27 +190,6 @@ def test_code_current_leaves_array_inputs_alone():
     assert first[0] == 15 * 32 + 32 + 1
 
 
-# NETLIST
-
-def functions(cell):
-    text = (spice.ROOT / "spice" / f"{cell}.sp").read_text()
-    return [line for line in text.splitlines() if line.startswith(".func")]
-
-
-@pytest.mark.parametrize("cell, count", [("header_dac", 133), ("ring_oscillator", 304)])
-def test_every_device_carries_its_junctions(cell, count):
-    assert functions(cell) == functions("post_divider")
-    text = (spice.ROOT / "spice" / f"{cell}.sp").read_text()
-    devices = [line.partition("$")[0].split() for line in text.splitlines()
-               if line.startswith("N")]
-    assert len(devices) == count
-    for fields in devices:
-        values = dict(field.split("=", 1) for field in fields[6:])
-        fins = values["nfin"]
-        assert values["asej"] == values["adej"] == f"{{jarea({fins})}}", fields[0]
-        assert values["psej"] == values["pdej"] == f"{{jperim({fins})}}", fields[0]
-
-
 def test_nominal_dac_steps_evenly(tmp_path, monkeypatch):
     for key in [key for key in os.environ if key.startswith(("SIGNOFF_", "WENLIX_"))]:
         monkeypatch.delenv(key)

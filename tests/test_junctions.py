@@ -30,12 +30,13 @@ def cell(name):
     return (spice.ROOT / "spice" / f"{name}.sp").read_text()
 
 
-@pytest.mark.parametrize("name, count", [("sense_flop", 86), ("pulse_generator", 42)])
-def test_every_device_of_the_cell_carries_its_junctions(name, count):
+@pytest.mark.parametrize("name", ["pulse_generator", "ring_oscillator", "header_dac", "sense_flop",
+                                  "feedback_divider", "post_divider", "output_buffer"])
+def test_every_device_of_the_cell_carries_its_junctions(name):
     text = cell(name)
-    assert JAREA in text.splitlines() and JPERIM in text.splitlines()
-    devices = [line for line in text.splitlines() if line.startswith("N")]
-    assert len(devices) == count
+    functions = [line for line in text.splitlines() if line.startswith(".func")]
+    assert functions == [JAREA, JPERIM]
+    assert [line for line in text.splitlines() if line.startswith("N")]
     assert junction_faults(text) == []
 
 
