@@ -6,12 +6,29 @@
 .func jperim(n) {n*27n+100n}
 
 * TAPER
-Nb1p b1 in vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ small load on the post-divider gate
-Nb1n b1 in vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ small load on the post-divider gate
-Nb2p b2 b1 vdd vdd pmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ stage ratio near 3.5, pmos one fin up for equal edges
-Nb2n b2 b1 vss vss nmos_lvt l=20n nfin=7 asej={jarea(7)} adej={jarea(7)} psej={jperim(7)} pdej={jperim(7)} $ stage ratio near 3.5
-Nb3p b3 b2 vdd vdd pmos_lvt l=20n nfin=24 asej={jarea(24)} adej={jarea(24)} psej={jperim(24)} pdej={jperim(24)} $ stage ratio near 3, pmos two fins up for equal edges
-Nb3n b3 b2 vss vss nmos_lvt l=20n nfin=22 asej={jarea(22)} adej={jarea(22)} psej={jperim(22)} pdej={jperim(22)} $ stage ratio near 3
+Nb1p_1 b1 in vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ small load on the post-divider gate, single fins so the mismatch averages
+Nb1p_2 b1 in vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nb1n_1 b1 in vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ as the pmos
+Nb1n_2 b1 in vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nb2p_1 b2 b1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ stage ratio near 3.5, pmos one fin up for equal edges, single fins
+Nb2p_2 b2 b1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nb2p_3 b2 b1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nb2p_4 b2 b1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nb2p_5 b2 b1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nb2p_6 b2 b1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nb2p_7 b2 b1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nb2p_8 b2 b1 vdd vdd pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nb2n_1 b2 b1 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ stage ratio near 3.5, single fins
+Nb2n_2 b2 b1 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nb2n_3 b2 b1 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nb2n_4 b2 b1 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nb2n_5 b2 b1 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nb2n_6 b2 b1 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nb2n_7 b2 b1 vss vss nmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
+Nb3p_1 b3 b2 vdd vdd pmos_lvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)} $ stage ratio near 3, pmos two fins up for equal edges, two copies
+Nb3p_2 b3 b2 vdd vdd pmos_lvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)}
+Nb3n_1 b3 b2 vss vss nmos_lvt l=20n nfin=11 asej={jarea(11)} adej={jarea(11)} psej={jperim(11)} pdej={jperim(11)} $ stage ratio near 3, two copies
+Nb3n_2 b3 b2 vss vss nmos_lvt l=20n nfin=11 asej={jarea(11)} adej={jarea(11)} psej={jperim(11)} pdej={jperim(11)}
 
 * DRIVER
 * The output stage is split in two devices a side to stay within 32 fins a device.
