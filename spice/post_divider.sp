@@ -6,9 +6,12 @@
 .func jperim(n) {n*27n+100n}
 
 * INPUT
-* The second stage on vddr gives the vdd stage sharp edges, because its trip point does not
-* follow vddr, and makes the inversion count of the divide-by-1 path even, so the skew of one
-* stage over the corners is taken back by the next.
+* The second stage on vddr gives the vdd stage sharp edges and makes the inversion count of the
+* divide-by-1 path even, so the skew of one stage over the corners is taken back by the next.
+* The restore's trip point is fixed in vdd while its input is centred at vddr/2, so a restore
+* from ckv alone moved the output duty 1.5 to 2 % between the codes that reach 8 GHz. A second
+* restore from ckr, one vdd inversion from c1, errs the other way and takes a quarter of the
+* drive on c1, where the two slopes cancel.
 Ni1p_1 ckr in vddr vddr pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)} $ 3:2 puts the trip point at vddr/2, where the ring node is centred; single fins, so the mismatch averages without more load on ring0
 Ni1p_2 ckr in vddr vddr pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}
 Ni1p_3 ckr in vddr vddr pmos_lvt l=20n nfin=1 asej={jarea(1)} adej={jarea(1)} psej={jperim(1)} pdej={jperim(1)}

@@ -27,13 +27,13 @@ The transistor figures below are from schematic simulations in ngspice 45 with t
 
 | block | devices | design |
 |---|---|---|
-| ring_oscillator | 304 | 144/96-fin stages at twice minimum length on vddr, 14.3 fF per node, 15 units of 18.3 to 41.5 fF on each node, each split into an NMOS half on its enable and a PMOS half on the enable's complement (about 1.2 fins a fF, the PMOS at 1.2 times the NMOS fins), one-fin tie-offs holding every off plate at vss, a static thermometer decoder of band[3:0] on vddr with an inverter a unit, the 48-fin injection switch between ring1 and ring2 and an off copy on ring0, junction areas on every device |
+| ring_oscillator | 334 | 144/96-fin stages at twice minimum length on vddr, each side six parallel devices of 24 and 16 fins, 13.8 fF per node, 15 units of 18.3 to 41.5 fF on each node, each split into an NMOS half on its enable and a PMOS half on the enable's complement (about 1.2 fins a fF, the PMOS at 1.2 times the NMOS fins), one-fin tie-offs holding every off plate at vss, a static thermometer decoder of band[3:0] on vddr with an inverter a unit, the 48-fin injection switch between ring1 and ring2 and an off copy on ring0, junction areas on every device |
 | header_dac | 186 | 106-fin base device and 15 units of eight single-fin devices at 60 nm, bits 5 to 3 from the unit's devices, bits 2 to 0 from 2, 4 and 8 unit devices in series, one inverter a gate, 2 pF on vddr |
 | pulse_generator | 43 | NAND of the buffered reference and its delayed inverse, four widths from switched gate loads, inject and strobe branches from the same NAND with a 147-fin trim on inject_b set against the settled null, stretched strobe for both flops |
 | sense_flop | 30 | StrongARM on vddr with a PMOS input pair of three 2-fin devices a side, tail and input sides cleared between decisions, inverter buffers, NAND latch on vdd; two instances, sample and crossing |
 | feedback_divider | 127 | vddr input inverter, four TSPC 2/3 cells and a fifth enabled for N = 32 |
-| post_divider | 49 | two vddr input inverters, TSPC divide by 2 and 4, mux, enable flip-flop clocked by the selected clock, NOR output gate |
-| output_buffer | 10 | four tapered inverters into 50 fF |
+| post_divider | 98 | two vddr input inverters and a vdd level restore from each of them onto one node at three to one, all of single-fin devices, TSPC divide by 2 and 4, mux, enable flip-flop clocked by the selected clock, NOR output gate |
+| output_buffer | 27 | four tapered inverters into 50 fF, the first two of single-fin devices |
 
 The three ring nodes carry equal loads. ring1 and ring2 each carry 12 fins of flop input, and ring0 carries the crossing flop's 6 fins with the two dividers' inputs. A 6-fin dummy gate on ring2 in the core makes up the crossing flop's load on ring1.
 
@@ -115,7 +115,7 @@ These figures are from the sign-off run of 6de9a83 on a clean clone (schematic, 
 
 ## Output duty cycle
 
-The buffer bench (`make buffer`) finds the lowest and highest DAC codes that put the ring at 8 GHz at the corner and runs the ring with its header and every reader, the post-divider at divide by 1 and the buffer into 50 fF. Each of 30 fixed seeds draws 10 mV sigma of delvtrand for the 65 devices that shape the output edge (the ring's stage devices, the post-divider and the buffer). The nominal circuit runs from rest and is checked settled (vddr within 1 mV, and the output's duty and period over eight periods moving less than 0.02 % when the window shifts by two periods), and its state is saved. Each seed starts from that state with vddr and the ring frequency predicted from the seeds before it, and the duty cycle is read at mid-swing over two whole output periods after a one-period lead, with vddr checked within 0.25 mV over them. Parallel devices with the same nodes and no mismatch of their own run as one device with a multiplier. The six points cost 7.3 CPU minutes in all in the sign-off run of 6de9a83.
+The buffer bench (`make buffer`) finds the lowest and highest DAC codes that put the ring at 8 GHz at the corner and runs the ring with its header and every reader, the post-divider at divide by 1 and the buffer into 50 fF. Each of 30 fixed seeds draws 10 mV sigma of delvtrand for the 161 devices that shape the output edge (the ring's stage devices, the post-divider and the buffer). The nominal circuit runs from rest and is checked settled (vddr within 1 mV, and the output's duty and period over eight periods moving less than 0.02 % when the window shifts by two periods), and its state is saved. Each seed starts from that state with vddr and the ring frequency predicted from the seeds before it, and the duty cycle is read at mid-swing over two whole output periods after a one-period lead, with vddr checked within 0.25 mV over them. Parallel devices with the same nodes and no mismatch of their own run as one device with a multiplier. The six points cost 7.3 CPU minutes in all in the sign-off run of 6de9a83.
 
 | corner, wire load | codes (band) | mean | sigma | mean less 3 sigma | mean plus 3 sigma |
 |---|---|---|---|---|---|
