@@ -197,7 +197,7 @@ def functions(cell):
     return [line for line in text.splitlines() if line.startswith(".func")]
 
 
-@pytest.mark.parametrize("cell, count", [("header_dac", 133), ("ring_oscillator", 304)])
+@pytest.mark.parametrize("cell, count", [("header_dac", 133), ("ring_oscillator", 334)])
 def test_every_device_carries_its_junctions(cell, count):
     assert functions(cell) == functions("post_divider")
     text = (spice.ROOT / "spice" / f"{cell}.sp").read_text()

@@ -424,4 +424,55 @@ With the whole-swing units the buffer bench at ss, 125 °C and doubled wire load
 
 ## Output duty still outside 45 to 55 % at ss and tt
 
-With the whole-swing units the buffer bench (schematic, 30 seeds) reads, as mean less and plus three sigma, 46.67 and 53.77 % at ff with nominal wire and 46.62 and 54.02 % with doubled wire (commit 65f3bc0), 45.33 and 54.35 % at tt with nominal wire, 45.02 and 55.15 % at tt with doubled wire, 46.96 and 57.95 % at ss with nominal wire and 46.84 and 60.30 % at ss with doubled wire (commit d7241eb). duty_low is met everywhere, with 0.02 % to spare at tt with doubled wire, and duty_high misses at tt with doubled wire and at both ss points. The ring node is not the cause there: ring0 reads 48.5 to 50.3 % at tt (-40 and 125 °C) and 49.9 to 50.6 % at ss and 125 °C in every band. 8 GHz lies in two bands at each corner, at a low code in one and a high code in the other, and the output's nominal duty differs between the two by 0.9 to 1.8 % (48.9 and 50.4 % at tt with doubled wire, 52.0 and 53.8 % at ss with doubled wire), which follows vddr through the post-divider as the note on its duty describes. The seeds' sigma is 1.25 to 1.5 % at tt and 1.6 to 2.0 % at ss, so three sigma alone is 3.8 to 6.0 % of the 5 % on each side. The fix lies in the output path (its dependence on vddr at the two codes and its spread), not in the ring, and is not made.
+With the whole-swing units the buffer bench (schematic, 30 seeds) reads, as mean less and plus three sigma, 46.67 and 53.77 % at ff with nominal wire and 46.62 and 54.02 % with doubled wire (commit 65f3bc0), 45.33 and 54.35 % at tt with nominal wire, 45.02 and 55.15 % at tt with doubled wire, 46.96 and 57.95 % at ss with nominal wire and 46.84 and 60.30 % at ss with doubled wire (commit d7241eb). duty_low is met everywhere, with 0.02 % to spare at tt with doubled wire, and duty_high misses at tt with doubled wire and at both ss points. The ring node is not the cause there: ring0 reads 48.5 to 50.3 % at tt (-40 and 125 °C) and 49.9 to 50.6 % at ss and 125 °C in every band. 8 GHz lies in two bands at each corner, at a low code in one and a high code in the other, and the output's nominal duty differs between the two by 0.9 to 1.8 % (48.9 and 50.4 % at tt with doubled wire, 52.0 and 53.8 % at ss with doubled wire), which follows vddr through the post-divider as the note on its duty describes. The seeds' sigma is 1.25 to 1.5 % at tt and 1.6 to 2.0 % at ss, so three sigma alone is 3.8 to 6.0 % of the 5 % on each side. The fix lies in the output path (its dependence on vddr at the two codes and its spread), not in the ring (Output duty spread and its slope with vddr, below).
+
+## Output duty spread and its slope with vddr
+
+We split the spread with one device at a time. At ss, 125 °C and doubled wire load (band 1, code 861, vddr 0.5725 V, schematic, commit 2ab6ec3), each of the 65 devices that the seeds shift was run at +10 and -10 mV alone. Half the difference is its share, and the sum of the shares times each seed's values gives the seeds' duty within 0.1 % (correlation 0.9986, sigma 1.91 % against 1.90 % measured). Taken as a root sum of squares, the shares give:
+
+| group | sigma for 10 mV a device |
+|---|---|
+| ring stage devices (6) | 1.67 % |
+| post-divider (49) | 2.13 % |
+| output buffer (10) | 0.96 % |
+| all | 2.87 % |
+
+The 30 fixed seeds happen to draw 1.90 % of the 2.87 % expected. The largest single devices were the post-divider's first stage (Ni1n 1.02 %, Ni1p 0.90 %), the output gate's clock devices (Non1 0.95 %, Nop2 0.81 %) and the ring stages (0.46 to 0.87 % each). The output gate was sensitive because clk came through two 2-fin select gates and swung only 0.06 to 0.57 V at ss, where the gate added 5.3 % of duty against 1.0 % at tt.
+
+The mean was split by the duty of each node at its own mid-swing (bench deck, nominal circuit). Between the two codes that reach 8 GHz at ss with doubled wire load (vddr 0.5405 and 0.5717 V), the step from ckv to c1 moved 1.79 of the output's 1.98 %. The restore's trip point is fixed in vdd while ckv is centred at vddr/2, and sharper edges on ckv (the second stage at four times the first) cut this only to 1.47 %.
+
+The fix is made at both causes:
+
+- Every device that the mismatch rule treats as one is split where it shaped the edge. Each ring stage device is six parallel copies of 24 (PMOS) or 16 (NMOS) fins, each with its own junctions. The post-divider's input stages, level restores and output gate clock devices, and the buffer's first two stages, are single-fin copies at the old totals, and the buffer's third stage is two copies a side. The first stage keeps its 3:2 fins, so ring0's gate load is unchanged.
+- The select gates on the divide-by-1 path are 6 fins, so clk swings fully.
+- A second level restore takes ckr and drives c1 through one more vdd inverter. Its trip error with vddr has the opposite sign, and at a quarter of the drive on c1 (2:2 fins against 6:6 from ckv) the slope cancels. In the buffer bench with doubled wire load the nominal duty now moves -0.06 % at ss and +0.31 % at tt between the two codes, against +1.80 and +1.51 % at 2ab6ec3.
+- The copies' junction sidewalls add about 1.0 µm of perimeter to each ring node. With the kit's default sidewall capacitance (3.2 fF for the stage junctions on ring0), that is 0.5 fF a node, which was taken from the fixed capacitance (14.3 to 13.8 fF on all three nodes).
+
+The buffer bench at the six points (schematic, 30 seeds, 161 devices shifted a seed, netlist of commit 7cd3045):
+
+| corner | wire | lowest code: mean, sigma | highest code: mean, sigma | duty_low | duty_high |
+|---|---|---|---|---|---|
+| ss | 1 | 49.91 %, 1.16 % (band 0, code 241) | 49.86 %, 1.21 % (band 1, code 839) | 46.24 % | 53.48 % |
+| ss | 2 | 50.43 %, 1.30 % (band 0, code 258) | 50.34 %, 1.35 % (band 1, code 862) | 46.31 % | 54.37 % |
+| tt | 1 | 48.66 %, 1.11 % (band 3, code 80) | 48.98 %, 1.04 % (band 4, code 541) | 45.32 % | 52.08 % |
+| tt | 2 | 48.76 %, 1.18 % (band 3, code 89) | 49.10 %, 1.09 % (band 4, code 559) | 45.22 % | 52.38 % |
+| ff | 1 | 49.11 %, 0.89 % (band 8, code 157) | 49.46 %, 0.81 % (band 9, code 734) | 46.43 % | 51.90 % |
+| ff | 2 | 49.15 %, 0.90 % (band 8, code 184) | 49.52 %, 0.83 % (band 9, code 809) | 46.44 % | 52.00 % |
+
+Both rows are met at every point, but thinly at tt on the low side (0.22 % with doubled wire, 0.32 % with nominal wire) and at ss on the high side with doubled wire (0.63 %). The nominal duty sits 1.4 to 1.7 % higher at ss than at tt, mostly from the output gate and the second vddr stage, and the seeds' mean lies 0.3 to 0.4 % under the nominal at every point, which is the draw of these seeds on the new devices. Each point cost 3.0 to 3.5 CPU minutes.
+
+The ring bench was rerun at commit 4275e56 (schematic) at the points that bound the ring rows. At ss, 125 °C and doubled wire load the top of band 0 is 9.128 GHz (9.082 GHz before) and the header drops 150.3 mV at code 0. At ff, -40 °C and nominal wire load the slowest bottom is 3.835 GHz and the least overlap 36.8 % (3.836 GHz and 36.9 % before). At typical the range is 2.079 to 13.784 GHz with 47.5 % least overlap, and every divider count is exact. ring0's own duty reads 49.5 to 50.6 % at ss and 48.3 to 50.2 % at ff in every band and code. The three points cost 3.1, 4.9 and 3.8 CPU minutes.
+
+The restore-tap fault, made anew against this post-divider (the restore from ckv takes ckr), reads duty_high at 61.94 % at tt with nominal wire load (means 53.53 and 55.92 %, sigma 2.25 and 2.01 %), so the buffer bench still catches it.
+
+## Split devices alone pulled the output duty low
+
+With the copies and the wider select gates but a single restore from ckv, the buffer bench read duty_low at 43.33 % at ss and 43.15 % at tt, both with doubled wire load (sigma 1.02 to 1.27 %, netlist of commit 2f50b05). The sharper clk removed the output gate's 5 % lift at ss, the restore still moved the duty 1.65 to 1.94 % between the two codes, and every mean fell to 46.5 to 49.1 %. The second restore from ckr fixed the slope and brought the means to 48.7 to 50.4 %.
+
+## Restore sized towards the NMOS lifted the duty 12 % at ss
+
+A trial with the restore from ckv at 4:8 fins (PMOS to NMOS) moved the output's nominal duty from 49.8 to 62.1 % at ss and from 47.3 to 54.4 % at tt. Its PMOS sits on vdd with its gate only at vddr when off, so it is still partly on and the trip point moves steeply with the ratio. The restore is kept at equal fins, and the centring is left to the second restore's share.
+
+## Equal restores reversed the slope
+
+With the restores from ckv and from ckr at equal drive (3:3 each), the output's nominal duty moved -1.43 % at ss and -0.58 % at tt between the two codes, and sat 1 to 5 % high. The restore from ckr goes through one vdd inversion more and weighs about twice its share, so it now takes a quarter of the drive on c1.
