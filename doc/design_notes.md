@@ -439,7 +439,7 @@ We split the spread with one device at a time. At ss, 125 °C and doubled wire l
 
 The 30 fixed seeds happen to draw 1.90 % of the 2.87 % expected. The largest single devices were the post-divider's first stage (Ni1n 1.02 %, Ni1p 0.90 %), the output gate's clock devices (Non1 0.95 %, Nop2 0.81 %) and the ring stages (0.46 to 0.87 % each). The output gate was sensitive because clk came through two 2-fin select gates and swung only 0.06 to 0.57 V at ss, where the gate added 5.3 % of duty against 1.0 % at tt.
 
-The mean was split by the duty of each node at its own mid-swing (bench deck, nominal circuit). Between the two codes that reach 8 GHz at ss with doubled wire load (vddr 0.5405 and 0.5717 V), the step from ckv to c1 moved 1.79 of the output's 1.98 %. The restore's trip point is fixed in vdd while ckv is centred at vddr/2, and sharper edges on ckv (the second stage at four times the first) cut this only to 1.47 %.
+The mean was split by the duty of each node at its own mid-swing (the buffer bench's deck, nominal circuit, schematic, with the copies below and the single restore of commit 2f50b05). Between the two codes that reach 8 GHz at ss with doubled wire load (vddr 0.5405 and 0.5717 V), the step from ckv to c1 moved 1.79 of the output's 1.98 %. The restore's trip point is fixed in vdd while ckv is centred at vddr/2, and in a trial with sharper edges on ckv (the second stage at four times the first) it still moved 1.47 %.
 
 The fix is made at both causes:
 
