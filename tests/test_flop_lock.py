@@ -131,6 +131,15 @@ def test_fine_walks_refuse_a_walk_that_turns_back():
         flop_lock.fine_walks([-4.0, 0.0, 4.0], [4.0, -1.0, 0.0], -2.0, 2.0)
 
 
+def test_fine_walks_leave_out_a_jump_beyond_the_bracket():
+    errors = [-40.0, -8.0, -4.0, 0.0, 4.0, 8.0]
+    walks = [-8.0, 8.0, 4.0, 0.0, -4.0, -8.0]  # the outer rung held the ring a crossing away
+    fine = flop_lock.fine_walks(errors, walks, 0.0, 4.0, rungs=4)
+    assert fine == pytest.approx([-0.5, -1.5, -2.5, -3.5])
+    with pytest.raises(MeasurementError):
+        flop_lock.fine_walks(errors, walks, -40.0, -4.0)
+
+
 def test_zero_of_interpolates_the_sign_change_in_either_order():
     assert flop_lock.zero_of([-2.0, 2.0], [3.0, -1.0]) == pytest.approx(1.0)
     assert flop_lock.zero_of([2.0, -2.0], [-1.0, 3.0]) == pytest.approx(1.0)

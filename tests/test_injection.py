@@ -343,3 +343,32 @@ def test_period_means_of_a_large_swing_hold_its_mean():
     ramp = injection.period_means(time_axis, 0.5 + 1e3 * time_axis, period, 1.63e-9, 2)
     assert ramp[1] - ramp[0] == pytest.approx(1e3 * period, rel=1e-9)
     assert ramp[1] == pytest.approx(0.5 + 1e3 * (1.63e-9 - period / 2), rel=1e-9)
+
+
+# Crossing flop read by the curve of tt, doubled wire load, -3 sigma (schematic), where the
+# pulse pulls ring1 hard near the window's edges.
+MISREAD_ERRORS = [-46.39, -28.46, -25.52, -22.47, -15.86, -1.35, 0.0, 5.91, 9.64, 12.34, 14.43,
+                  17.62, 22.88, 36.26, 39.25, 58.72, 61.95]
+MISREAD_BITS = [0, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 0, 1, 0, 0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossing_window_about_the_zero_ends_at_the_first_misread(order):
+    errors = np.array(MISREAD_ERRORS[::order]) * 1e-12
+    bits = MISREAD_BITS[::order]
+    period = 125e-12
+    with pytest.raises(MeasurementError, match="3 times up"):
+        injection.window_edges(errors, bits, period)
+    low, high = injection.window_edges(errors, bits, period, centre=12e-12)
+    assert low * 1e12 == pytest.approx(-23.995)
+    assert high * 1e12 == pytest.approx(29.57)
+    assert injection.window_misreads(errors, bits, period, (low, high)) == 2
+
+
+def test_crossing_window_with_the_zero_read_low_keeps_the_single_change_rule():
+    errors = np.array([-40.0, -20.0, 0.0, 20.0, 40.0]) * 1e-12
+    bits = [1, 1, 0, 0, 1]
+    low, high = injection.window_edges(errors, bits, 125e-12, centre=0.0)
+    assert (low * 1e12, high * 1e12) == pytest.approx((30.0, -10.0))
+    with pytest.raises(MeasurementError):
+        injection.window_edges(errors, [1, 1, 1, 1, 1], 125e-12, centre=0.0)

@@ -145,8 +145,10 @@ def decision_timing(waves, references, vdd, part_mv=PART_MV):
 def fine_walks(errors, walks, low, high, rungs=FINE_RUNGS):
     """Walks (ps) expected to hold the ring at RUNGS errors spread inside LOW to HIGH.
 
-    The held walk against the held error of the coarse ladder is read by straight lines,
-    which needs it monotonic.
+    The held walk against the held error of the coarse ladder is read by straight lines
+    between the rungs that bound the bracket, which need it monotonic. The outer rungs are
+    left out, because a walk of 8 ps can hold the ring near the next crossing, where the
+    held error jumps.
     """
     errors = np.asarray(errors, dtype=float)
     walks = np.asarray(walks, dtype=float)
@@ -154,10 +156,13 @@ def fine_walks(errors, walks, low, high, rungs=FINE_RUNGS):
     errors, walks = errors[order], walks[order]
     if errors.size < 2 or np.any(np.diff(errors) <= 0):
         raise measure.MeasurementError("the coarse ladder's held errors are not distinct")
-    if not (np.all(np.diff(walks) < 0) or np.all(np.diff(walks) > 0)):
-        raise measure.MeasurementError("the held walk is not monotonic in the held error")
     if not (errors[0] <= low < high <= errors[-1]):
         raise measure.MeasurementError("the null's bracket lies outside the coarse ladder")
+    first = int(np.searchsorted(errors, low, side="right")) - 1
+    last = int(np.searchsorted(errors, high, side="left"))
+    errors, walks = errors[first:last + 1], walks[first:last + 1]
+    if not (np.all(np.diff(walks) < 0) or np.all(np.diff(walks) > 0)):
+        raise measure.MeasurementError("the held walk is not monotonic across the bracket")
     targets = low + (high - low) * (np.arange(rungs) + 0.5) / rungs
     return np.interp(targets, errors, walks).tolist()
 

@@ -334,8 +334,13 @@ def sign_change(errors, bits, centre, period):
     return float(centre + np.mean(thresholds[best])), int(misread.min())
 
 
-def window_edges(errors, bits, period):
-    """Errors where a flop's output goes from 0 to 1 and from 1 to 0, going round the period."""
+def window_edges(errors, bits, period, centre=None):
+    """Errors where a flop's output goes from 0 to 1 and from 1 to 0, going round the period.
+
+    With CENTRE read high, the window is the run of high points around it. Where a
+    pulse pulls ring1 hard at the strobe, the crossing flop misreads single points near the
+    window's edges, and the run then ends at the first of them, the narrower window.
+    """
     errors = np.asarray(errors, dtype=float)
     order = np.argsort(errors)
     errors, bits = errors[order], np.asarray(bits, dtype=int)[order]
@@ -343,12 +348,34 @@ def window_edges(errors, bits, period):
     gaps = np.roll(errors, -1) - errors
     gaps[-1] += period
     middles = wrap(errors + gaps / 2, period)
-    rises = middles[(bits == 0) & (following == 1)]
-    falls = middles[(bits == 1) & (following == 0)]
-    if len(rises) != 1 or len(falls) != 1:
-        raise measure.MeasurementError(f"the crossing flop changes {len(rises)} times up and "
-                                       f"{len(falls)} times down over a ring period, not once each")
-    return float(rises[0]), float(falls[0])
+    distance = np.abs(wrap(errors - (0.0 if centre is None else centre), period))
+    if centre is None or not bits[int(np.argmin(distance))]:
+        rises = middles[(bits == 0) & (following == 1)]
+        falls = middles[(bits == 1) & (following == 0)]
+        if len(rises) != 1 or len(falls) != 1:
+            raise measure.MeasurementError(f"the crossing flop changes {len(rises)} times up "
+                                           f"and {len(falls)} times down over a ring period, "
+                                           "not once each")
+        return float(rises[0]), float(falls[0])
+    if bits.all() or not bits.any():
+        raise measure.MeasurementError("the crossing flop reads one level over the whole period")
+    start = int(np.argmin(distance))
+    size = errors.size
+    last = start
+    while bits[(last + 1) % size]:
+        last += 1
+    first = start
+    while bits[(first - 1) % size]:
+        first -= 1
+    return float(middles[(first - 1) % size]), float(middles[last % size])
+
+
+def window_misreads(errors, bits, period, edges):
+    """High points of the crossing flop outside the window EDGES."""
+    low, high = edges
+    width = np.mod(high - low, period)
+    offsets = np.mod(np.asarray(errors, dtype=float) - low, period)
+    return int(np.sum((np.asarray(bits, dtype=int) == 1) & (offsets > width)))
 
 
 def largest_gap(errors, period):
@@ -364,7 +391,7 @@ def summarize(errors, corrections, samples, crossings, period):
         raise measure.MeasurementError("the curve needs at least 8 points with every column")
     zero = stable_zero(errors, corrections, period)
     null, misread = sign_change(errors, samples, zero, period)
-    low, high = window_edges(errors, crossings, period)
+    low, high = window_edges(errors, crossings, period, centre=zero)
     order = np.argsort(errors)
     return {
         "error_ps": (errors[order] * 1e12).tolist(),
@@ -376,6 +403,7 @@ def summarize(errors, corrections, samples, crossings, period):
         "null_misread": misread,
         "beta_early": side_slope(errors, corrections, zero, "early"),
         "beta_late": side_slope(errors, corrections, zero, "late"),
+        "crossing_misreads": window_misreads(errors, crossings, period, (low, high)),
         "crossing_low_ps": low * 1e12,
         "crossing_high_ps": high * 1e12,
         "period_ps": period * 1e12,
@@ -561,7 +589,8 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
         return sign_change(points["errors"], points["samples"], zero, period)[0]
 
     def window_edge_now():
-        return window_edges(points["errors"], points["crossing"], period)[1]
+        zero = stable_zero(points["errors"], points["corrections"], period)
+        return window_edges(points["errors"], points["crossing"], period, centre=zero)[1]
 
     # Where the pulses pull the ring toward the zero faster than the sweep moves it, a stretch
     # of the period is never reached from a held ring, so the first round fills the widest.
@@ -602,6 +631,9 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
     strobes = points["strobes"]
 
     result = summarize(errors, corrections, samples, crossing, period)
+    print(f"# crossing flop window {result['crossing_low_ps']:.1f} to "
+          f"{result['crossing_high_ps']:.1f} ps about the zero, {result['crossing_misreads']} "
+          "high points outside it")
     result.update({
         "band": band, "code": code, "width": width, "ratio": ratio,
         "steps_per_cycle": steps_per_cycle,
