@@ -21,6 +21,7 @@ STEPS_PER_CYCLE = int(os.environ.get("WENLIX_POWER_STEPS", "50"))
 TUNE_CODES = (256, 512, 768)
 TUNE_SHIFT = 256
 TUNE_RUNS = 3
+FINE_SHIFTS = (-24, 0, 24)
 FIRST_SETTLE = 1.2e-9
 CODE_SETTLE = 0.8e-9
 VDDR_START = 0.83         # of vdd, near vddr at mid code
@@ -106,6 +107,16 @@ def tune(folder, vdd):
         raise measure.MeasurementError(f"{TARGET / 1e9:.3f} GHz not found in {TUNE_RUNS} runs")
     if code is None:
         raise measure.MeasurementError(f"no band reaches {TARGET / 1e9:.3f} GHz")
+
+    # The header's curve is no parabola over 512 codes, and a code 10 LSB off walked the
+    # locked ring about 20 ps a cycle into a two-cycle alternation, so a close triple follows.
+    close = [int(np.clip(round(code) + shift, 0, 1023)) for shift in FINE_SHIFTS]
+    near = ring_settings(folder, "power_tune_close", band, close, vdd)
+    print(f"# band {band}: " + " ".join(f"{setting['hz'] / 1e9:.4f}" for setting in near)
+          + " GHz at codes " + " ".join(map(str, close)))
+    refined = code_for([setting["hz"] for setting in near], close, TARGET)
+    if refined is not None:
+        code, codes, found = refined, close, near
     vddr = float(np.interp(code, codes, [setting["vddr"] for setting in found]))
     return band, int(round(code)), vddr
 

@@ -276,3 +276,16 @@ def test_span_movement_of_growing_steps_repeats_the_last():
     last_step = 1e-6 * ((end / PERIOD - 0.5) ** 2 - (end / PERIOD - 1.5) ** 2)
     moved = ring_noise.span_movement(time, values, PERIOD, end, 49)
     assert moved == pytest.approx(49 * last_step, rel=0.01)
+
+
+def test_stage_devices_sum_parallel_copies():
+    netlist = (".subckt ring_oscillator a b\n"
+               "Np0_1 ring1 ring0 vddr vddr pmos_lvt l=40n nfin=24\n"
+               "Np0_2 ring1 ring0 vddr vddr pmos_lvt l=40n nfin=24\n"
+               "Nn0_1 ring1 ring0 vss vss nmos_lvt l=40n nfin=16\n"
+               "Nn1_1 ring2 ring1 vss vss nmos_lvt l=40n nfin=16\n.ends\n")
+    devices = ring_noise.stage_devices(netlist)
+    assert devices["Np0"]["nfin"] == "48" and devices["Nn0"]["nfin"] == "16"
+    with pytest.raises(NoiseError):
+        ring_noise.stage_devices(netlist.replace("Np0_2 ring1 ring0 vddr vddr pmos_lvt l=40n",
+                                                 "Np0_2 ring1 ring0 vddr vddr pmos_lvt l=20n"))

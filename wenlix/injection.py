@@ -5,7 +5,7 @@ import numpy as np
 
 from wenlix import core, measure, sampler, spice, tuning
 
-SETTLE = 2.2e-9
+SETTLE = 2.6e-9  # at ss with doubled wire load vddr was 1.01 mV from its final value at 2.2 ns
 SETTLE_PERIODS = 12
 SETTLED_MV = 1.0
 TIMING_EDGE = 0.25e-9

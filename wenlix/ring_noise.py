@@ -34,7 +34,7 @@ GRID = 1024
 # The three stages and their loads are equal, so ring1's kicks and its driving stage stand
 # for every node, and the sums are tripled.
 NODES = 3
-STAGE_DEVICES = ("Np0", "Nn0")  # the stage that drives ring1 from ring0
+STAGE_DEVICES = ("Np0", "Nn0")  # the stage that drives ring1 from ring0, its copies summed
 KICKED_NODE = "ring1"
 
 VECTORS = ["v(ring0)", "v(ring1)", "v(ring2)", "v(vddr)"]
@@ -202,20 +202,27 @@ def stage_devices(netlist):
     if not body:
         raise NoiseError("the netlist has no ring_oscillator subcircuit")
     devices = {}
-    for name in STAGE_DEVICES:
-        match = re.search(rf"^{name}\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$",
-                          body.group(0), re.MULTILINE)
-        if not match:
-            raise NoiseError(f"ring_oscillator has no device {name}")
-        drain, gate, source, _, model, rest = match.groups()
-        if (drain, gate) != ("ring1", "ring0") or source not in ("vddr", "vss"):
-            raise NoiseError(f"{name} does not drive ring1 from ring0")
+    for line in body.group(0).splitlines():
+        fields = line.partition("$")[0].split()
+        if len(fields) < 6 or not fields[0].startswith("N") or fields[1:3] != ["ring1", "ring0"]:
+            continue
+        source, model, rest = fields[3], fields[5], " ".join(fields[6:])
+        if source not in ("vddr", "vss"):
+            continue
         length = re.search(r"\bl=(\S+)", rest)
-        fins = re.search(r"\bnfin=(\S+)", rest)
+        fins = re.search(r"\bnfin=(\d+)", rest)
         if not length or not fins:
-            raise NoiseError(f"{name} has no length or fin count")
-        devices[name] = {"model": model, "l": length.group(1), "nfin": fins.group(1),
-                         "pmos": source == "vddr"}
+            raise NoiseError(f"{fields[0]} has no length or fin count")
+        name = STAGE_DEVICES[0] if source == "vddr" else STAGE_DEVICES[1]
+        seen = devices.setdefault(name, {"model": model, "l": length.group(1), "nfin": 0,
+                                         "pmos": source == "vddr"})
+        if (seen["model"], seen["l"]) != (model, length.group(1)):
+            raise NoiseError(f"{fields[0]} differs from the other copies of its stage device")
+        seen["nfin"] += int(fins.group(1))
+    for name in STAGE_DEVICES:
+        if name not in devices:
+            raise NoiseError(f"ring_oscillator has no device {name} driving ring1 from ring0")
+        devices[name]["nfin"] = str(devices[name]["nfin"])
     return devices
 
 
