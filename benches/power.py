@@ -36,6 +36,7 @@ WINDOW_CYCLES = 2
 # The first pulse captures the phase, so the window starts half a reference cycle after it.
 # vddr is compared over the half cycle after each edge, the first of them before the window.
 WINDOW_START = 0.5
+LEAD_CYCLES = 2  # at a beta near 1.4 the first pulse's error halves only every cycle or so
 VDDR_SETTLED_MV = 1.0
 END_MARGIN = 0.05e-9
 
@@ -195,8 +196,8 @@ def locked_run(folder, band, code, vddr, steps_per_cycle):
     delay = strobe_delay(waves, vdd)
     first = first_edge(waves, delay)
 
-    edges = first + np.arange(WINDOW_CYCLES + 1) * core.TREF
-    stop = first + (WINDOW_START + WINDOW_CYCLES) * core.TREF + END_MARGIN
+    edges = first + np.arange(LEAD_CYCLES + WINDOW_CYCLES + 1) * core.TREF
+    stop = edges[LEAD_CYCLES] + (WINDOW_START + WINDOW_CYCLES) * core.TREF + END_MARGIN
     text = deck("power_locked", top, band, code, vddr, [CAL_EDGE] + list(edges), stop,
                 voltages + currents, steps_per_cycle)
     spice.run(text, folder, "power_locked", timeout=3 * 3600)
@@ -216,6 +217,7 @@ def main():
     band, code, vddr = tune(folder, vdd)
     print(f"# band {band}, code {code}, vddr {vddr:.4f} V from the ring run")
     waves, blocks, edges, delay = locked_run(folder, band, code, vddr, STEPS_PER_CYCLE)
+    edges = edges[LEAD_CYCLES:]
     time = waves["time"]
     window = edges[0] + (WINDOW_START + np.arange(WINDOW_CYCLES + 1)) * core.TREF
     start, stop = window[0], window[-1]

@@ -526,3 +526,27 @@ A trial with the restore from ckv at 4:8 fins (PMOS to NMOS) moved the output's 
 ## Equal restores reversed the slope
 
 With the restores from ckv and from ckr at equal drive (3:3 each), the output's nominal duty moved -1.43 % at ss and -0.58 % at tt between the two codes, and sat 1 to 5 % high. The restore from ckr goes through one vdd inversion more and weighs about twice its share, so it now takes a quarter of the drive on c1.
+
+## Merged sense path, ring and output path: first runs
+
+The three changes (whole-swing band units with tie-offs, the held-level flop, the output path in parallel copies) were merged with the fixed ring load at 11.8 fF a node, the flop's 2.0 fF taken out with the units' 13.1 fF and the stage copies' 0.5 fF. Each loop point below is one run of the loop bench at commit 71f0f1f (schematic, integrator in d_cosim, six points side by side, none under signoff).
+
+| point | null less zero (model) | β | LSB at 8 GHz | entry, start | highs of 16 | hold | spur | walk | step agreement | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, no offset | +1.12 ps | 1.38 | 1.356 MHz | 011, 545 | 8 | 0.996 ps | -40.9 dBc | 1.20 ps | 5.2 % | 28.6 |
+| tt, wire 1, +3 sigma | +3.62 ps | 1.41 | 1.356 MHz | 111, 540 | 16, not balanced | 0.657 ps | -29.3 dBc | 4.38 ps | 5.6 % | 30.7 |
+| ss, wire 1, -3 sigma | -1.67 ps | 1.21 | 1.073 MHz | 011, 791 | 8 | 0.516 ps | -37.8 dBc | -1.41 ps | 8.6 % | 30.2 |
+| ss, wire 1, +3 sigma | +1.24 ps | 1.21 | 1.073 MHz | 010, 784 | 15, not balanced | 0.656 ps | -34.9 dBc | 2.54 ps | 4.6 % | 29.9 |
+| ff, wire 2, +3 sigma | +2.55 ps | 1.17 | 0.640 MHz | 111, 892 | 8 | 0.390 ps | -33.0 dBc | 2.80 ps | 2.1 % | 32.4 |
+| tt, wire 2, -3 sigma | stopped in the correction curve | | | | | | | | | 7.0 |
+
+- The null now moves 1.2 to 3.6 ps with the planted offsets, and the three balanced offset points meet the spur (-33.0 to -37.8 dBc against -32 dBc) and the hold (0.39 to 0.66 ps). The typical hold of 0.996 ps has no margin: β rose from 1.05 to 1.38, because the lighter ring nodes (junctions and whole-swing units in place of the fixed load) let the same 48-fin switch pull harder, and each correction overshoots by 0.38 of the error.
+- At tt with +3 sigma and at ss with +3 sigma the start was a whole LSB or more below the balance, and the integrator's sixteenth of an LSB a cycle did not reach it within the window. The entry's boundary comes from the single-pulse curve's null, and with the held-level flop that null and the null in steady lock differ more than before; not yet measured at these points.
+- At tt with doubled wire load and -3 sigma the crossing flop read single points high or low near both edges of its window (at -25.5 and +36.3 ps from the strobe, where the pulse pulls ring1 by 30 to 46 ps), because it now holds ring0 and ring1 at the pulse centre. The curve's window is now the run of high points about the injection's zero, the narrower window, with the misreads beyond it counted and printed.
+- A loop point costs 28.6 to 32.4 CPU minutes against 15.2 to 18.0 before, from the flop's 86 devices in two instances, their dummies and the ring's 334 devices, so the thirteen points alone need about 400 CPU minutes.
+
+The model bench at 71f0f1f with the measurement fixes of a73a055 and 8d27c56 locked within 3.29 to 4.88 µs at tt, ss and ff with doubled wire load (2.4 % to spare at ff), and at ff with nominal wire load five of nine runs found no lock within 10 µs: the curve put the flop's null between 16.8 and 25.4 ps against a zero at 10.4 ps, at least 6.4 ps late, and the runs at N = 32 timed out. The power bench at tt with doubled wire load stopped on vddr moving 1.1 to 1.4 mV over its window, because its first pulse, aimed at the old null, left an error of 13.5 ps that β of 1.4 turned into an alternation (-1.6, +21.1 and +2.0 ps after the strobe); the bench now lets two more reference cycles pass before its window. The buffer bench at the six points met duty_low (45.26 to 46.48 %) and duty_high (51.89 to 54.34 %).
+
+## Injection switch narrowed against β
+
+With the lighter ring nodes of the merged ring and flop, the 48-fin switch gave β of 1.17 to 1.41 (loop points at 71f0f1f), the typical hold had no margin (0.996 ps), the power bench at tt with doubled wire load settled into an alternation of its error about the zero (-1.6, +21.1 and +2.0 ps after the strobe over three cycles with the DAC frozen), and at ff with nominal wire load the model bench's runs at N = 32 found no lock within 10 µs. A 36-fin switch (and its off copy on ring0) was tried without any retrim (model bench, schematic, wire load 1 unless given): β reads 1.27 at tt, 1.03 at ss and 0.96 at ff (1.10 at ff with doubled wire load), every run locks, within 4.04 µs at tt, 3.50 µs at ss, 3.75 µs at ff and 4.23 µs at ff with doubled wire load, and the power bench at tt with doubled wire load passes (1.312 mW, errors -1.7, +18.0 and +8.9 ps). The flop's null then lies 2.5 ps (tt), 1.7 ps (ss), 3.8 ps (ff) and 2.6 ps (ff, doubled wire) late of the zero in the single-pulse curve, so the inject trim must be set again before the loop points are rerun.
