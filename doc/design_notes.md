@@ -552,3 +552,5 @@ The model bench at 71f0f1f with the measurement fixes of a73a055 and 8d27c56 loc
 With the lighter ring nodes of the merged ring and flop, the 48-fin switch gave β of 1.17 to 1.41 (loop points at 71f0f1f), the typical hold had no margin (0.996 ps), the power bench at tt with doubled wire load settled into an alternation of its error about the zero (-1.6, +21.1 and +2.0 ps after the strobe over three cycles with the DAC frozen), and at ff with nominal wire load the model bench's runs at N = 32 found no lock within 10 µs. A 36-fin switch (and its off copy on ring0) was tried without any retrim (model bench, schematic, wire load 1 unless given): β reads 1.27 at tt, 1.03 at ss and 0.96 at ff (1.10 at ff with doubled wire load), every run locks, within 4.04 µs at tt, 3.50 µs at ss, 3.75 µs at ff and 4.23 µs at ff with doubled wire load, and the power bench at tt with doubled wire load passes (1.312 mW, errors -1.7, +18.0 and +8.9 ps). The flop's null then lies 2.5 ps (tt), 1.7 ps (ss), 3.8 ps (ff) and 2.6 ps (ff, doubled wire) late of the zero in the single-pulse curve, so the inject trim must be set again before the loop points are rerun.
 
 With the 36-fin switch, `make inject-trim` at tt with N = 32 (steady lock, schematic, band 4, code 510) read the null 0.74 ps late of the zero with the trim at 227 fins (hold 1.11 ps after the pulse centre), and stopped at 207 fins because the flop's sign was not monotonic in the static error. The trim stays at 187 fins until N = 16 and 24 and the corners are read.
+
+The typical loop point with the 36-fin switch and the trim left at 187 fins (loop bench, schematic, one run, not under signoff) entered at 000, started at 504 and balanced with 9 of 16 high, hold 0.995 ps, count error 0, spur -31.7 dBc with a walk of 3.33 ps (the null 2.4 ps late of the zero), step agreement 4.2 %, 28.7 CPU minutes. The hold is still at the limit, so the narrower switch alone does not give it room.
