@@ -46,7 +46,7 @@ Np_inj_a inject_b pulse vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jare
 Np_inj_b inject_b inject_en vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ holds inject low while disabled
 Nn_inject inject inject_b vss vss nmos_lvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)} $ fanout of four into the 48-fin injection switch
 Np_inject inject inject_b vdd vdd pmos_lvt l=20n nfin=12 asej={jarea(12)} adej={jarea(12)} psej={jperim(12)} pdej={jperim(12)} $ as the nmos
-Ncap_match vdd inject_b vdd vss nmos_lvt l=40n nfin=187 asej={jarea(187)} adej={jarea(187)} psej={jperim(187)} pdej={jperim(187)} $ delays inject against strobe so that the flop's null in steady lock meets the injection's zero at every corner
+Ncap_match vdd inject_b vdd vss nmos_lvt l=40n nfin=227 asej={jarea(227)} adej={jarea(227)} psej={jperim(227)} pdej={jperim(227)} $ delays inject against strobe so that the flop's null in steady lock meets the injection's zero at every corner
 
 * STROBE BRANCH
 * The nmos stack copies the inject gate with its enable tied on, so the rising edges match. The
