@@ -3,7 +3,6 @@ import importlib.util
 import os
 import pathlib
 import sys
-import traceback
 
 import numpy as np
 
@@ -38,14 +37,6 @@ def offset_at(ratio, fins, setting):
             "hold_less_mid_ps": result["timing"]["hold_less_mid_ps"]}
 
 
-def guarded(job, *args):
-    try:
-        return {"ok": True, **job(*args)}
-    except Exception as error:  # every failure is printed and fails the bench
-        return {"ok": False, "error": f"{type(error).__name__}: {error}",
-                "trace": traceback.format_exc(limit=3)}
-
-
 def preset(ratio):
     folder = spice.run_folder(f"inject_trim_{spice.corner_params()['corner']}_n{ratio}_preset")
     return injection_bench().preset(folder, ratio)
@@ -63,12 +54,12 @@ def main():
           f"DAC frozen, {STEPS_PER_CYCLE} steps a ring cycle (schematic), Ncap_match at "
           + ", ".join(str(fins) for fins in trims) + " fins")
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        presets = {ratio: pool.submit(guarded, preset, ratio) for ratio in ratios}
+        presets = {ratio: pool.submit(spice.guarded, preset, ratio) for ratio in ratios}
         presets = {ratio: future.result() for ratio, future in presets.items()}
         failures = [ratio for ratio, result in presets.items() if not result["ok"]]
         for ratio in failures:
             print(f"# N = {ratio}: preset failed: {presets[ratio]['error']}")
-        runs = {(ratio, fins): pool.submit(guarded, offset_at, ratio, fins,
+        runs = {(ratio, fins): pool.submit(spice.guarded, offset_at, ratio, fins,
                                            (presets[ratio]["band"], presets[ratio]["code"]))
                 for ratio in ratios if presets[ratio]["ok"] for fins in trims}
         runs = {key: future.result() for key, future in runs.items()}

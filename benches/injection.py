@@ -5,7 +5,6 @@ import pathlib
 import resource
 import sys
 import time
-import traceback
 
 import numpy as np
 
@@ -23,14 +22,6 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def guarded(job, *args):
-    try:
-        return {"ok": True, **job(*args)}
-    except Exception as error:  # every failure is recorded and fails the bench
-        return {"ok": False, "error": f"{type(error).__name__}: {error}",
-                "trace": traceback.format_exc(limit=3)}
 
 
 def free_frequency(folder, band, code, ratio):
@@ -79,7 +70,7 @@ def run_all(pool, corner, ratios=RATIOS, widths=WIDTHS):
     def folder(name):
         return spice.run_folder(f"injection_{corner}_{name}")
 
-    presets = {ratio: pool.submit(guarded, preset, folder(f"n{ratio}"), ratio)
+    presets = {ratio: pool.submit(spice.guarded, preset, folder(f"n{ratio}"), ratio)
                for ratio in ratios}
     presets = {ratio: future.result() for ratio, future in presets.items()}
 
@@ -89,7 +80,7 @@ def run_all(pool, corner, ratios=RATIOS, widths=WIDTHS):
             continue
         band, code = presets[ratio]["band"], presets[ratio]["code"]
         for width in widths:
-            singles[ratio, width] = pool.submit(guarded, single_pulse,
+            singles[ratio, width] = pool.submit(spice.guarded, single_pulse,
                                                 folder(f"n{ratio}_w{width}_pulse"),
                                                 band, code, width, ratio)
     singles = {key: future.result() for key, future in singles.items()}
@@ -101,7 +92,8 @@ def run_all(pool, corner, ratios=RATIOS, widths=WIDTHS):
         beta = (single["beta_early"] + single["beta_late"]) / 2
         centre = beta * (single["null_ps"] - single["zero_ps"])
         band, code = presets[ratio]["band"], presets[ratio]["code"]
-        steadies[ratio, width] = pool.submit(guarded, steady, folder(f"n{ratio}_w{width}_steady"),
+        steadies[ratio, width] = pool.submit(spice.guarded, steady,
+                                             folder(f"n{ratio}_w{width}_steady"),
                                              band, code, width, ratio, centre,
                                              single["null_ps"])
     steadies = {key: future.result() for key, future in steadies.items()}

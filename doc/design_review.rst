@@ -3,7 +3,7 @@ Design review
 
 Wenlix multiplies a 250 MHz reference by N = 16 to 32 in a three-stage inverter ring that runs on vddr, the output of a 10-bit PMOS header DAC. At every reference edge a short pulse turns on an NMOS switch between ring1 and ring2, and a StrongARM flop compares the same pair just ahead of the pulse's centre. The flop's null is therefore the injection's zero at every N and corner. A slow integrator of the flop's sign trims the DAC, which keeps the free-running ring at N·fref, and the injection corrects phase only. Calibration runs a band search, a DAC search and a beat search with injection off before acquisition and tracking (Wenlix architecture, Normal operation).
 
-The plan was reviewed twice before design work, by working concrete failing cases through it, and the plan now carries every fix. The first closed loop was then reviewed once more, by rerunning its benches and reading its waveforms. No limit of the Wenlix specification was eased. The first 19 rows come from the first review, the next six from the second and the next seven (L1 to L7) from the review of the first closed loop, and the last eight from the review of the corner landing (R2, R4, R5, R6, R9) and its findings on the revised plan (P2, P3, P4). R1 and R8 have rows of their own (R1 measured, R8 mended); R3, R7, P1 and P5 concern the sense flop and the ring, and are mended with those circuits. The review of the third landing and its findings add S1, S2, S5, S6, S8 and Q1, Q3, Q4; S3, S4 and Q2 go with the sense path and the band units, and S7 needs no fix. Where the part that covers a row is not built yet, the row says "comes with" that part, and the part stays on the pending list.
+The plan was reviewed twice before design work, by working concrete failing cases through it, and the plan now carries every fix. The first closed loop was then reviewed once more, by rerunning its benches and reading its waveforms. No limit of the Wenlix specification was eased. The first 19 rows come from the first review, the next six from the second and the next seven (L1 to L7) from the review of the first closed loop, and the last eight from the review of the corner landing (R2, R4, R5, R6, R9) and its findings on the revised plan (P2, P3, P4). R1 and R8 have rows of their own (R1 mended with the sense path, R8 mended). The review of the third landing and its findings add S1, S2, S5, S6, S8 and Q1, Q3, Q4, and S7 needs no fix. The last rows, R3, R7, P1, P5, S3, S4 and Q2, came with the sense path, the whole-swing band units and the output path in parallel copies. Where the part that covers a row is not built yet, the row says "comes with" that part, and the part stays on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -202,8 +202,8 @@ The plan was reviewed twice before design work, by working concrete failing case
    * - R1. The flop decides inside the injection pulse
      - With a planted flop offset the locked null moved two to five times what the pair's free-running slew predicts.
      - high
-     - Comes with the sense flop's short aperture and parallel copies. Measured first, before any change.
-     - `make flop-lock` at typical (band 4, code 397, width 3, N = 32, schematic): inject above half of vdd from 42.9 to 70.6 ps after the reference edge, strobe at 46.9 ps, tail on at 52.4 ps, outputs parting by 100 mV at 74.0 ps; the null moves 0.174 ps a mV, 2.65 times the slew's prediction, -6.97 ps at -3 sigma and +4.69 ps at +3 sigma. Open (sampler_offset, reference_spur).
+     - The phase flop tracks ring1 and ring2 through 4-fin NMOS switches onto the gates of an input pair of eighteen 2-fin copies a side, and holds them two gates after its tail turns on. The latch has six copies of each device. The inject trim is set against the null in steady lock (227 fins with a 36-fin switch).
+     - `make flop-lock` at typical (schematic): before, inject was above half of vdd from 42.9 to 70.6 ps, the strobe at 46.9 ps and the outputs parted at 74.0 ps, and the null moved 0.174 ps a mV (compression 2.65). After, the hold sits 1.2 ps after the pulse centre, the null moves 0.149 ps a mV (compression 2.28) and the quick spread is 4.49 mV. The loop points at beec636 (schematic, one run each, outside signoff) move the null 1.5 to 3.0 ps for ±3 sigma. Ten of twelve balanced, with the spur -29.98 to -45.4 dBc (missed only at ss with doubled wire load and -3 sigma). Three points read a flop decision that depends on more than the phase (design notes, Entry and window read opposite signs at one code). Open (reference_spur, lock_hold, lock_count, step_agreement, sampler_offset).
    * - R8. The header DAC was not monotonic under mismatch
      - With eight single-fin devices a unit, 11 of 20 seeds stepped down by more than one LSB.
      - medium
@@ -264,3 +264,38 @@ The plan was reviewed twice before design work, by working concrete failing case
      - low
      - Once lock is flagged, a window whose sign sum is over the threshold still passes while the integrator steps off both rails, the count and crossing checks pass and the sum keeps its sign. A wrong count, a slip, a rail, a held integrator or an override still clears the flag at once.
      - Logic bench case band_gap_step at every N on the typical, ss and ff plants with a flag_held check: no step drops the flag without a band move. Two ff runs are listed misses (N = 16 and 17 run out of bands at the slow end); N = 20 and 27, which failed their first lock, lock since the band search's recount (S2). Sign-off run of 6de9a83: 124 cases, 0 failures.
+   * - R3. The ring's duty fell with the band
+     - The band units' NMOS switches were gated at vddr and loaded only the lower part of the swing, so ring0's duty fell from 50.2 % in band 0 to 41.2 % in band 9, and the output missed duty_low at tt and ff and duty_high at ss.
+     - high
+     - Each unit is split into an NMOS half on its enable and a PMOS half on the enable's complement. The stages, the post-divider's inputs and the buffer's first stages are parallel single-fin copies against per-device mismatch, and a second level restore from the first vddr stage cancels the output duty's slope with vddr.
+     - Ring bench: ring0's duty is 48.2 to 50.6 % in every band at all 18 points (65f3bc0), and 49.6 to 50.6 % at ss with doubled wire load (beec636). Buffer bench, 30 seeds at six points (71f0f1f, and the three thinnest points again at beec636): duty_low 45.21 to 46.48 %, duty_high 51.89 to 54.35 %, both met. The restore-tap fault is now a fault of the configuration on duty_high.
+   * - R7. One LSB moved the output too far at the slow corner
+     - At ss the hold read 1.34 to 1.46 ps at every offset point, against 0.63 to 0.97 ps at tt and ff.
+     - medium
+     - No change to the header. With the whole-swing units and the lighter ring nodes, 8 GHz at ss lies in band 1, where one LSB is 1.09 to 1.14 MHz, against 1.37 to 1.43 MHz at tt.
+     - Loop points at beec636 (schematic): the hold at ss reads 0.717 to 0.793 ps at the three balanced points.
+   * - P1. A decision before the pulse cannot sit on the pulse's zero
+     - A flop that decides before the pulse has its null at least 13 ps ahead of the zero.
+     - high
+     - As R1: the flop holds the pair at the pulse centre, not before it.
+     - As R1.
+   * - P5. The flop's copies and full-swing band units land on band 0 at ss
+     - The added load on every ring node costs most in band 0 at ss, where 8 GHz lies, with 8 % to spare.
+     - medium
+     - The added load came out of the fixed capacitance, from 27.4 to 11.8 fF a node (13.1 fF for the units and junctions, 2.0 fF for the flop, 0.5 fF for the stage copies).
+     - Ring bench at beec636 (schematic): the top at ss, 125 °C and doubled wire load is 9.213 GHz, and the bottom at ff and -40 °C is 3.827 GHz.
+   * - S3. The off band units' plates floated, so the slow corner's frequency drifted
+     - At ss and 125 °C the off plates charged by leakage from a few mV to 45 mV over the loop's hold window and moved the ring about an LSB.
+     - medium
+     - A one-fin NMOS tie-off, switched by each unit's enable, holds every off plate at vss.
+     - Ring bench drift check in band 0 at ss and 125 °C from 4 to 40 ns: -0.022 and +0.027 LSB at 65f3bc0, and -0.082 LSB at beec636 with doubled wire load, against 0.1 LSB. The off plates read 0.01 mV at the loop's hold window in every loop point at beec636.
+   * - S4. The typical hold had 8 % to spare before β came down
+     - The hold is about one LSB's walk change over β, so lowering β raises it.
+     - medium
+     - β was not lowered for its own sake. The 36-fin switch replaced the 48-fin one, because the lighter ring nodes raised β to 1.17 to 1.41. The inject trim then took the walk at balance from 3.33 to 0.47 ps.
+     - Loop points at beec636 (schematic), β and the LSB at 8 GHz printed at each. The typical hold is 0.819 ps at β 1.20, and the balanced offset points read 0.326 to 0.998 ps at β 0.93 to 1.23. lock_hold is thinnest at tt with nominal wire load and -3 sigma (0.998 ps).
+   * - Q2. The hold cut was computed at one β
+     - With one pulse width β spreads over the corners.
+     - high
+     - As S4: no LSB cut. β reads 1.18 to 1.23 at tt, 0.94 to 1.09 at ss and 0.93 to 0.95 at ff.
+     - As S4.

@@ -2,7 +2,7 @@ import pathlib
 import subprocess
 import sys
 
-from wenlix import cpu
+from wenlix import cpu, spice
 
 
 def test_spent_minutes_grows_with_a_child():
@@ -61,3 +61,20 @@ def test_probe_seconds_read_from_the_probe_log(tmp_path):
         bench_cpu.probe_seconds(log)
     with pytest.raises(SystemExit):
         bench_cpu.probe_seconds(tmp_path / "missing.log")
+
+
+def _figures(value):
+    if value < 0:
+        raise ValueError(f"negative value {value}")
+    return {"value": value}
+
+
+def test_guarded_job_returns_its_figures():
+    assert spice.guarded(_figures, 3) == {"ok": True, "value": 3}
+
+
+def test_guarded_job_failure_is_returned_not_raised():
+    result = spice.guarded(_figures, -1)
+    assert result["ok"] is False
+    assert result["error"] == "ValueError: negative value -1"
+    assert "_figures" in result["trace"]

@@ -40,15 +40,21 @@ def test_known_duty():
     assert duty.duty_pct(time, signal, 0.1e-9, 0.95e-9, VDD) == pytest.approx(45.0, abs=0.1)
 
 
-def test_swapped_edges_read_the_complement():
-    time, signal = square(0.45)
-    assert duty.duty_pct(time, VDD - signal, 0.1e-9, 0.95e-9, VDD) == pytest.approx(55.0,
-                                                                                   abs=0.1)
+# duty_pct reads whole periods from a rise, node_duty the first period of either sense.
+READERS = [(duty.duty_pct, 0.95e-9), (duty.node_duty, 0.5e-9)]
 
 
-def test_mid_swing_follows_the_levels():
-    time, signal = square(0.45, low=0.05, high=0.6)
-    assert duty.duty_pct(time, signal, 0.1e-9, 0.95e-9, VDD) == pytest.approx(45.0, abs=0.1)
+@pytest.mark.parametrize("read, stop", READERS)
+def test_swapped_edges_read_the_complement(read, stop):
+    time, signal = square(0.42)
+    assert read(time, VDD - signal, 0.1e-9, stop, VDD) == pytest.approx(58.0, abs=0.1)
+
+
+@pytest.mark.parametrize("read, stop", READERS)
+@pytest.mark.parametrize("low, high, supply", [(0.05, 0.6, VDD), (0.0, 0.45, 0.5)])
+def test_mid_swing_follows_the_levels(read, stop, low, high, supply):
+    time, signal = square(0.45, low=low, high=high)
+    assert read(time, signal, 0.1e-9, stop, supply) == pytest.approx(45.0, abs=0.1)
 
 
 def test_flat_output_fails():
@@ -450,17 +456,6 @@ def test_node_duty_from_either_edge(offset):
     start = 0.1e-9 + offset * PERIOD
     assert duty.node_duty(time, signal, start, start + 1.5 * PERIOD, VDD) == pytest.approx(
         42.0, abs=0.1)
-
-
-def test_node_duty_swapped_edges_read_the_complement():
-    time, signal = square(0.42)
-    assert duty.node_duty(time, VDD - signal, 0.1e-9, 0.5e-9, VDD) == pytest.approx(58.0,
-                                                                                   abs=0.1)
-
-
-def test_node_duty_follows_a_low_swing():
-    time, signal = square(0.45, low=0.0, high=0.45)
-    assert duty.node_duty(time, signal, 0.1e-9, 0.5e-9, 0.5) == pytest.approx(45.0, abs=0.1)
 
 
 def test_node_duty_needs_a_whole_period():

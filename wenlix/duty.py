@@ -7,6 +7,24 @@ LEAST_SWING = 0.5         # of the supply, below which the output is not switchi
 LEAST_PERIODS = 3
 
 
+def mid_swing(time, signal, start, stop, supply, what):
+    """TIME and SIGNAL as arrays, and the level halfway between the signal's extremes in
+    [START, STOP), which must swing at least LEAST_SWING of SUPPLY. WHAT names the signal in
+    errors."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape:
+        raise MeasurementError("signal must match the time axis")
+    window = (time >= start) & (time < stop)
+    if np.count_nonzero(window) < 3:
+        raise MeasurementError(f"too few time points in [{start:.4g}, {stop:.4g})")
+    low, high = float(signal[window].min()), float(signal[window].max())
+    if high - low < LEAST_SWING * supply:
+        raise MeasurementError(f"{what} swings {1e3 * (high - low):.0f} mV, "
+                               f"less than {LEAST_SWING:g} of the supply")
+    return time, signal, (low + high) / 2
+
+
 def edges(time, signal, start, stop, supply, periods=None):
     """Mid-swing level and the rising crossings that bound the measured periods.
 
@@ -14,20 +32,9 @@ def edges(time, signal, start, stop, supply, periods=None):
     exactly that many whole periods are taken from the first rising crossing in the window;
     without it, every whole period in the window, at least LEAST_PERIODS of them.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape:
-        raise MeasurementError("signal must match the time axis")
     if periods is not None and (int(periods) != periods or periods < 1):
         raise MeasurementError(f"periods must be a whole number of at least 1, not {periods}")
-    window = (time >= start) & (time < stop)
-    if np.count_nonzero(window) < 3:
-        raise MeasurementError(f"too few time points in [{start:.4g}, {stop:.4g})")
-    low, high = float(signal[window].min()), float(signal[window].max())
-    if high - low < LEAST_SWING * supply:
-        raise MeasurementError(f"output swings {1e3 * (high - low):.0f} mV, "
-                               f"less than {LEAST_SWING:g} of the supply")
-    level = (low + high) / 2
+    time, signal, level = mid_swing(time, signal, start, stop, supply, "output")
 
     rises = measure.crossings(time, signal, level, "rise")
     rises = rises[(rises >= start) & (rises < stop)]
@@ -58,18 +65,7 @@ def node_duty(time, signal, start, stop, supply):
     A period may run from a rise or from a fall, so a window of one period and the longer of the
     high and low times always gives a figure.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape:
-        raise MeasurementError("signal must match the time axis")
-    window = (time >= start) & (time < stop)
-    if np.count_nonzero(window) < 3:
-        raise MeasurementError(f"too few time points in [{start:.4g}, {stop:.4g})")
-    low, high = float(signal[window].min()), float(signal[window].max())
-    if high - low < LEAST_SWING * supply:
-        raise MeasurementError(f"node swings {1e3 * (high - low):.0f} mV, "
-                               f"less than {LEAST_SWING:g} of the supply")
-    level = (low + high) / 2
+    time, signal, level = mid_swing(time, signal, start, stop, supply, "node")
     found = []
     for edge in ("rise", "fall"):
         times = measure.crossings(time, signal, level, edge)

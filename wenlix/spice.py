@@ -4,6 +4,7 @@ import re
 import subprocess
 import time
 import tomllib
+import traceback
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "wenlix.limits.toml"
@@ -92,6 +93,16 @@ def workers(wanted):
     if "SIGNOFF_CORNER" in os.environ or "SIGNOFF_DIR" in os.environ:
         return 1
     return max(1, min(int(wanted), os.cpu_count() or 1))
+
+
+def guarded(job, *args):
+    """JOB(*ARGS) as a dict with ok True, or ok False with the error and a short trace, so
+    that a worker's failure is printed by its bench and fails it rather than ending the pool."""
+    try:
+        return {"ok": True, **job(*args)}
+    except Exception as error:  # every failure is returned, printed and fails the bench
+        return {"ok": False, "error": f"{type(error).__name__}: {error}",
+                "trace": traceback.format_exc(limit=3)}
 
 
 def run_folder(name):

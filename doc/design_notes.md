@@ -554,3 +554,42 @@ With the lighter ring nodes of the merged ring and flop, the 48-fin switch gave 
 With the 36-fin switch, `make inject-trim` at tt with N = 32 (steady lock, schematic, band 4, code 510) read the null 0.74 ps late of the zero with the trim at 227 fins (hold 1.11 ps after the pulse centre), and stopped at 207 fins because the flop's sign was not monotonic in the static error. The trim stays at 187 fins until N = 16 and 24 and the corners are read.
 
 The typical loop point with the 36-fin switch and the trim left at 187 fins (loop bench, schematic, one run, not under signoff) entered at 000, started at 504 and balanced with 9 of 16 high, hold 0.995 ps, count error 0, spur -31.7 dBc with a walk of 3.33 ps (the null 2.4 ps late of the zero), step agreement 4.2 %, 28.7 CPU minutes. The hold is still at the limit, so the narrower switch alone does not give it room.
+
+## Inject trim at 227 fins and the thirteen loop points
+
+With the 36-fin switch the typical loop point balanced at the 187-fin trim with the null 2.4 ps late of the zero, a walk of 3.33 ps at balance, a spur of -31.7 dBc and a hold of 0.995 ps. `make inject-trim` had read the null 0.74 ps late in steady lock at 227 fins (tt, N = 32), so the trim went to 227 fins (commit beec636). Each figure below is one run of a bench at beec636 outside signoff (schematic), eight to eleven runs side by side on the 8 cores.
+
+| point | null less zero (model) | β | LSB at 8 GHz | entry samples, start | highs of 16 | hold | spur | walk | step agreement | CPU minutes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, no offset | -0.1 ps | 1.20 | 1.428 MHz | 011, 509 | 8 | 0.819 ps | -47.7 dBc | -0.47 ps | 7.2 % | 25.6 |
+| tt, wire 1, -3 sigma | -1.9 ps | 1.18 | 1.428 MHz | 000, 511 | 8 | 0.998 ps | -36.1 dBc | -1.87 ps | 10.2 % | 32.9 |
+| tt, wire 1, +3 sigma | +1.6 ps | 1.19 | 1.428 MHz | 011, 506 | 8 | 0.851 ps | -37.3 dBc | 1.79 ps | 6.6 % | 27.9 |
+| tt, wire 2, -3 sigma | -3.0 ps | 1.20 | 1.365 MHz | 000, 551 | 9 | 0.922 ps | -30.9 dBc | -3.46 ps | 9.9 % | 27.4 |
+| tt, wire 2, +3 sigma | -0.6 ps | 1.23 | 1.365 MHz | 000, 547 | 9 | 0.955 ps | -43.8 dBc | -0.70 ps | 7.7 % | 32.4 |
+| ss, wire 1, -3 sigma | -0.8 ps | 0.96 | 1.136 MHz | 000, 735 | 13, not balanced | 0.706 ps | -43.9 dBc | -0.28 ps | 5.3 % | 31.2 |
+| ss, wire 1, +3 sigma | +1.5 ps | 0.94 | 1.136 MHz | 001, 732 | 8 | 0.740 ps | -36.7 dBc | 1.76 ps | 8.4 % | 27.7 |
+| ss, wire 2, -3 sigma | -4.9 ps | 1.09 | 1.086 MHz | 000, 790 | 8 | 0.717 ps | -29.98 dBc | -3.50 ps | 7.1 % | 31.3 |
+| ss, wire 2, +3 sigma | -2.2 ps | 1.08 | 1.086 MHz | 000, 786 | 9 | 0.793 ps | -37.1 dBc | -1.56 ps | 4.2 % | 31.3 |
+| ff, wire 1, -3 sigma | -0.3 ps | 0.93 | 0.743 MHz | 000, 762 | 15, not balanced | 0.443 ps | -61.5 dBc | -0.07 ps | 1.6 % | 34.7 |
+| ff, wire 1, +3 sigma | +1.8 ps | 0.93 | 0.743 MHz | 111, 758 | 1, not balanced | 0.330 ps | -37.2 dBc | 1.73 ps | 4.1 % | 35.0 |
+| ff, wire 2, -3 sigma | -0.9 ps | 0.95 | 0.675 MHz | 100, 860 | 9 | 0.369 ps | -45.4 dBc | -0.65 ps | 2.7 % | 34.1 |
+| ff, wire 2, +3 sigma | +1.1 ps | 0.95 | 0.675 MHz | 111, 855 | 8 | 0.326 ps | -41.7 dBc | 1.02 ps | 1.4 % | 34.2 |
+
+- The typical hold fell from 0.995 to 0.819 ps as the walk at balance fell from 3.33 to 0.47 ps, and the typical spur went from -31.7 to -47.7 dBc.
+- Every point counted exactly 16 N ring cycles, and ten of the twelve offset points balanced. At those ten the hold is met (0.326 to 0.998 ps, thinly at tt with nominal wire load and -3 sigma) and so is the step agreement (1.4 to 10.2 %). The spur is met at nine, and at ss with doubled wire load and -3 sigma it reads -29.98 dBc, where the null lies 4.9 ps early of the zero.
+- One trim cannot centre the null at every corner. In the single-pulse curves of the model bench at N = 32 the null lies +0.50 ps (tt), -1.26 ps (tt, doubled wire), +0.45 ps (ss), -3.79 ps (ss, doubled wire), +0.68 ps (ff) and +0.59 ps (ff, doubled wire) from the zero. The ±3 sigma offset then adds 1.5 to 2 ps on either side.
+- The entry cost 2.4 to 3.2 CPU minutes a point against about 2 planned, and a whole point cost 25.6 to 35.0 CPU minutes, within the architecture's 30 to 36 for the slower machine. The thirteen points add up to 406 CPU minutes.
+
+The other benches at beec636: the model bench locks every run at all six points, worst 4.396 µs at ff with doubled wire load (12.1 % to spare), with jitter estimates of 0.341 to 0.592 ps (worst tt, doubled wire). The power bench reads 1.289 mW at tt and 1.312 mW with doubled wire load. In the buffer bench duty_low reads 45.27 % (tt), 45.21 % (tt, doubled wire) and 46.06 % (ss, doubled wire), and duty_high 52.08, 52.37 and 54.35 %. Those three points are the thinnest of the six at 71f0f1f, so they were the ones rerun. The ring bench reads a top of 9.213 GHz at ss with doubled wire load, and a bottom of 3.827 GHz with 38.2 % least overlap at ff with nominal wire load. In band 0 at ss with doubled wire load the drift from 4 to 40 ns is -0.082 LSB.
+
+## Entry and window read opposite signs at one code
+
+Three loop points at beec636 did not balance, and in each the cause is the same. The hold window read one sign at the code where the entry's three held pulses had read the other, with the ring delay the same within 0.01 ps.
+
+- At ff with nominal wire load and +3 sigma the entry read 111 at code 758 (ring delay 51.93 to 51.98 ps). The window went to 759 for one cycle and then read 15 lows at 758, with the ring delay at 51.94 ps.
+- At ff with -3 sigma the entry read 000 at 763 (50.60 to 50.67 ps). After two cycles at 762 the window read 15 highs at 763, at 50.67 ps.
+- At ss with nominal wire load and -3 sigma the entry read 000 at 736. The window read 13 highs of 16 at 736.
+
+At a fixed code the loop holds the phase still, so the flop was given the same phase and decided differently. Its decision near its null therefore depends on more than the phase it reads. The likely causes are charge that the hold gates carry from one decision to the next, or a NAND latch that keeps its previous state when the StrongARM has not resolved. Two other faults point the same way: the planted read-back lost its flip at 30 mV, and the steady-lock ladder's held walk was not monotonic in the held error. The cause was not measured.
+
+Where such a band is as wide as an LSB's walk (0.36 ps a cycle at ff with nominal wire load), a one-bit loop dithers over more than two codes. At a sixteenth of an LSB a cycle, it then reads one sign for most of a 16-cycle window. The fix starts with a measurement of the flop alone, in steady lock at ff: staircases up and down through the null, and the input difference at which the decision follows the previous one. Then the hold gates are reset to a common level, or the NAND latch is cleared, before each decision. Neither is built. The three points stay failed in the loop bench, and the loop rows stay on the pending list.
