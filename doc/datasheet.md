@@ -27,7 +27,7 @@ The transistor figures below are from schematic simulations in ngspice 45 with t
 
 | block | devices | design |
 |---|---|---|
-| ring_oscillator | 334 | 144/96-fin stages at twice minimum length on vddr, each side six parallel devices of 24 and 16 fins, 11.8 fF per node, 15 units of 18.3 to 41.5 fF on each node, each split into an NMOS half on its enable and a PMOS half on the enable's complement (about 1.2 fins a fF, the PMOS at 1.2 times the NMOS fins), one-fin tie-offs holding every off plate at vss, a static thermometer decoder of band[3:0] on vddr with an inverter a unit, the 48-fin injection switch between ring1 and ring2 and an off copy on ring0, junction areas on every device |
+| ring_oscillator | 334 | 144/96-fin stages at twice minimum length on vddr, each side six parallel devices of 24 and 16 fins, 11.8 fF per node, 15 units of 18.3 to 41.5 fF on each node, each split into an NMOS half on its enable and a PMOS half on the enable's complement (about 1.2 fins a fF, the PMOS at 1.2 times the NMOS fins), one-fin tie-offs holding every off plate at vss, a static thermometer decoder of band[3:0] on vddr with an inverter a unit, the 36-fin injection switch between ring1 and ring2 and an off copy on ring0, junction areas on every device |
 | header_dac | 186 | 106-fin base device and 15 units of eight single-fin devices at 60 nm, bits 5 to 3 from the unit's devices, bits 2 to 0 from 2, 4 and 8 unit devices in series, one inverter a gate, 2 pF on vddr |
 | pulse_generator | 42 | NAND of the buffered reference and its delayed inverse, four widths from switched gate loads, inject and strobe branches from the same NAND with a 227-fin trim on inject_b set against the null in steady lock, stretched strobe for both flops and the core's dummy clock chain |
 | sense_flop | 86 | 4-fin NMOS track switches onto the gates of a PMOS input pair of eighteen 2-fin devices a side, opened two gates after the tail turns on, a StrongARM latch on vddr with six copies of each latch device, tail and input sides cleared between decisions, inverter buffers, NAND latch on vdd; two instances, sample and crossing |
@@ -39,30 +39,35 @@ The three ring nodes carry equal loads. ring1 and ring2 each carry 12 fins of fl
 
 ## Block figures
 
-The closed-loop, ring and injection figures are in the README. The figures below come from the block decks (`make checks`) at tt_0p70v_25c, each block loaded by its next stage, with vddr held at 0.6 V where a block reads the ring. The pulse widths were rerun on the pulse generator of this landing, with both flops on the strobe. The other rows come from the first closed loop's blocks, whose divider, post-divider and buffer are unchanged.
+The closed-loop, ring and injection figures are in the README. The figures below come from the block decks (`make checks`) at tt_0p70v_25c, each block loaded by its next stage, with vddr held at 0.6 V where a block reads the ring, run at commit 84f774f (schematic), whose blocks are those of the loop runs at beec636.
 
 | block | figure | value |
 |---|---|---|
-| pulse_generator | inject pulse width, settings 10 and 11 | 18.1 and 27.1 ps |
-| pulse_generator | inject pulse width, settings 00 and 01 | about 8 ps, too weak to correct (pending list) |
-| sense_flop | least resolved input difference at a 0.3 V common mode | 30 µV |
-| sense_flop | clock to sample at the 0.15 V lock crossing | about 42 ps |
+| pulse_generator | inject pulse width, settings 10 and 11 | 12.9 and 23.9 ps |
+| pulse_generator | inject pulse width, settings 00 and 01 | 12.9 ps, the same as setting 10 in this check, too weak to correct (pending list) |
+| pulse_generator | strobe high time | 100.4 ps |
 | feedback_divider | miscount at N = 16, 24, 31, 32 from 3 to 12 GHz | 0 |
-| feedback_divider | supply power at 8 GHz, N = 32 | 15 µW |
-| post_divider and output_buffer | duty cycle at divide by 1, 8 GHz, 50 fF | 50.4 % |
-| output_buffer | supply power at 8 GHz into 50 fF | 0.26 mW |
+| feedback_divider | supply power at 8 GHz, N = 32 | 18.5 µW |
+| post_divider and output_buffer | duty cycle at divide by 1, 8 GHz, 50 fF | 49.9 % |
+| post_divider | supply power at 8 GHz, divide by 1 | 35.6 µW |
+| output_buffer | supply power at 8 GHz into 50 fF | 0.27 mW |
+
+The sense flop's block check stopped: its null sweep did not bracket the flip. The deck was written for the StrongARM that the held-level flop replaced. It strobes every 200 ps and places its crossing ramps about the strobe, while the held-level flop decides at the hold, two gates later, and needs 300 ps between strobes in the sampler bench. The deck is not yet rewritten, so the flop's resolution, clock to sample and kickback are not measured in a block check. The steady-lock bench gives the flop's timing in the core (Sense flop offset). The 227-fin trim narrows the pulse: width 3 was 27.2 ps at the 187-fin trim (design notes).
 
 ## Injection
 
-The null is set by the trim load on inject_b, measured on a settled core: every injection run free-runs with the DAC frozen until vddr is within 1 mV of its final value (extrapolated from the last ring periods, and printed), and only then meets the ring with reference edges. `correction_curve` (wenlix/injection.py) sweeps the phase over a whole ring period in one run, with the edges three ring periods apart. `steady_lock` injects at every 250 MHz edge with the DAC frozen and reads the static error at which the correction equals the walk. At N = 32 and width 11 the two agree within 0.2 ps.
+The null is set by the trim load on inject_b, measured on a settled core: every injection run free-runs with the DAC frozen until vddr is within 1 mV of its final value (extrapolated from the last ring periods, and printed), and only then meets the ring with reference edges. `correction_curve` (wenlix/injection.py) sweeps the phase over a whole ring period in one run, with the edges three ring periods apart. `steady_lock` injects at every 250 MHz edge with the DAC frozen and reads the static error at which the correction equals the walk. With the 36-fin switch, `make inject-trim` at typical and N = 32 read the null in steady lock 0.74 ps late of the zero at a trim of 227 fins, which is the trim of this landing.
 
-| corner | band, code | correction zero, single pulse | flop null, steady lock | null less zero | slope early / late | walk at balance |
-|---|---|---|---|---|---|---|
-| ff_0p735v_m40c | 9, 579 | 9.88 ps | 9.19 ps | -0.66 ps | 0.81 / 0.86 | -0.55 ps |
-| tt_0p70v_25c | 4, 426 | 12.82 ps | 13.53 ps | +0.68 ps | 0.99 / 1.11 | +0.71 ps |
-| ss_0p665v_125c | 0, 479 | 18.51 ps | 18.81 ps | -0.47 ps | 0.99 / 1.05 | -0.48 ps |
+| corner, wire load | band, code | correction zero, single pulse | flop null, single pulse | null less zero | β |
+|---|---|---|---|---|---|
+| tt, x1 | 4, 502 | 11.31 ps | 11.81 ps | +0.50 ps | 1.16 |
+| tt, x2 | 4, 539 | 13.75 ps | 12.49 ps | -1.26 ps | 1.35 |
+| ss, x1 | 1, 737 | 13.53 ps | 13.98 ps | +0.45 ps | 0.92 |
+| ss, x2 | 1, 788 | 18.57 ps | 14.78 ps | -3.79 ps | 1.04 |
+| ff, x1 | 9, 801 | 9.31 ps | 9.99 ps | +0.68 ps | 0.92 |
+| ff, x2 | 8, 223 | 11.16 ps | 11.75 ps | +0.59 ps | 1.08 |
 
-At typical and width 11 the null sits 1.65 ps early of the zero single-pulse at N = 24 (2.61 ps in steady lock) and 1.72 ps at N = 16, because the heavier bands slow the ring's edges against a trim set at N = 32. A strobe delay calibrated by the logic would hold the null at every N, and this stands on the pending list with the narrow widths.
+The table is from the correction curves of the model bench at N = 32 and width 3 (schematic, 50 steps a ring cycle at tt and ss and 70 at ff, runs of commit beec636 outside signoff). One trim leaves 4.5 ps of spread over the corners, with ss and doubled wire load the earliest. At N = 16 and 24 the null has not been measured with this switch and trim, but the model bench locks at every N at every corner. A strobe delay calibrated by the logic would hold the null on the zero at every corner and N. It stands on the pending list with the narrow widths.
 
 ## Closed loop
 
@@ -75,43 +80,29 @@ The loop locks where ring1 falls through ring2. That crossing lies near a quarte
 - The entry places the start on the transistors' own balance. One run from the free run's end state reads the whole core's period at the curve's code and at the code nearest the estimate, each over 8 periods with vddr settled within 0.05 mV. The boundary is where the walk equals the correction at the flop's null, and the nearest whole code is held with injection on for three pulses. The phase flop's third sample picks the side: a high sample starts the integrator a sixteenth of an LSB under the boundary above the held code, a low one a sixteenth under the held code.
 - 24 transistor cycles of the whole core with the integrator in d_cosim follow: the three held pulses, the 16-cycle hold window, and the +10 ps and -10 ps reference steps with two pulses each.
 
-A sign integrator with two cycles of delay dithers about ±3/16 LSB around the boundary, so a start balances only near the right one, and a start a whole LSB off reads one sign for 16 cycles. The held code decides correctly wherever the estimate lies within half an LSB of the true boundary, and the estimate's own error is about 0.2 LSB (0.15 ps of null at a slope near 1, and the two periods' read). The entry costs 1.4 to 1.7 CPU minutes a point in the sign-off run of 6de9a83 (the run at two codes and the two held pulses beyond a lead cycle), and no point reruns. The bench fails unless vddr has settled within 1 mV, the logic drove the side its samples picked, and both flop signs appear in the hold window with at most 4 more of one than the other (6 to 10 highs of 16, the lock threshold of 32 over 128 cycles scaled to the window).
+A sign integrator with two cycles of delay dithers about ±3/16 LSB around the boundary, so a start balances only near the right one, and a start a whole LSB off reads one sign for 16 cycles. The held code decides correctly wherever the estimate lies within half an LSB of the true boundary, and the estimate's own error is about 0.2 LSB (0.15 ps of null at a slope near 1, and the two periods' read). The entry costs 2.4 to 3.2 CPU minutes a point in the sign-off run of {RUN} (the run at two codes and the two held pulses beyond a lead cycle), and no point reruns. The bench fails unless vddr has settled within 1 mV, the logic drove the side its samples picked, and both flop signs appear in the hold window with at most 4 more of one than the other (6 to 10 highs of 16, the lock threshold of 32 over 128 cycles scaled to the window).
 
-| point | null less zero | boundary | entry samples, start | highs of 16 | hold | count | spur | walk | step agreement | entry CPU | CPU minutes |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, no offset | +0.8 ps | 387.19 | 011, 387 | 8 | 0.818 ps | 0 | -47.1 dBc | 0.48 ps | 5.5 % | 1.44 | 15.17 |
-| tt, wire 1, -3 sigma | -6.2 ps | 395.86 | 000, 395 | 9 | 0.894 ps | 0 | -26.8 dBc | -5.70 ps | 6.4 % | 1.44 | 15.90 |
-| tt, wire 1, +3 sigma | +5.7 ps | 380.31 | 111, 380 | 8 | 1.015 ps | 0 | -26.1 dBc | 6.24 ps | 9.3 % | 1.42 | 15.61 |
-| tt, wire 2, -3 sigma | -4.7 ps | 414.65 | 000, 414 | 9 | 0.809 ps | 0 | -28.1 dBc | -4.89 ps | 6.2 % | 1.50 | 16.30 |
-| tt, wire 2, +3 sigma | +7.3 ps | 396.34 | 010, 395 | 8 | 1.554 ps | 0 | -22.2 dBc | 9.66 ps | 136.3 % | 1.47 | 16.22 |
-| ss, wire 1, -3 sigma | -5.2 ps | 415.34 | 011, 415 | 2, not balanced | 1.087 ps | 0 | -26.6 dBc | -5.70 ps | 5.0 % | 1.41 | 15.21 |
-| ss, wire 1, +3 sigma | +4.4 ps | 402.52 | 111, 403 | 4, not balanced | 1.000 ps | 0 | -31.1 dBc | 3.58 ps | 3.1 % | 1.42 | 15.55 |
-| ss, wire 2, -3 sigma | -3.7 ps | 431.99 | 010, 431 | 8 | 1.565 ps | 0 | -30.0 dBc | -3.85 ps | 7.7 % | 1.47 | 15.80 |
-| ss, wire 2, +3 sigma | +7.6 ps | 415.24 | 011, 415 | 9 | 0.970 ps | 0 | -24.1 dBc | 7.84 ps | 8.7 % | 1.53 | 15.68 |
-| ff, wire 1, -3 sigma | -4.5 ps | 557.58 | 100, 557 | 9 | 0.654 ps | 0 | -30.9 dBc | -3.52 ps | 4.3 % | 1.74 | 18.03 |
-| ff, wire 1, +3 sigma | +3.7 ps | 544.53 | 100, 544 | 9 | 0.614 ps | 0 | -31.7 dBc | 3.28 ps | 4.0 % | 1.71 | 16.99 |
-| ff, wire 2, -3 sigma | -4.0 ps | 591.40 | 011, 591 | 8 | 0.613 ps | 0 | -31.4 dBc | -3.34 ps | 1.7 % | 1.62 | 16.90 |
-| ff, wire 2, +3 sigma | +4.7 ps | 576.15 | 111, 576 | 8 | 0.561 ps | 0 | -29.7 dBc | 4.12 ps | 3.7 % | 1.65 | 17.07 |
+{TABLE}
 
-The table is from the sign-off run of 6de9a83 on a clean clone (schematic, the integrator in d_cosim, every point one ngspice run at a time, up to eight points side by side). The boundary is the entry's estimate, the entry samples are the phase flop's three samples at the held code, and the start is the code under the boundary that the last one picked. Figures of a point whose signs did not balance are not read at balance and are shown only to give their size. The entry CPU column counts the run at two codes and the two held pulses beyond a lead cycle, as their share of the transistor run.
+The table is from the sign-off run of {RUN} on a clean clone (schematic, the integrator in d_cosim, every point one ngspice run at a time, up to eight points side by side). The boundary is the entry's estimate, the entry samples are the phase flop's three samples at the held code, and the start is the code under the boundary that the last one picked. Figures of a point whose signs did not balance are not read at balance and are shown only to give their size. The entry CPU column counts the run at two codes and the two held pulses beyond a lead cycle, as their share of the transistor run.
 
-Every point entered on its one start, and eleven balanced. At ss with nominal wire load the off band plates charge by leakage from the uic start, from 17 to 45 mV over the hold window, and the ring speeds up by about an LSB over it, faster than the integrator's sixteenth of an LSB a cycle follows, so the window reads one sign after its first dither (design notes, Slow corner drifts through the hold window). The count error is 0 at every point. The walk that the planted offset leaves sets the spur: -26.1 to -28.1 dBc at tt, -24.1 and -30.0 dBc at ss with doubled wire load, and -29.7 to -31.7 dBc at ff. At tt with +3 sigma and doubled wire load the null lies 7.3 ps late of the zero, the held error alternates from cycle to cycle, and the hold (1.55 ps) and step agreement (136 %) miss. At ss with -3 sigma and doubled wire load the hold reads 1.56 ps, because one header LSB at 8 GHz moves the output further there.
+Every point entered on its one start, and the typical point and ten of the twelve offset points balanced. The count error is 0 at every point. At the balanced offset points the hold reads 0.326 to 0.998 ps, the step agreement 1.4 to 10.2 % and the spur -29.98 to -45.4 dBc. The spur misses -30 dBc only at ss with doubled wire load and -3 sigma, where the null lies 4.9 ps early of the zero, because one inject trim leaves 4.5 ps of spread over the corners (Injection). At ss with nominal wire load and -3 sigma and at ff with nominal wire load and ±3 sigma, the window read one sign at the code where the entry's held pulses had read the other, with the ring delay the same within 0.01 ps. Near its null, the held-level flop's decision depends on more than the phase it reads (design notes, Entry and window read opposite signs at one code). These three points fail the loop bench, and the loop rows stay on the pending list.
 
 ### Loop at typical
 
 | figure at typical, N = 32, width 3 | value |
 |---|---|
-| boundary estimate, entry samples, start | 387.19, 011, level just under 388 |
-| hold error over 16 cycles | 0.818 ps |
+| boundary estimate, entry samples, start | 508.94, 011, level just under 510 |
+| hold error over 16 cycles | 0.819 ps |
 | count error | 0 |
-| spur at 250 MHz | -47.1 dBc |
+| spur at 250 MHz | -47.7 dBc |
 | high samples in the hold window | 8 of 16 |
-| codes in the hold window | 387 and 388 |
-| walk (folded ramp of the output edges) | 0.48 ps a cycle |
-| step agreement | 5.5 % |
-| CPU minutes, entry included | 15.2 (entry 1.4) |
+| codes in the hold window | 509 and 510 |
+| walk (folded ramp of the output edges) | -0.47 ps a cycle |
+| step agreement | 7.2 % |
+| CPU minutes, entry included | 25.6 (entry 2.6) |
 
-These figures are from the sign-off run of 6de9a83 on a clean clone (schematic, integrator in d_cosim), with eight points side by side. The sign-off run of 7ac8032 read 0.896 ps and -46.2 dBc after a rerun of its start, on the header before its rebuild.
+These figures are from the sign-off run of {RUN} on a clean clone (schematic, integrator in d_cosim), with eight points side by side.
 
 ## Output duty cycle
 

@@ -593,3 +593,7 @@ Three loop points at beec636 did not balance, and in each the cause is the same.
 At a fixed code the loop holds the phase still, so the flop was given the same phase and decided differently. Its decision near its null therefore depends on more than the phase it reads. The likely causes are charge that the hold gates carry from one decision to the next, or a NAND latch that keeps its previous state when the StrongARM has not resolved. Two other faults point the same way: the planted read-back lost its flip at 30 mV, and the steady-lock ladder's held walk was not monotonic in the held error. The cause was not measured.
 
 Where such a band is as wide as an LSB's walk (0.36 ps a cycle at ff with nominal wire load), a one-bit loop dithers over more than two codes. At a sixteenth of an LSB a cycle, it then reads one sign for most of a 16-cycle window. The fix starts with a measurement of the flop alone, in steady lock at ff: staircases up and down through the null, and the input difference at which the decision follows the previous one. Then the hold gates are reset to a common level, or the NAND latch is cleared, before each decision. Neither is built. The three points stay failed in the loop bench, and the loop rows stay on the pending list.
+
+## Flop's block check left behind by the held-level flop
+
+`make checks` at commit 84f774f (typical) ran the divider, post-divider, buffer and pulse generator decks, and then stopped in the sense flop's deck (7.8 CPU minutes in all), because its null sweep did not bracket the flip. The deck was written for the StrongARM. It strobes every 200 ps and places its crossing ramps about the strobe, while the held-level flop decides at the hold, two gates after the strobe, and its hold gates need 300 ps between strobes to settle (Sampler bench pins unsettled after a decision). The cause is that the cell changed and its check did not. The fix is to rewrite the deck with the sampler bench's strobe period and with ramps placed about the hold; it is not made. The pulse generator's deck read width 3 at 23.9 ps with the 227-fin trim, and the other three settings all at 12.9 ps.
