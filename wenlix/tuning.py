@@ -7,6 +7,10 @@ import numpy as np
 from wenlix import core, duty, measure, spice
 
 SETTLE_PERIODS = 1.0
+# After a band change, within a chained run or from the run before, vddr follows the load's step
+# with the header's time constant. At ff and 125 C it still moved 1.06 mV over band 0's window at
+# code 1023 one period after band 1 (ring bench at 88543f8), so those windows wait two periods.
+BAND_SETTLE_PERIODS = 2.0
 MEASURE_PERIODS = 2.0    # ring0 is high for up to 67% of a period at 0.3 of vddr
 DWELL_MARGIN = 0.85
 CODE_SETTLE = 1.6e-9     # five header time constants at ss and 125 C, where it is 0.3 ns
@@ -247,7 +251,7 @@ def read_settings(waves, starts, segments, slow=None, share=0.5, with_duty=False
             span = whole_periods(time, ring, level, start, stop)[-1]
             latest = {node: span_mean(time, waves[node], span) for node in nodes}
             continue
-        begin = start + SETTLE_PERIODS / segment["estimate"]
+        begin = start + segment.get("settle_periods", SETTLE_PERIODS) / segment["estimate"]
         window = (time >= begin) & (time < stop)
         level = float(np.mean(waves["vddr"][window])) * share
         frequency = setting_frequency(time, ring, level, begin, stop)
@@ -544,10 +548,13 @@ def chained_table(folder, codes, bands, steps_per_cycle=50, longest_step=None):
         # The skip after a band change stays a period at the lowest code's frequency, as in
         # ring_table, because in band 0 at the top code the first period after the change
         # still ran 2% slow.
-        for band in group:
+        for index, band in enumerate(group):
             frequency, margin = low(band, code)
+            changed = index > 0 or (not settle and band != last[0])
+            periods = BAND_SETTLE_PERIODS if changed else SETTLE_PERIODS
             segments.append({"band": band, "code": code, "estimate": base(band),
-                             "dwell": (SETTLE_PERIODS / base(band) + MEASURE_PERIODS / frequency)
+                             "settle_periods": periods,
+                             "dwell": (periods / base(band) + MEASURE_PERIODS / frequency)
                              / margin})
         return segments
 

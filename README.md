@@ -29,24 +29,24 @@ Wenlix is an injection-locked clock multiplier for the port serializers of a net
 
 ## Results
 
-Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit {RUN} on a clean clone (`make test`, {WALL} minutes of wall time on 8 cores, fixed probe {PROBE} CPU seconds), and doc/margins.md gives every row at every corner and both wire loads with its margin.
+Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 88543f8 on a clean clone (`make test`, {WALL} minutes of wall time on 8 cores, fixed probe 42.3 CPU seconds), and doc/margins.md gives every row at every corner and both wire loads with its margin.
 
 | figure | value | limit | source |
 |---|---|---|---|
-| hold error over 16 cycles at balance, N = 32, divide by 1, typical | {HOLD_TT} ps (8 of 16 high, entered at the transistors' own balance with no rerun) | 1.0 ps or less | loop bench, schematic with the integrator in d_cosim |
-| ring cycles over 16 reference cycles, less 16 N, typical | {COUNT_TT} | 0 | loop bench, the same point |
-| reference spur at balance, typical, flop offset untrimmed | {SPUR_TT} dBc, walk {WALK_TT} ps | -30 dBc at ±3 sigma | loop bench, the same point |
-| spur, hold, count and step agreement at ±3 sigma of flop offset | every point entered on its one start, and ten of twelve balanced. At those ten: spur {SPUR_RANGE} dBc (missed at ss with -3 sigma and doubled wire), hold {HOLD_RANGE} ps, count 0, step agreement {STEP_RANGE} %. ss with nominal wire and -3 sigma, and ff with nominal wire at both offsets, did not balance: the held-level flop read opposite signs at one code and one phase | -30 dBc, 1.0 ps, 0, 20 % | loop bench, schematic; the datasheet's Closed loop has every point |
+| hold error over 16 cycles at balance, N = 32, divide by 1, typical | 0.819 ps (8 of 16 high, entered at the transistors' own balance with no rerun) | 1.0 ps or less | loop bench, schematic with the integrator in d_cosim |
+| ring cycles over 16 reference cycles, less 16 N, typical | 0 | 0 | loop bench, the same point |
+| reference spur at balance, typical, flop offset untrimmed | -47.7 dBc, walk -0.47 ps | -30 dBc at ±3 sigma | loop bench, the same point |
+| spur, hold, count and step agreement at ±3 sigma of flop offset | every point entered on its one start, and ten of twelve balanced. At those ten: spur -29.98 to -45.4 dBc (missed at ss with -3 sigma and doubled wire), hold 0.326 to 0.998 ps, count 0, step agreement 1.4 to 10.2 %. ss with nominal wire and -3 sigma, and ff with nominal wire at both offsets, did not balance: the held-level flop read opposite signs at one code and one phase | -30 dBc, 1.0 ps, 0, 20 % | loop bench, schematic; the datasheet's Closed loop has every point |
 | sense flop offset, three sigma at the lock crossing | 0.88 ps (tt), ss and ff not measured | 1 ps budget | quick sensitivity of the steady-lock bench (make flop-lock), schematic |
-| fastest band at the top code, worst point | {FMAX} | 8.0 GHz or more | ring bench, schematic |
-| slowest band at code 0, worst point | {FMIN} | 4.0 GHz or less | ring bench, schematic |
-| output duty cycle at 8 GHz, divide by 1, mean less and plus 3 sigma over 30 seeds | {DUTY} | 45 to 55 % | buffer bench, schematic |
-| supply power at 8 GHz, divide by 1, into 50 fF, typical | {POWER} | 12 mW or less | power bench, schematic |
-| integrated jitter, 10 kHz to 125 MHz at 8 GHz, worst point | {JITTER}, estimate | 4 ps (stretch 3 ps) | model bench, model |
-| lock from enable or a change of N or post-divider, worst point | {LOCK} | 5 µs | model bench, model fitted at each corner with the RTL in the harness |
+| fastest band at the top code, worst point | 9.21 GHz (ss, 125 °C, doubled wire load); the ring bench stopped at ff and 125 °C with nominal wire load on vddr moving 1.06 mV over a window, and that point was rerun outside signoff after the fix (design notes, Ring table read vddr one period after a band change) | 8.0 GHz or more | ring bench, schematic |
+| slowest band at code 0, worst point | 3.83 GHz (ff, -40 °C, nominal wire load), least overlap 38.2 % (the same point) | 4.0 GHz or less | ring bench, schematic |
+| output duty cycle at 8 GHz, divide by 1, mean less and plus 3 sigma over 30 seeds | 45.21 % (tt, doubled wire load) and 54.35 % (ss, doubled wire load) at worst | 45 to 55 % | buffer bench, schematic |
+| supply power at 8 GHz, divide by 1, into 50 fF, typical | 1.289 mW (1.312 mW with doubled wire load) | 12 mW or less | power bench, schematic |
+| integrated jitter, 10 kHz to 125 MHz at 8 GHz, worst point | 0.592 ps rms (tt, doubled wire load), estimate | 4 ps (stretch 3 ps) | model bench, model |
+| lock from enable or a change of N or post-divider, worst point | 4.40 µs (ff, doubled wire load), 12.1 % to spare | 5 µs | model bench, model fitted at each corner with the RTL in the harness |
 | header DAC under 10 mV mismatch, vddr held at 0.59 V, typical, 20 seeds | no seed steps down by more than 1 LSB, worst -0.62 LSB | monotonic | seeded DNL check in the tests (`make dnl` at db1852d), schematic |
-| tracking bandwidth, widest point | {BW} | 2 MHz or less | model bench, model |
-| logic bench cases, failed checks | {LOGIC} | 0 | logic bench, RTL around the typical model, and around the ss and ff models for the band-gap, wrong-band and band-edge cases |
+| tracking bandwidth, widest point | 1.65 MHz (tt), with budget noise values | 2 MHz or less | model bench, model |
+| logic bench cases, failed checks | 124 cases, 0 failures, 2 listed misses (the band-gap step at N = 16 and 17 on the ff plant runs out of bands) | 0 | logic bench, RTL around the typical model, and around the ss and ff models for the band-gap, wrong-band and band-edge cases |
 | output bits unknown after reset | 0 | 0 | logic bench, Icarus |
 
 The loop rows at ±3 sigma of flop offset, the bring-up and the flow stand in `signoff/pending` with their figures and causes, together with the parts not built yet.

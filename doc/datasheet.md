@@ -106,20 +106,20 @@ These figures are from the sign-off run of {RUN} on a clean clone (schematic, in
 
 ## Output duty cycle
 
-The buffer bench (`make buffer`) finds the lowest and highest DAC codes that put the ring at 8 GHz at the corner and runs the ring with its header and every reader, the post-divider at divide by 1 and the buffer into 50 fF. Each of 30 fixed seeds draws 10 mV sigma of delvtrand for the 161 devices that shape the output edge (the ring's stage devices, the post-divider and the buffer). The nominal circuit runs from rest and is checked settled (vddr within 1 mV, and the output's duty and period over eight periods moving less than 0.02 % when the window shifts by two periods), and its state is saved. Each seed starts from that state with vddr and the ring frequency predicted from the seeds before it, and the duty cycle is read at mid-swing over two whole output periods after a one-period lead, with vddr checked within 0.25 mV over them. Parallel devices with the same nodes and no mismatch of their own run as one device with a multiplier. The six points cost 7.3 CPU minutes in all in the sign-off run of 6de9a83.
+The buffer bench (`make buffer`) finds the lowest and highest DAC codes that put the ring at 8 GHz at the corner and runs the ring with its header and every reader, the post-divider at divide by 1 and the buffer into 50 fF. Each of 30 fixed seeds draws 10 mV sigma of delvtrand for the 161 devices that shape the output edge (the ring's stage devices, the post-divider and the buffer). The nominal circuit runs from rest and is checked settled (vddr within 1 mV, and the output's duty and period over eight periods moving less than 0.02 % when the window shifts by two periods), and its state is saved. Each seed starts from that state with vddr and the ring frequency predicted from the seeds before it, and the duty cycle is read at mid-swing over two whole output periods after a one-period lead, with vddr checked within 0.25 mV over them. Parallel devices with the same nodes and no mismatch of their own run as one device with a multiplier. The six points cost 20.6 CPU minutes in all in the sign-off run of 88543f8.
 
 | corner, wire load | codes (band) | mean | sigma | mean less 3 sigma | mean plus 3 sigma |
 |---|---|---|---|---|---|
-| tt, x1 | 402 (4) | 46.78 % | 1.20 % | 43.18 % | 50.38 % |
-| tt, x2 | 421 (4) | 47.17 % | 1.31 % | 43.23 % | 51.12 % |
-| ss, x1 | 417 (0) | 52.68 % | 1.57 % | 47.97 % | 57.38 % |
-| ss, x2 | 435 (0) | 53.85 % | 1.90 % | 48.15 % | 59.54 % |
-| ff, x1 | 66 (8) and 552 (9) | 44.46 and 45.03 % | 1.06 and 0.97 % | 41.29 % | 47.95 % |
-| ff, x2 | 80 (8) and 582 (9) | 44.71 and 45.38 % | 1.11 and 1.02 % | 41.39 % | 48.43 % |
+| tt, x1 | 71 (3) and 514 (4) | 48.63 and 48.94 % | 1.12 and 1.04 % | 45.27 % | 52.08 % |
+| tt, x2 | 87 (3) and 548 (4) | 48.73 and 49.07 % | 1.18 and 1.10 % | 45.21 % | 52.37 % |
+| ss, x1 | 191 (0) and 722 (1) | 49.79 and 49.74 % | 1.18 and 1.24 % | 46.03 % | 53.45 % |
+| ss, x2 | 218 (0) and 769 (1) | 50.30 and 50.21 % | 1.32 and 1.38 % | 46.06 % | 54.35 % |
+| ff, x1 | 168 (8) and 747 (9) | 49.09 and 49.44 % | 0.89 and 0.81 % | 46.44 % | 51.87 % |
+| ff, x2 | 203 (8) and 842 (9) | 49.15 and 49.50 % | 0.90 and 0.82 % | 46.45 % | 51.95 % |
 
-The figures are from the sign-off run of commit 6de9a83 on a clean clone (schematic, 50 steps a ring cycle), on the rebuilt header DAC. At ff 8 GHz lies in two bands, and the bounds take the worse code of the two. At ff the output's sharp edges beat with the 2.5 ps step, so single periods ripple by about 0.12 % and the bounds move by up to 0.1 % with the periods read; 100 steps remove it at about twice the cost there. The bench is in the CI configuration again.
+The figures are from the sign-off run of commit 88543f8 on a clean clone (schematic, 50 steps a ring cycle). At every corner 8 GHz lies in two bands, and the bounds take the worse code of the two. At ff the output's sharp edges beat with the 2.5 ps step, so single periods ripple by about 0.12 % and the bounds move by up to 0.1 % with the periods read; 100 steps remove it at about twice the cost there.
 
-duty_low and duty_high stand on the pending list. In that run the ring node's own duty fell with the band, from 50.2 % in band 0 to 41.2 % in band 9, because the band units' NMOS switches were gated at vddr and followed only the lower part of the swing. The ring's units now follow the whole swing (design notes), and the figures above predate them.
+Both rows are met at every point. The thinnest are duty_low at tt with doubled wire load and duty_high at ss with doubled wire load (README). The ring's units follow the whole swing, the stages and the output path are parallel copies against per-device mismatch, and a second level restore cancels the duty's slope with vddr (design notes, Output duty spread and its slope with vddr). The restore-tap fault (tests/faults/circuit_restore_tap.patch) is a fault of the configuration on duty_high.
 
 ## Power
 
@@ -127,35 +127,35 @@ The power bench (`make power`) runs the whole core locked at 8 GHz (N = 32, divi
 
 | block, typical corner | wire load x1 (mW) | wire load x2 (mW) | budget (mW) |
 |---|---|---|---|
-| ring and header | 0.905 | 0.910 | 4.0 |
-| output buffer into 50 fF | 0.273 | 0.276 | 2.0 |
+| ring and header | 0.936 | 0.944 | 4.0 |
+| output buffer into 50 fF | 0.276 | 0.279 | 2.0 |
 | feedback divider | 0.019 | 0.024 | 1.0 |
-| post-divider | 0.026 | 0.031 | 0.3 |
-| pulse generator and sense flops | 0.005 | 0.006 | 0.5 |
-| total, against 12 mW | 1.228 | 1.246 | 7.8 |
+| post-divider | 0.051 | 0.057 | 0.3 |
+| pulse generator and sense flops | 0.008 | 0.009 | 0.5 |
+| total, against 12 mW | 1.289 | 1.312 | 7.8 |
 
-The figures are from the sign-off run of commit 6de9a83 (schematic, band 4 at codes 382 and 401, 50 steps a ring cycle), on the rebuilt header DAC.
+The figures are from the sign-off run of commit 88543f8 (schematic, band 4 at codes 497 and 534, 50 steps a ring cycle).
 
-The kit's cards carry no junction capacitance and no layout is drawn, so these schematic figures read low.
+Every device carries its junction areas, but no layout is drawn, so wiring beyond the corners' wire load is not in these schematic figures.
 
 ## Jitter
 
 The model bench gives the integrated jitter from 10 kHz to 125 MHz at 8 GHz at every corner and both wire loads. These are estimates. The ring's L(f) comes from 24 charge kicks in one settled transient (impulse sensitivity) and .noise of the stage devices at 32 bias points of one cycle. The sampler's input noise comes from .noise over its measured integration window. The reference is taken as -150 dBc/Hz at 250 MHz with a flicker rise below 30 kHz, and the pulse generator's noise is scaled from the ring's, not measured. The per-cycle correction sets G(z) = beta/(z - (1 - beta)), reference and pulse generator noise reach the output through N squared times the continuous-time path, ring noise through its complement, and the sampler and DAC through the tracking loop.
 
-| corner, wire load | total | reference | pulse generator | ring | sampler and DAC | slope at width 3 | slope where the sides cross |
-|---|---|---|---|---|---|---|---|
-| tt, x1 | 0.439 ps | 0.292 | 0.204 | 0.231 | 0.111 | 1.05 | 0.76 |
-| tt, x2 | 0.456 ps | 0.315 | 0.220 | 0.225 | 0.098 | 1.14 | 0.76 |
-| ss, x1 | 0.446 ps | 0.287 | 0.211 | 0.245 | 0.109 | 1.03 | 0.78 |
-| ss, x2 | 0.458 ps | 0.304 | 0.224 | 0.239 | 0.099 | 1.10 | 0.78 |
-| ff, x1 | 0.333 ps | 0.245 | 0.112 | 0.172 | 0.093 | 0.84 | 0.61 |
-| ff, x2 | 0.336 ps | 0.254 | 0.115 | 0.165 | 0.085 | 0.89 | 0.61 |
+| corner, wire load | total | reference | pulse generator | ring | sampler and DAC | slope where the sides cross |
+|---|---|---|---|---|---|---|
+| tt, x1 | 0.524 ps | 0.319 | 0.286 | 0.288 | 0.092 | 0.85 |
+| tt, x2 | 0.592 ps | 0.376 | 0.339 | 0.297 | 0.076 | 0.85 |
+| ss, x1 | 0.506 ps | 0.261 | 0.252 | 0.340 | 0.093 | 0.87 |
+| ss, x2 | 0.518 ps | 0.289 | 0.279 | 0.318 | 0.076 | 0.87 |
+| ff, x1 | 0.341 ps | 0.262 | 0.124 | 0.168 | 0.062 | 0.63 |
+| ff, x2 | 0.398 ps | 0.299 | 0.158 | 0.175 | 0.115 | 0.67 |
 
-The figures (rms, ps) are estimates from the sign-off run of commit 6de9a83. The worst, 0.458 ps at ss with doubled wire load, leaves 3.5 ps to the 4 ps row and 2.5 ps to the 3 ps stretch. The free-running ring reads about -84 dBc/Hz at 1 MHz from 8 GHz at tt and ss and -87 dBc/Hz at ff.
+The figures (rms, ps) are estimates from the sign-off run of commit 88543f8. The worst, 0.592 ps at tt with doubled wire load, leaves 3.4 ps to the 4 ps row and 2.4 ps to the 3 ps stretch. The free-running ring reads about -81.8 dBc/Hz at 1 MHz from 8 GHz at tt, -81.5 dBc/Hz at ss and -86 dBc/Hz at ff.
 
 ![Phase noise by source](plots/phase_noise_by_source.png)
 
-Width 3 is the only width whose correction curve is measured in the model bench, and its slope lies above the one where the reference and ring sides cross (0.61 to 0.78), where the total would be at most 0.03 ps lower.
+Width 3 is the only width whose correction curve is measured in the model bench, and its slope (β 0.92 to 1.35) lies above the one where the reference and ring sides cross (0.63 to 0.87).
 
 ## Sense flop offset
 
@@ -189,11 +189,11 @@ The figures are schematic, from `make dnl` at commit db1852d. With eight single-
 
 | LSB at 8 GHz, free-running core, nominal wire | band, code | LSB |
 |---|---|---|
-| tt_0p70v_25c | 4, 386 | 1.587 MHz |
-| ss_0p665v_125c | 0, 405 | 1.503 MHz |
-| ff_0p735v_m40c | 9, 549 | 1.045 MHz |
+| tt_0p70v_25c | 4, 509 | 1.428 MHz |
+| ss_0p665v_125c | 1, 735 | 1.136 MHz |
+| ff_0p735v_m40c | 9, 763 | 0.743 MHz |
 
-These come from `make lsb` (the calibration of wenlix/core.py at 100 steps a ring cycle, schematic) at commit db1852d. The old header gave 1.562, 1.502 and 1.036 MHz.
+These come from the model fits of the loop bench at commit beec636 (the ring table scaled to the whole core's free run at 100 steps a ring cycle, schematic), at the offset points with -3 sigma. With doubled wire load they read 1.365, 1.086 and 0.675 MHz. At db1852d, before the whole-swing band units, `make lsb` gave 1.587, 1.503 and 1.045 MHz: 8 GHz now lies in band 1 at ss, not band 0.
 
 ## Margins
 

@@ -597,3 +597,7 @@ Where such a band is as wide as an LSB's walk (0.36 ps a cycle at ff with nomina
 ## Flop's block check left behind by the held-level flop
 
 `make checks` at commit 84f774f (typical) ran the divider, post-divider, buffer and pulse generator decks, and then stopped in the sense flop's deck (7.8 CPU minutes in all), because its null sweep did not bracket the flip. The deck was written for the StrongARM. It strobes every 200 ps and places its crossing ramps about the strobe, while the held-level flop decides at the hold, two gates after the strobe, and its hold gates need 300 ps between strobes to settle (Sampler bench pins unsettled after a decision). The cause is that the cell changed and its check did not. The fix is to rewrite the deck with the sampler bench's strobe period and with ramps placed about the hold; it is not made. The pulse generator's deck read width 3 at 23.9 ps with the 227-fin trim, and the other three settings all at 12.9 ps.
+
+## Ring table read vddr one period after a band change
+
+The sign-off run of 88543f8 stopped the ring bench at ff, 125 °C and nominal wire load. vddr moved 1.06 mV over band 0's window at code 1023, one ring period after the chained run had stepped from band 1 to band 0, against the bench's 1 mV. At that corner band 0 at the top code draws the most current, and the header's time constant is still running a period after the load steps. With doubled wire load the same window read 0.93 mV, once the longer dwell of a first fix had moved band 0 into a run of its own, where it still followed a band change from the run before. Every window that follows a band change, within a run or from the run before, now waits two periods (wenlix/tuning.py, BAND_SETTLE_PERIODS). The ring bench at ff and 125 °C then reads 0.21 mV (nominal wire) and 0.42 mV (doubled wire) at most over any window: top 16.39 and 16.32 GHz, bottom 2.60 and 2.58 GHz, least overlap 44.7 and 45.5 %, divider count error 0, 4.4 CPU minutes each (schematic, outside signoff). The loop bench's tables hold one band a run after a settling segment, so they do not change.
