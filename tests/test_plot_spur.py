@@ -38,3 +38,14 @@ def test_two_tones_keep_their_order():
 def test_missing_run_fails(tmp_path):
     with pytest.raises(Exception):
         plot_spur.main(["plot_spur.py", str(tmp_path), "none"])
+
+
+def test_window_ends_before_the_steps():
+    ref = np.arange(24) * 4e-9
+    assert plot_spur.window(ref, 16, 4) == (ref[3], ref[19])
+    assert plot_spur.window(ref, 16) == (ref[7], ref[23])
+
+
+def test_window_longer_than_the_run_fails():
+    with pytest.raises(SystemExit):
+        plot_spur.window(np.arange(20) * 4e-9, 16, 4)
