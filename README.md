@@ -29,7 +29,7 @@ Wenlix is an injection-locked clock multiplier for the port serializers of a net
 
 ## Results
 
-Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 88543f8 on a clean clone (`make test`, {WALL} minutes of wall time on 8 cores, fixed probe 42.3 CPU seconds), and doc/margins.md gives every row at every corner and both wire loads with its margin.
+Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 88543f8 on a clean clone (`make test`, 90 minutes of wall time on 8 cores, fixed probe 42.3 CPU seconds; that run stopped the ring bench at one point, ff at 125 °C, whose fix came after it), and doc/margins.md gives every row at every corner and both wire loads with its margin.
 
 | figure | value | limit | source |
 |---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below names the bench that made it and whether it comes from the sc
 | reference spur at balance, typical, flop offset untrimmed | -47.7 dBc, walk -0.47 ps | -30 dBc at ±3 sigma | loop bench, the same point |
 | spur, hold, count and step agreement at ±3 sigma of flop offset | every point entered on its one start, and ten of twelve balanced. At those ten: spur -29.98 to -45.4 dBc (missed at ss with -3 sigma and doubled wire), hold 0.326 to 0.998 ps, count 0, step agreement 1.4 to 10.2 %. ss with nominal wire and -3 sigma, and ff with nominal wire at both offsets, did not balance: the held-level flop read opposite signs at one code and one phase | -30 dBc, 1.0 ps, 0, 20 % | loop bench, schematic; the datasheet's Closed loop has every point |
 | sense flop offset, three sigma at the lock crossing | 0.88 ps (tt), ss and ff not measured | 1 ps budget | quick sensitivity of the steady-lock bench (make flop-lock), schematic |
-| fastest band at the top code, worst point | 9.21 GHz (ss, 125 °C, doubled wire load); the ring bench stopped at ff and 125 °C with nominal wire load on vddr moving 1.06 mV over a window, and that point was rerun outside signoff after the fix (design notes, Ring table read vddr one period after a band change) | 8.0 GHz or more | ring bench, schematic |
+| fastest band at the top code, worst point | 9.21 GHz (ss, 125 °C, doubled wire load); ff at 125 °C with nominal wire load is from the ring bench at 2fde79a outside signoff (design notes, Ring table read vddr one period after a band change) | 8.0 GHz or more | ring bench, schematic |
 | slowest band at code 0, worst point | 3.83 GHz (ff, -40 °C, nominal wire load), least overlap 38.2 % (the same point) | 4.0 GHz or less | ring bench, schematic |
 | output duty cycle at 8 GHz, divide by 1, mean less and plus 3 sigma over 30 seeds | 45.21 % (tt, doubled wire load) and 54.35 % (ss, doubled wire load) at worst | 45 to 55 % | buffer bench, schematic |
 | supply power at 8 GHz, divide by 1, into 50 fF, typical | 1.289 mW (1.312 mW with doubled wire load) | 12 mW or less | power bench, schematic |
