@@ -585,6 +585,7 @@ def loop_point(params):
     folder = spice.run_folder(name)
     steps = OFFSET_STEPS_PER_CYCLE
     began = cpu.spent_minutes()
+    stages = {}
     try:
         # The flop's spread is read only where an offset is planted.
         if params["offset_sigma"]:
@@ -592,14 +593,21 @@ def loop_point(params):
         else:
             print(f"# run {name}, no offset planted, both flops nominal")
         spent = cpu.spent_minutes()
+        stages["flop_spread"] = spent - began
         print(f"# {spent - began:.2f} CPU minutes for the flop's spread")
 
         lsb_hz, table, curve, plant = corner_model(folder, params)
         band, preset = plant["preset"]["band"], plant["preset"]["code"]
         shift = plant["preset"]["gain_shift"]
         report_model(name, lsb_hz, table, curve, plant)
+        stages["ring_table"] = table["cpu"] / 60
+        stages["correction_curve"] = curve["cpu"] / 60
+        stages["fit"] = cpu.spent_minutes() - spent - stages["ring_table"] \
+            - stages["correction_curve"]
+        fitted = cpu.spent_minutes()
         settled = settle(folder, plant)
         report_settle(name, settled)
+        stages["settling_run"] = cpu.spent_minutes() - fitted
         print(f"# {cpu.spent_minutes() - spent:.2f} CPU minutes for the model at the corner")
         spent = cpu.spent_minutes()
 
@@ -617,7 +625,11 @@ def loop_point(params):
             settled["error_ps"] * 1e-12, steps, shift, entry["vddr"], START_FRACTION,
             entry_cycles=ENTRY_CYCLES, vectors=plates)
         side = entry_check(waves, edges, entry["code"])
-        entry_cpu = entry["cpu"] + loop_cpu * (ENTRY_CYCLES - LEAD_CYCLES) / len(edges)
+        held_cpu = loop_cpu * (ENTRY_CYCLES - LEAD_CYCLES) / len(edges)
+        entry_cpu = entry["cpu"] + held_cpu
+        stages["entry_free_run"] = entry["cpu"] / 60
+        stages["entry_held_pulses"] = held_cpu / 60
+        stages["transistor_cycles"] = (loop_cpu - held_cpu) / 60
         result = figures(waves, edges, window_end)
         recovery = transistor_steps(result, window_end, starts, waves["time"][-1])
         modelled = balance.model_recovery(correction, settled["error_ps"], STEP_PS, STEP_PULSES)
@@ -625,6 +637,7 @@ def loop_point(params):
     except (measure.MeasurementError, spice.SimulationError, cosim.CompileError, fit.FitError,
             model.ParameterError) as error:
         print(f"loop: {error}", file=sys.stderr)
+        report_stages(stages, began)
         return 1
 
     run = f"{name}/loop"
@@ -640,6 +653,11 @@ def loop_point(params):
     report_plates(waves, result, edges, window_end)
     report_loop(result, folder)
     report_steps(run, recovery, modelled, agreement)
+    report_stages(stages, began)
+    print(f"# transistor run: its pre-run and {len(edges)} reference cycles, "
+          f"{loop_cpu / 60:.2f} CPU minutes")
+    print(f"transistor_cycles = {len(edges)}")
+    print(f"cycle_cpu_minutes = {loop_cpu / 60 / len(edges):.3f}")
 
     failed = []
     if result["vddr_settle_mv"] >= VDDR_SETTLED_MV:
@@ -654,6 +672,14 @@ def loop_point(params):
 
 
 # REPORT
+
+def report_stages(stages, began):
+    """CPU minutes of each stage reached, and what the bench spent outside them."""
+    total = cpu.spent_minutes() - began
+    for stage, minutes in stages.items():
+        print(f"stage_{stage}_cpu_minutes = {minutes:.2f}")
+    print(f"stage_other_cpu_minutes = {total - sum(stages.values()):.2f}", flush=True)
+
 
 def report_model(name, lsb_hz, table, curve, plant):
     print(f"# run {name}, model: band {plant['preset']['band']} measured at codes "

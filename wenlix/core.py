@@ -2,7 +2,7 @@ import os
 
 import numpy as np
 
-from wenlix import cosim, measure, spice
+from wenlix import cosim, measure, parallel, spice
 
 FREF = 250e6
 TREF = 1 / FREF
@@ -129,7 +129,8 @@ def deck(title, body, analysis, vectors, steps_per_cycle, fring=8e9, data="out.t
                                                                  spice.driven_nodes(bench))]
     run = spice.transient(tmax, analysis, "uic" if state is None else "", state_data)
     return "\n".join([
-        f"* {title}", spice.header(), spice.cells_netlist(), core, *bench, *initial,
+        f"* {title}", spice.header(), parallel.for_deck(spice.cells_netlist() + "\n" + core),
+        *bench, *initial,
         ".options method=trap",
         spice.control(run, vectors, data),
         ".end", ""])

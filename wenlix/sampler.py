@@ -4,7 +4,7 @@ import resource
 
 import numpy as np
 
-from wenlix import measure, spice
+from wenlix import measure, parallel, spice
 
 # vddr in steady lock at N = 32 (8 GHz), injection measurement, schematic, settled
 VDDR_8GHZ = {"tt": 0.6136, "ss": 0.5891, "ff": 0.6492}
@@ -181,7 +181,7 @@ def deck(title, variants, staircases, bench, cells_text, source="sense_flop", tm
         f"Vstrobe_b strobe_b 0 {strobe_points(count)}",
         f"Cw_strobe_b strobe_b 0 {WIRE}",
         f"Cw_vddr vddr 0 {WIRE}",
-        "\n".join(body),
+        parallel.for_deck("\n".join(body)),
         ".options method=trap interp",
         spice.control(f"tran {OUTPUT_STEP:.4e} {stop:.6e} 0 {tmax:.4e}", vectors),
         ".end", ""])

@@ -4,7 +4,7 @@ import pathlib
 
 import numpy as np
 
-from wenlix import core, duty, measure, spice
+from wenlix import core, duty, measure, parallel, spice
 
 SETTLE_PERIODS = 1.0
 # After a band change, within a chained run or from the run before, vddr follows the load's step
@@ -107,7 +107,7 @@ def deck(title, segments, starts, stop, tmax, vectors, divider=False, vddr_start
 
     analysis = spice.transient(tmax, stop, start, state_data)
     return "\n".join([
-        f"* {title}", spice.header(), spice.cells_netlist(), *bench, initial,
+        f"* {title}", spice.header(), parallel.for_deck(spice.cells_netlist()), *bench, initial,
         ".options method=trap", spice.control(analysis, vectors, data), ".end", ""])
 
 
