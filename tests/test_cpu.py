@@ -78,3 +78,50 @@ def test_guarded_job_failure_is_returned_not_raised():
     assert result["ok"] is False
     assert result["error"] == "ValueError: negative value -1"
     assert "_figures" in result["trace"]
+
+
+def _bench_cpu():
+    sys.path.insert(0, str(pathlib.Path(cpu.__file__).resolve().parent.parent / "tools"))
+    import bench_cpu
+
+    return bench_cpu
+
+
+def test_loop_point_read_and_projected():
+    bench_cpu = _bench_cpu()
+    text = ("stage_transistor_cycles_cpu_minutes = 12.00\ntransistor_cycles = 24\n"
+            "cycle_cpu_minutes = 0.500\ncpu_minutes = 20.00\n")
+    point = bench_cpu.loop_point(text)
+    assert point == {"cpu": 20.0, "cycles": 24, "cycle": 0.5}
+    assert abs(bench_cpu.at_cycle_cost(point) - (20 + 24 * 1.2)) < 1e-9
+    assert abs(bench_cpu.at_cycle_cost(point, 0.25) - 14.0) < 1e-9
+    assert bench_cpu.loop_point("cpu_minutes = 20.00\n") is None
+    assert bench_cpu.loop_point("transistor_cycles = 24\ncycle_cpu_minutes = 0.5\n") is None
+
+
+def test_loop_wall_time_in_order_on_free_cores():
+    import pytest
+
+    bench_cpu = _bench_cpu()
+    assert bench_cpu.wall_minutes([30, 10, 10, 10], cores=2) == 30
+    assert bench_cpu.wall_minutes([10, 30, 10, 10], cores=2) == 30
+    assert bench_cpu.wall_minutes([10, 10, 30, 10], cores=2) == 40
+    assert bench_cpu.wall_minutes([20.0] * 13, cores=7) == 40
+    with pytest.raises(ValueError):
+        bench_cpu.wall_minutes([])
+
+
+def test_loop_projection_names_points_without_figures(tmp_path):
+    bench_cpu = _bench_cpu()
+    good = "transistor_cycles = 24\ncycle_cpu_minutes = 1.000\ncpu_minutes = 30.00\n"
+    for name, text in (("b_offset", good), ("a_stopped", "cpu_minutes = 3.00\n"),
+                       ("c_typical", "# run x, no offset planted, both flops nominal\n" + good)):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "command.log").write_text(text)
+    logs = bench_cpu.loop_logs(tmp_path)
+    assert [name for name, _ in logs] == ["c_typical", "a_stopped", "b_offset"]
+    lines = bench_cpu.loop_projection(logs)
+    assert any("a_stopped" in line and "no cycle figures" in line for line in lines)
+    assert "30.0 minutes measured, 46.8 at 1.7 a cycle (left out without figures: 1)" \
+        in lines[-1]
+    assert "no projection" in bench_cpu.loop_projection([("x", "")])[-1]

@@ -601,3 +601,27 @@ Where such a band is as wide as an LSB's walk (0.36 ps a cycle at ff with nomina
 ## Ring table read vddr one period after a band change
 
 The sign-off run of 88543f8 stopped the ring bench at ff, 125 °C and nominal wire load. vddr moved 1.06 mV over band 0's window at code 1023, one ring period after the chained run had stepped from band 1 to band 0, against the bench's 1 mV. At that corner band 0 at the top code draws the most current, and the header's time constant is still running a period after the load steps. With doubled wire load the same window read 0.93 mV, once the longer dwell of a first fix had moved band 0 into a run of its own, where it still followed a band change from the run before. Every window that follows a band change, within a run or from the run before, now waits two periods (wenlix/tuning.py, BAND_SETTLE_PERIODS). The ring bench at ff and 125 °C then reads 0.21 mV (nominal wire) and 0.42 mV (doubled wire) at most over any window: top 16.39 and 16.32 GHz, bottom 2.60 and 2.58 GHz, least overlap 44.7 and 45.5 %, divider count error 0, 4.4 CPU minutes each (schematic, outside signoff). The loop bench's tables hold one band a run after a settling segment, so they do not change.
+
+## Parallel copies run as one device
+
+A loop point cost 25.6 to 35 CPU minutes on the developers' machine and 50 to 58 with every core busy on the fourth review's machine, where the thirteen points would not end within CI's 100 minutes. Most of that is BSIM-CMG evaluation, and the cells hold many identical parallel copies (six of each ring stage device, the flop's 18 input and 6 latch copies a side, the output path's copies). Every whole-core deck, the ring table's deck and the flop decks now pass their cells through `wenlix/parallel.py`, which writes each set of devices alike in every field (cell, nodes, model, l, nfin, junctions) as its first device with m set to the set's size. A device with a delvtrand or an m of its own, or on a continuation line, stays as written, so the planted flop keeps its shifted devices apart. The core then evaluates 745 devices instead of 951. Setting `WENLIX_PARALLEL_APART=1` gives the decks as written.
+
+A 2 ns run of the whole core with one reference edge (tt, band 4, code 512, 100 steps a ring cycle, two runs side by side) took 19.4 CPU seconds merged against 23.9 as written. Both runs took the same 1622 time points, and no node differed by more than 0.06 mV (ring nodes 0.002 mV, flop outputs under 0.001 mV).
+
+The typical loop point was run at commit 44e1afa both ways side by side, with a third point beside them and other work on the machine (schematic, tt, nominal wire, outside signoff):
+
+| stage | as written | merged |
+|---|---|---|
+| ring table | 1.40 | 1.08 |
+| correction curve | 4.16 | 2.98 |
+| entry, free run at two codes | 0.97 | 0.81 |
+| entry, two held pulses | 1.89 | 1.42 |
+| hold window and steps | 20.75 | 15.65 |
+| whole point | 29.22 | 21.99 |
+| a transistor reference cycle | 0.943 | 0.711 |
+
+All figures are in CPU minutes. The figures did not move: hold 0.8187 ps, count error 0, spur -47.73 dBc (-47.74 as written), walk -0.472 ps, 8 of 16 high, step agreement 7.15 %, start at 509 with entry samples 011, the same as the sign-off run of 88543f8. At ss with doubled wire load and -3 sigma the merged point read hold 0.717 ps, spur -29.98 dBc, walk -3.505 ps, 8 of 16 high, step agreement 7.09 %, start at 790, as at beec636, in 23.66 CPU minutes (1.42 of them for the flop's spread).
+
+- The saving is 25 %, short of the third that the budget needs. The entry came down from 2.85 to 2.23 CPU minutes, of which 1.42 are its two held pulses beyond the lead.
+- The step response was not moved into the entry. The entry's three held pulses are the only pulses outside the hold window, and its last sample picks the start's side. At the typical point the entry code lies 0.06 LSB from the boundary, so the held error sits a few hundredths of a ps from the null, while a 10 ps step on the first pulse still leaves about 0.4 ps at the third with β at 1.2. One step at most could go there, which would save 2 of the 24 cycles (1.4 CPU minutes here, 3.4 at 1.7 a cycle).
+- Every loop point now prints its CPU minutes by stage and the cost of one transistor reference cycle, and `tools/bench_cpu.py` projects the loop points' wall time at 1.7 CPU minutes a cycle beside the measured one.
