@@ -60,7 +60,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45 with 
 | `make loop` | the main job: the typical closed loop at balance in its two runs, the settling run in the harness and the transistor cycles with the tracking integrator in d_cosim, entered at the transistors' own balance, printing its figures |
 | `make test` | a fixed probe run first (one 2.3 ns free run of the whole core alone at typical, whose CPU seconds let runs on different machines compare), then `signoff run signoff/wenlix.toml` whole with the tests (pytest) beside it, their output printed after it, then the probe and the CPU minutes of every bench point |
 
-Other targets run one bench at the corner named by `CORNER` (default `tt_0p70v_25c`): `make probe` (the fixed probe run alone, always at typical), `make ring`, `make ring-points`, `make buffer`, `make power`, `make sampler`, `make dnl` (the header DAC's seeded DNL), `make lsb` (the LSB at 8 GHz), `make flop-lock` (the phase flop's decision timing and locked null for planted offsets), `make loop-points` (all thirteen loop points, eight side by side) and `make loop-values` (their figures as a values.csv for tools/margins.py), `make injection` (every width at N = 16, 24 and 32, single pulse and in steady lock), `make inject-trim` (the flop's null less the injection's zero in steady lock at N = 16, 24 and 32 for two values of the inject trim, and the trim that brings the worst nearest zero), `make model`, `make plant` (the plant parameters of the corner, written to wenlix/plants/), `make pilot` (the loop's figures at twice the steps), `make checks` (the block decks), `make harness` and `make lock-plot` (the lock-from-enable trace), `make logic-checks` (lint, synthesis, testbenches and the reset test), `make swap` and `make plots`.
+Other targets run one bench at the corner named by `CORNER` (default `tt_0p70v_25c`): `make probe` (the fixed probe run alone, always at typical), `make ring`, `make ring-points`, `make buffer`, `make power`, `make sampler`, `make dnl` (the header DAC's seeded DNL), `make lsb` (the LSB at 8 GHz), `make flop-lock` (the phase flop's decision timing and locked null for planted offsets), `make loop-points` (all thirteen loop points, eight side by side) and `make loop-values` (their figures as a values.csv for tools/margins.py), `make injection` (every width at N = 16, 24 and 32, single pulse and in steady lock), `make model`, `make plant` (the plant parameters of the corner, written to wenlix/plants/), `make pilot` (the loop's figures at twice the steps), `make checks` (the block decks), `make harness` and `make lock-plot` (the lock-from-enable trace), `make logic-checks` (lint, synthesis, testbenches and the reset test), `make swap` and `make plots`.
 
 Verilator 5.046, Yosys with read_slang, g++ and the Python headers are part of the machine too. pybind11, which embeds the model in the harness, comes from requirements.txt.
 

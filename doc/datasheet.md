@@ -56,7 +56,7 @@ The sense flop's block check stopped: its null sweep did not bracket the flip. T
 
 ## Injection
 
-The null is set by the trim load on inject_b, measured on a settled core: every injection run free-runs with the DAC frozen until vddr is within 1 mV of its final value (extrapolated from the last ring periods, and printed), and only then meets the ring with reference edges. `correction_curve` (wenlix/injection.py) sweeps the phase over a whole ring period in one run, with the edges three ring periods apart. `steady_lock` injects at every 250 MHz edge with the DAC frozen and reads the static error at which the correction equals the walk. With the 36-fin switch, `make inject-trim` at typical and N = 32 read the null in steady lock 0.74 ps late of the zero at a trim of 227 fins, which is the trim of this landing.
+The null is set by matched copies in the pulse generator (the strobe's half-width line and the flop's clock chain on both edges of inject), with no trim, and is measured on a settled core: every injection run free-runs with the DAC frozen until vddr is within 1 mV of its final value (extrapolated from the last ring periods, and printed), and only then meets the ring with reference edges. `correction_curve` (wenlix/injection.py) sweeps the phase over a whole ring period in one run, with the edges three ring periods apart. `steady_lock` injects at every 250 MHz edge with the DAC frozen and reads the static error at which the correction equals the walk.
 
 | corner, wire load | band, code | correction zero, single pulse | flop null, single pulse | null less zero | β |
 |---|---|---|---|---|---|
