@@ -29,7 +29,7 @@ The transistor figures below are from schematic simulations in ngspice 45 with t
 |---|---|---|
 | ring_oscillator | 334 | 144/96-fin stages at twice minimum length on vddr, each side six parallel devices of 24 and 16 fins, 11.8 fF per node, 15 units of 18.3 to 41.5 fF on each node, each split into an NMOS half on its enable and a PMOS half on the enable's complement (about 1.2 fins a fF, the PMOS at 1.2 times the NMOS fins), one-fin tie-offs holding every off plate at vss, a static thermometer decoder of band[3:0] on vddr with an inverter a unit, the 36-fin injection switch between ring1 and ring2 and an off copy on ring0, junction areas on every device |
 | header_dac | 186 | 106-fin base device and 15 units of eight single-fin devices at 60 nm, bits 5 to 3 from the unit's devices, bits 2 to 0 from 2, 4 and 8 unit devices in series, one inverter a gate, 2 pF on vddr |
-| pulse_generator | 42 | NAND of the buffered reference and its delayed inverse, four widths from switched gate loads, inject and strobe branches from the same NAND with a 227-fin trim on inject_b set against the null in steady lock, stretched strobe for both flops and the core's dummy clock chain |
+| pulse_generator | 85 | four equal inverter segments loaded by switched gates of the two width bits after a shared fifth, a copy of two segments that starts the strobe half a width after the pulse, each edge of inject through its own copy of the flop's clock chain into a NAND with inject_en and a 12-fin driver, self-timed strobe from a copy of the inject gate scaled to both flops and the core's dummy clock chain, no trim |
 | sense_flop | 86 | 4-fin NMOS track switches onto the gates of a PMOS input pair of eighteen 2-fin devices a side, opened two gates after the tail turns on, a StrongARM latch on vddr with six copies of each latch device, tail and input sides cleared between decisions, inverter buffers, NAND latch on vdd; two instances, sample and crossing |
 | feedback_divider | 127 | vddr input inverter, four TSPC 2/3 cells and a fifth enabled for N = 32 |
 | post_divider | 98 | two vddr input inverters and a vdd level restore from each of them onto one node at three to one, all of single-fin devices, TSPC divide by 2 and 4, mux, enable flip-flop clocked by the selected clock, NOR output gate |
@@ -43,9 +43,9 @@ The closed-loop, ring and injection figures are in the README. The figures below
 
 | block | figure | value |
 |---|---|---|
-| pulse_generator | inject pulse width, settings 10 and 11 | 12.9 and 23.9 ps |
-| pulse_generator | inject pulse width, settings 00 and 01 | 12.9 ps, the same as setting 10 in this check, too weak to correct (pending list) |
-| pulse_generator | strobe high time | 100.4 ps |
+| pulse_generator | inject pulse width, settings 00, 01, 10, 11 (cell of 6f78709) | 15.1, 19.1, 22.9 and 26.2 ps |
+| pulse_generator | phase flop's hold less inject's centre, settings 00 to 11 (cell of 6f78709) | +0.61 to -0.49 ps (tt), +0.91 to -0.96 ps over tt, ss and ff with both wire loads |
+| pulse_generator | strobe high time (cell of 6f78709) | 106 ps |
 | feedback_divider | miscount at N = 16, 24, 31, 32 from 3 to 12 GHz | 0 |
 | feedback_divider | supply power at 8 GHz, N = 32 | 18.5 µW |
 | post_divider and output_buffer | duty cycle at divide by 1, 8 GHz, 50 fF | 49.9 % |

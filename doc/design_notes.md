@@ -601,3 +601,66 @@ Where such a band is as wide as an LSB's walk (0.36 ps a cycle at ff with nomina
 ## Ring table read vddr one period after a band change
 
 The sign-off run of 88543f8 stopped the ring bench at ff, 125 °C and nominal wire load. vddr moved 1.06 mV over band 0's window at code 1023, one ring period after the chained run had stepped from band 1 to band 0, against the bench's 1 mV. At that corner band 0 at the top code draws the most current, and the header's time constant is still running a period after the load steps. With doubled wire load the same window read 0.93 mV, once the longer dwell of a first fix had moved band 0 into a run of its own, where it still followed a band change from the run before. Every window that follows a band change, within a run or from the run before, now waits two periods (wenlix/tuning.py, BAND_SETTLE_PERIODS). The ring bench at ff and 125 °C then reads 0.21 mV (nominal wire) and 0.42 mV (doubled wire) at most over any window: top 16.39 and 16.32 GHz, bottom 2.60 and 2.58 GHz, least overlap 44.7 and 45.5 %, divider count error 0, 4.4 CPU minutes each (schematic, outside signoff). The loop bench's tables hold one band a run after a settling segment, so they do not change.
+
+## Three width settings gave one width
+
+The pulse generator's check at 84f774f read 12.9 ps at settings 00, 01 and 10. Settings 00 and 01 gave no pulse at all. The 227-fin trim on inject_b slowed inject_b so much that the short pulses at 00 and 01 never took inject through half of vdd (peaks of 11 and 114 mV at tt, 15 and 76 mV at ss, up to 478 mV at ff with doubled wire load). The deck's measures had a start but no end, so at 00 and 01 they found the next pulse that crossed, at setting 10, and printed its width three times. At ss with nominal wire load setting 10 was a 7.8 ps runt as well. At 147 fins the narrow settings already barely opened the switch (Narrow pulse widths lost their correction), and the check did not fail when they stopped crossing.
+
+The new check looks for each edge from just before its own reference edge and stops with an error when an edge lands outside that period. The trim load is gone (below), so every setting now swings inject to the rail.
+
+## Strobe on the pulse centre by matched copies
+
+The injection's zero sits near the centre of the inject pulse, and the flop's aperture ends at its hold, when its inner track node falls. The pulse generator now places both by matched copies instead of trimmed gate loads.
+
+- The width line is four equal segments, each an inverter loaded by the switched gates of the two width bits. A fifth segment (line0) ahead of it gives both lines the same input edge. The pulse starts from line0 and ends from the line's last node (late), so its width is four segment delays.
+- The strobe line is two more segments with the same loads, driven from line0. The strobe therefore starts half a width after the pulse's leading edge at every corner, wire load and setting.
+- Each edge of the pulse passes through its own copy of the flop's clock chain (strobe to strobe_b to delay to track, with the flop's device sizes and the gate loads on each node). Each copy carries a rising step, as the flop's chain carries the strobe, so inject's two edges reach the switch one flop delay late, as the hold follows the strobe. A 3-input NAND of the two track copies and inject_en drives inject through the 12-fin inverter as before.
+- The strobe path copies the edge buffer and the inject gate, with the enable tied on and scaled by 1.5 to the flops' 54 fins of clock gate. A self-timed release ends the strobe about 106 ps after it starts at tt, so the track switches are open no longer than with the trimmed cell. The strobe runs whenever ref does.
+
+The cell has 85 devices against 42. Ncap_match and the strobe's width loads Ncap_s0 and Ncap_s1 are removed, and with them `make inject-trim`, benches/inject_trim.py and wenlix/trim.py, as there is no trim left to set.
+
+The check (`make checks`, benches/check_pulse_generator.sp) drives ref from a source with 15 ps edges through an inverter, loads inject with the ring's 36-fin switch between two nodes near the quarter-vddr crossing, and loads strobe with both sense flops and the core's dummy clock chain. It runs each setting for two pulses and measures the second. The width is the time inject is above half of vdd, the centre is the midpoint of those two crossings, and the hold is the phase flop's track node falling through half of vdd. Settling is the change of the hold less the centre from the first pulse of a setting to the second, and read under 0.01 ps at every point.
+
+Before, with the trimmed cell of 55cceb1 and the check of b6a39e5 (schematic). Each entry is the width and the hold less the centre, in ps, and "none" a setting whose pulse never took inject through half of vdd, with its peak.
+
+| corner | wire load | 00 | 01 | 10 | 11 | strobe high |
+|---|---|---|---|---|---|---|
+| tt | 1 | none (peak 11 mV) | none (peak 114 mV) | 13.4, +2.74 | 24.0, +1.65 | 100 to 106 ps |
+| tt | 2 | none (peak 24 mV) | none (peak 315 mV) | 19.0, +1.11 | 28.5, +0.48 | 104 to 111 ps |
+| ss | 1 | none (peak 15 mV) | none (peak 76 mV) | 7.8, +5.97 | 23.5, +3.93 | 155 to 165 ps |
+| ss | 2 | none (peak 40 mV) | none (peak 237 mV) | 20.8, +2.70 | 31.4, +1.65 | 165 to 173 ps |
+| ff | 1 | none (peak 12 mV) | none (peak 275 mV) | 13.9, +1.55 | 23.4, +1.19 | 67 to 72 ps |
+| ff | 2 | none (peak 18 mV) | 5.7, +3.75 | 16.9, +0.74 | 25.9, +0.58 | 69 to 74 ps |
+
+After, with the cell of 6f78709 and the same check (schematic).
+
+| corner | wire load | 00 | 01 | 10 | 11 | strobe high |
+|---|---|---|---|---|---|---|
+| tt | 1 | 15.1, +0.61 | 19.1, +0.07 | 22.9, -0.29 | 26.2, -0.49 | 106 ps |
+| tt | 2 | 16.3, +0.33 | 20.3, -0.22 | 24.1, -0.59 | 27.4, -0.82 | 108 ps |
+| ss | 1 | 20.9, +0.91 | 25.4, +0.29 | 29.6, -0.16 | 33.3, -0.44 | 149 ps |
+| ss | 2 | 22.9, +0.46 | 27.4, -0.18 | 31.6, -0.65 | 35.4, -0.96 | 152 ps |
+| ff | 1 | 11.1, +0.59 | 15.1, +0.07 | 18.8, -0.25 | 21.9, -0.41 | 69 ps |
+| ff | 2 | 11.8, +0.43 | 15.8, -0.10 | 19.5, -0.42 | 22.7, -0.60 | 71 ps |
+
+- Every setting now gives a pulse, and the four widths rise at every point. Setting 11 reads 26.2 ps at tt against 24.0 ps before, but the widths now follow the gate delay over the corners (33.3 ps at ss, 21.9 ps at ff, nominal wire), where the trimmed cell's setting 11 stayed at 23.4 to 24.0 ps.
+- The hold less the centre lies within +0.91 and -0.96 ps over the 24 points, against +0.48 to +5.97 ps at the settings that gave a pulse before. The ±1 ps target is met with little to spare at ss (setting 00 with nominal wire load, setting 11 with doubled wire load). The offset at the centre of that spread is set by the size of the strobe gate's switching pair (13 fins against 12), a fixed choice that moves every point alike. The crossing flop's hold lies 0.11 to 0.13 ps ahead of the phase flop's at every point.
+- The hold less the centre falls by about 0.1 ps for every ps of width at every corner, so the strobe line follows about 0.4 of the width rather than 0.5. The cause is not found. The stages that follow the two lines see their output edges, which slow with the width load, and the line drives a 6-fin edge buffer while the strobe line drives a 3-fin one, but making them equal did not change the slope (a trial cell at ss with nominal wire load, 1.38 against 1.35 ps over the four widths).
+- The strobe's high time is 106 and 108 ps at tt, 149 and 152 ps at ss and 69 and 71 ps at ff (nominal and doubled wire load), against 100 to 106, 104 to 111, 155 to 165, 165 to 173, 67 to 72 and 69 to 74 ps before, and it no longer changes with the setting. It is no longer than before at any point at setting 11. The strobe now drives only the flops and the dummy chain, without the trimmed cell's release and hold gates.
+- With inject_en low, inject stays under 6.3 mV and the strobe still reaches the rail.
+- The check costs 1.06 to 1.27 CPU minutes a point against 0.57 before, from its longer run (ten pulses) and the larger cell.
+- The chain copies tie the tail's copy to vdd, where the flop's tail sits on vddr, because vddr is not a port of the cell. The copies follow the flop's clock chain of 55cceb1, and a change to that chain must be made in both cells.
+
+These figures come from the block check, not from steady lock. The null less the zero at the six points (T2's test), β at the four widths and the loop points are still to be read on this cell.
+
+## One chain copy shortened the narrow pulses
+
+The first version passed the whole pulse through one copy of the flop's clock chain. The chain's strobe_b rises through a 6-fin pmos against 54 fins of gate, so a short pulse did not reach the rail inside the copy and came out narrower, with its centre early. At tt with nominal wire load the hold less the centre moved from -0.77 to -2.47 ps over widths of 15.0 to 29.8 ps, and from +0.58 to -2.46 ps over 10.4 to 27.6 ps with smaller segments (schematic, trial cells on 55cceb1 in the check of b6a39e5). Each edge now has its own chain copy, which carries a full step.
+
+## Strobe line with a faster first edge
+
+With the two lines driven straight from the early inverter, the first segment of each saw a sharp edge and the rest saw segment edges. The width line has three segments of the slower kind and the strobe line one, so the strobe grew by less than half the width and the hold less the centre moved from -2.02 to -3.48 ps over 14.8 to 29.0 ps (tt, nominal wire, trial cell). The shared segment line0 ahead of both lines brought that to +0.85 to -0.25 ps.
+
+## Strong inject gate stretched the pulse
+
+With 16-fin stacks in the inject NAND (against 8) the 4-fin pmos had to lift inject_b while the slowly falling track copy still held the stack partly on, which added 7.8 ps to every width at tt (trial cell), and the matching 24-fin stack in the strobe path stretched the strobe to 140 ps. The stacks stay at 8 and 12 fins.
