@@ -645,13 +645,13 @@ After, with the cell of 6f78709 and the same check (schematic).
 
 - Every setting now gives a pulse, and the four widths rise at every point. Setting 11 reads 26.2 ps at tt against 24.0 ps before, but the widths now follow the gate delay over the corners (33.3 ps at ss, 21.9 ps at ff, nominal wire), where the trimmed cell's setting 11 stayed at 23.4 to 24.0 ps.
 - The hold less the centre lies within +0.91 and -0.96 ps over the 24 points, against +0.48 to +5.97 ps at the settings that gave a pulse before. The ±1 ps target is met with little to spare at ss (setting 00 with nominal wire load, setting 11 with doubled wire load). The offset at the centre of that spread is set by the size of the strobe gate's switching pair (13 fins against 12), a fixed choice that moves every point alike. The crossing flop's hold lies 0.11 to 0.13 ps ahead of the phase flop's at every point.
-- The hold less the centre falls by about 0.1 ps for every ps of width at every corner, so the strobe line follows about 0.4 of the width rather than 0.5. The cause is not found. The stages that follow the two lines see their output edges, which slow with the width load, and the line drives a 6-fin edge buffer while the strobe line drives a 3-fin one, but making them equal did not change the slope (a trial cell at ss with nominal wire load, 1.38 against 1.35 ps over the four widths).
+- The hold less the centre falls by about 0.1 ps for every ps of width at every corner. The lines are not the cause: at tt with nominal wire load the strobe line's delay is half the width line's within 0.07 ps at every setting (from line0 to half, and from line0 to late, cell of 6f78709). The loss is in the inject gate. Its three-high stack of 8 fins does not finish pulling inject_b down within a short pulse, so inject_b's low time is 3.9 ps shorter than the gap between the two track copies at setting 00 and 2.0 ps shorter at setting 11. A trial cell with 12-fin stacks kept that gap, but the stack then fought the pmos while the trailing track copy fell, which added about 4.8 ps to every width, and the slope fell only to 0.07 ps a ps. A two-high gate, with the enable moved ahead of it, is the next thing to try.
 - The strobe's high time is 106 and 108 ps at tt, 149 and 152 ps at ss and 69 and 71 ps at ff (nominal and doubled wire load), against 100 to 106, 104 to 111, 155 to 165, 165 to 173, 67 to 72 and 69 to 74 ps before, and it no longer changes with the setting. It is no longer than before at any point at setting 11. The strobe now drives only the flops and the dummy chain, without the trimmed cell's release and hold gates.
 - With inject_en low, inject stays under 6.3 mV and the strobe still reaches the rail.
 - The check costs 1.06 to 1.27 CPU minutes a point against 0.57 before, from its longer run (ten pulses) and the larger cell.
 - The chain copies tie the tail's copy to vdd, where the flop's tail sits on vddr, because vddr is not a port of the cell. The copies follow the flop's clock chain of 55cceb1, and a change to that chain must be made in both cells.
 
-These figures come from the block check, not from steady lock. The null less the zero at the six points (T2's test), β at the four widths and the loop points are still to be read on this cell.
+`make probe` (the whole core's free run at tt) runs with this cell and cost 36.3 CPU seconds, against 37.4 in the review's run of 5fe3e7d. These figures come from the block check, not from steady lock. The null less the zero at the six points (T2's test), β at the four widths and the loop points are still to be read on this cell.
 
 ## One chain copy shortened the narrow pulses
 
