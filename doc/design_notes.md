@@ -604,7 +604,7 @@ The sign-off run of 88543f8 stopped the ring bench at ff, 125 °C and nominal wi
 
 ## Three width settings gave one width
 
-The pulse generator's check at 84f774f read 12.9 ps at settings 00, 01 and 10. Settings 00 and 01 gave no pulse at all. The 227-fin trim on inject_b slowed inject_b so much that the short pulses at 00 and 01 never took inject through half of vdd (peaks of 11 and 114 mV at tt, 15 and 76 mV at ss, up to 478 mV at ff with doubled wire load). The deck's measures had a start but no end, so at 00 and 01 they found the next pulse that crossed, at setting 10, and printed its width three times. At ss with nominal wire load setting 10 was a 7.8 ps runt as well. At 147 fins the narrow settings already barely opened the switch (Narrow pulse widths lost their correction), and the check did not fail when they stopped crossing.
+The pulse generator's check at 84f774f read 12.9 ps at settings 00, 01 and 10. Settings 00 and 01 gave no pulse at all. The 227-fin trim on inject_b slowed inject_b so much that the short pulses at 00 and 01 never took inject through half of vdd (peaks of 11 and 114 mV at tt and 15 and 76 mV at ss with nominal wire load, and only at ff with doubled wire load did setting 01 cross, for 5.7 ps). The deck's measures had a start but no end, so at 00 and 01 they found the next pulse that crossed, at setting 10, and printed its width three times. At ss with nominal wire load setting 10 was a 7.8 ps runt as well. At 147 fins the narrow settings already barely opened the switch (Narrow pulse widths lost their correction), and the check did not fail when they stopped crossing.
 
 The new check looks for each edge from just before its own reference edge and stops with an error when an edge lands outside that period. The trim load is gone (below), so every setting now swings inject to the rail.
 
