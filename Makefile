@@ -56,6 +56,7 @@ pilot: setup logic
 
 checks: setup
 	for deck in benches/check_*.sp; do $(PYTHON) -m wenlix.deck $$deck $(CORNER) || exit 1; done
+	$(PYTHON) benches/check_sense_flop.py
 
 plots: setup
 	$(PYTHON) tools/plots.py

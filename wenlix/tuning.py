@@ -36,7 +36,7 @@ NETS = ["inject", "strobe", "ring0", "ring1", "ring2", "vddr", "sample", "sample
 # copies of the pulse generator's output drivers, held low, because the pulse generator itself
 # is the block that stops the solver at cold corners and is not measured here.
 
-def loads(divider=False):
+def loads(divider=False, strobe_high=False):
     lines = [
         "Xsample strobe ring1 ring2 sample sample_b vddr vdd 0 sense_flop",
         "Xcrossing strobe ring0 ring1 crossing crossing_b vddr vdd 0 sense_flop",
@@ -48,7 +48,7 @@ def loads(divider=False):
         "Nstrobe_n strobe strobe_b 0 0 nmos_lvt l=20n nfin=12 $ pulse generator strobe driver",
         "Nstrobe_p strobe strobe_b vdd vdd pmos_lvt l=20n nfin=12 $ pulse generator strobe driver",
         "Vinject_b inject_b 0 {vdd}",
-        "Vstrobe_b strobe_b 0 {vdd}",
+        "Vstrobe_b strobe_b 0 " + ("0" if strobe_high else "{vdd}"),
     ]
     if divider:
         lines.append("Xdivider ring0 " + " ".join(core.RATIO) + " div_out vddr vdd 0 "
@@ -70,7 +70,7 @@ def loads(divider=False):
 
 
 def deck(title, segments, starts, stop, tmax, vectors, divider=False, vddr_start=None,
-         preset=None, data="out.txt", state=None, state_data=None):
+         preset=None, data="out.txt", state=None, state_data=None, strobe_high=False):
     """The ring bench deck stepping through SEGMENTS (band, code and optionally ratio).
 
     PRESET maps further nodes to their initial voltages; the waves go to DATA. STATE, the node
@@ -94,7 +94,7 @@ def deck(title, segments, starts, stop, tmax, vectors, divider=False, vddr_start
     bench = ["Vdd vdd 0 {vdd}", core.static("dac_enable", 1),
              "Xdac " + " ".join(core.THERM + core.BINARY) + " dac_enable vddr vdd 0 header_dac",
              "Xring inject " + " ".join(core.BAND) + " ring0 ring1 ring2 vddr 0 ring_oscillator",
-             loads(divider), "\n".join(body)]
+             loads(divider, strobe_high), "\n".join(body)]
     start = "uic"
     if state:
         initial = spice.initial_conditions(state, spice.driven_nodes(bench))
@@ -144,7 +144,8 @@ def waves_file(name):
 
 
 def run(folder, name, segments, fastest, steps_per_cycle, divider=False, vddr_start=None,
-        extra=(), preset=None, longest_step=None, state=None, keep_state=False):
+        extra=(), preset=None, longest_step=None, state=None, keep_state=False,
+        strobe_high=False):
     """One transient through SEGMENTS; returns waves, segment starts and CPU seconds.
 
     The step is capped at a ring period of FASTEST over STEPS_PER_CYCLE, and at LONGEST_STEP
@@ -166,7 +167,8 @@ def run(folder, name, segments, fastest, steps_per_cycle, divider=False, vddr_st
             tmax = min(tmax, longest_step)
         tmax /= factor
         text = deck(name, segments, starts, stop, tmax, vectors, divider, vddr_start, preset,
-                    waves_file(name), state, state_file(name) if keep_state else None)
+                    waves_file(name), state, state_file(name) if keep_state else None,
+                    strobe_high)
         try:
             seconds += spice.run(text, folder, name)[1]
         except spice.SimulationError as error:

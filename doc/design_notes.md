@@ -601,3 +601,57 @@ Where such a band is as wide as an LSB's walk (0.36 ps a cycle at ff with nomina
 ## Ring table read vddr one period after a band change
 
 The sign-off run of 88543f8 stopped the ring bench at ff, 125 °C and nominal wire load. vddr moved 1.06 mV over band 0's window at code 1023, one ring period after the chained run had stepped from band 1 to band 0, against the bench's 1 mV. At that corner band 0 at the top code draws the most current, and the header's time constant is still running a period after the load steps. With doubled wire load the same window read 0.93 mV, once the longer dwell of a first fix had moved band 0 into a run of its own, where it still followed a band change from the run before. Every window that follows a band change, within a run or from the run before, now waits two periods (wenlix/tuning.py, BAND_SETTLE_PERIODS). The ring bench at ff and 125 °C then reads 0.21 mV (nominal wire) and 0.42 mV (doubled wire) at most over any window: top 16.39 and 16.32 GHz, bottom 2.60 and 2.58 GHz, least overlap 44.7 and 45.5 %, divider count error 0, 4.4 CPU minutes each (schematic, outside signoff). The loop bench's tables hold one band a run after a settling segment, so they do not change.
+
+## Block check of the held-level flop
+
+The flop's block check is now `benches/check_sense_flop.py` (wenlix/flop_check.py), run by `make checks` after the other block decks. It strobes the flop with the pulse generator at width 3 from a reference with 15 ps edges through 1 kΩ, with the other flop's clock inverter and the core's node dummies on the strobe. The inputs are driven through 2 kΩ and 10 fF at a quarter of vddr and stepped 0.6 ns before each strobe, one strobe a nanosecond. Every small input (2, 0.5, 0.1 and 0.05 mV, both signs) follows a 20 mV decision of the opposite sign and, separately, of the same sign. The vddr levels are those of band 4 at codes 0, 256, 512, 768 and 1023, read from a chained run of the ring and header with both flops and the dummies on the ring nodes. The same run, repeated with the strobe held high, gives the ring's period with the track switches open.
+
+The check prints, for each level:
+
+| figure | meaning |
+|---|---|
+| band_mv | largest input magnitude decided wrong with either prior (0: every input down to 0.05 mV right) |
+| wrong, followed_previous | wrong decisions, and those that kept the previous decision |
+| resolution_mv | latch output difference at the strobe's fall for 0.1 mV |
+| clock_to_sample_ps | strobe to sample, the slowest 20 mV decision |
+| kick_mv | largest move of either input within 300 ps of the strobe |
+| switches_open_ps | track switches open, longest over the strobes |
+| input_settle_uv, hold_settle_uv | input against its source, and hold node against its input, 10 ps before each strobe |
+
+The held-level flop of 55cceb1 reads as follows (schematic, nominal wire load). vddr is band 4's level at the code. The inputs and hold nodes settled to within 6 and 30 µV before every strobe. The track switches are open for 76.5 ps at ff (not recorded at tt and ss in these runs).
+
+| corner | code | vddr (V) | band (mV) | wrong | resolution (mV) | clock to sample (ps) | kickback (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.5588 | 0.5 | 6 | 17.1 | 96.1 | 11.2 |
+| tt | 256 | 0.5828 | 0.1 | 4 | 205 | 81.7 | 11.7 |
+| tt | 512 | 0.5995 | 0 | 0 | 433 | 74.1 | 12.0 |
+| tt | 768 | 0.6119 | 0 | 0 | 487 | 69.4 | 12.1 |
+| tt | 1023 | 0.6215 | 0 | 0 | 524 | 66.3 | 12.0 |
+| ss | 0 | 0.5217 | 0 | 0 | 462 | 99.0 | 10.1 |
+| ss | 256 | 0.5452 | 0 | 0 | 518 | 90.5 | 10.0 |
+| ss | 512 | 0.5619 | 0 | 0 | 547 | 85.5 | 9.9 |
+| ss | 768 | 0.5744 | 0 | 0 | 566 | 82.2 | 9.9 |
+| ss | 1023 | 0.5841 | 0 | 0 | 578 | 79.9 | 9.9 |
+| ff | 0 | 0.5937 | 20 | 16 | 1.5 | none | 13.7 |
+| ff | 256 | 0.6185 | 2 | 8 | 3.0 | 80.7 | 13.8 |
+| ff | 512 | 0.6356 | 2 | 8 | 7.1 | 70.2 | 14.0 |
+| ff | 768 | 0.6482 | 0.5 | 6 | 20.8 | 62.9 | 14.2 |
+| ff | 1023 | 0.6579 | 0.1 | 4 | 61.2 | 58.9 | 14.4 |
+
+Every wrong decision kept the previous one, as T1 of the review found. At ff and -40 °C the flop fails at every code, and at code 0 it never flips even for 20 mV. At tt it fails below about code 400. ss at 125 °C passes everywhere, because the hot devices are fast enough on its low vddr. The three corners cost 3.4, 3.0 and 2.7 CPU minutes.
+
+The ring's period at band 4 with the switches closed and open (strobe held low and high) reads:
+
+| corner | code | closed (ps) | open (ps) | faster open |
+|---|---|---|---|---|
+| tt | 0 | 143.50 | 138.42 | 3.5 % |
+| tt | 512 | 124.67 | 120.47 | 3.4 % |
+| tt | 1023 | 116.54 | 112.73 | 3.3 % |
+| ss | 0 | 214.93 | 198.09 | 7.8 % |
+| ss | 512 | 183.29 | 170.88 | 6.8 % |
+| ss | 1023 | 168.97 | 157.06 | 7.0 % |
+| ff | 0 | 90.87 | 88.10 | 3.0 % |
+| ff | 512 | 80.66 | 78.38 | 2.8 % |
+| ff | 1023 | 76.37 | 74.31 | 2.7 % |
+
+The ring runs 3 to 7 % fast while the switches are open, two to five times the 1.4 % estimated in U1 of the review. With the strobe held high both tails are on, so part of the difference may come from the input gates' capacitance with the pair conducting, not from the switches alone. At ss with the strobe high vddr sat 2 to 4 mV above its level with the strobe low (the tails draw from vddr), and at code 0 it still moved 2.6 mV over the window, so that row is unsettled.
