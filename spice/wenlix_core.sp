@@ -25,12 +25,12 @@ Ndummy_delay_n dummy_delay dummy_strobe_b vss vss nmos_lvt l=20n nfin=4 asej={ja
 Ndummy_delay_p dummy_delay dummy_strobe_b vdd vdd pmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ as the flop's delay inverter
 Ndummy_hold_n dummy_track dummy_delay vss vss nmos_lvt l=20n nfin=8 asej={jarea(8)} adej={jarea(8)} psej={jperim(8)} pdej={jperim(8)} $ as the flop's hold inverter
 Ndummy_hold_p dummy_track dummy_delay vdd vdd pmos_lvt l=20n nfin=6 asej={jarea(6)} adej={jarea(6)} psej={jperim(6)} pdej={jperim(6)} $ as the flop's hold inverter
-Ndummy_tail dummy_tail dummy_strobe_b vddr vddr pmos_lvt l=20n nfin=36 asej={jarea(36)} adej={jarea(36)} psej={jperim(36)} pdej={jperim(36)} $ as the flop's tail
+Ndummy_tail dummy_tail dummy_strobe_b vdd vdd pmos_lvt l=20n nfin=36 asej={jarea(36)} adej={jarea(36)} psej={jperim(36)} pdej={jperim(36)} $ as the flop's tail
 Ndummy_clear dummy_tail dummy_strobe_b vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ as the flop's tail clear
 Ndummy_track0 dummy_hold0 dummy_track ring0 vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ as a track switch
-Ndummy_pair0 dummy_tail dummy_hold0 dummy_tail vddr pmos_lvt l=20n nfin=36 asej={jarea(36)} adej={jarea(36)} psej={jperim(36)} pdej={jperim(36)} $ eighteen 2-fin input gates
+Ndummy_pair0 dummy_tail dummy_hold0 dummy_tail vdd pmos_lvt l=20n nfin=36 asej={jarea(36)} adej={jarea(36)} psej={jperim(36)} pdej={jperim(36)} $ eighteen 2-fin input gates
 Ndummy_track2 dummy_hold2 dummy_track ring2 vss nmos_lvt l=20n nfin=4 asej={jarea(4)} adej={jarea(4)} psej={jperim(4)} pdej={jperim(4)} $ as a track switch
-Ndummy_pair2 dummy_tail dummy_hold2 dummy_tail vddr pmos_lvt l=20n nfin=36 asej={jarea(36)} adej={jarea(36)} psej={jperim(36)} pdej={jperim(36)} $ eighteen 2-fin input gates
+Ndummy_pair2 dummy_tail dummy_hold2 dummy_tail vdd pmos_lvt l=20n nfin=36 asej={jarea(36)} adej={jarea(36)} psej={jperim(36)} pdej={jperim(36)} $ eighteen 2-fin input gates
 Ndummy_in1 vddr ring1 vddr vddr pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ stands in for the dividers
 Ndummy_in2 vddr ring1 vddr vddr pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ stands in for the dividers
 Ndummy_in3 vddr ring1 vddr vddr pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ stands in for the dividers

@@ -104,8 +104,10 @@ def test_every_block_gets_its_own_supply():
 def test_ring_node_dummies_are_charged_to_the_ring():
     deck, blocks = core_top()
     dummies = [line.split() for line in deck if line.startswith("Ndummy")]
-    gates = [words for words in dummies if words[0].startswith(("Ndummy_in", "Ndummy_pair"))]
+    gates = [words for words in dummies if words[0].startswith("Ndummy_in")]
     assert gates and all("vddr_core_devices" in words for words in gates)
+    pairs = [words for words in dummies if words[0].startswith("Ndummy_pair")]
+    assert pairs and all("vdd_core_devices" in words for words in pairs)
     assert all("vdd" not in words and "vddr" not in words for words in dummies)
     assert any("vdd_core_devices" in words for words in dummies)
     assert blocks[-1]["group"] == "ring_header"

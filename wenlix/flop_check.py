@@ -42,7 +42,9 @@ def ring_levels(folder, strobe_high):
 # on the strobe, and its inputs driven through 2 kOhm and 10 fF at a quarter of vddr. Each
 # input is stepped 0.6 ns before its strobe. Every small input follows a large decision of
 # the opposite sign and, separately, of the same sign. A 2 ps step cap is kept because larger
-# caps stopped the run at the reference's edges (time step too small).
+# caps stopped the run at the reference's edges (time step too small). abstol is 10 pA,
+# because at 1 pA the flop on vdd fell to 0.25 ps steps through every low reference phase at
+# some vddr levels and a deck took ten times as long.
 
 PERIOD = 1e-9
 FIRST_STROBE = 1e-9      # the reference's first rising edge
@@ -122,7 +124,7 @@ def flop_deck(vddr, differences, data="flop_waves.txt"):
         *[f"Cw_{net} {net} vss {{0.15f*wire_scale*cap_scale}}"
           for net in ("ref", "strobe", "inject", "inp", "inn", "sample", "sample_b",
                       "sample_in", "sample_b_in", "other_strobe_b")],
-        ".options method=trap",
+        ".options method=trap abstol=1e-11",
         spice.control(f"set xtrtol=7\ntran {TMAX:.3e} {stop:.6e} 0 {TMAX:.3e}",
                       ["v(ref)", "v(strobe)", "v(inp)", "v(inn)", "v(inp_src)", "v(inn_src)",
                        "v(sample)", "v(sample_b)", "v(xflop.out_l)", "v(xflop.out_r)",
