@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from wenlix import core, cpu, duty, measure, mismatch, spice, tuning  # noqa: E402
+from wenlix import core, cpu, duty, measure, mismatch, parallel, spice, tuning  # noqa: E402
 
 TARGET = 8e9
 SEEDS = range(1, 31)
@@ -202,42 +202,10 @@ def ring_shifts(netlist):
 
 
 def merged(netlist):
-    """NETLIST with each group of parallel devices of one cell, alike in nodes, model and
-    sizes, written as its first device with m set to the group's size.
-
-    The model's multiplier scales every current and charge of one device, which is exactly
-    what the group draws. A device with its own delvtrand or multiplier is left alone.
-    Returns the text and the number of devices left.
-    """
-    lines = netlist.splitlines()
-    kept = []
-    groups = {}
-    cell = None
-    devices = 0
-    for index, line in enumerate(lines):
-        fields = line.partition("$")[0].split()
-        if fields and fields[0].lower() == ".subckt":
-            cell = fields[1]
-        elif fields and fields[0].lower() == ".ends":
-            cell = None
-        elif fields and fields[0][0] in "Nn":
-            follows = index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+")
-            own = any(field.lower().startswith(("delvtrand=", "m=")) for field in fields)
-            key = (cell, tuple(field.lower() for field in fields[1:]))
-            if cell and not follows and not own and key in groups:
-                kept[groups[key]][1] += 1
-                continue
-            if cell and not follows and not own:
-                groups[key] = len(kept)
-            devices += 1
-        kept.append([line, 1])
-    text = []
-    for line, count in kept:
-        if count > 1:
-            device, _, comment = line.partition("$")
-            line = f"{device.rstrip()} m={count}" + (f" ${comment}" if comment else "")
-        text.append(line)
-    return "\n".join(text) + "\n", devices
+    """NETLIST with each group of identical parallel devices of one cell run as one device with
+    m, and the number of devices left."""
+    text, counts = parallel.merged(netlist)
+    return text, counts["after"]
 
 
 # BENCH DECK

@@ -20,6 +20,20 @@ def mergeable(fields):
     return not any(field.lower().startswith(OWN_VALUE) for field in fields[1:])
 
 
+def walk(lines):
+    """Each line of LINES with its fields (comment dropped), its subcircuit (None outside one)
+    and whether it is a device."""
+    cell = None
+    for line in lines:
+        fields = line.partition("$")[0].split()
+        head = fields[0].lower() if fields else ""
+        if head == ".subckt":
+            cell = fields[1].lower()
+        elif head.startswith(".ends"):
+            cell = None
+        yield line, fields, cell, head[:1] == "n"
+
+
 def merged(text):
     """TEXT with each set of identical parallel devices of a subcircuit written as its first
     device with m set to the set's size.
@@ -32,16 +46,9 @@ def merged(text):
     lines = text.splitlines()
     kept = []
     groups = {}
-    cell = None
     before = after = 0
-    for index, line in enumerate(lines):
-        fields = line.partition("$")[0].split()
-        head = fields[0].lower() if fields else ""
-        if head == ".subckt":
-            cell = fields[1].lower()
-        elif head.startswith(".ends"):
-            cell = None
-        elif head[:1] == "n":
+    for index, (line, fields, cell, device) in enumerate(walk(lines)):
+        if device:
             before += 1
             follows = index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+")
             key = device_key(cell, fields)
@@ -65,15 +72,8 @@ def merged(text):
 def fins(text):
     """Fins times m of every device, summed by cell, nodes and model."""
     totals = {}
-    cell = None
-    for line in text.splitlines():
-        fields = line.partition("$")[0].split()
-        head = fields[0].lower() if fields else ""
-        if head == ".subckt":
-            cell = fields[1].lower()
-        elif head.startswith(".ends"):
-            cell = None
-        elif head[:1] == "n" and len(fields) > 5:
+    for line, fields, cell, device in walk(text.splitlines()):
+        if device and len(fields) > 5:
             count = [int(match.group(1)) for match in map(NFIN.match, fields[6:]) if match]
             copies = [field.split("=", 1)[1] for field in fields[6:]
                       if field.lower().startswith("m=")]
