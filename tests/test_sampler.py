@@ -257,8 +257,6 @@ def test_core_text_moves_only_the_sample_flop():
 
 # NGSPICE READ-BACK
 
-@pytest.mark.xfail(strict=True, reason="listed miss: on the held-level flop the 0.25 mV stage "
-                   "found no flip between 30.05 and 30.60 mV after the 2 mV stage bracketed it")
 def test_planted_offset_reads_back_at_typical(tmp_path, monkeypatch):
     monkeypatch.setenv("WENLIX_RUNS", str(tmp_path))
     monkeypatch.setenv("WENLIX_CORNER", "tt_0p70v_25c")

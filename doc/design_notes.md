@@ -655,3 +655,37 @@ The ring's period at band 4 with the switches closed and open (strobe held low a
 | ff | 1023 | 76.37 | 74.31 | 2.7 % |
 
 The ring runs 3 to 7 % fast while the switches are open, two to five times the 1.4 % estimated in U1 of the review. With the strobe held high both tails are on, so part of the difference may come from the input gates' capacitance with the pair conducting, not from the switches alone. At ss with the strobe high vddr sat 2 to 4 mV above its level with the strobe low (the tails draw from vddr), and at code 0 it still moved 2.6 mV over the window, so that row is unsettled.
+
+## Flop on vdd decides over the whole vddr range
+
+The held-level flop kept its last decision at low vddr because its tail, input pair, latch and buffers ran on vddr. Below about 0.6 V at tt, and at every code at ff and -40 °C, the latch had not resolved by the strobe's end, so neither set nor reset reached the SR latch (block check above). The tail, the input pair, the latch and the output buffers now run on vdd, whose level does not move with the code. The clock chain (clock, delay and hold inverters and their loads), the track switches, the device sizes and the copies (18 a side in the pair, 6 of each latch device) are unchanged, so the flop still has 86 devices. The vddr port stays for the core's instances and is not used inside. The core's dummy tail and dummy input gates moved to vdd with it, so the three ring nodes stay equally loaded (4-fin track switch and 36 fins of input gate each).
+
+Block check at de97ce0 (schematic, nominal wire load), band 4's vddr at each code:
+
+| corner | code | vddr (V) | band (mV) | resolution (mV) | clock to sample (ps) | kickback (mV) | switches open (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.5588 | < 0.05 | 700 | 46.1 | 20.2 | 113 |
+| tt | 256 | 0.5828 | < 0.05 | 700 | 46.7 | 19.9 | 113 |
+| tt | 512 | 0.5995 | < 0.05 | 700 | 47.1 | 19.7 | 113 |
+| tt | 768 | 0.6119 | < 0.05 | 700 | 47.4 | 19.5 | 113 |
+| tt | 1023 | 0.6215 | < 0.05 | 700 | 47.7 | 19.4 | 113 |
+| ss | 0 | 0.5217 | < 0.05 | 665 | 62.7 | 16.4 | 168 |
+| ss | 256 | 0.5452 | < 0.05 | 665 | 63.1 | 16.1 | 168 |
+| ss | 512 | 0.5619 | < 0.05 | 665 | 63.5 | 15.9 | 168 |
+| ss | 768 | 0.5744 | < 0.05 | 665 | 63.8 | 15.7 | 168 |
+| ss | 1023 | 0.5841 | < 0.05 | 665 | 64.1 | 15.6 | 168 |
+| ff | 0 | 0.5937 | < 0.05 | 734 | 34.5 | 24.8 | 76.6 |
+| ff | 256 | 0.6185 | < 0.05 | 734 | 35.1 | 24.2 | 76.6 |
+| ff | 512 | 0.6356 | < 0.05 | 733 | 35.6 | 23.9 | 76.6 |
+| ff | 768 | 0.6482 | < 0.05 | 732 | 36.0 | 23.6 | 76.6 |
+| ff | 1023 | 0.6579 | < 0.05 | 731 | 36.3 | 23.4 | 76.6 |
+
+Every input down to 0.05 mV was decided right with both priors, and the latch has the full vdd swing when the strobe falls, so the SR latch is set only from a resolved state. The switches stay open as long as before (76.5 against 76.6 ps at ff), since the chain did not change. The ring's periods with the switches open and closed are those of the table above to 0.01 ps at tt and ss and ff. The check cost 4.2, 3.8 and 4.4 CPU minutes.
+
+The kickback onto the 2 kΩ inputs rose from 10 to 14 mV to 16 to 25 mV, because the tail now lifts the pair's channels from 0.7 V rather than from vddr while the switches still connect the hold gates to the ring. A smaller tail or a tail turned on through a slower edge would cut it, at the cost of some of the speed gained. Neither is tried.
+
+## Flop deck crawled at some vddr levels
+
+The first block-check runs of the flop on vdd took up to ten times as long as those of the flop on vddr. At vddr 0.5828 V (tt) the solver took 0.24 ps steps through every low phase of the reference, 17062 points for 8 ns, while no recorded node moved by more than 0.1 mV there. Gear integration cut this only in part. With abstol raised from 1 pA to 10 pA the same deck took 1288 points for 2.5 ns, as on vddr. The flop check now runs at abstol 10 pA. The before figures above were taken at 1 pA and have not been rerun at 10 pA.
+
+The quick sensitivity of the flop on vdd (tt, schematic, 85 CPU seconds) gives a spread of 4.88 mV against 4.49 mV on vddr, with 0.26 mV of hysteresis. The largest share now comes from the track switches (2.63 mV for 10 mV of delvtrand on one switch), whose charge lands on the hold gates as they open, and then the latch pmos (0.63 mV each). The planted read-back at 30 mV, listed as a miss on the flop on vddr (Planted read-back lost its flip at 30 mV), now passes, so its test is no longer marked as expected to fail. The whole-core probe (`make probe`'s free run, tt, band 4, code 512) reads the ring at 8.005 GHz for 25.3 CPU seconds.
