@@ -626,6 +626,16 @@ def correction_curve(folder, band, code, width=3, ratio=32, steps_per_cycle=100,
         if not plan:
             break
         aimed_round(f"aimed{index}", plan)
+
+    # A gap still open after the rounds gets a run of its own, whose single edge meets the ring
+    # where it is planned. With the strobe on the pulse centre, edges aimed across a gap of
+    # 40 ps at typical landed up to 40 ps from their aims, predicted from corrections that the
+    # gap did not show.
+    for index in range(MAX_FILLS):
+        low, gap = widest_gap(list(points["errors"]), period)
+        if gap <= FILL_GAP * period:
+            break
+        aimed_round(f"fill{index}", [("fill", f"gap of {gap * 1e12:.1f} ps", low + gap / 2)])
     errors, corrections = points["errors"], points["corrections"]
     samples, crossing = points["samples"], points["crossing"]
     strobes = points["strobes"]
