@@ -18,8 +18,11 @@ from wenlix import spice, tuning  # noqa: E402
 from wenlix.flop_lock import (PLANTED_FLOP, flop_offset, planted_cells,  # noqa: E402,F401
                               report_flop)
 
-N = 32
+# The rows read N = 32 with the band nearest the target at mid code. A run outside sign-off can
+# set another ratio and band, to lock at a code low in the DAC's range.
+N = int(os.environ.get("WENLIX_LOOP_RATIO", "32"))
 TARGET = N * core.FREF
+BAND = os.environ.get("WENLIX_LOOP_BAND")
 STEPS_PER_CYCLE = 100
 HOLD_CYCLES = 16
 SETTLE_CYCLES = 8
@@ -371,6 +374,8 @@ def operating_table(folder):
                                      longest_step=cold)
     band = min(range(model.BANDS),
                key=lambda index: abs(math.log(tuning.interpolate(measured, index) / TARGET)))
+    if BAND is not None:
+        band = int(BAND)
     for _ in range(BAND_MOVES + 1):
         table = tuning.chained_table(folder, TABLE_CODES, [band], TABLE_STEPS,
                                      longest_step=cold)

@@ -1,9 +1,9 @@
 Design review
 =============
 
-Wenlix multiplies a 250 MHz reference by N = 16 to 32 in a three-stage inverter ring that runs on vddr, the output of a 10-bit PMOS header DAC. At every reference edge a short pulse turns on an NMOS switch between ring1 and ring2, and a StrongARM flop compares the same pair just ahead of the pulse's centre. The flop's null is therefore the injection's zero at every N and corner. A slow integrator of the flop's sign trims the DAC, which keeps the free-running ring at N·fref, and the injection corrects phase only. Calibration runs a band search, a DAC search and a beat search with injection off before acquisition and tracking (Wenlix architecture, Normal operation).
+Wenlix multiplies a 250 MHz reference by N = 16 to 32 in a three-stage inverter ring that runs on vddr, the output of a 10-bit PMOS header DAC. At every reference edge a short pulse turns on an NMOS switch between ring1 and ring2, and a held-level sense flop on vdd tracks the same pair and holds it when its track switches open. The strobe starts half a width after the pulse through a copy of the width line, and inject passes through copies of the flop's clock chain, so the hold follows the pulse's centre over corners, wire loads and widths. The injection's zero is the conductance-weighted centre of the pulse, and the flop's null still lies 1 to 4.4 ps early of it in the single-pulse curves (model bench, schematic). A slow integrator of the flop's sign trims the DAC, which keeps the free-running ring at N·fref, and the injection corrects phase only. Calibration runs a band search, a DAC search and a beat search with injection off before acquisition and tracking (Wenlix architecture, Normal operation).
 
-The plan was reviewed twice before design work, by working concrete failing cases through it, and the plan now carries every fix. The first closed loop was then reviewed once more, by rerunning its benches and reading its waveforms. No limit of the Wenlix specification was eased. The first 19 rows come from the first review, the next six from the second and the next seven (L1 to L7) from the review of the first closed loop, and the last eight from the review of the corner landing (R2, R4, R5, R6, R9) and its findings on the revised plan (P2, P3, P4). R1 and R8 have rows of their own (R1 mended with the sense path, R8 mended). The review of the third landing and its findings add S1, S2, S5, S6, S8 and Q1, Q3, Q4, and S7 needs no fix. The last rows, R3, R7, P1, P5, S3, S4 and Q2, came with the sense path, the whole-swing band units and the output path in parallel copies. Where the part that covers a row is not built yet, the row says "comes with" that part, and the part stays on the pending list.
+The plan was reviewed twice before design work, by working concrete failing cases through it, and the plan now carries every fix. The first closed loop was then reviewed once more, by rerunning its benches and reading its waveforms. No limit of the Wenlix specification was eased. The first 19 rows come from the first review, the next six from the second and the next seven (L1 to L7) from the review of the first closed loop, and the last eight from the review of the corner landing (R2, R4, R5, R6, R9) and its findings on the revised plan (P2, P3, P4). R1 and R8 have rows of their own (R1 mended with the sense path, R8 mended). The review of the third landing and its findings add S1, S2, S5, S6, S8 and Q1, Q3, Q4, and S7 needs no fix. The last rows, R3, R7, P1, P5, S3, S4 and Q2, came with the sense path, the whole-swing band units and the output path in parallel copies. The review of the fourth landing adds T1 to T4 and its findings U1 to U3 and U5, which came with the flop on vdd, the pulse generator's matched copies and the loop bench's merged devices. Where the part that covers a row is not built yet, the row says "comes with" that part, and the part stays on the pending list.
 
 .. list-table::
    :header-rows: 1

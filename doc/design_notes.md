@@ -776,3 +776,20 @@ The kickback onto the 2 kΩ inputs rose from 10 to 14 mV to 16 to 25 mV, because
 The first block-check runs of the flop on vdd took up to ten times as long as those of the flop on vddr. At vddr 0.5828 V (tt) the solver took 0.24 ps steps through every low phase of the reference, 17062 points for 8 ns, while no recorded node moved by more than 0.1 mV there. Gear integration cut this only in part. With abstol raised from 1 pA to 10 pA the same deck took 1288 points for 2.5 ns, as on vddr. The flop check now runs at abstol 10 pA. The before figures above were taken at 1 pA and have not been rerun at 10 pA.
 
 The quick sensitivity of the flop on vdd (tt, schematic, 85 CPU seconds) gives a spread of 4.88 mV against 4.49 mV on vddr, with 0.26 mV of hysteresis. The largest share now comes from the track switches (2.63 mV for 10 mV of delvtrand on one switch), whose charge lands on the hold gates as they open, and then the latch pmos (0.63 mV each). The planted read-back at 30 mV, listed as a miss on the flop on vddr (Planted read-back lost its flip at 30 mV), now passes, so its test is no longer marked as expected to fail. The whole-core probe (`make probe`'s free run, tt, band 4, code 512) reads the ring at 8.005 GHz for 25.3 CPU seconds.
+
+## Correction curve left a 40 ps gap at typical
+
+The first typical loop point with the flop on vdd and the pulse generator's matched copies (38982a9, make loop outside signoff) stopped in its correction curve, which left 29.7 ps of the 125.3 ps period unmeasured against a fifth of it. The crossing window's later edge lay between 29.5 and 69.1 ps, and its three aimed edges shared one run. The first met its aim at 39.4 ps, and the next two landed at 37.5 and 19.8 ps against aims of 49.3 and 59.2 ps, because each was planned from corrections interpolated across the gap that the earlier edges had just entered. The round's fill, aimed at 49.3 ps, met the ring at 7.7 ps. A gap still open after the aimed rounds now gets a run of its own, up to two, whose single edge meets the ring where it is planned (wenlix/injection.py). A point whose rounds close every gap runs no extra run, so its figures do not move.
+
+## Null against the zero with the matched copies
+
+The model bench's single-pulse curves with the matched copies (38982a9, outside signoff, schematic) read the flop's null against the injection's zero as follows.
+
+| point | null (ps) | zero (ps) | null less zero (ps) | beta |
+|---|---|---|---|---|
+| tt, nominal wire | 10.18 | 12.10 | -1.92 | 1.199 |
+| ss, doubled wire | 14.07 | 18.48 | -4.41 | 1.043 |
+| ff, nominal wire | 8.15 | 9.20 | -1.05 | 0.893 |
+| ff, doubled wire | 7.78 | 9.81 | -2.03 | 0.953 |
+
+The block check puts the hold within ±1 ps of inject's centre at half of vdd at all six points and four widths, yet the null lies 1.0 to 4.4 ps early of the zero. The zero is the conductance-weighted centre of the pulse, and the switch conducts only while inject exceeds the ring level by a threshold, which at ss and with doubled wire load cuts more of the slower rising edge than of the falling one. The spread over these four points is 3.4 ps, against 4.5 ps over six with the 227-fin trim, and every point is early, so a fixed delay of about 2.7 ps on the strobe's copy would centre it within ±1.7 ps. The copies do not yet match the switch's threshold, so ±1 ps is not met. The next step is a copy of the injection switch's gate threshold in the strobe path, so that the hold follows the conduction window rather than the half-vdd crossing.
