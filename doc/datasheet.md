@@ -30,7 +30,7 @@ The transistor figures below are from schematic simulations in ngspice 45 with t
 | ring_oscillator | 334 | 144/96-fin stages at twice minimum length on vddr, each side six parallel devices of 24 and 16 fins, 11.8 fF per node, 15 units of 18.3 to 41.5 fF on each node, each split into an NMOS half on its enable and a PMOS half on the enable's complement (about 1.2 fins a fF, the PMOS at 1.2 times the NMOS fins), one-fin tie-offs holding every off plate at vss, a static thermometer decoder of band[3:0] on vddr with an inverter a unit, the 36-fin injection switch between ring1 and ring2 and an off copy on ring0, junction areas on every device |
 | header_dac | 186 | 106-fin base device and 15 units of eight single-fin devices at 60 nm, bits 5 to 3 from the unit's devices, bits 2 to 0 from 2, 4 and 8 unit devices in series, one inverter a gate, 2 pF on vddr |
 | pulse_generator | 85 | four equal inverter segments loaded by switched gates of the two width bits after a shared fifth, a copy of two segments that starts the strobe half a width after the pulse, each edge of inject through its own copy of the flop's clock chain into a NAND with inject_en and a 12-fin driver, self-timed strobe from a copy of the inject gate scaled to both flops and the core's dummy clock chain, no trim |
-| sense_flop | 86 | 4-fin NMOS track switches onto the gates of a PMOS input pair of eighteen 2-fin devices a side, opened two gates after the tail turns on, a StrongARM latch on vddr with six copies of each latch device, tail and input sides cleared between decisions, inverter buffers, NAND latch on vdd; two instances, sample and crossing |
+| sense_flop | 86 | 4-fin NMOS track switches onto the gates of a PMOS input pair of eighteen 2-fin devices a side, opened two gates after the tail turns on, a StrongARM latch with six copies of each latch device, tail, pair, latch and buffers on vdd so that the decision does not depend on the DAC code, tail and input sides cleared between decisions, NAND latch on vdd; two instances, sample and crossing |
 | feedback_divider | 127 | vddr input inverter, four TSPC 2/3 cells and a fifth enabled for N = 32 |
 | post_divider | 98 | two vddr input inverters and a vdd level restore from each of them onto one node at three to one, all of single-fin devices, TSPC divide by 2 and 4, mux, enable flip-flop clocked by the selected clock, NOR output gate |
 | output_buffer | 27 | four tapered inverters into 50 fF, the first two of single-fin devices |
@@ -52,7 +52,15 @@ The closed-loop, ring and injection figures are in the README. The figures below
 | post_divider | supply power at 8 GHz, divide by 1 | 35.6 µW |
 | output_buffer | supply power at 8 GHz into 50 fF | 0.27 mW |
 
-The sense flop's block check stopped: its null sweep did not bracket the flip. The deck was written for the StrongARM that the held-level flop replaced. It strobes every 200 ps and places its crossing ramps about the strobe, while the held-level flop decides at the hold, two gates later, and needs 300 ps between strobes in the sampler bench. The deck is not yet rewritten, so the flop's resolution, clock to sample and kickback are not measured in a block check. The steady-lock bench gives the flop's timing in the core (Sense flop offset). The 227-fin trim narrows the pulse: width 3 was 27.2 ps at the 187-fin trim (design notes).
+The sense flop's block check (`benches/check_sense_flop.py`, commit de97ce0, schematic, nominal wire load) strobes the flop from the pulse generator at width 3, with inputs through 2 kΩ and 10 fF stepped 0.6 ns before each strobe, each small input after a 20 mV decision of either sign, at band 4's vddr for codes 0, 256, 512, 768 and 1023.
+
+| corner | vddr (V) | band (mV) | resolution at 0.1 mV (mV) | clock to sample (ps) | kickback (mV) |
+|---|---|---|---|---|---|
+| tt | 0.559 to 0.622 | under 0.05 | 700 | 46.1 to 47.7 | 19.4 to 20.2 |
+| ss | 0.522 to 0.584 | under 0.05 | 665 | 62.7 to 64.1 | 15.6 to 16.4 |
+| ff | 0.594 to 0.658 | under 0.05 | 731 to 734 | 34.5 to 36.3 | 23.4 to 24.8 |
+
+The band is the largest input decided against its sign with either prior decision, and every input down to 0.05 mV was decided right at all fifteen points. With the latch on vddr the same check read a band of 0.5 mV at tt and code 0, and at ff the flop never flipped at code 0 for 20 mV (commit 8959902). The ring runs 2.7 to 3.5 % fast at tt and ff and 6.8 to 7.8 % fast at ss while the track switches are open, which is 113 ps of each strobe at tt, 168 ps at ss and 77 ps at ff.
 
 ## Injection
 
