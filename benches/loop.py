@@ -254,13 +254,14 @@ def figures(waves, edges, window_end=None):
     ring_delay = lock + strobes - ref
 
     ramp = balance.ramp(ref, out, N, start, stop)
+    shift = balance.boundary_shift(window, out, N)
     before = window_mean(time_axis, waves["xcore.vddr"], ref[0] - 0.5e-9, ref[0])
     final = window_mean(time_axis, waves["xcore.vddr"], start, stop)
     samples = levels_at(waves, "sample", window + core.SAMPLE_READ)
     codes = np.round(np.interp(ref[:-1] + core.TREF / 2, time_axis, waves["code"])).astype(int)
     return {
         "hold_error_ps": measure.hold_error(ref, out, start, stop) * 1e12,
-        "count_error": measure.count_error(out, start, stop, HOLD_CYCLES * N),
+        "count_error": measure.count_error(out, start + shift, stop + shift, HOLD_CYCLES * N),
         "spur_dbc": measure.spur_dbc(out, core.FREF, start, stop),
         "walk_ps": ramp["walk"] * 1e12,
         "displacement_ps": ramp["displacement"] * 1e12,

@@ -299,3 +299,43 @@ The plan was reviewed twice before design work, by working concrete failing case
      - high
      - As S4: no LSB cut. β reads 1.18 to 1.23 at tt, 0.94 to 1.09 at ss and 0.93 to 0.95 at ff.
      - As S4.
+   * - T1. The sense flop stopped deciding as vddr fell
+     - With its tail and latch on vddr, the flop kept its previous decision for inputs up to 0.5 mV at tt and code 0 (vddr 0.559 V), and at ff and -40 °C it never flipped at code 0 even for 20 mV, because the latch outputs had not crossed the buffers' threshold when the strobe fell. Every loop point ran at codes 506 to 860, and three of them read opposite signs at one code and one phase.
+     - high
+     - The tail, input pair, latch and buffers run on vdd, whose level does not move with the code. No device was resized. The latch reaches 665 to 734 mV by the strobe's fall, so the NAND latch is set only from a resolved state. The core's dummy tail and input gates moved to vdd with them, so every ring node keeps its load.
+     - The flop's block check (`make checks`) at tt, ss and ff and band 4's vddr at codes 0, 256, 512, 768 and 1023: every input down to 0.05 mV decided right with either prior decision at all fifteen points (de97ce0), against a band of 0.5 mV at tt and no flip at ff before (8959902). Loop points at 986b4a3 outside signoff: every point run balances on its one start, the three that did not before among them. The run at N = 29 in band 4 is in the design notes.
+   * - T2. The injection's zero moved with the pulse width, and the strobe did not
+     - One trim load on inject, set at typical, left the flop's null 0.68 ps late to 3.79 ps early of the zero over the six corner and wire points, and the spur at ss with doubled wire load and -3 sigma read -29.98 dBc.
+     - high
+     - The strobe starts half a width after the pulse through a two-segment copy of the four-segment width line, and each edge of inject passes through its own copy of the flop's clock chain, so the hold follows inject's centre. The trim loads are gone.
+     - Pulse generator check (6f78709): the hold lies within -0.96 to +0.91 ps of inject's centre at six points and four widths. Model bench at 38982a9: the null still lies 1.05 to 4.41 ps early of the zero, because the zero is the conductance-weighted centre of the pulse. Not mended: reference_spur stays on the pending list.
+   * - T3. Three of the four width settings gave one width
+     - Settings 00 and 01 gave no pulse, because the 227-fin trim on inject_b kept the short pulses from crossing half of vdd, and the deck then measured the next pulse that did.
+     - medium
+     - Four equal segments with switched loads set the width, and the check fails when an edge leaves its own period.
+     - Pulse generator check (6f78709): 15.1, 19.1, 22.9 and 26.2 ps at tt, rising at every corner and wire load (11.1 to 35.4 ps). The model bench does not yet pick the width: injection_narrow_widths on the pending list.
+   * - U3. The loop at the noise-crossing width breaks the hold
+     - The hold grows as 1/β, and the crossing lies at β of 0.62 to 0.87.
+     - high
+     - The loop stays at width 3, the widest, until the model reads β at each width.
+     - As T3. The typical hold reads 0.741 ps at β 1.20 (loop point at 986b4a3).
+   * - U1. A strobe held through the high phase modulates the ring at fref
+     - Each hold node leaves its ring node while the track switches are open, and the ring runs fast for that time.
+     - high
+     - The strobe's high time is no longer than before at width 3 (106 ps at tt, 149 ps at ss, 69 ps at ff), and the flop resolves within it.
+     - The flop's block check prints the ring's period with the switches open and closed: 2.7 to 3.5 % fast at tt and ff and 6.8 to 7.8 % at ss, for 113, 168 and 77 ps of each strobe (de97ce0). The loop points' spur includes it.
+   * - U2. Neither an interpolator nor a skip loop puts the aperture on the pulse centre
+     - An interpolator holds 27 ps after the centre, and a loop that skips pulses absorbs the offset that the spur row tests.
+     - high
+     - As T2: matched copies, no skip loop.
+     - As T2.
+   * - T4. CI's time varied with the machine by more than two
+     - A loop point cost 50 to 58 CPU minutes on the review machine with the cores full, so the run would not end within CI's time there.
+     - high
+     - Identical parallel devices of a cell run as one device with m in every whole-core, ring-table and flop deck (951 to 745 devices), and each loop point prints the CPU minutes of every stage and of one transistor cycle. `tools/bench_cpu.py` projects the loop points' wall time at 1.7 CPU minutes a cycle.
+     - Typical point at 44e1afa: 29.22 CPU minutes as written and 21.99 merged, with the same hold, count, walk and step agreement. The step response still takes four cycles after the window, because the entry's held pulses decide the run's side.
+   * - U5. 100 minutes does not hold on the review machine's loaded cost
+     - At 50 to 55 CPU minutes a point the loop alone ends at 100 to 110 minutes there.
+     - high
+     - As T4. The cut is 25 % and not the third asked, and the rest needs fewer steps a ring cycle, which the pilot has not cleared.
+     - The clean-clone run's CPU summary.

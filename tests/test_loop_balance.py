@@ -244,3 +244,34 @@ def test_entry_side_follows_the_last_held_sample():
 def test_entry_side_refuses_short_or_garbled_samples(samples, cycles):
     with pytest.raises(MeasurementError):
         balance.entry_side(samples, cycles)
+
+
+def test_boundary_shift_known_delay_and_sign():
+    reference, output = locked_edges(0.0, pulse=0.0, gap=30e-12)
+    period = TREF / N
+    shift = balance.boundary_shift(reference[:-1], output, N)
+    assert shift == pytest.approx(30e-12 - period / 2, abs=1e-15)
+    late = balance.boundary_shift(reference[:-1], output + 70e-12, N)
+    assert late == pytest.approx(100e-12 - period / 2, abs=1e-15)
+
+
+def test_ramp_with_an_edge_on_the_reference_edge():
+    # The first edge after each pulse lands 0.1 ps before or 0.3 ps after the reference
+    # edge, in turn, which read 33 and 31 edges a cycle with the boundary on the reference.
+    reference = np.arange(8) * TREF
+    period = (TREF + 1.5e-12) / N
+    output = []
+    for index, edge in enumerate(reference[:-1]):
+        times = edge + 0.1e-12 + np.arange(N) * period
+        times[0] += -0.2e-12 if index % 2 else 0.2e-12
+        output.extend(times)
+    result = balance.ramp(reference, np.array(output), N, reference[1], reference[-2])
+    assert result["walk"] == pytest.approx(1.5e-12, abs=1e-16)
+    # The fold averages five cycles, three bumped early and two late.
+    assert result["displacement"] == pytest.approx(0.04e-12, abs=1e-16)
+
+
+def test_boundary_shift_needs_an_output_edge_after_each_reference_edge():
+    reference, output = locked_edges(1e-12)
+    with pytest.raises(MeasurementError):
+        balance.boundary_shift(reference, output[:N], N)

@@ -110,6 +110,25 @@ def signs_balanced(samples, threshold, span=SPAN):
 
 # WALK AND DISPLACEMENT
 
+def boundary_shift(reference_edges, output_edges, ratio):
+    """Offset (s) from each reference edge to a cycle boundary midway between output edges.
+
+    An output edge that lies within its jitter of a reference edge falls on either side of it
+    from cycle to cycle, which reads N + 1 edges in one cycle and N - 1 in the next. The
+    boundary is moved by the circular mean of the delay from each reference edge to the next
+    output edge, less half an output period, so it lies as far as it can from every edge.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    period = float(np.mean(np.diff(reference_edges))) / ratio
+    following = np.searchsorted(output_edges, reference_edges)
+    if following.size == 0 or np.any(following >= output_edges.size):
+        raise MeasurementError("no output edge after a reference edge of the window")
+    delays = output_edges[following] - reference_edges
+    angle = np.angle(np.mean(np.exp(2j * np.pi * delays / period)))
+    return float((np.mod(angle / (2 * np.pi), 1.0) - 0.5) * period)
+
+
 def ramp(reference_edges, output_edges, ratio, start, stop):
     """The folded ramp of the output edges against the reference.
 
@@ -134,8 +153,9 @@ def ramp(reference_edges, output_edges, ratio, start, stop):
     if inside.size < 3:
         raise MeasurementError(f"{inside.size} reference edges in the window, need 3")
 
+    shift = boundary_shift(inside, output_edges, ratio)
     rows = []
-    for first, second in zip(inside[:-1], inside[1:]):
+    for first, second in zip(inside[:-1] + shift, inside[1:] + shift):
         edges = output_edges[(output_edges >= first) & (output_edges < second)]
         if edges.size != ratio:
             raise MeasurementError(f"{edges.size} output edges in the reference cycle at "
