@@ -793,3 +793,37 @@ The model bench's single-pulse curves with the matched copies (38982a9, outside 
 | ff, doubled wire | 7.78 | 9.81 | -2.03 | 0.953 |
 
 The block check puts the hold within ±1 ps of inject's centre at half of vdd at all six points and four widths, yet the null lies 1.0 to 4.4 ps early of the zero. The zero is the conductance-weighted centre of the pulse, and the switch conducts only while inject exceeds the ring level by a threshold, which at ss and with doubled wire load cuts more of the slower rising edge than of the falling one. The spread over these four points is 3.4 ps, against 4.5 ps over six with the 227-fin trim, and every point is early, so a fixed delay of about 2.7 ps on the strobe's copy would centre it within ±1.7 ps. The copies do not yet match the switch's threshold, so ±1 ps is not met. The next step is a copy of the injection switch's gate threshold in the strobe path, so that the hold follows the conduction window rather than the half-vdd crossing.
+
+## Loop points with the flop on vdd and the matched copies
+
+The loop bench ran at nine points outside signoff at 986b4a3, one ngspice run a point and eight points side by side (schematic, integrator in d_cosim). Every point balanced on its one start, the three that read opposite signs at one code before among them.
+
+| point | start | highs of 16 | hold (ps) | spur (dBc) | walk (ps) | step agreement | null less zero (ps) | CPU min |
+|---|---|---|---|---|---|---|---|---|
+| tt, no offset | 511 | 8 | 0.741 | -36.04 | -1.94 | 3.9 % | -1.44 | 23.1 |
+| tt, wire 1, -3 sigma | 513 | 9 | 0.790 | -31.51 | -3.29 | 11.5 % | -3.18 | 25.6 |
+| tt, wire 1, +3 sigma | 508 | 9 | 0.805 | -50.73 | +0.31 | 8.3 % | +0.09 | 25.4 |
+| tt, wire 2, -3 sigma | 552 | 9 | 0.694 | -29.24 | -4.28 | 8.7 % | -4.11 | 25.5 |
+| ss, wire 1, -3 sigma | 740 | 9 | 0.553 | -31.02 | -3.41 | 16.0 % | -4.04 | 25.0 |
+| ss, wire 2, -3 sigma | 790 | 9 | 0.566 | -28.78 | -4.41 | 22.5 % | -5.07 | 23.9 |
+| ff, wire 1, -3 sigma | 767 | 8 | 0.462 | -36.91 | -1.76 | 1.2 % | -1.99 | 27.4 |
+| ff, wire 1, +3 sigma | 761 | 8 | 0.422 | -49.24 | +0.41 | 1.9 % | +0.32 | 27.9 |
+
+The null less zero is the fitted null of the point's own correction curve, with the planted offset, less its zero. At +3 sigma it lies within 0.3 ps of the zero and at -3 sigma 2.0 to 5.1 ps early, so the spread of the flop's offset adds to a systematic early null and the spur misses at the two -3 sigma points with the earliest null. The typical hold came down from 0.819 to 0.741 ps and its spur went from -47.7 to -36.0 dBc, with the walk at balance from -0.47 to -1.94 ps.
+
+At ss with doubled wire load and -3 sigma the step agreement reads 22.5 %. After the -10 ps step the second pulse corrected +3.49 ps on transistors against +0.65 ps in the model, while the first pulses agree within 0.5 ps. The cause was not measured.
+
+The point at tt with doubled wire load and +3 sigma stopped after its transistor cycles with 33 output edges in one reference cycle. Its output edges lay within a fraction of a ps of the reference edges, so an edge fell on either side of the cycle boundary from cycle to cycle. Each cycle's boundary for the walk and the count now lies midway between output edges, placed by the circular mean of the delay from each reference edge to the next output edge (wenlix/balance.py, boundary_shift). Read again from that run's own waveforms with the new boundary, the point gives a hold of 0.84 ps, a count error of 0 and a spur of -37.6 dBc (the reference edges there were read from the waveform, not the driven ones, so these are close but not the bench's figures).
+
+## Loop run low in the DAC's range
+
+One run outside signoff at 986b4a3 set N = 29 and band 4 at typical (WENLIX_LOOP_RATIO and WENLIX_LOOP_BAND), which puts the code at 114, in the lowest quarter of the DAC's range, with vddr at 0.569 V. It entered at 114 and balanced with 8 of 16 high over codes 114 and 115, count error 0, spur -38.7 dBc, walk -1.57 ps and step agreement 11.1 % (schematic, 25.4 CPU minutes). The hold reads 1.49 ps, because one LSB at code 114 is 2.5 MHz at 7.25 GHz against 1.43 MHz at code 511, and the hold is about one LSB's walk change over β. The header's compressive curve therefore needs a finer step at low codes before the hold meets 1 ps there, which the loop rows at N = 32 do not read.
+
+## Attempts on the reference spur
+
+1. 6de9a83: StrongARM flop, spur -22.2 to -31.7 dBc.
+2. 71f0f1f: held-level flop, 48-fin switch, trim 187, -29.3 to -40.9 dBc at five points, two unbalanced.
+3. beec636: 36-fin switch, trim 227, -29.98 dBc at worst, three points unbalanced.
+4. 986b4a3: the flop on vdd and the strobe on the pulse centre by matched copies, no trim. Every point run balances, and the worst is -28.78 dBc at ss with doubled wire load and -3 sigma, because the null lies early at every point.
+
+The fix still open is a strobe path that follows the switch's conduction window rather than inject's half-vdd centre, with a fixed delay of about 2 ps as its first part. The analysis does not show the row out of reach.
