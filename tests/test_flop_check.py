@@ -61,9 +61,13 @@ def test_right_flop_has_no_band():
     assert result["switches_open_ps"] == pytest.approx(90, abs=1.5)
 
 
-def test_sticky_flop_band_and_count():
+def summary_of(rule):
     differences = flop_check.events()
-    result = flop_check.summary(flop_check.decisions(waves(differences, sticky), differences, VDD))
+    return flop_check.summary(flop_check.decisions(waves(differences, rule), differences, VDD))
+
+
+def test_sticky_flop_band_and_count():
+    result = summary_of(sticky)
     assert result["band_mv"] == pytest.approx(0.5)
     # each magnitude up to 0.5 mV fails twice, after the large input of the opposite sign
     assert result["wrong"] == 6
@@ -71,24 +75,20 @@ def test_sticky_flop_band_and_count():
 
 
 def test_offset_flop_counts_wrong_after_same_sign():
-    differences = flop_check.events()
-
     def offset(difference, previous):
         return difference > 0.3e-3
 
-    result = flop_check.summary(flop_check.decisions(waves(differences, offset), differences, VDD))
+    result = summary_of(offset)
     assert result["band_mv"] == pytest.approx(0.1)
     assert result["wrong"] == 4
     assert result["followed_previous"] == 2
 
 
 def test_wrong_large_decision_gives_large_band():
-    differences = flop_check.events()
-
     def never(difference, previous):
         return False
 
-    result = flop_check.summary(flop_check.decisions(waves(differences, never), differences, VDD))
+    result = summary_of(never)
     assert result["band_mv"] == pytest.approx(20)
 
 
