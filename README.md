@@ -29,23 +29,23 @@ Wenlix is an injection-locked clock multiplier for the port serializers of a net
 
 ## Results
 
-Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 88543f8 on a clean clone (`make test`, 90 minutes of wall time on 8 cores, fixed probe 42.3 CPU seconds; that run stopped the ring bench at one point, ff at 125 °C, whose fix came after it), and doc/margins.md gives every row at every corner and both wire loads with its margin.
+Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 368f4e5 on a clean clone (`make test` with an empty HOME on 8 cores; that run ended in SIGNOFF FAIL only because the pending list then left out the lock hold and count rows, which the unbalanced point below misses; the pending list now holds them), and doc/margins.md gives every row at every corner and both wire loads with its margin.
 
 | figure | value | limit | source |
 |---|---|---|---|
-| hold error over 16 cycles at balance, N = 32, divide by 1, typical | 0.819 ps (8 of 16 high, entered at the transistors' own balance with no rerun) | 1.0 ps or less | loop bench, schematic with the integrator in d_cosim |
+| hold error over 16 cycles at balance, N = 32, divide by 1, typical | 0.741 ps (8 of 16 high, entered at the transistors' own balance with no rerun) | 1.0 ps or less | loop bench, schematic with the integrator in d_cosim |
 | ring cycles over 16 reference cycles, less 16 N, typical | 0 | 0 | loop bench, the same point |
-| reference spur at balance, typical, flop offset untrimmed | -47.7 dBc, walk -0.47 ps | -30 dBc at ±3 sigma | loop bench, the same point |
-| spur, hold, count and step agreement at ±3 sigma of flop offset | every point entered on its one start, and ten of twelve balanced. At those ten: spur -29.98 to -45.4 dBc (missed at ss with -3 sigma and doubled wire), hold 0.326 to 0.998 ps, count 0, step agreement 1.4 to 10.2 %. ss with nominal wire and -3 sigma, and ff with nominal wire at both offsets, did not balance: the held-level flop read opposite signs at one code and one phase | -30 dBc, 1.0 ps, 0, 20 % | loop bench, schematic; the datasheet's Closed loop has every point |
-| sense flop offset, three sigma at the lock crossing | 0.88 ps (tt), ss and ff not measured | 1 ps budget | quick sensitivity of the steady-lock bench (make flop-lock), schematic |
-| fastest band at the top code, worst point | 9.21 GHz (ss, 125 °C, doubled wire load); ff at 125 °C with nominal wire load is from the ring bench at 2fde79a outside signoff (design notes, Ring table read vddr one period after a band change) | 8.0 GHz or more | ring bench, schematic |
-| slowest band at code 0, worst point | 3.83 GHz (ff, -40 °C, nominal wire load), least overlap 38.2 % (the same point) | 4.0 GHz or less | ring bench, schematic |
-| output duty cycle at 8 GHz, divide by 1, mean less and plus 3 sigma over 30 seeds | 45.21 % (tt, doubled wire load) and 54.35 % (ss, doubled wire load) at worst | 45 to 55 % | buffer bench, schematic |
-| supply power at 8 GHz, divide by 1, into 50 fF, typical | 1.289 mW (1.312 mW with doubled wire load) | 12 mW or less | power bench, schematic |
-| integrated jitter, 10 kHz to 125 MHz at 8 GHz, worst point | 0.592 ps rms (tt, doubled wire load), estimate | 4 ps (stretch 3 ps) | model bench, model |
-| lock from enable or a change of N or post-divider, worst point | 4.40 µs (ff, doubled wire load), 12.1 % to spare | 5 µs | model bench, model fitted at each corner with the RTL in the harness |
+| reference spur at balance, typical, flop offset untrimmed | -36.04 dBc, walk -1.94 ps | -30 dBc at ±3 sigma | loop bench, the same point |
+| spur, hold, count and step agreement at ±3 sigma of flop offset | every point entered on its one start, and eleven of twelve balanced. At those eleven: spur -28.78 to -58.44 dBc (missed at tt and ss with doubled wire load and -3 sigma, where the null lies earliest), hold 0.390 to 0.843 ps, count 0, step agreement 1.2 to 22.5 % (missed at ss with doubled wire load and -3 sigma). ss with doubled wire load and +3 sigma did not balance, because the entry's estimate lay more than an LSB above the balance | -30 dBc, 1.0 ps, 0, 20 % | loop bench, schematic; the datasheet's Closed loop has every point |
+| sense flop decision over the header's vddr range | every input down to 0.05 mV decided right after a 20 mV decision of either sign, at tt, ss and ff and five codes from 0 to 1023 (the latch on vddr kept its last decision for 0.5 mV at tt and never flipped at ff at code 0) | band under 0.1 mV | the flop's block check (`make checks`) at de97ce0 and 8959902, schematic |
+| fastest band at the top code, worst point | 9.23 GHz (ss, 125 °C, doubled wire load) | 8.0 GHz or more | ring bench, schematic |
+| slowest band at code 0, worst point | 3.83 GHz (ff, -40 °C, nominal wire load), least overlap 38.1 % (the same point) | 4.0 GHz or less | ring bench, schematic |
+| output duty cycle at 8 GHz, divide by 1, mean less and plus 3 sigma over 30 seeds | 45.20 % (tt, doubled wire load) and 54.35 % (ss, doubled wire load) at worst | 45 to 55 % | buffer bench, schematic |
+| supply power at 8 GHz, divide by 1, into 50 fF, typical | 1.294 mW (1.317 mW with doubled wire load) | 12 mW or less | power bench, schematic |
+| integrated jitter, 10 kHz to 125 MHz at 8 GHz, worst point | 0.541 ps rms (tt, doubled wire load), estimate | 4 ps (stretch 3 ps) | model bench, model |
+| lock from enable or a change of N or post-divider, worst point | 4.35 µs (tt, doubled wire load), 13 % to spare | 5 µs | model bench, model fitted at each corner with the RTL in the harness |
 | header DAC under 10 mV mismatch, vddr held at 0.59 V, typical, 20 seeds | no seed steps down by more than 1 LSB, worst -0.62 LSB | monotonic | seeded DNL check in the tests (`make dnl` at db1852d), schematic |
-| tracking bandwidth, widest point | 1.65 MHz (tt), with budget noise values | 2 MHz or less | model bench, model |
+| tracking bandwidth, widest point | 1.99 MHz (ss, nominal wire load), with budget noise values | 2 MHz or less | model bench, model |
 | logic bench cases, failed checks | 124 cases, 0 failures, 2 listed misses (the band-gap step at N = 16 and 17 on the ff plant runs out of bands) | 0 | logic bench, RTL around the typical model, and around the ss and ff models for the band-gap, wrong-band and band-edge cases |
 | output bits unknown after reset | 0 | 0 | logic bench, Icarus |
 

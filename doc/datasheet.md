@@ -88,29 +88,42 @@ The loop locks where ring1 falls through ring2. That crossing lies near a quarte
 - The entry places the start on the transistors' own balance. One run from the free run's end state reads the whole core's period at the curve's code and at the code nearest the estimate, each over 8 periods with vddr settled within 0.05 mV. The boundary is where the walk equals the correction at the flop's null, and the nearest whole code is held with injection on for three pulses. The phase flop's third sample picks the side: a high sample starts the integrator a sixteenth of an LSB under the boundary above the held code, a low one a sixteenth under the held code.
 - 24 transistor cycles of the whole core with the integrator in d_cosim follow: the three held pulses, the 16-cycle hold window, and the +10 ps and -10 ps reference steps with two pulses each.
 
-A sign integrator with two cycles of delay dithers about ±3/16 LSB around the boundary, so a start balances only near the right one, and a start a whole LSB off reads one sign for 16 cycles. The held code decides correctly wherever the estimate lies within half an LSB of the true boundary, and the estimate's own error is about 0.2 LSB (0.15 ps of null at a slope near 1, and the two periods' read). The entry costs 2.4 to 3.2 CPU minutes a point in the sign-off run of {RUN} (the run at two codes and the two held pulses beyond a lead cycle), and no point reruns. The bench fails unless vddr has settled within 1 mV, the logic drove the side its samples picked, and both flop signs appear in the hold window with at most 4 more of one than the other (6 to 10 highs of 16, the lock threshold of 32 over 128 cycles scaled to the window).
+A sign integrator with two cycles of delay dithers about ±3/16 LSB around the boundary, so a start balances only near the right one, and a start a whole LSB off reads one sign for 16 cycles. The held code decides correctly wherever the estimate lies within half an LSB of the true boundary, and the estimate's own error is about 0.2 LSB (0.15 ps of null at a slope near 1, and the two periods' read). The entry costs 2.66 to 3.16 CPU minutes a point in the sign-off run of 368f4e5 (the run at two codes and the two held pulses beyond a lead cycle), and no point reruns. The bench fails unless vddr has settled within 1 mV, the logic drove the side its samples picked, and both flop signs appear in the hold window with at most 4 more of one than the other (6 to 10 highs of 16, the lock threshold of 32 over 128 cycles scaled to the window).
 
-{TABLE}
+| point | boundary, samples, start | highs of 16 | hold (ps) | count | spur (dBc) | walk (ps) | step agreement | β | null less zero (ps) | CPU min (entry) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, no offset | 511.089, 111, 511 | 8 | 0.741 | 0 | -36.04 | -1.94 | 3.9 % | 1.18 | -1.44 | 29.4 (2.66) |
+| tt, -3 sigma, wire 1 | 513.662, 100, 513 | 9 | 0.790 | 0 | -31.51 | -3.29 | 11.5 % | 1.14 | -3.18 | 32.6 (3.00) |
+| tt, +3 sigma, wire 1 | 508.714, 100, 508 | 9 | 0.804 | 0 | -50.73 | +0.31 | 8.3 % | 1.16 | +0.09 | 33.3 (3.04) |
+| tt, -3 sigma, wire 2 | 552.677, 000, 552 | 9 | 0.694 | 0 | -29.24 | -4.28 | 8.7 % | 1.16 | -4.11 | 32.4 (3.11) |
+| tt, +3 sigma, wire 2 | 548.426, 111, 548 | 8 | 0.843 | 0 | -37.63 | -1.61 | 6.1 % | 1.21 | -1.33 | 32.2 (2.92) |
+| ss, -3 sigma, wire 1 | 741.470, 100, 740 | 9 | 0.553 | 0 | -31.02 | -3.41 | 15.9 % | 1.00 | -4.04 | 31.7 (2.83) |
+| ss, +3 sigma, wire 1 | 737.029, 100, 736 | 9 | 0.540 | 0 | -39.55 | -1.10 | 14.5 % | 1.01 | -1.42 | 31.4 (2.82) |
+| ss, -3 sigma, wire 2 | 791.316, 100, 790 | 9 | 0.566 | 0 | -28.78 | -4.41 | 22.5 % | 1.00 | -5.07 | 31.1 (2.84) |
+| ss, +3 sigma, wire 2 | 788.215, 100, 787 | 1 | 0.790 | 0 | -33.19 | -2.55 | stopped | 1.00 | -3.27 | not read at balance |
+| ff, -3 sigma, wire 1 | 767.221, 111, 767 | 8 | 0.462 | 0 | -36.91 | -1.76 | 1.2 % | 0.87 | -1.99 | 34.6 (2.97) |
+| ff, +3 sigma, wire 1 | 761.852, 100, 761 | 8 | 0.422 | 0 | -49.24 | +0.41 | 1.9 % | 0.86 | +0.32 | 35.4 (3.16) |
+| ff, -3 sigma, wire 2 | 864.574, 100, 864 | 9 | 0.414 | 0 | -35.62 | -2.04 | 2.5 % | 0.89 | -2.46 | 33.6 (3.01) |
+| ff, +3 sigma, wire 2 | 858.598, 100, 858 | 9 | 0.390 | 0 | -58.44 | -0.03 | 2.4 % | 0.89 | -0.10 | 33.1 (2.90) |
 
-The table is from the sign-off run of {RUN} on a clean clone (schematic, the integrator in d_cosim, every point one ngspice run at a time, up to eight points side by side). The boundary is the entry's estimate, the entry samples are the phase flop's three samples at the held code, and the start is the code under the boundary that the last one picked. Figures of a point whose signs did not balance are not read at balance and are shown only to give their size. The entry CPU column counts the run at two codes and the two held pulses beyond a lead cycle, as their share of the transistor run.
+The table is from the sign-off run of 368f4e5 on a clean clone (schematic, the integrator in d_cosim, every point one ngspice run at a time, up to eight points side by side). The boundary is the entry's estimate, the entry samples are the phase flop's three samples at the held code, and the start is the code under the boundary that the last one picked. Figures of a point whose signs did not balance are not read at balance and are shown only to give their size. The entry CPU in brackets counts the run at two codes and the two held pulses beyond a lead cycle, as their share of the transistor run.
 
-Every point entered on its one start, and the typical point and ten of the twelve offset points balanced. The count error is 0 at every point. At the balanced offset points the hold reads 0.326 to 0.998 ps, the step agreement 1.4 to 10.2 % and the spur -29.98 to -45.4 dBc. The spur misses -30 dBc only at ss with doubled wire load and -3 sigma, where the null lies 4.9 ps early of the zero, because one inject trim leaves 4.5 ps of spread over the corners (Injection). At ss with nominal wire load and -3 sigma and at ff with nominal wire load and ±3 sigma, the window read one sign at the code where the entry's held pulses had read the other, with the ring delay the same within 0.01 ps. Near its null, the held-level flop's decision depends on more than the phase it reads (design notes, Entry and window read opposite signs at one code). These three points fail the loop bench, and the loop rows stay on the pending list.
+Every point entered on its one start, and the typical point and eleven of the twelve offset points balanced. The count error is 0 at every point. At the balanced offset points the hold reads 0.390 to 0.843 ps, the step agreement 1.2 to 22.5 % and the spur -28.78 to -58.44 dBc. The spur misses -30 dBc at tt and ss with doubled wire load and -3 sigma, where the flop's null lies 4.1 and 5.1 ps early of the zero, and the step agreement misses 20 % at the ss point. The matched copies put the flop's hold on inject's half-vdd centre, but the zero is the centre of the switch's conduction, so the null lies early at every point and the -3 sigma offset adds to it (Injection). At ss with doubled wire load and +3 sigma the entry's estimate lay more than an LSB above the balance, and the window read 1 high of 16. That point fails the loop bench, and the loop rows stay on the pending list.
 
 ### Loop at typical
 
 | figure at typical, N = 32, width 3 | value |
 |---|---|
-| boundary estimate, entry samples, start | 508.94, 011, level just under 510 |
-| hold error over 16 cycles | 0.819 ps |
+| boundary estimate, entry samples, start | 511.09, 111, level just under 512 |
+| hold error over 16 cycles | 0.741 ps |
 | count error | 0 |
-| spur at 250 MHz | -47.7 dBc |
+| spur at 250 MHz | -36.04 dBc |
 | high samples in the hold window | 8 of 16 |
-| codes in the hold window | 509 and 510 |
-| walk (folded ramp of the output edges) | -0.47 ps a cycle |
-| step agreement | 7.2 % |
-| CPU minutes, entry included | 25.6 (entry 2.6) |
+| walk (folded ramp of the output edges) | -1.94 ps a cycle |
+| step agreement | 3.9 % |
+| CPU minutes, entry included | 29.4 (entry 2.66) |
 
-These figures are from the sign-off run of {RUN} on a clean clone (schematic, integrator in d_cosim), with eight points side by side.
+These figures are from the sign-off run of 368f4e5 on a clean clone (schematic, integrator in d_cosim), with eight points side by side.
 
 ## Output duty cycle
 
@@ -166,6 +179,8 @@ The figures (rms, ps) are estimates from the sign-off run of commit 88543f8. The
 Width 3 is the only width whose correction curve is measured in the model bench, and its slope (β 0.92 to 1.35) lies above the one where the reference and ring sides cross (0.63 to 0.87).
 
 ## Sense flop offset
+
+With the tail, pair, latch and buffers on vdd, the quick sensitivity that each loop point runs reads 4.88 and 4.13 mV at tt, 4.62 and 4.14 mV at ss and 4.37 mV at ff (nominal and doubled wire load, sign-off run of 368f4e5, schematic). The table below is from the steady-lock runs of the flop on vddr and has not been run again on the flop on vdd.
 
 The sampler bench (`make sampler`, outside CI) runs the flop alone with a real strobe driver and source impedance and reads its offset by staircases of the differential input (0.05 mV resolution, a strobe every 300 ps). Its sigma at the lock crossing sets the unit of the loop rows' offset points. The steady-lock bench (`make flop-lock`) runs the quick form of the same sensitivity (one device of each parallel set and mirrored pair, 0.25 mV resolution) before it plants an offset on the phase flop, and so far the held-level flop has been measured only there.
 
