@@ -29,7 +29,7 @@ Wenlix is an injection-locked clock multiplier for the port serializers of a net
 
 ## Results
 
-Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 368f4e5 on a clean clone (`make test` with an empty HOME on 8 cores; that run ended in SIGNOFF FAIL only because the pending list then left out the lock hold and count rows, which the unbalanced point below misses; the pending list now holds them), and doc/margins.md gives every row at every corner and both wire loads with its margin.
+Every figure below names the bench that made it and whether it comes from the schematic (transistors in ngspice) or the model. No layout is drawn. The transistor figures are noiseless transients. Jitter is an estimate from the model with noise sources taken from transistor runs. Unless a row says otherwise, the figures are from the sign-off run of commit 368f4e5 on a clean clone (`make test` with an empty HOME on 8 cores, 89 minutes of wall time with the probe at 26.8 CPU seconds and 565 CPU minutes of benches; that run ended in SIGNOFF FAIL only because the pending list then left out the lock hold and count rows, which the unbalanced point below misses; the pending list now holds them), and doc/margins.md gives every row at every corner and both wire loads with its margin.
 
 | figure | value | limit | source |
 |---|---|---|---|

@@ -827,3 +827,7 @@ One run outside signoff at 986b4a3 set N = 29 and band 4 at typical (WENLIX_LOOP
 4. 986b4a3: the flop on vdd and the strobe on the pulse centre by matched copies, no trim. Every point run balances, and the worst is -28.78 dBc at ss with doubled wire load and -3 sigma, because the null lies early at every point.
 
 The fix still open is a strobe path that follows the switch's conduction window rather than inject's half-vdd centre, with a fixed delay of about 2 ps as its first part. The analysis does not show the row out of reach.
+
+## Loop point cost with the merged devices
+
+The merge of identical parallel devices cut the typical point from 29.22 to 21.99 CPU minutes with the old cells, run with about seven points beside it (44e1afa). The pulse generator's matched copies took its cell from 42 to 85 devices. In the sign-off run of 368f4e5 on a clean clone, with eight points side by side, a loop point cost 29.4 to 35.4 CPU minutes and a transistor reference cycle 0.90 to 1.05 CPU minutes, so the loop took 422 CPU minutes and all benches 565 against the printed budget of 480. The whole run took 89 minutes of wall time (spec points 72, faults 16), the probe read 26.8 CPU seconds, and at 1.7 CPU minutes a cycle the thirteen loop points alone would take 101 minutes on seven cores. The step response still runs four cycles after the hold window, because the entry's held pulses decide the run's side, and the steps a ring cycle stay at 100, because the pilot at twice the steps has not been cleared. The cut of a third is not reached.
