@@ -41,8 +41,8 @@ test: setup logic harness
 	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	signoff run signoff/wenlix.toml; signoff=$$?; \
 	wait $$tests; pytest=$$?; echo "pytest -q tests:"; cat build/pytest.log; \
-	test $$pytest -eq 0 && test $$signoff -eq 0
-	$(PYTHON) tools/bench_cpu.py build/signoff/wenlix build/probe.log
+	$(PYTHON) tools/bench_cpu.py build/signoff/wenlix build/probe.log; summary=$$?; \
+	test $$pytest -eq 0 && test $$signoff -eq 0 && test $$summary -eq 0
 
 # BENCHES OUTSIDE SIGN-OFF
 probe: setup

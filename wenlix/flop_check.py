@@ -162,6 +162,9 @@ def decisions(waves, differences, vdd):
     sample = waves["sample"] - waves["sample_b"]
     flips = np.sort(np.concatenate([measure.crossings(time, sample, 0.0, edge)
                                     for edge in ("rise", "fall")]))
+    track = waves["xflop.track"]
+    track_falls = measure.crossings(time, track, half, "fall")
+    track_rises = measure.crossings(time, track, half, "rise")
     records = []
     for index, ((rise, fall), difference) in enumerate(zip(pairs, differences)):
         before = rise - 10e-12
@@ -180,11 +183,8 @@ def decisions(waves, differences, vdd):
                        - np.interp(before, time, waves[node]))
                    for side, node in (("l", "inp"), ("r", "inn")))
         moved = flips[(flips > rise) & (flips < after)]
-        track = waves["xflop.track"]
-        opens = measure.crossings(time, track, half, "fall")
-        closes = measure.crossings(time, track, half, "rise")
-        opens = opens[(opens > rise - 50e-12) & (opens < after)]
-        closes = closes[(closes > rise - 50e-12) & (closes < after)]
+        opens = track_falls[(track_falls > rise - 50e-12) & (track_falls < after)]
+        closes = track_rises[(track_rises > rise - 50e-12) & (track_rises < after)]
         if opens.size != 1 or closes.size != 1 or closes[0] < opens[0]:
             raise measure.MeasurementError(f"the track switches did not open and close once "
                                            f"at the strobe of {rise:.4e} s")
