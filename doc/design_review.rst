@@ -303,7 +303,7 @@ The plan was reviewed twice before design work, by working concrete failing case
      - With its tail and latch on vddr, the flop kept its previous decision for inputs up to 0.5 mV at tt and code 0 (vddr 0.559 V), and at ff and -40 °C it never flipped at code 0 even for 20 mV, because the latch outputs had not crossed the buffers' threshold when the strobe fell. Every loop point ran at codes 506 to 860, and three of them read opposite signs at one code and one phase.
      - high
      - The tail, input pair, latch and buffers run on vdd, whose level does not move with the code. No device was resized. The latch reaches 665 to 734 mV by the strobe's fall, so the NAND latch is set only from a resolved state. The core's dummy tail and input gates moved to vdd with them, so every ring node keeps its load.
-     - The flop's block check (`make checks`) at tt, ss and ff and band 4's vddr at codes 0, 256, 512, 768 and 1023: every input down to 0.05 mV decided right with either prior decision at all fifteen points (de97ce0), against a band of 0.5 mV at tt and no flip at ff before (8959902). Loop points at 986b4a3 outside signoff: every point run balances on its one start, the three that did not before among them. The run at N = 29 in band 4 is in the design notes.
+     - The flop's block check (`make checks`) at tt, ss and ff and band 4's vddr at codes 0, 256, 512, 768 and 1023: every input down to 0.05 mV decided right with either prior decision at all fifteen points (de97ce0), against a band of 0.5 mV at tt and no flip at ff before (8959902). Sign-off run of 368f4e5 on a clean clone: twelve of the thirteen loop points balance on their one start, the three that did not before among them. ss with doubled wire load and +3 sigma did not balance, because the entry's estimate lay more than an LSB above the balance (design notes). A run outside signoff at N = 29 in band 4, code 114, balanced (design notes, Loop run low in the DAC's range).
    * - T2. The injection's zero moved with the pulse width, and the strobe did not
      - One trim load on inject, set at typical, left the flop's null 0.68 ps late to 3.79 ps early of the zero over the six corner and wire points, and the spur at ss with doubled wire load and -3 sigma read -29.98 dBc.
      - high
@@ -333,9 +333,9 @@ The plan was reviewed twice before design work, by working concrete failing case
      - A loop point cost 50 to 58 CPU minutes on the review machine with the cores full, so the run would not end within CI's time there.
      - high
      - Identical parallel devices of a cell run as one device with m in every whole-core, ring-table and flop deck (951 to 745 devices), and each loop point prints the CPU minutes of every stage and of one transistor cycle. `tools/bench_cpu.py` projects the loop points' wall time at 1.7 CPU minutes a cycle.
-     - Typical point at 44e1afa: 29.22 CPU minutes as written and 21.99 merged, with the same hold, count, walk and step agreement. The step response still takes four cycles after the window, because the entry's held pulses decide the run's side.
+     - Typical point at 44e1afa: 29.22 CPU minutes as written and 21.99 merged, with the same hold, count, walk and step agreement. The step response still takes four cycles after the window, because the entry's held pulses decide the run's side. Not mended: in the sign-off run of 368f4e5, with the larger pulse generator and eight points side by side, a point cost 29.4 to 35.4 CPU minutes and a transistor cycle 0.90 to 1.05, and the run took 89 minutes of wall time with a probe of 26.8 CPU seconds. loop_cost stays on the pending list.
    * - U5. 100 minutes does not hold on the review machine's loaded cost
      - At 50 to 55 CPU minutes a point the loop alone ends at 100 to 110 minutes there.
      - high
      - As T4. The cut is 25 % and not the third asked, and the rest needs fewer steps a ring cycle, which the pilot has not cleared.
-     - The clean-clone run's CPU summary.
+     - The CPU summary of the sign-off run of 368f4e5: the thirteen loop points on seven cores take 66.9 minutes as measured and 101.1 at 1.7 CPU minutes a cycle. Not mended.

@@ -831,3 +831,7 @@ The fix still open is a strobe path that follows the switch's conduction window 
 ## Loop point cost with the merged devices
 
 The merge of identical parallel devices cut the typical point from 29.22 to 21.99 CPU minutes with the old cells, run with about seven points beside it (44e1afa). The pulse generator's matched copies took its cell from 42 to 85 devices. In the sign-off run of 368f4e5 on a clean clone, with eight points side by side, a loop point cost 29.4 to 35.4 CPU minutes and a transistor reference cycle 0.90 to 1.05 CPU minutes, so the loop took 422 CPU minutes and all benches 565 against the printed budget of 480. The whole run took 89 minutes of wall time (spec points 72, faults 16), the probe read 26.8 CPU seconds, and at 1.7 CPU minutes a cycle the thirteen loop points alone would take 101 minutes on seven cores. The step response still runs four cycles after the hold window, because the entry's held pulses decide the run's side, and the steps a ring cycle stay at 100, because the pilot at twice the steps has not been cleared. The cut of a third is not reached.
+
+## Entry above the balance at ss with doubled wire load and +3 sigma
+
+In the sign-off run of 368f4e5 this point estimated the boundary at code 788.2. The entry held 788 for three pulses and read 1, 0, 0, so the run started under 787, and the window then read 1 high of 16 at 787. The balance therefore lay more than an LSB under the estimate, and the bench failed the point with no figure, as it should. The estimate takes the correction at the flop's null from the fitted curve, and here the null lies 3.3 ps from the zero (15.11 against 18.38 ps), where the correction is largest. An error of 0.55 ps in it is one LSB of walk at ss. The point balanced at beec636, when the null lay nearer the zero. The cause was not measured. The fix is the null on the zero, as for the spur, or an entry that holds a second code where the held samples are mixed.
