@@ -68,14 +68,14 @@ The null is set by matched copies in the pulse generator (the strobe's half-widt
 
 | corner, wire load | band, code | correction zero, single pulse | flop null, single pulse | null less zero | β |
 |---|---|---|---|---|---|
-| tt, x1 | 4, 502 | 11.31 ps | 11.81 ps | +0.50 ps | 1.16 |
-| tt, x2 | 4, 539 | 13.75 ps | 12.49 ps | -1.26 ps | 1.35 |
-| ss, x1 | 1, 737 | 13.53 ps | 13.98 ps | +0.45 ps | 0.92 |
-| ss, x2 | 1, 788 | 18.57 ps | 14.78 ps | -3.79 ps | 1.04 |
-| ff, x1 | 9, 801 | 9.31 ps | 9.99 ps | +0.68 ps | 0.92 |
-| ff, x2 | 8, 223 | 11.16 ps | 11.75 ps | +0.59 ps | 1.08 |
+| tt, x1 | 4, 500 | 12.10 ps | 10.18 ps | -1.92 ps | 1.20 |
+| tt, x2 | 4, 538 | 13.14 ps | 11.20 ps | -1.94 ps | 1.21 |
+| ss, x1 | 1, 744 | 16.79 ps | 14.79 ps | -2.00 ps | 1.06 |
+| ss, x2 | 1, 791 | 18.48 ps | 14.07 ps | -4.41 ps | 1.04 |
+| ff, x1 | 9, 799 | 9.20 ps | 8.15 ps | -1.05 ps | 0.89 |
+| ff, x2 | 8, 221 | 9.81 ps | 7.78 ps | -2.03 ps | 0.95 |
 
-The table is from the correction curves of the model bench at N = 32 and width 3 (schematic, 50 steps a ring cycle at tt and ss and 70 at ff, runs of commit beec636 outside signoff). One trim leaves 4.5 ps of spread over the corners, with ss and doubled wire load the earliest. At N = 16 and 24 the null has not been measured with this switch and trim, but the model bench locks at every N at every corner. A strobe delay calibrated by the logic would hold the null on the zero at every corner and N. It stands on the pending list with the narrow widths.
+The table is from the correction curves of the model bench at N = 32 and width 3 in the sign-off run of 368f4e5 (schematic, 50 steps a ring cycle at tt and ss and 70 at ff). The trimmed cell of beec636 read +0.68 to -3.79 ps over the same points. The matched copies put the flop's hold within ±1 ps of inject's centre at half of vdd (pulse generator check), but the zero is the centre of the switch's conduction, so the null lies 1.05 to 4.41 ps early at every point. At N = 16 and 24 the null has not been measured with this cell. Both stand on the pending list.
 
 ## Closed loop
 
