@@ -12,7 +12,7 @@ module wenlix_control (
   output logic [3:0]  band,       // band 15 is the slowest
   output logic [14:0] dac_therm,  // code = 64 * (number of therm bits set) + dac_bin
   output logic [5:0]  dac_bin,
-  output logic        dac_enable, // low: header off, ring stopped
+  output logic        dac_enable, // low: base device off, ring stops only at code 0
   output logic        inject_en,
   output logic [1:0]  pulse_width,
   output logic [5:0]  ratio,      // feedback divider N, 16 to 32

@@ -54,7 +54,7 @@ Ndp_e gbase enable vdd vdd pmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)}
 Ndn_e gbase enable vss vss nmos_lvt l=20n nfin=2 asej={jarea(2)} adej={jarea(2)} psej={jperim(2)} pdej={jperim(2)} $ base gate is the largest load
 
 * BASE DEVICE
-Nbase vddr gbase vdd vdd pmos_lvt l=60n nfin=106 asej={jarea(106)} adej={jarea(106)} psej={jperim(106)} pdej={jperim(106)} $ about 7 mS, so code 0 drops near 140 mV at typical; enable low stops the ring
+Nbase vddr gbase vdd vdd pmos_lvt l=60n nfin=106 asej={jarea(106)} adej={jarea(106)} psej={jperim(106)} pdej={jperim(106)} $ about 7 mS, so code 0 drops near 140 mV at typical; enable low turns off this device alone, so the ring stops only at code 0
 
 * UNARY UNITS
 * Two LSB is a four-high stack of single-fin 60 nm devices. A unit is 32 stacks and bit k

@@ -299,6 +299,8 @@ class Plant:
     def _start_or_stop(self, dac_enable, ratio):
         """Stop the ring on a low dac_enable; start it at a random phase when it goes high.
 
+        The model stops at any code, where the circuit stops only at code 0.
+
         The divider's TSPC nodes are dynamic and lose their state while the ring is stopped,
         so a start also draws the divider's place in its period.
         """

@@ -13,7 +13,7 @@ The transistor figures below are from schematic simulations in ngspice 45 with t
 | width0, width1 | in | vdd | injection pulse width; setting 11 is the operating width |
 | band0..band3 | in | vdd | band of the ring, decoded into 15 graded capacitor units on each node; band 15 is the slowest |
 | therm0..therm14, bin0..bin5 | in | vdd | header DAC code, 15 units of 64 LSB and 6 binary bits |
-| dac_enable | in | vdd | low turns the whole header off, base device included, and stops the ring |
+| dac_enable | in | vdd | low turns off the header's base device, while the unit and binary devices follow the code, so the ring stops only at code 0, as after reset |
 | ratio0..ratio5 | in | vdd | feedback divider ratio N, 16 to 32 in binary |
 | post_sel0, post_sel1 | in | vdd | post-divider: 00 divide by 1, 01 by 2, 10 or 11 by 4 |
 | out_enable | in | vdd | glitch-free output gate |
@@ -261,13 +261,15 @@ The logic is synthesisable SystemVerilog clocked by the reference (rtl/). wenlix
 
 A write to RATIO that changes n restarts the band search. A write that changes only post_div gates out_enable for exactly 4 cycles and changes post_sel in the second of them, and the ring stays locked. A write that changes only pulse_width restarts nothing.
 
+At the slow corner (ss, 0.665 V, at both -40 °C and 125 °C) bands 4, 5 and 6 do not start from rest. A ring stopped in one of them stays stopped, and it runs there only when a running ring is carried in. The band search always starts a stopped ring in band 8, which starts at both temperatures, and carries it running into the other bands, so calibration is not affected. A band override instead loads its band into the ring as it stands and goes to the DAC search (or to the crossing wait with the DAC override too), so an override of band 4, 5 or 6 at the slow corner needs a running ring.
+
 ### Start-up sequence
 
-Reset holds dac_enable low, so the header is off and the ring stopped, and out_enable low. Setting CONTROL[0] starts the sequence below. The cycle counts are those of a harness run at N = 32 on the hand-made typical plant of the tests (model and RTL), which locked 855 cycles (3.40 µs) after the enabling write.
+Reset holds dac_enable low and the DAC code at 0, so the header is off and the ring stopped, and out_enable low. Clearing CONTROL[0] later returns to idle with the DAC code kept, so the ring keeps running and drawing power at that code. Setting CONTROL[0] starts the sequence below. The cycle counts are those of a harness run at N = 32 on the hand-made typical plant of the tests (model and RTL), which locked 855 cycles (3.40 µs) after the enabling write.
 
 | STATUS.state | step | what it does | cycles |
 |---|---|---|---|
-| 0 | idle | header off, injection off, output gated | |
+| 0 | idle | base device off, injection off, output gated, DAC code kept | |
 | 1 | band search | injection off, mid code, divider at 16, three 16-cycle windows and one of 64, each after 4 cycles of settling, keeping the nearer of the two bands that bracket the target | 131, or 199 with a recount |
 | 2 | DAC search | the top five DAC bits, each in a 64-cycle window after 4 cycles of settling; after a band move, one 64-cycle window at the code the band step predicts | 343, or 70 after a move |
 | 3 | beat search | flop sign changes over 64 cycles at 32 LSB above the DAC result and 16 LSB below it, then a check window; a failed check repeats it (about 150 cycles) | 222 |
