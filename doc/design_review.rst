@@ -339,8 +339,8 @@ The plan was reviewed twice before design work, by working concrete failing case
      - high
      - As T4. The cut is 25 % and not the third asked, and the rest needs fewer steps a ring cycle, which the pilot has not cleared.
      - The CPU summary of the sign-off run of 368f4e5: the thirteen loop points on seven cores take 66.9 minutes as measured and 101.1 at 1.7 CPU minutes a cycle. Not mended.
-   * - dac_enable and the slow bands misdescribed
-     - dac_enable low was said to stop the ring at any code. A band override of 4 to 6 at ss leaves a stopped ring stopped.
+   * - dac_enable and slow bands misdescribed
+     - dac_enable low was said to stop the ring, but only code 0 does. At ss, bands 4 to 6 stay at rest.
      - low
-     - Datasheet and comments corrected.
-     - Documents only, no test.
+     - Documents corrected.
+     - No test. The finding's schematic runs at tt and ss.

@@ -265,7 +265,7 @@ At the slow corner (ss, 0.665 V, at both -40 °C and 125 °C) bands 4, 5 and 6 d
 
 ### Start-up sequence
 
-Reset holds dac_enable low and the DAC code at 0, so the header is off and the ring stopped, and out_enable low. Clearing CONTROL[0] later returns to idle with the DAC code kept, so the ring keeps running and drawing power at that code. Setting CONTROL[0] starts the sequence below. The cycle counts are those of a harness run at N = 32 on the hand-made typical plant of the tests (model and RTL), which locked 855 cycles (3.40 µs) after the enabling write.
+Reset holds dac_enable low and the DAC code at 0, so the header is off and the ring stopped, and out_enable low. Clearing CONTROL[0] later returns to idle with the DAC code kept, so the ring keeps running and drawing power. Setting CONTROL[0] starts the sequence below. The cycle counts are those of a harness run at N = 32 on the hand-made typical plant of the tests (model and RTL), which locked 855 cycles (3.40 µs) after the enabling write.
 
 | STATUS.state | step | what it does | cycles |
 |---|---|---|---|
