@@ -332,8 +332,8 @@ The plan was reviewed twice before design work, by working concrete failing case
    * - T4. CI's time varied with the machine by more than two
      - A loop point cost 50 to 58 CPU minutes on the review machine with the cores full, so the run would not end within CI's time there.
      - high
-     - Identical parallel devices of a cell run as one device with m in every whole-core, ring-table and flop deck (951 to 745 devices), and each loop point prints the CPU minutes of every stage and of one transistor cycle. `tools/bench_cpu.py` projects the loop points' wall time at 1.7 CPU minutes a cycle.
-     - Typical point at 44e1afa: 29.22 CPU minutes as written and 21.99 merged, with the same hold, count, walk and step agreement. The step response still takes four cycles after the window, because the entry's held pulses decide the run's side. Not mended: in the sign-off run of 368f4e5, with the larger pulse generator and eight points side by side, a point cost 29.4 to 35.4 CPU minutes and a transistor cycle 0.90 to 1.05, and the run took 89 minutes of wall time with a probe of 26.8 CPU seconds. loop_cost stays on the pending list.
+     - Identical parallel devices of a cell run as one device with m in every whole-core, ring-table and flop deck (951 to 745 devices), and each loop point prints the CPU minutes of every stage and of one transistor cycle. `tools/bench_cpu.py` projects the loop points' wall time at 1.7 CPU minutes a cycle. Where a deck holds the band or the header's bits still, the ring's off units and the header's alike units run as one (756 to 535 devices at band 4, tests/test_parallel.py).
+     - Typical point at 44e1afa: 29.22 CPU minutes as written and 21.99 merged, with the same hold, count, walk and step agreement. The step response still takes four cycles after the window, because the entry's held pulses decide the run's side. Not mended: in the sign-off run of 368f4e5, with the larger pulse generator and eight points side by side, a point cost 29.4 to 35.4 CPU minutes and a transistor cycle 0.90 to 1.05, and the run took 89 minutes of wall time with a probe of 26.8 CPU seconds. The run of 3129b04 took 123, over CI's 120. With the off units merged the typical point took 32.18 CPU minutes against 40.27 as written, side by side, with hold, walk and displacement within 0.02 ps and the spur within 0.1 dB. loop_cost stays on the pending list.
    * - U5. 100 minutes does not hold on the review machine's loaded cost
      - At 50 to 55 CPU minutes a point the loop alone ends at 100 to 110 minutes there.
      - high

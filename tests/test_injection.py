@@ -302,13 +302,15 @@ def test_aimed_rises_spacing_in_whole_periods():
 # RESTART FROM THE FREE RUN
 
 def captured_deck(monkeypatch, **options):
-    from wenlix import measure, spice
+    from wenlix import measure, parallel, spice
 
     decks = []
     monkeypatch.setattr(spice, "run", lambda text, folder, name: decks.append(text) or ("", 1.0))
     monkeypatch.setattr(measure, "read_waves", lambda path: {})
     monkeypatch.setattr(spice, "header", lambda: "* header\n")
     monkeypatch.setattr(spice, "cells_netlist", lambda: "* cells")
+    # The stand-in cells hold no ring or header, so the deck keeps them as written.
+    monkeypatch.setenv(parallel.APART, "1")
     injection.simulate(pathlib.Path("folder"), "probe", 4, 409, 3, 32, [1e-9], 0.2e-9, 2e-9, 100,
                        **options)
     return decks[0]

@@ -1,4 +1,5 @@
 import os
+import re
 
 import numpy as np
 
@@ -114,22 +115,100 @@ def core_netlist():
     return text.replace(PHASE_FLOP + "\n", PHASE_FLOP.rsplit(" ", 1)[0] + f" {name}\n")
 
 
+STATIC_SOURCE = re.compile(r"^V(\w+) (\w+) 0 (?:\{([01])\*vdd\}|PWL\(0\.000000e\+00 \{([01])\*vdd\}\))$")
+HEADER_UNITS = 15
+UNIT_CODES = 64
+# The loop's integrator moves the code one LSB a cycle at most, so a run of a few tens of cycles
+# stays within this many LSB of its start.
+LOOP_CODE_SPAN = 32
+
+
+def static_levels(body):
+    """Level (0 or 1 of vdd) of every node that BODY holds with a static source, and None for a
+    node whose source moves."""
+    levels = {}
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) < 3 or not line.startswith("V") or fields[2] != "0":
+            continue
+        node = fields[1]
+        if node in levels:
+            raise ValueError(f"node {node} has two sources")
+        match = STATIC_SOURCE.match(line.strip())
+        levels[node] = int(match.group(3) or match.group(4)) \
+            if match and match.group(1) == node else None
+    return levels
+
+
+def static_band(body):
+    """The band that BODY holds with a static source on each band pin, or None where a band pin
+    has a source that moves or none."""
+    levels = static_levels(body)
+    if any(levels.get(node) is None for node in BAND):
+        return None
+    return sum(levels[node] << index for index, node in enumerate(BAND))
+
+
+def dac_groups_for(levels):
+    """The header's units whose thermometer bits LEVELS holds high, then those it holds low."""
+    return [[unit for unit, level in enumerate(levels) if level == held] for held in (1, 0)]
+
+
+def static_dac_groups(body):
+    """Header units alike through a run of BODY: those whose bits it holds high and those it
+    holds low, leaving any whose bit moves or has no source of BODY's."""
+    levels = static_levels(body)
+    return dac_groups_for([levels.get(node) for node in THERM])
+
+
+def code_span_groups(low, high):
+    """Header units whose bits stay at one level for every code from LOW to HIGH."""
+    levels = []
+    for unit in range(HEADER_UNITS):
+        edge = UNIT_CODES * (unit + 1)
+        levels.append(1 if edge <= low else 0 if edge > high else None)
+    return dac_groups_for(levels)
+
+
+def check_code_span(codes, low, high):
+    """Fail where a code the logic drove left LOW to HIGH, the span whose units ran as one."""
+    codes = np.round(np.asarray(codes, dtype=float)).astype(int)
+    outside = codes[(codes < low) | (codes > high)]
+    if len(outside):
+        raise measure.MeasurementError(
+            f"the logic drove code {outside[0]}, outside {low} to {high}, where the deck ran the "
+            "header units of those codes as one")
+
+
 def deck(title, body, analysis, vectors, steps_per_cycle, fring=8e9, data="out.txt",
-         state=None, state_data=None):
+         state=None, state_data=None, code_span=None):
     """Header, cells, core and BODY, with trap and a step cap of one ring period over STEPS_PER_CYCLE.
 
     The waves go to DATA in the run folder. STATE, an earlier run's end state, replaces the
-    uic start, and STATE_DATA names a file for this run's own end state.
+    uic start, and STATE_DATA names a file for this run's own end state. Where BODY holds the
+    band static, the ring's units it leaves off run as one, and the header's units run as one
+    where their bits are alike through the run: held by BODY's sources, or over CODE_SPAN, the
+    codes (low, high) that the caller checks the run kept to (wenlix.parallel). The state's
+    levels of the nodes merged away are dropped.
     """
     tmax = 1 / fring / steps_per_cycle
     core = core_netlist()
     bench = ["Vdd vdd 0 {vdd}", "Xcore " + " ".join(CORE_PORTS) + " wenlix_core",
              bench_loads(), body]
+    band = static_band(body)
+    groups = static_dac_groups(body) if code_span is None else code_span_groups(*code_span)
+    cells = parallel.for_deck(spice.cells_netlist() + "\n" + core, band, groups)
+    if state is not None and os.environ.get(parallel.APART) != "1":
+        gone = {f"xcore.xdac.{node}" for node in parallel.dac_renames(
+            [group for group in groups if len(group) > 1])}
+        if band is not None:
+            gone |= {f"xcore.xring.{node}" for node in parallel.unit_renames(band)}
+        state = {node: volts for node, volts in state.items() if node.lower() not in gone}
     initial = [] if state is None else [spice.initial_conditions(state,
                                                                  spice.driven_nodes(bench))]
     run = spice.transient(tmax, analysis, "uic" if state is None else "", state_data)
     return "\n".join([
-        f"* {title}", spice.header(), parallel.for_deck(spice.cells_netlist() + "\n" + core),
+        f"* {title}", spice.header(), cells,
         *bench, *initial,
         ".options method=trap",
         spice.control(run, vectors, data),
@@ -344,11 +423,17 @@ def run_loop(folder, band, code, timed_edges, stop, steps_per_cycle, sample_rais
     cosim.compile(folder, preset_code=code, gain_shift=gain_shift,
                   sample_raises_code=sample_raises_code, acquire_cycles=acquire_cycles,
                   preset_fraction=preset_fraction, entry_cycles=entry_cycles)
+    span = (code - LOOP_CODE_SPAN, code + LOOP_CODE_SPAN)
     text = deck(name, loop_body(band, timed_edges, width=width, enable_at=enable_at, vddr=vddr),
-                stop, LOOP_VECTORS + list(vectors), steps_per_cycle)
+                stop, LOOP_VECTORS + list(vectors), steps_per_cycle, code_span=span)
     log, cpu = spice.run(text, folder, name, timeout=3 * 3600)
     cosim.check_log(log)
-    return measure.read_waves(folder / "out.txt"), cpu
+    waves = measure.read_waves(folder / "out.txt")
+    # The code the logic drove, once reset has let it go, read mid-cycle and at the end.
+    reads = [time + TREF / 2 for time in timed_edges if time + TREF / 2 < waves["time"][-1]]
+    reads.append(waves["time"][-1])
+    check_code_span(np.interp(reads, waves["time"], waves["code"]), *span)
+    return waves, cpu
 
 
 def aim(waves, strobe_delay, error, earliest):

@@ -137,8 +137,9 @@ def free_origin(band):
 
 
 def off_plates(band):
-    """The ring0 capacitor nodes of the first and last units BAND leaves off."""
-    return [f"xring.cb0_{unit}" for unit in sorted({band + 1, 15})] if band < 15 else []
+    """The ring0 capacitor node of the first unit BAND leaves off, which the whole-core decks
+    share among all the units it leaves off (wenlix.parallel)."""
+    return [f"xring.cb0_{band + 1}"] if band < 15 else []
 
 
 def plate_levels(waves, nodes, period, stop):

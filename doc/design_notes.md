@@ -835,3 +835,32 @@ The merge of identical parallel devices cut the typical point from 29.22 to 21.9
 ## Entry above the balance at ss with doubled wire load and +3 sigma
 
 In the sign-off run of 368f4e5 this point estimated the boundary at code 788.2. The entry held 788 for three pulses and read 1, 0, 0, so the run started under 787, and the window then read 1 high of 16 at 787. The balance therefore lay more than an LSB under the estimate, and the bench failed the point with no figure, as it should. The estimate takes the correction at the flop's null from the fitted curve, and here the null lies 3.3 ps from the zero (15.11 against 18.38 ps), where the correction is largest. An error of 0.55 ps in it is one LSB of walk at ss. The point balanced at beec636, when the null lay nearer the zero. The cause was not measured. The fix is the null on the zero, as for the spur, or an entry that holds a second code where the held samples are mixed.
+
+## Off band units and alike header units run as one
+
+The sign-off run of 3129b04 did not end within CI's 120 minutes: with the machine slower than at 368f4e5 (probe 33.3 CPU seconds against 26.8), a loop point cost 39.1 to 46.4 CPU minutes and a transistor reference cycle 1.24 to 1.38, the specification's points took 95 minutes and the fault reruns 26. Where a deck holds a setting still, much of the core sits in one state, and the whole-core decks (`wenlix/core.py`, `deck`) now run such parts as one:
+
+- The ring's units that a static band leaves off. Their switches are off, their plates tied to vss and their enables at one level, so each off unit's enables and plates are shorted to the first off unit's, and each ring node's off switches and tie-offs become one device with the sum of their fins and junctions. The units differ in size, so this rests on BSIM-CMG scaling with nfin: an 11-fin and a 12-fin device in parallel against one of 23 fins agreed to six digits in drain current and in capacitance (ASAP7 typical models, a DC point and an AC point at 1 GHz). The off units' decoders stay, and drive the shared enable together. Band 4 leaves 11 units off (the ring's devices 334 to 214 before the copies merge), band 1 leaves 14 and band 9 six.
+- The header's unary units whose thermometer bits are alike through the run. The 15 units are alike (a two-fin driver and 32 stacks of four 60 nm devices), so a set of units held at one level is alike in every node, and the set runs as one unit with the sum of the multipliers. A deck's static sources give the sets directly. The transistor loop's code comes from the logic, so its deck runs alike the units that stay at one level for every code within 32 LSB of the held code, and the run fails if the logic drove a code outside that span (read mid-cycle after each timed edge and at the end). The integrator moves the code one LSB a cycle at most, so a 24-cycle run stays inside it.
+
+At band 4 and code 511 the whole core runs 535 devices instead of 756. `WENLIX_PARALLEL_APART=1` still gives the decks as written.
+
+Checks, each a run of this session (schematic, tt unless given):
+
+- A 2.3 ns free run of the whole core from uic (band 4, code 512, 100 steps a ring cycle), the probe's deck as written against both merges: the same 1856 time points, a ring period 0.0006 ps shorter (124.9287 against 124.9293 ps), so the walk moves 0.02 ps a reference cycle, and the crossings 0.06 ps apart at the run's end from the start-up. No node differed by more than 1.2 mV, on the ring nodes while that 0.06 ps shift crosses an edge, and vddr by 0.10 mV. The header merge alone moved the period by less than 0.00001 ps.
+- The typical loop point with the off units merged against as written, side by side with two other runs beside them (tt, nominal wire, outside signoff): hold 0.7460 against 0.7406 ps, spur -35.95 against -36.04 dBc, walk -1.961 against -1.941 ps, displacement 0.925 against 0.927 ps, step agreement 3.90 against 3.88 %, count error 0 and start code 511 in both, with the same codes cycle by cycle. The entry's boundary moved from 511.089 to 511.063.
+- ss with doubled wire load and -3 sigma, off units merged (band 1), against the same point in the sign-off run of 3129b04: hold 0.5629 against 0.5657 ps, spur -28.77 against -28.78 dBc, walk -4.417 against -4.412 ps, step agreement 22.42 against 22.50 %, start code 790 in both.
+
+| stage, typical point | as written | off units merged |
+|---|---|---|
+| ring table | 1.39 | 1.37 |
+| correction curve | 6.10 | 4.60 |
+| entry, free run at two codes | 1.02 | 1.06 |
+| entry, two held pulses | 2.64 | 2.09 |
+| hold window and steps | 29.03 | 22.99 |
+| whole point | 40.27 | 32.18 |
+| a transistor reference cycle | 1.319 | 1.045 |
+
+All figures are CPU minutes of the two runs side by side. The ring table's chained runs change band within a run, so they keep every unit.
+
+A third run of the typical point, with the header's alike units merged as well (units 0 to 6 and 8 to 14 at code 511), gave the same figures to the last printed digit as the run with the off units alone (hold 0.7460 ps, spur -35.95 dBc, walk -1.961 ps, step agreement 3.90 %, the same codes cycle by cycle), and its code check passed. It started 50 minutes after the other two and ran beside a changing load, so its 27.90 CPU minutes (0.818 a transistor cycle) are not set against theirs; the sign-off run of this landing gives the loaded cost.
