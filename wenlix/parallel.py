@@ -107,7 +107,7 @@ def for_deck(text, band=None, dac_groups=()):
 RING = "ring_oscillator"
 UNIT_DEVICE = re.compile(r"^n(b|bp|tie|tiep)([0-2])_([0-9]+)$", re.IGNORECASE)
 UNITS = 15
-SUMMED = ("asej=", "adej=", "psej=", "pdej=")
+SUMMED = ("asej", "adej", "psej", "pdej")
 
 
 def unit_renames(band):
@@ -123,35 +123,42 @@ def unit_renames(band):
     return renames
 
 
+def shorted(lines, cell, renames):
+    """Each of LINES as (line, fields, comment, device), where inside CELL an element's fields
+    have their nodes renamed by RENAMES, and fields is None for every other line. Fails where
+    LINES hold no CELL."""
+    found = False
+    for line, fields, owner, device in walk(lines):
+        if owner != cell or not fields or fields[0].startswith((".", "*", "+")):
+            yield line, None, "", False
+            continue
+        found = True
+        yield (line, [fields[0]] + [renames.get(field, field) for field in fields[1:]],
+               line.partition("$")[2], device)
+    if not found:
+        raise ValueError(f"the netlist holds no {cell} to merge units of")
+
+
 def summed_device(members):
-    """One device line for MEMBERS, field lists alike in nodes, model and length, with their fins
-    and junctions added."""
+    """One device line for MEMBERS, field lists alike in nodes, model and every parameter but
+    fins and junctions, which it adds."""
     first = members[0]
-    shape = [field.split("=", 1)[0].lower() for field in first[6:]]
-    fins = 0
-    sums = {key: [] for key in SUMMED}
-    for fields in members:
-        if fields[1:6] != first[1:6] or \
-                [field.split("=", 1)[0].lower() for field in fields[6:]] != shape:
+    values = [{key.lower(): value for key, value in (field.split("=", 1) for field in fields[6:])}
+              for fields in members]
+    kept = {key: value for key, value in values[0].items() if key != "nfin" and key not in SUMMED}
+    for fields, value in zip(members, values):
+        if fields[1:6] != first[1:6] or list(value) != list(values[0]) or \
+                any(value[key] != kept[key] for key in kept):
             raise ValueError(f"off unit device {fields[0]} differs from {first[0]} in more "
                              "than fins and junctions")
-        for field in fields[6:]:
-            key, value = field.lower().split("=", 1)
-            if key == "nfin":
-                fins += int(value)
-            elif key + "=" in SUMMED:
-                sums[key + "="].append(field.split("=", 1)[1].strip("{}"))
-            elif field != next(other for other in first[6:] if other.lower().startswith(key + "=")):
-                raise ValueError(f"off unit device {fields[0]} sets {key} unlike {first[0]}")
     written = []
-    for field in first[6:]:
-        key = field.split("=", 1)[0].lower()
+    for key in values[0]:
         if key == "nfin":
-            written.append(f"nfin={fins}")
-        elif key + "=" in SUMMED:
-            written.append(f"{field.split('=', 1)[0]}={{{'+'.join(sums[key + '='])}}}")
+            written.append(f"nfin={sum(int(value['nfin']) for value in values)}")
+        elif key in SUMMED:
+            written.append(f"{key}={{{'+'.join(value[key].strip('{}') for value in values)}}}")
         else:
-            written.append(field)
+            written.append(f"{key}={kept[key]}")
     return " ".join(first[:6] + written)
 
 
@@ -161,19 +168,13 @@ def off_units_merged(text, band):
     counts of the ring before and after."""
     if not 0 <= band <= UNITS:
         raise ValueError(f"band {band} is not 0 to {UNITS}")
-    renames = unit_renames(band)
-    lines = text.splitlines()
     kept = []
     groups = {}
     before = after = 0
-    found = False
-    for line, fields, cell, device in walk(lines):
-        if cell != RING or not fields or fields[0].startswith((".", "*", "+")):
+    for line, fields, comment, device in shorted(text.splitlines(), RING, unit_renames(band)):
+        if fields is None:
             kept.append(line)
             continue
-        found = True
-        comment = line.partition("$")[2]
-        fields = [fields[0]] + [renames.get(field, field) for field in fields[1:]]
         match = UNIT_DEVICE.match(fields[0]) if device else None
         before += device
         if match and int(match.group(3)) > band:
@@ -186,8 +187,6 @@ def off_units_merged(text, band):
             continue
         after += device
         kept.append(" ".join(fields) + (f" ${comment}" if comment else ""))
-    if not found:
-        raise ValueError(f"the netlist holds no {RING} to merge the off units of")
     written = [summed_device(groups[line]) if isinstance(line, tuple) else line
                for line in kept]
     return "\n".join(written) + "\n", {"before": before, "after": after}
@@ -227,19 +226,13 @@ def dac_units_merged(text, groups):
     units = [unit for group in groups for unit in group]
     if len(units) != len(set(units)) or any(not 0 <= unit < UNITS for unit in units):
         raise ValueError(f"DAC unit groups {groups} overlap or lie outside 0 to {UNITS - 1}")
-    renames = dac_renames(groups)
-    lines = text.splitlines()
     kept = []
     sets = {}
     before = after = 0
-    found = False
-    for line, fields, cell, device in walk(lines):
-        if cell != DAC or not fields or fields[0].startswith((".", "*", "+")):
+    for line, fields, comment, device in shorted(text.splitlines(), DAC, dac_renames(groups)):
+        if fields is None:
             kept.append(line)
             continue
-        found = True
-        comment = line.partition("$")[2]
-        fields = [fields[0]] + [renames.get(field, field) for field in fields[1:]]
         if not device:
             kept.append(" ".join(fields))
             continue
@@ -254,8 +247,6 @@ def dac_units_merged(text, groups):
         sets[key] = [len(kept), multiplier(fields)]
         kept.append([fields[0]] + own + ([f"${comment}"] if comment else []))
         after += 1
-    if not found:
-        raise ValueError(f"the netlist holds no {DAC} to merge the units of")
     for index, count in sets.values():
         fields = kept[index]
         comment = [fields.pop()] if fields[-1].startswith("$") else []
